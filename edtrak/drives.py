@@ -1,0 +1,69 @@
+"""Drive table and finger split"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "cells" / "drives.toml"
+FUNCTIONS = ("inv", "tie", "tap", "fill")
+
+
+class DriveError(Exception):
+    """The drive table is missing or malformed."""
+
+
+@dataclass(frozen=True)
+class Fingers:
+    count: int
+    wn: float
+    wp: float
+
+
+@dataclass(frozen=True)
+class Drive:
+    name: str
+    function: str
+    drive: int = 1
+    wn: float = 0.0
+    wp: float = 0.0
+    sites: int = 0
+
+
+def split(rules, wn, wp):
+    """Fingers of one input: max(ceil(Wn / largest n), ceil(Wp / largest p)), none under the smallest finger."""
+    device = rules.device
+    if wn <= 0 or wp <= 0:
+        raise DriveError(f"widths must be positive (Wn {wn}, Wp {wp})")
+    count = max(math.ceil(round(wn / device.max_finger_n, 9)), math.ceil(round(wp / device.max_finger_p, 9)))
+    floor = device.min_finger
+    # Widths are on the 5 nm grid of the layout
+    finger_n = max(floor, math.ceil(round(wn / count / 0.005, 6)) * 0.005)
+    finger_p = max(floor, math.ceil(round(wp / count / 0.005, 6)) * 0.005)
+    return Fingers(count, round(finger_n, 3), round(finger_p, 3))
+
+
+def load(path=None):
+    path = Path(path or TABLE)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise DriveError(f"{path}: cannot read the drive table ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DriveError(f"{path}: malformed drive table ({error})") from None
+    drives = {}
+    for name, entry in table.items():
+        function = entry.get("function")
+        if function not in FUNCTIONS:
+            raise DriveError(f"{path}: {name} has an unknown function {function!r}")
+        if function in ("tap", "fill"):
+            if not isinstance(entry.get("sites"), int) or entry["sites"] < 1:
+                raise DriveError(f"{path}: {name} needs a whole number of sites")
+            drives[name] = Drive(name, function, sites=entry["sites"])
+            continue
+        for key in ("drive", "wn", "wp"):
+            if not isinstance(entry.get(key), (int, float)) or entry[key] <= 0:
+                raise DriveError(f"{path}: {name}.{key} must be a positive number")
+        drives[name] = Drive(name, function, int(entry["drive"]), float(entry["wn"]), float(entry["wp"]))
+    return drives

@@ -1,0 +1,159 @@
+"""Rule table reader"""
+
+import math
+import tomllib
+from pathlib import Path
+
+TABLE = Path(__file__).with_name("rules.toml")
+
+# Required keys and their kinds
+REQUIRED = {
+    "template": {"site": str, "site_width": float, "row_height": float, "tracks": int, "symmetry": str,
+                 "kit": str, "magic_tech": str, "library": str},
+    "rails": {"names": list, "width": float, "li_half_height": float, "contact_pitch": float,
+              "contact_offset": float, "keepout": float},
+    "sides": {"li_keepout_lines": int, "pad_keepout": float},
+    "grid": {"x_pitch": float, "x_offset": float, "y_pitch": float, "y_offset": float, "gate_pitch": float,
+             "contacted_gate_pitch": float, "series_gate_pitch": float, "end_contact": float},
+    "device": {"n_model": str, "p_model": str, "length": float, "ndiff_bottom": float, "pdiff_top": float,
+               "max_finger_n": float, "max_finger_p": float, "min_finger": float},
+    "wells": {"nwell_edge": float, "nwell_overhang": float},
+    "implants": {"nsdm": list, "hvntm": list, "psdm": list, "hvi": list},
+    "tap": {"sites": int, "ptap_above_vgnd": float, "inset": float, "ptap_height": float, "pitch": float,
+            "stagger": bool},
+    "fill": {"sites": list},
+    "hitpoint": {"pad_across": float, "pad_along": float, "min_per_pin": int},
+    "router": {"candidates": int, "seed": int, "rlimit": int, "rlimit_ceiling": int, "maze_limit": int},
+}
+
+KIT_RULES = ("li.1", "li.3", "li.5", "li.6", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8",
+             "licon.8a", "licon.11", "licon.14", "licon.9", "ct.1", "ct.2", "met1.1", "met1.2", "met1.4", "met1.5",
+             "met1.6", "poly.1a", "poly.2", "poly.7", "poly.8", "difftap.14", "difftap.15a", "difftap.15b",
+             "difftap.9", "difftap.17", "difftap.19", "difftap.20", "nwell.1", "nwell.8", "hvntm.2", "nsdm.1",
+             "psdm.1")
+
+
+class RuleError(Exception):
+    """The rule table is missing, malformed or inconsistent."""
+
+
+class Section:
+    def __init__(self, name, values):
+        self._name = name
+        self._values = values
+
+    def __getattr__(self, key):
+        try:
+            return self._values[key]
+        except KeyError:
+            raise AttributeError(f"rule table has no {self._name}.{key}") from None
+
+    def __getitem__(self, key):
+        return self._values[key]
+
+
+class Rules:
+    """The template and kit rules, read once from the table."""
+
+    def __init__(self, table, path):
+        self.path = path
+        self.table = table
+        for name in REQUIRED:
+            setattr(self, name, Section(name, table[name]))
+        self.tracks_met1 = Section("tracks.met1", table["tracks"]["met1"])
+        self.tracks_met2 = Section("tracks.met2", table["tracks"]["met2"])
+        self.kit = {name: table["rules"][name]["value"] for name in table["rules"]}
+
+    def rule(self, name):
+        """The value of one kit rule, by its name in the design rules."""
+        try:
+            return self.kit[name]
+        except KeyError:
+            raise RuleError(f"{self.path}: no kit rule {name!r}") from None
+
+    def nm(self, value):
+        """A length in um as a whole number of nm."""
+        return int(round(value * 1000))
+
+    @property
+    def row_height_nm(self):
+        return self.nm(self.template.row_height)
+
+    def cell_width_nm(self, sites):
+        return sites * self.nm(self.template.site_width)
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _check(table, path):
+    for section, keys in REQUIRED.items():
+        if not isinstance(table.get(section), dict):
+            raise RuleError(f"{path}: section [{section}] is missing")
+        for key, kind in keys.items():
+            if key not in table[section]:
+                raise RuleError(f"{path}: {section}.{key} is missing")
+            value = table[section][key]
+            if kind is float:
+                if not _number(value):
+                    raise RuleError(f"{path}: {section}.{key} = {value!r} is not a number")
+                if value < 0:
+                    raise RuleError(f"{path}: {section}.{key} = {value!r} is negative")
+            elif kind is int:
+                if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+                    raise RuleError(f"{path}: {section}.{key} = {value!r} is not a whole number")
+            elif not isinstance(value, kind):
+                raise RuleError(f"{path}: {section}.{key} = {value!r} is not a {kind.__name__}")
+    for band in ("nsdm", "hvntm", "psdm", "hvi"):
+        low_high = table["implants"][band]
+        if len(low_high) != 2 or not all(map(_number, low_high)) or low_high[0] >= low_high[1]:
+            raise RuleError(f"{path}: implants.{band} must be [low, high] in um")
+    for track in ("met1", "met2"):
+        entry = table.get("tracks", {}).get(track)
+        if not isinstance(entry, dict) or not all(_number(entry.get(key)) for key in ("pitch", "offset")):
+            raise RuleError(f"{path}: tracks.{track} needs a pitch and an offset")
+    rules = table.get("rules")
+    if not isinstance(rules, dict):
+        raise RuleError(f"{path}: section [rules] is missing")
+    for name in KIT_RULES:
+        if name not in rules or not _number(rules[name].get("value")) or rules[name]["value"] <= 0:
+            raise RuleError(f"{path}: kit rule {name} is missing or not a positive number")
+    router = table["router"]
+    if not 0 < router["rlimit"] <= router["rlimit_ceiling"] < 2 ** 32:
+        raise RuleError(f"{path}: router.rlimit must lie between 1 and {router['rlimit_ceiling']}, below 2^32")
+    template = table["template"]
+    tracks = template["row_height"] / table["tracks"]["met1"]["pitch"]
+    if abs(tracks - template["tracks"]) > 1e-6:
+        raise RuleError(f"{path}: row height {template['row_height']} is not {template['tracks']} met1 tracks")
+    check_nwell(table, path)
+
+
+def nwell_window(table):
+    """The lowest and highest legal nwell edge for the largest fingers (difftap.9 and difftap.17)."""
+    device, rules = table["device"], table["rules"]
+    ndiff_top = device["ndiff_bottom"] + device["max_finger_n"]
+    pdiff_bottom = device["pdiff_top"] - device["max_finger_p"]
+    return ndiff_top + rules["difftap.9"]["value"], pdiff_bottom - rules["difftap.17"]["value"]
+
+
+def check_nwell(table, path="rule table"):
+    low, high = nwell_window(table)
+    edge = table["wells"]["nwell_edge"]
+    if not low - 1e-9 <= edge <= high + 1e-9:
+        raise RuleError(f"{path}: nwell edge {edge} um lies outside the window {low:.3f} to {high:.3f} um")
+
+
+def load(path=None):
+    """Read and check the rule table; any fault raises RuleError."""
+    path = Path(path or TABLE)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuleError(f"{path}: cannot read the rule table ({error.strerror})") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: malformed rule table ({error})") from None
+    _check(table, path)
+    return Rules(table, path)
