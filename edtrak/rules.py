@@ -16,10 +16,10 @@ REQUIRED = {
     "grid": {"x_pitch": float, "x_offset": float, "y_pitch": float, "y_offset": float, "gate_pitch": float,
              "contacted_gate_pitch": float, "series_gate_pitch": float, "end_contact": float},
     "device": {"n_model": str, "p_model": str, "length": float, "ndiff_bottom": float, "pdiff_top": float,
-               "max_finger_n": float, "max_finger_p": float, "min_finger": float},
+               "max_finger_n": float, "max_finger_p": float, "min_finger": float, "npc_grow": float},
     "wells": {"nwell_edge": float, "nwell_overhang": float},
     "implants": {"nsdm": list, "hvntm": list, "psdm": list, "hvi": list},
-    "tap": {"sites": int, "ptap_above_vgnd": float, "inset": float, "ptap_height": float, "pitch": float,
+    "tap": {"sites": int, "ptap": list, "ntap": list, "inset": float, "hvntm_clearance": float, "pitch": float,
             "stagger": bool},
     "fill": {"sites": list},
     "hitpoint": {"pad_across": float, "pad_along": float, "min_per_pin": int},
@@ -29,7 +29,7 @@ REQUIRED = {
 KIT_RULES = ("li.1", "li.3", "li.5", "li.6", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8",
              "licon.8a", "licon.11", "licon.14", "licon.9", "ct.1", "ct.2", "met1.1", "met1.2", "met1.4", "met1.5",
              "met1.6", "poly.1a", "poly.2", "poly.7", "poly.8", "difftap.14", "difftap.15a", "difftap.15b",
-             "difftap.9", "difftap.17", "difftap.19", "difftap.20", "nwell.1", "nwell.8", "hvntm.2", "nsdm.1",
+             "difftap.9", "difftap.17", "difftap.19", "difftap.20", "nwell.1", "nwell.8", "hvntm.1", "hvntm.2", "psd.5a", "npc.2", "nsdm.1",
              "psdm.1")
 
 
@@ -105,10 +105,11 @@ def _check(table, path):
                     raise RuleError(f"{path}: {section}.{key} = {value!r} is not a whole number")
             elif not isinstance(value, kind):
                 raise RuleError(f"{path}: {section}.{key} = {value!r} is not a {kind.__name__}")
-    for band in ("nsdm", "hvntm", "psdm", "hvi"):
-        low_high = table["implants"][band]
+    spans = [("implants", band) for band in ("nsdm", "hvntm", "psdm", "hvi")] + [("tap", "ptap"), ("tap", "ntap")]
+    for section, key in spans:
+        low_high = table[section][key]
         if len(low_high) != 2 or not all(map(_number, low_high)) or low_high[0] >= low_high[1]:
-            raise RuleError(f"{path}: implants.{band} must be [low, high] in um")
+            raise RuleError(f"{path}: {section}.{key} must be [low, high] in um")
     for track in ("met1", "met2"):
         entry = table.get("tracks", {}).get(track)
         if not isinstance(entry, dict) or not all(_number(entry.get(key)) for key in ("pitch", "offset")):

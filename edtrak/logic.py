@@ -1,0 +1,114 @@
+"""Logic cell layout from placement and routes"""
+
+import itertools
+
+from . import router
+from .place import PlaceError, parse_cdl, variants
+from .template import body_labels, nm, row_cell
+
+LAYERS = {"li1": "locali", "met1": "metal1", "mcon": "viali"}
+
+
+def draw(rules, placement, chosen, directions):
+    """The layout of one routed cell."""
+    layout = row_cell(rules, placement.name, placement.sites)
+    grid = router.Grid(rules, placement.width)
+    half_gate = nm(rules.device.length) // 2
+    poly_enclosure = nm(rules.rule("licon.8"))
+
+    # Draw diffusion strips
+    for diffusion in placement.diffusions:
+        layer = "mvndiff" if diffusion.kind == "n" else "mvpdiff"
+        layout.add(layer, diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1)
+
+    # Draw wires and vias
+    contacts = {}
+    for net, payloads in sorted(chosen.items()):
+        for payload in sorted(payloads):
+            layer, box = grid.rect(payload)
+            if payload[0] == "licon":
+                kind = next(d.kind for d in placement.diffusions if d.x0 < box[0] and box[2] < d.x1
+                            and d.y0 < box[1] and box[3] < d.y1)
+                layout.add("mvndiffc" if kind == "n" else "mvpdiffc", *box, net)
+            elif payload[0] == "pc":
+                layout.add("polycont", *box, net)
+                contacts.setdefault(net, []).append(box)
+            else:
+                layout.add(LAYERS[layer], *box, net)
+
+    # Fill gaps between shapes of one net, which a path's corners can leave under the spacing
+    for net, payloads in sorted(chosen.items()):
+        shapes = {}
+        for payload in payloads:
+            layer, box = grid.rect(payload)
+            if layer in ("li1", "met1"):
+                shapes.setdefault(layer, []).append(box)
+        for layer, boxes in shapes.items():
+            spacing = nm(rules.rule("li.3" if layer == "li1" else "met1.2"))
+            for a, b in itertools.combinations(sorted(boxes), 2):
+                if router.near(a, b, spacing) and not router.touch(a, b):
+                    x0, x1 = sorted((max(a[0], b[0]), min(a[2], b[2])))
+                    y0, y1 = sorted((max(a[1], b[1]), min(a[3], b[3])))
+                    layout.add(LAYERS[layer], x0, y0, x1, y1, net)
+
+    # Draw gate poly, each split piece out to its contacts
+    for gate in placement.gates:
+        boxes = [box for box in contacts.get(gate.net, []) if gate.x - half_gate <= box[0] and box[2] <= gate.x + half_gate]
+        if not boxes:
+            raise router.RouteMiss(f"{placement.name}: gate at x {gate.x} nm has no contact")
+        y0, y1 = gate.y0, gate.y1
+        if gate.kind == "n":
+            y1 = max(y1, max(box[3] for box in boxes) + poly_enclosure)
+        if gate.kind == "p":
+            y0 = min(y0, min(box[1] for box in boxes) - poly_enclosure)
+        layout.add("poly", gate.x - half_gate, y0, gate.x + half_gate, y1, gate.net)
+
+    # Label signal pins on li1
+    for port in placement.ports:
+        if port in ("VGND", "VPWR", "VPB", "VNB"):
+            continue
+        points = sorted(payload for payload in chosen.get(port, ()) if payload[0] == "li")
+        on_track = [point for point in points if point[2] in grid.tracks]
+        via = [point for point in points if ("pc", point[1], point[2]) in chosen[port]]
+        spot = (via or on_track or points or [None])[0]
+        if spot is None:
+            raise router.RouteMiss(f"{placement.name}: port {port} has no li1 to label")
+        layout.pin(port, "locali", grid.rect(spot)[1], directions[port], "signal")
+
+    body_labels(layout, rules)
+    layout.number(placement.ports)
+    return layout
+
+
+def generate(rules, name, cdl):
+    """Place and route a logic cell, trying each placement in order; returns (layout, result)."""
+    ports, devices = parse_cdl(cdl, name)
+    directions = pin_directions(cdl)
+    misses = []
+    for placement in variants(rules, name, ports, devices):
+        try:
+            result, chosen = router.route(rules, placement)
+        except router.RouteMiss as miss:
+            misses.append(f"{placement.variant}: {miss}")
+            continue
+        if result.closed:
+            return draw(rules, placement, chosen, directions), result
+        misses.append(f"{placement.variant}: {result.reason}")
+        last = result
+    last = locals().get("last") or router.Result(name, False)
+    last.reason = "; ".join(misses)
+    return None, last
+
+
+def pin_directions(cdl):
+    """Pin directions from xschem's PININFO line."""
+    text = open(cdl).read()
+    directions = {}
+    for line in text.splitlines():
+        if line.startswith("*.PININFO"):
+            for word in line.split()[1:]:
+                pin, _, kind = word.partition(":")
+                directions[pin] = {"I": "input", "O": "output", "B": "bidirectional"}.get(kind, "bidirectional")
+    if not directions:
+        raise PlaceError(f"{cdl}: no PININFO line")
+    return directions

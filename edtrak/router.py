@@ -1,0 +1,555 @@
+"""Boolean cell router"""
+
+import heapq
+import itertools
+from dataclasses import dataclass, field
+
+import z3
+
+from .template import nm
+
+LI1 = ("li", "lih", "liv")
+MET1 = ("m1", "m1h")
+VIAS = ("licon", "pc", "mcon")
+RAILS = ("VGND", "VPWR")
+
+
+class RouteMiss(Exception):
+    """The router could not close a cell; the reason says why."""
+
+
+@dataclass
+class Pattern:
+    rule: str
+    text: str
+
+
+@dataclass
+class Candidate:
+    net: str
+    connection: int
+    payloads: frozenset
+    length: int
+
+
+@dataclass
+class Result:
+    name: str
+    closed: bool
+    reason: str = ""
+    variables: int = 0
+    clauses: int = 0
+    rlimit: int = 0
+    candidates: int = 0
+    pruned: int = 0
+    connections: int = 0
+    patterns: dict = field(default_factory=dict)
+    chosen: list = field(default_factory=list)
+    variant: str = ""
+    sites: int = 0
+
+
+class Grid:
+    """The li1, licon and mcon grid of one cell, with the payload shapes."""
+
+    def __init__(self, rules, width):
+        self.rules = rules
+        self.width = width
+        self.height = nm(rules.template.row_height)
+        self.x_pitch, self.x_offset = nm(rules.grid.x_pitch), nm(rules.grid.x_offset)
+        self.y_pitch, self.y_offset = nm(rules.grid.y_pitch), nm(rules.grid.y_offset)
+        self.nx = len(range(self.x_offset, width, self.x_pitch))
+        self.ny = (self.height - self.y_offset) // self.y_pitch + 1
+        self.li_half = nm(rules.rule("li.1")) // 2
+        self.via_half = nm(rules.rule("licon.1")) // 2
+        self.pad_x = self.via_half + nm(rules.rule("met1.5"))
+        self.pad_y = self.via_half + nm(rules.rule("met1.4"))
+        track_pitch, track_offset = nm(rules.tracks_met1.pitch), nm(rules.tracks_met1.offset)
+        self.tracks = [j for j in range(self.ny) if (self.y(j) - track_offset) % track_pitch == 0]
+
+    def x(self, i):
+        return self.x_offset + i * self.x_pitch
+
+    def y(self, j):
+        return self.y_offset + j * self.y_pitch
+
+    def rect(self, payload):
+        """The layer and box of one payload, in nm."""
+        kind, i, j = payload
+        x, y = self.x(i), self.y(j)
+        half, via = self.li_half, self.via_half
+        if kind == "li":
+            return "li1", (x - half, y - half, x + half, y + half)
+        if kind == "lih":
+            return "li1", (x - half, y - half, x + self.x_pitch + half, y + half)
+        if kind == "liv":
+            return "li1", (x - half, y - half, x + half, y + self.y_pitch + half)
+        if kind == "m1":
+            return "met1", (x - self.pad_x, y - self.pad_y, x + self.pad_x, y + self.pad_y)
+        if kind == "m1h":
+            return "met1", (x - self.pad_x, y - self.pad_y, x + self.x_pitch + self.pad_x, y + self.pad_y)
+        if kind in ("licon", "pc"):
+            return "licon", (x - via, y - via, x + via, y + via)
+        if kind == "mcon":
+            return "mcon", (x - via, y - via, x + via, y + via)
+        raise ValueError(f"unknown payload {payload}")
+
+    def payloads(self):
+        for i in range(self.nx):
+            for j in range(self.ny):
+                yield ("li", i, j)
+                if i + 1 < self.nx:
+                    yield ("lih", i, j)
+                if j + 1 < self.ny:
+                    yield ("liv", i, j)
+                if j in self.tracks:
+                    yield ("m1", i, j)
+                    yield ("mcon", i, j)
+                    if i + 1 < self.nx:
+                        yield ("m1h", i, j)
+
+
+def gap(a, b):
+    """Horizontal and vertical gaps between two boxes (negative when they overlap)."""
+    return max(a[0] - b[2], b[0] - a[2]), max(a[1] - b[3], b[1] - a[3])
+
+
+def near(a, b, spacing):
+    """True when two boxes are closer than the spacing in both directions, so they may break it."""
+    dx, dy = gap(a, b)
+    return dx < spacing and dy < spacing
+
+
+def touch(a, b):
+    dx, dy = gap(a, b)
+    return dx <= 0 and dy <= 0
+
+
+class Model:
+    """Payloads, fixed shapes and the illegal patterns of one placed cell."""
+
+    def __init__(self, rules, placement):
+        self.rules = rules
+        self.placement = placement
+        self.grid = Grid(rules, placement.width)
+        self.spacing = {"li1": nm(rules.rule("li.3")), "met1": nm(rules.rule("met1.2")),
+                        "licon": nm(rules.rule("licon.2")), "mcon": nm(rules.rule("ct.2"))}
+        self.rule_of = {"li1": "li.3", "met1": "met1.2", "licon": "licon.2", "mcon": "ct.2"}
+        self.patterns = []
+        self.fixed = self._fixed()
+        self.forbidden = {}
+        self.sites = {}
+        self._halo = {}
+
+    def _fixed(self):
+        """Shapes that placement fixes: rails, their strips and contacts, on their nets."""
+        grid, rules = self.grid, self.rules
+        width, height = grid.width, grid.height
+        half_rail, half_strip = nm(rules.rails.width) // 2, nm(rules.rails.li_half_height)
+        shapes = []
+        for edge, net in ((0, "VGND"), (height, "VPWR")):
+            shapes.append(("met1", (0, edge - half_rail, width, edge + half_rail), net))
+            shapes.append(("li1", (0, edge - half_strip, width, edge + half_strip), net))
+            for x in range(nm(rules.rails.contact_offset), width, nm(rules.rails.contact_pitch)):
+                shapes.append(("mcon", (x - grid.via_half, edge - grid.via_half, x + grid.via_half, edge + grid.via_half), net))
+        return shapes
+
+    def allowed(self, payload, net):
+        """Whether a net may own a payload, by the patterns that a single payload can break."""
+        key = (payload, net)
+        if key in self.forbidden:
+            return self.forbidden[key] is None
+        self.forbidden[key] = self._single(payload, net)
+        return self.forbidden[key] is None
+
+    def _single(self, payload, net):
+        grid, rules = self.grid, self.rules
+        layer, box = grid.rect(payload)
+        kind, i, j = payload
+
+        # Keep other nets off the rails
+        keepout = nm(rules.rails.keepout)
+        if net not in RAILS and layer in ("li1", "mcon"):
+            if box[1] < keepout or box[3] > grid.height - keepout:
+                return "rail keep-out"
+
+        # Keep li1 off the outermost grid lines and pads clear of the sides
+        lines = rules.sides.li_keepout_lines
+        if layer == "li1":
+            last = kind == "lih" and 1 or 0
+            if i < lines or i + last > grid.nx - 1 - lines:
+                return "side keep-out"
+        if layer in ("met1", "mcon"):
+            pad = nm(rules.sides.pad_keepout)
+            if kind in ("m1", "mcon", "m1h"):
+                left = grid.x(i) - grid.pad_x
+                right = grid.x(i + (1 if kind == "m1h" else 0)) + grid.pad_x
+                if left < pad or right > grid.width - pad:
+                    return "side keep-out"
+
+        # Keep clear of fixed shapes of other nets
+        for fixed_layer, fixed_box, fixed_net in self.fixed:
+            if fixed_layer == layer and fixed_net != net and near(box, fixed_box, self.spacing[layer]):
+                return f"{self.rule_of[layer]} to {fixed_net}"
+
+        # Check vias against the diffusion and gates
+        if kind == "licon":
+            return self._licon(payload, net)
+        if kind == "pc":
+            return self._poly_contact(payload, net)
+        return None
+
+    def _licon(self, payload, net):
+        """A diffusion contact must sit on its own net's diffusion, enclosed and clear of every gate."""
+        site = self.sites.get(payload)
+        if site is None or site[1] != net:
+            return "no diffusion of this net"
+        return None
+
+    def _poly_contact(self, payload, net):
+        site = self.sites.get(payload)
+        if site is None or net not in site[1]:
+            return "no gate of this net"
+        return None
+
+    def build_sites(self):
+        """Every licon site of the grid, kept where no single-site pattern forbids it."""
+        grid, rules = self.grid, self.rules
+        half = grid.via_half
+        enclosure, one_way = nm(rules.rule("licon.5a")), nm(rules.rule("licon.5c"))
+        to_gate = nm(rules.rule("licon.11"))
+        gate_half = nm(rules.device.length) // 2
+        poly_enclosure = nm(rules.rule("licon.8"))
+        for diffusion in self.placement.diffusions:
+            for i, j in itertools.product(range(grid.nx), range(grid.ny)):
+                x, y = grid.x(i), grid.y(j)
+                if not (diffusion.x0 < x < diffusion.x1 and diffusion.y0 < y < diffusion.y1):
+                    continue
+                payload = ("licon", i, j)
+                left, right = x - half - diffusion.x0, diffusion.x1 - x - half
+                below, above = y - half - diffusion.y0, diffusion.y1 - y - half
+                if min(left, right, below, above) < enclosure:
+                    self.patterns.append(Pattern("licon.5a", f"licon at ({x}, {y}) nm"))
+                    continue
+                if min(left, right) < one_way and min(below, above) < one_way:
+                    self.patterns.append(Pattern("licon.5c", f"licon at ({x}, {y}) nm"))
+                    continue
+                if any(abs(x - gate.x) < gate_half + half + to_gate for gate in self.placement.gates):
+                    self.patterns.append(Pattern("licon.11", f"licon at ({x}, {y}) nm"))
+                    continue
+                column = [net for column_x, net in diffusion.columns if column_x == x]
+                if not column:
+                    self.patterns.append(Pattern("licon.11", f"licon at ({x}, {y}) nm off every contact column"))
+                    continue
+                self.sites[payload] = (diffusion.kind, column[0])
+        for gate in self.placement.gates:
+            for i, j in itertools.product(range(grid.nx), range(grid.ny)):
+                x, y = grid.x(i), grid.y(j)
+                if abs(x - gate.x) + half + poly_enclosure > gate_half:
+                    continue
+                if not gate.contact_low <= y <= gate.contact_high:
+                    rule = "licon.14" if y < gate.contact_low else "licon.9"
+                    self.patterns.append(Pattern(rule, f"poly contact at ({x}, {y}) nm"))
+                    continue
+                payload = ("pc", i, j)
+                kinds, nets = self.sites.get(payload, ((), ()))
+                self.sites[payload] = (kinds + (gate.kind,), nets + (gate.net,))
+
+    def halo(self, payload):
+        """Payloads on the same layer closer than its spacing, itself included."""
+        if payload in self._halo:
+            return self._halo[payload]
+        grid = self.grid
+        layer, box = grid.rect(payload)
+        reach_x = 1 + self.spacing[layer] // grid.x_pitch + 3
+        reach_y = 1 + self.spacing[layer] // grid.y_pitch + 2
+        _, i, j = payload
+        found = set()
+        for di in range(-reach_x, reach_x + 1):
+            for dj in range(-reach_y, reach_y + 1):
+                for kind in LI1 + MET1 + VIAS:
+                    other = (kind, i + di, j + dj)
+                    if not (0 <= other[1] < grid.nx and 0 <= other[2] < grid.ny):
+                        continue
+                    other_layer, other_box = grid.rect(other)
+                    if other_layer == layer and near(box, other_box, self.spacing[layer]):
+                        found.add(other)
+        self._halo[payload] = frozenset(found)
+        return self._halo[payload]
+
+
+@dataclass
+class Access:
+    """One way into a terminal: the grid node reached and the payloads that it brings."""
+    node: tuple
+    payloads: frozenset
+
+
+def stubs(model, point, net, via):
+    """The li1 around a via in each direction that keeps li.5, where the net may use it."""
+    grid = model.grid
+    _, i, j = point
+    found = []
+    for shape in ([("li", i - 1, j), ("lih", i - 1, j), ("li", i, j), ("lih", i, j), ("li", i + 1, j)],
+                  [("li", i, j - 1), ("liv", i, j - 1), ("li", i, j), ("liv", i, j), ("li", i, j + 1)]):
+        if all(0 <= payload[1] < grid.nx and 0 <= payload[2] < grid.ny and model.allowed(payload, net)
+               for payload in shape):
+            found.append(Access(("li", i, j), frozenset(shape + [via])))
+    return found
+
+
+def terminals(model):
+    """Each net's terminals, as lists of access options."""
+    placement, grid = model.placement, model.grid
+    nets = {}
+    for diffusion in placement.diffusions:
+        for x, net in diffusion.columns:
+            options = []
+            for payload, (kind, site_net) in model.sites.items():
+                if payload[0] == "licon" and site_net == net and grid.x(payload[1]) == x and kind == diffusion.kind \
+                        and diffusion.y0 < grid.y(payload[2]) < diffusion.y1 and model.allowed(payload, net):
+                    options += stubs(model, ("li", payload[1], payload[2]), net, payload)
+            nets.setdefault(net, []).append((f"{diffusion.kind} diffusion at x {x} nm", options))
+    for gate in placement.gates:
+        options = []
+        for payload, (kinds, gate_nets) in model.sites.items():
+            if payload[0] == "pc" and gate.kind in kinds \
+                    and abs(grid.x(payload[1]) - gate.x) <= nm(model.rules.device.length) // 2 \
+                    and model.allowed(payload, gate.net):
+                options += stubs(model, ("li", payload[1], payload[2]), gate.net, payload)
+        nets.setdefault(gate.net, []).append((f"{gate.kind} gate at x {gate.x} nm", options))
+    for net, row in (("VGND", 1), ("VPWR", grid.ny - 2)):
+        if net in nets:
+            options = [Access(("li", i, row), frozenset()) for i in range(grid.nx) if model.allowed(("li", i, row), net)]
+            nets[net].append((f"{net} rail", options))
+    return nets
+
+
+def spanning(terminal_list):
+    """Two-terminal connections along a minimum spanning tree of the terminals' centres."""
+    def centre(options):
+        points = [option.node for option in options] or [("li", 0, 0)]
+        return (sum(point[1] for point in points) / len(points), sum(point[2] for point in points) / len(points))
+
+    centres = [centre(options) for _, options in terminal_list]
+    inside, edges = {0}, []
+    while len(inside) < len(terminal_list):
+        best = min(((a, b) for a in inside for b in range(len(terminal_list)) if b not in inside),
+                   key=lambda pair: (abs(centres[pair[0]][0] - centres[pair[1]][0]) * 120
+                                     + abs(centres[pair[0]][1] - centres[pair[1]][1]) * 185, pair))
+        inside.add(best[1])
+        edges.append(best)
+    return edges
+
+
+def maze(model, net, sources, targets, penalty, limit):
+    """Least-cost path on li1 and met1 from any source to any target access; None when there is none."""
+    grid = model.grid
+    goal = {option.node: option for option in targets}
+    via_cost, met1_cost = 6 * grid.x_pitch, 2
+    queue, best, parent = [], {}, {}
+    for order, option in enumerate(sources):
+        if option.node not in best:
+            heapq.heappush(queue, (0, option.node, order))
+            best[option.node] = 0
+    expanded = 0
+    while queue:
+        cost, node, order = heapq.heappop(queue)
+        if cost > best.get(node, float("inf")):
+            continue
+        expanded += 1
+        if expanded > limit:
+            return None
+        if node in goal:
+            path, step = [node], node
+            while step in parent:
+                step = parent[step]
+                path.append(step)
+            return sources[order], goal[node], path[::-1]
+        layer, i, j = node
+        moves = []
+        if layer == "li":
+            for di, dj, segment in ((1, 0, ("lih", i, j)), (-1, 0, ("lih", i - 1, j)),
+                                    (0, 1, ("liv", i, j)), (0, -1, ("liv", i, j - 1))):
+                moves.append((("li", i + di, j + dj), segment, grid.x_pitch if di else grid.y_pitch))
+            if j in grid.tracks:
+                moves.append((("m1", i, j), ("mcon", i, j), via_cost))
+        else:
+            for di, segment in ((1, ("m1h", i, j)), (-1, ("m1h", i - 1, j))):
+                moves.append((("m1", i + di, j), segment, met1_cost * grid.x_pitch))
+            moves.append((("li", i, j), ("mcon", i, j), via_cost))
+        for target, link, step in moves:
+            if not (0 <= target[1] < grid.nx and 0 <= target[2] < grid.ny):
+                continue
+            if not (model.allowed(link, net) and model.allowed(target, net)):
+                continue
+            extra = penalty.get(link, 0) + penalty.get(target, 0)
+            total = cost + step + extra
+            if total < best.get(target, float("inf")):
+                best[target] = total
+                parent[target] = node
+                heapq.heappush(queue, (total, target, order))
+    return None
+
+
+def path_payloads(path):
+    """The payloads that a path of grid nodes occupies."""
+    found = set()
+    for node in path:
+        found.add(node)
+    for a, b in zip(path, path[1:]):
+        if a[0] != b[0]:
+            found.add(("mcon", a[1], a[2]))
+        elif a[0] == "li":
+            found.add(("lih", min(a[1], b[1]), a[2]) if a[1] != b[1] else ("liv", a[1], min(a[2], b[2])))
+        else:
+            found.add(("m1h", min(a[1], b[1]), a[2]))
+    return {("m1" if node[0] == "m1" else node[0], node[1], node[2]) for node in found}
+
+
+def candidates(model, nets, count, limit):
+    """Up to count candidate routes for every two-terminal connection, shortest first."""
+    found, connections = [], []
+    for net in sorted(nets):
+        terminal_list = nets[net]
+        for label, options in terminal_list:
+            if not options:
+                raise RouteMiss(f"{net}: {label} has no legal access")
+        if len(terminal_list) == 1:
+            connections.append((net, terminal_list[0][0]))
+            for option in terminal_list[0][1][:count]:
+                found.append(Candidate(net, len(connections) - 1, option.payloads, 0))
+            continue
+        for a, b in spanning(terminal_list):
+            connections.append((net, f"{terminal_list[a][0]} to {terminal_list[b][0]}"))
+            penalty, seen = {}, set()
+            for _ in range(count):
+                route = maze(model, net, terminal_list[a][1], terminal_list[b][1], penalty, limit)
+                if route is None:
+                    break
+                start, end, path = route
+                payloads = frozenset(path_payloads(path)) | start.payloads | end.payloads
+                for payload in payloads:
+                    penalty[payload] = penalty.get(payload, 0) + 4 * model.grid.x_pitch
+                if payloads in seen:
+                    continue
+                seen.add(payloads)
+                found.append(Candidate(net, len(connections) - 1, payloads, len(path)))
+            if not any(candidate.connection == len(connections) - 1 for candidate in found):
+                raise RouteMiss(f"{net}: the maze router found no route for {connections[-1][1]}")
+    return found, connections
+
+
+def route(rules, placement, rlimit=None, drop=()):
+    """Route one placed cell; returns the Result and, when closed, the chosen payloads by net."""
+    model = Model(rules, placement)
+    model.build_sites()
+    result = Result(placement.name, False, variant=placement.variant, sites=placement.sites)
+    router = rules.router
+    limit = rlimit if rlimit is not None else router.rlimit
+    if not 0 < limit < 2 ** 32:
+        raise RouteMiss(f"resource limit {limit} is outside 1 to 2^32 - 1")
+
+    nets = terminals(model)
+    found, connections = candidates(model, nets, router.candidates, router.maze_limit)
+    result.connections = len(connections)
+    result.candidates = len(found)
+
+    solver = z3.Solver()
+    solver.set("random_seed", router.seed)
+    solver.set("rlimit", limit)
+    clauses = []
+    choose = [z3.Bool(f"c{k}") for k in range(len(found))]
+
+    def clause(literals, rule):
+        clauses.append(z3.Or(literals) if len(literals) > 1 else literals[0])
+        result.patterns[rule] = result.patterns.get(rule, 0) + 1
+
+    # Choose exactly one candidate for each connection
+    for index in range(len(connections)):
+        members = [choose[k] for k, candidate in enumerate(found) if candidate.connection == index]
+        clause(members, "one route")
+        for a, b in itertools.combinations(members, 2):
+            clause([z3.Not(a), z3.Not(b)], "one route")
+
+    # Tie each payload of a net to the candidates that use it
+    owners = {}
+    for k, candidate in enumerate(found):
+        for payload in candidate.payloads:
+            owners.setdefault((payload, candidate.net), []).append(k)
+    used = {key: z3.Bool(f"u_{key[0][0]}_{key[0][1]}_{key[0][2]}_{key[1]}") for key in owners}
+    for key, members in owners.items():
+        clause([z3.Not(used[key])] + [choose[k] for k in members], "payload")
+        for k in members:
+            clause([z3.Not(choose[k]), used[key]], "payload")
+
+    # Forbid illegal patterns between payloads
+    by_payload = {}
+    for payload, net in owners:
+        by_payload.setdefault(payload, []).append(net)
+    grid = model.grid
+    for (payload, net) in sorted(owners):
+        layer, box = grid.rect(payload)
+        for other in model.halo(payload):
+            for other_net in by_payload.get(other, ()):
+                if (other, other_net) <= (payload, net):
+                    continue
+                rule = model.rule_of[layer]
+                if rule in drop:
+                    continue
+                if other_net != net:
+                    clause([z3.Not(used[(payload, net)]), z3.Not(used[(other, other_net)])], rule)
+                elif layer in ("licon", "mcon") and other != payload:
+                    clause([z3.Not(used[(payload, net)]), z3.Not(used[(other, other_net)])], rule)
+
+    # Keep li.5 at every licon
+    for (payload, net) in owners:
+        if payload[0] in ("licon", "pc") and "li.5" not in drop:
+            _, i, j = payload
+
+            def have(key):
+                return used.get((key, net), z3.BoolVal(False))
+            across = z3.And(have(("lih", i - 1, j)), have(("lih", i, j)))
+            along = z3.And(have(("liv", i, j - 1)), have(("liv", i, j)))
+            clause([z3.Not(used[(payload, net)]), across, along], "li.5")
+
+    # Keep split poly pieces apart and in order
+    separation = 2 * grid.via_half + 2 * nm(rules.rule("licon.8")) + nm(rules.rule("poly.2"))
+    separation = max(separation, 2 * grid.via_half + 2 * nm(rules.device.npc_grow) + nm(rules.rule("npc.2")))
+    for lower_gate, upper_gate in itertools.product(placement.gates, placement.gates):
+        if lower_gate.kind != "n" or upper_gate.kind != "p" or lower_gate.x != upper_gate.x:
+            continue
+        lows = [key for key in used if key[0][0] == "pc" and key[1] == lower_gate.net]
+        highs = [key for key in used if key[0][0] == "pc" and key[1] == upper_gate.net]
+        for low, high in itertools.product(lows, highs):
+            if grid.y(high[0][2]) - grid.y(low[0][2]) < separation:
+                clause([z3.Not(used[low]), z3.Not(used[high])], "poly.2")
+
+    # Prune candidate pairs that clash before solving
+    halos = [set().union(*(model.halo(payload) for payload in candidate.payloads)) for candidate in found]
+    for a, b in itertools.combinations(range(len(found)), 2):
+        if found[a].net != found[b].net and found[a].payloads & halos[b]:
+            clause([z3.Not(choose[a]), z3.Not(choose[b])], "pair conflict")
+            result.pruned += 1
+
+    solver.add(clauses)
+    result.variables = len(choose) + len(used)
+    result.clauses = len(clauses)
+    verdict = solver.check()
+    statistics = solver.statistics()
+    keys = statistics.keys()
+    result.rlimit = int(statistics.get_key_value("rlimit count")) if "rlimit count" in keys else 0
+    if verdict == z3.unsat:
+        result.reason = "unsat"
+        return result, None
+    if verdict != z3.sat:
+        result.reason = f"unknown ({solver.reason_unknown()})"
+        return result, None
+    model_values = solver.model()
+    chosen = {}
+    for k, candidate in enumerate(found):
+        if z3.is_true(model_values.eval(choose[k], model_completion=True)):
+            chosen.setdefault(candidate.net, set()).update(candidate.payloads)
+            result.chosen.append(k)
+    result.closed = True
+    return result, chosen
