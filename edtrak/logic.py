@@ -37,12 +37,16 @@ def draw(rules, placement, chosen, directions):
                 layout.add(LAYERS[layer], *box, net)
 
     # Fill gaps between shapes of one net, which a path's corners can leave under the spacing
+    fixed = router.Model(rules, placement).fixed
     for net, payloads in sorted(chosen.items()):
         shapes = {}
         for payload in payloads:
             layer, box = grid.rect(payload)
             if layer in ("li1", "met1"):
                 shapes.setdefault(layer, []).append(box)
+        for layer, box, fixed_net in fixed:
+            if fixed_net == net and layer in shapes:
+                shapes[layer].append(box)
         for layer, boxes in shapes.items():
             spacing = nm(rules.rule("li.3" if layer == "li1" else "met1.2"))
             for a, b in itertools.combinations(sorted(boxes), 2):
@@ -84,7 +88,7 @@ def generate(rules, name, cdl):
     """Place and route a logic cell, trying each placement in order; returns (layout, result)."""
     ports, devices = parse_cdl(cdl, name)
     directions = pin_directions(cdl)
-    misses = []
+    misses, last = [], router.Result(name, False)
     for placement in variants(rules, name, ports, devices):
         try:
             result, chosen = router.route(rules, placement)
@@ -95,7 +99,6 @@ def generate(rules, name, cdl):
             return draw(rules, placement, chosen, directions), result
         misses.append(f"{placement.variant}: {result.reason}")
         last = result
-    last = locals().get("last") or router.Result(name, False)
     last.reason = "; ".join(misses)
     return None, last
 

@@ -455,11 +455,13 @@ def route(rules, placement, rlimit=None, drop=()):
     result.connections = len(connections)
     result.candidates = len(found)
 
-    solver = z3.Solver()
+    # Give each cell its own context, so that z3's resource count starts at zero
+    context = z3.Context()
+    solver = z3.Solver(ctx=context)
     solver.set("random_seed", router.seed)
     solver.set("rlimit", limit)
     clauses = []
-    choose = [z3.Bool(f"c{k}") for k in range(len(found))]
+    choose = [z3.Bool(f"c{k}", context) for k in range(len(found))]
 
     def clause(literals, rule):
         clauses.append(z3.Or(literals) if len(literals) > 1 else literals[0])
@@ -475,9 +477,9 @@ def route(rules, placement, rlimit=None, drop=()):
     # Tie each payload of a net to the candidates that use it
     owners = {}
     for k, candidate in enumerate(found):
-        for payload in candidate.payloads:
+        for payload in sorted(candidate.payloads):
             owners.setdefault((payload, candidate.net), []).append(k)
-    used = {key: z3.Bool(f"u_{key[0][0]}_{key[0][1]}_{key[0][2]}_{key[1]}") for key in owners}
+    used = {key: z3.Bool(f"u_{key[0][0]}_{key[0][1]}_{key[0][2]}_{key[1]}", context) for key in owners}
     for key, members in owners.items():
         clause([z3.Not(used[key])] + [choose[k] for k in members], "payload")
         for k in members:
@@ -490,7 +492,7 @@ def route(rules, placement, rlimit=None, drop=()):
     grid = model.grid
     for (payload, net) in sorted(owners):
         layer, box = grid.rect(payload)
-        for other in model.halo(payload):
+        for other in sorted(model.halo(payload)):
             for other_net in by_payload.get(other, ()):
                 if (other, other_net) <= (payload, net):
                     continue
@@ -503,12 +505,12 @@ def route(rules, placement, rlimit=None, drop=()):
                     clause([z3.Not(used[(payload, net)]), z3.Not(used[(other, other_net)])], rule)
 
     # Keep li.5 at every licon
-    for (payload, net) in owners:
+    for (payload, net) in sorted(owners):
         if payload[0] in ("licon", "pc") and "li.5" not in drop:
             _, i, j = payload
 
             def have(key):
-                return used.get((key, net), z3.BoolVal(False))
+                return used.get((key, net), z3.BoolVal(False, context))
             across = z3.And(have(("lih", i - 1, j)), have(("lih", i, j)))
             along = z3.And(have(("liv", i, j - 1)), have(("liv", i, j)))
             clause([z3.Not(used[(payload, net)]), across, along], "li.5")
@@ -519,8 +521,8 @@ def route(rules, placement, rlimit=None, drop=()):
     for lower_gate, upper_gate in itertools.product(placement.gates, placement.gates):
         if lower_gate.kind != "n" or upper_gate.kind != "p" or lower_gate.x != upper_gate.x:
             continue
-        lows = [key for key in used if key[0][0] == "pc" and key[1] == lower_gate.net]
-        highs = [key for key in used if key[0][0] == "pc" and key[1] == upper_gate.net]
+        lows = [key for key in sorted(used) if key[0][0] == "pc" and key[1] == lower_gate.net]
+        highs = [key for key in sorted(used) if key[0][0] == "pc" and key[1] == upper_gate.net]
         for low, high in itertools.product(lows, highs):
             if grid.y(high[0][2]) - grid.y(low[0][2]) < separation:
                 clause([z3.Not(used[low]), z3.Not(used[high])], "poly.2")

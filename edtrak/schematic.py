@@ -146,9 +146,9 @@ def render(name, root=ROOT, rules=None, drives=None):
         raise SchematicError(f"cells/{source}: {error.message}") from None
 
 
-def write(name, root=ROOT, rules=None, drives=None):
+def write(name, root=ROOT, rules=None, drives=None, out=None):
     text = render(name, root, rules, drives)
-    path = Path(root) / "views" / "sch" / f"{name}.sch"
+    path = Path(out or Path(root) / "views") / "sch" / f"{name}.sch"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
@@ -180,10 +180,11 @@ def _check(name, schematic, netlist, log):
         raise SchematicError(f"{name}: netlist has {len(elements)} devices, the schematic {devices} (log: {log})")
 
 
-def netlist(name, root=ROOT):
+def netlist(name, root=ROOT, out=None):
     root = Path(root).resolve()
-    schematic = root / "views" / "sch" / f"{name}.sch"
-    cdl = root / "views" / "cdl" / f"{name}.cdl"
+    out = Path(out or root / "views").resolve()
+    schematic = out / "sch" / f"{name}.sch"
+    cdl = out / "cdl" / f"{name}.cdl"
     log = root / "build" / "xschem" / f"{name}.log"
 
     # Remove the old netlist so that a failed run leaves none
@@ -221,10 +222,10 @@ def netlist(name, root=ROOT):
             raise SchematicError(f"{name}: xschem wrote no netlist (log: {log})")
         lines = output.read_text().splitlines(keepends=True)
 
-    # Make the schematic path relative to the root
+    # Name the schematic by its place among the committed views, wherever it was built
     if not lines or not lines[0].startswith("** sch_path: "):
         raise SchematicError(f"{name}: netlist does not begin with a sch_path line (log: {log})")
-    lines[0] = f"** sch_path: {schematic.relative_to(root).as_posix()}\n"
+    lines[0] = f"** sch_path: views/sch/{name}.sch\n"
     netlist_text = "".join(lines)
     _check(name, text, netlist_text, log)
 
@@ -236,12 +237,12 @@ def netlist(name, root=ROOT):
     return cdl
 
 
-def build(names, root=ROOT):
+def build(names, root=ROOT, out=None):
     root = Path(root)
     for name in names:
-        schematic = write(name, root)
-        cdl = netlist(name, root)
-        print(f"{name}: {schematic.relative_to(root)} -> {cdl.relative_to(root.resolve())}", flush=True)
+        schematic = write(name, root, out=out)
+        cdl = netlist(name, root, out=out)
+        print(f"{name}: {schematic} -> {cdl}", flush=True)
 
 
 def main(argv=None):

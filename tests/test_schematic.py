@@ -15,8 +15,11 @@ from edtrak.schematic import SchematicError
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ("__init__.py", "drives.py", "rules.py", "rules.toml", "schematic.py")
 
-pytestmark = pytest.mark.skipif(shutil.which("xschem") is None or not os.environ.get("PDK_ROOT"),
-                                reason="xschem and PDK_ROOT are needed")
+
+
+def test_tools_present():
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
 
 
 def copy_project(root):

@@ -1,0 +1,7 @@
+"""Command line"""
+
+import sys
+
+from .build import main
+
+sys.exit(main())

@@ -1,0 +1,154 @@
+"""Router tests"""
+
+import dataclasses
+
+import pytest
+
+from edtrak import place, router, rules
+
+RULES = rules.load()
+INVERTER = """.subckt inv A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.75 nf=1 m=1
+XMP Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1.5 nf=1 m=1
+.ends
+"""
+TIE = """.subckt tie HI LO VGND VNB VPB VPWR
+XMP HI LO VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.5 nf=1 m=1
+XMN LO HI VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.5 nf=1 m=1
+.ends
+"""
+
+
+def placements(tmp_path, text, name):
+    path = tmp_path / f"{name}.cdl"
+    path.write_text(text)
+    ports, devices = place.parse_cdl(path, name)
+    return place.variants(RULES, name, ports, devices)
+
+
+@pytest.fixture
+def inverter(tmp_path):
+    return placements(tmp_path, INVERTER, "inv")[0]
+
+
+@pytest.fixture
+def model(inverter):
+    built = router.Model(RULES, inverter)
+    built.build_sites()
+    return built
+
+
+# Rail keep-out: li1 at j = 2 reaches 0.285 um from the VGND edge line, at j = 3 0.47 um
+@pytest.mark.parametrize("j, legal", [(2, False), (3, True)])
+def test_rail_keepout_on_li1(model, j, legal):
+    assert model.allowed(("li", 5, j), "Y") is legal
+    assert model.allowed(("li", 5, j), "VGND")
+
+
+@pytest.mark.parametrize("j, legal", [(21, True), (22, False)])
+def test_rail_keepout_under_vpwr(model, j, legal):
+    assert model.allowed(("li", 5, j), "Y") is legal
+
+
+# mcon on track 0 lies under the rail; track 1 is the first free one
+@pytest.mark.parametrize("j, legal", [(1, False), (3, True)])
+def test_rail_keepout_on_mcon(model, j, legal):
+    assert model.allowed(("mcon", 5, j), "A") is legal
+
+
+# Side keep-out: no li1 on the outermost x line, no mcon pad within 0.215 um of a side
+@pytest.mark.parametrize("i, legal", [(0, False), (1, True)])
+def test_side_keepout_on_li1(model, i, legal):
+    assert model.allowed(("li", i, 9), "A") is legal
+
+
+def test_side_keepout_on_li1_right(model):
+    last = model.grid.nx - 1
+    assert not model.allowed(("li", last, 9), "A")
+    assert model.allowed(("li", last - 1, 9), "A")
+    assert not model.allowed(("lih", last - 1, 9), "A")
+
+
+@pytest.mark.parametrize("i, legal", [(2, False), (3, True)])
+def test_side_keepout_on_pads(model, i, legal):
+    assert model.allowed(("mcon", i, 9), "A") is legal
+    assert model.allowed(("m1", i, 9), "A") is legal
+
+
+# Spacing: one 5 nm step under li.3 is a pattern, exactly li.3 is not
+def test_spacing_just_under_the_rule_is_illegal():
+    spacing = 170
+    assert router.near((0, 0, 170, 170), (335, 0, 505, 170), spacing)
+    assert not router.near((0, 0, 170, 170), (340, 0, 510, 170), spacing)
+    assert router.near((0, 0, 170, 170), (0, 335, 170, 505), spacing)
+    assert not router.near((0, 0, 170, 170), (0, 340, 170, 510), spacing)
+
+
+def test_spacing_pattern_on_the_grid(model):
+    halo = model.halo(("li", 4, 10))
+    assert ("li", 6, 10) in halo
+    assert ("li", 7, 10) not in halo
+    assert ("li", 4, 11) in halo
+    assert ("li", 4, 12) not in halo
+
+
+def test_licon_too_close_to_a_gate_is_rejected(inverter):
+    # A contact column 390 nm from the gate centre keeps licon.11 exactly, 385 nm breaks it by one grid step
+    for shift, legal in ((0, True), (-5, False)):
+        moved = dataclasses.replace(inverter, gates=[dataclasses.replace(gate, x=690 + shift) for gate in inverter.gates])
+        built = router.Model(RULES, moved)
+        built.build_sites()
+        assert (("licon", 2, 3) in built.sites) is legal
+        flagged = [pattern for pattern in built.patterns if pattern.text.startswith("licon at (300, 555)")]
+        assert [pattern.rule for pattern in flagged] == ([] if legal else ["licon.11"])
+
+
+def test_poly_contact_window(model):
+    gate = model.placement.gates[0]
+    rows = sorted({payload[2] for payload in model.sites if payload[0] == "pc"})
+    assert model.grid.y(rows[0]) >= gate.contact_low
+    assert model.grid.y(rows[-1]) <= gate.contact_high
+    assert model.grid.y(rows[0] - 1) < gate.contact_low
+
+
+def test_inverter_closes(inverter):
+    result, chosen = router.route(RULES, inverter)
+    assert result.closed, result.reason
+    assert set(chosen) == {"A", "Y", "VGND", "VPWR"}
+    assert result.variables > 0 and result.clauses > 0 and result.rlimit > 0
+
+
+def test_route_is_the_same_twice(inverter):
+    first, second = router.route(RULES, inverter), router.route(RULES, inverter)
+    assert first[1] == second[1]
+    assert first[0].rlimit == second[0].rlimit
+
+
+def test_exhausted_resource_limit_is_a_miss(inverter):
+    result, chosen = router.route(RULES, inverter, rlimit=1)
+    assert not result.closed and chosen is None
+    assert result.reason.startswith("unknown")
+
+
+def test_limit_past_z3s_range_is_refused(inverter):
+    with pytest.raises(router.RouteMiss, match="resource limit"):
+        router.route(RULES, inverter, rlimit=2 ** 32)
+
+
+def test_unsat_model_is_a_miss(tmp_path):
+    # Squeeze both tie gate windows onto one row, where the split poly pieces cannot both have a contact
+    tie = placements(tmp_path, TIE, "tie")[1]
+    row = tie.gates[0].contact_low + 185 * 4 - (tie.gates[0].contact_low % 185)
+    squeezed = dataclasses.replace(tie, gates=[dataclasses.replace(gate, contact_low=row, contact_high=row)
+                                               for gate in tie.gates])
+    result, chosen = router.route(RULES, squeezed)
+    assert not result.closed and chosen is None
+    assert result.reason == "unsat"
+
+
+def test_terminal_with_no_access_is_a_miss(inverter):
+    # A drain strip too narrow for any licon site
+    narrow = dataclasses.replace(inverter, diffusions=[dataclasses.replace(inverter.diffusions[0], y1=400),
+                                                       inverter.diffusions[1]])
+    with pytest.raises(router.RouteMiss, match="no legal access"):
+        router.route(RULES, narrow)

@@ -1,0 +1,52 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1260 2184 1356 2196
+rect -1296 -914 1392 2184
+rect -1260 -1308 1356 -914
+<< nwell >>
+rect -36 346 132 924
+<< pwell >>
+rect 0 48 34 82
+<< locali >>
+rect 0 905 96 922
+rect 0 871 31 905
+rect 65 871 96 905
+rect 0 854 96 871
+rect 0 17 96 34
+rect 0 -17 31 17
+rect 65 -17 96 17
+rect 0 -34 96 -17
+<< viali >>
+rect 31 871 65 905
+rect 31 -17 65 17
+<< metal1 >>
+rect 0 905 96 936
+rect 0 871 31 905
+rect 65 871 96 905
+rect 0 840 96 871
+rect 0 17 96 48
+rect 0 -17 31 17
+rect 65 -17 96 17
+rect 0 -48 96 -17
+<< labels >>
+flabel metal1 0 -48 96 48 0 FreeSans 320 0 0 0 VGND
+port 1 nsew ground bidirectional
+flabel pwell 0 48 34 82 0 FreeSans 320 0 0 0 VNB
+port 2 nsew ground bidirectional
+flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel metal1 0 840 96 936 0 FreeSans 320 0 0 0 VPWR
+port 4 nsew power bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 96 888
+string LEFclass CORE SPACER
+string LEFsite edtrak_hv
+string LEFsymmetry X Y
+string MASKHINTS_HVI -36 0 132 924
+string MASKHINTS_HVNTM 0 0 96 285
+string MASKHINTS_NSDM 0 0 96 273
+string MASKHINTS_PSDM 0 416 96 888
+<< end >>

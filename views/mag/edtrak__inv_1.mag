@@ -1,0 +1,118 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1260 2184 1548 2196
+rect -1296 -914 1584 2184
+rect -1260 -1308 1548 -914
+<< nwell >>
+rect -36 346 324 924
+<< pwell >>
+rect 0 48 34 82
+<< mvnmos >>
+rect 94 48 194 198
+<< mvpmos >>
+rect 94 541 194 841
+<< mvndiff >>
+rect 31 165 94 198
+rect 31 131 43 165
+rect 77 131 94 165
+rect 31 48 94 131
+rect 194 165 257 198
+rect 194 131 211 165
+rect 245 131 257 165
+rect 194 48 257 131
+<< mvpdiff >>
+rect 31 831 94 841
+rect 31 797 43 831
+rect 77 797 94 831
+rect 31 541 94 797
+rect 194 609 257 841
+rect 194 575 211 609
+rect 245 575 257 609
+rect 194 541 257 575
+<< mvndiffc >>
+rect 43 131 77 165
+rect 211 131 245 165
+<< mvpdiffc >>
+rect 43 797 77 831
+rect 211 575 245 609
+<< poly >>
+rect 94 841 194 867
+rect 94 387 194 541
+rect 94 353 115 387
+rect 149 353 194 387
+rect 94 198 194 353
+rect 94 22 194 48
+<< polycont >>
+rect 115 353 149 387
+<< locali >>
+rect 0 905 288 922
+rect 0 871 31 905
+rect 65 871 127 905
+rect 161 871 223 905
+rect 257 871 288 905
+rect 0 854 288 871
+rect 19 831 101 854
+rect 19 797 43 831
+rect 77 797 101 831
+rect 211 609 245 646
+rect 115 387 149 424
+rect 115 316 149 353
+rect 211 165 245 575
+rect 19 131 43 165
+rect 77 131 149 165
+rect 187 131 211 165
+rect 245 131 269 165
+rect 101 128 149 131
+rect 115 34 149 128
+rect 0 17 288 34
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 288 17
+rect 0 -34 288 -17
+<< viali >>
+rect 31 871 65 905
+rect 127 871 161 905
+rect 223 871 257 905
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+<< metal1 >>
+rect 0 905 288 936
+rect 0 871 31 905
+rect 65 871 127 905
+rect 161 871 223 905
+rect 257 871 288 905
+rect 0 840 288 871
+rect 0 17 288 48
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 288 17
+rect 0 -48 288 -17
+<< labels >>
+flabel locali 115 353 149 387 0 FreeSans 320 0 0 0 A
+port 1 nsew signal input
+flabel metal1 0 -48 288 48 0 FreeSans 320 0 0 0 VGND
+port 2 nsew ground bidirectional
+flabel pwell 0 48 34 82 0 FreeSans 320 0 0 0 VNB
+port 3 nsew ground bidirectional
+flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
+port 4 nsew power bidirectional
+flabel metal1 0 840 288 936 0 FreeSans 320 0 0 0 VPWR
+port 5 nsew power bidirectional
+flabel locali 211 168 245 202 0 FreeSans 320 0 0 0 Y
+port 6 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 288 888
+string LEFclass CORE
+string LEFsite edtrak_hv
+string LEFsymmetry X Y
+string MASKHINTS_HVI -36 0 324 924
+string MASKHINTS_HVNTM 0 0 288 285
+string MASKHINTS_NSDM 0 0 288 273
+string MASKHINTS_PSDM 0 416 288 888
+<< end >>
