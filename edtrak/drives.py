@@ -37,10 +37,11 @@ def split(rules, wn, wp):
     if wn <= 0 or wp <= 0:
         raise DriveError(f"widths must be positive (Wn {wn}, Wp {wp})")
     count = max(math.ceil(round(wn / device.max_finger_n, 9)), math.ceil(round(wp / device.max_finger_p, 9)))
-    floor = device.min_finger
-    # Widths are on the 5 nm grid of the layout
-    finger_n = max(floor, math.ceil(round(wn / count / 0.005, 6)) * 0.005)
-    finger_p = max(floor, math.ceil(round(wp / count / 0.005, 6)) * 0.005)
+    floor, step = device.min_finger, rules.template.manufacturing_grid
+
+    # Round each finger up onto the manufacturing grid
+    finger_n = max(floor, math.ceil(round(wn / count / step, 6)) * step)
+    finger_p = max(floor, math.ceil(round(wp / count / step, 6)) * step)
     return Fingers(count, round(finger_n, 3), round(finger_p, 3))
 
 

@@ -11,7 +11,6 @@ from .template import nm
 LI1 = ("li", "lih", "liv")
 MET1 = ("m1", "m1h")
 VIAS = ("licon", "pc", "mcon")
-RAILS = ("VGND", "VPWR")
 
 
 class RouteMiss(Exception):
@@ -147,7 +146,7 @@ class Model:
         width, height = grid.width, grid.height
         half_rail, half_strip = nm(rules.rails.width) // 2, nm(rules.rails.li_half_height)
         shapes = []
-        for edge, net in ((0, "VGND"), (height, "VPWR")):
+        for edge, net in zip((0, height), rules.rails.names):
             shapes.append(("met1", (0, edge - half_rail, width, edge + half_rail), net))
             shapes.append(("li1", (0, edge - half_strip, width, edge + half_strip), net))
             for x in range(nm(rules.rails.contact_offset), width, nm(rules.rails.contact_pitch)):
@@ -169,7 +168,7 @@ class Model:
 
         # Keep other nets off the rails
         keepout = nm(rules.rails.keepout)
-        if net not in RAILS and layer in ("li1", "mcon"):
+        if net not in rules.rails.names and layer in ("li1", "mcon"):
             if box[1] < keepout or box[3] > grid.height - keepout:
                 return "rail keep-out"
 
@@ -318,7 +317,7 @@ def terminals(model):
                     and model.allowed(payload, gate.net):
                 options += stubs(model, ("li", payload[1], payload[2]), gate.net, payload)
         nets.setdefault(gate.net, []).append((f"{gate.kind} gate at x {gate.x} nm", options))
-    for net, row in (("VGND", 1), ("VPWR", grid.ny - 2)):
+    for net, row in zip(model.rules.rails.names, (1, grid.ny - 2)):
         if net in nets:
             options = [Access(("li", i, row), frozenset()) for i in range(grid.nx) if model.allowed(("li", i, row), net)]
             nets[net].append((f"{net} rail", options))
@@ -533,6 +532,12 @@ def route(rules, placement, rlimit=None, drop=()):
         if found[a].net != found[b].net and found[a].payloads & halos[b]:
             clause([z3.Not(choose[a]), z3.Not(choose[b])], "pair conflict")
             result.pruned += 1
+
+    # Count the single-payload patterns that removed grid points
+    for reason in model.forbidden.values():
+        if reason:
+            key = reason.split(" to ")[0]
+            result.patterns[key] = result.patterns.get(key, 0) + 1
 
     solver.add(clauses)
     result.variables = len(choose) + len(used)

@@ -8,7 +8,7 @@ TABLE = Path(__file__).with_name("rules.toml")
 
 # Required keys and their kinds
 REQUIRED = {
-    "template": {"site": str, "site_width": float, "row_height": float, "tracks": int, "symmetry": str,
+    "template": {"site": str, "site_width": float, "manufacturing_grid": float, "row_height": float, "tracks": int, "symmetry": str,
                  "kit": str, "magic_tech": str, "library": str},
     "rails": {"names": list, "width": float, "li_half_height": float, "contact_pitch": float,
               "contact_offset": float, "keepout": float},
