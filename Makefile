@@ -3,13 +3,16 @@
 PYTHON ?= python3
 CELLS ?=
 
-.PHONY: library views signoff test clean
+.PHONY: library views periphery signoff test clean
 
 library:
 	$(PYTHON) -m edtrak build $(CELLS)
 
 views:
 	$(PYTHON) -m edtrak build --out views --reports reports $(CELLS)
+
+periphery: library
+	$(PYTHON) -m edtrak.periphery
 
 signoff: library
 	signoff run signoff/central.toml

@@ -7,7 +7,9 @@ concrete failing cases through it, most of them with a small Magic, KLayout,
 xschem, ngspice or OpenROAD run, and the plan was changed as each fix below
 says. Rows R1 to R13 come from the plan's design review. Rows S1 to S4 are
 cases 1 to 4 of the second review of the plan, which were found by reading the
-plan and the specification without simulation and were not graded.
+plan and the specification without simulation and were not graded. Rows T1 to
+T5 were found while the first cells were built, and rows T2 to T4 by a review
+of the changed tap cell, held in the same way as the first review.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -109,10 +111,10 @@ marked pending stands as a row on the pending list until it is built.
      - A one-site tap cell cannot keep its p tap 0.37 um from a neighbour's n
        diffusion (diff/tap.15b) and leave an HVNTM opening of 0.70 um round it.
      - High
-     - tap_1 is two sites wide, with its p tap 0.13 um or more above the VGND
-       edge and 0.195 um in from each side.
-     - Signoff ``drc`` and ``abutment``. The random-context study is pending.
-     - Fixed
+     - The plan's two-site tap was replaced by the five-site tap of row T1.
+     - Signoff ``drc`` and ``abutment`` on ``signoff/central.toml``. The
+       random-context study is pending.
+     - Fixed, amended by T1
    * - R10
      - li1 on the x = 0.06 um line crosses the cell side, and a met1 pad on
        the x = 0.18 um line ends 0.07 um from its mirrored neighbour's pad
@@ -158,11 +160,16 @@ marked pending stands as a row on the pending list until it is built.
        no input or arc, so a HI at a middle level at ff, -40 C, 5.5 V or
        ss, -40 C, 3.0 V would pass every row.
      - Not graded
-     - A project bench applies every input state to each extracted cell at
-       all eight corners, the tie cell from power-up, and checks the output
-       levels against the truth table.
-     - The bench is not built yet and is pending.
-     - Open
+     - The tie cell has a power-up bench (``benches/tie_powerup.sp``) with
+       the rows tie_high (HI at least 0.9 of VDD) and tie_low (LO within 0.1
+       of VDD of ground). A bench that applies every input state to each
+       extracted logic cell, at all eight corners, is still to come with the
+       full matrix.
+     - ``signoff run signoff/central.toml`` runs the tie bench at the four CI
+       corners, and the planted fault ``tests/faults/tie_diode_pullup.patch``
+       (a diode-connected pull-up, HI 0.83 of VDD at tt_025C_3v30) must fail
+       tie_high. The matrix corners are pending.
+     - Open in part
    * - S2
      - Transients stop at 80% of the output swing but also give the internal
        energy. For a rising output at 5.0 V into 100 fF the load has had
@@ -196,3 +203,75 @@ marked pending stands as a row on the pending list until it is built.
        apart, in the router and in the recount.
      - Pin access and the recount are not built yet and are pending.
      - Open
+   * - T1
+     - With the two-site tap, whose p tap lay 0.14 um above the VGND edge,
+       the pockets that the taps cut into the NSDM, PSDM and HVNTM bands
+       reached the rails. Taps in mirrored rows one or two sites apart then
+       left Z-shaped gaps across the shared rail, and fill_1 between two taps
+       left a 0.48 um finger of HVNTM. Signoff's ``abutment`` run reported
+       hvntm.1, hvntm.2, nsdm.1 and psdm.1 from the KLayout deck and hvntm.1
+       from Magic.
+     - High
+     - tap_1 is five sites wide. Its p tap (y 0.885 to 1.295 um) and n tap
+       (y 3.525 to 3.935 um) sit 0.885 um in from each side, each in a pocket
+       of its band, so that every band stays whole along both rails and the
+       walls beside a pocket are at least 0.70 um (HVNTM) and 0.38 um (NSDM,
+       PSDM) wide. Logic-cell end contacts now have 0.06 um of diffusion
+       beyond them (licon.5c), which puts diffusion 0.155 um from the side.
+     - Signoff ``drc`` and ``abutment``. ``python3 -m edtrak.periphery`` on
+       the standard rows of ``edtrak/rows.py`` (taps in mirrored rows at
+       offsets of 0 to 6 sites, a tap on each side of fill_1, logic cells at
+       row ends), run by ``make test``.
+     - Fixed
+   * - T2
+     - The tap's HVNTM band covered its p tap (hvntm.6a). Magic adds the
+       HVNTM mask hint after it has cleared the band from p taps, so the
+       pocket that the design relied on was never cut. Neither the kit's
+       KLayout deck nor Magic checks hvntm.6a, so both passed it.
+     - High
+     - The tap draws HVNTM as a U that keeps 0.185 um from its p tap
+       (``tap.hvntm_clearance``). The project's own deck
+       ``edtrak/periphery.drc`` checks hvntm.3, hvntm.5, hvntm.6a, hvntm.10
+       and the implant enclosure of taps.
+     - ``tests/test_periphery.py`` (HVNTM 0.180 and 0.185 um from a p tap,
+       and overlapping it) and the ``periphery`` stage of ``make test`` on
+       every cell and the standard rows.
+     - Fixed
+   * - T3
+     - Magic grows HVNTM 0.185 um round n diffusion that ends 0.155 um from
+       the side, so it stood 0.03 um past the side of a logic cell. Where a
+       row ends in a logic cell, two such bumps in mirrored rows left a gap
+       of 0.11 um or 0.055 um (hvntm.2 asks 0.70 um). Signoff's rows always
+       end in taps and did not show it.
+     - Medium
+     - The HVNTM band runs 0.18 um past each side of every row cell
+       (``implants.side_overhang``), as HVI does.
+     - ``tests/test_rows.py`` runs the kit's KLayout deck on three mirrored
+       rows that start with inv_1. With ``side_overhang`` set to 0 the same
+       assembly gave one hvntm.2 error. The block's ``routed`` check is
+       pending.
+     - Fixed
+   * - T4
+     - A tap pitch of 28 um, staggered on alternate rows, leaves the outer
+       rail of a block's first and last rows with that row's own taps only.
+       On a six-row, 60 um block a cell ending at the block edge lay 15.36 um
+       from its nearest tap, over the 15 um of the kit's tap distance.
+     - Low
+     - None yet, because the platform is not built. OpenROAD's ``tapcell
+       -distance 14`` tightens the edge rows to a 12 um pitch, which gave
+       12.96 um in the review.
+     - The ``tapcell.tcl`` of the platform and signoff ``routed``, both
+       pending.
+     - Open
+   * - T5
+     - On the 0.185 um y grid a drain finger under 0.445 um has no licon
+       site that keeps licon.5c and also keeps its li1 0.36 um from the rail
+       edge. tie_1 at 0.42 um missed in the router with "no legal access".
+     - Medium
+     - tie_1 uses 0.5 um devices. Any finger that carries a signal drain must
+       be at least 0.445 um wide. The router reports a terminal with no legal
+       access as a miss, so a narrower finger cannot pass unseen.
+     - The router list in ``reports/router.md`` and
+       ``tests/test_router.py`` (a drain strip too narrow for any licon site
+       is a miss).
+     - Fixed for tie_1

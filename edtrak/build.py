@@ -93,10 +93,11 @@ def write_report(rules, results, path):
     path.write_text("\n".join(text))
 
 
-def build(names=None, out=None, reports=None, root=ROOT, table_path=None):
+def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=None):
     """Build cells from source into out; returns the router results."""
     root = Path(root)
     out = Path(out or root / "build" / "views")
+    gds = Path(gds or root / "build" / "gds")
     rules = load(table_path)
     table = drive_table.load(root / "cells" / "drives.toml")
     names = names or list(table)
@@ -136,7 +137,7 @@ def build(names=None, out=None, reports=None, root=ROOT, table_path=None):
 
     # Write abstracts and the site
     if built:
-        abstracts(built, out / "mag", out / "lef", root / "build" / "gds", work)
+        abstracts(built, out / "mag", out / "lef", gds, work)
         for name in built:
             check_lef(rules, out / "lef" / f"{name}.lef")
     (out / "lef").mkdir(parents=True, exist_ok=True)

@@ -18,7 +18,7 @@ REQUIRED = {
     "device": {"n_model": str, "p_model": str, "length": float, "ndiff_bottom": float, "pdiff_top": float,
                "max_finger_n": float, "max_finger_p": float, "min_finger": float, "npc_grow": float},
     "wells": {"nwell_edge": float, "nwell_overhang": float},
-    "implants": {"nsdm": list, "hvntm": list, "psdm": list, "hvi": list},
+    "implants": {"nsdm": list, "hvntm": list, "psdm": list, "hvi": list, "side_overhang": float},
     "tap": {"sites": int, "ptap": list, "ntap": list, "inset": float, "hvntm_clearance": float, "pitch": float,
             "stagger": bool},
     "fill": {"sites": list},

@@ -34,9 +34,12 @@ def row_cell(rules, name, sites, kind="CORE"):
     layout.add("nwell", -overhang, nm(rules.wells.nwell_edge), width + overhang, height + overhang, "VPB")
 
     # Draw implant bands and the thick-oxide cover as mask hints
-    for band in ("nsdm", "hvntm", "psdm"):
+    for band in ("nsdm", "psdm"):
         low, high = (nm(value) for value in rules.implants[band])
         layout.hint(band.upper(), 0, low, width, high)
+    side = nm(rules.implants.side_overhang)
+    low, high = (nm(value) for value in rules.implants.hvntm)
+    layout.hint("HVNTM", -side, low, width + side, high)
     low, high = (nm(value) for value in rules.implants.hvi)
     layout.hint("HVI", -overhang, low, width + overhang, high + overhang)
 

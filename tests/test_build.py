@@ -7,7 +7,7 @@ from edtrak import build, rules
 
 def test_inverter_tap_and_fill_build(tmp_path):
     out, reports = tmp_path / "views", tmp_path / "reports"
-    results = build.build(["edtrak__inv_1", "edtrak__tap_1", "edtrak__fill_1"], out, reports)
+    results = build.build(["edtrak__inv_1", "edtrak__tap_1", "edtrak__fill_1"], out, reports, gds=tmp_path / "gds")
     assert [result.closed for result in results] == [True]
     for name in ("edtrak__inv_1", "edtrak__tap_1", "edtrak__fill_1"):
         assert (out / "mag" / f"{name}.mag").is_file()

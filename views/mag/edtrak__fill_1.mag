@@ -46,7 +46,7 @@ string LEFclass CORE SPACER
 string LEFsite edtrak_hv
 string LEFsymmetry X Y
 string MASKHINTS_HVI -36 0 132 924
-string MASKHINTS_HVNTM 0 0 96 285
+string MASKHINTS_HVNTM -36 0 132 285
 string MASKHINTS_NSDM 0 0 96 273
 string MASKHINTS_PSDM 0 416 96 888
 << end >>

@@ -52,7 +52,7 @@ string LEFclass CORE SPACER
 string LEFsite edtrak_hv
 string LEFsymmetry X Y
 string MASKHINTS_HVI -36 0 228 924
-string MASKHINTS_HVNTM 0 0 192 285
+string MASKHINTS_HVNTM -36 0 228 285
 string MASKHINTS_NSDM 0 0 192 273
 string MASKHINTS_PSDM 0 416 192 888
 << end >>

@@ -64,7 +64,7 @@ string LEFclass CORE SPACER
 string LEFsite edtrak_hv
 string LEFsymmetry X Y
 string MASKHINTS_HVI -36 0 420 924
-string MASKHINTS_HVNTM 0 0 384 285
+string MASKHINTS_HVNTM -36 0 420 285
 string MASKHINTS_NSDM 0 0 384 273
 string MASKHINTS_PSDM 0 416 384 888
 << end >>

@@ -88,7 +88,7 @@ string LEFclass CORE SPACER
 string LEFsite edtrak_hv
 string LEFsymmetry X Y
 string MASKHINTS_HVI -36 0 804 924
-string MASKHINTS_HVNTM 0 0 768 285
+string MASKHINTS_HVNTM -36 0 804 285
 string MASKHINTS_NSDM 0 0 768 273
 string MASKHINTS_PSDM 0 416 768 888
 << end >>

@@ -112,7 +112,7 @@ string LEFclass CORE
 string LEFsite edtrak_hv
 string LEFsymmetry X Y
 string MASKHINTS_HVI -36 0 324 924
-string MASKHINTS_HVNTM 0 0 288 285
+string MASKHINTS_HVNTM -36 0 324 285
 string MASKHINTS_NSDM 0 0 288 273
 string MASKHINTS_PSDM 0 416 288 888
 << end >>

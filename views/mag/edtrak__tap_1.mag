@@ -82,7 +82,7 @@ string LEFclass CORE WELLTAP
 string LEFsite edtrak_hv
 string LEFsymmetry X Y
 string MASKHINTS_HVI -36 0 516 924
-string MASKHINTS_HVNTM 0 0 480 285
+string MASKHINTS_HVNTM -36 140 140 285 340 140 516 285 -36 0 516 140
 string MASKHINTS_NSDM 0 152 152 273 328 152 480 273 0 0 480 152
 string MASKHINTS_PSDM 0 812 480 888 0 680 152 812 328 680 480 812 0 416 480 680
 << end >>

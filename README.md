@@ -31,8 +31,8 @@ Every number of the template lives in `edtrak/rules.toml`, and every kit rule th
 | rail contacts | mcon at x = 0.24 + 0.48k um on the edge line |
 | li1 and licon grid | x pitch 0.12 um (offset 0.06 um), y pitch 0.185 um |
 | nwell | one edge at y = 1.73 um, 0.18 um past each side and the top edge |
-| implant bands | NSDM 0 to 1.365 um, HVNTM 0 to 1.425 um, PSDM 2.08 to 4.44 um, drawn as Magic mask hints |
-| tap cell | tap_1, five sites, p tap and n tap each in a pocket of its band |
+| implant bands | NSDM 0 to 1.365 um, HVNTM 0 to 1.425 um (0.18 um past each side), PSDM 2.08 to 4.44 um, drawn as Magic mask hints |
+| tap cell | tap_1, five sites, p tap and n tap 0.885 um in from each side, each in a pocket of its band |
 
 Pins sit on li1 and are reached from the met1 tracks. Taps live in the separate tap cell. Other nets keep 0.36 um of li1 clearance from each rail edge line, and no li1 lies on the outermost x grid line of a cell, so that mirrored and abutted neighbours keep their spacings.
 
@@ -55,7 +55,9 @@ The router prints a row for every logic cell it was asked to route, closed or mi
 
 ## Checking
 
-`make test` runs pytest on the package, builds the cells from source and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
+`make test` runs pytest on the package, builds the cells from source, checks the periphery rules that the kit's KLayout deck leaves out and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
+
+The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites and logic cells at the row ends. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The tie cell also has a power-up bench, `benches/tie_powerup.sp`, that signoff runs at every corner of the configuration.
 
 ## Packages
 
