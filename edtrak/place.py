@@ -56,9 +56,6 @@ class Placement:
     gates: list = field(default_factory=list)
     variant: str = ""
 
-    def contact_nets(self):
-        return [(diffusion, x, net) for diffusion in self.diffusions for x, net in diffusion.columns]
-
 
 def parse_cdl(path, name):
     """Devices and ports of one cell's CDL."""

@@ -324,18 +324,19 @@ def terminals(model):
     return nets
 
 
-def spanning(terminal_list):
+def spanning(grid, terminal_list):
     """Two-terminal connections along a minimum spanning tree of the terminals' centres."""
     def centre(options):
         points = [option.node for option in options] or [("li", 0, 0)]
-        return (sum(point[1] for point in points) / len(points), sum(point[2] for point in points) / len(points))
+        return (sum(grid.x(point[1]) for point in points) / len(points),
+                sum(grid.y(point[2]) for point in points) / len(points))
 
     centres = [centre(options) for _, options in terminal_list]
     inside, edges = {0}, []
     while len(inside) < len(terminal_list):
         best = min(((a, b) for a in inside for b in range(len(terminal_list)) if b not in inside),
-                   key=lambda pair: (abs(centres[pair[0]][0] - centres[pair[1]][0]) * 120
-                                     + abs(centres[pair[0]][1] - centres[pair[1]][1]) * 185, pair))
+                   key=lambda pair: (abs(centres[pair[0]][0] - centres[pair[1]][0])
+                                     + abs(centres[pair[0]][1] - centres[pair[1]][1]), pair))
         inside.add(best[1])
         edges.append(best)
     return edges
@@ -419,7 +420,7 @@ def candidates(model, nets, count, limit):
             for option in terminal_list[0][1][:count]:
                 found.append(Candidate(net, len(connections) - 1, option.payloads, 0))
             continue
-        for a, b in spanning(terminal_list):
+        for a, b in spanning(model.grid, terminal_list):
             connections.append((net, f"{terminal_list[a][0]} to {terminal_list[b][0]}"))
             penalty, seen = {}, set()
             for _ in range(count):

@@ -34,9 +34,6 @@ def tap(rules, name):
     layout.add("mvnsubdiffcont", left, middle, left + contact, middle + contact, "VPWR")
     layout.add("locali", left, middle - li_end, left + contact, height, "VPWR")
 
-    # Leave a pocket in each band round its tap, so that the band stays whole along both rails
-    pocket_left, pocket_right = inset - grow, width - inset + grow
-
     # Draw HVNTM as a U, because Magic adds the hint after it has cleared the p tap
     clearance, side = nm(rules.tap.hvntm_clearance), nm(rules.implants.side_overhang)
     hvntm_high = nm(rules.implants.hvntm[1])
@@ -44,6 +41,9 @@ def tap(rules, name):
     layout.hint("HVNTM", -side, 0, width + side, ptap_low - clearance)
     layout.hint("HVNTM", -side, 0, inset - clearance, hvntm_high)
     layout.hint("HVNTM", width - inset + clearance, 0, width + side, hvntm_high)
+
+    # Leave a pocket in NSDM and PSDM round each tap, so that both bands stay whole along the rails
+    pocket_left, pocket_right = inset - grow, width - inset + grow
     nsdm_high = nm(rules.implants.nsdm[1])
     layout.hints.pop("NSDM")
     layout.hint("NSDM", 0, 0, width, ptap_low - grow)
