@@ -21,7 +21,7 @@ def rcfile():
     return path
 
 
-def run(script, folder, name="magic", timeout=600):
+def run(script, folder, name="magic"):
     """Run one Tcl script in Magic without graphics; returns its output."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -30,13 +30,9 @@ def run(script, folder, name="magic", timeout=600):
     tcl.write_text(script + "\nquit -noprompt\n")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(tcl.resolve())]
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout,
-                              stdin=subprocess.DEVNULL)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise MagicError("magic is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        log.write_text("time-out\n")
-        raise MagicError(f"magic did not finish {tcl} within {timeout} s; see {log}") from None
     log.write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
     if done.returncode != 0:

@@ -57,7 +57,7 @@ def check(gds, top, folder):
                "-rd", f"report={report.resolve()}",
                "-rd", f"hvntm_space={rules.tap.hvntm_clearance}",
                "-rd", f"implant_enclosure={rules.rule('psd.5a')}"]
-    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=1200)
+    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / f"{top}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise PeripheryError(f"the deck failed on {gds} (exit {done.returncode}); see {folder / top}.log")

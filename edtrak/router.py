@@ -545,8 +545,9 @@ def route(rules, placement, rlimit=None, drop=()):
     result.clauses = len(clauses)
     verdict = solver.check()
     statistics = solver.statistics()
-    keys = statistics.keys()
-    result.rlimit = int(statistics.get_key_value("rlimit count")) if "rlimit count" in keys else 0
+    if "rlimit count" not in statistics.keys():
+        raise RouteMiss(f"{placement.name}: z3 reported no resource count")
+    result.rlimit = int(statistics.get_key_value("rlimit count"))
     if verdict == z3.unsat:
         result.reason = "unsat"
         return result, None

@@ -18,7 +18,6 @@ import edtrak.rules
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEM_VERSION = "3.4.5"
 FILE_VERSION = "1.2"
-TIMEOUT = 600
 
 # Fingers of one device go into mult, so every instance has one
 NF = 1
@@ -211,11 +210,9 @@ def netlist(name, root=ROOT, out=None):
                 stream.write(shlex.join(command) + "\n")
                 stream.flush()
                 result = subprocess.run(command, cwd=root, stdin=subprocess.DEVNULL, stdout=stream,
-                                        stderr=subprocess.STDOUT, timeout=TIMEOUT)
+                                        stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise SchematicError("xschem is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise SchematicError(f"{name}: xschem did not finish within {TIMEOUT} s (log: {log})") from None
         if result.returncode != 0:
             raise SchematicError(f"{name}: xschem exited with {result.returncode} (log: {log})")
         if not output.is_file():

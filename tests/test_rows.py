@@ -50,6 +50,6 @@ def test_logic_cell_at_a_row_end_keeps_hvntm_whole(built, tmp_path):
     report = tmp_path / "kit.lyrdb"
     subprocess.run(["klayout", "-b", "-r", str(KIT_DECK), "-rd", f"input={path}", "-rd", f"report={report}",
                     "-rd", "top_cell=rows", "-rd", "feol=1", "-rd", "beol=1"], check=True, capture_output=True,
-                   stdin=subprocess.DEVNULL, timeout=1200)
+                   stdin=subprocess.DEVNULL)
     items = [item.findtext("category") for item in ElementTree.parse(report).getroot().iter("item")]
     assert items == []
