@@ -9,7 +9,9 @@ says. Rows R1 to R13 come from the plan's design review. Rows S1 to S4 are
 cases 1 to 4 of the second review of the plan, which were found by reading the
 plan and the specification without simulation and were not graded. Rows T1 to
 T5 were found while the first cells were built, and rows T2 to T4 by a review
-of the changed tap cell, held in the same way as the first review.
+of the changed tap cell, held in the same way as the first review. Rows L1 to
+L5 come from the review of the first landing, which measured the built cells
+from a clean clone and against the kit's thick-oxide library.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -111,10 +113,11 @@ marked pending stands as a row on the pending list until it is built.
      - A one-site tap cell cannot keep its p tap 0.37 um from a neighbour's n
        diffusion (diff/tap.15b) and leave an HVNTM opening of 0.70 um round it.
      - High
-     - The plan's two-site tap was replaced by the five-site tap of row T1.
+     - The plan's two-site tap was replaced by the five-site tap of row T1,
+       and that by the three-site tap of row L2.
      - Signoff ``drc`` and ``abutment`` on ``signoff/central.toml``. The
        random-context study is pending.
-     - Fixed, amended by T1
+     - Fixed, amended by T1 and L2
    * - R10
      - li1 on the x = 0.06 um line crosses the cell side, and a met1 pad on
        the x = 0.18 um line ends 0.07 um from its mirrored neighbour's pad
@@ -129,9 +132,10 @@ marked pending stands as a row on the pending list until it is built.
      - A 0.23 um x 0.29 um pad has 0.067 um2 against the 0.083 um2 of met1.6,
        so a pin could be credited with a hit point that cannot be used.
      - Low
-     - The pad is 0.23 um x 0.36 um, long side along the track.
+     - The pad is 0.23 um x 0.36 um, long side along the track. Row L1
+       found this still short and made it 0.23 um x 0.365 um.
      - In the rule table. The recount is pending.
-     - Rule in place
+     - Amended by L1
    * - R12
      - Deleting an illegal pattern only removes constraints (licon.2 gains
        nothing at the central widths), so z3 may return the clean layout and
@@ -212,16 +216,17 @@ marked pending stands as a row on the pending list until it is built.
        hvntm.1, hvntm.2, nsdm.1 and psdm.1 from the KLayout deck and hvntm.1
        from Magic.
      - High
-     - tap_1 is five sites wide. Its p tap (y 0.885 to 1.295 um) and n tap
-       (y 3.525 to 3.935 um) sit 0.885 um in from each side, each in a pocket
-       of its band, so that every band stays whole along both rails and the
-       walls beside a pocket are at least 0.70 um (HVNTM) and 0.38 um (NSDM,
-       PSDM) wide. Logic-cell end contacts now have 0.06 um of diffusion
+     - tap_1 was made five sites wide, with its p tap (y 0.885 to 1.295 um)
+       and n tap (y 3.525 to 3.935 um) 0.885 um in from each side, each in a
+       pocket of its band, so that every band stays whole along both rails
+       and the walls beside a pocket are at least 0.70 um (HVNTM) and
+       0.38 um (NSDM, PSDM) wide. Row L2 keeps the pockets and narrows the
+       tap to three sites. Logic-cell end contacts now have 0.06 um of diffusion
        beyond them (licon.5c), which puts diffusion 0.155 um from the side.
      - Signoff ``drc`` and ``abutment``. ``python3 -m edtrak.periphery`` on
        the standard rows of ``edtrak/rows.py`` (taps in mirrored rows at
        offsets of 0 to 6 sites, a tap on each side of fill_1, logic cells at
-       row ends), run by ``make test``.
+       row ends, rows that end in taps), run by ``make test``.
      - Fixed
    * - T2
      - The tap's HVNTM band covered its p tap (hvntm.6a). Magic adds the
@@ -275,3 +280,73 @@ marked pending stands as a row on the pending list until it is built.
        ``tests/test_router.py`` (a drain strip too narrow for any licon site
        is a miss).
      - Fixed for tie_1
+   * - L1
+     - R11's pad of 0.23 um x 0.36 um is 0.0828 um2, still under met1.6
+       (0.083 um2), so every hit point would be a pad that cannot be drawn.
+       OpenROAD's pin access chose 0.23 um x 0.365 um landings on the same
+       cell.
+     - Medium
+     - The pad is 0.23 um x 0.365 um (``hitpoint.pad_along``). The rule table
+       refuses a pad under met1.6, comparing in nm2, and a pad off the
+       manufacturing grid.
+     - ``tests/test_rules.py``: pads of exactly 0.083 um2 (0.2 um x
+       0.415 um), 0.23 um x 0.365 um and 0.24 um x 0.36 um are accepted,
+       0.23 um x 0.36 um is refused with a message that names met1.6, and
+       0.367 um is refused as off the grid.
+     - Fixed
+   * - L2
+     - The five-site tap takes 8.6% of every row at one tap per 28 um. The
+       review drew a three-site tap. With the tap's HVNTM and HVI 0.18 um
+       past each side, a row that ends in a tap broke hvntm.1 (a 0.55 um
+       wall). With 0.33 um it was clean in the kit's KLayout deck, the
+       periphery deck and Magic. A two-site tap needs the HVNTM overhang of
+       every logic cell cut to 0.03 um and still broke nsdm.2, psdm.2 and
+       hvntm.1 at row ends.
+     - Medium
+     - tap_1 is three sites wide (``tap.sites``, the only source of its
+       width), with the taps 0.555 um in from each side and its own HVNTM
+       and HVI 0.33 um past each side (``tap.side_overhang``). The rule table
+       refuses a tap whose HVNTM pocket is under hvntm.2 (0.70 um), starts
+       inside a neighbour's band, or leaves a row-end wall under hvntm.1. The
+       tap takes 5.1% of a row. The two-site tap is a pending study.
+     - ``tests/test_rules.py`` (two sites, an inset one step too large, an
+       overhang of 0.325 um and 0.18 um, all refused).
+       ``tests/test_rows.py`` runs the kit's KLayout deck on rows that end in
+       a tap at each end, upright and mirrored, flipped and not. The same
+       rows built with a 0.18 um tap overhang gave 8 hvntm.1 errors, one at
+       each row end, in a run outside the test suite. The periphery stage
+       and signoff ``drc`` and ``abutment`` run with the three-site tap.
+     - Fixed
+   * - L3
+     - Every diffusion terminal of inv_1 and tie_1 has one licon. With
+       Magic's contact resistance the single p contact costs 10.7% of the
+       p device's on-current at tt, 3.3 V, where the kit's four cost 3.0%.
+     - High
+     - A fifth and lowest router objective, the most licons on every
+       diffusion terminal.
+     - Licon counts per terminal in the router's list and an ngspice
+       comparison against a hand calculation, both pending.
+     - Open
+   * - L4
+     - signoff extracts capacitance only unless a cell says
+       ``parasitics = "rc"``, so the contact resistance of L3 would not reach
+       the characteriser, and Liberty would be optimistic.
+     - High
+     - ``parasitics = "rc"`` in the library section of
+       ``signoff/central.toml``, so that ``pex``, ``lvs`` and every bench run
+       on RC netlists.
+     - Signoff ``pex`` on RC netlists. The extracted inv_1 carries 9
+       resistors, among them 1038 ohm from Y to the p drain and 965 ohm from
+       VPWR to the p source. The stage time is in ``reports/ci_times.md``.
+       Signoff ``arcs`` waits for the characteriser.
+     - Fixed
+   * - L5
+     - OpenROAD's ``tapcell -distance 14`` placed no taps in rows of 11.5 to
+       13 um, and Magic's LU.2 and LU.3 flagged diffusion 6.9 um from a tap
+       in hierarchical random contexts.
+     - Medium
+     - The platform's tap script checks the reach of every row instead of
+       trusting the command.
+     - Signoff ``routed`` on the central block and the tap-policy pending
+       row, both pending with the platform.
+     - Open

@@ -58,7 +58,12 @@ def load(path=None):
         function = entry.get("function")
         if function not in FUNCTIONS:
             raise DriveError(f"{path}: {name} has an unknown function {function!r}")
-        if function in ("tap", "fill"):
+        if function == "tap":
+            if "sites" in entry:
+                raise DriveError(f"{path}: {name} gives sites, but the tap's width is tap.sites in the rule table")
+            drives[name] = Drive(name, function)
+            continue
+        if function == "fill":
             if not isinstance(entry.get("sites"), int) or entry["sites"] < 1:
                 raise DriveError(f"{path}: {name} needs a whole number of sites")
             drives[name] = Drive(name, function, sites=entry["sites"])

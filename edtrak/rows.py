@@ -8,7 +8,7 @@ import klayout.db as db
 from .rules import load
 from .template import nm
 
-# Reviewed contexts: taps in mirrored rows at every offset of 0 to 6 sites, a
+# Standard contexts: taps in mirrored rows at every offset of 0 to 6 sites, a
 # tap on each side of fill_1, and logic cells at both ends of a row
 SEQUENCE = [("edtrak__inv_1", False), ("edtrak__tap_1", False), ("edtrak__fill_1", False),
             ("edtrak__tap_1", False), ("edtrak__inv_1", False), ("edtrak__tie_1", False),
@@ -16,6 +16,10 @@ SEQUENCE = [("edtrak__inv_1", False), ("edtrak__tap_1", False), ("edtrak__fill_1
             ("edtrak__fill_4", False), ("edtrak__tie_1", True), ("edtrak__fill_8", False),
             ("edtrak__tap_1", False), ("edtrak__tie_1", False)]
 SHIFTS = [0, 0, 1, 3, 6, 10, 15, 21]
+
+# Rows that end in a tap at each end, each drawn twice so that it stands both upright and mirrored
+TAP_ENDS = [[("edtrak__tap_1", False), ("edtrak__inv_1", False), ("edtrak__fill_1", False), ("edtrak__tap_1", False)],
+            [("edtrak__tap_1", True), ("edtrak__tie_1", False), ("edtrak__fill_2", False), ("edtrak__tap_1", True)]]
 
 
 class RowsError(Exception):
@@ -48,7 +52,7 @@ def fills(sites):
 
 
 def standard_rows():
-    return [fills(shift) + SEQUENCE for shift in SHIFTS]
+    return [fills(shift) + SEQUENCE for shift in SHIFTS] + [row for row in TAP_ENDS for _ in range(2)]
 
 
 def assemble(rows, gds_folder, lef_folder, out, top="rows"):

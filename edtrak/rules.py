@@ -19,8 +19,8 @@ REQUIRED = {
                "max_finger_n": float, "max_finger_p": float, "min_finger": float, "npc_grow": float},
     "wells": {"nwell_edge": float, "nwell_overhang": float},
     "implants": {"nsdm": list, "hvntm": list, "psdm": list, "hvi": list, "side_overhang": float},
-    "tap": {"sites": int, "ptap": list, "ntap": list, "inset": float, "hvntm_clearance": float, "pitch": float,
-            "stagger": bool},
+    "tap": {"sites": int, "ptap": list, "ntap": list, "inset": float, "hvntm_clearance": float,
+            "side_overhang": float, "pitch": float, "stagger": bool},
     "fill": {"sites": list},
     "hitpoint": {"pad_across": float, "pad_along": float, "min_per_pin": int},
     "router": {"candidates": int, "seed": int, "rlimit": int, "rlimit_ceiling": int, "maze_limit": int},
@@ -128,6 +128,53 @@ def _check(table, path):
     if abs(tracks - template["tracks"]) > 1e-6:
         raise RuleError(f"{path}: row height {template['row_height']} is not {template['tracks']} met1 tracks")
     check_nwell(table, path)
+    check_pad(table, path)
+    check_tap(table, path)
+
+
+def _nm(value):
+    return int(round(value * 1000))
+
+
+def check_pad(table, path="rule table"):
+    """The hit-point pad must lie on the manufacturing grid and keep met1.6."""
+    grid = _nm(table["template"]["manufacturing_grid"])
+    across, along = (_nm(table["hitpoint"][key]) for key in ("pad_across", "pad_along"))
+    for key in ("pad_across", "pad_along"):
+        value = table["hitpoint"][key]
+        if abs(value * 1000 - _nm(value)) > 1e-6 or _nm(value) % grid:
+            raise RuleError(f"{path}: hitpoint.{key} = {value} is off the manufacturing grid")
+
+    # Compare in nm2, because 0.23 x 0.36 in floating point is not exactly under 0.083
+    least = _nm(table["rules"]["met1.6"]["value"] * 1000)
+    if across * along < least:
+        raise RuleError(f"{path}: hit-point pad {across / 1000:g} x {along / 1000:g} um is "
+                        f"{across * along / 1e6:g} um2, under met1.6 ({least / 1e6:g} um2)")
+
+
+def tap_pocket(table):
+    """In nm: the width of the HVNTM pocket round the p tap, its distance from the side, and the HVNTM wall at a
+    row end."""
+    tap = table["tap"]
+    width = tap["sites"] * _nm(table["template"]["site_width"])
+    inset, clearance = _nm(tap["inset"]), _nm(tap["hvntm_clearance"])
+    pocket = width - 2 * inset + 2 * clearance
+    return pocket, inset - clearance, _nm(tap["side_overhang"]) + inset - clearance
+
+
+def check_tap(table, path="rule table"):
+    """The tap's pocket must keep hvntm.2 inside every neighbour's band, and a row end keep hvntm.1."""
+    rules = table["rules"]
+    pocket, start, wall = tap_pocket(table)
+    if pocket < _nm(rules["hvntm.2"]["value"]):
+        raise RuleError(f"{path}: the HVNTM pocket round the p tap is {pocket / 1000:g} um wide, under hvntm.2 "
+                        f"({rules['hvntm.2']['value']} um); the tap needs more sites or a smaller inset")
+    if start < _nm(table["implants"]["side_overhang"]):
+        raise RuleError(f"{path}: the HVNTM pocket starts {start / 1000:g} um from the side, inside a neighbour's "
+                        f"band ({table['implants']['side_overhang']} um)")
+    if wall < _nm(rules["hvntm.1"]["value"]):
+        raise RuleError(f"{path}: a row that ends in a tap leaves an HVNTM wall of {wall / 1000:g} um, under hvntm.1 "
+                        f"({rules['hvntm.1']['value']} um)")
 
 
 def nwell_window(table):

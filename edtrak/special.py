@@ -35,12 +35,17 @@ def tap(rules, name):
     layout.add("locali", left, middle - li_end, left + contact, height, "VPWR")
 
     # Draw HVNTM as a U, because Magic adds the hint after it has cleared the p tap
-    clearance, side = nm(rules.tap.hvntm_clearance), nm(rules.implants.side_overhang)
+    clearance, side = nm(rules.tap.hvntm_clearance), nm(rules.tap.side_overhang)
     hvntm_high = nm(rules.implants.hvntm[1])
     layout.hints.pop("HVNTM")
     layout.hint("HVNTM", -side, 0, width + side, ptap_low - clearance)
     layout.hint("HVNTM", -side, 0, inset - clearance, hvntm_high)
     layout.hint("HVNTM", width - inset + clearance, 0, width + side, hvntm_high)
+
+    # Widen HVI with the HVNTM, which it must cover
+    hvi_low, hvi_high = (nm(value) for value in rules.implants.hvi)
+    layout.hints.pop("HVI")
+    layout.hint("HVI", -side, hvi_low, width + side, hvi_high + nm(rules.wells.nwell_overhang))
 
     # Leave a pocket in NSDM and PSDM round each tap, so that both bands stay whole along the rails
     pocket_left, pocket_right = inset - grow, width - inset + grow

@@ -84,3 +84,51 @@ def test_nwell_edge_just_outside_the_window_fails(tmp_path, edge, legal):
 def test_row_height_must_hold_the_tracks(tmp_path):
     with pytest.raises(rules.RuleError, match="met1 tracks"):
         rules.load(write(tmp_path, with_value("template", "row_height", 4.48)))
+
+
+# Hit-point pad: met1.6 asks 0.083 um2
+@pytest.mark.parametrize("across, along", [(0.2, 0.415), (0.23, 0.365), (0.24, 0.36)])
+def test_pad_at_or_over_the_met1_area_is_accepted(tmp_path, across, along):
+    text = with_value("hitpoint", "pad_across", across).replace("pad_along = 0.365", f"pad_along = {along}")
+    assert rules.load(write(tmp_path, text)).hitpoint.pad_along == along
+
+
+def test_pad_under_the_met1_area_is_refused(tmp_path):
+    with pytest.raises(rules.RuleError, match=r"0\.0828 um2, under met1\.6"):
+        rules.load(write(tmp_path, with_value("hitpoint", "pad_along", 0.36)))
+
+
+def test_pad_off_the_manufacturing_grid_is_refused(tmp_path):
+    with pytest.raises(rules.RuleError, match="pad_along = 0.367 is off the manufacturing grid"):
+        rules.load(write(tmp_path, with_value("hitpoint", "pad_along", 0.367)))
+
+
+# Tap: pocket 0.70 um (hvntm.2) at three sites, wall 0.70 um (hvntm.1) at a row end
+def test_tap_pocket_and_wall_at_three_sites():
+    assert rules.tap_pocket(tomllib.loads(TABLE)) == (700, 370, 700)
+
+
+def test_two_site_tap_is_refused(tmp_path):
+    with pytest.raises(rules.RuleError, match=r"pocket round the p tap is 0\.22 um wide, under hvntm\.2"):
+        rules.load(write(tmp_path, with_value("tap", "sites", 2)))
+
+
+def test_pocket_one_step_narrow_is_refused(tmp_path):
+    with pytest.raises(rules.RuleError, match="under hvntm.2"):
+        rules.load(write(tmp_path, with_value("tap", "inset", 0.56)))
+
+
+@pytest.mark.parametrize("overhang, legal", [(0.325, False), (0.33, True), (0.18, False)])
+def test_row_end_wall_just_under_hvntm1_is_refused(tmp_path, overhang, legal):
+    path = write(tmp_path, with_value("tap", "side_overhang", overhang))
+    if legal:
+        rules.load(path)
+    else:
+        with pytest.raises(rules.RuleError, match="under hvntm.1"):
+            rules.load(path)
+
+
+def test_pocket_inside_a_neighbours_band_is_refused(tmp_path):
+    path = write(tmp_path, with_value("tap", "inset", 0.36))
+    with pytest.raises(rules.RuleError, match="from the side, inside a neighbour's band"):
+        rules.load(path)
