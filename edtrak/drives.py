@@ -7,7 +7,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "cells" / "drives.toml"
-FUNCTIONS = ("inv", "tie", "tap", "fill")
+FUNCTIONS = ("inv", "tie", "a21oi", "tap", "fill")
+
+# Series depth of each input's n and p device in the pull-down and pull-up networks
+STACKS = {"inv": {"A": (1, 1)},
+          "a21oi": {"A1": (2, 2), "A2": (2, 2), "B1": (1, 2)}}
 
 
 class DriveError(Exception):
@@ -43,6 +47,35 @@ def split(rules, wn, wp):
     finger_n = max(floor, math.ceil(round(wn / count / step, 6)) * step)
     finger_p = max(floor, math.ceil(round(wp / count / step, 6)) * step)
     return Fingers(count, round(finger_n, 3), round(finger_p, 3))
+
+
+def inputs(rules, drive):
+    """Fingers of each input of a logic cell, in the order of its stack table.
+
+    A series device is drive x depth times the unit, and at drive 1 it is drawn at the largest finger where that
+    is less, because a folded stack needs parallel copies of the whole stack. Every finger of one strip is drawn
+    at the strip's widest finger, because on MV diffusion a step between two gates needs 0.29 um of width beside
+    0.075 um of poly spacing, more than the 0.34 um between gates at the contacted pitch."""
+    stacks = STACKS.get(drive.function)
+    if stacks is None:
+        raise DriveError(f"{drive.name}: {drive.function} has no stack table")
+    device = rules.device
+    widths = {}
+    for name, (depth_n, depth_p) in stacks.items():
+        wn, wp = drive.drive * drive.wn * depth_n, drive.drive * drive.wp * depth_p
+        if max(depth_n, depth_p) > 1:
+            if drive.drive > 1:
+                raise DriveError(f"{drive.name}: stacks at drive {drive.drive} need parallel copies, "
+                                 "which the templates do not write yet")
+            wn = min(wn, device.max_finger_n) if depth_n > 1 else wn
+            wp = min(wp, device.max_finger_p) if depth_p > 1 else wp
+        widths[name] = (wn, wp)
+    fingers = {name: split(rules, wn, wp) for name, (wn, wp) in widths.items()}
+    if len({finger.count for finger in fingers.values()}) > 1 and len(fingers) > 1:
+        raise DriveError(f"{drive.name}: inputs fold into different finger counts, which the placer cannot share")
+    strip_n = max(finger.wn for finger in fingers.values())
+    strip_p = max(finger.wp for finger in fingers.values())
+    return {name: Fingers(finger.count, strip_n, strip_p) for name, finger in fingers.items()}
 
 
 def load(path=None):

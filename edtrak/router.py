@@ -8,6 +8,11 @@ import z3
 
 from .template import nm
 
+SUPPLIES = ("VGND", "VPWR", "VPB", "VNB")
+
+# Undesired patterns, most critical first, and the fifth level that fills every diffusion terminal with licons
+LEVELS = ("single licon", "long poly", "peripheral poly contact", "long rail hook-up", "licons short")
+
 LI1 = ("li", "lih", "liv")
 MET1 = ("m1", "m1h")
 VIAS = ("licon", "pc", "mcon")
@@ -46,6 +51,9 @@ class Result:
     chosen: list = field(default_factory=list)
     variant: str = ""
     sites: int = 0
+    levels: dict = field(default_factory=dict)
+    hit_points: dict = field(default_factory=dict)
+    licons: dict = field(default_factory=dict)
 
 
 class Grid:
@@ -407,8 +415,59 @@ def path_payloads(path):
     return {("m1" if node[0] == "m1" else node[0], node[1], node[2]) for node in found}
 
 
-def candidates(model, nets, count, limit):
-    """Up to count candidate routes for every two-terminal connection, shortest first."""
+def column_wire(i, rows):
+    rows = sorted(rows)
+    return [("li", i, row) for row in rows] + [("liv", i, row) for row in rows[:-1]]
+
+
+def track_wire(columns, j):
+    columns = sorted(columns)
+    return [("li", column, j) for column in columns] + [("lih", column, j) for column in columns[:-1]]
+
+
+def pad_fits(model, i, j):
+    """Whether a hit-point pad at a grid point keeps the side keep-out and met1.2 to the rails."""
+    grid, rules = model.grid, model.rules
+    if j not in grid.tracks:
+        return False
+    half_x, half_y = nm(rules.hitpoint.pad_along) // 2, nm(rules.hitpoint.pad_across) // 2
+    x, y = grid.x(i), grid.y(j)
+    pad = (x - half_x, y - half_y, x + half_x, y + half_y)
+    side = nm(rules.sides.pad_keepout)
+    if pad[0] < side or pad[2] > grid.width - side:
+        return False
+    return not any(layer == "met1" and near(pad, box, model.spacing["met1"]) for layer, box, _ in model.fixed)
+
+
+def pin_wires(model, net, options, rise=4):
+    """li1 wires from each access node that could hold two distinct hit points: up or down the column by up to
+    rise rows, then along the track where it ends, each no longer than it needs to be."""
+    grid = model.grid
+    spread = -(-(nm(model.rules.hitpoint.pad_along) + model.spacing["met1"]) // grid.x_pitch)
+    wires = set()
+    for option in options:
+        _, i, j = option.node
+        for end in range(j - rise, j + rise + 1):
+            rows = range(min(j, end), max(j, end) + 1)
+            shape = column_wire(i, rows)
+            points = [(i, row) for row in rows if pad_fits(model, i, row)]
+            if most_distinct(points, spread) >= 2:
+                wires.add(option.payloads | frozenset(shape))
+                continue
+            for step in (1, -1):
+                for length in range(1, grid.nx):
+                    columns = range(min(i, i + length * step), max(i, i + length * step) + 1)
+                    along = [(column, end) for column in columns if pad_fits(model, column, end)]
+                    if most_distinct(points + along, spread) >= 2:
+                        wires.add(option.payloads | frozenset(shape + track_wire(columns, end)))
+                        break
+    legal = [wire for wire in wires if all(0 <= payload[1] < grid.nx and 0 <= payload[2] < grid.ny
+                                           and model.allowed(payload, net) for payload in wire)]
+    return sorted(legal, key=lambda wire: (len(wire), sorted(wire)))
+
+
+def candidates(model, nets, count, limit, pins=()):
+    """Up to count candidate routes for every two-terminal connection, shortest first, and the pins' wires."""
     found, connections = [], []
     for net in sorted(nets):
         terminal_list = nets[net]
@@ -416,12 +475,22 @@ def candidates(model, nets, count, limit):
             if not options:
                 raise RouteMiss(f"{net}: {label} has no legal access")
         if len(terminal_list) == 1:
-            connections.append((net, terminal_list[0][0]))
+            connections.append((net, terminal_list[0][0], False))
             for option in terminal_list[0][1][:count]:
                 found.append(Candidate(net, len(connections) - 1, option.payloads, 0))
+
+            # Let a lone terminal grow into a pin wire in place of its bare access
+            if net in pins:
+                for wire in pin_wires(model, net, terminal_list[0][1]):
+                    found.append(Candidate(net, len(connections) - 1, wire, 0))
             continue
+        if net in pins:
+            connections.append((net, "pin wire", True))
+            for _, options in terminal_list:
+                for wire in pin_wires(model, net, options):
+                    found.append(Candidate(net, len(connections) - 1, wire, 0))
         for a, b in spanning(model.grid, terminal_list):
-            connections.append((net, f"{terminal_list[a][0]} to {terminal_list[b][0]}"))
+            connections.append((net, f"{terminal_list[a][0]} to {terminal_list[b][0]}", False))
             penalty, seen = {}, set()
             for _ in range(count):
                 route = maze(model, net, terminal_list[a][1], terminal_list[b][1], penalty, limit)
@@ -440,6 +509,58 @@ def candidates(model, nets, count, limit):
     return found, connections
 
 
+def diffusion_terminals(model):
+    """Each diffusion terminal as (net, kind, column, licon rows), with the most licons that licon.2 lets it hold."""
+    grid = model.grid
+    columns = {}
+    for payload, (kind, net) in model.sites.items():
+        if payload[0] == "licon" and model.allowed(payload, net):
+            columns.setdefault((net, kind, payload[1]), []).append(payload[2])
+    pitch = -(-(nm(model.rules.rule("licon.1")) + model.spacing["licon"]) // grid.y_pitch)
+    found = []
+    for (net, kind, column), rows in sorted(columns.items()):
+        rows = sorted(rows)
+        most, last = 0, None
+        for row in rows:
+            if last is None or row - last >= pitch:
+                most, last = most + 1, row
+        found.append((net, kind, column, rows, most))
+    return found
+
+
+def most_distinct(points, spread):
+    """The largest set of hit points that are pairwise on other tracks or at least spread apart on one."""
+    count = 0
+    for track in sorted({j for _, j in points}):
+        last = None
+        for i in sorted(i for i, j in points if j == track):
+            if last is None or i - last >= spread:
+                count, last = count + 1, i
+    return count
+
+
+class Solve:
+    """One z3 solver under a resource limit that is shared by every check of a cell."""
+
+    def __init__(self, context, limit, seed):
+        self.solver = z3.Solver(ctx=context)
+        self.solver.set("random_seed", seed)
+        self.limit = limit
+        self.spent = 0
+
+    def check(self):
+        remaining = self.limit - self.spent
+        if remaining <= 0:
+            return z3.unknown, "resource limit exhausted"
+        self.solver.set("rlimit", remaining)
+        verdict = self.solver.check()
+        statistics = self.solver.statistics()
+        if "rlimit count" not in statistics.keys():
+            raise RouteMiss("z3 reported no resource count")
+        self.spent = int(statistics.get_key_value("rlimit count"))
+        return verdict, self.solver.reason_unknown() if verdict == z3.unknown else ""
+
+
 def route(rules, placement, rlimit=None, drop=()):
     """Route one placed cell; returns the Result and, when closed, the chosen payloads by net."""
     model = Model(rules, placement)
@@ -451,39 +572,55 @@ def route(rules, placement, rlimit=None, drop=()):
         raise RouteMiss(f"resource limit {limit} is outside 1 to 2^32 - 1")
 
     nets = terminals(model)
-    found, connections = candidates(model, nets, router.candidates, router.maze_limit)
+    pins = [port for port in placement.ports if port not in SUPPLIES and port in nets]
+    found, connections = candidates(model, nets, router.candidates, router.maze_limit, pins)
     result.connections = len(connections)
     result.candidates = len(found)
 
     # Give each cell its own context, so that z3's resource count starts at zero
     context = z3.Context()
-    solver = z3.Solver(ctx=context)
-    solver.set("random_seed", router.seed)
-    solver.set("rlimit", limit)
+    solve = Solve(context, limit, router.seed)
     clauses = []
     choose = [z3.Bool(f"c{k}", context) for k in range(len(found))]
+    false = z3.BoolVal(False, context)
 
     def clause(literals, rule):
         clauses.append(z3.Or(literals) if len(literals) > 1 else literals[0])
         result.patterns[rule] = result.patterns.get(rule, 0) + 1
 
-    # Choose exactly one candidate for each connection
-    for index in range(len(connections)):
+    # Choose one candidate for each connection, or at most one for a pin wire
+    for index, (_, _, optional) in enumerate(connections):
         members = [choose[k] for k, candidate in enumerate(found) if candidate.connection == index]
-        clause(members, "one route")
+        if not optional:
+            clause(members, "one route")
         for a, b in itertools.combinations(members, 2):
             clause([z3.Not(a), z3.Not(b)], "one route")
 
+    # Offer every licon site of a diffusion terminal, with the li1 strap along its column
+    diffusion = diffusion_terminals(model)
+    extra, strap_of = {}, {}
+    for index, (net, _, column, rows, _) in enumerate(diffusion):
+        strap = [("li", column, row) for row in range(rows[0] - 1, rows[-1] + 2)]
+        strap += [("liv", column, row) for row in range(rows[0] - 1, rows[-1] + 1)]
+        for payload in [("licon", column, row) for row in rows] + strap:
+            if 0 <= payload[2] < model.grid.ny and model.allowed(payload, net):
+                extra[(payload, net)] = z3.Bool(f"x_{payload[0]}_{payload[1]}_{payload[2]}_{net}", context)
+                strap_of.setdefault(index, []).append((payload, net))
+
     # Tie each payload of a net to the candidates that use it
-    owners = {}
+    owners = {key: [] for key in extra}
     for k, candidate in enumerate(found):
         for payload in sorted(candidate.payloads):
             owners.setdefault((payload, candidate.net), []).append(k)
     used = {key: z3.Bool(f"u_{key[0][0]}_{key[0][1]}_{key[0][2]}_{key[1]}", context) for key in owners}
     for key, members in owners.items():
-        clause([z3.Not(used[key])] + [choose[k] for k in members], "payload")
-        for k in members:
-            clause([z3.Not(choose[k]), used[key]], "payload")
+        sources = [choose[k] for k in members] + ([extra[key]] if key in extra else [])
+        clause([z3.Not(used[key])] + sources, "payload")
+        for source in sources:
+            clause([z3.Not(source), used[key]], "payload")
+
+    def have(payload, net):
+        return used.get((payload, net), false)
 
     # Forbid illegal patterns between payloads
     by_payload = {}
@@ -508,11 +645,8 @@ def route(rules, placement, rlimit=None, drop=()):
     for (payload, net) in sorted(owners):
         if payload[0] in ("licon", "pc") and "li.5" not in drop:
             _, i, j = payload
-
-            def have(key):
-                return used.get((key, net), z3.BoolVal(False, context))
-            across = z3.And(have(("lih", i - 1, j)), have(("lih", i, j)))
-            along = z3.And(have(("liv", i, j - 1)), have(("liv", i, j)))
+            across = z3.And(have(("lih", i - 1, j), net), have(("lih", i, j), net))
+            along = z3.And(have(("liv", i, j - 1), net), have(("liv", i, j), net))
             clause([z3.Not(used[(payload, net)]), across, along], "li.5")
 
     # Keep split poly pieces apart and in order
@@ -524,7 +658,7 @@ def route(rules, placement, rlimit=None, drop=()):
         lows = [key for key in sorted(used) if key[0][0] == "pc" and key[1] == lower_gate.net]
         highs = [key for key in sorted(used) if key[0][0] == "pc" and key[1] == upper_gate.net]
         for low, high in itertools.product(lows, highs):
-            if grid.y(high[0][2]) - grid.y(low[0][2]) < separation:
+            if grid.y(high[0][2]) - grid.y(low[0][2]) < separation and "poly.2" not in drop:
                 clause([z3.Not(used[low]), z3.Not(used[high])], "poly.2")
 
     # Prune candidate pairs that clash before solving
@@ -534,31 +668,135 @@ def route(rules, placement, rlimit=None, drop=()):
             clause([z3.Not(choose[a]), z3.Not(choose[b])], "pair conflict")
             result.pruned += 1
 
+    # Join each extra licon and strap piece to the net's routed li1 along its column
+    for index, (net, _, column, rows, _) in enumerate(diffusion):
+        span = range(rows[0] - 1, rows[-1] + 2)
+        anchor = {row: z3.Or([choose[k] for k in owners.get((("li", column, row), net), [])] + [false])
+                  for row in span}
+        up, down = {}, {}
+        for row in span:
+            below = up.get(row - 1, false)
+            up[row] = z3.Or(anchor[row], z3.And(below, have(("liv", column, row - 1), net),
+                                                have(("li", column, row), net)))
+        for row in reversed(span):
+            above = down.get(row + 1, false)
+            down[row] = z3.Or(anchor[row], z3.And(above, have(("liv", column, row), net),
+                                                  have(("li", column, row), net)))
+        reach = {row: z3.Or(up[row], down[row]) for row in span}
+        for key in strap_of.get(index, []):
+            ends = [key[0][2], key[0][2] + 1] if key[0][0] == "liv" else [key[0][2]]
+            clause([z3.Not(extra[key]), z3.And([reach[row] for row in ends])], "strap")
+
+    # Require two distinct feasible hit points on every signal pin
+    pad_half_x = nm(rules.hitpoint.pad_along) // 2
+    pad_half_y = nm(rules.hitpoint.pad_across) // 2
+    spread = -(-(nm(rules.hitpoint.pad_along) + model.spacing["met1"]) // grid.x_pitch)
+    metal = [(key, grid.rect(key[0])[1]) for key in sorted(used) if key[0][0] in MET1]
+    hits = {}
+    for pin in pins:
+        points = {}
+        for j in grid.tracks:
+            for i in range(grid.nx):
+                if (("li", i, j), pin) not in used:
+                    continue
+                if not pad_fits(model, i, j):
+                    continue
+                x, y = grid.x(i), grid.y(j)
+                pad = (x - pad_half_x, y - pad_half_y, x + pad_half_x, y + pad_half_y)
+                blockers = [used[key] for key, box in metal if key[1] != pin and near(pad, box, model.spacing["met1"])]
+                points[(i, j)] = z3.And(used[(("li", i, j), pin)], z3.Not(z3.Or(blockers + [false])))
+        if most_distinct(list(points), spread) < rules.hitpoint.min_per_pin:
+            raise RouteMiss(f"pin {pin} has no li1 that could hold {rules.hitpoint.min_per_pin} distinct hit points")
+        tracks = [z3.Or([hit for (i, j), hit in points.items() if j == track] + [false]) for track in grid.tracks]
+        pairs = [z3.And(points[a], points[b]) for a, b in itertools.combinations(sorted(points), 2)
+                 if a[1] == b[1] and abs(a[0] - b[0]) >= spread]
+        if rules.hitpoint.min_per_pin != 2:
+            raise RouteMiss("the pin-access model is written for two hit points a pin")
+        clause([z3.AtLeast(*tracks, 2)] + pairs, "pin access")
+        hits[pin] = points
+
     # Count the single-payload patterns that removed grid points
     for reason in model.forbidden.values():
         if reason:
             key = reason.split(" to ")[0]
             result.patterns[key] = result.patterns.get(key, 0) + 1
 
-    solver.add(clauses)
+    # Undesired patterns, counted for the lexicographic order
+    def count(literals):
+        return z3.Sum([z3.If(literal, 1, 0) for literal in literals] + [z3.IntVal(0, context)])
+
+    licons = {}
+    for net, kind, column, rows, most in diffusion:
+        licons[(net, kind, column)] = (count([have(("licon", column, row), net) for row in rows]), most)
+    singles = [total == 1 for total, most in licons.values() if most >= 2]
+    long_poly, peripheral = [], []
+    step, half_gate = grid.y_pitch, nm(rules.device.length) // 2
+    for gate in placement.gates:
+        window = sorted(grid.y(payload[2]) for payload, (kinds, _) in model.sites.items()
+                        if payload[0] == "pc" and gate.kind in kinds and abs(grid.x(payload[1]) - gate.x) <= half_gate)
+        for (payload, net), literal in sorted(used.items()):
+            if payload[0] != "pc" or net != gate.net or abs(grid.x(payload[1]) - gate.x) > half_gate:
+                continue
+            y = grid.y(payload[2])
+
+            # A split piece's contact past the row nearest its own diffusion lengthens the poly
+            if gate.kind == "n" and y - window[0] > step or gate.kind == "p" and window[-1] - y > step:
+                long_poly.append(literal)
+            if gate.kind == "np" and abs(2 * y - window[0] - window[-1]) > 2 * step:
+                peripheral.append(literal)
+    long_hookups = []
+    for index, (net, label, _) in enumerate(connections):
+        if net in rules.rails.names and "rail" in label:
+            members = [k for k, candidate in enumerate(found) if candidate.connection == index]
+            shortest = min(found[k].length for k in members)
+            long_hookups += [choose[k] for k in members if found[k].length > shortest]
+    short = z3.Sum([most - total for total, most in licons.values()] + [z3.IntVal(0, context)])
+    levels = list(zip(LEVELS, (count(singles), count(long_poly), count(peripheral), count(long_hookups), short)))
+
+    solve.solver.add(clauses)
     result.variables = len(choose) + len(used)
     result.clauses = len(clauses)
-    verdict = solver.check()
-    statistics = solver.statistics()
-    if "rlimit count" not in statistics.keys():
-        raise RouteMiss(f"{placement.name}: z3 reported no resource count")
-    result.rlimit = int(statistics.get_key_value("rlimit count"))
+
+    # Solve, then lower each level in turn with the earlier ones held
+    verdict, why = solve.check()
     if verdict == z3.unsat:
-        result.reason = "unsat"
+        result.reason, result.rlimit = "unsat", solve.spent
         return result, None
     if verdict != z3.sat:
-        result.reason = f"unknown ({solver.reason_unknown()})"
+        result.reason, result.rlimit = f"unknown ({why})", solve.spent
         return result, None
-    model_values = solver.model()
+    best_model = solve.solver.model()
+    for name, value in levels:
+        best = best_model.eval(value, model_completion=True).as_long()
+        while best > 0:
+            solve.solver.push()
+            solve.solver.add(value < best)
+            verdict, why = solve.check()
+            if verdict == z3.sat:
+                best_model = solve.solver.model()
+                best = best_model.eval(value, model_completion=True).as_long()
+            solve.solver.pop()
+            if verdict == z3.unknown:
+                result.reason, result.rlimit = f"unknown at level {name} ({why})", solve.spent
+                return result, None
+            if verdict == z3.unsat:
+                break
+        solve.solver.add(value <= best)
+        result.levels[name] = best
+    result.rlimit = solve.spent
+
+    # Read the chosen payloads and the figures of the solution
     chosen = {}
-    for k, candidate in enumerate(found):
-        if z3.is_true(model_values.eval(choose[k], model_completion=True)):
-            chosen.setdefault(candidate.net, set()).update(candidate.payloads)
+    for (payload, net), variable in used.items():
+        if z3.is_true(best_model.eval(variable, model_completion=True)):
+            chosen.setdefault(net, set()).add(payload)
+    for k in range(len(found)):
+        if z3.is_true(best_model.eval(choose[k], model_completion=True)):
             result.chosen.append(k)
+    for pin, points in hits.items():
+        feasible = [point for point, hit in points.items() if z3.is_true(best_model.eval(hit, model_completion=True))]
+        result.hit_points[pin] = most_distinct(feasible, spread)
+    for (net, kind, column), (total, most) in licons.items():
+        result.licons[(net, kind, grid.x(column))] = (best_model.eval(total, model_completion=True).as_long(), most)
     result.closed = True
     return result, chosen

@@ -114,8 +114,11 @@ def _context(drive, rules):
         short = model.removeprefix("sky130_fd_pr__")
         fets[row] = Fet(short, row, symbol_pins(xschem / f"{short}.sym"))
     context = {"name": drive.name, "drive": drive, "rules": rules, "sheet": Sheet(), "nf": NF, **fets}
-    if drive.function in ("inv", "tie"):
+    if drive.function == "tie":
         context["fingers"] = edtrak.drives.split(rules, drive.wn, drive.wp)
+    elif drive.function in edtrak.drives.STACKS:
+        context["inputs"] = edtrak.drives.inputs(rules, drive)
+        context["fingers"] = next(iter(context["inputs"].values()))
     return context
 
 

@@ -18,7 +18,10 @@ rect 94 541 194 841
 rect 31 165 94 198
 rect 31 131 43 165
 rect 77 131 94 165
-rect 31 48 94 131
+rect 31 91 94 131
+rect 31 57 43 91
+rect 77 57 94 91
+rect 31 48 94 57
 rect 194 165 257 198
 rect 194 131 211 165
 rect 245 131 257 165
@@ -27,26 +30,47 @@ rect 194 48 257 131
 rect 31 831 94 841
 rect 31 797 43 831
 rect 77 797 94 831
-rect 31 541 94 797
-rect 194 609 257 841
+rect 31 757 94 797
+rect 31 723 43 757
+rect 77 723 94 757
+rect 31 683 94 723
+rect 31 649 43 683
+rect 77 649 94 683
+rect 31 609 94 649
+rect 31 575 43 609
+rect 77 575 94 609
+rect 31 541 94 575
+rect 194 757 257 841
+rect 194 723 211 757
+rect 245 723 257 757
+rect 194 683 257 723
+rect 194 649 211 683
+rect 245 649 257 683
+rect 194 609 257 649
 rect 194 575 211 609
 rect 245 575 257 609
 rect 194 541 257 575
 << mvndiffc >>
 rect 43 131 77 165
+rect 43 57 77 91
 rect 211 131 245 165
 << mvpdiffc >>
 rect 43 797 77 831
+rect 43 723 77 757
+rect 43 649 77 683
+rect 43 575 77 609
+rect 211 723 245 757
+rect 211 649 245 683
 rect 211 575 245 609
 << poly >>
 rect 94 841 194 867
-rect 94 387 194 541
-rect 94 353 115 387
-rect 149 353 194 387
-rect 94 198 194 353
+rect 94 350 194 541
+rect 94 316 139 350
+rect 173 316 194 350
+rect 94 198 194 316
 rect 94 22 194 48
 << polycont >>
-rect 115 353 149 387
+rect 139 316 173 350
 << locali >>
 rect 0 905 288 922
 rect 0 871 31 905
@@ -57,16 +81,32 @@ rect 0 854 288 871
 rect 19 831 101 854
 rect 19 797 43 831
 rect 77 797 101 831
-rect 211 609 245 646
-rect 115 387 149 424
-rect 115 316 149 353
-rect 211 165 245 575
-rect 19 131 43 165
-rect 77 131 149 165
+rect 43 757 77 797
+rect 43 683 77 723
+rect 43 609 77 649
+rect 211 757 245 794
+rect 211 683 245 723
+rect 211 609 245 649
+rect 187 575 211 609
+rect 245 575 269 609
+rect 43 538 77 575
+rect 211 501 269 575
+rect 197 498 269 501
+rect 67 464 269 498
+rect 221 461 269 464
+rect 139 350 173 424
+rect 115 316 139 350
+rect 173 316 197 350
+rect 43 165 77 202
+rect 235 168 269 461
+rect 221 165 269 168
 rect 187 131 211 165
 rect 245 131 269 165
-rect 101 128 149 131
-rect 115 34 149 128
+rect 43 91 77 131
+rect 211 94 245 131
+rect 19 57 43 91
+rect 77 57 101 91
+rect 19 34 101 57
 rect 0 17 288 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -94,7 +134,7 @@ rect 161 -17 223 17
 rect 257 -17 288 17
 rect 0 -48 288 -17
 << labels >>
-flabel locali 115 353 149 387 0 FreeSans 320 0 0 0 A
+flabel locali 139 316 173 350 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel metal1 0 -48 288 48 0 FreeSans 320 0 0 0 VGND
 port 2 nsew ground bidirectional
@@ -104,7 +144,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 0 840 288 936 0 FreeSans 320 0 0 0 VPWR
 port 5 nsew power bidirectional
-flabel locali 211 168 245 202 0 FreeSans 320 0 0 0 Y
+flabel locali 67 464 101 498 0 FreeSans 320 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 288 888

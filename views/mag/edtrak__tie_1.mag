@@ -19,39 +19,39 @@ rect 31 128 94 148
 rect 31 94 43 128
 rect 77 94 94 128
 rect 31 48 94 94
-rect 194 128 257 148
-rect 194 94 211 128
-rect 245 94 257 128
-rect 194 48 257 94
+rect 194 91 257 148
+rect 194 57 211 91
+rect 245 57 257 91
+rect 194 48 257 57
 << mvpdiff >>
-rect 31 794 94 841
-rect 31 760 43 794
-rect 77 760 94 794
-rect 31 741 94 760
-rect 194 831 257 841
-rect 194 797 211 831
-rect 245 797 257 831
-rect 194 741 257 797
+rect 31 831 94 841
+rect 31 797 43 831
+rect 77 797 94 831
+rect 31 741 94 797
+rect 194 794 257 841
+rect 194 760 211 794
+rect 245 760 257 794
+rect 194 741 257 760
 << mvndiffc >>
 rect 43 94 77 128
-rect 211 94 245 128
+rect 211 57 245 91
 << mvpdiffc >>
-rect 43 760 77 794
-rect 211 797 245 831
+rect 43 797 77 831
+rect 211 760 245 794
 << poly >>
 rect 94 841 194 867
 rect 94 535 194 741
-rect 94 501 139 535
-rect 173 501 194 535
+rect 94 501 115 535
+rect 149 501 194 535
 rect 94 491 194 501
 rect 94 387 194 397
-rect 94 353 115 387
-rect 149 353 194 387
+rect 94 353 139 387
+rect 173 353 194 387
 rect 94 148 194 353
 rect 94 22 194 48
 << polycont >>
-rect 139 501 173 535
-rect 115 353 149 387
+rect 115 501 149 535
+rect 139 353 173 387
 << locali >>
 rect 0 905 288 922
 rect 0 871 31 905
@@ -59,36 +59,40 @@ rect 65 871 127 905
 rect 161 871 223 905
 rect 257 871 288 905
 rect 0 854 288 871
-rect 187 831 269 854
-rect 187 797 211 831
-rect 245 797 269 831
-rect 19 760 43 794
-rect 77 760 101 794
-rect 19 723 77 760
-rect 19 498 53 723
-rect 139 535 173 572
-rect 173 501 197 535
-rect 139 498 197 501
-rect 19 464 77 498
-rect 139 464 221 498
-rect 43 461 77 464
-rect 173 461 221 464
+rect 19 831 101 854
+rect 19 797 43 831
+rect 77 797 101 831
+rect 187 760 211 794
+rect 245 760 269 794
+rect 211 723 269 760
+rect 197 720 269 723
+rect 67 686 269 720
+rect 221 683 269 686
+rect 115 535 149 646
+rect 91 501 115 535
+rect 149 501 173 535
+rect 91 498 149 501
+rect 235 498 269 683
+rect 67 464 149 498
+rect 211 464 269 498
+rect 67 461 115 464
+rect 211 461 245 464
 rect 43 427 101 461
 rect 187 427 245 461
-rect 67 424 115 427
-rect 211 424 245 427
-rect 67 390 149 424
-rect 211 390 269 424
-rect 91 387 149 390
-rect 91 353 115 387
-rect 115 316 149 353
-rect 235 165 269 390
-rect 211 128 269 165
+rect 43 424 77 427
+rect 173 424 221 427
+rect 19 390 77 424
+rect 139 390 221 424
+rect 19 165 53 390
+rect 139 387 197 390
+rect 173 353 197 387
+rect 139 316 173 353
+rect 19 128 77 165
 rect 19 94 43 128
-rect 77 91 125 128
-rect 187 94 211 128
-rect 245 94 269 128
-rect 91 34 125 91
+rect 77 94 101 128
+rect 187 57 211 91
+rect 245 57 269 91
+rect 187 34 269 57
 rect 0 17 288 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -116,9 +120,9 @@ rect 161 -17 223 17
 rect 257 -17 288 17
 rect 0 -48 288 -17
 << labels >>
-flabel locali 115 353 149 387 0 FreeSans 320 0 0 0 HI
+flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 HI
 port 1 nsew signal output
-flabel locali 139 501 173 535 0 FreeSans 320 0 0 0 LO
+flabel locali 115 501 149 535 0 FreeSans 320 0 0 0 LO
 port 2 nsew signal output
 flabel metal1 0 -48 288 48 0 FreeSans 320 0 0 0 VGND
 port 3 nsew ground bidirectional

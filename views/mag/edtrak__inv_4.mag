@@ -1,0 +1,311 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1260 2184 1932 2196
+rect -1296 -914 1968 2184
+rect -1260 -1308 1932 -914
+<< nwell >>
+rect -36 346 708 924
+<< pwell >>
+rect 0 48 34 82
+<< mvnmos >>
+rect 94 48 194 248
+rect 262 48 362 248
+rect 430 48 530 248
+<< mvpmos >>
+rect 94 441 194 841
+rect 262 441 362 841
+rect 430 441 530 841
+<< mvndiff >>
+rect 31 91 94 248
+rect 31 57 43 91
+rect 77 57 94 91
+rect 31 48 94 57
+rect 194 202 262 248
+rect 194 168 211 202
+rect 245 168 262 202
+rect 194 128 262 168
+rect 194 94 211 128
+rect 245 94 262 128
+rect 194 48 262 94
+rect 362 239 430 248
+rect 362 205 379 239
+rect 413 205 430 239
+rect 362 165 430 205
+rect 362 131 379 165
+rect 413 131 430 165
+rect 362 91 430 131
+rect 362 57 379 91
+rect 413 57 430 91
+rect 362 48 430 57
+rect 530 202 593 248
+rect 530 168 547 202
+rect 581 168 593 202
+rect 530 128 593 168
+rect 530 94 547 128
+rect 581 94 593 128
+rect 530 48 593 94
+<< mvpdiff >>
+rect 31 720 94 841
+rect 31 686 43 720
+rect 77 686 94 720
+rect 31 646 94 686
+rect 31 612 43 646
+rect 77 612 94 646
+rect 31 572 94 612
+rect 31 538 43 572
+rect 77 538 94 572
+rect 31 498 94 538
+rect 31 464 43 498
+rect 77 464 94 498
+rect 31 441 94 464
+rect 194 831 262 841
+rect 194 797 211 831
+rect 245 797 262 831
+rect 194 757 262 797
+rect 194 723 211 757
+rect 245 723 262 757
+rect 194 683 262 723
+rect 194 649 211 683
+rect 245 649 262 683
+rect 194 609 262 649
+rect 194 575 211 609
+rect 245 575 262 609
+rect 194 441 262 575
+rect 362 757 430 841
+rect 362 723 379 757
+rect 413 723 430 757
+rect 362 683 430 723
+rect 362 649 379 683
+rect 413 649 430 683
+rect 362 609 430 649
+rect 362 575 379 609
+rect 413 575 430 609
+rect 362 498 430 575
+rect 362 464 379 498
+rect 413 464 430 498
+rect 362 441 430 464
+rect 530 831 593 841
+rect 530 797 547 831
+rect 581 797 593 831
+rect 530 720 593 797
+rect 530 686 547 720
+rect 581 686 593 720
+rect 530 646 593 686
+rect 530 612 547 646
+rect 581 612 593 646
+rect 530 572 593 612
+rect 530 538 547 572
+rect 581 538 593 572
+rect 530 498 593 538
+rect 530 464 547 498
+rect 581 464 593 498
+rect 530 441 593 464
+<< mvndiffc >>
+rect 43 57 77 91
+rect 211 168 245 202
+rect 211 94 245 128
+rect 379 205 413 239
+rect 379 131 413 165
+rect 379 57 413 91
+rect 547 168 581 202
+rect 547 94 581 128
+<< mvpdiffc >>
+rect 43 686 77 720
+rect 43 612 77 646
+rect 43 538 77 572
+rect 43 464 77 498
+rect 211 797 245 831
+rect 211 723 245 757
+rect 211 649 245 683
+rect 211 575 245 609
+rect 379 723 413 757
+rect 379 649 413 683
+rect 379 575 413 609
+rect 379 464 413 498
+rect 547 797 581 831
+rect 547 686 581 720
+rect 547 612 581 646
+rect 547 538 581 572
+rect 547 464 581 498
+<< poly >>
+rect 94 841 194 867
+rect 262 841 362 867
+rect 430 841 530 867
+rect 94 350 194 441
+rect 94 316 139 350
+rect 173 316 194 350
+rect 94 248 194 316
+rect 262 350 362 441
+rect 262 316 307 350
+rect 341 316 362 350
+rect 262 248 362 316
+rect 430 350 530 441
+rect 430 316 451 350
+rect 485 316 530 350
+rect 430 248 530 316
+rect 94 22 194 48
+rect 262 22 362 48
+rect 430 22 530 48
+<< polycont >>
+rect 139 316 173 350
+rect 307 316 341 350
+rect 451 316 485 350
+<< locali >>
+rect 0 905 672 922
+rect 0 871 31 905
+rect 65 871 127 905
+rect 161 871 223 905
+rect 257 871 319 905
+rect 353 871 415 905
+rect 449 871 511 905
+rect 545 871 607 905
+rect 641 871 672 905
+rect 0 854 672 871
+rect 187 831 581 854
+rect 187 797 211 831
+rect 245 797 547 831
+rect 211 794 259 797
+rect 533 794 581 797
+rect 43 720 77 794
+rect 43 646 77 686
+rect 43 572 77 612
+rect 211 757 245 794
+rect 355 723 379 757
+rect 413 723 437 757
+rect 211 683 245 723
+rect 211 609 245 649
+rect 211 538 245 575
+rect 379 683 413 723
+rect 379 609 413 649
+rect 43 501 77 538
+rect 379 501 413 575
+rect 43 498 91 501
+rect 365 498 413 501
+rect 19 464 43 498
+rect 77 464 379 498
+rect 19 461 91 464
+rect 365 461 413 464
+rect 19 427 77 461
+rect 379 427 413 461
+rect 547 720 581 794
+rect 547 646 581 686
+rect 547 572 581 612
+rect 547 498 581 538
+rect 547 427 581 464
+rect 19 205 53 427
+rect 307 353 341 387
+rect 451 353 485 387
+rect 307 350 355 353
+rect 437 350 499 353
+rect 115 316 139 350
+rect 173 316 197 350
+rect 283 316 307 350
+rect 341 316 451 350
+rect 485 316 605 350
+rect 139 313 211 316
+rect 269 313 355 316
+rect 437 313 499 316
+rect 139 279 341 313
+rect 451 279 485 313
+rect 245 276 341 279
+rect 259 242 341 276
+rect 379 239 413 276
+rect 19 202 67 205
+rect 19 168 211 202
+rect 245 168 269 202
+rect 197 165 245 168
+rect 211 128 245 165
+rect 379 165 413 205
+rect 187 94 211 128
+rect 245 94 269 128
+rect 379 91 413 131
+rect 547 202 581 276
+rect 547 128 581 168
+rect 523 94 547 128
+rect 581 94 605 128
+rect 19 57 43 91
+rect 77 57 101 91
+rect 355 57 379 91
+rect 413 57 437 91
+rect 19 54 115 57
+rect 341 54 437 57
+rect 19 34 437 54
+rect 0 17 672 34
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 672 17
+rect 0 -34 672 -17
+<< viali >>
+rect 31 871 65 905
+rect 127 871 161 905
+rect 223 871 257 905
+rect 319 871 353 905
+rect 415 871 449 905
+rect 511 871 545 905
+rect 607 871 641 905
+rect 211 94 245 128
+rect 547 94 581 128
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+rect 415 -17 449 17
+rect 511 -17 545 17
+rect 607 -17 641 17
+<< metal1 >>
+rect 0 905 672 936
+rect 0 871 31 905
+rect 65 871 127 905
+rect 161 871 223 905
+rect 257 871 319 905
+rect 353 871 415 905
+rect 449 871 511 905
+rect 545 871 607 905
+rect 641 871 672 905
+rect 0 840 672 871
+rect 199 128 593 134
+rect 199 94 211 128
+rect 245 94 547 128
+rect 581 94 593 128
+rect 199 88 593 94
+rect 0 17 672 48
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 672 17
+rect 0 -48 672 -17
+<< labels >>
+flabel locali 139 316 173 350 0 FreeSans 320 0 0 0 A
+port 1 nsew signal input
+flabel metal1 0 -48 672 48 0 FreeSans 320 0 0 0 VGND
+port 2 nsew ground bidirectional
+flabel pwell 0 48 34 82 0 FreeSans 320 0 0 0 VNB
+port 3 nsew ground bidirectional
+flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
+port 4 nsew power bidirectional
+flabel metal1 0 840 672 936 0 FreeSans 320 0 0 0 VPWR
+port 5 nsew power bidirectional
+flabel locali 19 168 53 202 0 FreeSans 320 0 0 0 Y
+port 6 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 672 888
+string LEFclass CORE
+string LEFsite edtrak_hv
+string LEFsymmetry X Y
+string MASKHINTS_HVI -36 0 708 924
+string MASKHINTS_HVNTM -36 0 708 285
+string MASKHINTS_NSDM 0 0 672 273
+string MASKHINTS_PSDM 0 416 672 888
+<< end >>
