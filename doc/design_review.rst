@@ -95,9 +95,11 @@ marked pending stands as a row on the pending list until it is built.
      - No stack is folded at drive 1, and series devices use the largest
        finger. A stack that must fold becomes whole parallel copies, which
        the schematic template also writes.
-     - Rule in ``edtrak/drives.py``. Signoff ``lvs`` on nand2 and a21oi is
-       pending, because they are not built yet.
-     - Rule in place
+     - ``tests/test_place.py``: a21oi_1's stacks at drive 1 are one finger
+       of 1.0 um and 2.0 um, and a stack at drive 2 is refused until the
+       templates write parallel copies. Signoff ``lvs`` on a21oi_1. nand2
+       and the drive-2 stacks are pending.
+     - Fixed at drive 1
    * - R8
      - a21oi_1's B1 needs one n and two p fingers on a shared poly column.
        Two n fingers of 0.375 um have no model bin, so the extracted netlist
@@ -106,9 +108,10 @@ marked pending stands as a row on the pending list until it is built.
      - Each input gets max(ceil(Wn / 1.0 um), ceil(Wp / 2.0 um)) fingers with
        a floor of 0.42 um a finger, and a raised width is written into the
        schematic.
-     - Finger split in ``edtrak/drives.py``. a21oi is not built yet and is
-       pending.
-     - Rule in place
+     - ``tests/test_place.py`` places a21oi_1 at the unit size (one finger
+       an input, 7 sites, shared gate columns). Signoff ``lvs`` and ``pex``
+       on a21oi_1. ``logic`` and ``arcs`` wait for the characteriser.
+     - Fixed
    * - R9
      - A one-site tap cell cannot keep its p tap 0.37 um from a neighbour's n
        diffusion (diff/tap.15b) and leave an HVNTM opening of 0.70 um round it.
@@ -125,17 +128,20 @@ marked pending stands as a row on the pending list until it is built.
      - Medium
      - No li1 on the outermost grid line and no mcon or met1 pad within
        0.215 um of a side, in the router and in the recount.
-     - Keep-out cases in ``tests/test_router.py``. The hit-point recount and
-       its tests/cases layout are pending.
-     - Fixed in the router
+     - Keep-out cases in ``tests/test_router.py``. ``tests/test_hitpoints.py``
+       rejects pads round x = 0.18 um and x = 0.30 um (0.1175 um from the
+       side) and accepts x = 0.42 um.
+     - Fixed
    * - R11
      - A 0.23 um x 0.29 um pad has 0.067 um2 against the 0.083 um2 of met1.6,
        so a pin could be credited with a hit point that cannot be used.
      - Low
      - The pad is 0.23 um x 0.36 um, long side along the track. Row L1
        found this still short and made it 0.23 um x 0.365 um.
-     - In the rule table. The recount is pending.
-     - Amended by L1
+     - In the rule table. ``tests/test_hitpoints.py`` rejects a pad that
+       has room for 0.29 um beside another net's met1 but not for 0.365 um,
+       and accepts one 0.1405 um clear of it.
+     - Fixed, amended by L1
    * - R12
      - Deleting an illegal pattern only removes constraints (licon.2 gains
        nothing at the central widths), so z3 may return the clean layout and
@@ -144,8 +150,14 @@ marked pending stands as a row on the pending list until it is built.
      - A probe picks a pattern whose deletion strictly improves the router's
        cost vector for a central cell. If none qualifies, the fault is a
        listed miss.
-     - Signoff ``faults`` on ``signoff/central.toml``. The probe is pending.
-     - Pending
+     - ``python3 -m edtrak.probe`` routed the four central logic cells
+       without each of li.3, met1.2, licon.2, ct.2, li.5 and poly.2. licon.2
+       qualified on inv_1 (``reports/missing_rule_probe.md``), and
+       ``tests/faults/router_missing_licon2.patch`` deletes it. Signoff
+       ``faults`` caught it with licon.2 errors of the KLayout deck on
+       a21oi_1. ``tests/test_probe.py`` covers the lexicographic comparison
+       in both orders.
+     - Fixed
    * - R13
      - The stage estimates summed to 58 of 60 minutes with no line for pytest
        or the faults. Recomputed from measured costs (9 s a model load, 0.04
@@ -205,8 +217,10 @@ marked pending stands as a row on the pending list until it is built.
      - The hit-point definition will count two hit points as distinct only if
        they lie on different met1 tracks or their pads are at least met1.2
        apart, in the router and in the recount.
-     - Pin access and the recount are not built yet and are pending.
-     - Open
+     - ``tests/test_router.py`` (points 0.48 um apart on one track count
+       once, 0.60 um apart twice) and the same pair of cases in
+       ``tests/test_hitpoints.py``.
+     - Fixed
    * - T1
      - With the two-site tap, whose p tap lay 0.14 um above the VGND edge,
        the pockets that the taps cut into the NSDM, PSDM and HVNTM bands
@@ -323,10 +337,13 @@ marked pending stands as a row on the pending list until it is built.
        p device's on-current at tt, 3.3 V, where the kit's four cost 3.0%.
      - High
      - A fifth and lowest router objective, the most licons on every
-       diffusion terminal.
-     - Licon counts per terminal in the router's list and an ngspice
-       comparison against a hand calculation, both pending.
-     - Open
+       diffusion terminal. A licon site counts only where its li1 can keep
+       li.5 on the terminal's own net, so that a finger is not charged for
+       a site that the rail keep-out makes useless.
+     - Licon counts per terminal in ``reports/router.md`` and
+       ``tests/test_router.py``. The ngspice comparison against a hand
+       calculation is pending.
+     - Open in part
    * - L4
      - signoff extracts capacitance only unless a cell says
        ``parasitics = "rc"``, so the contact resistance of L3 would not reach

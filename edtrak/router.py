@@ -512,9 +512,18 @@ def candidates(model, nets, count, limit, pins=()):
 def diffusion_terminals(model):
     """Each diffusion terminal as (net, kind, column, licon rows), with the most licons that licon.2 lets it hold."""
     grid = model.grid
+    def usable(i, j, net):
+        def legal(*payloads):
+            return all(0 <= payload[1] < grid.nx and 0 <= payload[2] < grid.ny and model.allowed(payload, net)
+                       for payload in payloads)
+        along = legal(("li", i, j - 1), ("liv", i, j - 1), ("li", i, j), ("liv", i, j), ("li", i, j + 1))
+        across = legal(("li", i - 1, j), ("lih", i - 1, j), ("li", i, j), ("lih", i, j), ("li", i + 1, j))
+        return along or across
+
+    # Keep the sites whose li1 can enclose them under li.5
     columns = {}
     for payload, (kind, net) in model.sites.items():
-        if payload[0] == "licon" and model.allowed(payload, net):
+        if payload[0] == "licon" and model.allowed(payload, net) and usable(payload[1], payload[2], net):
             columns.setdefault((net, kind, payload[1]), []).append(payload[2])
     pitch = -(-(nm(model.rules.rule("licon.1")) + model.spacing["licon"]) // grid.y_pitch)
     found = []
@@ -558,6 +567,10 @@ class Solve:
         if "rlimit count" not in statistics.keys():
             raise RouteMiss("z3 reported no resource count")
         self.spent = int(statistics.get_key_value("rlimit count"))
+
+        # z3 looks at its count only now and then, so a check can finish a little past the limit
+        if self.spent > self.limit:
+            return z3.unknown, f"resource limit exhausted ({self.spent} of {self.limit})"
         return verdict, self.solver.reason_unknown() if verdict == z3.unknown else ""
 
 
@@ -751,7 +764,11 @@ def route(rules, placement, rlimit=None, drop=()):
             shortest = min(found[k].length for k in members)
             long_hookups += [choose[k] for k in members if found[k].length > shortest]
     short = z3.Sum([most - total for total, most in licons.values()] + [z3.IntVal(0, context)])
-    levels = list(zip(LEVELS, (count(singles), count(long_poly), count(peripheral), count(long_hookups), short)))
+
+    # Licons can only fall short of the most a finger holds, unless a pattern is missing and every site fills
+    fullest = sum(most - len(rows) for _, _, _, rows, most in diffusion)
+    levels = list(zip(LEVELS, (count(singles), count(long_poly), count(peripheral), count(long_hookups), short),
+                      (0, 0, 0, 0, fullest)))
 
     solve.solver.add(clauses)
     result.variables = len(choose) + len(used)
@@ -766,9 +783,9 @@ def route(rules, placement, rlimit=None, drop=()):
         result.reason, result.rlimit = f"unknown ({why})", solve.spent
         return result, None
     best_model = solve.solver.model()
-    for name, value in levels:
+    for name, value, floor in levels:
         best = best_model.eval(value, model_completion=True).as_long()
-        while best > 0:
+        while best > floor:
             solve.solver.push()
             solve.solver.add(value < best)
             verdict, why = solve.check()

@@ -220,16 +220,17 @@ def test_inverter_against_hand_count(tmp_path, capsys):
     out, reports = tmp_path / "views", tmp_path / "reports"
     build.build(["edtrak__inv_1"], out, reports, gds=tmp_path / "gds")
     lef = (out / "lef" / "edtrak__inv_1.lef").read_text()
-    assert "RECT 0.575 1.580 0.745 2.120 ;" in lef, "pin A has moved; redo the hand count"
-    assert "RECT 1.055 0.825 1.225 3.230 ;" in lef, "pin Y has moved; redo the hand count"
+    assert "RECT 0.575 1.025 0.745 1.765 ;" in lef, "pin A has moved; redo the hand count"
+    assert "RECT 0.335 2.320 1.225 2.490 ;" in lef, "pin Y has moved; redo the hand count"
 
-    # A is li1 at x 0.575 to 0.745 um, y 1.58 to 2.12 um. Only x = 0.66 um takes a 0.17 um mcon. Track 4
-    # (mcon y 1.58 to 1.75) and track 5 (1.95 to 2.12) fit, track 3 and 6 do not. Both pads run x 0.4775 to
-    # 0.8425 um, inside the keep-out lines at 0.215 and 1.225 um, and 1.31 um or more from the rails' met1.
+    # A is a li1 column at x 0.575 to 0.745 um from y 1.025 to 1.765 um, under a bar at y 1.765 to 1.935 um.
+    # Only x = 0.66 um takes an mcon in the column, on track 3 (mcon y 1.21 to 1.38) and track 4 (1.58 to
+    # 1.75). The bar's mcon row (y 1.85 um) is no track.
     hand = {"A": 2}
-    # Y is li1 at x 1.055 to 1.225 um, y 0.825 to 3.23 um, over a bar at y 0.655 to 0.825 um. Only x = 1.14 um
-    # takes an mcon on a track (tracks 2 to 8), and every pad there ends at 1.3225 um, past 1.225 um.
-    hand["Y"] = 0
+    # Y crosses track 6 (mcon y 2.32 to 2.49) in a bar at x 0.335 to 1.225 um. Pads at x 0.42 to 1.02 um keep
+    # the 0.215 um side keep-out, and 0.42 and 1.02 um are 0.60 um apart, so they count twice. Every other track
+    # of Y reaches an mcon only at x 1.14 um, whose pad ends at 1.3225 um, past 1.225 um.
+    hand["Y"] = 2
 
     report = tmp_path / "hitpoints.md"
     code, printed, _ = run(capsys, "edtrak__inv_1", "--mag", out / "mag", "--work", tmp_path / "work",

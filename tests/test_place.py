@@ -71,3 +71,85 @@ def test_largest_finger_exactly_is_one_finger():
 def test_width_that_is_not_positive_is_an_error():
     with pytest.raises(drives.DriveError):
         drives.split(RULES, 0.0, 1.5)
+
+
+A21OI = """** test
+.subckt a21oi A1 A2 B1 VGND VNB VPB VPWR Y
+XMNA1 Y A1 stack_n VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMNA2 stack_n A2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMNB1 Y B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMPA1 stack_p A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+XMPA2 stack_p A2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+XMPB1 Y B1 stack_p VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+.ends
+"""
+
+
+def a21oi_drive(drive=1):
+    return drives.Drive("edtrak__a21oi_1", "a21oi", drive, 0.75, 1.5)
+
+
+def test_a21oi_at_the_unit_size():
+    # Stacks at the largest finger (R7), one finger an input, B1's n device raised to its strip's width
+    fingers = drives.inputs(RULES, a21oi_drive())
+    assert fingers == {"A1": drives.Fingers(1, 1.0, 2.0), "A2": drives.Fingers(1, 1.0, 2.0),
+                       "B1": drives.Fingers(1, 1.0, 2.0)}
+
+
+def test_a21oi_takes_seven_sites_with_shared_gates(tmp_path):
+    ports, devices = place.parse_cdl(netlist(tmp_path, A21OI), "a21oi")
+    first = place.variants(RULES, "a21oi", ports, devices)[0]
+    assert first.sites == 7
+    assert [(gate.kind, gate.net) for gate in first.gates] == [("np", "A1"), ("np", "A2"), ("np", "B1")]
+
+    # The inner node of the n stack needs no contact, and the p stack's inner node has two
+    n, p = first.diffusions
+    assert [net for _, net in n.columns] == ["Y", "VGND", "Y"]
+    assert [net for _, net in p.columns] == ["stack_p", "VPWR", "stack_p", "Y"]
+
+
+def test_stack_is_not_folded_at_drive_one():
+    # At the kit unit the n stack would be 1.5 um, more than one finger; it is drawn at 1.0 um unfolded
+    assert drives.inputs(RULES, a21oi_drive())["A1"].count == 1
+
+
+def test_stack_that_must_fold_is_refused_until_copies_are_written():
+    with pytest.raises(drives.DriveError, match="parallel copies"):
+        drives.inputs(RULES, a21oi_drive(2))
+
+
+def test_series_pitch_where_no_strip_has_a_contact(tmp_path):
+    # Two n devices in series under two p devices in series: the inner boundary needs no contact on either strip
+    text = """** test
+.subckt and A B VGND VNB VPB VPWR Y
+XMN1 Y A mid VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMN2 mid B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMP1 Y A high VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+XMP2 high B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+.ends
+"""
+    ports, devices = place.parse_cdl(netlist(tmp_path, text), "and")
+    first = place.variants(RULES, "and", ports, devices)[0]
+    assert [gate.x for gate in first.gates] == [720, 1440]
+    assert [x for x, _ in first.diffusions[0].columns] == [300, 1860]
+
+
+def test_strip_that_needs_a_break_is_refused(tmp_path):
+    text = """** test
+.subckt two A B VGND VNB VPB VPWR Y Z
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMN2 Z B other VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+XMP2 Z B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+.ends
+"""
+    ports, devices = place.parse_cdl(netlist(tmp_path, text), "two")
+    with pytest.raises(PlaceError, match="diffusion break"):
+        place.variants(RULES, "two", ports, devices)
+
+
+def test_strip_of_two_widths_is_refused(tmp_path):
+    ports, devices = place.parse_cdl(netlist(tmp_path, A21OI.replace("W=1.0 nf=1 m=1\nXMPA1", "W=0.75 nf=1 m=1\nXMPA1")),
+                                     "a21oi")
+    with pytest.raises(PlaceError, match="one width"):
+        place.variants(RULES, "a21oi", ports, devices)

@@ -152,3 +152,59 @@ def test_terminal_with_no_access_is_a_miss(inverter):
                                                        inverter.diffusions[1]])
     with pytest.raises(router.RouteMiss, match="no legal access"):
         router.route(RULES, narrow)
+
+
+# Pin access
+def test_every_signal_pin_has_two_hit_points(inverter):
+    result, _ = router.route(RULES, inverter)
+    assert set(result.hit_points) == {"A", "Y"}
+    assert min(result.hit_points.values()) >= 2
+
+
+@pytest.mark.parametrize("points, count", [
+    ([(3, 5), (7, 5)], 1),            # 0.48 um apart on one track
+    ([(3, 5), (8, 5)], 2),            # 0.60 um apart
+    ([(3, 5), (3, 7)], 2),            # two tracks
+    ([(8, 5), (3, 5), (5, 5)], 2),    # any order
+    ([], 0),
+])
+def test_distinct_hit_points(points, count):
+    assert router.most_distinct(points, 5) == count
+
+
+def test_pin_without_room_for_two_hit_points_is_a_miss(inverter, monkeypatch):
+    # Allow one pad position only, on track 5 at x 0.66 um
+    monkeypatch.setattr(router, "pad_fits", lambda model, i, j: (i, j) == (5, 9))
+    with pytest.raises(router.RouteMiss, match="could hold 2 distinct hit points"):
+        router.route(RULES, inverter)
+
+
+# Order of undesired patterns
+def test_every_level_is_reported(inverter):
+    result, _ = router.route(RULES, inverter)
+    assert list(result.levels) == list(router.LEVELS)
+    assert all(value >= 0 for value in result.levels.values())
+
+
+def test_limit_spent_during_the_levels_is_a_miss(inverter):
+    full, _ = router.route(RULES, inverter)
+    result, chosen = router.route(RULES, inverter, rlimit=full.rlimit - 1)
+    assert not result.closed and chosen is None
+    assert result.reason.startswith("unknown")
+
+
+def test_licons_against_what_each_finger_holds(inverter):
+    result, _ = router.route(RULES, inverter)
+
+    # The VPWR finger holds four licons under licon.2 and gets four
+    assert result.licons[("VPWR", "p", 300)] == (4, 4)
+    for (net, kind, x), (total, most) in result.licons.items():
+        assert 1 <= total <= most, (net, kind, x)
+    assert result.levels["licons short"] == sum(most - total for total, most in result.licons.values())
+
+
+@pytest.mark.parametrize("rows, most", [([3, 4, 5, 6, 7, 8, 9], 4), ([3, 4], 1), ([3, 5], 2), ([9, 3, 4, 7], 3)])
+def test_most_licons_a_column_holds(model, rows, most):
+    model.sites = {("licon", 2, row): ("n", "VGND") for row in rows}
+    found = router.diffusion_terminals(model)
+    assert [(net, column, most_found) for net, _, column, _, most_found in found] == [("VGND", 2, most)]

@@ -64,13 +64,13 @@ rect 211 649 245 683
 rect 211 575 245 609
 << poly >>
 rect 94 841 194 867
-rect 94 350 194 541
-rect 94 316 139 350
-rect 173 316 194 350
-rect 94 198 194 316
+rect 94 387 194 541
+rect 94 353 115 387
+rect 149 353 194 387
+rect 94 198 194 353
 rect 94 22 194 48
 << polycont >>
-rect 139 316 173 350
+rect 115 353 149 387
 << locali >>
 rect 0 905 288 922
 rect 0 871 31 905
@@ -84,26 +84,22 @@ rect 77 797 101 831
 rect 43 757 77 797
 rect 43 683 77 723
 rect 43 609 77 649
+rect 43 538 77 575
 rect 211 757 245 794
 rect 211 683 245 723
 rect 211 609 245 649
-rect 187 575 211 609
-rect 245 575 269 609
-rect 43 538 77 575
-rect 211 501 269 575
-rect 197 498 269 501
-rect 67 464 269 498
-rect 221 461 269 464
-rect 139 350 173 424
-rect 115 316 139 350
-rect 173 316 197 350
+rect 211 501 245 575
+rect 197 498 245 501
+rect 67 464 245 498
+rect 197 461 245 464
+rect 91 353 115 387
+rect 149 353 173 387
+rect 115 205 149 353
 rect 43 165 77 202
-rect 235 168 269 461
-rect 221 165 269 168
+rect 211 165 245 461
 rect 187 131 211 165
 rect 245 131 269 165
 rect 43 91 77 131
-rect 211 94 245 131
 rect 19 57 43 91
 rect 77 57 101 91
 rect 19 34 101 57
@@ -134,7 +130,7 @@ rect 161 -17 223 17
 rect 257 -17 288 17
 rect 0 -48 288 -17
 << labels >>
-flabel locali 139 316 173 350 0 FreeSans 320 0 0 0 A
+flabel locali 115 353 149 387 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel metal1 0 -48 288 48 0 FreeSans 320 0 0 0 VGND
 port 2 nsew ground bidirectional

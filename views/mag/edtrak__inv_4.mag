@@ -40,24 +40,24 @@ rect 362 91 430 131
 rect 362 57 379 91
 rect 413 57 430 91
 rect 362 48 430 57
-rect 530 202 593 248
-rect 530 168 547 202
-rect 581 168 593 202
-rect 530 128 593 168
+rect 530 239 593 248
+rect 530 205 547 239
+rect 581 205 593 239
+rect 530 128 593 205
 rect 530 94 547 128
 rect 581 94 593 128
 rect 530 48 593 94
 << mvpdiff >>
-rect 31 720 94 841
-rect 31 686 43 720
-rect 77 686 94 720
-rect 31 646 94 686
-rect 31 612 43 646
-rect 77 612 94 646
-rect 31 572 94 612
-rect 31 538 43 572
-rect 77 538 94 572
-rect 31 498 94 538
+rect 31 757 94 841
+rect 31 723 43 757
+rect 77 723 94 757
+rect 31 683 94 723
+rect 31 649 43 683
+rect 77 649 94 683
+rect 31 609 94 649
+rect 31 575 43 609
+rect 77 575 94 609
+rect 31 498 94 575
 rect 31 464 43 498
 rect 77 464 94 498
 rect 31 441 94 464
@@ -77,32 +77,32 @@ rect 194 441 262 575
 rect 362 757 430 841
 rect 362 723 379 757
 rect 413 723 430 757
-rect 362 683 430 723
-rect 362 649 379 683
-rect 413 649 430 683
-rect 362 609 430 649
-rect 362 575 379 609
-rect 413 575 430 609
-rect 362 498 430 575
+rect 362 646 430 723
+rect 362 612 379 646
+rect 413 612 430 646
+rect 362 572 430 612
+rect 362 538 379 572
+rect 413 538 430 572
+rect 362 498 430 538
 rect 362 464 379 498
 rect 413 464 430 498
 rect 362 441 430 464
 rect 530 831 593 841
 rect 530 797 547 831
 rect 581 797 593 831
-rect 530 720 593 797
-rect 530 686 547 720
-rect 581 686 593 720
-rect 530 646 593 686
-rect 530 612 547 646
-rect 581 612 593 646
-rect 530 572 593 612
-rect 530 538 547 572
-rect 581 538 593 572
-rect 530 498 593 538
-rect 530 464 547 498
-rect 581 464 593 498
-rect 530 441 593 464
+rect 530 757 593 797
+rect 530 723 547 757
+rect 581 723 593 757
+rect 530 683 593 723
+rect 530 649 547 683
+rect 581 649 593 683
+rect 530 609 593 649
+rect 530 575 547 609
+rect 581 575 593 609
+rect 530 535 593 575
+rect 530 501 547 535
+rect 581 501 593 535
+rect 530 441 593 501
 << mvndiffc >>
 rect 43 57 77 91
 rect 211 168 245 202
@@ -110,26 +110,26 @@ rect 211 94 245 128
 rect 379 205 413 239
 rect 379 131 413 165
 rect 379 57 413 91
-rect 547 168 581 202
+rect 547 205 581 239
 rect 547 94 581 128
 << mvpdiffc >>
-rect 43 686 77 720
-rect 43 612 77 646
-rect 43 538 77 572
+rect 43 723 77 757
+rect 43 649 77 683
+rect 43 575 77 609
 rect 43 464 77 498
 rect 211 797 245 831
 rect 211 723 245 757
 rect 211 649 245 683
 rect 211 575 245 609
 rect 379 723 413 757
-rect 379 649 413 683
-rect 379 575 413 609
+rect 379 612 413 646
+rect 379 538 413 572
 rect 379 464 413 498
 rect 547 797 581 831
-rect 547 686 581 720
-rect 547 612 581 646
-rect 547 538 581 572
-rect 547 464 581 498
+rect 547 723 581 757
+rect 547 649 581 683
+rect 547 575 581 609
+rect 547 501 581 535
 << poly >>
 rect 94 841 194 867
 rect 262 841 362 867
@@ -169,48 +169,46 @@ rect 187 797 211 831
 rect 245 797 547 831
 rect 211 794 259 797
 rect 533 794 581 797
-rect 43 720 77 794
-rect 43 646 77 686
-rect 43 572 77 612
+rect 43 757 77 794
+rect 43 683 77 723
+rect 43 609 77 649
+rect 43 501 77 575
 rect 211 757 245 794
+rect 547 757 581 794
 rect 355 723 379 757
 rect 413 723 437 757
 rect 211 683 245 723
 rect 211 609 245 649
 rect 211 538 245 575
-rect 379 683 413 723
-rect 379 609 413 649
-rect 43 501 77 538
-rect 379 501 413 575
+rect 379 646 413 723
+rect 379 572 413 612
+rect 379 501 413 538
 rect 43 498 91 501
 rect 365 498 413 501
 rect 19 464 43 498
 rect 77 464 379 498
+rect 547 683 581 723
+rect 547 609 581 649
+rect 547 535 581 575
+rect 547 464 581 501
 rect 19 461 91 464
 rect 365 461 413 464
 rect 19 427 77 461
 rect 379 427 413 461
-rect 547 720 581 794
-rect 547 646 581 686
-rect 547 572 581 612
-rect 547 498 581 538
-rect 547 427 581 464
 rect 19 205 53 427
-rect 307 353 341 387
-rect 451 353 485 387
-rect 307 350 355 353
-rect 437 350 499 353
+rect 307 350 341 387
+rect 451 350 485 387
 rect 115 316 139 350
 rect 173 316 197 350
 rect 283 316 307 350
-rect 341 316 451 350
-rect 485 316 605 350
+rect 341 316 365 350
 rect 139 313 211 316
-rect 269 313 355 316
-rect 437 313 499 316
+rect 269 313 341 316
 rect 139 279 341 313
-rect 451 279 485 313
+rect 451 279 485 316
+rect 139 276 187 279
 rect 245 276 341 279
+rect 139 242 173 276
 rect 259 242 341 276
 rect 379 239 413 276
 rect 19 202 67 205
@@ -219,11 +217,12 @@ rect 245 168 269 202
 rect 197 165 245 168
 rect 211 128 245 165
 rect 379 165 413 205
+rect 43 91 77 128
 rect 187 94 211 128
 rect 245 94 269 128
 rect 379 91 413 131
-rect 547 202 581 276
-rect 547 128 581 168
+rect 547 239 581 276
+rect 547 128 581 205
 rect 523 94 547 128
 rect 581 94 605 128
 rect 19 57 43 91
@@ -251,6 +250,8 @@ rect 319 871 353 905
 rect 415 871 449 905
 rect 511 871 545 905
 rect 607 871 641 905
+rect 307 316 341 350
+rect 451 316 485 350
 rect 211 94 245 128
 rect 547 94 581 128
 rect 31 -17 65 17
@@ -271,6 +272,11 @@ rect 449 871 511 905
 rect 545 871 607 905
 rect 641 871 672 905
 rect 0 840 672 871
+rect 295 350 497 356
+rect 295 316 307 350
+rect 341 316 451 350
+rect 485 316 497 350
+rect 295 310 497 316
 rect 199 128 593 134
 rect 199 94 211 128
 rect 245 94 547 128

@@ -47,11 +47,15 @@ rect 94 491 194 501
 rect 94 387 194 397
 rect 94 353 139 387
 rect 173 353 194 387
-rect 94 148 194 353
+rect 94 239 194 353
+rect 94 205 115 239
+rect 149 205 194 239
+rect 94 148 194 205
 rect 94 22 194 48
 << polycont >>
 rect 115 501 149 535
 rect 139 353 173 387
+rect 115 205 149 239
 << locali >>
 rect 0 905 288 922
 rect 0 871 31 905
@@ -65,14 +69,10 @@ rect 77 797 101 831
 rect 187 760 211 794
 rect 245 760 269 794
 rect 211 723 269 760
-rect 197 720 269 723
-rect 67 686 269 720
-rect 221 683 269 686
-rect 115 535 149 646
+rect 115 535 149 572
 rect 91 501 115 535
-rect 149 501 173 535
 rect 91 498 149 501
-rect 235 498 269 683
+rect 235 498 269 723
 rect 67 464 149 498
 rect 211 464 269 498
 rect 67 461 115 464
@@ -86,7 +86,11 @@ rect 139 390 221 424
 rect 19 165 53 390
 rect 139 387 197 390
 rect 173 353 197 387
-rect 139 316 173 353
+rect 139 350 173 353
+rect 115 316 173 350
+rect 115 239 149 316
+rect 91 205 115 239
+rect 149 205 173 239
 rect 19 128 77 165
 rect 19 94 43 128
 rect 77 94 101 128
@@ -120,7 +124,7 @@ rect 161 -17 223 17
 rect 257 -17 288 17
 rect 0 -48 288 -17
 << labels >>
-flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 HI
+flabel locali 115 205 149 239 0 FreeSans 320 0 0 0 HI
 port 1 nsew signal output
 flabel locali 115 501 149 535 0 FreeSans 320 0 0 0 LO
 port 2 nsew signal output

@@ -7,7 +7,7 @@ make test       # pytest, the cells from source, signoff on the central set
 
 Edtrak generates thick-oxide standard cells for SKY130 (sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5, L of 0.5 um) on one fixed template, for 3.3 V and 5.0 V logic. Each cell is described once as a Jinja2 template of an xschem schematic. The package fills in the fingers and widths for each drive, netlists the schematic with xschem, folds and places the devices, routes the cell with a Boolean router written for z3, and writes the layout in Magic's format. Magic writes the LEF and the GDS from that layout.
 
-This release builds the first central cells. inv_4, a21oi_1 and the rest of the library, characterisation, the routed block and the studies follow. Everything that is not built yet is a row of `signoff/pending`, which `make test` prints.
+This release builds the central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells. The rest of the library, characterisation, the routed block and the studies follow. Everything that is not built yet is a row of `signoff/pending`, which `make test` prints.
 
 ## Set-up
 
@@ -42,23 +42,54 @@ Pins sit on li1 and are reached from the met1 tracks. Taps live in the separate 
 | cell | function | sites | ports |
 |---|---|---|---|
 | edtrak__inv_1 | Y = !A | 3 | A, Y |
+| edtrak__inv_4 | Y = !A | 7 | A, Y |
+| edtrak__a21oi_1 | Y = !((A1 & A2) \| B1) | 7 | A1, A2, B1, Y |
 | edtrak__tie_1 | HI = 1, LO = 0 | 3 | HI, LO |
 | edtrak__tap_1 | well tap | 3 | (VPWR, VGND only) |
 | edtrak__fill_1, _2, _4, _8 | fill | 1, 2, 4, 8 | |
 
-Every cell but the tap has the supply ports VPWR, VGND, VPB (the nwell) and VNB (the substrate). Device widths and fill widths are in `cells/drives.toml`. The tap's width is `tap.sites` in the rule table, which refuses a tap whose HVNTM pocket is narrower than hvntm.2 or whose wall at a row end is narrower than hvntm.1. A two-site tap is a study on the pending list.
+Every cell but the tap has the supply ports VPWR, VGND, VPB (the nwell) and VNB (the substrate). The unit widths and fill widths are in `cells/drives.toml`, and a drive multiplies the unit. A total width is folded into fingers of at most 1.0 um (n) and 2.0 um (p), so inv_4 has three fingers of 1.0 um and 2.0 um. A series stack is never folded at drive 1 and is drawn at the largest finger, and every finger of one diffusion strip is drawn at that strip's widest finger, because on MV diffusion a width step between two gates at the contacted pitch cannot keep both difftap.14 and poly.4. a21oi_1 therefore has 1.0 um n devices (B1's included) and 2.0 um p devices, and its schematic says so. The tap's width is `tap.sites` in the rule table, which refuses a tap whose HVNTM pocket is narrower than hvntm.2 or whose wall at a row end is narrower than hvntm.1. A two-site tap is a study on the pending list.
 
 ## Building
 
 `make library` builds every cell into `build/views` (sch, cdl, mag, lef), writes each cell's GDS into `build/gds`, and prints the router's list. `make views` builds into `views/` and `reports/`, which are committed, and must be run after any change to the templates, the rule table or the generator. Signoff's `rebuilt` check holds the committed views equal to a fresh build.
 
-The router prints a row for every logic cell it was asked to route, closed or missed, with its variables, clauses and the resource count that z3 used. The same table is in `reports/router.md`. z3 runs with a fixed seed and a resource limit from the rule table, never a time limit, and `unknown` or `unsat` leaves the cell unbuilt, as a listed miss.
+The placer chains the fingers of each strip so that neighbours share diffusion, pairs the n and p chains that share the most gate columns, and puts a contact only where a boundary's net goes anywhere else. A boundary with no contact on either strip takes the 0.72 um series pitch, the others 0.84 um. The router tries up to four placements in order.
+
+The router gives each two-terminal connection up to 8 candidate routes from a maze router and prunes pairs of candidates of different nets that clash before it calls z3. It must leave every signal pin with at least two distinct hit points. A hit point is a met1 track crossing the pin's li1 where an mcon fits, with a 0.23 um x 0.365 um pad that keeps met1.2 from other nets' met1 and 0.215 um from each side. Two hit points on one track are distinct only if their pads are met1.2 apart. Every licon site of a diffusion terminal is offered with its li1 strap along the finger. The router then lowers these counts in order, each with the earlier ones held:
+
+| level | what is counted |
+|---|---|
+| single licon | diffusion terminals with one licon where the finger holds two |
+| long poly | split gates contacted more than one row (0.185 um) past the row nearest their own diffusion |
+| peripheral poly contact | gate contacts more than one row from the middle of the n to p gap, where the gate resistance to both devices is balanced |
+| long rail hook-up | rail hook-ups longer than the shortest candidate of their connection |
+| licons short | licons missing on every terminal against the most that its finger holds under licon.2 |
+
+z3 runs with a fixed seed on one resource count from the rule table, shared by every check of a cell, never a time limit. `unknown`, `unsat` or a count past the limit leaves the cell unbuilt, as a listed miss. The router prints a row for every logic cell that it was asked to route, with its variables, clauses, resource count, the count left at each level, the licons and the least hit points of any pin. The same table, with the licons of every diffusion terminal, is in `reports/router.md`.
+
+`python3 benchmarks/router.py --report reports/router_benchmark.md` routes inv_1, inv_2, inv_4, inv_8, inv_16 and a21oi_1 one after another and writes their resource counts and times. It is kept out of `reports/router.md` because that file is a committed view that signoff compares with a rebuilt one, and times differ from run to run.
 
 ## Checking
 
 `make test` runs pytest on the package, builds the cells from source, checks the periphery rules that the kit's KLayout deck leaves out and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
 
-The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. signoff extracts every cell with its wire, contact and diffusion resistance (`parasitics = "rc"`), so the benches and the characteriser see the contact resistance. The tie cell also has a power-up bench, `benches/tie_powerup.sp`, that signoff runs at every corner of the configuration.
+The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` and `make views` run it too, writing the table of every pin to `build/reports/hitpoints.md` and `reports/hitpoints.md`.
+
+signoff extracts every cell with its wire, contact and diffusion resistance (`parasitics = "rc"`), so the benches and the characteriser see the contact resistance. The tie cell also has a power-up bench, `benches/tie_powerup.sp`, that signoff runs at every corner of the configuration.
+
+## Planted faults
+
+Each fault is a `[[fault]]` entry of `signoff/central.toml`, which signoff plants in a copy of the project, rebuilds and checks.
+
+| fault | how it is planted | must fail |
+|---|---|---|
+| single hit point | `tests/cases/single_hit_point.mag` (pin A of inv_1 cut to one hit point, made by `tests/cases/single_hit_point.py`) replaces inv_1 | `spec:hit_points` |
+| missing rule | `tests/faults/router_missing_licon2.patch` deletes the router's licon.2 pattern | `drc` |
+| swapped inputs | `tests/faults/a21oi_swapped_inputs.patch` crosses the A1 and B1 routes of a21oi_1 | `lvs` |
+| tie pull-up | `tests/faults/tie_diode_pullup.patch` diode-connects the tie cell's pull-up | `spec:tie_high` |
+
+The missing rule was chosen by `python3 -m edtrak.probe --report reports/missing_rule_probe.md`, which routes each central cell with and without each illegal pattern and keeps a pattern whose deletion strictly lowers the router's counts. Deleting a pattern only removes constraints, so a pattern that gains nothing would leave the layout clean and the fault uncaught.
 
 ## Packages
 

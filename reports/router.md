@@ -6,10 +6,10 @@ Each level of the order is the count left once it was minimised with the earlier
 
 | cell | result | placement | sites | connections | candidates | pruned pairs | variables | clauses | resource count | single licon | long poly | peripheral poly contact | long rail hook-up | licons short | licons: least, total, most | least hit points | reason |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| edtrak__inv_1 | closed | as drawn | 3 | 5 | 200 | 1996 | 878 | 24271 | 3733702 | 1 | 0 | 0 | 0 | 2 | 1, 10, 12 | 2 | - |
-| edtrak__inv_4 | closed | order 2 | 7 | 11 | 512 | 6348 | 2522 | 102772 | 19340242 | 1 | 0 | 0 | 0 | 7 | 1, 25, 32 | 5 | - |
-| edtrak__a21oi_1 | closed | as drawn | 7 | 9 | 390 | 5043 | 1841 | 44789 | 14992528 | 0 | 0 | 0 | 0 | 5 | 2, 24, 29 | 2 | - |
-| edtrak__tie_1 | closed | order 2 | 3 | 6 | 526 | 42427 | 1188 | 122076 | 11190876 | 0 | 2 | 0 | 0 | 0 | 1, 4, 4 | 4 | - |
+| edtrak__inv_1 | closed | as drawn | 3 | 5 | 200 | 1996 | 876 | 24261 | 3294186 | 0 | 0 | 0 | 0 | 0 | 1, 10, 10 | 2 | - |
+| edtrak__inv_4 | closed | order 2 | 7 | 11 | 512 | 6348 | 2518 | 102752 | 22251129 | 1 | 0 | 0 | 0 | 5 | 1, 25, 30 | 5 | - |
+| edtrak__a21oi_1 | closed | as drawn | 7 | 9 | 390 | 5043 | 1836 | 44764 | 10202552 | 0 | 0 | 0 | 0 | 3 | 2, 24, 27 | 2 | - |
+| edtrak__tie_1 | closed | order 2 | 3 | 6 | 526 | 42427 | 1186 | 122066 | 9370148 | 0 | 2 | 0 | 0 | 0 | 1, 4, 4 | 3 | - |
 
 ## Licons per diffusion terminal
 
@@ -17,22 +17,22 @@ Each level of the order is the count left once it was minimised with the earlier
 |---|---|---|---|---|---|
 | edtrak__inv_1 | VGND | n | 0.30 | 2 | 2 |
 | edtrak__inv_1 | VPWR | p | 0.30 | 4 | 4 |
-| edtrak__inv_1 | Y | n | 1.14 | 1 | 2 |
-| edtrak__inv_1 | Y | p | 1.14 | 3 | 4 |
+| edtrak__inv_1 | Y | n | 1.14 | 1 | 1 |
+| edtrak__inv_1 | Y | p | 1.14 | 3 | 3 |
 | edtrak__inv_4 | VGND | n | 0.30 | 1 | 3 |
 | edtrak__inv_4 | Y | p | 0.30 | 4 | 5 |
-| edtrak__inv_4 | Y | n | 1.14 | 2 | 3 |
+| edtrak__inv_4 | Y | n | 1.14 | 2 | 2 |
 | edtrak__inv_4 | VPWR | p | 1.14 | 4 | 5 |
 | edtrak__inv_4 | VGND | n | 1.98 | 3 | 3 |
 | edtrak__inv_4 | Y | p | 1.98 | 4 | 5 |
-| edtrak__inv_4 | Y | n | 2.82 | 2 | 3 |
+| edtrak__inv_4 | Y | n | 2.82 | 2 | 2 |
 | edtrak__inv_4 | VPWR | p | 2.82 | 5 | 5 |
-| edtrak__a21oi_1 | Y | n | 0.30 | 2 | 3 |
+| edtrak__a21oi_1 | Y | n | 0.30 | 2 | 2 |
 | edtrak__a21oi_1 | stack_p | p | 0.30 | 4 | 5 |
 | edtrak__a21oi_1 | VPWR | p | 1.14 | 4 | 5 |
 | edtrak__a21oi_1 | VGND | n | 1.98 | 3 | 3 |
 | edtrak__a21oi_1 | stack_p | p | 1.98 | 4 | 5 |
-| edtrak__a21oi_1 | Y | n | 2.82 | 2 | 3 |
+| edtrak__a21oi_1 | Y | n | 2.82 | 2 | 2 |
 | edtrak__a21oi_1 | Y | p | 2.82 | 5 | 5 |
 | edtrak__tie_1 | LO | n | 0.30 | 1 | 1 |
 | edtrak__tie_1 | VPWR | p | 0.30 | 1 | 1 |
