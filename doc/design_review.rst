@@ -341,9 +341,22 @@ marked pending stands as a row on the pending list until it is built.
        li.5 on the terminal's own net, so that a finger is not charged for
        a site that the rail keep-out makes useless.
      - Licon counts per terminal in ``reports/router.md`` and
-       ``tests/test_router.py``. The ngspice comparison against a hand
-       calculation is pending.
-     - Open in part
+       ``tests/test_router.py``. ``python3 -m edtrak.contacts``, after
+       ``signoff extract signoff/central.toml edtrak__inv_1 edtrak__inv_4``,
+       compares the p on-current at tt, 3.3 V, 25 C (A low, Y at ground) of
+       the RC-extracted cell with its schematic. inv_1 has 4 licons on the p
+       source and 3 on the p drain and loses 4.0% (226.2 against 235.6 uA).
+       The contacts alone, in parallel and in series with the device taken
+       as a resistor, give 2.4% by hand. The extracted source and drain
+       paths (206 and 314 ohm) lumped into the schematic give 4.0% in a
+       second simulation. inv_4 (9 and 8 licons) loses 8.5%, 3.8% by hand
+       and 7.7% lumped. The first landing's inv_1 (one licon a terminal),
+       extracted the same way from a worktree of commit be27586, lost 15.6%
+       (964 and 1038 ohm paths, 7.7% by hand for the contacts alone).
+       ``tests/test_contacts.py`` holds the lumped simulation to within 10%
+       of the extracted one for inv_1. The VGND terminal of inv_4 at
+       x = 0.30 um has 1 licon of 3 and is a pending row.
+     - Fixed in part
    * - L4
      - signoff extracts capacitance only unless a cell says
        ``parasitics = "rc"``, so the contact resistance of L3 would not reach
