@@ -11,7 +11,10 @@ plan and the specification without simulation and were not graded. Rows T1 to
 T5 were found while the first cells were built, and rows T2 to T4 by a review
 of the changed tap cell, held in the same way as the first review. Rows L1 to
 L5 come from the review of the first landing, which measured the built cells
-from a clean clone and against the kit's thick-oxide library.
+from a clean clone and against the kit's thick-oxide library. Rows P1 to P5
+come from a review of the general placer, pin access and the order of
+undesired patterns, held in the same way on the committed views of inv_4 and
+a21oi_1 before they landed.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -345,12 +348,12 @@ marked pending stands as a row on the pending list until it is built.
        ``signoff extract signoff/central.toml edtrak__inv_1 edtrak__inv_4``,
        compares the p on-current at tt, 3.3 V, 25 C (A low, Y at ground) of
        the RC-extracted cell with its schematic. inv_1 has 4 licons on the p
-       source and 3 on the p drain and loses 4.0% (226.2 against 235.6 uA).
+       source and 3 on the p drain and loses 4.0% (226.3 against 235.6 uA).
        The contacts alone, in parallel and in series with the device taken
        as a resistor, give 2.4% by hand. The extracted source and drain
-       paths (206 and 314 ohm) lumped into the schematic give 4.0% in a
-       second simulation. inv_4 (9 and 8 licons) loses 8.5%, 3.8% by hand
-       and 7.7% lumped. The first landing's inv_1 (one licon a terminal),
+       paths (199 and 405 ohm) lumped into the schematic give 4.0% in a
+       second simulation. inv_4 (9 and 8 licons) loses 8.1%, 3.8% by hand
+       and 7.2% lumped. The first landing's inv_1 (one licon a terminal),
        extracted the same way from a worktree of commit be27586, lost 15.6%
        (964 and 1038 ohm paths, 7.7% by hand for the contacts alone).
        ``tests/test_contacts.py`` holds the lumped simulation to within 10%
@@ -379,4 +382,68 @@ marked pending stands as a row on the pending list until it is built.
        trusting the command.
      - Signoff ``routed`` on the central block and the tap-policy pending
        row, both pending with the platform.
+     - Open
+   * - P1
+     - a21oi_1 failed li.3 in signoff ``drc`` and ``abutment``. Two li1
+       points of Y 0.24 um apart on one row, with the point between them
+       unused, were joined by the old gap fill with a 0.07 um x 0.015 um
+       sliver that left a 0.12 um notch against Y's column. The router
+       never forbids same-net li1 pairs.
+     - High
+     - The layout writer fills every space under li.3 or met1.2 inside one
+       net, found by KLayout's space check on the net's merged shapes, and
+       refuses the cell where a fill would come within the rule of another
+       net or spaces remain after four rounds.
+     - ``tests/test_layout.py`` (a notch filled, a fill next to another net
+       refused, shapes 0.17 um apart left alone). Signoff ``drc`` and
+       ``abutment`` on the rebuilt cells.
+     - Fixed
+   * - P2
+     - a21oi_1's Y was joined only through diffusion. Two routes landed on
+       two licons of one n terminal with 0.20 um of li1 missing between
+       them, so Y's p side hung on the n drain through two contacts and the
+       diffusion. LVS passed, the router credited Y with 9 hit points and
+       the recount with 2.
+     - Medium
+     - Every pair of licons or gate contacts that routes land on in one
+       terminal must be joined by the li1 strap along its column.
+     - ``tests/test_layout.py`` counts the pieces of li1, poly and met1 of
+       every built logic cell, with diffusion left out, and asks one piece a
+       net. The router's least hit points and the recount agree in
+       ``reports/router.md`` and ``reports/hitpoints.md``.
+     - Fixed
+   * - P3
+     - The reason given for one width a strip was wrong. Magic's MV
+       diffusion width rule counts the transistor with the diffusion, so
+       beside the wider gate the limit is poly.7 (0.25 um), and
+       0.25 + 0.075 um (poly.4) fits the 0.34 um between gates at the
+       contacted pitch. A drawn a21oi_1 with B1's n device at 0.75 um and
+       the step 0.25 um from A2's gate passed signoff ``drc``, ``lvs`` and
+       ``abutment``. Raising B1 to 1.0 um costs 10% of B1's input
+       capacitance (4.52 to 4.99 fF) and 13% of the Y-high leakage at
+       125 C, and speeds B1's fall from 175 to 137 ps.
+     - Medium
+     - The reason is corrected. The placer still draws a strip as one
+       rectangle, and the width step at a contacted boundary is a pending
+       row.
+     - The pending row ``library:placer:width_step``.
+     - Open
+   * - P4
+     - buf_4 cannot be placed under one width a strip. Its first stage has
+       0.75 um and 1.5 um fingers and its second 1.0 um and 2.0 um, and the
+       placer refuses the netlist.
+     - Medium
+     - As P3. buf_4's pending row names the cause.
+     - ``tests/test_place.py`` refuses a strip of two widths. The pending
+       rows for buf_4 and the width step.
+     - Open
+   * - P5
+     - The single-licon count no longer sees inv_1's n drain. Sites are
+       kept only on the 0.185 um licon grid, where the drain holds one, but
+       two licons at y 0.445 and 0.785 um were clean in Magic and the kit's
+       KLayout deck on an edited copy. The fall delay changed by 0.2 ps.
+     - Low
+     - None in the router, which keeps its licons on the grid. The terminal
+       is a pending row.
+     - The pending row ``library:licons:edtrak__inv_1``.
      - Open

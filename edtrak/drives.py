@@ -53,9 +53,8 @@ def inputs(rules, drive):
     """Fingers of each input of a logic cell, in the order of its stack table.
 
     A series device is drive x depth times the unit, and at drive 1 it is drawn at the largest finger where that
-    is less, because a folded stack needs parallel copies of the whole stack. Every finger of one strip is drawn
-    at the strip's widest finger, because on MV diffusion a step between two gates needs 0.29 um of width beside
-    0.075 um of poly spacing, more than the 0.34 um between gates at the contacted pitch."""
+    is less, because a folded stack needs parallel copies of the whole stack. Every finger of one strip takes the
+    strip's widest finger, because the placer draws a strip as one rectangle."""
     stacks = STACKS.get(drive.function)
     if stacks is None:
         raise DriveError(f"{drive.name}: {drive.function} has no stack table")

@@ -1,6 +1,6 @@
 """Logic cell layout from placement and routes"""
 
-import itertools
+import klayout.db as db
 
 from . import router
 from .place import PlaceError, parse_cdl, variants
@@ -36,24 +36,9 @@ def draw(rules, placement, chosen, directions):
             else:
                 layout.add(LAYERS[layer], *box, net)
 
-    # Fill gaps between shapes of one net, which a path's corners can leave under the spacing
-    fixed = router.Model(rules, placement).fixed
-    for net, payloads in sorted(chosen.items()):
-        shapes = {}
-        for payload in payloads:
-            layer, box = grid.rect(payload)
-            if layer in ("li1", "met1"):
-                shapes.setdefault(layer, []).append(box)
-        for layer, box, fixed_net in fixed:
-            if fixed_net == net and layer in shapes:
-                shapes[layer].append(box)
-        for layer, boxes in shapes.items():
-            spacing = nm(rules.rule("li.3" if layer == "li1" else "met1.2"))
-            for a, b in itertools.combinations(sorted(boxes), 2):
-                if router.near(a, b, spacing) and not router.touch(a, b):
-                    x0, x1 = sorted((max(a[0], b[0]), min(a[2], b[2])))
-                    y0, y1 = sorted((max(a[1], b[1]), min(a[3], b[3])))
-                    layout.add(LAYERS[layer], x0, y0, x1, y1, net)
+    # Fill gaps and notches inside each net, which a path's corners can leave under the spacing
+    for layer, rule in (("locali", "li.3"), ("metal1", "met1.2")):
+        fill_notches(layout, layer, nm(rules.rule(rule)), rule, nm(rules.template.manufacturing_grid))
 
     # Draw gate poly, each split piece out to its contacts
     for gate in placement.gates:
@@ -82,6 +67,33 @@ def draw(rules, placement, chosen, directions):
     body_labels(layout, rules)
     layout.number(placement.ports)
     return layout
+
+
+def snap(box, grid):
+    """A box grown outward onto the manufacturing grid, since a corner-to-corner gap can end between grid points."""
+    return db.Box(box.left // grid * grid, box.bottom // grid * grid, -(-box.right // grid) * grid,
+                  -(-box.top // grid) * grid)
+
+
+def fill_notches(layout, layer, spacing, rule, grid, rounds=4):
+    """Fill every space under the rule between shapes of one net, and refuse a fill that comes near another net."""
+    nets = sorted({rect.net for rect in layout.layers(layer) if rect.net})
+    for net in nets:
+        for attempt in range(rounds + 1):
+            region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers(layer) if r.net == net])
+            region.merge()
+            gaps = [snap(pair.bbox(), grid) for pair in region.space_check(spacing).each()]
+            gaps = [box for box in gaps if box.width() > 0 and box.height() > 0]
+            if not gaps:
+                break
+            if attempt == rounds:
+                raise router.RouteMiss(f"{layout.name}: {net}'s {layer} still breaks {rule} after {rounds} fills")
+            others = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers(layer) if r.net != net])
+            filled = db.Region(gaps)
+            if not filled.separation_check(others, spacing).is_empty() or not (filled & others).is_empty():
+                raise router.RouteMiss(f"{layout.name}: filling {net}'s {layer} would break {rule} to another net")
+            for box in gaps:
+                layout.add(layer, box.left, box.bottom, box.right, box.top, net)
 
 
 def generate(rules, name, cdl):

@@ -700,6 +700,22 @@ def route(rules, placement, rlimit=None, drop=()):
             ends = [key[0][2], key[0][2] + 1] if key[0][0] == "liv" else [key[0][2]]
             clause([z3.Not(extra[key]), z3.And([reach[row] for row in ends])], "strap")
 
+    # Join on li1 every pair of contacts that routes land on in one terminal, so no route leans on the diffusion
+    gate_columns = [(gate.net, "pc", column) for gate in placement.gates for column in range(grid.nx)
+                    if abs(grid.x(column) - gate.x) <= nm(rules.device.length) // 2]
+    for net, kind, column in [(net, "licon", column) for net, _, column, _, _ in diffusion] + gate_columns:
+        landed = {}
+        for k, candidate in enumerate(found):
+            if candidate.net != net:
+                continue
+            for payload in candidate.payloads:
+                if payload[0] == kind and payload[1] == column:
+                    landed.setdefault(payload[2], []).append(choose[k])
+        for low, high in itertools.combinations(sorted(landed), 2):
+            strap = [have(("li", column, row), net) for row in range(low, high + 1)]
+            strap += [have(("liv", column, row), net) for row in range(low, high)]
+            clause([z3.Not(z3.Or(landed[low])), z3.Not(z3.Or(landed[high])), z3.And(strap)], "joined terminal")
+
     # Require two distinct feasible hit points on every signal pin
     pad_half_x = nm(rules.hitpoint.pad_along) // 2
     pad_half_y = nm(rules.hitpoint.pad_across) // 2

@@ -1,10 +1,13 @@
 """Router tests"""
 
 import dataclasses
+from pathlib import Path
 
 import pytest
 
-from edtrak import place, router, rules
+from edtrak import build, place, router, rules
+
+ROOT = Path(__file__).resolve().parent.parent
 
 RULES = rules.load()
 INVERTER = """.subckt inv A VGND VNB VPB VPWR Y
@@ -208,3 +211,29 @@ def test_most_licons_a_column_holds(model, rows, most):
     model.sites = {("licon", 2, row): ("n", "VGND") for row in rows}
     found = router.diffusion_terminals(model)
     assert [(net, column, most_found) for net, _, column, _, most_found in found] == [("VGND", 2, most)]
+
+
+@pytest.fixture(scope="module")
+def inverter_4():
+    ports, devices = place.parse_cdl(ROOT / "views" / "cdl" / "edtrak__inv_4.cdl", "edtrak__inv_4")
+    for placement in place.variants(RULES, "edtrak__inv_4", ports, devices):
+        try:
+            result, chosen = router.route(RULES, placement)
+        except router.RouteMiss:
+            continue
+        if result.closed:
+            return placement, result, chosen
+    pytest.fail("inv_4 did not close")
+
+
+def test_route_across_a_finger_costs_licons_and_the_report_says_so(inverter_4):
+    placement, result, chosen = inverter_4
+    grid = router.Grid(RULES, placement.width)
+    column = next(i for i in range(grid.nx) if grid.x(i) == 1140)
+
+    # Y crosses the VPWR p finger at x 1.14 um, which holds five licons and gets four
+    assert result.licons[("VPWR", "p", 1140)] == (4, 5)
+    p_strip = placement.diffusions[1]
+    rows = [payload[2] for payload in chosen["Y"] if payload[:2] == ("li", column)]
+    assert any(p_strip.y0 < grid.y(row) < p_strip.y1 for row in rows)
+    assert "| edtrak__inv_4 | VPWR | p | 1.14 | 4 | 5 |" in build.terminal_table([result])

@@ -45,16 +45,16 @@ rect 530 94 547 128
 rect 581 94 593 128
 rect 530 48 593 94
 << mvpdiff >>
-rect 31 757 94 841
-rect 31 723 43 757
-rect 77 723 94 757
-rect 31 683 94 723
-rect 31 649 43 683
-rect 77 649 94 683
-rect 31 609 94 649
-rect 31 575 43 609
-rect 77 575 94 609
-rect 31 498 94 575
+rect 31 720 94 841
+rect 31 686 43 720
+rect 77 686 94 720
+rect 31 646 94 686
+rect 31 612 43 646
+rect 77 612 94 646
+rect 31 572 94 612
+rect 31 538 43 572
+rect 77 538 94 572
+rect 31 498 94 538
 rect 31 464 43 498
 rect 77 464 94 498
 rect 31 441 94 464
@@ -71,16 +71,16 @@ rect 194 609 262 649
 rect 194 575 211 609
 rect 245 575 262 609
 rect 194 441 262 575
-rect 362 757 430 841
-rect 362 723 379 757
-rect 413 723 430 757
-rect 362 683 430 723
-rect 362 649 379 683
-rect 413 649 430 683
-rect 362 609 430 649
-rect 362 575 379 609
-rect 413 575 430 609
-rect 362 498 430 575
+rect 362 720 430 841
+rect 362 686 379 720
+rect 413 686 430 720
+rect 362 646 430 686
+rect 362 612 379 646
+rect 413 612 430 646
+rect 362 572 430 612
+rect 362 538 379 572
+rect 413 538 430 572
+rect 362 498 430 538
 rect 362 464 379 498
 rect 413 464 430 498
 rect 362 441 430 464
@@ -109,17 +109,17 @@ rect 379 57 413 91
 rect 547 205 581 239
 rect 547 94 581 128
 << mvpdiffc >>
-rect 43 723 77 757
-rect 43 649 77 683
-rect 43 575 77 609
+rect 43 686 77 720
+rect 43 612 77 646
+rect 43 538 77 572
 rect 43 464 77 498
 rect 211 797 245 831
 rect 211 723 245 757
 rect 211 649 245 683
 rect 211 575 245 609
-rect 379 723 413 757
-rect 379 649 413 683
-rect 379 575 413 609
+rect 379 686 413 720
+rect 379 612 413 646
+rect 379 538 413 572
 rect 379 464 413 498
 rect 547 760 581 794
 rect 547 686 581 720
@@ -138,17 +138,17 @@ rect 262 387 362 441
 rect 262 353 307 387
 rect 341 353 362 387
 rect 262 248 362 353
-rect 430 350 530 441
-rect 430 316 451 350
-rect 485 316 530 350
-rect 430 248 530 316
+rect 430 387 530 441
+rect 430 353 451 387
+rect 485 353 530 387
+rect 430 248 530 353
 rect 94 22 194 48
 rect 262 22 362 48
 rect 430 22 530 48
 << polycont >>
 rect 115 316 149 350
 rect 307 353 341 387
-rect 451 316 485 350
+rect 451 353 485 387
 << locali >>
 rect 0 905 672 922
 rect 0 871 31 905
@@ -160,65 +160,54 @@ rect 449 871 511 905
 rect 545 871 607 905
 rect 641 871 672 905
 rect 0 854 672 871
-rect 187 831 269 854
+rect 162 831 294 854
 rect 187 797 211 831
 rect 245 797 269 831
-rect 43 757 77 794
-rect 43 683 77 723
-rect 43 609 77 649
-rect 43 501 77 575
 rect 211 757 245 797
+rect 43 720 77 757
+rect 43 646 77 686
+rect 43 572 77 612
 rect 211 683 245 723
 rect 211 609 245 649
 rect 211 538 245 575
-rect 379 757 413 794
+rect 379 720 413 794
 rect 523 760 547 794
 rect 581 760 605 794
-rect 379 683 413 723
-rect 379 609 413 649
-rect 379 501 413 575
-rect 43 498 91 501
-rect 365 498 413 501
-rect 19 464 43 498
-rect 77 464 379 498
-rect 365 461 413 464
-rect 379 427 413 461
+rect 379 646 413 686
+rect 379 572 413 612
+rect 43 498 77 538
+rect 379 498 413 538
 rect 547 720 581 760
 rect 547 646 581 686
-rect 581 612 605 646
-rect 547 609 605 612
-rect 547 572 629 609
-rect 581 538 653 572
-rect 547 535 595 538
-rect 547 498 581 535
-rect 547 427 581 464
-rect 115 350 149 424
-rect 283 353 307 387
-rect 341 353 365 387
-rect 91 316 115 350
-rect 149 316 173 350
+rect 547 572 581 612
+rect 19 464 43 498
+rect 77 464 379 498
+rect 43 427 77 464
+rect 379 427 413 464
+rect 307 387 341 424
+rect 451 387 485 535
+rect 547 498 581 538
+rect 115 350 149 387
+rect 427 353 451 387
+rect 485 353 509 387
+rect 149 316 269 350
+rect 307 316 341 353
+rect 115 279 149 316
 rect 43 202 77 276
-rect 307 242 341 353
-rect 427 316 451 350
-rect 485 316 509 350
 rect 43 128 77 168
 rect 379 239 413 276
-rect 379 165 413 205
-rect 451 168 485 316
-rect 619 279 653 538
-rect 605 276 653 279
-rect 547 242 653 276
-rect 547 239 619 242
+rect 547 239 581 464
 rect 523 205 547 239
 rect 581 205 605 239
-rect 547 168 581 205
+rect 379 165 413 205
 rect 19 94 43 128
 rect 379 91 413 131
+rect 547 128 581 205
 rect 523 94 547 128
 rect 581 94 605 128
 rect 355 57 379 91
 rect 413 57 437 91
-rect 355 34 437 57
+rect 330 34 462 57
 rect 0 17 672 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -278,7 +267,7 @@ flabel locali 115 316 149 350 0 FreeSans 320 0 0 0 A1
 port 1 nsew signal input
 flabel locali 307 353 341 387 0 FreeSans 320 0 0 0 A2
 port 2 nsew signal input
-flabel locali 451 316 485 350 0 FreeSans 320 0 0 0 B1
+flabel locali 451 353 485 387 0 FreeSans 320 0 0 0 B1
 port 3 nsew signal input
 flabel metal1 0 -48 672 48 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional

@@ -64,13 +64,13 @@ rect 211 649 245 683
 rect 211 575 245 609
 << poly >>
 rect 94 841 194 867
-rect 94 387 194 541
-rect 94 353 115 387
-rect 149 353 194 387
-rect 94 198 194 353
+rect 94 350 194 541
+rect 94 316 115 350
+rect 149 316 194 350
+rect 94 198 194 316
 rect 94 22 194 48
 << polycont >>
-rect 115 353 149 387
+rect 115 316 149 350
 << locali >>
 rect 0 905 288 922
 rect 0 871 31 905
@@ -78,7 +78,7 @@ rect 65 871 127 905
 rect 161 871 223 905
 rect 257 871 288 905
 rect 0 854 288 871
-rect 19 831 101 854
+rect 0 831 126 854
 rect 19 797 43 831
 rect 77 797 101 831
 rect 43 757 77 797
@@ -88,21 +88,20 @@ rect 43 538 77 575
 rect 211 757 245 794
 rect 211 683 245 723
 rect 211 609 245 649
-rect 211 501 245 575
-rect 197 498 245 501
-rect 67 464 245 498
-rect 197 461 245 464
-rect 91 353 115 387
-rect 149 353 173 387
-rect 115 205 149 353
+rect 115 350 149 498
+rect 91 316 115 350
+rect 149 316 173 350
+rect 211 276 245 575
+rect 67 242 245 276
 rect 43 165 77 202
-rect 211 165 245 461
+rect 211 165 245 242
 rect 187 131 211 165
 rect 245 131 269 165
 rect 43 91 77 131
+rect 211 94 245 131
 rect 19 57 43 91
 rect 77 57 101 91
-rect 19 34 101 57
+rect 0 34 126 57
 rect 0 17 288 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -130,7 +129,7 @@ rect 161 -17 223 17
 rect 257 -17 288 17
 rect 0 -48 288 -17
 << labels >>
-flabel locali 115 353 149 387 0 FreeSans 320 0 0 0 A
+flabel locali 115 316 149 350 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel metal1 0 -48 288 48 0 FreeSans 320 0 0 0 VGND
 port 2 nsew ground bidirectional
@@ -140,7 +139,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 0 840 288 936 0 FreeSans 320 0 0 0 VPWR
 port 5 nsew power bidirectional
-flabel locali 67 464 101 498 0 FreeSans 320 0 0 0 Y
+flabel locali 67 242 101 276 0 FreeSans 320 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 288 888

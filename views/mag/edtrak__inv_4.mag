@@ -51,13 +51,13 @@ rect 530 48 593 94
 rect 31 757 94 841
 rect 31 723 43 757
 rect 77 723 94 757
-rect 31 683 94 723
-rect 31 649 43 683
-rect 77 649 94 683
-rect 31 609 94 649
-rect 31 575 43 609
-rect 77 575 94 609
-rect 31 498 94 575
+rect 31 646 94 723
+rect 31 612 43 646
+rect 77 612 94 646
+rect 31 572 94 612
+rect 31 538 43 572
+rect 77 538 94 572
+rect 31 498 94 538
 rect 31 464 43 498
 rect 77 464 94 498
 rect 31 441 94 464
@@ -74,10 +74,10 @@ rect 194 609 262 649
 rect 194 575 211 609
 rect 245 575 262 609
 rect 194 441 262 575
-rect 362 757 430 841
-rect 362 723 379 757
-rect 413 723 430 757
-rect 362 646 430 723
+rect 362 720 430 841
+rect 362 686 379 720
+rect 413 686 430 720
+rect 362 646 430 686
 rect 362 612 379 646
 rect 413 612 430 646
 rect 362 572 430 612
@@ -99,10 +99,10 @@ rect 581 649 593 683
 rect 530 609 593 649
 rect 530 575 547 609
 rect 581 575 593 609
-rect 530 535 593 575
-rect 530 501 547 535
-rect 581 501 593 535
-rect 530 441 593 501
+rect 530 498 593 575
+rect 530 464 547 498
+rect 581 464 593 498
+rect 530 441 593 464
 << mvndiffc >>
 rect 43 57 77 91
 rect 211 168 245 202
@@ -114,14 +114,14 @@ rect 547 205 581 239
 rect 547 94 581 128
 << mvpdiffc >>
 rect 43 723 77 757
-rect 43 649 77 683
-rect 43 575 77 609
+rect 43 612 77 646
+rect 43 538 77 572
 rect 43 464 77 498
 rect 211 797 245 831
 rect 211 723 245 757
 rect 211 649 245 683
 rect 211 575 245 609
-rect 379 723 413 757
+rect 379 686 413 720
 rect 379 612 413 646
 rect 379 538 413 572
 rect 379 464 413 498
@@ -129,7 +129,7 @@ rect 547 797 581 831
 rect 547 723 581 757
 rect 547 649 581 683
 rect 547 575 581 609
-rect 547 501 581 535
+rect 547 464 581 498
 << poly >>
 rect 94 841 194 867
 rect 262 841 362 867
@@ -164,58 +164,47 @@ rect 449 871 511 905
 rect 545 871 607 905
 rect 641 871 672 905
 rect 0 854 672 871
-rect 187 831 581 854
+rect 162 831 581 854
 rect 187 797 211 831
 rect 245 797 547 831
-rect 211 794 259 797
-rect 533 794 581 797
 rect 43 757 77 794
-rect 43 683 77 723
-rect 43 609 77 649
-rect 43 501 77 575
-rect 211 757 245 794
-rect 547 757 581 794
-rect 355 723 379 757
-rect 413 723 437 757
+rect 43 646 77 723
+rect 43 572 77 612
+rect 211 757 245 797
+rect 547 757 581 797
 rect 211 683 245 723
 rect 211 609 245 649
+rect 379 720 413 757
+rect 379 646 413 686
+rect 547 683 581 723
+rect 355 612 379 646
+rect 413 612 437 646
 rect 211 538 245 575
-rect 379 646 413 723
 rect 379 572 413 612
-rect 379 501 413 538
-rect 43 498 91 501
-rect 365 498 413 501
+rect 43 498 77 538
+rect 379 498 413 538
 rect 19 464 43 498
 rect 77 464 379 498
-rect 547 683 581 723
+rect 19 427 77 464
+rect 379 427 413 464
 rect 547 609 581 649
-rect 547 535 581 575
-rect 547 464 581 501
-rect 19 461 91 464
-rect 365 461 413 464
-rect 19 427 77 461
-rect 379 427 413 461
-rect 19 205 53 427
+rect 547 498 581 575
+rect 547 427 581 464
+rect 19 202 53 427
 rect 307 350 341 387
 rect 451 350 485 387
 rect 115 316 139 350
 rect 173 316 197 350
 rect 283 316 307 350
-rect 341 316 365 350
-rect 139 313 211 316
-rect 269 313 341 316
-rect 139 279 341 313
+rect 341 316 451 350
+rect 485 316 605 350
+rect 139 279 341 316
 rect 451 279 485 316
-rect 139 276 187 279
-rect 245 276 341 279
-rect 139 242 173 276
-rect 259 242 341 276
+rect 259 242 341 279
 rect 379 239 413 276
-rect 19 202 67 205
 rect 19 168 211 202
 rect 245 168 269 202
-rect 197 165 245 168
-rect 211 128 245 165
+rect 211 128 245 168
 rect 379 165 413 205
 rect 43 91 77 128
 rect 187 94 211 128
@@ -229,9 +218,9 @@ rect 19 57 43 91
 rect 77 57 101 91
 rect 355 57 379 91
 rect 413 57 437 91
-rect 19 54 115 57
-rect 341 54 437 57
-rect 19 34 437 54
+rect 0 54 135 57
+rect 321 54 437 57
+rect 0 34 437 54
 rect 0 17 672 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -250,8 +239,6 @@ rect 319 871 353 905
 rect 415 871 449 905
 rect 511 871 545 905
 rect 607 871 641 905
-rect 307 316 341 350
-rect 451 316 485 350
 rect 211 94 245 128
 rect 547 94 581 128
 rect 31 -17 65 17
@@ -272,11 +259,6 @@ rect 449 871 511 905
 rect 545 871 607 905
 rect 641 871 672 905
 rect 0 840 672 871
-rect 295 350 497 356
-rect 295 316 307 350
-rect 341 316 451 350
-rect 485 316 497 350
-rect 295 310 497 316
 rect 199 128 593 134
 rect 199 94 211 128
 rect 245 94 547 128

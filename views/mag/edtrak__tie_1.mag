@@ -47,15 +47,11 @@ rect 94 491 194 501
 rect 94 387 194 397
 rect 94 353 139 387
 rect 173 353 194 387
-rect 94 239 194 353
-rect 94 205 115 239
-rect 149 205 194 239
-rect 94 148 194 205
+rect 94 148 194 353
 rect 94 22 194 48
 << polycont >>
 rect 115 501 149 535
 rect 139 353 173 387
-rect 115 205 149 239
 << locali >>
 rect 0 905 288 922
 rect 0 871 31 905
@@ -63,9 +59,10 @@ rect 65 871 127 905
 rect 161 871 223 905
 rect 257 871 288 905
 rect 0 854 288 871
-rect 19 831 101 854
+rect 0 831 126 854
 rect 19 797 43 831
 rect 77 797 101 831
+rect 43 760 77 797
 rect 187 760 211 794
 rect 245 760 269 794
 rect 211 723 269 760
@@ -75,28 +72,25 @@ rect 91 498 149 501
 rect 235 498 269 723
 rect 67 464 149 498
 rect 211 464 269 498
-rect 67 461 115 464
+rect 67 461 101 464
 rect 211 461 245 464
 rect 43 427 101 461
 rect 187 427 245 461
 rect 43 424 77 427
-rect 173 424 221 427
+rect 187 424 221 427
 rect 19 390 77 424
 rect 139 390 221 424
-rect 19 165 53 390
+rect 19 202 53 390
 rect 139 387 197 390
 rect 173 353 197 387
-rect 139 350 173 353
-rect 115 316 173 350
-rect 115 239 149 316
-rect 91 205 115 239
-rect 149 205 173 239
-rect 19 128 77 165
+rect 139 316 173 353
+rect 19 168 221 202
+rect 19 128 77 168
 rect 19 94 43 128
 rect 77 94 101 128
 rect 187 57 211 91
 rect 245 57 269 91
-rect 187 34 269 57
+rect 162 34 288 57
 rect 0 17 288 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -124,7 +118,7 @@ rect 161 -17 223 17
 rect 257 -17 288 17
 rect 0 -48 288 -17
 << labels >>
-flabel locali 115 205 149 239 0 FreeSans 320 0 0 0 HI
+flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 HI
 port 1 nsew signal output
 flabel locali 115 501 149 535 0 FreeSans 320 0 0 0 LO
 port 2 nsew signal output

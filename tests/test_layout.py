@@ -1,0 +1,95 @@
+"""Drawn layout tests"""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from edtrak import hitpoints, logic, place, router
+from edtrak.layout import Layout
+from edtrak.rules import load
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("edtrak__inv_1", "edtrak__inv_4", "edtrak__a21oi_1", "edtrak__tie_1")
+LI1, LICON, POLY, MCON, MET1 = (67, 20), (66, 44), (66, 20), (67, 44), (68, 20)
+
+
+# Notch fill
+def test_notch_between_two_shapes_of_a_net_is_filled():
+    layout = Layout("case", 2000, 2000)
+    layout.add("locali", 0, 0, 1000, 170, "Y")
+    layout.add("locali", 0, 0, 170, 600, "Y")
+    layout.add("locali", 240, 300, 1000, 600, "Y")
+    logic.fill_notches(layout, "locali", 170, "li.3", 5)
+    region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers("locali")])
+    region.merge()
+    assert region.space_check(170).is_empty()
+
+
+def test_fill_that_would_crowd_another_net_is_refused():
+    layout = Layout("case", 2000, 2000)
+    layout.add("locali", 0, 0, 170, 170, "Y")
+    layout.add("locali", 300, 0, 470, 170, "Y")
+    layout.add("locali", 200, 300, 270, 470, "A")
+    with pytest.raises(router.RouteMiss, match="would break li.3 to another net"):
+        logic.fill_notches(layout, "locali", 170, "li.3", 5)
+
+
+def test_fill_is_grown_onto_the_grid():
+    # Corners 0.045 um apart across and 0.03 um up give KLayout a gap from y 0.036 to 0.334 um
+    layout = Layout("case", 2000, 2000)
+    layout.add("locali", 0, 0, 170, 170, "Y")
+    layout.add("locali", 215, 200, 385, 370, "Y")
+    logic.fill_notches(layout, "locali", 170, "li.3", 5)
+    assert all(value % 5 == 0 for rect in layout.layers("locali") for value in (rect.x0, rect.y0, rect.x1, rect.y1))
+
+
+def test_shapes_far_apart_are_left_alone():
+    layout = Layout("case", 2000, 2000)
+    layout.add("locali", 0, 0, 170, 170, "Y")
+    layout.add("locali", 340, 0, 510, 170, "Y")
+    logic.fill_notches(layout, "locali", 170, "li.3", 5)
+    assert len(layout.layers("locali")) == 2
+
+
+# Connectivity without diffusion
+def components(path, name):
+    """Groups of li1, met1 and poly joined through mcon and poly contacts, leaving diffusion out."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    regions = {key: db.Region(cell.begin_shapes_rec(layout.layer(*key))) for key in (LI1, LICON, POLY, MCON, MET1)}
+    pieces = []
+    for key in (LI1, POLY, MET1):
+        for polygon in regions[key].merged().each():
+            pieces.append((key, db.Region(polygon)))
+    parent = list(range(len(pieces)))
+
+    def find(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    vias = {(LI1, MET1): regions[MCON], (POLY, LI1): regions[LICON] & regions[POLY]}
+    for a, (layer_a, region_a) in enumerate(pieces):
+        for b, (layer_b, region_b) in enumerate(pieces):
+            cut = vias.get((layer_a, layer_b))
+            if cut is not None and not (region_a & cut & region_b).is_empty():
+                parent[find(a)] = find(b)
+    return len({find(k) for k in range(len(pieces))})
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    return hitpoints.write_gds(CELLS, ROOT / "views" / "mag", tmp_path_factory.mktemp("gds"))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_net_is_one_piece_without_diffusion(gds, name):
+    # A net whose routes meet only through diffusion would show as two pieces
+    ports, devices = place.parse_cdl(ROOT / "views" / "cdl" / f"{name}.cdl", name)
+    variant = place.variants(load(), name, ports, devices)[0]
+    nets = {net for diffusion in variant.diffusions for _, net in diffusion.columns}
+    nets |= {gate.net for gate in variant.gates}
+    assert components(gds[name], name) == len(nets), sorted(nets)

@@ -6,10 +6,10 @@ Each level of the order is the count left once it was minimised with the earlier
 
 | cell | result | placement | sites | connections | candidates | pruned pairs | variables | clauses | resource count | single licon | long poly | peripheral poly contact | long rail hook-up | licons short | licons: least, total, most | least hit points | reason |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| edtrak__inv_1 | closed | as drawn | 3 | 5 | 200 | 1996 | 876 | 24261 | 3294186 | 0 | 0 | 0 | 0 | 0 | 1, 10, 10 | 2 | - |
-| edtrak__inv_4 | closed | order 2 | 7 | 11 | 512 | 6348 | 2518 | 102752 | 22251129 | 1 | 0 | 0 | 0 | 5 | 1, 25, 30 | 5 | - |
-| edtrak__a21oi_1 | closed | as drawn | 7 | 9 | 390 | 5043 | 1836 | 44764 | 10202552 | 0 | 0 | 0 | 0 | 3 | 2, 24, 27 | 2 | - |
-| edtrak__tie_1 | closed | order 2 | 3 | 6 | 526 | 42427 | 1186 | 122066 | 9370148 | 0 | 2 | 0 | 0 | 0 | 1, 4, 4 | 3 | - |
+| edtrak__inv_1 | closed | as drawn | 3 | 5 | 200 | 1996 | 876 | 24365 | 3335372 | 0 | 0 | 0 | 0 | 0 | 1, 10, 10 | 2 | - |
+| edtrak__inv_4 | closed | order 2 | 7 | 11 | 512 | 6348 | 2518 | 102935 | 21643252 | 1 | 0 | 0 | 0 | 5 | 1, 25, 30 | 5 | - |
+| edtrak__a21oi_1 | closed | as drawn | 7 | 9 | 390 | 5043 | 1836 | 45019 | 9366065 | 0 | 0 | 0 | 0 | 3 | 2, 24, 27 | 2 | - |
+| edtrak__tie_1 | closed | order 2 | 3 | 6 | 526 | 42427 | 1186 | 122380 | 9508549 | 0 | 2 | 0 | 0 | 0 | 1, 4, 4 | 3 | - |
 
 ## Licons per diffusion terminal
 
