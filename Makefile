@@ -1,22 +1,29 @@
 # Edtrak library and checks
 
 PYTHON ?= python3
-CELLS ?=
+LOGIC ?= edtrak__inv_1 edtrak__inv_4 edtrak__a21oi_1 edtrak__tie_1
 
-.PHONY: library views periphery signoff test benchmark clean
+.PHONY: library characterise views periphery signoff test benchmark clean
 
 library:
-	$(PYTHON) -m edtrak build $(CELLS)
+	$(PYTHON) -m edtrak build
 	$(PYTHON) -m edtrak.hitpoints --mag build/views/mag --work build/work/hitpoints --report build/reports/hitpoints.md
 
-views:
-	$(PYTHON) -m edtrak build --out views --reports reports $(CELLS)
-	$(PYTHON) -m edtrak.hitpoints --mag views/mag --work build/work/hitpoints --report reports/hitpoints.md
+characterise:
+	$(PYTHON) -m edtrak.characterise $(LOGIC) --lib build/lib/central --verilog build/verilog
+
+# Committed views are copies of a full build, so that signoff's rebuilt check compares like with like
+views: library characterise
+	mkdir -p views/lib views/verilog
+	for kind in sch cdl mag lef; do cp build/views/$$kind/* views/$$kind/; done
+	cp build/reports/router.md build/reports/hitpoints.md reports/
+	cp build/lib/central/*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
 
 periphery: library
 	$(PYTHON) -m edtrak.periphery
 
-signoff: library
+signoff: library characterise
 	signoff run signoff/central.toml
 
 test:

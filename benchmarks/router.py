@@ -13,7 +13,6 @@ from edtrak.rules import load
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = [("edtrak__inv_1", "inv", 1), ("edtrak__inv_2", "inv", 2), ("edtrak__inv_4", "inv", 4),
          ("edtrak__inv_8", "inv", 8), ("edtrak__inv_16", "inv", 16), ("edtrak__a21oi_1", "a21oi", 1)]
-UNIT = (0.75, 1.5)
 
 
 def route_one(rules, name, cdl):
@@ -39,7 +38,8 @@ def main(argv=None):
     parser.add_argument("--report", type=Path, help="markdown table to write")
     arguments = parser.parse_args(argv)
     rules = load()
-    table = {name: drives.Drive(name, function, drive, *UNIT) for name, function, drive in CELLS}
+    unit = drives.load()["edtrak__inv_1"]
+    table = {name: drives.Drive(name, function, drive, unit.wn, unit.wp) for name, function, drive in CELLS}
     rows = []
     for name, function, drive in CELLS:
         schematic.write(name, ROOT, rules, table, out=arguments.work)

@@ -195,22 +195,24 @@ marked pending stands as a row on the pending list until it is built.
        about 2.0 pJ at the stop, so subtracting 2.5 pJ leaves the energy
        0.5 pJ low. With a slow input the later short-circuit current is lost.
      - Not graded
-     - Energy is integrated until the input ramp has ended and the supply
-       current has settled. Early stops are kept for delay-only runs. The
-       rule goes into the characteriser's description.
-     - The characteriser is not built yet and is pending.
-     - Open
+     - Every transient runs 25 ns past the end of the input ramp, and the
+       energy is the supply's charge over the whole run times VDD, less the
+       worst leakage over the run and, for a rising output, the load's CV2.
+       No transient stops early.
+     - Signoff ``arcs`` compares each pin's rise plus fall energy with its
+       own simulation at every CI corner.
+     - Fixed
    * - S3
      - For B1 rising, A1=1, A2=0 is the slowest side state at a fast input,
        but A1=A2=0 raises the switching threshold and is slowest at a slow
        input and light load. Chosen at one fast point, the table misses about
        45 ps on a 3 ns, 3.3 V ramp, against a tolerance of 5% or 2 ps.
      - Not graded
-     - None yet, because a21oi and the characteriser are not built. The
-       second review suggests tabulating the worst of all three B1 side
-       states at every grid point.
-     - Not built yet and pending.
-     - Open
+     - Every side state that sensitises an arc is simulated at every grid
+       point, and each point takes the delay and slew of its slowest state.
+     - ``tests/test_characterise.py`` (the slowest state found in both
+       orders) and signoff ``arcs`` on a21oi_1 at every CI corner.
+     - Fixed
    * - S4
      - A pin 0.29 um wide under one met1 track holds two mcon sites 0.12 um
        apart with overlapping pads. Counted as two hit points, the pin passes
@@ -347,18 +349,19 @@ marked pending stands as a row on the pending list until it is built.
        ``tests/test_router.py``. ``python3 -m edtrak.contacts``, after
        ``signoff extract signoff/central.toml edtrak__inv_1 edtrak__inv_4``,
        compares the p on-current at tt, 3.3 V, 25 C (A low, Y at ground) of
-       the RC-extracted cell with its schematic. inv_1 has 4 licons on the p
-       source and 3 on the p drain and loses 4.0% (226.3 against 235.6 uA).
-       The contacts alone, in parallel and in series with the device taken
-       as a resistor, give 2.4% by hand. The extracted source and drain
-       paths (199 and 405 ohm) lumped into the schematic give 4.0% in a
-       second simulation. inv_4 (9 and 8 licons) loses 8.1%, 3.8% by hand
-       and 7.2% lumped. The first landing's inv_1 (one licon a terminal),
-       extracted the same way from a worktree of commit be27586, lost 15.6%
-       (964 and 1038 ohm paths, 7.7% by hand for the contacts alone).
+       the RC-extracted cell with its schematic, on the unit of the sizing
+       study (Wp 1.35 um). inv_1 has 3 licons on the p source and 2 on the
+       p drain and loses 4.2% (203.6 against 212.6 uA). The contacts alone,
+       in parallel and in series with the device taken as a resistor, give
+       3.0% by hand. The extracted source and drain paths (242 and 398 ohm)
+       lumped into the schematic give 4.2% in a second simulation. inv_4
+       (8 and 8 licons) loses 8.2%, 3.6% by hand and 6.9% lumped. The first
+       landing's inv_1 (Wp 1.5 um, one licon a terminal), extracted the
+       same way from a worktree of commit be27586, lost 15.6% (964 and
+       1038 ohm paths, 7.7% by hand for the contacts alone).
        ``tests/test_contacts.py`` holds the lumped simulation to within 10%
-       of the extracted one for inv_1. The VGND terminal of inv_4 at
-       x = 0.30 um has 1 licon of 3 and is a pending row.
+       of the extracted one for inv_1. Terminals short of the most that
+       their fingers hold are pending rows.
      - Fixed in part
    * - L4
      - signoff extracts capacitance only unless a cell says

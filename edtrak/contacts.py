@@ -176,6 +176,8 @@ def on_current(netlist, cell, vdd, folder, source_ohms=0.0, drain_ohms=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell}.sp"
     path.write_text(deck(netlist, cell, vdd, source_ohms, drain_ohms))
+    # Hold ngspice to one thread, which OMP_NUM_THREADS alone does not do
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,

@@ -86,7 +86,7 @@ def test_planted_fault_layout_has_a_single_hit_point(tmp_path, capsys):
                        "--report", tmp_path / "hitpoints.md")
     assert code == 0
     assert "single_hit_point: A 1," in out
-    assert "| single_hit_point | A | 1 | 4 at 0.54 |" in (tmp_path / "hitpoints.md").read_text()
+    assert "| single_hit_point | A | 1 | 4 at 0.66 |" in (tmp_path / "hitpoints.md").read_text()
 
 
 # Side keep-out
@@ -220,17 +220,17 @@ def test_inverter_against_hand_count(tmp_path, capsys):
     out, reports = tmp_path / "views", tmp_path / "reports"
     build.build(["edtrak__inv_1"], out, reports, gds=tmp_path / "gds")
     lef = (out / "lef" / "edtrak__inv_1.lef").read_text()
-    assert "RECT 0.455 1.580 0.865 1.750 ;" in lef, "pin A has moved; redo the hand count"
-    assert "RECT 0.335 1.210 1.225 1.380 ;" in lef, "pin Y has moved; redo the hand count"
+    assert "RECT 0.575 1.210 0.745 2.120 ;" in lef, "pin A has moved; redo the hand count"
+    assert "RECT 0.335 2.690 1.225 2.860 ;" in lef, "pin Y has moved; redo the hand count"
 
-    # A is a bar at x 0.455 to 0.865 um, y 1.58 to 1.75 um, under a column at x 0.575 to 0.745 um up to 2.49 um.
-    # Track 4 (mcon y 1.58 to 1.75) takes mcons at x 0.54, 0.66 and 0.78 um, closer than 0.505 um, so once.
-    # Track 5 (1.95 to 2.12) and track 6 (2.32 to 2.49) take one each at x 0.66 um in the column.
+    # A is a li1 column at x 0.575 to 0.745 um from y 1.21 to 2.12 um. Only x = 0.66 um takes an mcon, on
+    # track 3 (mcon y 1.21 to 1.38), track 4 (1.58 to 1.75) and track 5 (1.95 to 2.12).
     hand = {"A": 3}
-    # Y crosses track 3 (mcon y 1.21 to 1.38) in a bar at x 0.335 to 1.225 um. Pads at x 0.42 to 1.02 um keep
-    # the 0.215 um side keep-out, and 0.42 and 1.02 um are 0.60 um apart, so they count twice. Every other track
-    # of Y reaches an mcon only at x 1.14 um, whose pad ends at 1.3225 um, past 1.225 um.
-    hand["Y"] = 2
+    # Y crosses track 7 (mcon y 2.69 to 2.86) in a bar at x 0.335 to 1.225 um. Pads at x 0.42 to 1.02 um keep
+    # the 0.215 um side keep-out, and 0.42 and 1.02 um are 0.60 um apart, so they count twice. Track 8 (3.06 to
+    # 3.23) crosses a bar at x 0.935 to 1.345 um, where x = 1.02 um is the one mcon whose pad keeps the
+    # keep-out. Every other track of Y reaches an mcon only at x 1.14 um, whose pad ends at 1.3225 um.
+    hand["Y"] = 3
 
     report = tmp_path / "hitpoints.md"
     code, printed, _ = run(capsys, "edtrak__inv_1", "--mag", out / "mag", "--work", tmp_path / "work",

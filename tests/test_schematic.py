@@ -44,9 +44,10 @@ def test_netlist_same_in_any_folder(tmp_path):
 
 
 def test_inverter_sizes():
+    # The unit of the sizing study, Wp/Wn = 1.8
     lines = schematic.render("edtrak__inv_1").splitlines()
     assert "W=0.75" in lines
-    assert "W=1.5" in lines
+    assert "W=1.35" in lines
     assert "L=0.5" in lines
 
 

@@ -13,7 +13,7 @@ rect 0 48 34 82
 << mvnmos >>
 rect 94 48 194 198
 << mvpmos >>
-rect 94 541 194 841
+rect 94 571 194 841
 << mvndiff >>
 rect 31 165 94 198
 rect 31 131 43 165
@@ -36,20 +36,14 @@ rect 77 723 94 757
 rect 31 683 94 723
 rect 31 649 43 683
 rect 77 649 94 683
-rect 31 609 94 649
-rect 31 575 43 609
-rect 77 575 94 609
-rect 31 541 94 575
+rect 31 571 94 649
 rect 194 757 257 841
 rect 194 723 211 757
 rect 245 723 257 757
-rect 194 683 257 723
-rect 194 649 211 683
-rect 245 649 257 683
-rect 194 609 257 649
-rect 194 575 211 609
-rect 245 575 257 609
-rect 194 541 257 575
+rect 194 646 257 723
+rect 194 612 211 646
+rect 245 612 257 646
+rect 194 571 257 612
 << mvndiffc >>
 rect 43 131 77 165
 rect 43 57 77 91
@@ -58,19 +52,17 @@ rect 211 131 245 165
 rect 43 797 77 831
 rect 43 723 77 757
 rect 43 649 77 683
-rect 43 575 77 609
 rect 211 723 245 757
-rect 211 649 245 683
-rect 211 575 245 609
+rect 211 612 245 646
 << poly >>
 rect 94 841 194 867
-rect 94 350 194 541
-rect 94 316 115 350
-rect 149 316 194 350
-rect 94 198 194 316
+rect 94 387 194 571
+rect 94 353 115 387
+rect 149 353 194 387
+rect 94 198 194 353
 rect 94 22 194 48
 << polycont >>
-rect 115 316 149 350
+rect 115 353 149 387
 << locali >>
 rect 0 905 288 922
 rect 0 871 31 905
@@ -83,18 +75,17 @@ rect 19 797 43 831
 rect 77 797 101 831
 rect 43 757 77 797
 rect 43 683 77 723
-rect 43 609 77 649
-rect 43 538 77 575
+rect 43 612 77 649
 rect 211 757 245 794
-rect 211 683 245 723
-rect 211 609 245 649
-rect 115 350 149 498
-rect 91 316 115 350
-rect 149 316 173 350
-rect 211 276 245 575
-rect 67 242 245 276
+rect 211 646 245 723
+rect 187 612 211 646
+rect 245 612 269 646
+rect 211 572 245 612
+rect 67 538 245 572
+rect 115 387 149 424
+rect 115 242 149 353
 rect 43 165 77 202
-rect 211 165 245 242
+rect 211 165 245 538
 rect 187 131 211 165
 rect 245 131 269 165
 rect 43 91 77 131
@@ -129,7 +120,7 @@ rect 161 -17 223 17
 rect 257 -17 288 17
 rect 0 -48 288 -17
 << labels >>
-flabel locali 115 316 149 350 0 FreeSans 320 0 0 0 A
+flabel locali 115 353 149 387 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel metal1 0 -48 288 48 0 FreeSans 320 0 0 0 VGND
 port 2 nsew ground bidirectional
@@ -139,7 +130,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 0 840 288 936 0 FreeSans 320 0 0 0 VPWR
 port 5 nsew power bidirectional
-flabel locali 67 242 101 276 0 FreeSans 320 0 0 0 Y
+flabel locali 67 538 101 572 0 FreeSans 320 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 288 888

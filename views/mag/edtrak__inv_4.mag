@@ -15,9 +15,9 @@ rect 94 48 194 248
 rect 262 48 362 248
 rect 430 48 530 248
 << mvpmos >>
-rect 94 441 194 841
-rect 262 441 362 841
-rect 430 441 530 841
+rect 94 481 194 841
+rect 262 481 362 841
+rect 430 481 530 841
 << mvndiff >>
 rect 31 91 94 248
 rect 31 57 43 91
@@ -51,16 +51,16 @@ rect 530 48 593 94
 rect 31 757 94 841
 rect 31 723 43 757
 rect 77 723 94 757
-rect 31 646 94 723
-rect 31 612 43 646
-rect 77 612 94 646
-rect 31 572 94 612
-rect 31 538 43 572
-rect 77 538 94 572
-rect 31 498 94 538
-rect 31 464 43 498
-rect 77 464 94 498
-rect 31 441 94 464
+rect 31 683 94 723
+rect 31 649 43 683
+rect 77 649 94 683
+rect 31 609 94 649
+rect 31 575 43 609
+rect 77 575 94 609
+rect 31 535 94 575
+rect 31 501 43 535
+rect 77 501 94 535
+rect 31 481 94 501
 rect 194 831 262 841
 rect 194 797 211 831
 rect 245 797 262 831
@@ -70,23 +70,20 @@ rect 245 723 262 757
 rect 194 683 262 723
 rect 194 649 211 683
 rect 245 649 262 683
-rect 194 609 262 649
-rect 194 575 211 609
-rect 245 575 262 609
-rect 194 441 262 575
-rect 362 720 430 841
-rect 362 686 379 720
-rect 413 686 430 720
-rect 362 646 430 686
-rect 362 612 379 646
-rect 413 612 430 646
-rect 362 572 430 612
-rect 362 538 379 572
-rect 413 538 430 572
-rect 362 498 430 538
-rect 362 464 379 498
-rect 413 464 430 498
-rect 362 441 430 464
+rect 194 481 262 649
+rect 362 757 430 841
+rect 362 723 379 757
+rect 413 723 430 757
+rect 362 683 430 723
+rect 362 649 379 683
+rect 413 649 430 683
+rect 362 609 430 649
+rect 362 575 379 609
+rect 413 575 430 609
+rect 362 535 430 575
+rect 362 501 379 535
+rect 413 501 430 535
+rect 362 481 430 501
 rect 530 831 593 841
 rect 530 797 547 831
 rect 581 797 593 831
@@ -99,10 +96,10 @@ rect 581 649 593 683
 rect 530 609 593 649
 rect 530 575 547 609
 rect 581 575 593 609
-rect 530 498 593 575
-rect 530 464 547 498
-rect 581 464 593 498
-rect 530 441 593 464
+rect 530 535 593 575
+rect 530 501 547 535
+rect 581 501 593 535
+rect 530 481 593 501
 << mvndiffc >>
 rect 43 57 77 91
 rect 211 168 245 202
@@ -114,45 +111,52 @@ rect 547 205 581 239
 rect 547 94 581 128
 << mvpdiffc >>
 rect 43 723 77 757
-rect 43 612 77 646
-rect 43 538 77 572
-rect 43 464 77 498
+rect 43 649 77 683
+rect 43 575 77 609
+rect 43 501 77 535
 rect 211 797 245 831
 rect 211 723 245 757
 rect 211 649 245 683
-rect 211 575 245 609
-rect 379 686 413 720
-rect 379 612 413 646
-rect 379 538 413 572
-rect 379 464 413 498
+rect 379 723 413 757
+rect 379 649 413 683
+rect 379 575 413 609
+rect 379 501 413 535
 rect 547 797 581 831
 rect 547 723 581 757
 rect 547 649 581 683
 rect 547 575 581 609
-rect 547 464 581 498
+rect 547 501 581 535
 << poly >>
 rect 94 841 194 867
 rect 262 841 362 867
 rect 430 841 530 867
-rect 94 350 194 441
+rect 94 424 194 481
+rect 94 390 139 424
+rect 173 390 194 424
+rect 94 350 194 390
 rect 94 316 139 350
 rect 173 316 194 350
 rect 94 248 194 316
-rect 262 350 362 441
-rect 262 316 307 350
-rect 341 316 362 350
+rect 262 424 362 481
+rect 262 390 307 424
+rect 341 390 362 424
+rect 262 350 362 390
+rect 262 316 283 350
+rect 317 316 362 350
 rect 262 248 362 316
-rect 430 350 530 441
-rect 430 316 451 350
-rect 485 316 530 350
-rect 430 248 530 316
+rect 430 424 530 481
+rect 430 390 451 424
+rect 485 390 530 424
+rect 430 248 530 390
 rect 94 22 194 48
 rect 262 22 362 48
 rect 430 22 530 48
 << polycont >>
+rect 139 390 173 424
 rect 139 316 173 350
-rect 307 316 341 350
-rect 451 316 485 350
+rect 307 390 341 424
+rect 283 316 317 350
+rect 451 390 485 424
 << locali >>
 rect 0 905 672 922
 rect 0 871 31 905
@@ -168,45 +172,46 @@ rect 162 831 581 854
 rect 187 797 211 831
 rect 245 797 547 831
 rect 43 757 77 794
-rect 43 646 77 723
-rect 43 572 77 612
+rect 43 683 77 723
+rect 43 609 77 649
 rect 211 757 245 797
 rect 547 757 581 797
+rect 355 723 379 757
+rect 413 723 437 757
 rect 211 683 245 723
-rect 211 609 245 649
-rect 379 720 413 757
-rect 379 646 413 686
+rect 211 575 245 649
+rect 379 683 413 723
+rect 379 609 413 649
+rect 43 535 77 575
+rect 379 535 413 575
+rect 19 501 43 535
+rect 77 501 379 535
+rect 19 464 77 501
+rect 379 464 413 501
 rect 547 683 581 723
-rect 355 612 379 646
-rect 413 612 437 646
-rect 211 538 245 575
-rect 379 572 413 612
-rect 43 498 77 538
-rect 379 498 413 538
-rect 19 464 43 498
-rect 77 464 379 498
-rect 19 427 77 464
-rect 379 427 413 464
 rect 547 609 581 649
-rect 547 498 581 575
-rect 547 427 581 464
-rect 19 202 53 427
-rect 307 350 341 387
-rect 451 350 485 387
+rect 547 535 581 575
+rect 547 464 581 501
+rect 19 202 53 464
+rect 451 424 485 461
+rect 115 390 139 424
+rect 173 390 197 424
+rect 283 390 307 424
+rect 341 390 451 424
+rect 139 350 173 390
+rect 283 387 351 390
+rect 283 350 317 387
+rect 451 353 485 390
 rect 115 316 139 350
-rect 173 316 197 350
-rect 283 316 307 350
-rect 341 316 451 350
-rect 485 316 605 350
-rect 139 279 341 316
-rect 451 279 485 316
-rect 259 242 341 279
+rect 173 316 283 350
+rect 139 279 173 316
+rect 283 279 317 316
 rect 379 239 413 276
+rect 211 202 245 239
 rect 19 168 211 202
 rect 245 168 269 202
 rect 211 128 245 168
 rect 379 165 413 205
-rect 43 91 77 128
 rect 187 94 211 128
 rect 245 94 269 128
 rect 379 91 413 131

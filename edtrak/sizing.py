@@ -1,0 +1,666 @@
+"""Unit inverter sizing and stack cost"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from edtrak import rules as rule_table
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMAND = "python3 -m edtrak.sizing --report reports/sizing.md"
+SUPPLIES = (3.3, 5.0)
+CORNER = "tt"
+TEMPERATURE = 25
+UNIT_WN = 0.75
+KIT_WP = 1.5
+RATIOS = tuple(round(1.0 + 0.1 * step, 1) for step in range(31))
+DISAGREEMENT = 0.10
+FANOUT = 4
+
+# Stimulus times in ns
+RAMP = 0.2
+RISE_AT = 0.5
+FALL_AT = 3.5
+STOP = 6.5
+STEP_PS = 1
+
+# Set num_threads in every run folder, because ngspice starts two OpenMP threads without it,
+# whatever OMP_NUM_THREADS says
+SETTINGS = "set num_threads=1\nset ng_nomodcheck\n"
+
+# Devices of each cell as (name, drain, gate, source, kind, width, drain side, source side)
+CELLS = {
+    "inv": (("A",), (
+        ("MN", "Y", "A", "VGND", "n", "wn", "end", "end"),
+        ("MP", "Y", "A", "VPWR", "p", "wp", "end", "end"))),
+    "nand2": (("A", "B"), (
+        ("MNA", "Y", "A", "inner_n", "n", "stack_n", "end", "series"),
+        ("MNB", "inner_n", "B", "VGND", "n", "stack_n", "series", "end"),
+        ("MPA", "Y", "A", "VPWR", "p", "single_p", "contact", "end"),
+        ("MPB", "Y", "B", "VPWR", "p", "single_p", "contact", "end"))),
+    "a21oi": (("A1", "A2", "B1"), (
+        ("MNB1", "Y", "B1", "VGND", "n", "single_n", "contact", "end"),
+        ("MNA1", "Y", "A1", "inner_n", "n", "stack_n", "contact", "series"),
+        ("MNA2", "inner_n", "A2", "VGND", "n", "stack_n", "series", "end"),
+        ("MPB1", "Y", "B1", "inner_p", "p", "stack_p", "end", "contact"),
+        ("MPA1", "inner_p", "A1", "VPWR", "p", "stack_p", "contact", "contact"),
+        ("MPA2", "inner_p", "A2", "VPWR", "p", "stack_p", "end", "contact"))),
+}
+
+# Sensitising side levels of each switching input
+SIDES = {
+    "nand2": {"A": ({"B": 1},), "B": ({"A": 1},)},
+    "a21oi": {"A1": ({"A2": 1, "B1": 0},), "A2": ({"A1": 1, "B1": 0},),
+              "B1": ({"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0})},
+}
+FUNCTIONS = {"nand2": "Y = !(A & B)", "a21oi": "Y = !((A1 & A2) | B1)"}
+
+RESULT = re.compile(r"^sizing (\d+) rise (\S+) fall (\S+)$")
+FAILED = re.compile(r"^\s*(meas\b.*\bfailed!|Error: measure\b.*)$", re.M)
+ERROR = re.compile(r"^\s*(error\b.*)$", re.M | re.I)
+
+
+class SizingError(Exception):
+    """An ngspice run, a measure or a result of the study failed."""
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """Device names, widths and diffusion lengths from the rule table."""
+    n_model: str
+    p_model: str
+    length: float
+    grid: float
+    largest_n: float
+    largest_p: float
+    end: float
+    contact: float
+    series: float
+
+
+@dataclass(frozen=True)
+class Point:
+    ratio: float
+    wp: float
+    rise: float
+    fall: float
+
+    @property
+    def average(self):
+        return (self.rise + self.fall) / 2
+
+
+@dataclass(frozen=True)
+class Choice:
+    ratio: float
+    wn: float
+    wp: float
+    least: dict
+    equal: dict
+    spread: float
+    disagree: bool
+    rule: str
+
+
+@dataclass(frozen=True)
+class Case:
+    cell: str
+    pin: str
+    side: tuple
+    widths: str
+    rise: float = None
+    fall: float = None
+
+    @property
+    def slowest(self):
+        return max(self.rise, self.fall)
+
+
+def geometry(table=None):
+    """Diffusion beside a gate, as Magic extracts it from the template: a contacted cell end runs half the
+    contacted pitch past the gate plus half a licon and its enclosure, a shared contacted boundary is the whole
+    gap at the contacted pitch, and a series node the gap at the series pitch."""
+    try:
+        rules = rule_table.load(table)
+    except rule_table.RuleError as error:
+        raise SizingError(str(error)) from None
+    length = rules.device.length
+    contact = rules.grid.contacted_gate_pitch - length
+    return Geometry(rules.device.n_model, rules.device.p_model, length, rules.template.manufacturing_grid,
+                    rules.device.max_finger_n, rules.device.max_finger_p,
+                    round(contact / 2 + rules.rule("licon.1") / 2 + rules.rule("licon.5c"), 4), round(contact, 4),
+                    round(rules.grid.series_gate_pitch - length, 4))
+
+
+def volts(vdd):
+    """A supply as the kit's corner names write it (3v30)."""
+    return f"{vdd:.2f}".replace(".", "v")
+
+
+def on_grid(value, grid):
+    return round(round(value / grid) * grid, 6)
+
+
+def kit_models():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SizingError("PDK_ROOT is not set")
+    path = Path(pdk_root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not path.is_file():
+        raise SizingError(f"no kit models at {path}")
+    return path
+
+
+# Write the decks
+
+def diffusion(shape, width, side):
+    """Area and perimeter of one terminal. A shared region is split evenly between its two devices, and the
+    perimeter counts the gate edge, as Magic writes it and as the models' permod = 1 expects."""
+    extent, share = {"end": (shape.end, 1), "contact": (shape.contact, 2), "series": (shape.series, 2)}[side]
+    return f"{{{width}*{extent / share:g}}}", f"{{(2*{width}+{2 * extent:g})/{share}}}"
+
+
+def subcircuit(name, shape):
+    pins, devices = CELLS[name]
+    widths = sorted({device[5] for device in devices})
+    lines = [f".subckt {name} {' '.join(pins)} Y VPWR VGND {' '.join(f'{width}=1' for width in widths)}"]
+    for label, drain, gate, source, kind, width, drain_side, source_side in devices:
+        model, bulk = (shape.n_model, "VGND") if kind == "n" else (shape.p_model, "VPWR")
+        drain_area, drain_perimeter = diffusion(shape, width, drain_side)
+        source_area, source_perimeter = diffusion(shape, width, source_side)
+        lines.append(f"X{label} {drain} {gate} {source} {bulk} {model} l={shape.length} w={{{width}}} "
+                     f"ad={drain_area} pd={drain_perimeter} as={source_area} ps={source_perimeter}")
+    lines.append(".ends")
+    return lines
+
+
+def stimulus(name, node, low, high):
+    return (f"V{name} {node} 0 pwl(0 {{{low}}} {RISE_AT}n {{{low}}} {RISE_AT + RAMP:g}n {{{high}}} "
+            f"{FALL_AT}n {{{high}}} {FALL_AT + RAMP:g}n {{{low}}})")
+
+
+def measures(index, pin, vdd):
+    """Delays of an inverting path: the pin falls at the first edge and rises at the second."""
+    half = f"{vdd / 2:g}"
+    return [f"tran {STEP_PS}p {STOP}n",
+            f"meas tran rise trig v({pin}) val={half} fall=1 targ v(y) val={half} rise=1",
+            f"meas tran fall trig v({pin}) val={half} rise=1 targ v(y) val={half} fall=1",
+            f'echo "sizing {index} rise $&rise fall $&fall"']
+
+
+def header(title, vdd, shape, parameters):
+    lines = [f"* {title}", f".lib {kit_models()} {CORNER}", f".temp {TEMPERATURE}",
+             ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items())]
+    lines += subcircuit("inv", shape)
+    lines.append(f"Vpwr vpwr 0 {vdd:g}")
+    return lines
+
+
+def loads():
+    return [f"Xload{index} y load{index} vpwr 0 inv wn={{wn}} wp={{wp}}" for index in range(1, FANOUT + 1)]
+
+
+def sweep_deck(vdd, widths, shape):
+    """The unit inverter at every Wp, driven by a copy of itself and loaded by four copies with open outputs."""
+    lines = header(f"Unit inverter sweep at {vdd:.1f} V", vdd, shape, {"vdd": vdd, "wn": UNIT_WN, "wp": KIT_WP})
+    lines += [stimulus("in", "in", "0", "vdd"),
+              "Xdriver in a vpwr 0 inv wn={wn} wp={wp}",
+              "Xdut a y vpwr 0 inv wn={wn} wp={wp}"]
+    lines += loads()
+    lines.append(".control")
+    for index, wp in enumerate(widths):
+        lines += [f"alterparam wp={wp:g}", "reset"] + measures(index, "a", vdd)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def stack_widths(wn, wp, shape):
+    """Drawn and ideal widths of nand2_1 and a21oi_1 for one unit. A stack device is twice the unit, drawn at
+    the largest finger where that is less, and a21oi_1's B1 n device takes the width of its strip."""
+    stack_n, stack_p = on_grid(2 * wn, shape.grid), on_grid(2 * wp, shape.grid)
+    drawn_n, drawn_p = min(stack_n, shape.largest_n), min(stack_p, shape.largest_p)
+    return {"drawn": {"stack_n": drawn_n, "stack_p": drawn_p, "single_n": max(wn, drawn_n), "single_p": wp},
+            "ideal": {"stack_n": stack_n, "stack_p": stack_p, "single_n": wn, "single_p": wp}}
+
+
+def stack_cases(cell):
+    cases = []
+    for pin, sides in SIDES[cell].items():
+        for side in sides:
+            for widths in ("drawn", "ideal"):
+                cases.append(Case(cell, pin, tuple(sorted(side.items())), widths))
+    return cases
+
+
+def stack_deck(cell, vdd, wn, wp, shape, cases):
+    """One cell with every input driven by a unit inverter from its own source. The switching input's source
+    ramps, and each side input's source holds the level that inverts to the side level."""
+    pins, devices = CELLS[cell]
+    sizes = stack_widths(wn, wp, shape)
+    own = sorted({device[5] for device in devices})
+    parameters = {"vdd": vdd, "wn": wn, "wp": wp}
+    parameters.update({width: sizes["drawn"][width] for width in own})
+    for pin in pins:
+        parameters.update({f"low_{pin.lower()}": 0, f"high_{pin.lower()}": vdd})
+    lines = header(f"Stack cost of {cell} at {vdd:.1f} V", vdd, shape, parameters)
+    lines += subcircuit(cell, shape)
+    for pin in pins:
+        node = pin.lower()
+        lines += [stimulus(node, f"source_{node}", f"low_{node}", f"high_{node}"),
+                  f"Xdriver_{node} source_{node} {node} vpwr 0 inv wn={{wn}} wp={{wp}}"]
+    lines.append(f"Xdut {' '.join(pin.lower() for pin in pins)} y vpwr 0 {cell} "
+                 + " ".join(f"{width}={{{width}}}" for width in own))
+    lines += loads()
+    lines.append(".control")
+    for index, case in enumerate(cases):
+        levels = dict(case.side)
+        lines.append(f"* {case.pin} switching with {side_text(case)}, {case.widths} widths")
+        lines += [f"alterparam {width}={sizes[case.widths][width]:g}" for width in own]
+        for pin in pins:
+            node = pin.lower()
+            if pin == case.pin:
+                low, high = 0, vdd
+            else:
+                low = high = 0 if levels[pin] else vdd
+            lines += [f"alterparam low_{node}={low:g}", f"alterparam high_{node}={high:g}"]
+        lines += ["reset"] + measures(index, case.pin.lower(), vdd)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Run and read ngspice
+
+def simulate(text, folder, name):
+    """Run one deck in a folder of its own and return what ngspice printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SETTINGS)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, env=environment)
+    except FileNotFoundError:
+        raise SizingError("ngspice is not on PATH") from None
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0:
+        raise SizingError(f"ngspice exited {done.returncode} on {deck}")
+    return output
+
+
+def read_delays(text, count, source="ngspice"):
+    """Rise and fall delay in s of every case, in order. A failed measure, any other error, a line that does
+    not parse, a missing or repeated case and a delay that is not positive are errors."""
+    failed = FAILED.search(text)
+    if failed:
+        raise SizingError(f"{source}: a measure failed ({failed.group(1).strip()})")
+
+    # Refuse any other error, because ngspice skips a failed alterparam and exits 0 on the old parameters
+    error = ERROR.search(text)
+    if error:
+        raise SizingError(f"{source}: ngspice reported an error ({error.group(1).strip()})")
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("sizing"):
+            continue
+        match = RESULT.match(line.strip())
+        if not match:
+            raise SizingError(f"{source}: cannot read '{line.strip()}'")
+        index = int(match.group(1))
+        try:
+            rise, fall = float(match.group(2)), float(match.group(3))
+        except ValueError:
+            raise SizingError(f"{source}: cannot read '{line.strip()}'") from None
+        if not (rise > 0 and fall > 0 and math.isfinite(rise) and math.isfinite(fall)):
+            raise SizingError(f"{source}: case {index} has a delay that is not positive ({rise}, {fall})")
+        if index in found or index >= count:
+            raise SizingError(f"{source}: unexpected case {index}")
+        found[index] = (rise, fall)
+    missing = sorted(set(range(count)) - set(found))
+    if missing:
+        raise SizingError(f"{source}: no result for cases {missing}")
+    return [found[index] for index in range(count)]
+
+
+def sweep(vdd, ratios, folder, shape):
+    """Rise and fall delay of the unit inverter at each Wp/Wn, with Wp on the manufacturing grid."""
+    widths = [on_grid(UNIT_WN * ratio, shape.grid) for ratio in ratios]
+    name = f"inverter_{volts(vdd)}"
+    output = simulate(sweep_deck(vdd, widths, shape), Path(folder) / name, name)
+    delays = read_delays(output, len(widths), f"{Path(folder) / name / name}.log")
+    return [Point(round(wp / UNIT_WN, 4), wp, rise, fall) for wp, (rise, fall) in zip(widths, delays)]
+
+
+def stacks(cell, vdd, wn, wp, folder, shape):
+    cases = stack_cases(cell)
+    name = f"{cell}_{volts(vdd)}"
+    output = simulate(stack_deck(cell, vdd, wn, wp, shape, cases), Path(folder) / name, name)
+    delays = read_delays(output, len(cases), f"{Path(folder) / name / name}.log")
+    return [Case(case.cell, case.pin, case.side, case.widths, rise, fall) for case, (rise, fall) in zip(cases, delays)]
+
+
+def parallel(jobs):
+    """Run (label, function, arguments) jobs on one worker a job, up to one a core, and keep their order."""
+    lock = threading.Lock()
+
+    def say(text):
+        with lock:
+            print(text, flush=True)
+
+    def run(job):
+        label, function, arguments = job
+        start = time.monotonic()
+        say(f"sizing: {label} started")
+        result = function(*arguments)
+        say(f"sizing: {label} done in {time.monotonic() - start:.0f} s")
+        return result
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
+        return list(pool.map(run, jobs))
+
+
+# Choose the unit
+
+def least_average(points):
+    """The ratio of least average delay; a tie keeps the smaller ratio."""
+    if not points:
+        raise SizingError("an empty sweep has no least delay")
+    return min(points, key=lambda point: (point.average, point.ratio)).ratio
+
+
+def equalising(points):
+    """The ratio at which rise and fall are equal, interpolated linearly between the two grid points that
+    bracket it. The sweep must cross exactly once."""
+    points = sorted(points, key=lambda point: point.ratio)
+    crossings = []
+    for left, right in zip(points, points[1:]):
+        near, far = left.rise - left.fall, right.rise - right.fall
+        if near == 0:
+            crossings.append(left.ratio)
+        elif near * far < 0:
+            crossings.append(left.ratio + (right.ratio - left.ratio) * near / (near - far))
+    if points and points[-1].rise == points[-1].fall:
+        crossings.append(points[-1].ratio)
+    if len(crossings) != 1:
+        raise SizingError(f"rise and fall cross {len(crossings)} times in the sweep, where exactly once is needed")
+    return crossings[0]
+
+
+def spread(first, second):
+    return max(first, second) / min(first, second) - 1
+
+
+def choose(tables, grid=0.005, wn=UNIT_WN):
+    """The unit from the sweeps of both supplies.
+
+    Where the least-average ratios of the two supplies differ by at most 10%, the unit takes their mean.
+    Beyond that, it takes the grid ratio whose average delays summed over both supplies are least. A least
+    average at either end of a sweep is an error, because the true least may lie outside it."""
+    supplies = sorted(tables)
+    if len(supplies) != 2:
+        raise SizingError(f"the choice needs two supplies, not {len(supplies)}")
+    least = {vdd: least_average(tables[vdd]) for vdd in supplies}
+    for vdd in supplies:
+        ends = (min(point.ratio for point in tables[vdd]), max(point.ratio for point in tables[vdd]))
+        if least[vdd] in ends:
+            raise SizingError(f"the least average at {vdd:.1f} V lies at the end of the sweep ({least[vdd]:.2f}), "
+                              "so the sweep does not bracket it")
+    equal = {vdd: equalising(tables[vdd]) for vdd in supplies}
+    first, second = (least[vdd] for vdd in supplies)
+    difference = spread(first, second)
+    disagree = difference > DISAGREEMENT + 1e-9
+    found = (f"The least-average ratios ({first:.2f} at {supplies[0]:.1f} V and {second:.2f} at {supplies[1]:.1f} V) "
+             f"differ by {difference:.1%}")
+    if not disagree:
+        ratio = (first + second) / 2
+        rule = f"{found}, within the {DISAGREEMENT:.0%} limit, and the unit takes their mean."
+    else:
+        sums = {}
+        for vdd in supplies:
+            for point in tables[vdd]:
+                sums.setdefault(point.ratio, []).append(point.average)
+        common = {ratio: sum(values) for ratio, values in sums.items() if len(values) == 2}
+        if not common:
+            raise SizingError("the two sweeps share no ratio")
+        ratio = min(common, key=lambda key: (common[key], key))
+        rule = (f"{found}, more than the {DISAGREEMENT:.0%} limit. The unit therefore takes the ratio whose average "
+                "delays summed over both supplies are least.")
+    wp = on_grid(wn * ratio, grid)
+    return Choice(ratio, wn, wp, least, equal, difference, disagree, rule)
+
+
+# Cost the stacks
+
+def slowest(cases, cell, pin=None, widths="drawn"):
+    chosen = [case for case in cases if case.cell == cell and case.widths == widths and pin in (None, case.pin)]
+    if not chosen:
+        raise SizingError(f"no {widths} results for {cell} {pin or ''}".strip())
+    return max(chosen, key=lambda case: case.slowest)
+
+
+def costs(results):
+    """Rows of (cell, vdd, pin, drawn case, ideal case), with pin None for the whole cell."""
+    rows = []
+    for (cell, vdd), cases in results.items():
+        for pin in list(SIDES[cell]) + [None]:
+            rows.append((cell, vdd, pin, slowest(cases, cell, pin, "drawn"), slowest(cases, cell, pin, "ideal")))
+    return rows
+
+
+# Write the report
+
+def ngspice_version():
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SizingError("ngspice is not on PATH") from None
+    match = re.search(r"ngspice-(\S+)", done.stdout)
+    if not match:
+        raise SizingError("cannot read the ngspice version")
+    return f"ngspice-{match.group(1)}"
+
+
+def edge(case):
+    return "rise" if case.rise >= case.fall else "fall"
+
+
+def side_text(case):
+    return ", ".join(f"{pin} = {level}" for pin, level in case.side)
+
+
+def report(tables, choice, results, shape, version, work, plot_name):
+    supplies = sorted(tables)
+    lines = ["# Sizing study", "",
+             f"This report is generated by `{COMMAND}`. It sizes the unit inverter by sweeps of Wp/Wn and gives the "
+             "delay that the unfolded series stacks of nand2_1 and a21oi_1 cost.", "",
+             "## Testbench", "",
+             f"Every run uses the kit's models (`libs.tech/combined/sky130.lib.spice`, corner {CORNER}) at "
+             f"{TEMPERATURE} C in {version}, one thread a process. The devices are {shape.n_model} and "
+             f"{shape.p_model} at L = {shape.length:g} um, one finger each. Their drain and source areas and "
+             f"perimeters follow Magic's extraction of inv_1 and inv_4, with {shape.end:g} um of diffusion at a "
+             f"contacted cell end and {shape.contact:g} um shared between two gates at a contacted boundary. A "
+             f"series node is given the {shape.series:g} um gap at the series pitch, which no extracted cell has "
+             "confirmed yet. Wiring, contact resistance and well resistance are not included.", "",
+             f"The cell under test is driven by a unit inverter from a {RAMP * 1000:g} ps ramp, so its input edge is "
+             f"an inverter's. It drives a fan-out of {FANOUT}, four unit inverters whose outputs are left open. A "
+             "delay runs from the cell's input to its output, both at 50% of VDD, and rise and fall name the output "
+             "edge. "
+             f"The decks and logs of the run are in `{work}`, and you can rerun any deck there with `ngspice -b`.", "",
+             "## Unit inverter", "",
+             f"Wn is held at {UNIT_WN:g} um and Wp is swept from {RATIOS[0]:g} to {RATIOS[-1]:g} times Wn in steps of "
+             f"{RATIOS[1] - RATIOS[0]:g}, which keeps Wp on the {shape.grid:g} um grid. Delays are in ps.", ""]
+    header_row = "| Wp/Wn | Wp (um) | " + " | ".join(f"rise {vdd:.1f} V | fall {vdd:.1f} V | average {vdd:.1f} V"
+                                                     for vdd in supplies) + " |"
+    lines += [header_row, "|" + "---|" * (2 + 3 * len(supplies))]
+    for row in zip(*(tables[vdd] for vdd in supplies)):
+        cells = [f"{row[0].ratio:.2f}", f"{row[0].wp:.3f}"]
+        for point in row:
+            cells += [f"{point.rise * 1e12:.1f}", f"{point.fall * 1e12:.1f}", f"{point.average * 1e12:.1f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", "| supply | least-average ratio | its average (ps) | ratios within 1% of it | equalising ratio |",
+              "|---|---|---|---|---|"]
+    for vdd in supplies:
+        best = next(point for point in tables[vdd] if point.ratio == choice.least[vdd])
+        near = [point.ratio for point in tables[vdd] if point.average <= 1.01 * best.average]
+        lines.append(f"| {vdd:.1f} V | {choice.least[vdd]:.2f} | {best.average * 1e12:.1f} "
+                     f"| {min(near):.2f} to {max(near):.2f} | {choice.equal[vdd]:.3f} |")
+    lines += ["", "The least-average ratio is the grid point of least (rise + fall) / 2. The average is flat near "
+              "it, so the table also gives the span of grid ratios whose average is within 1% of the least. The "
+              "equalising ratio is interpolated linearly between the two grid points where rise less fall changes "
+              "sign.", "",
+              "The unit takes the least-average ratio. Where the two supplies' least-average ratios differ by at most "
+              f"{DISAGREEMENT:.0%} (the larger over the smaller, less one), it takes their mean. Where they differ by "
+              "more, the report says so, and the unit takes the grid ratio whose average delays summed over both "
+              "supplies are least.", "",
+              f"{choice.rule} The chosen ratio is {choice.ratio:.3f}, and the unit is Wn = {choice.wn:g} um and "
+              f"Wp = {choice.wp:g} um (Wp/Wn = {choice.wp / choice.wn:.3f}), with Wp rounded to the {shape.grid:g} um "
+              "grid. `cells/drives.toml` still holds the kit unit (Wn 0.75 um, Wp 1.5 um) and is not changed by this "
+              "study.", "",
+              f"![Delay against Wp/Wn]({plot_name})", "",
+              "The figure shows rise, fall and average delay against Wp/Wn at both supplies, from the run of "
+              f"`{COMMAND}` in {version}. Circles mark the least average and vertical lines the equalising ratio.", "",
+              f"Above Wp = {shape.largest_p:.1f} um (Wp/Wn of {shape.largest_p / UNIT_WN:.2f}) the layout would fold "
+              "the p device into two fingers, and the shared poly column would split Wn into two fingers as well. "
+              "The sweep keeps one finger of each throughout, so its points past that ratio describe devices that the "
+              "template does not draw.", ""]
+
+    # Add the stack cost
+    sizes = stack_widths(choice.wn, choice.wp, shape)
+    kit = "the kit unit" if (choice.wn, choice.wp) == (UNIT_WN, KIT_WP) else "the chosen unit, not the kit unit"
+    lines += ["## Stack cost", "",
+              "A series stack is never folded at drive 1, so nand2_1's n stack and a21oi_1's n and p stacks are drawn "
+              "at the largest finger instead of twice the unit. Each cell is simulated with its stack devices at the "
+              f"drawn widths and at the ideal widths. The unit is {kit} (Wn {choice.wn:g} um, Wp {choice.wp:g} um). It "
+              "sets the ideal widths and sizes the driving and load inverters and nand2_1's p devices.", "",
+              "| device | drawn (um) | ideal (um) |", "|---|---|---|",
+              f"| nand2_1 and a21oi_1 n stack | {sizes['drawn']['stack_n']:g} | {sizes['ideal']['stack_n']:g} |",
+              f"| a21oi_1 p stack | {sizes['drawn']['stack_p']:g} | {sizes['ideal']['stack_p']:g} |",
+              f"| a21oi_1 B1 n | {sizes['drawn']['single_n']:g} | {sizes['ideal']['single_n']:g} |",
+              f"| nand2_1 p | {sizes['drawn']['single_p']:g} | {sizes['ideal']['single_p']:g} |", "",
+              f"nand2_1 is {FUNCTIONS['nand2']} and a21oi_1 is {FUNCTIONS['a21oi']}. Each input is switched with the "
+              "other inputs at sensitising levels, and all three sensitising states of a21oi_1's B1 are run. Delays "
+              "and costs are in ps, and a cost is the drawn delay less the ideal one.", "",
+              "| cell | supply | input | side inputs | drawn rise | drawn fall | ideal rise | ideal fall | rise cost "
+              "| fall cost |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for (cell, vdd), cases in results.items():
+        drawn = [case for case in cases if case.widths == "drawn"]
+        ideal = [case for case in cases if case.widths == "ideal"]
+        for first, second in zip(drawn, ideal):
+            lines.append(f"| {cell}_1 | {vdd:.1f} V | {first.pin} | {side_text(first)} | {first.rise * 1e12:.1f} "
+                         f"| {first.fall * 1e12:.1f} | {second.rise * 1e12:.1f} | {second.fall * 1e12:.1f} "
+                         f"| {(first.rise - second.rise) * 1e12:.1f} | {(first.fall - second.fall) * 1e12:.1f} |")
+    lines += ["", "The cost of an input is its slowest delay with the drawn widths less its slowest with the ideal "
+              "widths, over both edges and every sensitising state. The row of any input takes the slowest over "
+              "every input.", "",
+              "| cell | supply | input | drawn slowest (ps) | ideal slowest (ps) | cost (ps) | cost |",
+              "|---|---|---|---|---|---|---|"]
+    negative = False
+    for cell, vdd, pin, drawn, ideal in costs(results):
+        cost = drawn.slowest - ideal.slowest
+        negative = negative or cost < 0
+        lines.append(f"| {cell}_1 | {vdd:.1f} V | {pin or 'any'} | {drawn.slowest * 1e12:.1f} ({edge(drawn)}) "
+                     f"| {ideal.slowest * 1e12:.1f} ({edge(ideal)}) | {cost * 1e12:.1f} "
+                     f"| {cost / ideal.slowest:.1%} |")
+    if negative:
+        lines += ["", "A negative cost means that the cell is faster on its slowest edge with the drawn widths. This "
+                  "happens where the slowest edge does not pass through the narrowed stack. The wider ideal stack then "
+                  "only adds diffusion and gate-to-drain capacitance at Y, and the stack's own edge, which the drawn "
+                  "widths do slow, is not the slowest. The per-edge costs above show both effects."]
+    lines.append("")
+    return "\n".join(lines)
+
+
+def plot(tables, choice, path, version):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as pyplot
+    except ImportError:
+        raise SizingError('matplotlib is needed for the plot (python3 -m pip install -e ".[study]")') from None
+    supplies = sorted(tables)
+    figure, axes = pyplot.subplots(1, len(supplies), figsize=(8, 3.4), sharex=True)
+    for axis, vdd in zip(axes, supplies):
+        ratios = [point.ratio for point in tables[vdd]]
+        average = [point.average * 1e12 for point in tables[vdd]]
+        axis.plot(ratios, [point.rise * 1e12 for point in tables[vdd]], "--", color="tab:red", label="rise")
+        axis.plot(ratios, [point.fall * 1e12 for point in tables[vdd]], ":", color="tab:blue", label="fall")
+        axis.plot(ratios, average, "-", color="black", label="average")
+        best = ratios.index(choice.least[vdd])
+        axis.plot([ratios[best]], [average[best]], "o", color="black", markerfacecolor="none")
+        axis.axvline(choice.equal[vdd], color="grey", linewidth=0.8)
+        axis.set_title(f"{vdd:.1f} V", fontsize=9)
+        axis.set_xlabel("Wp/Wn", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(linewidth=0.3)
+    axes[0].set_ylabel("delay (ps)", fontsize=8)
+    axes[0].legend(fontsize=7)
+    figure.suptitle(f"Unit inverter, Wn {UNIT_WN:g} um, FO{FANOUT}, {CORNER} {TEMPERATURE} C "
+                    f"({COMMAND}, {version})", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="edtrak.sizing",
+                                     description="Size the unit inverter by ngspice sweeps and report the stack cost.")
+    parser.add_argument("--report", type=Path, default=ROOT / "reports" / "sizing.md")
+    parser.add_argument("--plot", type=Path, help="PNG of the sweep, beside the report unless given")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "sizing", help="run folder")
+    arguments = parser.parse_args(argv)
+    plot_path = arguments.plot or arguments.report.with_suffix(".png")
+    start = time.monotonic()
+    try:
+        shape = geometry()
+        version = ngspice_version()
+
+        # Sweep the unit inverter at both supplies
+        tables = dict(zip(SUPPLIES, parallel([
+            (f"inverter sweep at {vdd:.1f} V, {len(RATIOS)} points", sweep,
+             (vdd, RATIOS, arguments.work, shape)) for vdd in SUPPLIES])))
+        choice = choose(tables, shape.grid)
+        for vdd in SUPPLIES:
+            print(f"sizing: {vdd:.1f} V least-average ratio {choice.least[vdd]:.2f}, "
+                  f"equalising ratio {choice.equal[vdd]:.3f}", flush=True)
+        print(f"sizing: {choice.rule}", flush=True)
+        print(f"sizing: unit Wn {choice.wn:g} um, Wp {choice.wp:g} um", flush=True)
+
+        # Simulate the stacks at the chosen unit
+        keys = [(cell, vdd) for cell in SIDES for vdd in SUPPLIES]
+        results = dict(zip(keys, parallel([
+            (f"{cell}_1 at {vdd:.1f} V, {len(stack_cases(cell))} runs", stacks,
+             (cell, vdd, choice.wn, choice.wp, arguments.work, shape)) for cell, vdd in keys])))
+        for cell, vdd, pin, drawn, ideal in costs(results):
+            if pin is None:
+                cost = drawn.slowest - ideal.slowest
+                print(f"sizing: {cell}_1 at {vdd:.1f} V costs {cost * 1e12:.1f} ps ({cost / ideal.slowest:.1%}) "
+                      "with the drawn stack", flush=True)
+
+        # Write the report and its plot
+        arguments.report.parent.mkdir(parents=True, exist_ok=True)
+        plot_path.parent.mkdir(parents=True, exist_ok=True)
+        plot(tables, choice, plot_path, version)
+        work = os.path.relpath(arguments.work.resolve(), ROOT) if arguments.work.resolve().is_relative_to(ROOT) \
+            else str(arguments.work)
+        plot_name = os.path.relpath(plot_path.resolve(), arguments.report.resolve().parent)
+        arguments.report.write_text(report(tables, choice, results, shape, version, work, plot_name))
+    except SizingError as error:
+        print(f"edtrak.sizing: {error}", file=sys.stderr)
+        return 1
+    print(f"sizing: wrote {arguments.report} and {plot_path} in {time.monotonic() - start:.0f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,233 @@
+"""Characteriser tests"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from edtrak import characterise as characteriser
+from edtrak.characterise import CharacteriseError, Corner
+
+ROOT = Path(__file__).resolve().parent.parent
+TT = Corner("tt_025C_3v30", "tt", 25, 3.3)
+
+
+def inverter():
+    return characteriser.cells_of(["edtrak__inv_1"])[0]
+
+
+# Functions and arcs
+@pytest.mark.parametrize("state, value", [({"A1": 1, "A2": 1, "B1": 0}, False), ({"A1": 1, "A2": 0, "B1": 0}, True),
+                                          ({"A1": 0, "A2": 0, "B1": 1}, False)])
+def test_a21oi_function(state, value):
+    assert characteriser.evaluate("!((A1&A2)|B1)", state) is value
+
+
+def test_function_naming_an_unknown_pin_is_an_error():
+    with pytest.raises(CharacteriseError, match="names C"):
+        characteriser.evaluate("!(A&C)", {"A": 1})
+
+
+def test_a21oi_arcs_and_side_states():
+    cell = characteriser.Cell("a21oi", "a21oi", 1, 1.0, ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                              {"Y": "!((A1&A2)|B1)"}, 0.1)
+    arcs = characteriser.arcs_of(cell)
+    assert [(arc.pin, arc.sense, len(arc.states)) for arc in arcs] == [("A1", "negative_unate", 1),
+                                                                       ("A2", "negative_unate", 1),
+                                                                       ("B1", "negative_unate", 3)]
+
+
+# Slowest side state, in both orders
+@pytest.mark.parametrize("results, index", [([(0.2, 0.1, 0), (0.3, 0.2, 0)], 1), ([(0.3, 0.2, 0), (0.2, 0.1, 0)], 0),
+                                            ([(0.3, 0.2, 0), (0.3, 0.1, 0)], 0)])
+def test_slowest_side_state(results, index):
+    assert characteriser.slowest(results)[0] == index
+
+
+def test_no_side_state_is_an_error():
+    with pytest.raises(CharacteriseError):
+        characteriser.slowest([])
+
+
+# Load axis and max_capacitance
+def test_load_axis_ends_at_max_capacitance():
+    cell = inverter()
+    assert cell.loads[-1] == cell.max_load == pytest.approx(0.1)
+    assert characteriser.cells_of(["edtrak__inv_4"])[0].loads[-1] == pytest.approx(0.4)
+
+
+def test_table_point_past_max_capacitance_is_not_written(tmp_path):
+    # Liberty's max_capacitance must be the last load of every table, so no table point lies past it
+    cell = inverter()
+    rows = [[0.1 * (k + 1) + 0.01 * j for j in range(7)] for k in range(7)]
+    result = {"arcs": characteriser.arcs_of(cell), "capacitance": {"A": (0.005, 0.005)},
+              "leakage": {(("A", 0),): 0.02, (("A", 1),): 0.01},
+              "tables": {(0, edge): {"delay": rows, "slew": rows, "energy": rows} for edge in ("rise", "fall")}}
+    text = characteriser.liberty(TT, [cell], {cell.name: result})
+    limit = float(re.search(r"max_capacitance : ([\d.e-]+);", text).group(1))
+    loads = [[float(value) for value in group.split(",")] for group in re.findall(r'index_2 \("([^"]+)"\)', text)]
+    assert all(max(axis) == pytest.approx(limit) for axis in loads[2:])
+    assert all(max(axis) <= 1.0 for axis in loads[:2])
+
+
+def test_table_that_falls_with_load_is_refused():
+    rows = [[0.1, 0.2, 0.3, 0.25, 0.4, 0.5, 0.6]] * 7
+    with pytest.raises(CharacteriseError, match="falls with load"):
+        characteriser.check_monotonic(inverter(), {(0, "rise"): {"delay": rows, "slew": rows, "energy": rows}})
+
+
+# Parsing
+def test_missing_point_is_an_error():
+    points = [characteriser.Point("arc"), characteriser.Point("leak")]
+    with pytest.raises(CharacteriseError, match="1 of 2 points gave no figures"):
+        characteriser.parse("arc 0 1e-10 2e-10 1.5e-10 2.5e-10 -1e-15 -2e-15\n", points)
+
+
+def test_failed_measurement_is_an_error():
+    points = [characteriser.Point("arc")]
+    with pytest.raises(CharacteriseError, match="a measurement failed"):
+        characteriser.parse("arc 0 1e-10 $&t_out 1.5e-10 2.5e-10 -1e-15 -2e-15\n", points)
+
+
+def test_negative_slew_is_an_error():
+    point = characteriser.Point("arc", slew=0.1, load=0.001)
+    with pytest.raises(CharacteriseError, match="slew"):
+        characteriser.figures(point, [1e-10, 2e-10, 1.5e-10, 1.5e-10, 0, 0], 3.3, 0)
+
+
+def test_missing_netlist_is_an_error(tmp_path):
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        characteriser.characterise(inverter(), tmp_path / "absent.spice", TT, tmp_path)
+
+
+def test_garbled_netlist_is_an_error(tmp_path):
+    netlist = tmp_path / "edtrak__inv_1.spice"
+    netlist.write_text(".subckt edtrak__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A garbled\n.ends\n")
+    with pytest.raises(CharacteriseError):
+        characteriser.characterise(inverter(), netlist, TT, tmp_path / "run")
+
+
+def test_unknown_corner_file_is_an_error(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read the corners"):
+        characteriser.corners([tmp_path / "absent.toml"])
+
+
+# A second, hand-written simulation
+HAND = """* inv_1 fall at one point, written by hand
+.lib {models} tt
+.include {netlist}
+.temp 25
+.option method=gear reltol=1e-4 trtol=0.2
+Vdd vdd 0 3.3
+Va a 0 pwl(0 0 0.2n 0 {end}n 3.3)
+Cload y 0 15f
+Xdut a 0 0 vdd vdd y edtrak__inv_1
+.control
+tran 0.01n 26n 0 0.01n
+meas tran t_in when v(a)=1.65 rise=1
+meas tran t_out when v(y)=1.65 fall=1
+meas tran t_high when v(y)=2.64 fall=1
+meas tran t_low when v(y)=0.66 fall=1
+echo hand $&t_in $&t_out $&t_high $&t_low
+.endc
+.end
+"""
+
+
+def test_delay_and_slew_against_a_hand_written_deck(tmp_path):
+    assert shutil.which("signoff") and shutil.which("ngspice"), "signoff and ngspice must be on PATH"
+    config = tmp_path / "cells.toml"
+    config.write_text('kind = "cells"\nkit = "sky130"\n[library]\ncells = ["edtrak__inv_1"]\n'
+                      'layout = "views/mag/{cell}.mag"\nschematic = "views/cdl/{cell}.cdl"\nparasitics = "rc"\n')
+    subprocess.run(["signoff", "extract", str(config), "edtrak__inv_1", "--out", str(tmp_path / "signoff"),
+                    "--to", str(tmp_path / "extracted")], cwd=ROOT, check=True, capture_output=True)
+    netlist = tmp_path / "extracted" / "edtrak__inv_1.spice"
+
+    # Characterise, then read the fall at 0.4 ns slew and 15 fF
+    result = characteriser.characterise(inverter(), netlist, TT, tmp_path / "run")
+    row = characteriser.SLEWS.index(0.4)
+    column = inverter().loads.index(0.015)
+    delay = result["tables"][(0, "fall")]["delay"][row][column]
+    slew = result["tables"][(0, "fall")]["slew"][row][column]
+
+    # Simulate the same point through the kit's tt section and a 0 to 100% ramp of 0.4 / 0.6 ns
+    deck = tmp_path / "hand" / "hand.sp"
+    deck.parent.mkdir()
+    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck.write_text(HAND.format(models=models, netlist=netlist, end=0.2 + 0.4 / 0.6))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, check=True)
+    t_in, t_out, t_high, t_low = (float(value) for value in
+                                  next(line for line in done.stdout.splitlines() if line.startswith("hand")).split()[1:])
+    print(delay, slew, (t_out - t_in) * 1e9, (t_low - t_high) * 1e9)
+    assert delay == pytest.approx((t_out - t_in) * 1e9, rel=0.02)
+    assert slew == pytest.approx((t_low - t_high) * 1e9, rel=0.02)
+
+
+# Verilog delays against the Liberty point they were read from
+def test_specify_delays_are_the_stated_table_point():
+    cell = characteriser.cells_of(["edtrak__a21oi_1"])[0]
+    arcs = characteriser.arcs_of(cell)
+
+    # Give rise and fall tables different values at every point, so a swapped edge or point shows
+    tables = {}
+    for index in range(len(arcs)):
+        for edge, offset in (("rise", 1.0), ("fall", 2.0)):
+            rows = [[offset + index + 0.1 * k + 0.01 * j for j in range(7)] for k in range(7)]
+            tables[(index, edge)] = {"delay": rows, "slew": rows, "energy": rows}
+    text = characteriser.verilog(cell, {"arcs": arcs, "tables": tables}, TT)
+    assert "tables at 0.4 ns input slew and 0.007 pF load" in text
+    found = re.findall(r"\((\w+) => Y\) = \(([\d.]+), ([\d.]+)\);", text)
+    row, column = characteriser.SLEWS.index(0.4), 2
+    assert found == [(arc.pin, f"{tables[(k, 'rise')]['delay'][row][column]:.4f}",
+                      f"{tables[(k, 'fall')]['delay'][row][column]:.4f}") for k, arc in enumerate(arcs)]
+
+
+LEAK = """* inv_1 leakage in both input states, written by hand
+.lib {models} tt
+.include {netlist}
+.temp 25
+Vdd vdd 0 3.3
+Va a 0 0
+Xdut a 0 0 vdd vdd y edtrak__inv_1
+.control
+op
+let low = -i(vdd) * 3.3
+echo low $&low
+alter va 3.3
+op
+let high = -i(vdd) * 3.3
+echo high $&high
+.endc
+.end
+"""
+
+
+def test_worst_leakage_state_against_a_second_simulation(tmp_path):
+    config = tmp_path / "cells.toml"
+    config.write_text('kind = "cells"\nkit = "sky130"\n[library]\ncells = ["edtrak__inv_1"]\n'
+                      'layout = "views/mag/{cell}.mag"\nschematic = "views/cdl/{cell}.cdl"\nparasitics = "rc"\n')
+    subprocess.run(["signoff", "extract", str(config), "edtrak__inv_1", "--out", str(tmp_path / "signoff"),
+                    "--to", str(tmp_path / "extracted")], cwd=ROOT, check=True, capture_output=True)
+    netlist = tmp_path / "extracted" / "edtrak__inv_1.spice"
+    cell = inverter()
+    points = [characteriser.Point("leak", state={"A": 0}), characteriser.Point("leak", state={"A": 1})]
+    output = characteriser.run_deck(characteriser.deck(cell, netlist, TT, points), tmp_path / "run", "leak")
+    low, high = (value[0] * 1e9 for value in characteriser.parse(output, points))
+
+    # Repeat both states through the kit's tt section
+    deck = tmp_path / "hand" / "leak.sp"
+    deck.parent.mkdir()
+    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck.write_text(LEAK.format(models=models, netlist=netlist))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, check=True)
+    hand = {line.split()[0]: float(line.split()[1]) * 1e9 for line in done.stdout.splitlines()
+            if re.match(r"(low|high) [-\d.eE+]+$", line)}
+    print(low, high, hand)
+    assert (low > high) == (hand["low"] > hand["high"])
+    assert low == pytest.approx(hand["low"], rel=0.02)
+    assert high == pytest.approx(hand["high"], rel=0.02)

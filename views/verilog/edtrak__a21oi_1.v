@@ -1,0 +1,21 @@
+// edtrak__a21oi_1, written by edtrak/characterise.py. The specify delays are the tt_025C_3v30 Liberty tables at 0.4 ns input slew and 0.007 pF load.
+`timescale 1ns / 1ps
+
+module edtrak__a21oi_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+  inout VGND;
+  inout VNB;
+  inout VPB;
+  inout VPWR;
+
+  assign Y = ~((A1&A2)|B1);
+
+  specify
+    (A1 => Y) = (0.2693, 0.2327);
+    (A2 => Y) = (0.2910, 0.2077);
+    (B1 => Y) = (0.2915, 0.1414);
+  endspecify
+endmodule

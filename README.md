@@ -2,12 +2,12 @@
 
 ```
 make library    # build every cell from source into build/views
-make test       # pytest, the cells from source, signoff on the central set
+make test       # pytest, the cells from source, characterisation, signoff on the central set
 ```
 
 Edtrak generates thick-oxide standard cells for SKY130 (sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5, L of 0.5 um) on one fixed template, for 3.3 V and 5.0 V logic. Each cell is described once as a Jinja2 template of an xschem schematic. The package fills in the fingers and widths for each drive, netlists the schematic with xschem, folds and places the devices, routes the cell with a Boolean router written for z3, and writes the layout in Magic's format. Magic writes the LEF and the GDS from that layout.
 
-This release builds the central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells. The rest of the library, characterisation, the routed block and the studies follow. Everything that is not built yet is a row of `signoff/pending`, which `make test` prints.
+This release builds and characterises the central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells. The rest of the library, the routed block and the studies follow. Everything that is not built yet is a row of `signoff/pending`, which `make test` prints.
 
 ## Set-up
 
@@ -52,7 +52,7 @@ Every cell but the tap has the supply ports VPWR, VGND, VPB (the nwell) and VNB 
 
 ## Building
 
-`make library` builds every cell into `build/views` (sch, cdl, mag, lef), writes each cell's GDS into `build/gds`, and prints the router's list. `make views` builds into `views/` and `reports/`, which are committed, and must be run after any change to the templates, the rule table or the generator. Signoff's `rebuilt` check holds the committed views equal to a fresh build.
+`make library` builds every cell into `build/views` (sch, cdl, mag, lef), writes each cell's GDS into `build/gds`, and prints the router's list. `make views` runs `make library` and `make characterise` and copies the views and reports into `views/` and `reports/`, which are committed. It must be run after any change to the templates, the rule table, the generator or the characteriser. Signoff's `rebuilt` check holds the committed views equal to a fresh build.
 
 The placer chains the fingers of each strip so that neighbours share diffusion, pairs the n and p chains that share the most gate columns, and puts a contact only where a boundary's net goes anywhere else. A boundary with no contact on either strip takes the 0.72 um series pitch, the others 0.84 um. The router tries up to four placements in order.
 
@@ -70,11 +70,28 @@ z3 runs with a fixed seed on one resource count from the rule table, shared by e
 
 `python3 benchmarks/router.py --report reports/router_benchmark.md` routes inv_1, inv_2, inv_4, inv_8, inv_16 and a21oi_1 one after another and writes their resource counts and times. It is kept out of `reports/router.md` because that file is a committed view that signoff compares with a rebuilt one, and times differ from run to run.
 
+## Characterisation
+
+`make characterise` has `signoff extract` write the RC netlist of each logic cell and the tie cell, and simulates that netlist in ngspice at every corner of `signoff/edtrak.limits.toml`, with the kit's models from `libs.tech/combined` for the corner's process, resistors and capacitors. One ngspice process runs every point of one cell at one corner on one thread, and a pool of workers, one per core, runs the cells and corners in parallel.
+
+| corner | process | temperature | VDD |
+|---|---|---|---|
+| tt_025C_3v30 | tt | 25 C | 3.30 V |
+| ss_125C_3v00 | ss | 125 C | 3.00 V |
+| tt_025C_5v00 | tt | 25 C | 5.00 V |
+| ss_125C_4v50 | ss | 125 C | 4.50 V |
+
+Each arc has 7 by 7 tables of delay, transition and internal energy against input slew (0.05 to 3.2 ns, 20% to 80%, from a straight ramp) and load. The load axis is 0.01 to 1 times the cell's max_capacitance, which is 0.1 pF times the drive. Delays are taken at 50% of VDD and transitions from 20% to 80%. Where several side states sensitise an arc (B1 of a21oi_1), every state is simulated at every point and the slowest is tabulated. Energy is the supply's charge over 25 ns past the input ramp times VDD, less leakage and, for a rising output, the load's CV2. Pin capacitance is the input's charge over the swing at 0.4 ns and the least load, and leakage is given in every input state. A missing netlist, an ngspice error, a failed measurement or a table that falls with load stops that cell and corner, and nothing is written for it.
+
+The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cell built so far. The Verilog models are `views/verilog/CELL.v`, whose specify delays are the tt_025C_3v30 tables at 0.4 ns input slew and the third load point, as each file's first line says. `make views` copies both from the build, with the layouts and reports.
+
+The unit inverter (Wn 0.75 um, Wp 1.35 um) comes from the sizing study in `reports/sizing.md`, made by `python3 -m edtrak.sizing --report reports/sizing.md` (its plot needs the `study` extra).
+
 ## Checking
 
-`make test` runs pytest on the package, builds the cells from source, checks the periphery rules that the kit's KLayout deck leaves out and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
+`make test` runs pytest on the package, builds the cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
 
-The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` and `make views` run it too, writing the table of every pin to `build/reports/hitpoints.md` and `reports/hitpoints.md`.
+The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
 
 signoff extracts every cell with its wire, contact and diffusion resistance (`parasitics = "rc"`), so the benches and the characteriser see the contact resistance. The tie cell also has a power-up bench, `benches/tie_powerup.sp`, that signoff runs at every corner of the configuration.
 

@@ -6,8 +6,8 @@ Each level of the order is the count left once it was minimised with the earlier
 
 | cell | result | placement | sites | connections | candidates | pruned pairs | variables | clauses | resource count | single licon | long poly | peripheral poly contact | long rail hook-up | licons short | licons: least, total, most | least hit points | reason |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| edtrak__inv_1 | closed | as drawn | 3 | 5 | 200 | 1996 | 876 | 24365 | 3335372 | 0 | 0 | 0 | 0 | 0 | 1, 10, 10 | 2 | - |
-| edtrak__inv_4 | closed | order 2 | 7 | 11 | 512 | 6348 | 2518 | 102935 | 21643252 | 1 | 0 | 0 | 0 | 5 | 1, 25, 30 | 5 | - |
+| edtrak__inv_1 | closed | as drawn | 3 | 5 | 216 | 2203 | 900 | 28233 | 2870178 | 0 | 0 | 0 | 0 | 1 | 1, 8, 9 | 3 | - |
+| edtrak__inv_4 | closed | order 2 | 7 | 11 | 576 | 7157 | 2581 | 118790 | 15263168 | 1 | 0 | 0 | 0 | 4 | 1, 24, 28 | 5 | - |
 | edtrak__a21oi_1 | closed | as drawn | 7 | 9 | 390 | 5043 | 1836 | 45019 | 9366065 | 0 | 0 | 0 | 0 | 3 | 2, 24, 27 | 2 | - |
 | edtrak__tie_1 | closed | order 2 | 3 | 6 | 526 | 42427 | 1186 | 122380 | 9508549 | 0 | 2 | 0 | 0 | 0 | 1, 4, 4 | 3 | - |
 
@@ -16,15 +16,15 @@ Each level of the order is the count left once it was minimised with the earlier
 | cell | net | strip | x (um) | licons | most |
 |---|---|---|---|---|---|
 | edtrak__inv_1 | VGND | n | 0.30 | 2 | 2 |
-| edtrak__inv_1 | VPWR | p | 0.30 | 4 | 4 |
+| edtrak__inv_1 | VPWR | p | 0.30 | 3 | 3 |
 | edtrak__inv_1 | Y | n | 1.14 | 1 | 1 |
-| edtrak__inv_1 | Y | p | 1.14 | 3 | 3 |
+| edtrak__inv_1 | Y | p | 1.14 | 2 | 3 |
 | edtrak__inv_4 | VGND | n | 0.30 | 1 | 3 |
-| edtrak__inv_4 | Y | p | 0.30 | 4 | 5 |
+| edtrak__inv_4 | Y | p | 0.30 | 4 | 4 |
 | edtrak__inv_4 | Y | n | 1.14 | 2 | 2 |
-| edtrak__inv_4 | VPWR | p | 1.14 | 4 | 5 |
+| edtrak__inv_4 | VPWR | p | 1.14 | 3 | 5 |
 | edtrak__inv_4 | VGND | n | 1.98 | 3 | 3 |
-| edtrak__inv_4 | Y | p | 1.98 | 4 | 5 |
+| edtrak__inv_4 | Y | p | 1.98 | 4 | 4 |
 | edtrak__inv_4 | Y | n | 2.82 | 2 | 2 |
 | edtrak__inv_4 | VPWR | p | 2.82 | 5 | 5 |
 | edtrak__a21oi_1 | Y | n | 0.30 | 2 | 2 |
