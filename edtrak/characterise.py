@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import drives as drive_table
+from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "edtrak.limits.toml"
@@ -281,26 +282,11 @@ def slowest(results):
 
 
 def run_deck(text, folder, name):
-    """Run one deck in its own folder on one thread; returns ngspice's output."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    # Hold ngspice to one thread, which OMP_NUM_THREADS alone does not do
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    """Run one deck; returns ngspice's output."""
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, env=environment)
-    except FileNotFoundError:
-        raise CharacteriseError("ngspice is not on PATH") from None
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CharacteriseError(f"ngspice exited {done.returncode} on {path}")
-    for line in (done.stdout + done.stderr).splitlines():
-        if line.lower().startswith("error") and "measure" not in line.lower():
-            raise CharacteriseError(f"ngspice reported '{line.strip()}' on {path}")
-    return done.stdout
+        return spice.run(text, folder, name)
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def characterise(cell, netlist, corner, folder):

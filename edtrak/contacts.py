@@ -3,9 +3,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("edtrak__inv_1", "edtrak__inv_4")
@@ -172,22 +173,11 @@ def deck(netlist, cell, vdd, source_ohms=0.0, drain_ohms=0.0):
 
 def on_current(netlist, cell, vdd, folder, source_ohms=0.0, drain_ohms=0.0):
     """The current into the grounded output, in A; it must flow out of the cell."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell}.sp"
-    path.write_text(deck(netlist, cell, vdd, source_ohms, drain_ohms))
-    # Hold ngspice to one thread, which OMP_NUM_THREADS alone does not do
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, env=environment)
-    except FileNotFoundError:
-        raise ContactError("ngspice is not on PATH") from None
-    (folder / f"{cell}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ContactError(f"ngspice exited {done.returncode} on {path}")
-    return read_current(done.stdout, path)
+        output = spice.run(deck(netlist, cell, vdd, source_ohms, drain_ohms), folder, cell)
+    except spice.SpiceError as error:
+        raise ContactError(str(error)) from None
+    return read_current(output, Path(folder) / f"{cell}.sp")
 
 
 def read_current(text, source="ngspice"):

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from edtrak import rules as rule_table
+from edtrak import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m edtrak.sizing --report reports/sizing.md"
@@ -34,7 +35,6 @@ STEP_PS = 1
 
 # Set num_threads in every run folder, because ngspice starts two OpenMP threads without it,
 # whatever OMP_NUM_THREADS says
-SETTINGS = "set num_threads=1\nset ng_nomodcheck\n"
 
 # Devices of each cell as (name, drain, gate, source, kind, width, drain side, source side)
 CELLS = {
@@ -280,22 +280,10 @@ def stack_deck(cell, vdd, wn, wp, shape, cases):
 
 def simulate(text, folder, name):
     """Run one deck in a folder of its own and return what ngspice printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SETTINGS)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, env=environment)
-    except FileNotFoundError:
-        raise SizingError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0:
-        raise SizingError(f"ngspice exited {done.returncode} on {deck}")
-    return output
+        return spice.run(text, folder, name)
+    except spice.SpiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def read_delays(text, count, source="ngspice"):

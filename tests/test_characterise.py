@@ -137,14 +137,9 @@ echo hand $&t_in $&t_out $&t_high $&t_low
 """
 
 
-def test_delay_and_slew_against_a_hand_written_deck(tmp_path):
-    assert shutil.which("signoff") and shutil.which("ngspice"), "signoff and ngspice must be on PATH"
-    config = tmp_path / "cells.toml"
-    config.write_text('kind = "cells"\nkit = "sky130"\n[library]\ncells = ["edtrak__inv_1"]\n'
-                      'layout = "views/mag/{cell}.mag"\nschematic = "views/cdl/{cell}.cdl"\nparasitics = "rc"\n')
-    subprocess.run(["signoff", "extract", str(config), "edtrak__inv_1", "--out", str(tmp_path / "signoff"),
-                    "--to", str(tmp_path / "extracted")], cwd=ROOT, check=True, capture_output=True)
-    netlist = tmp_path / "extracted" / "edtrak__inv_1.spice"
+def test_delay_and_slew_against_a_hand_written_deck(tmp_path, inverter_netlist):
+    assert shutil.which("ngspice"), "ngspice must be on PATH"
+    netlist = inverter_netlist
 
     # Characterise, then read the fall at 0.4 ns slew and 15 fF
     result = characteriser.characterise(inverter(), netlist, TT, tmp_path / "run")
@@ -206,13 +201,8 @@ echo high $&high
 """
 
 
-def test_worst_leakage_state_against_a_second_simulation(tmp_path):
-    config = tmp_path / "cells.toml"
-    config.write_text('kind = "cells"\nkit = "sky130"\n[library]\ncells = ["edtrak__inv_1"]\n'
-                      'layout = "views/mag/{cell}.mag"\nschematic = "views/cdl/{cell}.cdl"\nparasitics = "rc"\n')
-    subprocess.run(["signoff", "extract", str(config), "edtrak__inv_1", "--out", str(tmp_path / "signoff"),
-                    "--to", str(tmp_path / "extracted")], cwd=ROOT, check=True, capture_output=True)
-    netlist = tmp_path / "extracted" / "edtrak__inv_1.spice"
+def test_worst_leakage_state_against_a_second_simulation(tmp_path, inverter_netlist):
+    netlist = inverter_netlist
     cell = inverter()
     points = [characteriser.Point("leak", state={"A": 0}), characteriser.Point("leak", state={"A": 1})]
     output = characteriser.run_deck(characteriser.deck(cell, netlist, TT, points), tmp_path / "run", "leak")

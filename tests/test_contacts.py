@@ -1,7 +1,6 @@
 """Contact resistance study tests"""
 
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -81,16 +80,11 @@ def test_path_with_no_way_to_the_device_is_an_error():
         contacts.path_resistance([("P", "a", 100)], "P", {"d"})
 
 
-def test_extracted_loss_against_lumped_paths(tmp_path):
+def test_extracted_loss_against_lumped_paths(tmp_path, inverter_netlist):
     # A second simulation, the schematic with the extracted source and drain paths lumped, must agree within 10%
-    assert shutil.which("signoff") and shutil.which("ngspice"), "signoff and ngspice must be on PATH"
-    config = tmp_path / "contacts.toml"
-    config.write_text('kind = "cells"\nkit = "sky130"\n[library]\ncells = ["edtrak__inv_1"]\n'
-                      'layout = "views/mag/{cell}.mag"\nschematic = "views/cdl/{cell}.cdl"\nparasitics = "rc"\n')
-    subprocess.run(["signoff", "extract", str(config), "edtrak__inv_1", "--out", str(tmp_path / "signoff"),
-                    "--to", str(tmp_path / "extracted")], cwd=ROOT, check=True, capture_output=True)
+    assert shutil.which("ngspice"), "ngspice must be on PATH"
     row = contacts.study("edtrak__inv_1", ROOT / "views" / "cdl" / "edtrak__inv_1.cdl",
-                         tmp_path / "extracted" / "edtrak__inv_1.spice", ROOT / "reports" / "router.md", 3.3,
+                         inverter_netlist, ROOT / "reports" / "router.md", 3.3,
                          tmp_path / "work")
     print(row)
     assert row["ideal"] > row["drawn"] > 0
