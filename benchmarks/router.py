@@ -6,11 +6,14 @@ import sys
 import time
 from pathlib import Path
 
-from edtrak import drives, router, schematic
-from edtrak.place import parse_cdl, variants
-from edtrak.rules import load
-
 ROOT = Path(__file__).resolve().parent.parent
+
+# Import the package of this checkout, whatever copy pip has installed
+sys.path.insert(0, str(ROOT))
+
+from edtrak import drives, router, schematic  # noqa: E402
+from edtrak.place import parse_cdl, variants  # noqa: E402
+from edtrak.rules import load  # noqa: E402
 CELLS = [("edtrak__inv_1", "inv", 1), ("edtrak__inv_2", "inv", 2), ("edtrak__inv_4", "inv", 4),
          ("edtrak__inv_8", "inv", 8), ("edtrak__inv_16", "inv", 16), ("edtrak__a21oi_1", "a21oi", 1)]
 

@@ -14,7 +14,12 @@ LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "edtrak.limits.tom
 BOUNDARY, LI1, LI1_LABEL, MCON, MET1, MET1_LABEL = (235, 4), (67, 20), (67, 5), (67, 44), (68, 20), (68, 5)
 WIDTH, HEIGHT = 1440, 4440
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not on PATH")
+
+
+@pytest.fixture
+def magic_on_path():
+    """Tests that write GDS through Magic fail, never skip, where it is missing."""
+    assert shutil.which("magic"), "magic is not on PATH"
 
 
 def cell_gds(path, pins, met1=(), mcons=(), width=WIDTH, dbu=0.001):
@@ -80,8 +85,7 @@ def test_single_hit_point(tmp_path, capsys):
     assert 1 < row["min"]
 
 
-@needs_magic
-def test_planted_fault_layout_has_a_single_hit_point(tmp_path, capsys):
+def test_planted_fault_layout_has_a_single_hit_point(tmp_path, capsys, magic_on_path):
     code, out, _ = run(capsys, "single_hit_point", "--mag", CASES, "--work", tmp_path / "work",
                        "--report", tmp_path / "hitpoints.md")
     assert code == 0
@@ -193,8 +197,7 @@ def test_no_cells_fails(tmp_path, capsys):
     assert "min_per_pin" not in out
 
 
-@needs_magic
-def test_garbled_layout_fails(tmp_path, capsys):
+def test_garbled_layout_fails(tmp_path, capsys, magic_on_path):
     mag = tmp_path / "mag"
     mag.mkdir()
     text = (CASES / "single_hit_point.mag").read_text()
@@ -215,8 +218,7 @@ def test_magic_failure_fails(tmp_path, capsys, monkeypatch):
 
 
 # Built inverter against a hand count
-@needs_magic
-def test_inverter_against_hand_count(tmp_path, capsys):
+def test_inverter_against_hand_count(tmp_path, capsys, magic_on_path):
     out, reports = tmp_path / "views", tmp_path / "reports"
     build.build(["edtrak__inv_1"], out, reports, gds=tmp_path / "gds")
     lef = (out / "lef" / "edtrak__inv_1.lef").read_text()
