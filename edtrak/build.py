@@ -151,7 +151,7 @@ def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=No
     logic_cells = [name for name in names if table[name].function not in ("tap", "fill")]
     routed = {}
     if logic_cells:
-        workers = min(len(logic_cells), os.cpu_count() or 1)
+        workers = min(len(logic_cells), len(os.sched_getaffinity(0)))
         with ProcessPoolExecutor(max_workers=workers) as pool:
             jobs = {name: pool.submit(_route, table_path, name, netlists[name]) for name in logic_cells}
             for name in logic_cells:

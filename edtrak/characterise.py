@@ -567,7 +567,7 @@ def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=
 
     # Run one ngspice process a cell and corner
     results, errors = {}, {}
-    with ProcessPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         futures = [pool.submit(job, cell.name, extracted / f"{cell.name}.spice", corner,
                                work / corner.name / cell.name) for corner in corner_list for cell in cells]
         for future in futures:

@@ -353,7 +353,7 @@ def parallel(jobs):
         say(f"sizing: {label} done in {time.monotonic() - start:.0f} s")
         return result
 
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as pool:
         return list(pool.map(run, jobs))
 
 
