@@ -1,23 +1,37 @@
 # CI stage times
 
-These are the stage times of `.ci/run` on a clean clone of commit 3915780 (the three-site tap and RC extraction), run with an empty HOME and limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine.
+These are the stage times of `.ci/run` on a clean clone of commit 4fa0255 (the central cells characterised on the sized unit), run with an empty HOME and limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine, and other jobs ran on the other six cores.
 
 | stage | time |
 |---|---|
-| install (pip, the package and its test extras) | 10 s |
-| pytest (89 tests) | 63 s |
-| library (7 cells from source, with LEF and GDS) | 14 s |
-| periphery (8 runs of the periphery deck) | 37 s |
-| signoff on `signoff/central.toml`, with its planted fault | 41 s |
-| whole run | 2 min 45 s |
+| install (pip, the package and its test extras) | 9 s |
+| pytest | 347 s |
+| library (11 cells from source, with LEF, GDS and the hit-point recount) | 106 s |
+| characterise (4 cells at 4 corners) | 370 s |
+| periphery (12 runs of the periphery deck) | 41 s |
+| signoff on `signoff/central.toml`, with its 4 planted faults | 266 s |
+| whole run | 18 min 59 s |
+
+In that run the characteriser started eight workers on the two cores. Since commit 6d10d06 it starts one worker a core that the process may use.
+
+## Characterisation time per cell and corner
+
+These are the times of one ngspice process each, from the `make views` run that made the committed Liberty files, with eight workers on the eight cores and other jobs running beside them.
+
+| cell | points a corner | tt_025C_3v30 | ss_125C_3v00 | tt_025C_5v00 | ss_125C_4v50 |
+|---|---|---|---|---|---|
+| edtrak__inv_1 | 100 | 9.4 s | 9.2 s | 10.7 s | 10.6 s |
+| edtrak__inv_4 | 100 | 22.7 s | 24.4 s | 24.5 s | 22.9 s |
+| edtrak__a21oi_1 | 498 | 141.1 s | 141.5 s | 141.6 s | 132.9 s |
+| edtrak__tie_1 | 1 | 1.2 s | 1.0 s | 0.4 s | 0.5 s |
 
 ## Extraction with resistance
 
-signoff extracts every cell of `signoff/central.toml` with `parasitics = "rc"`. The same signoff run, on the same build of that commit and on the same two cores, was timed with and without the setting.
+signoff extracts every cell of `signoff/central.toml` with `parasitics = "rc"`. The same signoff run, on the same build of commit 3915780 (the three-site tap) and on the same two cores, was timed with and without the setting.
 
 | extraction | signoff stage |
 |---|---|
 | capacitance only | 40.5 s |
 | resistance and capacitance | 41.1 s |
 
-The budget is 60 minutes on two cores. Characterisation, the block and the studies are not built yet and will add most of the time that the plan estimates.
+The budget is 60 minutes on two cores. The routed block and the studies are not built yet.
