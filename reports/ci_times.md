@@ -6,9 +6,9 @@ These are the stage times of `.ci/run` on a clean clone of commit 4fa0255 (the c
 |---|---|
 | install (pip, the package and its test extras) | 9 s |
 | pytest | 347 s |
-| library (11 cells from source, with LEF, GDS and the hit-point recount) | 106 s |
+| library (9 cells from source, with LEF, GDS and the hit-point recount) | 106 s |
 | characterise (4 cells at 4 corners) | 370 s |
-| periphery (12 runs of the periphery deck) | 41 s |
+| periphery (10 runs of the periphery deck) | 41 s |
 | signoff on `signoff/central.toml`, with its 4 planted faults | 266 s |
 | whole run | 18 min 59 s |
 
