@@ -19,6 +19,7 @@ views: library characterise
 	cp build/reports/router.md build/reports/hitpoints.md reports/
 	cp build/lib/central/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
+	$(PYTHON) -m edtrak.datasheet --out doc/datasheets
 
 periphery: library
 	$(PYTHON) -m edtrak.periphery

@@ -191,7 +191,7 @@ def deck(cell, netlist, corner, points):
     lines = [f"* characterisation of {cell.name} at {corner.name}"] + model_lines(corner) + [
         f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {Path(netlist).resolve()}",
         ".option method=gear reltol=1e-4 trtol=0.2",
-        f".param ramp=1n load=10f", "Vdd vdd 0 {vdd}"]
+        ".param ramp=1n load=10f", "Vdd vdd 0 {vdd}"]
     for pin in cell.inputs:
         name = pin.lower()
         lines.append(f".param start_{name}=0 end_{name}=0")
