@@ -1,8 +1,8 @@
 # Edtrak
 
 ```
-make library    # build every cell from source into build/views
-make test       # pytest, the cells from source, characterisation, signoff on the central set
+make library characterise   # build every cell from source and characterise it, into build/
+make test                   # pytest, the cells from source, characterisation, signoff on the central set
 ```
 
 Edtrak generates thick-oxide standard cells for SKY130 (sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5, L of 0.5 um) on one fixed template, for 3.3 V and 5.0 V logic. Each cell is described once as a Jinja2 template of an xschem schematic. The package fills in the fingers and widths for each drive, netlists the schematic with xschem, folds and places the devices, routes the cell with a Boolean router written for z3, and writes the layout in Magic's format. Magic writes the LEF and the GDS from that layout.
@@ -48,7 +48,7 @@ Pins sit on li1 and are reached from the met1 tracks. Taps live in the separate 
 | edtrak__tap_1 | well tap | 3 | (VPWR, VGND only) |
 | edtrak__fill_1, _2, _4, _8 | fill | 1, 2, 4, 8 | |
 
-Every cell but the tap has the supply ports VPWR, VGND, VPB (the nwell) and VNB (the substrate). The unit widths and fill widths are in `cells/drives.toml`, and a drive multiplies the unit. A total width is folded into fingers of at most 1.0 um (n) and 2.0 um (p), so inv_4 has three fingers of 1.0 um and 2.0 um. A series stack is never folded at drive 1 and is drawn at the largest finger, and every finger of one diffusion strip is drawn at that strip's widest finger, because the placer draws a strip as one rectangle. a21oi_1 therefore has 1.0 um n devices (B1's included, where the plan has 0.75 um) and 2.0 um p devices, and its schematic says so. A width step at a contacted boundary would keep the rules (poly.7 from the wider gate, poly.4 from the narrower poly) and is on the pending list. The tap's width is `tap.sites` in the rule table, which refuses a tap whose HVNTM pocket is narrower than hvntm.2 or whose wall at a row end is narrower than hvntm.1. A two-site tap is a study on the pending list.
+Every cell but the tap has the supply ports VPWR, VGND, VPB (the nwell) and VNB (the substrate). The unit widths and fill widths are in `cells/drives.toml`, and a drive multiplies the unit. A total width is folded into fingers of at most 1.0 um (n) and 2.0 um (p), so inv_4 (Wn 3.0 um, Wp 5.4 um) has three fingers of 1.0 um and 1.8 um. A series stack is never folded at drive 1 and is drawn at the largest finger, and every finger of one diffusion strip is drawn at that strip's widest finger, because the placer draws a strip as one rectangle. a21oi_1 therefore has 1.0 um n devices (B1's included, where the plan has 0.75 um) and 2.0 um p devices, and its schematic says so. A width step at a contacted boundary would keep the rules (poly.7 from the wider gate, poly.4 from the narrower poly) and is on the pending list. The tap's width is `tap.sites` in the rule table, which refuses a tap whose HVNTM pocket is narrower than hvntm.2 or whose wall at a row end is narrower than hvntm.1. A two-site tap is a study on the pending list.
 
 ## Building
 
