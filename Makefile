@@ -3,7 +3,10 @@
 PYTHON ?= python3
 LOGIC ?= edtrak__inv_1 edtrak__inv_4 edtrak__a21oi_1 edtrak__tie_1
 
-.PHONY: library characterise views periphery signoff test benchmark clean
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= 3
+
+.PHONY: library characterise views periphery block signoff test benchmark clean
 
 library:
 	$(PYTHON) -m edtrak build
@@ -22,6 +25,10 @@ views: library characterise
 
 periphery: library
 	$(PYTHON) -m edtrak.periphery
+
+# Route the comparator block on the platform, after make library characterise
+block:
+	PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) bash tools/block
 
 signoff: library characterise
 	signoff run signoff/central.toml

@@ -47,8 +47,8 @@ marked pending stands as a row on the pending list until it is built.
      - High
      - fill_1, fill_2, fill_4 and fill_8 are built with the central cells and
        are the platform's FILL_CELLS.
-     - Signoff ``drc`` and ``abutment``. The ``routed`` check waits for the
-       block and is pending.
+     - Signoff ``drc``, ``abutment`` and ``routed`` on the comparator block
+       of ``make block``, whose 41 fill cells leave no site empty.
      - Fixed
    * - R3
      - With no buffer in the Liberty file, OpenROAD's ``buffer_ports`` and
@@ -56,10 +56,12 @@ marked pending stands as a row on the pending list until it is built.
      - High
      - The central block runs with DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR,
        SKIP_CTS_REPAIR_TIMING and a no-op ``repair_design`` as a stated
-       workaround. The whole library's block runs the flow unchanged.
-     - The central block's flow log and signoff ``routed``, pending because
-       the block is not built yet.
-     - Open
+       workaround. The flow also needed REMOVE_ABC_BUFFERS, no timing-driven
+       global placement and no clock tree synthesis (RSZ-0110), all given
+       in the platform's README. The whole library's block runs the flow
+       unchanged.
+     - The central block's flow log and signoff ``routed``.
+     - Worked around
    * - R4
      - An nwell edge at y = 2.20 to 2.22 um overlaps a 2.0 um p finger (from
        y = 2.205 um) by 0.005 um or less, where diff/tap.17 needs 0.33 um.
@@ -272,8 +274,9 @@ marked pending stands as a row on the pending list until it is built.
        (``implants.side_overhang``), as HVI does.
      - ``tests/test_rows.py`` runs the kit's KLayout deck on three mirrored
        rows that start with inv_1. With ``side_overhang`` set to 0 the same
-       assembly gave one hvntm.2 error. The block's ``routed`` check is
-       pending.
+       assembly gave one hvntm.2 error. Signoff ``routed`` on the comparator
+       block, whose odd rows start with a logic or fill cell at the core
+       edge.
      - Fixed
    * - T4
      - A tap pitch of 28 um, staggered on alternate rows, leaves the outer
@@ -281,12 +284,14 @@ marked pending stands as a row on the pending list until it is built.
        On a six-row, 60 um block a cell ending at the block edge lay 15.36 um
        from its nearest tap, over the 15 um of the kit's tap distance.
      - Low
-     - None yet, because the platform is not built. OpenROAD's ``tapcell
-       -distance 14`` tightens the edge rows to a 12 um pitch, which gave
-       12.96 um in the review.
-     - The ``tapcell.tcl`` of the platform and signoff ``routed``, both
-       pending.
-     - Open
+     - The platform's ``tapcell.tcl`` adds a tap at either end of a row
+       that would otherwise lie over 15 um from a tap, and stops the
+       floorplan if any point of any row is over 15 um from a tap outline,
+       counting only the row's own taps.
+     - ``tests/test_platform.py`` (a row 15.01 um past its tap fails, one
+       14.99 um past passes, and rows of 11.52 to 60 um all reach) and
+       signoff ``routed``.
+     - Fixed
    * - T5
      - On the 0.185 um y grid a drain finger under 0.445 um has no licon
        site that keeps licon.5c and also keeps its li1 0.36 um from the rail
@@ -383,9 +388,9 @@ marked pending stands as a row on the pending list until it is built.
      - Medium
      - The platform's tap script checks the reach of every row instead of
        trusting the command.
-     - Signoff ``routed`` on the central block and the tap-policy pending
-       row, both pending with the platform.
-     - Open
+     - Signoff ``routed`` on the central block. ``tests/test_platform.py``
+       places taps in rows of 11.52, 12.0 and 12.96 um.
+     - Fixed
    * - P1
      - a21oi_1 failed li.3 in signoff ``drc`` and ``abutment``. Two li1
        points of Y 0.24 um apart on one row, with the point between them

@@ -1,0 +1,13 @@
+# Comparator timing
+
+# Virtual clock for the port budgets
+create_clock -name vclk -period 20.0
+
+set_input_delay 2.0 -clock vclk [all_inputs]
+set_output_delay 2.0 -clock vclk [all_outputs]
+set_load 0.02 [all_outputs]
+set_input_transition 0.4 [all_inputs]
+
+# The Liberty files give no max_transition, and OpenROAD's metrics then divide
+# by an infinite slew limit, so the limit is the edge of the slew tables
+set_max_transition 3.2 [current_design]

@@ -1,0 +1,74 @@
+# Edtrak platform for OpenROAD-flow-scripts
+
+export PROCESS = 130
+
+# Library root and the kit
+export EDTRAK_HOME ?= $(realpath $(PLATFORM_DIR)/../..)
+export PDK_ROOT ?= /opt/pdk
+export EDTRAK_KIT = $(PDK_ROOT)/sky130A
+
+#-----------------------------------------------------
+# Tech/Libs
+#-----------------------------------------------------
+# The kit's technology LEF gives the layers and vias. The flow reads one
+# cell LEF, which make block merges from the site and cell LEFs.
+export TECH_LEF = $(EDTRAK_KIT)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+export SC_LEF = $(EDTRAK_HOME)/build/platform/edtrak.lef
+
+export LIB_FILES = $(EDTRAK_HOME)/build/lib/central/edtrak__tt_025C_3v30.lib \
+                   $(ADDITIONAL_LIBS)
+export GDS_FILES = $(sort $(wildcard $(EDTRAK_HOME)/build/gds/*.gds)) \
+                   $(ADDITIONAL_GDS)
+
+export DONT_USE_CELLS ?=
+
+# Fill every empty site, because a gap breaks nwell.2a, hvi.2a and hvntm.2
+export FILL_CELLS ?= edtrak__fill_1 edtrak__fill_2 edtrak__fill_4 edtrak__fill_8
+
+#-----------------------------------------------------
+# Yosys
+#-----------------------------------------------------
+export TIEHI_CELL_AND_PORT = edtrak__tie_1 HI
+export TIELO_CELL_AND_PORT = edtrak__tie_1 LO
+
+#-----------------------------------------------------
+# Floorplan
+#-----------------------------------------------------
+export PLACE_SITE = edtrak_hv
+
+export IO_PLACER_H ?= met3
+export IO_PLACER_V ?= met2
+
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+
+# Taps follow the rule table (tap.pitch, staggered), and every row is
+# checked against the latch-up reach of LU.2 and LU.3.
+export TAP_CELL_NAME = edtrak__tap_1
+export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
+export TAP_PITCH ?= 28.0
+export TAP_REACH ?= 15.0
+
+#-----------------------------------------------------
+# Place
+#-----------------------------------------------------
+export PLACE_DENSITY ?= 0.55
+
+#-----------------------------------------------------
+# Route
+#-----------------------------------------------------
+export MIN_ROUTING_LAYER ?= met1
+export MIN_CLK_ROUTING_LAYER ?= met3
+export MAX_ROUTING_LAYER ?= met5
+
+#-----------------------------------------------------
+# KLayout
+#-----------------------------------------------------
+export KLAYOUT_TECH_FILE = $(EDTRAK_KIT)/libs.tech/klayout/tech/sky130A.lyt
+export GDS_LAYER_MAP = $(EDTRAK_KIT)/libs.tech/klayout/tech/sky130A.map
+
+#-----------------------------------------------------
+# Supplies
+#-----------------------------------------------------
+export PWR_NETS_VOLTAGES ?= VPWR 3.3
+export GND_NETS_VOLTAGES ?= VGND 0.0
+export IR_DROP_LAYER ?= met1

@@ -2,12 +2,13 @@
 
 ```
 make library    # build every cell from source into build/views
-make test       # pytest, the cells from source, characterisation, signoff on the central set
+make block      # place and route the comparator block, after make library characterise
+make test       # pytest, the cells from source, characterisation, the block, signoff on the central set
 ```
 
 Edtrak generates thick-oxide standard cells for SKY130 (sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5, L of 0.5 um) on one fixed template, for 3.3 V and 5.0 V logic. Each cell is described once as a Jinja2 template of an xschem schematic. The package fills in the fingers and widths for each drive, netlists the schematic with xschem, folds and places the devices, routes the cell with a Boolean router written for z3, and writes the layout in Magic's format. Magic writes the LEF and the GDS from that layout.
 
-This release builds and characterises the central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells. The rest of the library, the routed block and the studies follow. Everything that is not built yet is a row of `signoff/pending`, which `make test` prints.
+This release builds and characterises the central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells, and places and routes a comparator block of them with OpenROAD-flow-scripts. The rest of the library and the studies follow. Everything that is not built yet is a row of `signoff/pending`, which `make test` prints.
 
 ## Set-up
 
@@ -87,9 +88,15 @@ The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cel
 
 The unit inverter (Wn 0.75 um, Wp 1.35 um) comes from the sizing study in `reports/sizing.md`, made by `python3 -m edtrak.sizing --report reports/sizing.md` (its plot needs the `study` extra).
 
+## Block
+
+`platform/edtrak` is a platform of OpenROAD-flow-scripts for the cells, and its README tells you how to point your own design at it. `make block` synthesises the three-bit comparator of `blocks/cmp3` with Yosys onto the central cells, proves the netlist equal to the RTL, and runs it through the flow in `build/block/flow` with 3 cores (`NUM_CORES`). Every stage prints its time, and a stage that fails stops the run with the stage's name and log. Only a finished run writes `build/block/edtrak_cmp3.odb` and the merged `build/block/edtrak_cmp3.gds`, which are the `[routed]` inputs of `signoff/central.toml`. The figures and a picture of the block are in `reports/block.md`.
+
+The central set has no buffer, so the block runs with the workarounds that the platform's README lists.
+
 ## Checking
 
-`make test` runs pytest on the package, builds the cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
+`make test` runs pytest on the package, builds the cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out, routes the block and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
 
 The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
 

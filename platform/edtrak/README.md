@@ -1,0 +1,77 @@
+# Edtrak platform
+
+This folder is an OpenROAD-flow-scripts platform for the Edtrak cells. It places rows of the `edtrak_hv` site (0.48 um x 4.44 um), routes on the template's met1 and met2 tracks, puts a tap cell in every row at the pitch of the rule table and fills every empty site. The final GDS is merged by KLayout from the GDS that Magic writes for each cell.
+
+The platform reads the kit and the flow where they are installed and the cells' views from `build/` of the Edtrak tree. Nothing of the kit is copied into this folder.
+
+| file | contents |
+|---|---|
+| `config.mk` | kit technology LEF, cell LEF, Liberty and GDS, site, tap and fill cells, KLayout files |
+| `make_tracks.tcl` | met1 horizontal at 0.37 um pitch (offset 0.185 um), met2 vertical at 0.48 um pitch (offset 0.24 um), li1 and met3 to met5 as the kit's |
+| `tapcell.tcl`, `tap_reach.tcl` | tap placement and the reach check of every row |
+| `pdn.tcl` | 0.48 um met1 rails on the row edges, met4 and met5 straps, supply pins on met5 |
+| `setRC.tcl` | layer RC of the sky130A metal stack, taken from the flow's sky130hd platform |
+| `no_buffer.tcl` | the resize and clock tree steps for a library without a buffer |
+
+## Using the platform
+
+You need the cell views first. From the Edtrak tree, build and characterise the library, and write the merged cell LEF that the flow reads (the flow takes one cell LEF):
+
+```
+make library characterise
+python3 -m edtrak.platform build/views/lef/edtrak_hv.lef build/views/lef/edtrak__*.lef --out build/platform/edtrak.lef
+```
+
+Your design's `config.mk` then names the platform and its folder:
+
+```
+export DESIGN_NAME = my_block
+export PLATFORM = edtrak
+export PLATFORM_DIR = /path/to/edtrak/platform/edtrak
+export VERILOG_FILES = ...
+export SDC_FILE = ...
+export DIE_AREA = 0 0 36.48 35.52
+export CORE_AREA = 4.80 4.44 31.68 31.08
+```
+
+Run the flow from a work folder of your own:
+
+```
+make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/my_block/config.mk NUM_CORES=3
+```
+
+The lower left corner of the core must lie on a multiple of 0.48 um in x and of 0.37 um in y, and the core must be a whole number of sites wide and rows high. Tracks start at the die origin, so only then do the met1 tracks cross every row at 0.185 um from its edge and the met2 tracks sit on the cells' rail contacts.
+
+`make block` in the Edtrak tree does all of this for the comparator in `blocks/cmp3`, whose `config.mk` is a complete example.
+
+## Synthesis
+
+The central cells have no NAND2 or NOR2, and ABC's Liberty mappers cannot use such a library (`map` stops with "Could not match both phases of AIG node", and `&nf` crashes). The flow's own synthesis therefore cannot map a design onto them. Synthesise with a Yosys script such as `blocks/cmp3/synth.tcl`, which maps onto ABC's own NOR2, AOI21 and inverter, names the cells with a techmap and proves the netlist equal to the RTL, and hand the netlist to the flow with `SYNTH_NETLIST_FILES`.
+
+## Blocks of the central cells
+
+The central cells have no buffer. OpenROAD then stops with RSZ-0022 ("no buffers found") wherever it would insert or size a buffer, and clock tree synthesis stops with RSZ-0110. A block of the central cells must set:
+
+| variable | value | step that needs it |
+|---|---|---|
+| `DONT_BUFFER_PORTS` | 1 | port buffering in global placement |
+| `REMOVE_ABC_BUFFERS` | 1 | timing repair in the floorplan |
+| `GPL_TIMING_DRIVEN` | 0 | timing-driven global placement, which calls the resizer |
+| `PRE_RESIZE_TCL` | `$(PLATFORM_DIR)/no_buffer.tcl` | `repair_design` in the resize step |
+| `PRE_CTS_TCL` | `$(PLATFORM_DIR)/no_buffer.tcl` | clock tree synthesis |
+| `SKIP_CTS_REPAIR_TIMING` | 1 | timing repair after clock tree synthesis |
+| `SKIP_INCREMENTAL_REPAIR` | 1 | timing repair after global routing |
+
+`no_buffer.tcl` turns `repair_design` into a message and skips clock tree synthesis only where the block has no register, so a sequential block still stops. Timing is reported but never repaired, so you should read the slack in the flow's reports yourself. A library with buf_2 and buf_4 runs the flow with none of these settings.
+
+## Taps
+
+Each row gets a tap cell (`edtrak__tap_1`) every `TAP_PITCH` (28 um, the rule table's `tap.pitch`), from the row's start on even rows and from half a pitch on odd rows. A tap is added at either end of a row that would otherwise lie more than `TAP_REACH` (15 um, LU.2 and LU.3) from a tap. The script then measures, in every row, the farthest point from the outline of a tap and stops the floorplan if any row is over 15 um. It prints the reach of each row.
+
+The taps are not placed by OpenROAD's `tapcell` command, because `tapcell -distance 14` placed no taps in rows of 11.5 to 13 um. The reach is measured within each row, so the rows above and below are not counted on.
+
+## Fill and GDS
+
+`FILL_CELLS` is edtrak__fill_1, fill_2, fill_4 and fill_8. A block with an empty site breaks nwell.2a, hvi.2a and hvntm.2, so every site must be filled. The merge uses the kit's `sky130A.lyt` and `sky130A.map`, and the cells' GDS from `build/gds`, which carries the implant bands, HVI and nwell that abutted cells share.
+
+The flow's `make drc` and `make lvs` are not set up. Its `make lvs` fails as installed. The block is checked by signoff's `routed` check, with the routed `.odb` and merged GDS as its `[routed]` inputs.
