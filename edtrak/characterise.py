@@ -449,6 +449,7 @@ def liberty(corner, cells, results):
              f"  slew_upper_threshold_pct_rise : {HIGH * 100:g};",
              f"  slew_upper_threshold_pct_fall : {HIGH * 100:g};",
              "  slew_derate_from_library : 1;",
+             f"  default_max_transition : {SLEWS[-1]:g};",
              "  nom_process : 1;",
              f"  nom_temperature : {corner.temp:g};",
              f"  nom_voltage : {corner.vdd:g};",
