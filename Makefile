@@ -4,7 +4,7 @@ PYTHON ?= python3
 LOGIC ?= edtrak__inv_1 edtrak__inv_4 edtrak__a21oi_1 edtrak__tie_1
 
 FLOW_HOME ?= /opt/orfs/flow
-NUM_CORES ?= 3
+NUM_CORES ?= $(shell nproc)
 
 .PHONY: library characterise views periphery block signoff test benchmark clean
 

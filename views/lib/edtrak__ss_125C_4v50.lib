@@ -16,6 +16,7 @@ library (edtrak__ss_125C_4v50) {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  default_max_transition : 3.2;
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 4.5;

@@ -16,6 +16,7 @@ library (edtrak__tt_025C_3v30) {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  default_max_transition : 3.2;
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 3.3;
