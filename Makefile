@@ -6,7 +6,7 @@ LOGIC ?= edtrak__inv_1 edtrak__inv_4 edtrak__a21oi_1 edtrak__tie_1
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 
-.PHONY: library characterise views periphery block signoff test benchmark clean
+.PHONY: library characterise views periphery block signoff matrix test benchmark clean
 
 library:
 	$(PYTHON) -m edtrak build
@@ -33,6 +33,12 @@ block:
 
 signoff: library characterise
 	signoff run signoff/central.toml
+
+# Characterise the four further corners and sign off all eight; not part of CI
+matrix: characterise
+	$(PYTHON) -m edtrak.characterise $(LOGIC) --lib build/lib/matrix --corners signoff/edtrak-matrix.limits.toml
+	cp build/lib/central/*.lib build/lib/matrix/
+	$(PYTHON) tools/matrix.py signoff/edtrak-matrix.toml reports/matrix.md
 
 test:
 	bash tools/test

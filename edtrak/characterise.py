@@ -55,6 +55,7 @@ class Arc:
     output: str
     sense: str
     states: list
+    when: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -153,7 +154,8 @@ def evaluate(function, state):
 
 
 def arcs_of(cell):
-    """Every input to output arc with its sensitising side states and its sense."""
+    """Every input to output arc with its sense. Where several side states sensitise an input, each state is an
+    arc of its own with a when condition, so that every table belongs to one state."""
     found = []
     for output, function in cell.outputs.items():
         for pin in cell.inputs:
@@ -165,8 +167,11 @@ def arcs_of(cell):
                 if low != high:
                     states.append(side)
                     senses.add("positive_unate" if high else "negative_unate")
-            if states:
-                found.append(Arc(pin, output, senses.pop() if len(senses) == 1 else "non_unate", states))
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            if len(states) == 1:
+                found.append(Arc(pin, output, sense, states))
+            else:
+                found += [Arc(pin, output, sense, [state], state) for state in states]
     return found
 
 
@@ -273,14 +278,6 @@ def figures(point, values, vdd, leakage):
     return delay, slew, energy * 1e12, -q_input * 1e12
 
 
-def slowest(results):
-    """The side state with the greatest delay, as (index, figures); equal delays go to the first state."""
-    if not results:
-        raise CharacteriseError("no side state was simulated")
-    best = max(range(len(results)), key=lambda k: (results[k][0], -k))
-    return best, results[best]
-
-
 def run_deck(text, folder, name):
     """Run one deck; returns ngspice's output."""
     try:
@@ -305,7 +302,7 @@ def characterise(cell, netlist, corner, folder):
             leakage[tuple(sorted(point.state.items()))] = value[0] * 1e9
     worst_leak = max(leakage.values()) * 1e-9 if leakage else 0.0
 
-    # Tabulate the slowest side state at every grid point
+    # Tabulate every arc
     tables, charges = {}, {}
     grouped = {}
     for point, value in zip(points, values):
@@ -330,7 +327,10 @@ def characterise(cell, netlist, corner, folder):
             for name in rows:
                 rows[name].append([])
             for load in cell.loads:
-                _, (delay, transition, energy) = slowest(grid[(slew, load)])
+                results = grid[(slew, load)]
+                if len(results) != 1:
+                    raise CharacteriseError(f"{cell.name}: {len(results)} results for one point of arc {key[0]}")
+                delay, transition, energy = results[0]
                 rows["delay"][-1].append(delay)
                 rows["slew"][-1].append(transition)
                 rows["energy"][-1].append(energy)
@@ -427,6 +427,10 @@ def when_text(state):
     return " & ".join(pin if level else f"!{pin}" for pin, level in state) or "1"
 
 
+def sdf_text(state):
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in sorted(state.items()))
+
+
 def liberty(corner, cells, results):
     """One Liberty file for every cell characterised at a corner."""
     library = f"edtrak__{corner.name}"
@@ -508,6 +512,9 @@ def cell_text(cell, result):
         for index, arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
                       "        timing_type : combinational;"]
+            if arc.when:
+                condition = when_text(sorted(arc.when.items()))
+                lines += [f'        when : "{condition}";', f'        sdf_cond : "{sdf_text(arc.when)}";']
             for edge in ("rise", "fall"):
                 rows = result["tables"][(index, edge)]
                 lines += table_text(f"cell_{edge}", 8, SLEWS, cell.loads, rows["delay"])
@@ -516,6 +523,8 @@ def cell_text(cell, result):
         for index, arc in arcs:
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";',
                       "        related_pg_pin : VPWR;"]
+            if arc.when:
+                lines.append(f'        when : "{when_text(sorted(arc.when.items()))}";')
             for edge in ("rise", "fall"):
                 lines += table_text(f"{edge}_power", 8, SLEWS, cell.loads, result["tables"][(index, edge)]["energy"])
             lines.append("      }")
@@ -545,7 +554,8 @@ def verilog(cell, result, corner, slew_index=CAPACITANCE_SLEW, load_index=2):
         for index, arc in arcs:
             rise = result["tables"][(index, "rise")]["delay"][slew_index][load_index]
             fall = result["tables"][(index, "fall")]["delay"][slew_index][load_index]
-            lines.append(f"    ({arc.pin} => {arc.output}) = ({rise:.4f}, {fall:.4f});")
+            condition = f"if ({sdf_text(arc.when)}) " if arc.when else ""
+            lines.append(f"    {condition}({arc.pin} => {arc.output}) = ({rise:.4f}, {fall:.4f});")
         lines.append("  endspecify")
     lines += ["endmodule", ""]
     return "\n".join(lines)

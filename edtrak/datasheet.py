@@ -48,14 +48,16 @@ def table(text, name):
 
 
 def timing(cell_text):
-    """Every timing group of a cell as (related pin, output, group text)."""
+    """Every timing group of a cell as (arc, group text), the arc naming its pins and any when condition."""
     found = []
     for pin in re.finditer(r"\bpin \((\w+)\) \{", cell_text):
         body = block(cell_text, "pin", pin.group(1))
         for group in re.finditer(r"timing \(\) \{(.*?)\n      \}", body, re.S):
             related = re.search(r'related_pin : "(\w+)";', group.group(1))
+            when = re.search(r'when : "([^"]+)";', group.group(1))
             if related:
-                found.append((related.group(1), pin.group(1), group.group(1)))
+                arc = f"{related.group(1)} to {pin.group(1)}" + (f" when {when.group(1)}" if when else "")
+                found.append((arc, group.group(1)))
     return found
 
 
@@ -121,13 +123,13 @@ def write(name, lib_folder, lef_folder, gds_folder, out, root=ROOT, slew_index=3
             pin_text = block(body, "pin", pin.group(1))
             if "direction : input" in pin_text:
                 rows_pin.append(f"| {corner} | {pin.group(1)} | {number(pin_text, 'capacitance') * 1000:.2f} |")
-        for related, output, group in timing(body):
+        for arc, group in timing(body):
             slews, loads, rise = table(group, "cell_rise")
             _, _, fall = table(group, "cell_fall")
             _, _, rise_slew = table(group, "rise_transition")
             _, _, fall_slew = table(group, "fall_transition")
             point = (slew_index, load_index)
-            rows_delay.append(f"| {corner} | {related} to {output} | {rise[point[0]][point[1]] * 1000:.1f} "
+            rows_delay.append(f"| {corner} | {arc} | {rise[point[0]][point[1]] * 1000:.1f} "
                               f"| {fall[point[0]][point[1]] * 1000:.1f} | {rise_slew[point[0]][point[1]] * 1000:.1f} "
                               f"| {fall_slew[point[0]][point[1]] * 1000:.1f} |")
             reference = (slews[slew_index], loads[load_index])

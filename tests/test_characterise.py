@@ -32,24 +32,30 @@ def test_function_naming_an_unknown_pin_is_an_error():
 
 
 def test_a21oi_arcs_and_side_states():
+    # B1 is sensitised by three side states, and each becomes an arc of its own under a when condition
     cell = characteriser.Cell("a21oi", "a21oi", 1, 1.0, ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"],
                               {"Y": "!((A1&A2)|B1)"}, 0.1)
     arcs = characteriser.arcs_of(cell)
-    assert [(arc.pin, arc.sense, len(arc.states)) for arc in arcs] == [("A1", "negative_unate", 1),
-                                                                       ("A2", "negative_unate", 1),
-                                                                       ("B1", "negative_unate", 3)]
+    assert [(arc.pin, arc.sense, arc.when) for arc in arcs] == [
+        ("A1", "negative_unate", {}), ("A2", "negative_unate", {}),
+        ("B1", "negative_unate", {"A1": 0, "A2": 0}), ("B1", "negative_unate", {"A1": 0, "A2": 1}),
+        ("B1", "negative_unate", {"A1": 1, "A2": 0})]
+    assert all(len(arc.states) == 1 for arc in arcs)
 
 
-# Slowest side state, in both orders
-@pytest.mark.parametrize("results, index", [([(0.2, 0.1, 0), (0.3, 0.2, 0)], 1), ([(0.3, 0.2, 0), (0.2, 0.1, 0)], 0),
-                                            ([(0.3, 0.2, 0), (0.3, 0.1, 0)], 0)])
-def test_slowest_side_state(results, index):
-    assert characteriser.slowest(results)[0] == index
-
-
-def test_no_side_state_is_an_error():
-    with pytest.raises(CharacteriseError):
-        characteriser.slowest([])
+def test_conditional_arcs_in_liberty_and_verilog():
+    cell = characteriser.cells_of(["edtrak__a21oi_1"])[0]
+    arcs = characteriser.arcs_of(cell)
+    rows = [[0.1 * (k + 1) + 0.01 * j for j in range(7)] for k in range(7)]
+    tables = {(index, edge): {"delay": rows, "slew": rows, "energy": rows}
+              for index in range(len(arcs)) for edge in ("rise", "fall")}
+    result = {"arcs": arcs, "tables": tables, "leakage": {(): 0.01},
+              "capacitance": {pin: (0.005, 0.005) for pin in cell.inputs}}
+    text = characteriser.liberty(TT, [cell], {cell.name: result})
+    assert text.count('when : "!A1 & A2";') == 2
+    assert text.count('sdf_cond : "A1 == 1\'b0 && A2 == 1\'b1";') == 1
+    verilog = characteriser.verilog(cell, result, TT)
+    assert "if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y)" in verilog
 
 
 # Load axis and max_capacitance
