@@ -215,10 +215,14 @@ marked pending stands as a row on the pending list until it is built.
        input and light load. Chosen at one fast point, the table misses about
        45 ps on a 3 ns, 3.3 V ramp, against a tolerance of 5% or 2 ps.
      - Not graded
-     - Every side state that sensitises an arc is simulated at every grid
-       point, and each point takes the delay and slew of its slowest state.
-     - ``tests/test_characterise.py`` (the slowest state found in both
-       orders) and signoff ``arcs`` on a21oi_1 at every CI corner.
+     - Each side state that sensitises an input is an arc of its own, with
+       a ``when`` condition, an ``sdf_cond`` and its own tables. Taking the
+       slowest state at every point was tried first and gave a21oi_1 a B1
+       fall transition table that fell with load at ff, -40 C, 3.6 V (0.277
+       to 0.256 ns), because the slowest state changed between loads.
+     - ``tests/test_characterise.py`` (three B1 arcs with their conditions in
+       the Liberty and the Verilog), signoff ``arcs`` on a21oi_1 at every CI
+       corner and ``make matrix`` at the other four.
      - Fixed
    * - S4
      - A pin 0.29 um wide under one met1 track holds two mcon sites 0.12 um

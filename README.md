@@ -81,7 +81,7 @@ z3 runs with a fixed seed on one resource count from the rule table, shared by e
 | tt_025C_5v00 | tt | 25 C | 5.00 V |
 | ss_125C_4v50 | ss | 125 C | 4.50 V |
 
-Each arc has 7 by 7 tables of delay, transition and internal energy against input slew (0.05 to 3.2 ns, 20% to 80%, from a straight ramp) and load. The load axis is 0.01 to 1 times the cell's max_capacitance, which is 0.1 pF times the drive. Delays are taken at 50% of VDD and transitions from 20% to 80%. Where several side states sensitise an arc (B1 of a21oi_1), every state is simulated at every point and the slowest is tabulated. Energy is the supply's charge over 25 ns past the input ramp times VDD, less leakage and, for a rising output, the load's CV2. Pin capacitance is the input's charge over the swing at 0.4 ns and the least load, and leakage is given in every input state. A missing netlist, an ngspice error, a failed measurement or a table that falls with load stops that cell and corner, and nothing is written for it.
+Each arc has 7 by 7 tables of delay, transition and internal energy against input slew (0.05 to 3.2 ns, 20% to 80%, from a straight ramp) and load. The load axis is 0.01 to 1 times the cell's max_capacitance, which is 0.1 pF times the drive. Delays are taken at 50% of VDD and transitions from 20% to 80%. Where several side states sensitise an input (B1 of a21oi_1), each state is an arc of its own with a `when` condition and an `sdf_cond`, and its own tables, so that a table never mixes states. The Verilog model gives these as state-dependent paths. Energy is the supply's charge over 25 ns past the input ramp times VDD, less leakage and, for a rising output, the load's CV2. Pin capacitance is the input's charge over the swing at 0.4 ns and the least load, and leakage is given in every input state. A missing netlist, an ngspice error, a failed measurement or a table that falls with load stops that cell and corner, and nothing is written for it.
 
 The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cell built so far. The Verilog models are `views/verilog/CELL.v`, whose specify delays are the tt_025C_3v30 tables at 0.4 ns input slew and the third load point, as each file's first line says. `make views` copies both from the build, with the layouts and reports, and writes a datasheet of every cell into `doc/datasheets/` with `python3 -m edtrak.datasheet`: its function, size, delays and transitions at each corner at the Verilog's point, input capacitance, leakage and a picture of its layout.
 
@@ -93,9 +93,13 @@ The unit inverter (Wn 0.75 um, Wp 1.35 um) comes from the sizing study in `repor
 
 The central set has no buffer, so the block runs with the workarounds that the platform's README lists.
 
+## Corner matrix
+
+`make matrix` characterises the central cells at the four further corners of `signoff/edtrak-matrix.limits.toml` (ff_n40C_3v60, ss_n40C_3v00, ff_n40C_5v50, ss_n40C_4v50) and runs `signoff run signoff/edtrak-matrix.toml` at all eight corners, whose `logic` check drives every input vector through each extracted cell. It writes the verdict, the date and the figures to `reports/matrix.md`. It is not part of CI.
+
 ## Checking
 
-`make test` runs pytest on the package, builds the cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out, routes the block and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
+`make test` runs pytest on the package, builds the cells from source, characterises them, routes the block, checks the periphery rules that the kit's KLayout deck leaves out, routes the block and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
 
 The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
 
