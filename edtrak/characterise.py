@@ -551,11 +551,19 @@ def verilog(cell, result, corner, slew_index=CAPACITANCE_SLEW, load_index=2):
     arcs = list(enumerate(result["arcs"]))
     if arcs:
         lines += ["", "  specify"]
+        worst = {}
         for index, arc in arcs:
             rise = result["tables"][(index, "rise")]["delay"][slew_index][load_index]
             fall = result["tables"][(index, "fall")]["delay"][slew_index][load_index]
             condition = f"if ({sdf_text(arc.when)}) " if arc.when else ""
             lines.append(f"    {condition}({arc.pin} => {arc.output}) = ({rise:.4f}, {fall:.4f});")
+            if arc.when:
+                last = worst.get((arc.pin, arc.output), (rise, fall))
+                worst[(arc.pin, arc.output)] = (max(last[0], rise), max(last[1], fall))
+
+        # Give conditional paths the slowest state where no condition holds, such as an unknown side input
+        for (pin, output), (rise, fall) in worst.items():
+            lines.append(f"    ifnone ({pin} => {output}) = ({rise:.4f}, {fall:.4f});")
         lines.append("  endspecify")
     lines += ["endmodule", ""]
     return "\n".join(lines)

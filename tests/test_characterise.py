@@ -58,6 +58,22 @@ def test_conditional_arcs_in_liberty_and_verilog():
     assert "if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y)" in verilog
 
 
+def test_unconditioned_path_takes_the_slowest_state_in_both_orders():
+    cell = characteriser.cells_of(["edtrak__a21oi_1"])[0]
+    arcs = characteriser.arcs_of(cell)
+    row, column = characteriser.SLEWS.index(0.4), 2
+    for order in ((1.0, 3.0, 2.0), (3.0, 1.0, 2.0)):
+        tables = {}
+        for index, arc in enumerate(arcs):
+            level = order[index - 2] if arc.when else 0.5
+            rows = [[level] * 7 for _ in range(7)]
+            tables[(index, "rise")] = {"delay": rows, "slew": rows, "energy": rows}
+            tables[(index, "fall")] = {"delay": [[level / 2] * 7 for _ in range(7)], "slew": rows, "energy": rows}
+        text = characteriser.verilog(cell, {"arcs": arcs, "tables": tables}, TT)
+        assert "ifnone (B1 => Y) = (3.0000, 1.5000);" in text
+        assert tables[(2, "rise")]["delay"][row][column] == order[0]
+
+
 # Load axis and max_capacitance
 def test_load_axis_ends_at_max_capacitance():
     cell = inverter()
@@ -181,7 +197,8 @@ def test_specify_delays_are_the_stated_table_point():
             tables[(index, edge)] = {"delay": rows, "slew": rows, "energy": rows}
     text = characteriser.verilog(cell, {"arcs": arcs, "tables": tables}, TT)
     assert "tables at 0.4 ns input slew and 0.007 pF load" in text
-    found = re.findall(r"\((\w+) => Y\) = \(([\d.]+), ([\d.]+)\);", text)
+    paths = "\n".join(line for line in text.splitlines() if "ifnone" not in line)
+    found = re.findall(r"\((\w+) => Y\) = \(([\d.]+), ([\d.]+)\);", paths)
     row, column = characteriser.SLEWS.index(0.4), 2
     assert found == [(arc.pin, f"{tables[(k, 'rise')]['delay'][row][column]:.4f}",
                       f"{tables[(k, 'fall')]['delay'][row][column]:.4f}") for k, arc in enumerate(arcs)]

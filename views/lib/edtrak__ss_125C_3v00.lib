@@ -513,30 +513,150 @@ library (edtrak__ss_125C_3v00) {
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
+        when : "!A1 & !A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b0";
         cell_rise (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.1533, 0.18744, 0.25354, 0.38217, 0.61925, 1.0898, 1.7306", \
-            "0.16455, 0.19821, 0.26419, 0.39311, 0.63085, 1.1021, 1.7433", \
-            "0.19457, 0.22684, 0.2913, 0.4193, 0.65682, 1.1284, 1.7697", \
-            "0.25189, 0.28963, 0.35534, 0.47972, 0.71474, 1.1845, 1.8252", \
-            "0.33815, 0.38395, 0.46668, 0.61006, 0.84228, 1.3057, 1.9428", \
-            "0.48432, 0.5399, 0.63945, 0.81432, 1.096, 1.567, 2.1945", \
-            "0.73067, 0.80238, 0.92831, 1.1427, 1.4844, 2.0638, 2.7311" \
+            "0.097711, 0.12375, 0.17409, 0.2716, 0.45136, 0.80828, 1.2831", \
+            "0.11182, 0.13702, 0.18686, 0.28457, 0.46485, 0.82232, 1.2974", \
+            "0.14209, 0.16998, 0.21772, 0.31413, 0.49407, 0.85166, 1.327", \
+            "0.18316, 0.21893, 0.28033, 0.37996, 0.55736, 0.91342, 1.3881", \
+            "0.2503, 0.29422, 0.37037, 0.49896, 0.69306, 1.0439, 1.5154", \
+            "0.36017, 0.41715, 0.51291, 0.67205, 0.92048, 1.3187, 1.7832", \
+            "0.54228, 0.61726, 0.74322, 0.9472, 1.2558, 1.7618, 2.3209" \
           );
         }
         rise_transition (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.16512, 0.21086, 0.30185, 0.48328, 0.82298, 1.5019, 2.4476", \
-            "0.16446, 0.21051, 0.30186, 0.48347, 0.82309, 1.5019, 2.4476", \
-            "0.17188, 0.21353, 0.30077, 0.48393, 0.82347, 1.5022, 2.4477", \
-            "0.21001, 0.24676, 0.3244, 0.48997, 0.82399, 1.5025, 2.4479", \
-            "0.25744, 0.30751, 0.3987, 0.54889, 0.85006, 1.5022, 2.4479", \
-            "0.34447, 0.39837, 0.49962, 0.6833, 0.97775, 1.5695, 2.4581", \
-            "0.5084, 0.57206, 0.68495, 0.8872, 1.2331, 1.8325, 2.6466" \
+            "0.093238, 0.12819, 0.19775, 0.3364, 0.59615, 1.1155, 1.8078", \
+            "0.094262, 0.12774, 0.19779, 0.33657, 0.59627, 1.1155, 1.8079", \
+            "0.11583, 0.14292, 0.20323, 0.33684, 0.5968, 1.1158, 1.808", \
+            "0.15082, 0.18658, 0.24139, 0.35729, 0.59896, 1.1162, 1.8083", \
+            "0.19909, 0.23945, 0.31316, 0.43602, 0.65046, 1.1246, 1.8081", \
+            "0.29246, 0.33819, 0.42044, 0.56937, 0.80862, 1.235, 1.8508", \
+            "0.45295, 0.51232, 0.61449, 0.7848, 1.0639, 1.5458, 2.1123" \
+          );
+        }
+        cell_fall (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.069942, 0.085556, 0.11538, 0.17296, 0.27906, 0.48996, 0.7706", \
+            "0.084136, 0.099312, 0.12905, 0.18693, 0.29338, 0.50452, 0.78532", \
+            "0.10015, 0.12197, 0.15777, 0.21588, 0.32232, 0.53358, 0.81439", \
+            "0.11463, 0.14371, 0.19253, 0.27025, 0.3824, 0.59285, 0.87325", \
+            "0.12258, 0.16169, 0.22678, 0.33101, 0.48428, 0.71537, 0.99431", \
+            "0.11032, 0.16298, 0.25054, 0.39028, 0.59473, 0.91083, 1.2401", \
+            "0.04805, 0.11864, 0.23642, 0.4246, 0.70003, 1.1216, 1.5681" \
+          );
+        }
+        fall_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.047279, 0.066564, 0.10486, 0.18155, 0.32535, 0.61311, 0.99685", \
+            "0.053252, 0.069451, 0.10498, 0.18159, 0.32565, 0.61321, 0.99694", \
+            "0.076971, 0.09319, 0.12111, 0.18703, 0.326, 0.61393, 0.99721", \
+            "0.11236, 0.13353, 0.1697, 0.22888, 0.34641, 0.61474, 0.99791", \
+            "0.17382, 0.20092, 0.24656, 0.32304, 0.43871, 0.66532, 1.01", \
+            "0.27802, 0.31561, 0.37692, 0.47354, 0.62047, 0.85748, 1.1467", \
+            "0.45262, 0.50698, 0.59479, 0.72736, 0.9155, 1.2138, 1.5459" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!A1 & A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b1";
+        cell_rise (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.12079, 0.15636, 0.22481, 0.35736, 0.60148, 1.0861, 1.7306", \
+            "0.13272, 0.16712, 0.23505, 0.36793, 0.61283, 1.0983, 1.7433", \
+            "0.1654, 0.19721, 0.26254, 0.39391, 0.63858, 1.1243, 1.7697", \
+            "0.21245, 0.25469, 0.32795, 0.45514, 0.69645, 1.1803, 1.8252", \
+            "0.29093, 0.34155, 0.43115, 0.58388, 0.82475, 1.3017, 1.9428", \
+            "0.42605, 0.48947, 0.59777, 0.78297, 1.0773, 1.564, 2.1945", \
+            "0.65822, 0.7401, 0.87947, 1.1077, 1.4639, 2.0624, 2.7311" \
+          );
+        }
+        rise_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.13458, 0.18213, 0.27628, 0.46347, 0.81379, 1.514, 2.4476", \
+            "0.13312, 0.18144, 0.27624, 0.46363, 0.81387, 1.5141, 2.4476", \
+            "0.14889, 0.18951, 0.27652, 0.46377, 0.81416, 1.5143, 2.4477", \
+            "0.18966, 0.22811, 0.30519, 0.47306, 0.81425, 1.5147, 2.4479", \
+            "0.22755, 0.28058, 0.37796, 0.53565, 0.84302, 1.5143, 2.4479", \
+            "0.31434, 0.36928, 0.47421, 0.66659, 0.97258, 1.5825, 2.4581", \
+            "0.47343, 0.53993, 0.65833, 0.86652, 1.2242, 1.8443, 2.6466" \
+          );
+        }
+        cell_fall (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.071198, 0.086834, 0.11662, 0.17417, 0.28028, 0.49118, 0.77181", \
+            "0.085821, 0.10103, 0.13079, 0.18861, 0.295, 0.50615, 0.78693", \
+            "0.10275, 0.12438, 0.15988, 0.21786, 0.32429, 0.53552, 0.81626", \
+            "0.11558, 0.14513, 0.19438, 0.2722, 0.38421, 0.59477, 0.87527", \
+            "0.11686, 0.1573, 0.22425, 0.33051, 0.485, 0.71659, 0.99592", \
+            "0.08747, 0.14259, 0.23424, 0.37927, 0.58901, 0.90884, 1.2397", \
+            "-0.01144, 0.06305, 0.18693, 0.3844, 0.67118, 1.1051, 1.5586" \
+          );
+        }
+        fall_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.047347, 0.06657, 0.10489, 0.1815, 0.32535, 0.61311, 0.99684", \
+            "0.052472, 0.068852, 0.10487, 0.18169, 0.32558, 0.61319, 0.99695", \
+            "0.075322, 0.091527, 0.12003, 0.18629, 0.32599, 0.61393, 0.99733", \
+            "0.11048, 0.13177, 0.16812, 0.22715, 0.34512, 0.61515, 0.99799", \
+            "0.17187, 0.19974, 0.24595, 0.3225, 0.43763, 0.66506, 1.0102", \
+            "0.27762, 0.31661, 0.37938, 0.47634, 0.62329, 0.85849, 1.147", \
+            "0.45542, 0.51263, 0.60296, 0.73794, 0.92686, 1.2243, 1.5535" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "A1 & !A2";
+        sdf_cond : "A1 == 1'b1 && A2 == 1'b0";
+        cell_rise (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.1533, 0.18744, 0.25354, 0.38217, 0.61925, 1.0898, 1.7156", \
+            "0.16455, 0.19821, 0.26419, 0.39311, 0.63085, 1.1021, 1.7283", \
+            "0.19457, 0.22684, 0.2913, 0.4193, 0.65682, 1.1284, 1.7549", \
+            "0.25189, 0.28963, 0.35534, 0.47972, 0.71474, 1.1845, 1.8105", \
+            "0.33815, 0.38395, 0.46668, 0.61006, 0.84228, 1.3057, 1.928", \
+            "0.48432, 0.5399, 0.63945, 0.81432, 1.096, 1.567, 2.1793", \
+            "0.73067, 0.80238, 0.92831, 1.1427, 1.4844, 2.0638, 2.7142" \
+          );
+        }
+        rise_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.16512, 0.21086, 0.30185, 0.48328, 0.82298, 1.5019, 2.4068", \
+            "0.16446, 0.21051, 0.30186, 0.48347, 0.82309, 1.5019, 2.4068", \
+            "0.17188, 0.21353, 0.30077, 0.48393, 0.82347, 1.5022, 2.4069", \
+            "0.21001, 0.24676, 0.3244, 0.48997, 0.82399, 1.5025, 2.4071", \
+            "0.25744, 0.30751, 0.3987, 0.54889, 0.85006, 1.5022, 2.4071", \
+            "0.34447, 0.39837, 0.49962, 0.6833, 0.97775, 1.5695, 2.418", \
+            "0.5084, 0.57206, 0.68495, 0.8872, 1.2331, 1.8325, 2.6086" \
           );
         }
         cell_fall (table_7x7) {
@@ -549,7 +669,7 @@ library (edtrak__ss_125C_3v00) {
             "0.12164, 0.15033, 0.19877, 0.27589, 0.38777, 0.59986, 0.8818", \
             "0.12902, 0.1676, 0.23275, 0.3374, 0.49076, 0.72187, 1.0025", \
             "0.11315, 0.16457, 0.25209, 0.39342, 0.60041, 0.91813, 1.2474", \
-            "0.04805, 0.11864, 0.23642, 0.4246, 0.70003, 1.1216, 1.5715" \
+            "0.04433, 0.11015, 0.22517, 0.4144, 0.69397, 1.1216, 1.5715" \
           );
         }
         fall_transition (table_7x7) {
@@ -562,7 +682,7 @@ library (edtrak__ss_125C_3v00) {
             "0.14206, 0.15954, 0.19138, 0.24697, 0.36465, 0.63445, 1.0175", \
             "0.21651, 0.23824, 0.27773, 0.34775, 0.4575, 0.68452, 1.0299", \
             "0.34277, 0.37194, 0.42374, 0.51054, 0.64971, 0.87859, 1.1664", \
-            "0.45262, 0.50698, 0.59479, 0.72736, 0.9155, 1.2138, 1.5751" \
+            "0.54987, 0.59311, 0.66649, 0.78605, 0.9625, 1.2509, 1.5751" \
           );
         }
       }
@@ -629,17 +749,80 @@ library (edtrak__ss_125C_3v00) {
       internal_power () {
         related_pin : "B1";
         related_pg_pin : VPWR;
+        when : "!A1 & !A2";
         rise_power (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.068916, 0.069479, 0.070221, 0.070983, 0.071553, 0.071934, 0.057525", \
-            "0.068064, 0.068537, 0.069258, 0.070142, 0.070938, 0.071553, 0.057264", \
-            "0.068582, 0.068668, 0.068926, 0.06955, 0.070356, 0.0711, 0.056925", \
-            "0.072298, 0.071874, 0.071299, 0.070832, 0.070899, 0.071214, 0.056886", \
-            "0.082364, 0.081375, 0.079709, 0.077535, 0.075635, 0.074084, 0.058688", \
-            "0.1055, 0.10361, 0.10063, 0.096307, 0.091162, 0.085543, 0.067054", \
-            "0.15549, 0.1525, 0.14756, 0.14018, 0.13072, 0.11859, 0.093952" \
+            "0.053507, 0.054322, 0.055322, 0.056254, 0.056913, 0.057336, 0.057525", \
+            "0.05296, 0.053468, 0.054297, 0.05538, 0.056286, 0.056946, 0.05727", \
+            "0.054292, 0.054226, 0.054352, 0.054821, 0.055761, 0.056535, 0.056973", \
+            "0.059305, 0.058531, 0.057591, 0.056759, 0.056466, 0.056826, 0.057075", \
+            "0.071375, 0.069873, 0.067659, 0.064835, 0.062186, 0.06035, 0.059372", \
+            "0.098236, 0.095662, 0.091705, 0.086356, 0.080155, 0.07357, 0.06919", \
+            "0.15476, 0.15106, 0.14501, 0.13598, 0.12476, 0.1109, 0.099886" \
+          );
+        }
+        fall_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.0083516, -0.0074447, -0.0064053, -0.0055163, -0.0049274, -0.0045613, -0.0044022", \
+            "-0.0089491, -0.0081842, -0.0071255, -0.0060134, -0.0051627, -0.0045791, -0.0043068", \
+            "-0.0083001, -0.0079905, -0.0073217, -0.0063757, -0.0054405, -0.0047057, -0.0043353", \
+            "-0.0043677, -0.0047913, -0.0050995, -0.0050785, -0.0047564, -0.0043059, -0.0040423", \
+            "0.0071278, 0.0056509, 0.0036898, 0.0016178, -3.0622e-05, -0.0012848, -0.0019395", \
+            "0.033749, 0.03115, 0.027069, 0.021575, 0.015809, 0.010261, 0.0067823", \
+            "0.090383, 0.086679, 0.080426, 0.070803, 0.058607, 0.044747, 0.03469" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B1";
+        related_pg_pin : VPWR;
+        when : "!A1 & A2";
+        rise_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.053447, 0.054286, 0.055304, 0.05625, 0.056913, 0.057336, 0.057525", \
+            "0.052768, 0.053339, 0.054245, 0.055333, 0.056256, 0.056937, 0.057264", \
+            "0.053803, 0.053831, 0.054049, 0.054722, 0.055641, 0.05646, 0.056925", \
+            "0.058222, 0.05756, 0.056785, 0.056165, 0.056196, 0.056553, 0.056886", \
+            "0.068908, 0.067608, 0.065639, 0.063177, 0.061052, 0.059426, 0.058688", \
+            "0.09269, 0.090392, 0.086928, 0.082191, 0.076729, 0.070891, 0.067054", \
+            "0.14301, 0.13958, 0.13408, 0.12611, 0.11621, 0.10379, 0.093952" \
+          );
+        }
+        fall_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.0074515, -0.0065623, -0.0055475, -0.0046668, -0.0040856, -0.0037277, -0.003572", \
+            "-0.0077524, -0.0069832, -0.0059346, -0.004841, -0.0040141, -0.003456, -0.0031959", \
+            "-0.0071663, -0.0067468, -0.0059994, -0.0050014, -0.004085, -0.0033807, -0.0030274", \
+            "-0.0040563, -0.0042334, -0.0042568, -0.0039643, -0.0034678, -0.0029588, -0.0026792", \
+            "0.005616, 0.0044518, 0.0029628, 0.0014991, 0.00040577, -0.00040773, -0.00085465", \
+            "0.028968, 0.026681, 0.023152, 0.018512, 0.013789, 0.0093663, 0.006582", \
+            "0.079365, 0.076006, 0.070346, 0.061731, 0.050975, 0.039051, 0.030561" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B1";
+        related_pg_pin : VPWR;
+        when : "A1 & !A2";
+        rise_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.068916, 0.069479, 0.070221, 0.070983, 0.071553, 0.071934, 0.072102", \
+            "0.068064, 0.068537, 0.069258, 0.070142, 0.070938, 0.071553, 0.071847", \
+            "0.068582, 0.068668, 0.068926, 0.06955, 0.070356, 0.0711, 0.071523", \
+            "0.072298, 0.071874, 0.071299, 0.070832, 0.070899, 0.071214, 0.071505", \
+            "0.082364, 0.081375, 0.079709, 0.077535, 0.075635, 0.074084, 0.073337", \
+            "0.1055, 0.10361, 0.10063, 0.096307, 0.091162, 0.085543, 0.081766", \
+            "0.15549, 0.1525, 0.14756, 0.14018, 0.13072, 0.11859, 0.10888" \
           );
         }
         fall_power (table_7x7) {
@@ -652,7 +835,7 @@ library (edtrak__ss_125C_3v00) {
             "-0.0041457, -0.0043394, -0.004391, -0.0041263, -0.0036381, -0.0031413, -0.0028674", \
             "0.0056233, 0.0044948, 0.003013, 0.0014925, 0.0003353, -0.00053985, -0.0010005", \
             "0.029154, 0.02694, 0.023471, 0.018843, 0.014046, 0.0094816, 0.0066087", \
-            "0.090383, 0.086679, 0.080426, 0.070803, 0.058607, 0.044747, 0.031113" \
+            "0.080068, 0.076805, 0.071232, 0.062668, 0.051889, 0.039795, 0.031113" \
           );
         }
       }

@@ -513,30 +513,150 @@ library (edtrak__ss_125C_4v50) {
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
+        when : "!A1 & !A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b0";
         cell_rise (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.10035, 0.12247, 0.16574, 0.25049, 0.40683, 0.72174, 1.1504", \
-            "0.11347, 0.13443, 0.17634, 0.25982, 0.41533, 0.72983, 1.1585", \
-            "0.14373, 0.16622, 0.20532, 0.28552, 0.43793, 0.74998, 1.1772", \
-            "0.19481, 0.21948, 0.26527, 0.3483, 0.49446, 0.79995, 1.2222", \
-            "0.28468, 0.31549, 0.36963, 0.46391, 0.6226, 0.91929, 1.33", \
-            "0.43649, 0.47697, 0.54751, 0.66549, 0.84931, 1.1797, 1.5811", \
-            "0.70025, 0.75378, 0.84748, 1.0031, 1.2437, 1.6369, 2.0899" \
+            "0.0659, 0.082698, 0.11591, 0.18103, 0.30131, 0.54005, 0.85746", \
+            "0.081437, 0.097118, 0.12853, 0.19219, 0.31158, 0.54984, 0.8671", \
+            "0.10376, 0.1236, 0.15925, 0.22058, 0.337, 0.57293, 0.8888", \
+            "0.14311, 0.16746, 0.209, 0.28087, 0.39711, 0.62683, 0.93846", \
+            "0.20723, 0.23921, 0.29266, 0.37973, 0.51602, 0.75017, 1.0527", \
+            "0.31359, 0.35624, 0.42715, 0.54111, 0.71065, 0.98651, 1.3074", \
+            "0.49704, 0.55377, 0.64819, 0.79995, 1.0234, 1.3712, 1.7521" \
           );
         }
         rise_transition (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.11836, 0.14982, 0.21226, 0.3364, 0.56881, 1.0506, 1.6971", \
-            "0.12004, 0.14939, 0.21173, 0.33647, 0.56895, 1.0507, 1.6971", \
-            "0.13717, 0.16407, 0.22007, 0.33732, 0.56922, 1.051, 1.6973", \
-            "0.17204, 0.20312, 0.25349, 0.36119, 0.57653, 1.0513, 1.6976", \
-            "0.23352, 0.26319, 0.32129, 0.4334, 0.63031, 1.0722, 1.6982", \
-            "0.35387, 0.38964, 0.45367, 0.56691, 0.77363, 1.1824, 1.7649", \
-            "0.56298, 0.61011, 0.69414, 0.83296, 1.0393, 1.4622, 2.0096" \
+            "0.064582, 0.089044, 0.13755, 0.2337, 0.41364, 0.77349, 1.2533", \
+            "0.074694, 0.095101, 0.13887, 0.23376, 0.4138, 0.77357, 1.2533", \
+            "0.098663, 0.11742, 0.15602, 0.2412, 0.414, 0.77393, 1.2535", \
+            "0.13093, 0.15412, 0.19921, 0.27719, 0.43403, 0.77485, 1.2539", \
+            "0.19731, 0.22463, 0.27182, 0.35869, 0.50892, 0.81922, 1.2658", \
+            "0.31264, 0.34857, 0.41011, 0.50921, 0.66979, 0.97079, 1.3758", \
+            "0.51674, 0.56324, 0.6459, 0.77827, 0.97267, 1.2933, 1.6979" \
+          );
+        }
+        cell_fall (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.054572, 0.066406, 0.089376, 0.13403, 0.21628, 0.37963, 0.59691", \
+            "0.063875, 0.077725, 0.10058, 0.14474, 0.22683, 0.39006, 0.60733", \
+            "0.070979, 0.089066, 0.11942, 0.16887, 0.24966, 0.41202, 0.62875", \
+            "0.07288, 0.096822, 0.13693, 0.20148, 0.2981, 0.45946, 0.67431", \
+            "0.061118, 0.092523, 0.1455, 0.23116, 0.3575, 0.55559, 0.77302", \
+            "0.01856, 0.05964, 0.12891, 0.24119, 0.40898, 0.66872, 0.94635", \
+            "-0.09125, -0.03758, 0.05217, 0.19956, 0.41957, 0.76403, 1.1308" \
+          );
+        }
+        fall_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.035752, 0.049897, 0.079362, 0.13806, 0.24797, 0.46793, 0.76125", \
+            "0.047886, 0.058635, 0.083259, 0.13813, 0.2481, 0.46815, 0.7614", \
+            "0.070587, 0.084049, 0.108, 0.15327, 0.25194, 0.46875, 0.76175", \
+            "0.11248, 0.12942, 0.15757, 0.20629, 0.28951, 0.48044, 0.76245", \
+            "0.18649, 0.21028, 0.24833, 0.30724, 0.39825, 0.56314, 0.80719", \
+            "0.31586, 0.35016, 0.40469, 0.48633, 0.60088, 0.78273, 1.0012", \
+            "0.54688, 0.59502, 0.67377, 0.79243, 0.95345, 1.1873, 1.4359" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!A1 & A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b1";
+        cell_rise (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.080121, 0.10305, 0.14823, 0.23649, 0.3992, 0.72174, 1.1504", \
+            "0.095238, 0.1162, 0.15922, 0.24586, 0.40762, 0.72983, 1.1585", \
+            "0.12249, 0.1469, 0.18966, 0.27226, 0.43055, 0.74998, 1.1772", \
+            "0.17141, 0.19898, 0.24802, 0.33656, 0.488, 0.79995, 1.2222", \
+            "0.25604, 0.29157, 0.35129, 0.45149, 0.61747, 0.91929, 1.33", \
+            "0.40223, 0.44912, 0.52751, 0.65418, 0.84686, 1.1797, 1.5811", \
+            "0.6621, 0.72467, 0.82873, 0.99592, 1.2437, 1.6369, 2.0899" \
+          );
+        }
+        rise_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.094699, 0.12789, 0.19341, 0.32315, 0.56571, 1.0506, 1.6971", \
+            "0.10056, 0.12996, 0.19264, 0.32312, 0.56578, 1.0507, 1.6971", \
+            "0.121, 0.14721, 0.20413, 0.32528, 0.56608, 1.051, 1.6973", \
+            "0.15086, 0.18355, 0.23986, 0.35066, 0.57469, 1.0513, 1.6976", \
+            "0.21243, 0.24403, 0.30423, 0.42331, 0.62826, 1.0722, 1.6982", \
+            "0.32797, 0.36618, 0.4342, 0.55292, 0.7695, 1.1824, 1.7649", \
+            "0.53142, 0.58039, 0.66824, 0.81392, 1.0393, 1.4622, 2.0096" \
+          );
+        }
+        cell_fall (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.056004, 0.067858, 0.09083, 0.13546, 0.21771, 0.38105, 0.59831", \
+            "0.065775, 0.079489, 0.10222, 0.14643, 0.22853, 0.39176, 0.60901", \
+            "0.071602, 0.089897, 0.12056, 0.1701, 0.25111, 0.41366, 0.63043", \
+            "0.067465, 0.092415, 0.13391, 0.20014, 0.29798, 0.46002, 0.67539", \
+            "0.040605, 0.073681, 0.12961, 0.21948, 0.35046, 0.5524, 0.77145", \
+            "-0.03499, 0.00882, 0.08256, 0.20213, 0.37926, 0.65006, 0.9348", \
+            "-0.21161, -0.15472, -0.05882, 0.09833, 0.33287, 0.69794, 1.0824" \
+          );
+        }
+        fall_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.035508, 0.049959, 0.079319, 0.13803, 0.24793, 0.46792, 0.76126", \
+            "0.046763, 0.05769, 0.082674, 0.13797, 0.24811, 0.46812, 0.76134", \
+            "0.06892, 0.082669, 0.10683, 0.15252, 0.25161, 0.46848, 0.76188", \
+            "0.10998, 0.12763, 0.15652, 0.20583, 0.2892, 0.48036, 0.76255", \
+            "0.18476, 0.20928, 0.24832, 0.3085, 0.4003, 0.56465, 0.80784", \
+            "0.31849, 0.35333, 0.40903, 0.49218, 0.60817, 0.79097, 1.0085", \
+            "0.55574, 0.60652, 0.68837, 0.80888, 0.97167, 1.2079, 1.4578" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "A1 & !A2";
+        sdf_cond : "A1 == 1'b1 && A2 == 1'b0";
+        cell_rise (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.10035, 0.12247, 0.16574, 0.25049, 0.40683, 0.71686, 1.1289", \
+            "0.11347, 0.13443, 0.17634, 0.25982, 0.41533, 0.72505, 1.137", \
+            "0.14373, 0.16622, 0.20532, 0.28552, 0.43793, 0.7452, 1.1558", \
+            "0.19481, 0.21948, 0.26527, 0.3483, 0.49446, 0.79479, 1.2006", \
+            "0.28468, 0.31549, 0.36963, 0.46391, 0.6226, 0.91291, 1.3076", \
+            "0.43649, 0.47697, 0.54751, 0.66549, 0.84931, 1.1696, 1.5565", \
+            "0.70025, 0.75378, 0.84748, 1.0031, 1.2389, 1.6184, 2.0564" \
+          );
+        }
+        rise_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.11836, 0.14982, 0.21226, 0.3364, 0.56881, 1.0335, 1.6529", \
+            "0.12004, 0.14939, 0.21173, 0.33647, 0.56895, 1.0335, 1.6529", \
+            "0.13717, 0.16407, 0.22007, 0.33732, 0.56922, 1.0337, 1.6531", \
+            "0.17204, 0.20312, 0.25349, 0.36119, 0.57653, 1.0339, 1.6533", \
+            "0.23352, 0.26319, 0.32129, 0.4334, 0.63031, 1.0556, 1.6542", \
+            "0.35387, 0.38964, 0.45367, 0.56691, 0.77363, 1.168, 1.724", \
+            "0.56298, 0.61011, 0.69414, 0.83296, 1.0494, 1.4543, 1.9768" \
           );
         }
         cell_fall (table_7x7) {
@@ -548,8 +668,8 @@ library (edtrak__ss_125C_4v50) {
             "0.078454, 0.095958, 0.12595, 0.17481, 0.25686, 0.41986, 0.63683", \
             "0.082523, 0.10529, 0.14451, 0.20854, 0.30477, 0.46648, 0.68178", \
             "0.069886, 0.098861, 0.14986, 0.2348, 0.36153, 0.56021, 0.7783", \
-            "0.01856, 0.05964, 0.12891, 0.24119, 0.40898, 0.66872, 0.94635", \
-            "-0.09125, -0.03758, 0.05217, 0.19956, 0.41957, 0.76403, 1.1308" \
+            "0.01564, 0.05264, 0.11831, 0.22982, 0.39943, 0.66402, 0.94521", \
+            "-0.12954, -0.08201, 0.0027, 0.14744, 0.37089, 0.7254, 1.1031" \
           );
         }
         fall_transition (table_7x7) {
@@ -561,8 +681,8 @@ library (edtrak__ss_125C_4v50) {
             "0.089659, 0.10126, 0.12216, 0.16807, 0.267, 0.48428, 0.7775", \
             "0.13922, 0.15272, 0.17733, 0.2231, 0.30474, 0.49559, 0.77814", \
             "0.22692, 0.24533, 0.27729, 0.33069, 0.41796, 0.57934, 0.82276", \
-            "0.31586, 0.35016, 0.40469, 0.48633, 0.60088, 0.78273, 1.0012", \
-            "0.54688, 0.59502, 0.67377, 0.79243, 0.95345, 1.1873, 1.4359" \
+            "0.37803, 0.40475, 0.45053, 0.52351, 0.6311, 0.80811, 1.0227", \
+            "0.63773, 0.67822, 0.7455, 0.85228, 1.0033, 1.23, 1.4744" \
           );
         }
       }
@@ -629,17 +749,80 @@ library (edtrak__ss_125C_4v50) {
       internal_power () {
         related_pin : "B1";
         related_pg_pin : VPWR;
+        when : "!A1 & !A2";
         rise_power (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.15954, 0.16042, 0.1618, 0.16347, 0.16496, 0.13139, 0.13198", \
-            "0.16354, 0.1634, 0.16349, 0.16415, 0.16509, 0.13127, 0.1319", \
-            "0.17872, 0.17703, 0.17467, 0.17199, 0.17029, 0.13433, 0.1339", \
-            "0.21632, 0.21284, 0.20735, 0.19973, 0.19143, 0.14895, 0.14433", \
-            "0.29872, 0.29324, 0.28415, 0.27032, 0.25267, 0.19671, 0.18143", \
-            "0.4709, 0.46326, 0.45005, 0.42888, 0.39969, 0.32292, 0.28883", \
-            "0.82331, 0.81355, 0.79595, 0.76603, 0.67965, 0.61649, 0.55666" \
+            "0.12421, 0.12515, 0.12677, 0.12869, 0.13031, 0.13148, 0.13205", \
+            "0.13074, 0.13009, 0.12963, 0.12995, 0.13086, 0.1317, 0.13219", \
+            "0.14994, 0.14733, 0.14384, 0.14003, 0.13717, 0.13578, 0.13494", \
+            "0.19417, 0.18945, 0.18228, 0.1726, 0.16218, 0.15299, 0.14769", \
+            "0.28807, 0.28115, 0.2699, 0.25325, 0.23212, 0.20836, 0.19137", \
+            "0.48099, 0.47201, 0.45655, 0.43177, 0.39765, 0.35289, 0.31484", \
+            "0.87232, 0.86132, 0.84174, 0.80847, 0.75905, 0.6877, 0.62059" \
+          );
+        }
+        fall_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.020188, -0.018697, -0.016684, -0.014641, -0.013098, -0.012059, -0.011575", \
+            "-0.016326, -0.015941, -0.015056, -0.013762, -0.012507, -0.011514, -0.011003", \
+            "-0.0023826, -0.0040731, -0.0058008, -0.0071909, -0.0080735, -0.0086417, -0.0089298", \
+            "0.036517, 0.031037, 0.023936, 0.016483, 0.0096851, 0.0036359, 1.9204e-05", \
+            "0.12757, 0.11808, 0.1029, 0.083099, 0.063578, 0.044554, 0.031593", \
+            "0.31926, 0.30675, 0.28483, 0.2496, 0.20527, 0.15865, 0.12536", \
+            "0.71009, 0.69518, 0.66793, 0.62052, 0.54894, 0.45151, 0.3761" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B1";
+        related_pg_pin : VPWR;
+        when : "!A1 & A2";
+        rise_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.12338, 0.12452, 0.1263, 0.12839, 0.13013, 0.13139, 0.13198", \
+            "0.12869, 0.1283, 0.12824, 0.12904, 0.13016, 0.13127, 0.1319", \
+            "0.14543, 0.14323, 0.14027, 0.13717, 0.13535, 0.13433, 0.1339", \
+            "0.18428, 0.18012, 0.17381, 0.16538, 0.15646, 0.14895, 0.14433", \
+            "0.26703, 0.26077, 0.25069, 0.23596, 0.21741, 0.19671, 0.18143", \
+            "0.43767, 0.42918, 0.41488, 0.3926, 0.36265, 0.32292, 0.28883", \
+            "0.78451, 0.77389, 0.75519, 0.72416, 0.67965, 0.61649, 0.55666" \
+          );
+        }
+        fall_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.017214, -0.015731, -0.01377, -0.011771, -0.01028, -0.009281, -0.0088193", \
+            "-0.013359, -0.012804, -0.011769, -0.010396, -0.0091329, -0.0081646, -0.0076812", \
+            "-0.0018909, -0.003001, -0.0039979, -0.0046897, -0.0050874, -0.0053795, -0.0055482", \
+            "0.030761, 0.026235, 0.020577, 0.01483, 0.0097369, 0.0050284, 0.002138", \
+            "0.10987, 0.10149, 0.088196, 0.071111, 0.054845, 0.039252, 0.028694", \
+            "0.27879, 0.26744, 0.2476, 0.21601, 0.17649, 0.13606, 0.10794", \
+            "0.62511, 0.61133, 0.5862, 0.54267, 0.47745, 0.38934, 0.32238" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B1";
+        related_pg_pin : VPWR;
+        when : "A1 & !A2";
+        rise_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.15954, 0.16042, 0.1618, 0.16347, 0.16496, 0.16608, 0.16663", \
+            "0.16354, 0.1634, 0.16349, 0.16415, 0.16509, 0.16604, 0.1666", \
+            "0.17872, 0.17703, 0.17467, 0.17199, 0.17029, 0.16922, 0.1687", \
+            "0.21632, 0.21284, 0.20735, 0.19973, 0.19143, 0.18407, 0.17939", \
+            "0.29872, 0.29324, 0.28415, 0.27032, 0.25267, 0.23229, 0.21715", \
+            "0.4709, 0.46326, 0.45005, 0.42888, 0.39969, 0.36037, 0.32641", \
+            "0.82331, 0.81355, 0.79595, 0.76603, 0.72239, 0.65948, 0.59943" \
           );
         }
         fall_power (table_7x7) {
@@ -651,8 +834,8 @@ library (edtrak__ss_125C_4v50) {
             "-0.0022088, -0.0032681, -0.0043698, -0.005184, -0.0056484, -0.0059874, -0.0061732", \
             "0.03019, 0.026161, 0.020866, 0.01502, 0.0097109, 0.0047809, 0.0017612", \
             "0.10957, 0.10159, 0.088989, 0.072594, 0.05623, 0.040099, 0.029173", \
-            "0.31926, 0.30675, 0.28483, 0.2496, 0.20527, 0.15865, 0.12536", \
-            "0.71009, 0.69518, 0.66793, 0.62052, 0.54894, 0.45151, 0.3761" \
+            "0.28115, 0.27012, 0.25065, 0.21956, 0.18061, 0.13989, 0.11097", \
+            "0.63385, 0.62046, 0.59572, 0.55247, 0.48728, 0.39912, 0.3315" \
           );
         }
       }

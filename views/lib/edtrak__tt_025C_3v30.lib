@@ -513,30 +513,150 @@ library (edtrak__tt_025C_3v30) {
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
+        when : "!A1 & !A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b0";
         cell_rise (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.11042, 0.13486, 0.18245, 0.27515, 0.44582, 0.79024, 1.2584", \
-            "0.12412, 0.14775, 0.1945, 0.28682, 0.45763, 0.80241, 1.2709", \
-            "0.1578, 0.18055, 0.22525, 0.31551, 0.48515, 0.8291, 1.2975", \
-            "0.20977, 0.23905, 0.29147, 0.38172, 0.54717, 0.88806, 1.3546", \
-            "0.29908, 0.33335, 0.39608, 0.50739, 0.68419, 1.0176, 1.4781", \
-            "0.45575, 0.4989, 0.57491, 0.70689, 0.92328, 1.2961, 1.7462", \
-            "0.72941, 0.78623, 0.88505, 1.0514, 1.3102, 1.7661, 2.2935" \
+            "0.072519, 0.091273, 0.12788, 0.19903, 0.32995, 0.58942, 0.93428", \
+            "0.089178, 0.10662, 0.14205, 0.21263, 0.34359, 0.60334, 0.94844", \
+            "0.11534, 0.13807, 0.17594, 0.24434, 0.37391, 0.63307, 0.97797", \
+            "0.15689, 0.18436, 0.23265, 0.31319, 0.44063, 0.6968, 1.0401", \
+            "0.22882, 0.26322, 0.32161, 0.42119, 0.5768, 0.83349, 1.1718", \
+            "0.35141, 0.39698, 0.47241, 0.59536, 0.78633, 1.1032, 1.4517", \
+            "0.56577, 0.62634, 0.72662, 0.88779, 1.1275, 1.5156, 1.9566" \
           );
         }
         rise_transition (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.11494, 0.14774, 0.21283, 0.34246, 0.58514, 1.0918, 1.767", \
-            "0.11424, 0.14684, 0.21281, 0.34259, 0.58529, 1.0919, 1.767", \
-            "0.12995, 0.15807, 0.21656, 0.34229, 0.58564, 1.0922, 1.7672", \
-            "0.16115, 0.19436, 0.24776, 0.3608, 0.58797, 1.0927, 1.7675", \
-            "0.19973, 0.23684, 0.30595, 0.42616, 0.63478, 1.1022, 1.7675", \
-            "0.28308, 0.32244, 0.39505, 0.53275, 0.76594, 1.2021, 1.8105", \
-            "0.43117, 0.48082, 0.56672, 0.71546, 0.97217, 1.4557, 2.0385" \
+            "0.064585, 0.090086, 0.14048, 0.24066, 0.42822, 0.8033, 1.3033", \
+            "0.071253, 0.092937, 0.14017, 0.24081, 0.42843, 0.8034, 1.3034", \
+            "0.094661, 0.11305, 0.15393, 0.24393, 0.42895, 0.8038, 1.3035", \
+            "0.11671, 0.14463, 0.19414, 0.27492, 0.44045, 0.80425, 1.304", \
+            "0.16273, 0.19235, 0.24805, 0.34811, 0.50576, 0.83297, 1.3064", \
+            "0.24702, 0.28302, 0.34571, 0.45714, 0.64519, 0.96503, 1.3927", \
+            "0.39047, 0.43851, 0.52022, 0.65195, 0.86202, 1.2387, 1.676" \
+          );
+        }
+        cell_fall (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.052229, 0.063338, 0.084668, 0.12587, 0.20161, 0.35193, 0.55189", \
+            "0.0621, 0.075653, 0.097536, 0.13869, 0.21463, 0.36511, 0.56514", \
+            "0.069364, 0.087573, 0.11799, 0.16587, 0.24142, 0.39175, 0.59179", \
+            "0.071316, 0.095493, 0.13575, 0.20053, 0.29515, 0.44673, 0.64609", \
+            "0.058595, 0.090997, 0.14481, 0.23068, 0.35708, 0.55244, 0.75836", \
+            "0.01128, 0.05441, 0.12637, 0.24143, 0.40984, 0.66954, 0.94639", \
+            "-0.11308, -0.05539, 0.04072, 0.19441, 0.42079, 0.76779, 1.1336" \
+          );
+        }
+        fall_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.032185, 0.044593, 0.071068, 0.12384, 0.2227, 0.4205, 0.68428", \
+            "0.043998, 0.053278, 0.075054, 0.12399, 0.22296, 0.42069, 0.68443", \
+            "0.062961, 0.076301, 0.098873, 0.13898, 0.2264, 0.42094, 0.68509", \
+            "0.095175, 0.11186, 0.14041, 0.18828, 0.26328, 0.4325, 0.68517", \
+            "0.14999, 0.17271, 0.20976, 0.26911, 0.36182, 0.51323, 0.72895", \
+            "0.24162, 0.27418, 0.32604, 0.40533, 0.5199, 0.70812, 0.91501", \
+            "0.39712, 0.44278, 0.51839, 0.63146, 0.78701, 1.0207, 1.2811" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!A1 & A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b1";
+        cell_rise (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.088042, 0.1136, 0.16344, 0.26018, 0.43799, 0.79024, 1.2584", \
+            "0.1032, 0.12713, 0.17552, 0.27171, 0.44963, 0.80241, 1.2709", \
+            "0.13386, 0.161, 0.2071, 0.30057, 0.47701, 0.8291, 1.2975", \
+            "0.18096, 0.21364, 0.27126, 0.3677, 0.53947, 0.88806, 1.3546", \
+            "0.26563, 0.30427, 0.3723, 0.49113, 0.67758, 1.0176, 1.4781", \
+            "0.41444, 0.46447, 0.54859, 0.6894, 0.91645, 1.2961, 1.7462", \
+            "0.67941, 0.74565, 0.85602, 1.0345, 1.3063, 1.7661, 2.2935" \
+          );
+        }
+        rise_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.093545, 0.12821, 0.19654, 0.33198, 0.58537, 1.0918, 1.767", \
+            "0.096304, 0.12765, 0.19626, 0.3322, 0.58546, 1.0919, 1.767", \
+            "0.11595, 0.14376, 0.2031, 0.33148, 0.58587, 1.0922, 1.7672", \
+            "0.14012, 0.17813, 0.23665, 0.35316, 0.58883, 1.0927, 1.7675", \
+            "0.17853, 0.21691, 0.29085, 0.41951, 0.63652, 1.1022, 1.7675", \
+            "0.25976, 0.30161, 0.37804, 0.52236, 0.76668, 1.2021, 1.8105", \
+            "0.40228, 0.45512, 0.54673, 0.70153, 0.96857, 1.4557, 2.0385" \
+          );
+        }
+        cell_fall (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.053433, 0.064542, 0.08586, 0.12703, 0.20276, 0.35306, 0.55302", \
+            "0.063935, 0.077312, 0.098998, 0.14017, 0.21603, 0.36651, 0.56651", \
+            "0.071039, 0.089318, 0.11972, 0.16737, 0.24291, 0.39332, 0.59328", \
+            "0.070069, 0.094877, 0.13596, 0.20152, 0.29631, 0.44803, 0.64753", \
+            "0.049066, 0.082714, 0.1386, 0.22723, 0.35591, 0.55251, 0.75894", \
+            "-0.01774, 0.02772, 0.10345, 0.22403, 0.39832, 0.66412, 0.94357", \
+            "-0.1822, -0.12116, -0.01989, 0.14239, 0.37983, 0.74047, 1.1163" \
+          );
+        }
+        fall_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.031823, 0.044584, 0.071038, 0.12388, 0.22275, 0.42052, 0.68427", \
+            "0.042941, 0.052393, 0.074469, 0.12386, 0.22292, 0.42067, 0.68443", \
+            "0.061657, 0.075028, 0.097685, 0.13805, 0.22604, 0.42106, 0.68508", \
+            "0.093665, 0.11052, 0.1394, 0.18739, 0.26237, 0.43224, 0.68539", \
+            "0.14876, 0.1721, 0.20985, 0.26973, 0.36216, 0.5131, 0.72901", \
+            "0.24207, 0.27554, 0.32901, 0.4095, 0.52473, 0.71149, 0.91721", \
+            "0.40023, 0.44864, 0.52664, 0.64231, 0.7996, 1.0342, 1.2927" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "A1 & !A2";
+        sdf_cond : "A1 == 1'b1 && A2 == 1'b0";
+        cell_rise (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.11042, 0.13486, 0.18245, 0.27515, 0.44582, 0.78402, 1.2335", \
+            "0.12412, 0.14775, 0.1945, 0.28682, 0.45763, 0.79632, 1.2461", \
+            "0.1578, 0.18055, 0.22525, 0.31551, 0.48515, 0.8231, 1.2729", \
+            "0.20977, 0.23905, 0.29147, 0.38172, 0.54717, 0.88205, 1.33", \
+            "0.29908, 0.33335, 0.39608, 0.50739, 0.68419, 1.0111, 1.4532", \
+            "0.45575, 0.4989, 0.57491, 0.70689, 0.92328, 1.2878, 1.7203", \
+            "0.72941, 0.78623, 0.88505, 1.0514, 1.3102, 1.7522, 2.2617" \
+          );
+        }
+        rise_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.11494, 0.14774, 0.21283, 0.34246, 0.58514, 1.0702, 1.7169", \
+            "0.11424, 0.14684, 0.21281, 0.34259, 0.58529, 1.0703, 1.7169", \
+            "0.12995, 0.15807, 0.21656, 0.34229, 0.58564, 1.0706, 1.717", \
+            "0.16115, 0.19436, 0.24776, 0.3608, 0.58797, 1.0708, 1.7174", \
+            "0.19973, 0.23684, 0.30595, 0.42616, 0.63478, 1.0808, 1.7173", \
+            "0.28308, 0.32244, 0.39505, 0.53275, 0.76594, 1.182, 1.7632", \
+            "0.43117, 0.48082, 0.56672, 0.71546, 0.97217, 1.4382, 1.995" \
           );
         }
         cell_fall (table_7x7) {
@@ -549,7 +669,7 @@ library (edtrak__tt_025C_3v30) {
             "0.077675, 0.10138, 0.14137, 0.20604, 0.30022, 0.45254, 0.65252", \
             "0.065499, 0.096799, 0.15014, 0.23633, 0.36336, 0.55845, 0.76419", \
             "0.01777, 0.05786, 0.12769, 0.24249, 0.41225, 0.67385, 0.9513", \
-            "-0.11308, -0.05539, 0.04072, 0.19441, 0.42079, 0.76779, 1.1336" \
+            "-0.11828, -0.06626, 0.02497, 0.17707, 0.40545, 0.75839, 1.1295" \
           );
         }
         fall_transition (table_7x7) {
@@ -562,7 +682,7 @@ library (edtrak__tt_025C_3v30) {
             "0.11968, 0.13324, 0.15833, 0.20246, 0.27583, 0.44555, 0.69868", \
             "0.18655, 0.2043, 0.23576, 0.29008, 0.37779, 0.52643, 0.74216", \
             "0.29704, 0.32221, 0.36586, 0.43712, 0.54553, 0.72739, 0.93031", \
-            "0.39712, 0.44278, 0.51839, 0.63146, 0.78701, 1.0207, 1.2811" \
+            "0.47901, 0.51641, 0.58002, 0.68147, 0.82778, 1.0545, 1.309" \
           );
         }
       }
@@ -629,17 +749,80 @@ library (edtrak__tt_025C_3v30) {
       internal_power () {
         related_pin : "B1";
         related_pg_pin : VPWR;
+        when : "!A1 & !A2";
         rise_power (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.081297, 0.081993, 0.082984, 0.084121, 0.085082, 0.06848, 0.06884", \
-            "0.081087, 0.08141, 0.082042, 0.083111, 0.084201, 0.067846, 0.068411", \
-            "0.08391, 0.08364, 0.083363, 0.083351, 0.08402, 0.067454, 0.068064", \
-            "0.092675, 0.091702, 0.090217, 0.088451, 0.08697, 0.0691, 0.068968", \
-            "0.11315, 0.11134, 0.10851, 0.10439, 0.099685, 0.077885, 0.075073", \
-            "0.15764, 0.15471, 0.14997, 0.14306, 0.13408, 0.1053, 0.09682", \
-            "0.2511, 0.24687, 0.23965, 0.22844, 0.21366, 0.17494, 0.15731" \
+            "0.063124, 0.064004, 0.065279, 0.066652, 0.067738, 0.06849, 0.06885", \
+            "0.063766, 0.063986, 0.064552, 0.065652, 0.066889, 0.067903, 0.06845", \
+            "0.0679, 0.067325, 0.06671, 0.066414, 0.066797, 0.067688, 0.068226", \
+            "0.078597, 0.077167, 0.075135, 0.072703, 0.070648, 0.06981, 0.069536", \
+            "0.10253, 0.10001, 0.096302, 0.091283, 0.085435, 0.080172, 0.076911", \
+            "0.1533, 0.14955, 0.14353, 0.13499, 0.12439, 0.11174, 0.10214", \
+            "0.25794, 0.25292, 0.24443, 0.23121, 0.21368, 0.19113, 0.1713" \
+          );
+        }
+        fall_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.011583, -0.010527, -0.0092031, -0.0079644, -0.007097, -0.0065444, -0.0062931", \
+            "-0.011571, -0.010905, -0.0098243, -0.0085248, -0.0074263, -0.0066297, -0.0062413", \
+            "-0.0089911, -0.009051, -0.0088102, -0.0081455, -0.0073039, -0.0065516, -0.0061365", \
+            "1.9066e-05, -0.0012489, -0.0026609, -0.0038269, -0.0044894, -0.0047716, -0.0048843", \
+            "0.022854, 0.020047, 0.016011, 0.011311, 0.0070003, 0.0033351, 0.0010325", \
+            "0.073054, 0.068737, 0.061722, 0.051665, 0.040399, 0.028961, 0.021235", \
+            "0.17742, 0.17169, 0.16178, 0.14597, 0.12471, 0.099138, 0.079984" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B1";
+        related_pg_pin : VPWR;
+        when : "!A1 & A2";
+        rise_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.062989, 0.063902, 0.065206, 0.066609, 0.067711, 0.06848, 0.06884", \
+            "0.0633, 0.063604, 0.064302, 0.06553, 0.066784, 0.067846, 0.068411", \
+            "0.066825, 0.066379, 0.065942, 0.065859, 0.066566, 0.067454, 0.068064", \
+            "0.076242, 0.075005, 0.073232, 0.071188, 0.069595, 0.0691, 0.068968", \
+            "0.097232, 0.09504, 0.091813, 0.08733, 0.082343, 0.077885, 0.075073", \
+            "0.14191, 0.1385, 0.13318, 0.12578, 0.11649, 0.1053, 0.09682", \
+            "0.23453, 0.22978, 0.22192, 0.21006, 0.19489, 0.17494, 0.15731" \
+          );
+        }
+        fall_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.010174, -0.0091239, -0.0078303, -0.0066203, -0.0057783, -0.0052445, -0.005008", \
+            "-0.0099904, -0.0092622, -0.0081351, -0.0068525, -0.0057883, -0.0050313, -0.0046702", \
+            "-0.0079753, -0.0078098, -0.0073186, -0.0064839, -0.0055659, -0.0048092, -0.0044094", \
+            "-0.00067596, -0.0015838, -0.0024621, -0.0030555, -0.0032698, -0.0032731, -0.0032713", \
+            "0.018877, 0.016503, 0.013173, 0.0094642, 0.0062183, 0.0034602, 0.001731", \
+            "0.062937, 0.059124, 0.052927, 0.044169, 0.034573, 0.025149, 0.018831", \
+            "0.15539, 0.15018, 0.14119, 0.12692, 0.10796, 0.085543, 0.069135" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B1";
+        related_pg_pin : VPWR;
+        when : "A1 & !A2";
+        rise_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.081297, 0.081993, 0.082984, 0.084121, 0.085082, 0.085779, 0.086109", \
+            "0.081087, 0.08141, 0.082042, 0.083111, 0.084201, 0.085171, 0.085696", \
+            "0.08391, 0.08364, 0.083363, 0.083351, 0.08402, 0.084818, 0.085379", \
+            "0.092675, 0.091702, 0.090217, 0.088451, 0.08697, 0.086505, 0.08633", \
+            "0.11315, 0.11134, 0.10851, 0.10439, 0.099685, 0.095372, 0.092573", \
+            "0.15764, 0.15471, 0.14997, 0.14306, 0.13408, 0.12312, 0.11469", \
+            "0.2511, 0.24687, 0.23965, 0.22844, 0.21366, 0.19392, 0.17627" \
           );
         }
         fall_power (table_7x7) {
@@ -652,7 +835,7 @@ library (edtrak__tt_025C_3v30) {
             "-0.00074001, -0.0016155, -0.0025494, -0.0032193, -0.0034627, -0.0035528, -0.0035713", \
             "0.018981, 0.016721, 0.013484, 0.0097345, 0.0063197, 0.0034093, 0.0015877", \
             "0.06366, 0.059962, 0.053908, 0.045243, 0.035542, 0.025842, 0.019263", \
-            "0.17742, 0.17169, 0.16178, 0.14597, 0.12471, 0.099138, 0.079984" \
+            "0.15768, 0.15263, 0.14381, 0.12962, 0.11062, 0.087914, 0.071091" \
           );
         }
       }

@@ -513,30 +513,150 @@ library (edtrak__tt_025C_5v00) {
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
+        when : "!A1 & !A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b0";
         cell_rise (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.074071, 0.089688, 0.12071, 0.18231, 0.29684, 0.53481, 0.85352", \
-            "0.090021, 0.10422, 0.13338, 0.1927, 0.30525, 0.5417, 0.85972", \
-            "0.11872, 0.13513, 0.16608, 0.22175, 0.3297, 0.56182, 0.87679", \
-            "0.17166, 0.19064, 0.2245, 0.28641, 0.39215, 0.61537, 0.92266", \
-            "0.26245, 0.28723, 0.33038, 0.40276, 0.52268, 0.74569, 1.0389", \
-            "0.41999, 0.45299, 0.51022, 0.60568, 0.75749, 1.0071, 1.3093", \
-            "0.70246, 0.74648, 0.82454, 0.96154, 1.1623, 1.4739, 1.816" \
+            "0.051071, 0.062709, 0.086466, 0.13424, 0.22339, 0.40097, 0.63726", \
+            "0.064888, 0.078256, 0.1009, 0.14627, 0.23337, 0.40941, 0.64496", \
+            "0.0881, 0.1033, 0.13005, 0.17724, 0.26014, 0.43173, 0.66451", \
+            "0.1273, 0.14705, 0.17994, 0.23437, 0.32377, 0.48779, 0.71372", \
+            "0.19296, 0.21913, 0.26264, 0.33227, 0.43684, 0.61606, 0.83339", \
+            "0.30637, 0.34132, 0.3994, 0.49203, 0.62821, 0.84182, 1.0861", \
+            "0.51033, 0.55665, 0.63373, 0.7575, 0.93888, 1.2191, 1.5181" \
           );
         }
         rise_transition (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.084763, 0.10834, 0.15461, 0.24611, 0.41711, 0.782, 1.2643", \
-            "0.092069, 0.11273, 0.15545, 0.2459, 0.41728, 0.78207, 1.2643", \
-            "0.11182, 0.13016, 0.16952, 0.25278, 0.4171, 0.78241, 1.2645", \
-            "0.14259, 0.16449, 0.20792, 0.28331, 0.43945, 0.78429, 1.2649", \
-            "0.20919, 0.2321, 0.27336, 0.35491, 0.5023, 0.82278, 1.2774", \
-            "0.32654, 0.35663, 0.40889, 0.48362, 0.64019, 0.95097, 1.3715", \
-            "0.53347, 0.57152, 0.61711, 0.73841, 0.91925, 1.2286, 1.6434" \
+            "0.049534, 0.065631, 0.10083, 0.1727, 0.30682, 0.57495, 0.93244", \
+            "0.061551, 0.075759, 0.1067, 0.17345, 0.307, 0.57506, 0.93252", \
+            "0.080949, 0.09846, 0.12736, 0.18754, 0.31123, 0.57529, 0.93279", \
+            "0.11757, 0.13496, 0.16759, 0.22983, 0.34127, 0.58546, 0.93314", \
+            "0.18314, 0.2058, 0.24457, 0.30931, 0.42522, 0.64783, 0.9676", \
+            "0.29663, 0.32697, 0.37965, 0.46304, 0.58666, 0.81437, 1.1082", \
+            "0.50537, 0.54171, 0.61105, 0.72426, 0.88898, 1.1412, 1.4427" \
+          );
+        }
+        cell_fall (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.042704, 0.051284, 0.068257, 0.10159, 0.16318, 0.28552, 0.44824", \
+            "0.047494, 0.059158, 0.078865, 0.11177, 0.17281, 0.29477, 0.45732", \
+            "0.049338, 0.064623, 0.09015, 0.13165, 0.19454, 0.31501, 0.47669", \
+            "0.043326, 0.063255, 0.097002, 0.15121, 0.23176, 0.36021, 0.51923", \
+            "0.019115, 0.045347, 0.089325, 0.16068, 0.2666, 0.43168, 0.61163", \
+            "-0.04432, -0.01024, 0.04707, 0.14006, 0.27946, 0.49685, 0.72896", \
+            "-0.19185, -0.14743, -0.07273, 0.04901, 0.23076, 0.51665, 0.82306" \
+          );
+        }
+        fall_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.027941, 0.036907, 0.056563, 0.099065, 0.17871, 0.33776, 0.54989", \
+            "0.040641, 0.049758, 0.065502, 0.10206, 0.17877, 0.33805, 0.55004", \
+            "0.062792, 0.073483, 0.092006, 0.12459, 0.1895, 0.33842, 0.55065", \
+            "0.10314, 0.11778, 0.14112, 0.17827, 0.2399, 0.3655, 0.55757", \
+            "0.17401, 0.195, 0.22811, 0.27735, 0.34799, 0.47078, 0.63069", \
+            "0.29896, 0.32885, 0.37721, 0.4486, 0.5452, 0.6883, 0.85315", \
+            "0.52475, 0.56634, 0.63519, 0.73924, 0.88078, 1.0797, 1.2803" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!A1 & A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b1";
+        cell_rise (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.060887, 0.076944, 0.1095, 0.1744, 0.29507, 0.53481, 0.85352", \
+            "0.077423, 0.092991, 0.12299, 0.18512, 0.30354, 0.5417, 0.85972", \
+            "0.10475, 0.12263, 0.15599, 0.21524, 0.32853, 0.56182, 0.87679", \
+            "0.15554, 0.17748, 0.21472, 0.28064, 0.39215, 0.61537, 0.92266", \
+            "0.24365, 0.27265, 0.32081, 0.39887, 0.52268, 0.74569, 1.0389", \
+            "0.40035, 0.43902, 0.5032, 0.60568, 0.75749, 1.0071, 1.3093", \
+            "0.68777, 0.73901, 0.82454, 0.96154, 1.1623, 1.4739, 1.816" \
+          );
+        }
+        rise_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.069328, 0.093106, 0.14229, 0.23925, 0.42024, 0.782, 1.2643", \
+            "0.078896, 0.10006, 0.14445, 0.23905, 0.42029, 0.78207, 1.2643", \
+            "0.10036, 0.11916, 0.15957, 0.24708, 0.4206, 0.78241, 1.2645", \
+            "0.1278, 0.15032, 0.19671, 0.27756, 0.43945, 0.78429, 1.2649", \
+            "0.19169, 0.21649, 0.26055, 0.34709, 0.5023, 0.82278, 1.2774", \
+            "0.30391, 0.33535, 0.39112, 0.48362, 0.64019, 0.95097, 1.3715", \
+            "0.5075, 0.5451, 0.61711, 0.73841, 0.91925, 1.2286, 1.6434" \
+          );
+        }
+        cell_fall (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.043918, 0.05254, 0.069552, 0.1029, 0.16448, 0.28681, 0.44953", \
+            "0.048649, 0.060375, 0.08008, 0.11302, 0.17415, 0.29615, 0.45872", \
+            "0.047879, 0.063561, 0.089762, 0.13192, 0.19522, 0.31602, 0.47784", \
+            "0.033744, 0.054905, 0.090249, 0.14683, 0.22965, 0.35955, 0.51913", \
+            "-0.008308, 0.019385, 0.066338, 0.14211, 0.25363, 0.42444, 0.60745", \
+            "-0.10901, -0.07285, -0.01181, 0.08767, 0.2362, 0.46658, 0.70816", \
+            "-0.33141, -0.28421, -0.20498, -0.07508, 0.11918, 0.42492, 0.75036" \
+          );
+        }
+        fall_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.027432, 0.036523, 0.05653, 0.099103, 0.17869, 0.33774, 0.54989", \
+            "0.03974, 0.04894, 0.064858, 0.10168, 0.17879, 0.33806, 0.55009", \
+            "0.061251, 0.072274, 0.091211, 0.12409, 0.18924, 0.3384, 0.55073", \
+            "0.10152, 0.11649, 0.14057, 0.17865, 0.24066, 0.36586, 0.55734", \
+            "0.17392, 0.1956, 0.22926, 0.27982, 0.35177, 0.47465, 0.6328", \
+            "0.30283, 0.33439, 0.3838, 0.45635, 0.55433, 0.69968, 0.86391", \
+            "0.53498, 0.58013, 0.65287, 0.75996, 0.90289, 1.1036, 1.3063" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "A1 & !A2";
+        sdf_cond : "A1 == 1'b1 && A2 == 1'b0";
+        cell_rise (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.074071, 0.089688, 0.12071, 0.18231, 0.29684, 0.52443, 0.82703", \
+            "0.090021, 0.10422, 0.13338, 0.1927, 0.30525, 0.53134, 0.83324", \
+            "0.11872, 0.13513, 0.16608, 0.22175, 0.3297, 0.55128, 0.85012", \
+            "0.17166, 0.19064, 0.2245, 0.28641, 0.39194, 0.60396, 0.89559", \
+            "0.26245, 0.28723, 0.33038, 0.40276, 0.52003, 0.73226, 1.0105", \
+            "0.41999, 0.45299, 0.51022, 0.60503, 0.74891, 0.98733, 1.2762", \
+            "0.70246, 0.74648, 0.82288, 0.94944, 1.1397, 1.4392, 1.7687" \
+          );
+        }
+        rise_transition (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.084763, 0.10834, 0.15461, 0.24611, 0.41711, 0.75894, 1.2147", \
+            "0.092069, 0.11273, 0.15545, 0.2459, 0.41728, 0.75906, 1.2147", \
+            "0.11182, 0.13016, 0.16952, 0.25278, 0.4171, 0.75933, 1.215", \
+            "0.14259, 0.16449, 0.20792, 0.28331, 0.43607, 0.76157, 1.2152", \
+            "0.20919, 0.2321, 0.27336, 0.35491, 0.50104, 0.8024, 1.2298", \
+            "0.32654, 0.35663, 0.40889, 0.496, 0.64392, 0.93636, 1.3306", \
+            "0.53347, 0.57152, 0.64158, 0.7573, 0.93091, 1.2242, 1.6138" \
           );
         }
         cell_fall (table_7x7) {
@@ -547,9 +667,9 @@ library (edtrak__tt_025C_5v00) {
             "0.052954, 0.064267, 0.083667, 0.11699, 0.17868, 0.30089, 0.46353", \
             "0.057097, 0.07152, 0.096349, 0.13729, 0.19994, 0.32083, 0.48269", \
             "0.051719, 0.070166, 0.10247, 0.15599, 0.23638, 0.36474, 0.52428", \
-            "0.022816, 0.046434, 0.089325, 0.16068, 0.2666, 0.43264, 0.61374", \
-            "-0.04432, -0.01024, 0.04707, 0.14006, 0.27946, 0.49685, 0.72896", \
-            "-0.19185, -0.14743, -0.07273, 0.04901, 0.23076, 0.51665, 0.82306" \
+            "0.022816, 0.046434, 0.088263, 0.15887, 0.26573, 0.43264, 0.61374", \
+            "-0.0574, -0.02693, 0.0268, 0.11881, 0.25982, 0.48309, 0.72038", \
+            "-0.24759, -0.20805, -0.13808, -0.0188, 0.16505, 0.46022, 0.77789" \
           );
         }
         fall_transition (table_7x7) {
@@ -560,9 +680,9 @@ library (edtrak__tt_025C_5v00) {
             "0.052769, 0.059796, 0.075875, 0.11286, 0.18994, 0.34927, 0.56141", \
             "0.078781, 0.087557, 0.10433, 0.13518, 0.20053, 0.34967, 0.56187", \
             "0.12689, 0.13826, 0.15804, 0.19252, 0.25164, 0.37685, 0.56896", \
-            "0.21045, 0.22679, 0.22811, 0.27735, 0.34799, 0.48547, 0.64343", \
-            "0.29896, 0.32885, 0.37721, 0.4486, 0.5452, 0.6883, 0.85315", \
-            "0.52475, 0.56634, 0.63519, 0.73924, 0.88078, 1.0797, 1.2803" \
+            "0.21045, 0.22679, 0.25429, 0.29862, 0.36572, 0.48547, 0.64343", \
+            "0.35363, 0.37802, 0.41882, 0.48276, 0.57322, 0.71266, 0.87453", \
+            "0.60241, 0.63884, 0.69985, 0.79537, 0.92858, 1.1208, 1.3184" \
           );
         }
       }
@@ -629,17 +749,80 @@ library (edtrak__tt_025C_5v00) {
       internal_power () {
         related_pin : "B1";
         related_pg_pin : VPWR;
+        when : "!A1 & !A2";
         rise_power (table_7x7) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
           index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
           values ( \
-            "0.19795, 0.19826, 0.19906, 0.20052, 0.20212, 0.16115, 0.16202", \
-            "0.2119, 0.21041, 0.20851, 0.20692, 0.20619, 0.1633, 0.16344", \
-            "0.24814, 0.24469, 0.23927, 0.23201, 0.22463, 0.17564, 0.17215", \
-            "0.32865, 0.32308, 0.31374, 0.29961, 0.23783, 0.21798, 0.20492", \
-            "0.49733, 0.48935, 0.47569, 0.45401, 0.37687, 0.33673, 0.30405", \
-            "0.84264, 0.83233, 0.8138, 0.72894, 0.68375, 0.61937, 0.5588", \
-            "1.5406, 1.5283, 1.4341, 1.3926, 1.3298, 1.2364, 1.1433" \
+            "0.15681, 0.15672, 0.15721, 0.15867, 0.16023, 0.16159, 0.16233", \
+            "0.17498, 0.17261, 0.16961, 0.16674, 0.16549, 0.16479, 0.16452", \
+            "0.21784, 0.21308, 0.20593, 0.19668, 0.18722, 0.17977, 0.17553", \
+            "0.30937, 0.30222, 0.29071, 0.27378, 0.2527, 0.22926, 0.21434", \
+            "0.498, 0.48845, 0.4722, 0.44672, 0.41197, 0.36603, 0.32954", \
+            "0.88, 0.86876, 0.84797, 0.81305, 0.76225, 0.68963, 0.62188", \
+            "1.6486, 1.6354, 1.6112, 1.568, 1.4995, 1.3945, 1.2896" \
+          );
+        }
+        fall_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.024838, -0.023701, -0.021907, -0.01978, -0.018041, -0.016744, -0.016125", \
+            "-0.014324, -0.015165, -0.015669, -0.015649, -0.015306, -0.014886, -0.014651", \
+            "0.017736, 0.01264, 0.0070629, 0.0017051, -0.0028139, -0.0064755, -0.0085814", \
+            "0.10066, 0.089005, 0.072504, 0.054525, 0.03865, 0.023719, 0.014198", \
+            "0.28385, 0.26673, 0.23816, 0.1969, 0.15386, 0.11417, 0.086585", \
+            "0.66256, 0.64121, 0.60325, 0.54006, 0.45322, 0.35442, 0.28786", \
+            "1.4295, 1.4047, 1.359, 1.2784, 1.1529, 0.96772, 0.81062" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B1";
+        related_pg_pin : VPWR;
+        when : "!A1 & A2";
+        rise_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.15455, 0.1548, 0.15577, 0.15759, 0.15951, 0.16115, 0.16202", \
+            "0.17024, 0.16826, 0.16586, 0.16403, 0.1634, 0.1633, 0.16344", \
+            "0.20776, 0.20359, 0.19737, 0.18934, 0.18153, 0.17564, 0.17215", \
+            "0.28813, 0.28174, 0.27153, 0.25646, 0.23783, 0.21798, 0.20492", \
+            "0.45407, 0.44527, 0.43057, 0.40795, 0.37687, 0.33673, 0.30405", \
+            "0.79134, 0.78016, 0.76071, 0.72894, 0.68375, 0.61937, 0.5588", \
+            "1.4709, 1.4578, 1.4341, 1.3926, 1.3298, 1.2364, 1.1433" \
+          );
+        }
+        fall_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "-0.020592, -0.019396, -0.017585, -0.015496, -0.013785, -0.012565, -0.011979", \
+            "-0.011605, -0.011952, -0.01195, -0.011504, -0.010915, -0.010397, -0.010122", \
+            "0.014575, 0.010597, 0.0064928, 0.0027386, -0.00046753, -0.0031561, -0.0047583", \
+            "0.085361, 0.075316, 0.061222, 0.046272, 0.033643, 0.02184, 0.014194", \
+            "0.24538, 0.23015, 0.20465, 0.16802, 0.13037, 0.097023, 0.074348", \
+            "0.57915, 0.55968, 0.52515, 0.46785, 0.38938, 0.30079, 0.24323", \
+            "1.2571, 1.2343, 1.1922, 1.1182, 1.0033, 0.8345, 0.69165" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B1";
+        related_pg_pin : VPWR;
+        when : "A1 & !A2";
+        rise_power (table_7x7) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
+          index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.1");
+          values ( \
+            "0.19795, 0.19826, 0.19906, 0.20052, 0.20212, 0.20355, 0.20433", \
+            "0.2119, 0.21041, 0.20851, 0.20692, 0.20619, 0.20591, 0.20592", \
+            "0.24814, 0.24469, 0.23927, 0.23201, 0.22463, 0.21867, 0.21503", \
+            "0.32865, 0.32308, 0.31374, 0.29961, 0.28177, 0.26212, 0.24881", \
+            "0.49733, 0.48935, 0.47569, 0.45401, 0.4236, 0.38367, 0.35071", \
+            "0.84264, 0.83233, 0.8138, 0.78302, 0.73832, 0.67369, 0.61255", \
+            "1.5406, 1.5283, 1.5056, 1.4651, 1.4027, 1.3087, 1.2142" \
           );
         }
         fall_power (table_7x7) {
@@ -650,9 +833,9 @@ library (edtrak__tt_025C_5v00) {
             "-0.012364, -0.012777, -0.012875, -0.012538, -0.011992, -0.011491, -0.011223", \
             "0.01382, 0.010428, 0.0064682, 0.0024432, -0.0010265, -0.0039394, -0.0056464", \
             "0.083868, 0.074851, 0.062029, 0.04776, 0.034643, 0.022234, 0.014202", \
-            "0.24591, 0.23146, 0.23816, 0.1969, 0.15386, 0.10069, 0.077027", \
-            "0.66256, 0.64121, 0.60325, 0.54006, 0.45322, 0.35442, 0.28786", \
-            "1.4295, 1.4047, 1.359, 1.2784, 1.1529, 0.96772, 0.81062" \
+            "0.24591, 0.23146, 0.20707, 0.17186, 0.13498, 0.10069, 0.077027", \
+            "0.58694, 0.56825, 0.53467, 0.4782, 0.40047, 0.31209, 0.25315", \
+            "1.2823, 1.2602, 1.2191, 1.1457, 1.0307, 0.86099, 0.717" \
           );
         }
       }
