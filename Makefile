@@ -6,7 +6,7 @@ LOGIC ?= edtrak__inv_1 edtrak__inv_4 edtrak__a21oi_1 edtrak__tie_1
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 
-.PHONY: library characterise views periphery block signoff test benchmark clean
+.PHONY: library characterise views periphery context block signoff test benchmark clean
 
 library:
 	$(PYTHON) -m edtrak build
@@ -26,6 +26,10 @@ views: library characterise
 
 periphery: library
 	$(PYTHON) -m edtrak.periphery
+
+# Random-context study of the central cells, from the GDS and LEF of make library
+context:
+	$(PYTHON) -m edtrak.context $(LOGIC) edtrak__tap_1 --work build/context --report reports/context_drc.md
 
 # Route the comparator block on the platform, after make library characterise
 block:

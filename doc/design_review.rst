@@ -41,7 +41,12 @@ marked pending stands as a row on the pending list until it is built.
        ``routed`` on the comparator block, whose GDS the flow merges in
        KLayout from the cells' own GDS and which passed Magic's full rules
        and the kit's KLayout deck with no error. The random-context study
-       (30 contexts) is pending.
+       (``make context`` and the ``context`` bench of ``signoff run
+       signoff/central.toml --only spec``) placed each central cell in 30
+       contexts of mirrored rows. The kit's KLayout deck found no error in
+       the 150 contexts. Magic's full DRC found 271 hvi.5 markers, each
+       0.03 to 0.18 um from a side where two logic cells abut, on HVI that
+       the KLayout deck found whole, so ``context_drc`` stays pending.
      - Fixed
    * - R2
      - A one-site gap leaves nwells 0.12 um apart (nwell.2a needs 1.27 um)
@@ -84,7 +89,9 @@ marked pending stands as a row on the pending list until it is built.
        other mcons and other nets' li1.
      - Keep-out cases in ``tests/test_router.py``, signoff ``abutment``, and
        ``routed`` on the comparator block's six mirrored rows. The
-       random-context study is pending.
+       random-context study gave no ct.2 or ct.1_b error from either deck in
+       150 contexts with rows mirrored about the shared rails, and a least
+       met1 spacing to the neighbours of 0.200 um (met1.2 is 0.14 um).
      - Fixed
    * - R6
      - xschem writes the schematic's absolute path into the ``** sch_path:``
@@ -129,7 +136,10 @@ marked pending stands as a row on the pending list until it is built.
        and that by the three-site tap of row L2.
      - Signoff ``drc`` and ``abutment`` on ``signoff/central.toml``, and
        ``routed`` on the comparator block with its nine taps. The
-       random-context study is pending.
+       random-context study gave no diff/tap, LU.2 or LU.3 error from either
+       deck, with taps below and above every central cell. The least
+       diffusion or tap spacing across a side was 0.310 um from a logic
+       cell and 0.710 um from tap_1.
      - Fixed, amended by T1 and L2
    * - R10
      - li1 on the x = 0.06 um line crosses the cell side, and a met1 pad on
@@ -178,7 +188,9 @@ marked pending stands as a row on the pending list until it is built.
        library is signed off only on what the central run did not cover, and
        smaller Liberty tables come last, with their own review.
      - The stage times of the first clean-clone run, given in the CI timing
-       report.
+       report. The random-context study took 55 s on two cores, alone and as
+       the ``context`` bench, whose ``signoff run signoff/central.toml --only
+       spec`` took 73 s in all.
      - Times reported
    * - S1
      - Function is compared with the Verilog only at a typical and a slow

@@ -55,14 +55,8 @@ def standard_rows():
     return [fills(shift) + SEQUENCE for shift in SHIFTS] + [row for row in TAP_ENDS for _ in range(2)]
 
 
-def assemble(rows, gds_folder, lef_folder, out, top="rows"):
-    """Write rows of cells to one GDS, every other row mirrored about its shared rail."""
-    rules = load()
-    height = nm(rules.template.row_height)
-    names = sorted({name for row in rows for name, _ in row})
-    size = widths(names, lef_folder)
-    layout = db.Layout()
-    layout.dbu = 0.001
+def load_masters(layout, names, gds_folder):
+    """Copy each cell from its own GDS into the layout; returns {name: cell}."""
     masters = {}
     for name in names:
         path = Path(gds_folder) / f"{name}.gds"
@@ -76,23 +70,44 @@ def assemble(rows, gds_folder, lef_folder, out, top="rows"):
         target = layout.create_cell(name)
         target.copy_tree(cell)
         masters[name] = target
-    parent = layout.create_cell(top)
+    return masters
 
-    # Place each row, mirrored rows share the rail above or below
+
+def place(parent, masters, size, rows, height, origin=(0, 0), first_mirrored=False):
+    """Instance rows of cells in the parent from the origin up; returns [(row, name, transform)]."""
+    placed = []
+    left, bottom = origin
     for index, row in enumerate(rows):
-        x = 0
-        mirrored = index % 2 == 1
+        x = left
+        mirrored = (index % 2 == 1) != first_mirrored
         for name, flipped in row:
             width = size[name]
             if mirrored:
-                y, mirror_x = (index + 1) * height, True
+                y, mirror_x = bottom + (index + 1) * height, True
             else:
-                y, mirror_x = index * height, False
+                y, mirror_x = bottom + index * height, False
             if flipped:
                 transform = db.Trans(2, not mirror_x, x + width, y)
             else:
                 transform = db.Trans(0, mirror_x, x, y)
             parent.insert(db.CellInstArray(masters[name].cell_index(), transform))
+            placed.append((index, name, transform))
             x += width
+    return placed
+
+
+def assemble(rows, gds_folder, lef_folder, out, top="rows"):
+    """Write rows of cells to one GDS, every other row mirrored about its shared rail."""
+    rules = load()
+    height = nm(rules.template.row_height)
+    names = sorted({name for row in rows for name, _ in row})
+    size = widths(names, lef_folder)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    masters = load_masters(layout, names, gds_folder)
+    parent = layout.create_cell(top)
+
+    # Place each row, mirrored rows share the rail above or below
+    place(parent, masters, size, rows, height)
     layout.write(str(out))
     return Path(out)

@@ -99,6 +99,8 @@ The central set has no buffer, so the block runs with the workarounds that the p
 
 The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
 
+The random-context study (`make context`, or `python3 -m edtrak.context`) follows the method of Prins et al. (Inverse Lithography as a DFM Tool, section 2.3) with the kit's design rules. Each central cell is placed in 30 contexts drawn with a fixed seed. The first is the cell alone between two taps, and every other context is three rows high, with mirrored rows, one or two random library cells on each side, random rows below and above that each hold a tap over part of the central cell, and a random flip of every cell. The 30 contexts of a cell are assembled in KLayout from the cells' GDS in `build/gds`, 20 um apart in one layout, and checked by the kit's KLayout deck (feol and beol) on a flat copy and by Magic's full DRC, with the implant mask hints read from the GDS, after Magic flattens the layout. Each error is given to its context by position. You need `make library` first, because the study reads the GDS and LEF of the build. The study writes `reports/context_drc.md` with the errors of every context, their rules and places, and the spread over the contexts of the least spacing between the central cell's shapes and its neighbours' on li1, met1, diffusion and tap, poly, nwell and the implants, against each rule. It is the `context` bench of `signoff/central.toml`, which prints `drc_errors`, and the specification holds that figure to 0. A missing GDS, a tool that exits with an error and a report that cannot be read all stop the study without a count.
+
 signoff extracts every cell with its wire, contact and diffusion resistance (`parasitics = "rc"`), so the benches and the characteriser see the contact resistance. The tie cell also has a power-up bench, `benches/tie_powerup.sp`, that signoff runs at every corner of the configuration.
 
 ## Planted faults
