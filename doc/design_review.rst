@@ -14,7 +14,8 @@ L5 come from the review of the first landing, which measured the built cells
 from a clean clone and against the kit's thick-oxide library. Rows P1 to P5
 come from a review of the general placer, pin access and the order of
 undesired patterns, held in the same way on the committed views of inv_4 and
-a21oi_1 before they landed.
+a21oi_1 before they landed. Rows C1 and C2 come from a review of conditional
+timing arcs and from the random-context study.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -41,7 +42,10 @@ marked pending stands as a row on the pending list until it is built.
        ``routed`` on the comparator block, whose GDS the flow merges in
        KLayout from the cells' own GDS and which passed Magic's full rules
        and the kit's KLayout deck with no error. The random-context study
-       (30 contexts) is pending.
+       (``make context`` and the ``context`` bench of ``signoff run
+       signoff/central.toml --only spec``) placed each central cell in 30
+       contexts of mirrored rows. Neither the kit's KLayout deck nor
+       Magic's full DRC found an error in the 150 contexts (row C2).
      - Fixed
    * - R2
      - A one-site gap leaves nwells 0.12 um apart (nwell.2a needs 1.27 um)
@@ -84,7 +88,9 @@ marked pending stands as a row on the pending list until it is built.
        other mcons and other nets' li1.
      - Keep-out cases in ``tests/test_router.py``, signoff ``abutment``, and
        ``routed`` on the comparator block's six mirrored rows. The
-       random-context study is pending.
+       random-context study gave no ct.2 or ct.1_b error from either deck in
+       150 contexts with rows mirrored about the shared rails, and a least
+       met1 spacing to the neighbours of 0.200 um (met1.2 is 0.14 um).
      - Fixed
    * - R6
      - xschem writes the schematic's absolute path into the ``** sch_path:``
@@ -129,7 +135,10 @@ marked pending stands as a row on the pending list until it is built.
        and that by the three-site tap of row L2.
      - Signoff ``drc`` and ``abutment`` on ``signoff/central.toml``, and
        ``routed`` on the comparator block with its nine taps. The
-       random-context study is pending.
+       random-context study gave no diff/tap, LU.2 or LU.3 error from either
+       deck, with taps below and above every central cell. The least
+       diffusion or tap spacing across a side was 0.310 um from a logic
+       cell and 0.710 um from tap_1.
      - Fixed, amended by T1 and L2
    * - R10
      - li1 on the x = 0.06 um line crosses the cell side, and a met1 pad on
@@ -178,7 +187,9 @@ marked pending stands as a row on the pending list until it is built.
        library is signed off only on what the central run did not cover, and
        smaller Liberty tables come last, with their own review.
      - The stage times of the first clean-clone run, given in the CI timing
-       report.
+       report. The random-context study took 55 s on two cores, alone and as
+       the ``context`` bench, whose ``signoff run signoff/central.toml --only
+       spec`` took 73 s in all.
      - Times reported
    * - S1
      - Function is compared with the Verilog only at a typical and a slow
@@ -464,3 +475,31 @@ marked pending stands as a row on the pending list until it is built.
        is a pending row.
      - The pending row ``library:licons:edtrak__inv_1``.
      - Open
+   * - C1
+     - Conditional arcs are not back-annotated in Icarus. OpenSTA writes a
+       ``COND`` IOPATH for each B1 arc of a21oi_1, and Icarus prints "COND
+       not supported" and keeps the specify delay of tt_025C_3v30, 32% short
+       of the ss_125C_3v00 value in the SDF. With an unknown A1, B1 reached Y
+       with no delay, because no condition held.
+     - Medium
+     - The Verilog model gives an ``ifnone`` path with the slowest state's
+       delays beside the conditional ones. Annotating COND entries is left to
+       the simulator, and the README says so.
+     - ``tests/test_characterise.py`` (the ``ifnone`` path takes the
+       slowest state in both orders). The SDF annotation in Icarus is not
+       tested.
+     - Open in part
+   * - C2
+     - The random-context study first had Magic read the contexts' GDS with
+       ``gds maskhints yes``. Magic then kept as hints only the HVI that it
+       would not draw itself, so one merged HVI shape came back as two
+       strips 0.06 um apart beside every abutment of two logic cells, and
+       Magic reported 271 hvi.5 markers in 150 contexts. The kit's KLayout
+       deck found the drawn HVI whole, with no HVI spacing under 0.7 um.
+     - Low
+     - Magic reads the GDS as the kit's set-up does and grows implants and
+       HVI from the devices. The drawn implant and HVI bands are judged by
+       the kit's KLayout deck, which reads them as drawn.
+     - ``make context`` and the ``context`` bench give 0 errors from both
+       decks.
+     - Fixed

@@ -81,7 +81,7 @@ z3 runs with a fixed seed on one resource count from the rule table, shared by e
 | tt_025C_5v00 | tt | 25 C | 5.00 V |
 | ss_125C_4v50 | ss | 125 C | 4.50 V |
 
-Each arc has 7 by 7 tables of delay, transition and internal energy against input slew (0.05 to 3.2 ns, 20% to 80%, from a straight ramp) and load. The load axis is 0.01 to 1 times the cell's max_capacitance, which is 0.1 pF times the drive. Delays are taken at 50% of VDD and transitions from 20% to 80%. Where several side states sensitise an input (B1 of a21oi_1), each state is an arc of its own with a `when` condition and an `sdf_cond`, and its own tables, so that a table never mixes states. The Verilog model gives these as state-dependent paths. Energy is the supply's charge over 25 ns past the input ramp times VDD, less leakage and, for a rising output, the load's CV2. Pin capacitance is the input's charge over the swing at 0.4 ns and the least load, and leakage is given in every input state. A missing netlist, an ngspice error, a failed measurement or a table that falls with load stops that cell and corner, and nothing is written for it.
+Each arc has 7 by 7 tables of delay, transition and internal energy against input slew (0.05 to 3.2 ns, 20% to 80%, from a straight ramp) and load. The load axis is 0.01 to 1 times the cell's max_capacitance, which is 0.1 pF times the drive. Delays are taken at 50% of VDD and transitions from 20% to 80%. Where several side states sensitise an input (B1 of a21oi_1), each state is an arc of its own with a `when` condition and an `sdf_cond`, and its own tables, so that a table never mixes states. The Verilog model gives these as state-dependent paths with an `ifnone` path at the slowest state's delays. Icarus Verilog does not annotate an SDF `COND` entry, so a gate-level simulation in Icarus keeps the specify delays of B1 unless you merge its COND entries into one IOPATH. Energy is the supply's charge over 25 ns past the input ramp times VDD, less leakage and, for a rising output, the load's CV2. Pin capacitance is the input's charge over the swing at 0.4 ns and the least load, and leakage is given in every input state. A missing netlist, an ngspice error, a failed measurement or a table that falls with load stops that cell and corner, and nothing is written for it.
 
 The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cell built so far. The Verilog models are `views/verilog/CELL.v`, whose specify delays are the tt_025C_3v30 tables at 0.4 ns input slew and the third load point, as each file's first line says. `make views` copies both from the build, with the layouts and reports, and writes a datasheet of every cell into `doc/datasheets/` with `python3 -m edtrak.datasheet`: its function, size, delays and transitions at each corner at the Verilog's point, input capacitance, leakage and a picture of its layout.
 
@@ -102,6 +102,8 @@ The central set has no buffer, so the block runs with the workarounds that the p
 `make test` runs pytest on the package, builds the cells from source, characterises them, routes the block, checks the periphery rules that the kit's KLayout deck leaves out, routes the block and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
 
 The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
+
+The random-context study (`make context`, or `python3 -m edtrak.context`) follows the method of Prins et al. (Inverse Lithography as a DFM Tool, section 2.3) with the kit's design rules. Each central cell is placed in 30 contexts drawn with a fixed seed. The first is the cell alone between two taps, and every other context is three rows high, with mirrored rows, one or two random library cells on each side, random rows below and above that each hold a tap over part of the central cell, and a random flip of every cell. The 30 contexts of a cell are assembled in KLayout from the cells' GDS in `build/gds`, 20 um apart in one layout, and checked by the kit's KLayout deck (feol and beol) on a flat copy and by Magic's full DRC after Magic flattens the layout. Magic reads the GDS as the kit's set-up does and grows implants and HVI from the devices, while the kit's deck judges the drawn bands. Each error is given to its context by position. You need `make library` first, because the study reads the GDS and LEF of the build. The study writes `reports/context_drc.md` with the errors of every context, their rules and places, and the spread over the contexts of the least spacing between the central cell's shapes and its neighbours' on li1, met1, diffusion and tap, poly, nwell and the implants, against each rule. It is the `context` bench of `signoff/central.toml`, which prints `drc_errors`, and the specification holds that figure to 0. A missing GDS, a tool that exits with an error and a report that cannot be read all stop the study without a count.
 
 signoff extracts every cell with its wire, contact and diffusion resistance (`parasitics = "rc"`), so the benches and the characteriser see the contact resistance. The tie cell also has a power-up bench, `benches/tie_powerup.sp`, that signoff runs at every corner of the configuration.
 
