@@ -551,6 +551,18 @@ def verilog(cell, result, corner, slew_index=CAPACITANCE_SLEW, load_index=2):
     return "\n".join(lines)
 
 
+def extract(config, names, folder, work):
+    """Have signoff extract write the RC netlist of each cell into a folder; returns their paths by cell."""
+    try:
+        done = subprocess.run(["signoff", "extract", str(config), *names, "--to", str(folder), "--out", str(work)],
+                              cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CharacteriseError("signoff is not on PATH") from None
+    if done.returncode != 0:
+        raise CharacteriseError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return {name: Path(folder) / f"{name}.spice" for name in names}
+
+
 def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=(LIMITS,), workers=None,
         extracted=None):
     """Extract, simulate and write every cell at every corner; returns the errors by cell and corner."""
@@ -561,10 +573,7 @@ def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=
     cells = cells_of(names)
 
     # Extract each cell as signoff does
-    done = subprocess.run(["signoff", "extract", str(config), *names, "--to", str(extracted),
-                           "--out", str(work / "extract")], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CharacteriseError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    extract(config, names, extracted, work / "extract")
 
     # Run one ngspice process a cell and corner
     results, errors = {}, {}

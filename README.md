@@ -101,6 +101,8 @@ The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `e
 
 signoff extracts every cell with its wire, contact and diffusion resistance (`parasitics = "rc"`), so the benches and the characteriser see the contact resistance. The tie cell also has a power-up bench, `benches/tie_powerup.sp`, that signoff runs at every corner of the configuration.
 
+The `vtc` bench, `benches/vtc.sp`, sweeps every input of inv_1, inv_4 and a21oi_1 with the other inputs at each sensitising level (all three states of A1 and A2 for B1) and takes VIL and VIH where the output's slope is -1. VOL and VOH are the outputs at those points. The bench prints the least NML and NMH over every input as shares of VDD (`nml_share` and `nmh_share`), which the noise margin rows of the specification hold at every corner. `python3 -m edtrak.noise --report reports/noise_margins.md` runs the same deck on the extracted cells at each corner, finds VIL and VIH again from operating points 0.1% of VDD apart around each reported value, and fails if the two differ by more than 2% of VDD. It writes the table of every cell, input and corner to `reports/noise_margins.md`.
+
 ## Planted faults
 
 Each fault is a `[[fault]]` entry of `signoff/central.toml`, which signoff plants in a copy of the project, rebuilds and checks.
