@@ -14,8 +14,8 @@ L5 come from the review of the first landing, which measured the built cells
 from a clean clone and against the kit's thick-oxide library. Rows P1 to P5
 come from a review of the general placer, pin access and the order of
 undesired patterns, held in the same way on the committed views of inv_4 and
-a21oi_1 before they landed. Rows C1 and C2 come from a review of conditional
-timing arcs and from the random-context study.
+a21oi_1 before they landed. Rows C1 to C3 come from a review of conditional
+timing arcs, the random-context study and the noise-margin bench.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -502,4 +502,20 @@ marked pending stands as a row on the pending list until it is built.
        the kit's KLayout deck, which reads them as drawn.
      - ``make context`` and the ``context`` bench give 0 errors from both
        decks.
+     - Fixed
+   * - C3
+     - The first noise-margin bench read VOL and VOH on the transfer curve at
+       the unity-gain points, so VOL was the output at VIH (about 0.6 V at
+       5.0 V). a21oi_1's B1 with A1 = 0 and A2 = 1 then gave a least NML of
+       0.141 of VDD at tt_025C_5v00 and 0.170 at ss_125C_4v50, under the
+       0.20 of the specification, and 0.238 to 0.261 at 3.3 V. That reading
+       counts the output's slope twice, once in VIH and once in VOL.
+     - Medium
+     - VOL and VOH are the outputs with the input at VDD and at 0, the output
+       levels of a logic 0 and 1, and VIL and VIH stay at the unity-gain
+       points. The least NML is then 0.263 of VDD (tt_025C_5v00) and the
+       least NMH 0.401 (ss_125C_4v50), from ``python3 -m edtrak.noise``. The
+       NML stretch row of 0.30 is missed at both 5.0 V corners.
+     - ``tests/test_noise.py`` and signoff ``spec`` rows noise_margin_low and
+       noise_margin_high at the four CI corners; ``reports/noise_margins.md``.
      - Fixed
