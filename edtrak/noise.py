@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -343,11 +342,9 @@ def limits(path=characterise.LIMITS):
 # Report
 def ngspice_version():
     try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise NoiseError("ngspice is not on PATH") from None
-    match = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
-    return f"ngspice-{match.group(1)}" if match else "ngspice"
+        return spice.version()
+    except spice.SpiceError as error:
+        raise NoiseError(str(error)) from None
 
 
 def report(results, bounds, version, work):

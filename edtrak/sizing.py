@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import threading
 import time
@@ -449,13 +448,9 @@ def costs(results):
 
 def ngspice_version():
     try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SizingError("ngspice is not on PATH") from None
-    match = re.search(r"ngspice-(\S+)", done.stdout)
-    if not match:
-        raise SizingError("cannot read the ngspice version")
-    return f"ngspice-{match.group(1)}"
+        return spice.version()
+    except spice.SpiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def edge(case):

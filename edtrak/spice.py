@@ -1,6 +1,7 @@
 """ngspice in batch"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -35,3 +36,15 @@ def run(text, folder, name):
         if line.lower().startswith("error") and "measure" not in line.lower():
             raise SpiceError(f"ngspice reported '{line.strip()}' on {deck}")
     return output
+
+
+def version():
+    """ngspice's name and version, as it prints them."""
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    match = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
+    if not match:
+        raise SpiceError("cannot read the ngspice version")
+    return f"ngspice-{match.group(1)}"
