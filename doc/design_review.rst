@@ -199,14 +199,17 @@ marked pending stands as a row on the pending list until it is built.
      - Not graded
      - The tie cell has a power-up bench (``benches/tie_powerup.sp``) with
        the rows tie_high (HI at least 0.9 of VDD) and tie_low (LO within 0.1
-       of VDD of ground). A bench that applies every input state to each
-       extracted logic cell, at all eight corners, is still to come with the
-       full matrix.
+       of VDD of ground). ``make matrix`` runs it, and signoff's ``logic``
+       check of every input state of each extracted logic cell, at all eight
+       corners.
      - ``signoff run signoff/central.toml`` runs the tie bench at the four CI
        corners, and the planted fault ``tests/faults/tie_diode_pullup.patch``
        (a diode-connected pull-up, HI 0.83 of VDD at tt_025C_3v30) must fail
-       tie_high. The matrix corners are pending.
-     - Open in part
+       tie_high. ``make matrix`` runs ``signoff run
+       signoff/edtrak-matrix.toml`` at all eight corners, with the tie bench
+       and the ``logic`` check of every input vector of inv_1, inv_4 and
+       a21oi_1; it ended in SIGNOFF PASS (``reports/matrix.md``).
+     - Fixed
    * - S2
      - Transients stop at 80% of the output swing but also give the internal
        energy. For a rising output at 5.0 V into 100 fF the load has had

@@ -19,5 +19,6 @@ module edtrak__a21oi_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
     if (A1 == 1'b0 && A2 == 1'b0) (B1 => Y) = (0.2327, 0.1358);
     if (A1 == 1'b0 && A2 == 1'b1) (B1 => Y) = (0.2713, 0.1360);
     if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y) = (0.2915, 0.1414);
+    ifnone (B1 => Y) = (0.2915, 0.1414);
   endspecify
 endmodule

@@ -7,7 +7,7 @@ make test                         # pytest, the cells from source, characterisat
 
 Edtrak generates thick-oxide standard cells for SKY130 (sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5, L of 0.5 um) on one fixed template, for 3.3 V and 5.0 V logic. Each cell is described once as a Jinja2 template of an xschem schematic. The package fills in the fingers and widths for each drive, netlists the schematic with xschem, folds and places the devices, routes the cell with a Boolean router written for z3, and writes the layout in Magic's format. Magic writes the LEF and the GDS from that layout.
 
-This release builds and characterises the central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells, and places and routes a comparator block of them with OpenROAD-flow-scripts. The rest of the library and the studies follow. Everything that is not built yet is a row of `signoff/pending`, which `make test` prints.
+This release builds and characterises the central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells, places and routes a comparator block of them with OpenROAD-flow-scripts, and checks them in random neighbour contexts, for noise margins and at the full corner matrix. `signoff run signoff/central.toml` ends in `SIGNOFF PASS`. The rest of the library follows. Everything that is not built yet is a row of `signoff/pending`, which `make test` prints.
 
 ## Set-up
 
