@@ -50,7 +50,7 @@ PASS  routed       12 of 12 items passed, 10 s
         note: the block's timing, antennas and density are not checked here
 ```
 
-Its items were: every one of the nine row cells used as now drawn, LVS (108 devices match), DRC in Magic's full rules (no violation) and DRC in the kit's KLayout deck (no violation), all on the merged GDS. The whole `signoff run signoff/central.toml` ended in `SIGNOFF OPEN`, with `routed` passed and only the three spec rows of the pending list open (context_drc, noise_margin_low, noise_margin_high).
+Its items were: every one of the nine row cells used as now drawn, LVS (108 devices match), DRC in Magic's full rules (no violation) and DRC in the kit's KLayout deck (no violation), all on the merged GDS. The whole `signoff run signoff/central.toml` of that run ended in `SIGNOFF OPEN`, with `routed` passed and only the three spec rows that were then pending open. After the random-context and noise-margin benches were added, the whole run on this machine, with the block of a later `make block`, ended in `SIGNOFF PASS` with `routed` at 12 of 12 items.
 
 ## Run
 
