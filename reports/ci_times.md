@@ -1,18 +1,17 @@
 # CI stage times
 
-These are the stage times of `.ci/run` on a clean clone of commit 4fa0255 (the central cells characterised on the sized unit), run with an empty HOME and limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine, and other jobs ran on the other six cores.
+These are the stage times of `.ci/run` on a clean clone of commit 0b88ef0 (the central cells with the routed block, the random-context study, the noise margins and conditional arcs), run with an empty HOME and limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine, and a router benchmark ran on one of the other six cores.
 
 | stage | time |
 |---|---|
 | install (pip, the package and its test extras) | 9 s |
-| pytest | 347 s |
-| library (9 cells from source, with LEF, GDS and the hit-point recount) | 106 s |
-| characterise (4 cells at 4 corners) | 370 s |
-| periphery (10 runs of the periphery deck) | 41 s |
-| signoff on `signoff/central.toml`, with its 4 planted faults | 266 s |
-| whole run | 18 min 59 s |
-
-In that run the characteriser started eight workers on the two cores. Since commit 6d10d06 it starts one worker a core that the process may use.
+| pytest (281 tests) | 339 s |
+| library (9 cells from source, with LEF, GDS and the hit-point recount) | 66 s |
+| characterise (4 cells at 4 corners, two workers) | 331 s |
+| periphery (10 runs of the periphery deck) | 40 s |
+| block (synthesis and the flow on the platform) | 174 s |
+| signoff on `signoff/central.toml`, with its 4 planted faults and the context, vtc, hitpoints and tie benches | 280 s |
+| whole run | 20 min 39 s |
 
 ## Characterisation time per cell and corner
 
@@ -34,4 +33,4 @@ signoff extracts every cell of `signoff/central.toml` with `parasitics = "rc"`. 
 | capacitance only | 40.5 s |
 | resistance and capacitance | 41.1 s |
 
-The budget is 60 minutes on two cores. The routed block and the studies are not built yet.
+The budget is 60 minutes on two cores. `make matrix` is not part of CI and was not timed.
