@@ -357,9 +357,10 @@ def check_monotonic(cell, tables):
                     raise CharacteriseError(f"{cell.name}: the {edge} {name} of arc {arc} falls with load: {row}")
 
 
-def cells_of(names, root=ROOT):
-    """The logic cells and tie cell to characterise, with their ports and areas from the built views."""
+def cells_of(names, views=ROOT / "views", root=ROOT):
+    """The logic cells and tie cell to characterise, with their ports and areas from a folder of views."""
     table = drive_table.load(root / "cells" / "drives.toml")
+    views = Path(views)
     found = []
     for name in names:
         if name not in table:
@@ -367,11 +368,14 @@ def cells_of(names, root=ROOT):
         drive = table[name]
         if drive.function not in FUNCTIONS:
             raise CharacteriseError(f"{name}: {drive.function} has no logic function")
-        cdl = root / "views" / "cdl" / f"{name}.cdl"
-        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", cdl.read_text(), re.M)
+        cdl, lef_path = views / "cdl" / f"{name}.cdl", views / "lef" / f"{name}.lef"
+        try:
+            netlist, lef = cdl.read_text(), lef_path.read_text()
+        except OSError as error:
+            raise CharacteriseError(f"{name}: cannot read its views ({error})") from None
+        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist, re.M)
         if not match:
             raise CharacteriseError(f"{cdl} has no .subckt {name}")
-        lef = (root / "views" / "lef" / f"{name}.lef").read_text()
         size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef, re.M)
         if not size:
             raise CharacteriseError(f"{name}: no SIZE in its LEF")
@@ -382,11 +386,11 @@ def cells_of(names, root=ROOT):
     return found
 
 
-def job(name, netlist, corner, folder):
+def job(name, netlist, corner, folder, views):
     """One worker's run: one cell at one corner; returns the result or the error's text."""
     start = time.monotonic()
     try:
-        cell = cells_of([name])[0]
+        cell = cells_of([name], views)[0]
         if cell.function == "tie":
             result = characterise_tie(cell, netlist, corner, folder)
         else:
@@ -582,13 +586,13 @@ def extract(config, names, folder, work):
 
 
 def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=(LIMITS,), workers=None,
-        extracted=None):
+        extracted=None, views=ROOT / "build" / "views"):
     """Extract, simulate and write every cell at every corner; returns the errors by cell and corner."""
     work = Path(work or ROOT / "build" / "characterise")
     extracted = Path(extracted or ROOT / "build" / "extracted")
     lib_folder = Path(lib_folder)
     corner_list = corners(corner_files)
-    cells = cells_of(names)
+    cells = cells_of(names, views)
 
     # Extract each cell as signoff does
     extract(config, names, extracted, work / "extract")
@@ -597,7 +601,7 @@ def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=
     results, errors = {}, {}
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         futures = [pool.submit(job, cell.name, extracted / f"{cell.name}.spice", corner,
-                               work / corner.name / cell.name) for corner in corner_list for cell in cells]
+                               work / corner.name / cell.name, views) for corner in corner_list for cell in cells]
         for future in futures:
             name, corner_name, result, error, seconds = future.result()
             print(f"{name} at {corner_name}: {'done' if result else 'failed'} in {seconds:.1f} s"
@@ -630,10 +634,12 @@ def main(argv=None):
     parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib" / "central", help="Liberty folder")
     parser.add_argument("--verilog", type=Path, help="Verilog folder")
     parser.add_argument("--corners", type=Path, nargs="+", default=[LIMITS], help="limits files with corners")
+    parser.add_argument("--views", type=Path, default=ROOT / "build" / "views",
+                        help="views of the build that the configuration extracts (default: build/views)")
     arguments = parser.parse_args(argv)
     try:
         errors = run(arguments.cells, arguments.config, arguments.lib, arguments.verilog,
-                     corner_files=arguments.corners)
+                     corner_files=arguments.corners, views=arguments.views)
     except CharacteriseError as error:
         print(f"edtrak.characterise: {error}", file=sys.stderr)
         return 1

@@ -108,7 +108,14 @@ def generate(rules, name, cdl):
             misses.append(f"{placement.variant}: {miss}")
             continue
         if result.closed:
-            return draw(rules, placement, chosen, directions), result
+            # Try the next placement where the routes cannot be drawn, as where a notch fill would crowd a net
+            try:
+                return draw(rules, placement, chosen, directions), result
+            except router.RouteMiss as miss:
+                misses.append(f"{placement.variant}: {miss}")
+                result.closed, result.reason = False, str(miss)
+                last = result
+                continue
         misses.append(f"{placement.variant}: {result.reason}")
         last = result
     last.reason = "; ".join(misses)

@@ -417,7 +417,7 @@ def main(argv=None):
         bounds = limits()
         version = ngspice_version()
         corner_list = characterise.corners()
-        cells = characterise.cells_of(list(CELLS))
+        cells = characterise.cells_of(list(CELLS), ROOT / "build" / "views")
 
         # Extract the cells as signoff does
         print(f"noise: extracting {' '.join(CELLS)}", flush=True)

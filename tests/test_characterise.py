@@ -244,3 +244,8 @@ def test_worst_leakage_state_against_a_second_simulation(tmp_path, inverter_netl
     assert (low > high) == (hand["low"] > hand["high"])
     assert low == pytest.approx(hand["low"], rel=0.02)
     assert high == pytest.approx(hand["high"], rel=0.02)
+
+
+def test_cell_missing_from_the_views_is_an_error(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read its views"):
+        characteriser.cells_of(["edtrak__inv_1"], tmp_path)

@@ -93,3 +93,29 @@ def test_every_net_is_one_piece_without_diffusion(gds, name):
     nets = {net for diffusion in variant.diffusions for _, net in diffusion.columns}
     nets |= {gate.net for gate in variant.gates}
     assert components(gds[name], name) == len(nets), sorted(nets)
+
+
+# Placement that routes but cannot be drawn
+def test_placement_that_cannot_be_drawn_gives_way_to_the_next(monkeypatch):
+    calls = []
+
+    def draw(rules, placement, chosen, directions):
+        calls.append(placement.variant)
+        if len(calls) == 1:
+            raise router.RouteMiss("filling Y's locali would break li.3 to another net")
+        return "layout"
+
+    monkeypatch.setattr(logic, "draw", draw)
+    layout, result = logic.generate(load(), "edtrak__inv_1", ROOT / "views" / "cdl" / "edtrak__inv_1.cdl")
+    assert layout == "layout" and result.closed
+    assert len(calls) == 2 and calls[0] != calls[1]
+
+
+def test_no_drawable_placement_is_a_miss_with_its_reason(monkeypatch):
+    def draw(rules, placement, chosen, directions):
+        raise router.RouteMiss("filling Y's locali would break li.3 to another net")
+
+    monkeypatch.setattr(logic, "draw", draw)
+    layout, result = logic.generate(load(), "edtrak__inv_1", ROOT / "views" / "cdl" / "edtrak__inv_1.cdl")
+    assert layout is None and not result.closed
+    assert "would break li.3" in result.reason
