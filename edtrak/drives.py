@@ -7,11 +7,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "cells" / "drives.toml"
-FUNCTIONS = ("inv", "tie", "a21oi", "tap", "fill")
+FUNCTIONS = ("inv", "buf", "nand2", "a21oi", "tie", "tap", "fill")
 
-# Series depth of each input's n and p device in the pull-down and pull-up networks
+# Series depth of each input's n and p device in the pull-down and pull-up networks. A buffer's second stage is
+# driven by its inner node, named here as the input of that stage.
 STACKS = {"inv": {"A": (1, 1)},
+          "buf": {"A": (1, 1), "mid": (1, 1)},
+          "nand2": {"A": (2, 1), "B": (2, 1)},
           "a21oi": {"A1": (2, 2), "A2": (2, 2), "B1": (1, 2)}}
+
+# Functions whose inputs each drive one poly column a finger, so that every input folds into one finger count
+SHARED = ("inv", "nand2", "a21oi")
 
 
 class DriveError(Exception):
@@ -23,6 +29,7 @@ class Fingers:
     count: int
     wn: float
     wp: float
+    copies: int = 1
 
 
 @dataclass(frozen=True)
@@ -33,6 +40,7 @@ class Drive:
     wn: float = 0.0
     wp: float = 0.0
     sites: int = 0
+    first: float = 0.0
 
 
 def split(rules, wn, wp):
@@ -52,29 +60,34 @@ def split(rules, wn, wp):
 def inputs(rules, drive):
     """Fingers of each input of a logic cell, in the order of its stack table.
 
-    A series device is drive x depth times the unit, and at drive 1 it is drawn at the largest finger where that
-    is less, because a folded stack needs parallel copies of the whole stack. Every finger of one strip takes the
-    strip's widest finger, because the placer draws a strip as one rectangle."""
+    A series device is depth times the unit, drawn at the largest finger where that is less, because a stack is
+    never folded. A cell with a stack at drive k is k parallel copies of its drive-1 stack, each copy with its own
+    inner nets, so that the schematic has the layout's topology. A buffer's first stage is its drive table entry
+    'first' times the unit, and its second stage the drive. Every finger of one strip takes the strip's widest
+    finger, because the placer draws a strip as one rectangle."""
     stacks = STACKS.get(drive.function)
     if stacks is None:
         raise DriveError(f"{drive.name}: {drive.function} has no stack table")
     device = rules.device
+    stacked = any(max(depth) > 1 for depth in stacks.values())
+    copies = drive.drive if stacked else 1
     widths = {}
     for name, (depth_n, depth_p) in stacks.items():
-        wn, wp = drive.drive * drive.wn * depth_n, drive.drive * drive.wp * depth_p
-        if max(depth_n, depth_p) > 1:
-            if drive.drive > 1:
-                raise DriveError(f"{drive.name}: stacks at drive {drive.drive} need parallel copies, "
-                                 "which the templates do not write yet")
-            wn = min(wn, device.max_finger_n) if depth_n > 1 else wn
-            wp = min(wp, device.max_finger_p) if depth_p > 1 else wp
+        scale = drive.first if drive.function == "buf" and name == "A" else drive.drive / copies
+        if scale <= 0:
+            raise DriveError(f"{drive.name}: a buffer needs a positive first-stage drive 'first'")
+        wn, wp = scale * drive.wn * depth_n, scale * drive.wp * depth_p
+        wn = min(wn, device.max_finger_n) if depth_n > 1 else wn
+        wp = min(wp, device.max_finger_p) if depth_p > 1 else wp
         widths[name] = (wn, wp)
     fingers = {name: split(rules, wn, wp) for name, (wn, wp) in widths.items()}
-    if len({finger.count for finger in fingers.values()}) > 1 and len(fingers) > 1:
+    if drive.function in SHARED and len({finger.count for finger in fingers.values()}) > 1:
         raise DriveError(f"{drive.name}: inputs fold into different finger counts, which the placer cannot share")
+    if stacked and any(finger.count > 1 for finger in fingers.values()):
+        raise DriveError(f"{drive.name}: a stack copy folds into more than one finger")
     strip_n = max(finger.wn for finger in fingers.values())
     strip_p = max(finger.wp for finger in fingers.values())
-    return {name: Fingers(finger.count, strip_n, strip_p) for name, finger in fingers.items()}
+    return {name: Fingers(finger.count * copies, strip_n, strip_p, copies) for name, finger in fingers.items()}
 
 
 def load(path=None):
@@ -103,5 +116,11 @@ def load(path=None):
         for key in ("drive", "wn", "wp"):
             if not isinstance(entry.get(key), (int, float)) or entry[key] <= 0:
                 raise DriveError(f"{path}: {name}.{key} must be a positive number")
-        drives[name] = Drive(name, function, int(entry["drive"]), float(entry["wn"]), float(entry["wp"]))
+        first = entry.get("first", 0.0)
+        if function == "buf" and (not isinstance(first, (int, float)) or first <= 0):
+            raise DriveError(f"{path}: {name}.first, the first stage's drive, must be a positive number")
+        if function != "buf" and "first" in entry:
+            raise DriveError(f"{path}: {name} gives a first stage, which only a buffer has")
+        drives[name] = Drive(name, function, int(entry["drive"]), float(entry["wn"]), float(entry["wp"]),
+                             first=float(first))
     return drives

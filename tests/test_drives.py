@@ -30,3 +30,18 @@ def test_fill_without_sites_is_refused(tmp_path):
 def test_garbled_table_is_refused(tmp_path):
     with pytest.raises(DriveError, match="malformed"):
         drives.load(write(tmp_path, '[edtrak__fill_1\nfunction = "fill"\n'))
+
+
+def test_buffer_needs_its_first_stage(tmp_path):
+    with pytest.raises(DriveError, match="first stage's drive"):
+        drives.load(write(tmp_path, '[edtrak__buf_2]\nfunction = "buf"\ndrive = 2\nwn = 0.75\nwp = 1.35\n'))
+
+
+def test_first_stage_only_for_a_buffer(tmp_path):
+    with pytest.raises(DriveError, match="only a buffer"):
+        drives.load(write(tmp_path, '[edtrak__inv_2]\nfunction = "inv"\ndrive = 2\nwn = 0.75\nwp = 1.35\nfirst = 1\n'))
+
+
+def test_buffer_first_stage_is_read(tmp_path):
+    text = '[edtrak__buf_4]\nfunction = "buf"\ndrive = 4\nwn = 0.75\nwp = 1.35\nfirst = 1.5\n'
+    assert drives.load(write(tmp_path, text))["edtrak__buf_4"].first == 1.5

@@ -113,9 +113,29 @@ def test_stack_is_not_folded_at_drive_one():
     assert drives.inputs(RULES, a21oi_drive())["A1"].count == 1
 
 
-def test_stack_that_must_fold_is_refused_until_copies_are_written():
-    with pytest.raises(drives.DriveError, match="parallel copies"):
-        drives.inputs(RULES, a21oi_drive(2))
+def test_stack_at_drive_two_is_two_copies_of_drive_one():
+    one, two = drives.inputs(RULES, a21oi_drive()), drives.inputs(RULES, a21oi_drive(2))
+    for pin in ("A1", "A2", "B1"):
+        assert (two[pin].count, two[pin].copies) == (2, 2)
+        assert (two[pin].wn, two[pin].wp) == (one[pin].wn, one[pin].wp)
+
+
+def test_stack_copy_that_would_fold_is_refused():
+    # A 2.5 um p unit is past the largest p finger, so each copy's p devices would fold
+    with pytest.raises(drives.DriveError, match="more than one finger"):
+        drives.inputs(RULES, drives.Drive("edtrak__nand2_2", "nand2", 2, 0.75, 2.5))
+
+
+def test_buffer_stages_share_the_strip_width():
+    drive = drives.Drive("edtrak__buf_4", "buf", 4, 0.75, 1.35, first=1.0)
+    fingers = drives.inputs(RULES, drive)
+    assert fingers["A"] == drives.Fingers(1, 1.0, 1.8)
+    assert fingers["mid"] == drives.Fingers(3, 1.0, 1.8)
+
+
+def test_buffer_without_a_first_stage_is_refused():
+    with pytest.raises(drives.DriveError, match="first-stage drive"):
+        drives.inputs(RULES, drives.Drive("edtrak__buf_2", "buf", 2, 0.75, 1.35))
 
 
 def test_series_pitch_where_no_strip_has_a_contact(tmp_path):
