@@ -1,47 +1,74 @@
 # Edtrak library and checks
 
 PYTHON ?= python3
-LOGIC ?= edtrak__inv_1 edtrak__inv_4 edtrak__a21oi_1 edtrak__tie_1
+
+# Central cells, which pass every check before the rest is built
+CENTRAL_LOGIC ?= edtrak__inv_1 edtrak__inv_4 edtrak__a21oi_1 edtrak__tie_1
+CENTRAL ?= $(CENTRAL_LOGIC) edtrak__tap_1 edtrak__fill_1 edtrak__fill_2 edtrak__fill_4 edtrak__fill_8
+
+# Every cell with a Liberty view
+LOGIC ?= edtrak__inv_1 edtrak__inv_2 edtrak__inv_4 edtrak__inv_8 edtrak__buf_2 edtrak__buf_4 \
+         edtrak__nand2_1 edtrak__nand2_2 edtrak__a21oi_1 edtrak__a21oi_2 edtrak__tie_1
 
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 
-.PHONY: library characterise views periphery context block signoff matrix test benchmark clean
+.PHONY: all library library-central characterise characterise-central views periphery context \
+        block block-central signoff signoff-central matrix test benchmark clean
 
+all: library characterise
+
+# Build every cell from source, then recount the hit points
 library:
 	$(PYTHON) -m edtrak build
 	$(PYTHON) -m edtrak.hitpoints --mag build/views/mag --work build/work/hitpoints --report build/reports/hitpoints.md
 
+library-central:
+	$(PYTHON) -m edtrak build $(CENTRAL)
+	$(PYTHON) -m edtrak.hitpoints --mag build/views/mag --work build/work/hitpoints --report build/reports/hitpoints.md
+
+# Characterise at the four CI corners; a cell whose netlist is unchanged keeps its last results
 characterise:
-	$(PYTHON) -m edtrak.characterise $(LOGIC) --lib build/lib/central --verilog build/verilog
+	$(PYTHON) -m edtrak.characterise $(LOGIC) --config signoff/edtrak.toml --lib build/lib/whole \
+	  --verilog build/views/verilog
+
+characterise-central:
+	$(PYTHON) -m edtrak.characterise $(CENTRAL_LOGIC) --config signoff/central.toml --lib build/lib/central \
+	  --verilog build/views/verilog
 
 # Committed views are copies of a full build, so that signoff's rebuilt check compares like with like
 views: library characterise
 	mkdir -p views/lib views/verilog
-	for kind in sch cdl mag lef; do cp build/views/$$kind/* views/$$kind/; done
+	for kind in sch cdl mag lef verilog; do cp build/views/$$kind/* views/$$kind/; done
 	cp build/reports/router.md build/reports/hitpoints.md reports/
-	cp build/lib/central/*.lib views/lib/
-	cp build/verilog/*.v views/verilog/
+	cp build/lib/whole/*.lib views/lib/
 	$(PYTHON) -m edtrak.datasheet --out doc/datasheets
 
-periphery: library
+periphery: library-central
 	$(PYTHON) -m edtrak.periphery
 
-# Random-context study of the central cells, from the GDS and LEF of make library
+# Random-context study of every cell, from the GDS and LEF of make library
 context:
 	$(PYTHON) -m edtrak.context $(LOGIC) edtrak__tap_1 --work build/context --report reports/context_drc.md
 
-# Route the comparator block on the platform, after make library characterise
-block:
-	PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) bash tools/block
+# Route the blocks on the platform, after the cells are built and characterised
+block-central:
+	PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) bash tools/block cmp3
 
-signoff: library characterise
+block:
+	PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) bash tools/block alu4
+
+signoff-central: library-central characterise-central block-central
 	signoff run signoff/central.toml
+
+signoff: library characterise block
+	signoff run signoff/edtrak.toml
 
 # Characterise the four further corners and sign off all eight; not part of CI
 matrix: characterise
-	$(PYTHON) -m edtrak.characterise $(LOGIC) --lib build/lib/matrix --corners signoff/edtrak-matrix.limits.toml
-	cp build/lib/central/*.lib build/lib/matrix/
+	$(PYTHON) -m edtrak.characterise $(LOGIC) --config signoff/edtrak.toml --lib build/lib/matrix \
+	  --corners signoff/edtrak-matrix.limits.toml
+	cp build/lib/whole/*.lib build/lib/matrix/
 	$(PYTHON) tools/matrix.py signoff/edtrak-matrix.toml reports/matrix.md
 
 test:

@@ -1,9 +1,11 @@
 """Cell characterisation in ngspice"""
 
 import argparse
+import hashlib
 import itertools
 import math
 import os
+import pickle
 import re
 import subprocess
 import sys
@@ -21,7 +23,8 @@ LIMITS = ROOT / "signoff" / "edtrak.limits.toml"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 # Logic function of each output, in Liberty's syntax
-FUNCTIONS = {"inv": {"Y": "!A"}, "a21oi": {"Y": "!((A1&A2)|B1)"}, "tie": {"HI": "1", "LO": "0"}}
+FUNCTIONS = {"inv": {"Y": "!A"}, "buf": {"X": "A"}, "nand2": {"Y": "!(A&B)"}, "a21oi": {"Y": "!((A1&A2)|B1)"},
+             "tie": {"HI": "1", "LO": "0"}}
 
 # Table axes: input slew from 20% to 80% in ns, and load as a share of max_capacitance
 SLEWS = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2)
@@ -585,6 +588,28 @@ def extract(config, names, folder, work):
     return {name: Path(folder) / f"{name}.spice" for name in names}
 
 
+def digest(netlist, corner):
+    """What a result depends on: the netlist, the corner and this module."""
+    hashed = hashlib.sha256()
+    for part in (Path(netlist).read_bytes(), repr(corner).encode(), Path(__file__).read_bytes()):
+        hashed.update(hashlib.sha256(part).digest())
+    return hashed.hexdigest()
+
+
+def cached(folder, netlist, corner):
+    """The result kept in a run folder, or None where there is none or its inputs changed."""
+    try:
+        key, result = pickle.loads((Path(folder) / "result.pickle").read_bytes())
+    except (OSError, pickle.UnpicklingError, ValueError, EOFError):
+        return None
+    return result if key == digest(netlist, corner) else None
+
+
+def keep(folder, netlist, corner, result):
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "result.pickle").write_bytes(pickle.dumps((digest(netlist, corner), result)))
+
+
 def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=(LIMITS,), workers=None,
         extracted=None, views=ROOT / "build" / "views"):
     """Extract, simulate and write every cell at every corner; returns the errors by cell and corner."""
@@ -597,17 +622,29 @@ def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=
     # Extract each cell as signoff does
     extract(config, names, extracted, work / "extract")
 
+    # Take a cell and corner from the last run where its netlist and this module are unchanged
+    results, errors, runs = {}, {}, []
+    for corner in corner_list:
+        for cell in cells:
+            folder = work / corner.name / cell.name
+            kept = cached(folder, extracted / f"{cell.name}.spice", corner)
+            if kept is None:
+                runs.append((cell, corner, folder))
+                continue
+            print(f"{cell.name} at {corner.name}: kept from the last run in {folder}", flush=True)
+            results.setdefault(corner.name, {})[cell.name] = kept
+
     # Run one ngspice process a cell and corner
-    results, errors = {}, {}
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        futures = [pool.submit(job, cell.name, extracted / f"{cell.name}.spice", corner,
-                               work / corner.name / cell.name, views) for corner in corner_list for cell in cells]
-        for future in futures:
+        futures = [(folder, corner, pool.submit(job, cell.name, extracted / f"{cell.name}.spice", corner, folder,
+                                                views)) for cell, corner, folder in runs]
+        for folder, corner, future in futures:
             name, corner_name, result, error, seconds = future.result()
             print(f"{name} at {corner_name}: {'done' if result else 'failed'} in {seconds:.1f} s"
                   + (f" ({error})" if error else ""), flush=True)
             if result:
                 results.setdefault(corner_name, {})[name] = result
+                keep(folder, extracted / f"{name}.spice", corner, result)
             else:
                 errors[(name, corner_name)] = error
 

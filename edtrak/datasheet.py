@@ -8,7 +8,7 @@ from pathlib import Path
 from . import drives as drive_table
 
 ROOT = Path(__file__).resolve().parent.parent
-FUNCTION_TEXT = {"inv": "Y = !A", "a21oi": "Y = !((A1 & A2) | B1)", "tie": "HI = 1, LO = 0",
+FUNCTION_TEXT = {"inv": "Y = !A", "buf": "X = A", "nand2": "Y = !(A & B)", "a21oi": "Y = !((A1 & A2) | B1)", "tie": "HI = 1, LO = 0",
                  "tap": "well and substrate ties", "fill": "filler"}
 
 

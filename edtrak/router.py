@@ -14,6 +14,9 @@ SUPPLIES = ("VGND", "VPWR", "VPB", "VNB")
 LEVELS = ("single licon", "long poly", "peripheral poly contact", "long rail hook-up", "licons short")
 
 LI1 = ("li", "lih", "liv")
+
+# Cost of a li1 step against a met1 step in the maze runs that look for met1 crossings
+METAL_WEIGHT = 4
 MET1 = ("m1", "m1h")
 VIAS = ("licon", "pc", "mcon")
 
@@ -54,6 +57,7 @@ class Result:
     levels: dict = field(default_factory=dict)
     hit_points: dict = field(default_factory=dict)
     licons: dict = field(default_factory=dict)
+    spent: dict = field(default_factory=dict)
 
 
 class Grid:
@@ -350,8 +354,9 @@ def spanning(grid, terminal_list):
     return edges
 
 
-def maze(model, net, sources, targets, penalty, limit):
-    """Least-cost path on li1 and met1 from any source to any target access; None when there is none."""
+def maze(model, net, sources, targets, penalty, limit, li_weight=1):
+    """Least-cost path on li1 and met1 from any source to any target access; None when there is none. A li1
+    weight above one makes li1 steps dearer, so that the path takes met1 where it can."""
     grid = model.grid
     goal = {option.node: option for option in targets}
     via_cost, met1_cost = 6 * grid.x_pitch, 2
@@ -379,7 +384,7 @@ def maze(model, net, sources, targets, penalty, limit):
         if layer == "li":
             for di, dj, segment in ((1, 0, ("lih", i, j)), (-1, 0, ("lih", i - 1, j)),
                                     (0, 1, ("liv", i, j)), (0, -1, ("liv", i, j - 1))):
-                moves.append((("li", i + di, j + dj), segment, grid.x_pitch if di else grid.y_pitch))
+                moves.append((("li", i + di, j + dj), segment, li_weight * (grid.x_pitch if di else grid.y_pitch)))
             if j in grid.tracks:
                 moves.append((("m1", i, j), ("mcon", i, j), via_cost))
         else:
@@ -489,21 +494,33 @@ def candidates(model, nets, count, limit, pins=()):
             for _, options in terminal_list:
                 for wire in pin_wires(model, net, options):
                     found.append(Candidate(net, len(connections) - 1, wire, 0))
-        for a, b in spanning(model.grid, terminal_list):
+        # Hook every supply terminal straight to its rail, so that no supply wire runs along a strip
+        rails = [k for k, (label, _) in enumerate(terminal_list) if label == f"{net} rail"]
+        edges = [(k, rails[0]) for k in range(len(terminal_list)) if k != rails[0]] if rails \
+            else spanning(model.grid, terminal_list)
+        for a, b in edges:
             connections.append((net, f"{terminal_list[a][0]} to {terminal_list[b][0]}", False))
-            penalty, seen = {}, set()
-            for _ in range(count):
-                route = maze(model, net, terminal_list[a][1], terminal_list[b][1], penalty, limit)
-                if route is None:
-                    break
-                start, end, path = route
-                payloads = frozenset(path_payloads(path)) | start.payloads | end.payloads
-                for payload in payloads:
-                    penalty[payload] = penalty.get(payload, 0) + 4 * model.grid.x_pitch
-                if payloads in seen:
-                    continue
-                seen.add(payloads)
-                found.append(Candidate(net, len(connections) - 1, payloads, len(path)))
+            # Offer li1-first routes, then a few that cross on met1, for connections that must pass each other
+            seen = set()
+            for weight, number in ((1, count), (METAL_WEIGHT, count // 2)):
+                penalty = {}
+                for _ in range(number):
+                    route = maze(model, net, terminal_list[a][1], terminal_list[b][1], penalty, limit, weight)
+                    if route is None:
+                        break
+                    start, end, path = route
+                    wire = frozenset(path_payloads(path))
+                    for payload in wire | start.payloads | end.payloads:
+                        penalty[payload] = penalty.get(payload, 0) + 4 * model.grid.x_pitch
+
+                    # Offer the path with every stub at its two ends, since the maze sees only the nodes
+                    ends = [[option for option in terminal_list[side][1] if option.node == node.node]
+                            for side, node in ((a, start), (b, end))]
+                    for first, last in itertools.product(*ends):
+                        payloads = wire | first.payloads | last.payloads
+                        if payloads not in seen:
+                            seen.add(payloads)
+                            found.append(Candidate(net, len(connections) - 1, payloads, len(path)))
             if not any(candidate.connection == len(connections) - 1 for candidate in found):
                 raise RouteMiss(f"{net}: the maze router found no route for {connections[-1][1]}")
     return found, connections
@@ -799,7 +816,9 @@ def route(rules, placement, rlimit=None, drop=()):
         result.reason, result.rlimit = f"unknown ({why})", solve.spent
         return result, None
     best_model = solve.solver.model()
+    result.spent["first solution"] = solve.spent
     for name, value, floor in levels:
+        before = solve.spent
         best = best_model.eval(value, model_completion=True).as_long()
         while best > floor:
             solve.solver.push()
@@ -816,6 +835,7 @@ def route(rules, placement, rlimit=None, drop=()):
                 break
         solve.solver.add(value <= best)
         result.levels[name] = best
+        result.spent[name] = solve.spent - before
     result.rlimit = solve.spent
 
     # Read the chosen payloads and the figures of the solution

@@ -66,8 +66,8 @@ def wirelength(route_text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="block_figures", description="Print the figures of the routed block.")
-    parser.add_argument("--results", default="build/block/flow/results/edtrak/cmp3/base")
-    parser.add_argument("--logs", default="build/block/flow/logs/edtrak/cmp3/base")
+    parser.add_argument("--results", default="build/block/cmp3/results/edtrak/cmp3/base")
+    parser.add_argument("--logs", default="build/block/cmp3/logs/edtrak/cmp3/base")
     args = parser.parse_args(argv)
     try:
         def_text = read(Path(args.results, "6_final.def"))

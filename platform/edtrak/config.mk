@@ -11,11 +11,13 @@ export EDTRAK_KIT = $(PDK_ROOT)/sky130A
 # Tech/Libs
 #-----------------------------------------------------
 # The kit's technology LEF gives the layers and vias. The flow reads one
-# cell LEF, which make block merges from the site and cell LEFs.
+# cell LEF, which tools/block merges from the site and the block's cell LEFs.
 export TECH_LEF = $(EDTRAK_KIT)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
-export SC_LEF = $(EDTRAK_HOME)/build/platform/edtrak.lef
+export EDTRAK_LEF ?= $(EDTRAK_HOME)/build/platform/edtrak.lef
+export EDTRAK_LIB ?= $(EDTRAK_HOME)/build/lib/whole/edtrak__tt_025C_3v30.lib
+export SC_LEF = $(EDTRAK_LEF)
 
-export LIB_FILES = $(EDTRAK_HOME)/build/lib/central/edtrak__tt_025C_3v30.lib \
+export LIB_FILES = $(EDTRAK_LIB) \
                    $(ADDITIONAL_LIBS)
 export GDS_FILES = $(sort $(wildcard $(EDTRAK_HOME)/build/gds/*.gds)) \
                    $(ADDITIONAL_GDS)
