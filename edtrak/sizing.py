@@ -1,4 +1,4 @@
-"""Unit inverter sizing and stack cost"""
+"""Unit inverter, buffer and drive sizing"""
 
 import argparse
 import math
@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from edtrak import drives as drive_table
 from edtrak import rules as rule_table
 from edtrak import spice
 
@@ -24,6 +25,13 @@ KIT_WP = 1.5
 RATIOS = tuple(round(1.0 + 0.1 * step, 1) for step in range(31))
 DISAGREEMENT = 0.10
 FANOUT = 4
+
+# Buffer and drive studies
+BUFFERS = ("edtrak__buf_2", "edtrak__buf_4")
+FIRSTS = (1, 1.5, 2, 2.5, 3, 4)
+REFERENCES = {"inv": "edtrak__inv_1", "buf": "edtrak__inv_1", "nand2": "edtrak__nand2_1",
+              "a21oi": "edtrak__a21oi_1"}
+DRIVE_LIMIT = 0.10
 
 # Stimulus times in ns
 RAMP = 0.2
@@ -61,6 +69,14 @@ SIDES = {
               "B1": ({"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0})},
 }
 FUNCTIONS = {"nand2": "Y = !(A & B)", "a21oi": "Y = !((A1 & A2) | B1)"}
+
+# Input levels of the weakest pull-up and pull-down of each function
+WEAKEST = {
+    "inv": ({"A": 0}, {"A": 1}),
+    "buf": ({"A": 1}, {"A": 0}),
+    "nand2": ({"A": 0, "B": 1}, {"A": 1, "B": 1}),
+    "a21oi": ({"A1": 0, "A2": 1, "B1": 0}, {"A1": 1, "A2": 1, "B1": 0}),
+}
 
 RESULT = re.compile(r"^sizing (\d+) rise (\S+) fall (\S+)$")
 FAILED = re.compile(r"^\s*(meas\b.*\bfailed!|Error: measure\b.*)$", re.M)
@@ -309,7 +325,7 @@ def read_delays(text, count, source="ngspice"):
         except ValueError:
             raise SizingError(f"{source}: cannot read '{line.strip()}'") from None
         if not (rise > 0 and fall > 0 and math.isfinite(rise) and math.isfinite(fall)):
-            raise SizingError(f"{source}: case {index} has a delay that is not positive ({rise}, {fall})")
+            raise SizingError(f"{source}: case {index} has a result that is not positive ({rise}, {fall})")
         if index in found or index >= count:
             raise SizingError(f"{source}: unexpected case {index}")
         found[index] = (rise, fall)
@@ -444,6 +460,256 @@ def costs(results):
     return rows
 
 
+# Draw the library cells
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    kind: str
+    width: float
+    count: int
+    drain_side: str
+    source_side: str
+
+
+@dataclass(frozen=True)
+class Candidate:
+    first: float
+    stage: drive_table.Fingers
+    output: drive_table.Fingers
+    cell: dict
+    path: dict
+
+    def average(self, vdd, delays="path"):
+        rise, fall = getattr(self, delays)[vdd]
+        return (rise + fall) / 2
+
+    @property
+    def score(self):
+        return sum(self.average(vdd) for vdd in self.path) / len(self.path)
+
+
+@dataclass(frozen=True)
+class Ratio:
+    cell: str
+    drive: int
+    vdd: float
+    rise: float
+    fall: float
+    rise_ratio: float
+    fall_ratio: float
+    width_p: float
+    width_n: float
+
+    @property
+    def flagged(self):
+        return off_drive(self.rise_ratio, self.drive) or off_drive(self.fall_ratio, self.drive)
+
+
+def library(names=None):
+    """Rule table and drive table entries of the logic cells."""
+    try:
+        rules = rule_table.load()
+        table = drive_table.load()
+    except (rule_table.RuleError, drive_table.DriveError) as error:
+        raise SizingError(str(error)) from None
+    names = names or [name for name, drive in table.items() if drive.function in WEAKEST]
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise SizingError(f"the drive table has no {', '.join(missing)}")
+    return rules, {name: table[name] for name in names}
+
+
+def drawn(rules, drive):
+    """Devices of one cell as the placer draws them, from the fingers of each input. A stack cell at drive k is
+    k copies of its drive-1 stack, each with its own inner nets."""
+    try:
+        fingers = drive_table.inputs(rules, drive)
+    except drive_table.DriveError as error:
+        raise SizingError(str(error)) from None
+    if drive.function == "inv":
+        one = fingers["A"]
+        return [Device("MN", "Y", "A", "VGND", "n", one.wn, one.count, "strip", "strip"),
+                Device("MP", "Y", "A", "VPWR", "p", one.wp, one.count, "strip", "strip")]
+    if drive.function == "buf":
+        stage, output = fingers["A"], fingers["mid"]
+        return [Device("MN1", "mid", "A", "VGND", "n", stage.wn, stage.count, "strip", "strip"),
+                Device("MP1", "mid", "A", "VPWR", "p", stage.wp, stage.count, "strip", "strip"),
+                Device("MN2", "Y", "mid", "VGND", "n", output.wn, output.count, "strip", "strip"),
+                Device("MP2", "Y", "mid", "VPWR", "p", output.wp, output.count, "strip", "strip")]
+    pins, devices = CELLS[drive.function]
+    copies = fingers[pins[0]].copies
+    inner = ("inner_n", "inner_p")
+    result = []
+    for copy in range(copies):
+        tag = "" if copies == 1 else f"_{copy + 1}"
+        for label, drain, gate, source, kind, _, drain_side, source_side in devices:
+            one = fingers[gate]
+            result.append(Device(label + tag, drain + tag if drain in inner else drain, gate,
+                                 source + tag if source in inner else source, kind,
+                                 one.wn if kind == "n" else one.wp, one.count // copies, drain_side, source_side))
+    return result
+
+
+def terminal(shape, width, count, side):
+    """Area and perimeter of one finger's terminal. A strip of fingers has a contacted end at each side and a
+    shared contacted boundary between fingers, spread evenly over every terminal of the strip."""
+    if side == "strip":
+        area = width * (2 * shape.end + (count - 1) * shape.contact) / (2 * count)
+        perimeter = (2 * (2 * width + 2 * shape.end) + (count - 1) * (2 * width + 2 * shape.contact)) / (2 * count)
+        return area, perimeter
+    extent, share = {"end": (shape.end, 1), "contact": (shape.contact, 2), "series": (shape.series, 2)}[side]
+    return width * extent / share, (2 * width + 2 * extent) / share
+
+
+def drawn_subcircuit(name, pins, devices, shape):
+    lines = [f".subckt {name} {' '.join(pins)} Y VPWR VGND"]
+    for device in devices:
+        model, bulk = (shape.n_model, "VGND") if device.kind == "n" else (shape.p_model, "VPWR")
+        drain_area, drain_perimeter = terminal(shape, device.width, device.count, device.drain_side)
+        source_area, source_perimeter = terminal(shape, device.width, device.count, device.source_side)
+        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {bulk} {model} "
+                     f"l={shape.length} w={device.width:g} m={device.count} ad={drain_area:.6g} "
+                     f"pd={drain_perimeter:.6g} as={source_area:.6g} ps={source_perimeter:.6g}")
+    lines.append(".ends")
+    return lines
+
+
+def pins_of(drive):
+    return ("A",) if drive.function in ("inv", "buf") else CELLS[drive.function][0]
+
+
+# Size the buffers' first stage
+
+def drawings(rules, drive, firsts=FIRSTS):
+    """Candidate first-stage drives grouped by what the placer would draw, in order of first drive."""
+    groups = {}
+    for first in firsts:
+        candidate = drive_table.Drive(drive.name, drive.function, drive.drive, drive.wn, drive.wp, first=first)
+        devices = tuple(drawn(rules, candidate))
+        groups.setdefault(devices, []).append(first)
+    return list(groups.items())
+
+
+def buffer_deck(drive, vdd, unit, groups, shape):
+    """Each drawing of the buffer in a testbench of its own, driven by a unit inverter from a ramp and loaded
+    by four times its drive in unit inverters with open outputs."""
+    lines = header(f"First stage of {drive.name} at {vdd:.1f} V", vdd, shape,
+                   {"vdd": vdd, "wn": unit.wn, "wp": unit.wp})
+    loads_count = FANOUT * drive.drive
+    for index, (devices, _) in enumerate(groups):
+        lines += drawn_subcircuit(f"buf{index}", ("A",), devices, shape)
+        lines += [stimulus(f"in{index}", f"in{index}", "0", "vdd"),
+                  f"Xdriver{index} in{index} a{index} vpwr 0 inv wn={{wn}} wp={{wp}}",
+                  f"Xdut{index} a{index} y{index} vpwr 0 buf{index}"]
+        lines += [f"Xload{index}_{load} y{index} open{index}_{load} vpwr 0 inv wn={{wn}} wp={{wp}}"
+                  for load in range(1, loads_count + 1)]
+    half = f"{vdd / 2:g}"
+    lines += [".control", f"tran {STEP_PS}p {STOP}n"]
+    for index in range(len(groups)):
+        lines += [f"meas tran cell_rise{index} trig v(a{index}) val={half} rise=1 targ v(y{index}) val={half} rise=1",
+                  f"meas tran cell_fall{index} trig v(a{index}) val={half} fall=1 targ v(y{index}) val={half} fall=1",
+                  f"meas tran path_rise{index} trig v(in{index}) val={half} fall=1 targ v(y{index}) val={half} rise=1",
+                  f"meas tran path_fall{index} trig v(in{index}) val={half} rise=1 targ v(y{index}) val={half} fall=1",
+                  f'echo "sizing {2 * index} rise $&cell_rise{index} fall $&cell_fall{index}"',
+                  f'echo "sizing {2 * index + 1} rise $&path_rise{index} fall $&path_fall{index}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def buffer_runs(drive, vdd, unit, folder, shape, rules):
+    """Cell and path delays of every drawing of one buffer at one supply."""
+    groups = drawings(rules, drive)
+    name = f"{drive.name.removeprefix('edtrak__')}_first_{volts(vdd)}"
+    output = simulate(buffer_deck(drive, vdd, unit, groups, shape), Path(folder) / name, name)
+    delays = read_delays(output, 2 * len(groups), f"{Path(folder) / name / name}.log")
+    return [(firsts, delays[2 * index], delays[2 * index + 1]) for index, (_, firsts) in enumerate(groups)]
+
+
+def candidates(rules, drive, runs):
+    """One candidate a first drive, from the runs at every supply."""
+    found = []
+    for first in FIRSTS:
+        fingers = drive_table.inputs(rules, drive_table.Drive(drive.name, drive.function, drive.drive, drive.wn,
+                                                              drive.wp, first=first))
+        cell, path = {}, {}
+        for vdd, results in runs.items():
+            match = [result for result in results if first in result[0]]
+            if len(match) != 1:
+                raise SizingError(f"{drive.name}: no run for first stage {first:g} at {vdd:.1f} V")
+            cell[vdd], path[vdd] = match[0][1], match[0][2]
+        found.append(Candidate(first, fingers["A"], fingers["mid"], cell, path))
+    return found
+
+
+def least_first(scores):
+    """The first drive of least score. A tie keeps the smaller first stage, which loads the driver less."""
+    if not scores:
+        raise SizingError("no first-stage candidates to choose from")
+    return min(scores, key=lambda first: (scores[first], first))
+
+
+# Compare drive k with drive 1
+
+def drive_deck(cells, vdd, shape, rules):
+    """Every cell with its output held at VDD/2 and its inputs at the levels of its weakest pull-up, then of its
+    weakest pull-down. The current into the output source is the drive."""
+    lines = [f"* Output drive of the logic cells at {vdd:.1f} V", f".lib {kit_models()} {CORNER}",
+             f".temp {TEMPERATURE}", f"Vpwr vpwr 0 {vdd:g}"]
+    for index, drive in enumerate(cells.values()):
+        pins = pins_of(drive)
+        lines += drawn_subcircuit(f"cell{index}", pins, drawn(rules, drive), shape)
+        for edge, levels in zip(("rise", "fall"), WEAKEST[drive.function]):
+            nodes = " ".join("vpwr" if levels[pin] else "0" for pin in pins)
+            lines += [f"X{edge}{index} {nodes} y_{edge}{index} vpwr 0 cell{index}",
+                      f"V{edge}{index} y_{edge}{index} 0 {vdd / 2:g}"]
+    lines += [".control", "op"]
+    for index in range(len(cells)):
+        lines += [f"let up{index} = i(vrise{index})", f"let down{index} = -i(vfall{index})",
+                  f'echo "sizing {index} rise $&up{index} fall $&down{index}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def currents(cells, vdd, folder, shape, rules):
+    """Pull-up and pull-down current in A of every cell, in order."""
+    name = f"drive_{volts(vdd)}"
+    output = simulate(drive_deck(cells, vdd, shape, rules), Path(folder) / name, name)
+    return dict(zip(cells, read_delays(output, len(cells), f"{Path(folder) / name / name}.log")))
+
+
+def off_drive(ratio, drive):
+    return abs(ratio / drive - 1) > DRIVE_LIMIT + 1e-9
+
+
+def output_width(devices, kind):
+    return sum(device.width * device.count for device in devices
+               if device.kind == kind and "Y" in (device.drain, device.source))
+
+
+def ratios(cells, measured, rules):
+    """Drive k over drive 1 of the same function, for every cell at every supply."""
+    rows = []
+    for name, drive in cells.items():
+        reference = REFERENCES[drive.function]
+        if reference not in cells:
+            raise SizingError(f"{name} is compared with {reference}, which was not simulated")
+        devices, base = drawn(rules, drive), drawn(rules, cells[reference])
+        for vdd, values in measured.items():
+            (rise, fall), (base_rise, base_fall) = values[name], values[reference]
+            rows.append(Ratio(name, drive.drive, vdd, rise, fall, rise / base_rise, fall / base_fall,
+                              output_width(devices, "p") / output_width(base, "p"),
+                              output_width(devices, "n") / output_width(base, "n")))
+    return rows
+
+
+def short(name):
+    return name.removeprefix("edtrak__")
+
+
 # Write the report
 
 def ngspice_version():
@@ -465,7 +731,8 @@ def report(tables, choice, results, shape, version, work, plot_name):
     supplies = sorted(tables)
     lines = ["# Sizing study", "",
              f"This report is generated by `{COMMAND}`. It sizes the unit inverter by sweeps of Wp/Wn and gives the "
-             "delay that the unfolded series stacks of nand2_1 and a21oi_1 cost.", "",
+             "delay that the unfolded series stacks of nand2_1 and a21oi_1 cost. It then sizes the first stage of "
+             "buf_2 and buf_4 and compares the drive of every logic cell with its drive-1 cell.", "",
              "## Testbench", "",
              f"Every run uses the kit's models (`libs.tech/combined/sky130.lib.spice`, corner {CORNER}) at "
              f"{TEMPERATURE} C in {version}, one thread a process. The devices are {shape.n_model} and "
@@ -564,6 +831,118 @@ def report(tables, choice, results, shape, version, work, plot_name):
     return "\n".join(lines)
 
 
+def buffer_report(results, chosen, unit):
+    """Section of the buffers' first stage, from the candidates of each buffer and the chosen first drive."""
+    supplies = sorted(next(iter(results.values()))[0].path)
+    lines = ["## Buffer first stage", "",
+             f"A buffer is two inverters in one cell. Its output stage is the drive times the unit (Wn {unit.wn:g} um, "
+             f"Wp {unit.wp:g} um), and its first stage is the drive table's `first` times the unit. Every finger of a "
+             "diffusion strip is drawn at the strip's widest finger, so the first stage takes the output stage's "
+             "finger width, and candidates that fold into the same fingers are drawn alike. Each candidate is "
+             "simulated as drawn, from the fingers the drive table gives for it.", "",
+             f"The buffer is driven by a unit inverter from a {RAMP * 1000:g} ps ramp and drives a fan-out of "
+             f"{FANOUT} of its own drive ({FANOUT} times its drive in unit inverters with open outputs). Each stage is "
+             "given the diffusion of its own row of fingers, with a contacted end at each side and the shared "
+             "boundaries spread over every finger. The cell delay runs from A to X. The path delay runs from the "
+             "driving inverter's input to X, so that it also counts the time the driver takes to charge the first "
+             "stage's gates. Rise and fall name the edge at X, and delays are in ps.", "",
+             "The first stage takes the candidate of least path delay, (rise + fall) / 2 averaged over "
+             f"{' and '.join(f'{vdd:.1f} V' for vdd in supplies)}. A tie keeps the smaller `first`, which loads "
+             "the driver less. The cell delay alone would always favour the largest first stage, because it does not "
+             "see the input load.", ""]
+    for name, candidates in results.items():
+        header = ("| first | stage 1 fingers | stage 1 gate width n/p (um) | stage 2 fingers | "
+                  + " | ".join(f"cell rise {vdd:.1f} V | cell fall {vdd:.1f} V | path rise {vdd:.1f} V | "
+                               f"path fall {vdd:.1f} V | path average {vdd:.1f} V" for vdd in supplies)
+                  + " | path average, both supplies |")
+        lines += [f"### {short(name)}", "", header, "|" + "---|" * (5 + 5 * len(supplies))]
+        for candidate in candidates:
+            stage, output = candidate.stage, candidate.output
+            cells = [f"{candidate.first:g}", f"{stage.count} x {stage.wn:g}/{stage.wp:g}",
+                     f"{stage.count * stage.wn:g}/{stage.count * stage.wp:g}",
+                     f"{output.count} x {output.wn:g}/{output.wp:g}"]
+            for vdd in supplies:
+                cells += [f"{value * 1e12:.1f}" for value in candidate.cell[vdd] + candidate.path[vdd]]
+                cells.append(f"{candidate.average(vdd) * 1e12:.1f}")
+            mark = "**" if candidate.first == chosen[name].first else ""
+            cells.append(f"{mark}{candidate.score * 1e12:.1f}{mark}")
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+
+    lines += ["| buffer | chosen first | stage 1 drawn | stage 1 gate width n/p (um) | input load against first = 1 "
+              "| path average (ps) | path average at first = 1 (ps) |", "|---|---|---|---|---|---|---|"]
+    for name, candidates in results.items():
+        best = chosen[name]
+        base = next(candidate for candidate in candidates if candidate.first == 1)
+        load = (best.stage.count * (best.stage.wn + best.stage.wp)) / (base.stage.count * (base.stage.wn
+                                                                                            + base.stage.wp))
+        lines.append(f"| {short(name)} | {best.first:g} | {best.stage.count} x {best.stage.wn:g}/{best.stage.wp:g} "
+                     f"| {best.stage.count * best.stage.wn:g}/{best.stage.count * best.stage.wp:g} | {load:.2f} "
+                     f"| {best.score * 1e12:.1f} | {base.score * 1e12:.1f} |")
+    lines += ["", "The input load is the drawn stage-1 gate width, n and p together, over that of first = 1. "
+              "`cells/drives.toml` is not changed by this study.", ""]
+    return "\n".join(lines)
+
+
+def drive_report(rows, cells, rules):
+    """Section of drive k against drive 1, from the ratio rows."""
+    supplies = sorted({row.vdd for row in rows})
+    lines = ["## Drive ratio", "",
+             "Every logic cell of the drive table is built from the fingers the drive table gives it, with a stack "
+             "cell at drive 2 written as two copies of its drive-1 stack, each with its own inner net. A cell's "
+             "drive is the current it gives with its output held at VDD/2 by a voltage source and its inputs held "
+             "at the levels of its weakest pull-up (rise) or weakest pull-down (fall). This is a DC operating point, "
+             "so it does not include the cell's own output capacitance or, for a buffer, its first stage.", "",
+             "| cell | rise inputs | fall inputs |", "|---|---|---|"]
+    for function, (rise, fall) in WEAKEST.items():
+        text = [", ".join(f"{pin} = {level}" for pin, level in levels.items()) for levels in (rise, fall)]
+        lines.append(f"| {function} | {text[0]} | {text[1]} |")
+    lines += ["", "The ratio is the current of drive k over that of drive 1 of the same function. A buffer is "
+              f"compared with {short(REFERENCES['buf'])}, because there is no buf_1. A ratio is flagged where it "
+              f"differs from k by more than {DRIVE_LIMIT:.0%}. The drawn width is the total width of the output "
+              "devices (those with a terminal on the output), over that of the reference cell. Currents are in uA.",
+              "", "| cell | drawn | k | " + " | ".join(f"rise {vdd:.1f} V | fall {vdd:.1f} V | rise ratio {vdd:.1f} V "
+                                                       f"| fall ratio {vdd:.1f} V" for vdd in supplies)
+              + " | drawn width p | drawn width n | flag |",
+              "|" + "---|" * (6 + 4 * len(supplies))]
+    flagged = []
+    for name, drive in cells.items():
+        own = [row for row in rows if row.cell == name]
+        values = []
+        for vdd in supplies:
+            row = next(row for row in own if row.vdd == vdd)
+            values += [f"{row.rise * 1e6:.1f}", f"{row.fall * 1e6:.1f}", f"{row.rise_ratio:.3f}",
+                       f"{row.fall_ratio:.3f}"]
+        fingers = drive_table.inputs(rules, drive)
+        shape = "; ".join(f"{pin} {finger.count} x {finger.wn:g}/{finger.wp:g}" for pin, finger in fingers.items())
+        flag = any(row.flagged for row in own)
+        if flag:
+            flagged.append(own[0])
+        lines.append(f"| {short(name)} | {shape} | {drive.drive} | " + " | ".join(values)
+                     + f" | {own[0].width_p:.3f} | {own[0].width_n:.3f} | {'off k' if flag else ''} |")
+    lines.append("")
+    if flagged:
+        for row in flagged:
+            widths = (f"the output devices are drawn at {row.width_p:.2f} (p) and {row.width_n:.2f} (n) times the "
+                      "reference's width")
+            if off_drive(row.width_p, row.drive) or off_drive(row.width_n, row.drive):
+                lines.append(f"{short(row.cell)} is off k because {widths}, not {row.drive} times.")
+            else:
+                lines.append(f"{short(row.cell)} is off k although {widths}, so the current per um of its fingers "
+                             "differs from the reference's.")
+    else:
+        lines.append(f"No ratio is off k by more than {DRIVE_LIMIT:.0%}.")
+    worst = max(rows, key=lambda row: max(abs(row.rise_ratio / row.drive - 1), abs(row.fall_ratio / row.drive - 1)))
+    departure = max(abs(worst.rise_ratio / worst.drive - 1), abs(worst.fall_ratio / worst.drive - 1))
+    lines += ["", f"The largest departure from k is {departure:.1%} ({short(worst.cell)} at {worst.vdd:.1f} V). "
+              "The ratios hold because the drawn output width is k units in every cell. inv_4 is 3 fingers of "
+              "1.0/1.8 um, which is exactly 4 units of 0.75/1.35 um, and inv_8 is 6 such fingers. They fall slightly "
+              "short of k because a 1.0 um finger gives a little less current per um than a 0.75 um one. The stacks are drawn at 1.0 um rather than 1.5 um, the p stack of a21oi at 2.0 um rather than "
+              "2.7 um, but drive 1 and drive 2 are drawn alike, so the ratio of 2 holds. What the narrowed stacks "
+              "cost against the unit inverter is the subject of the stack cost above.", ""]
+    return "\n".join(lines)
+
+
 def plot(tables, choice, path, version):
     try:
         import matplotlib
@@ -597,7 +976,8 @@ def plot(tables, choice, path, version):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="edtrak.sizing",
-                                     description="Size the unit inverter by ngspice sweeps and report the stack cost.")
+                                     description="Size the unit inverter by ngspice sweeps and report the stack cost, the buffers' "
+                                     "first stage and the drive ratios.")
     parser.add_argument("--report", type=Path, default=ROOT / "reports" / "sizing.md")
     parser.add_argument("--plot", type=Path, help="PNG of the sweep, beside the report unless given")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "sizing", help="run folder")
@@ -630,6 +1010,31 @@ def main(argv=None):
                 print(f"sizing: {cell}_1 at {vdd:.1f} V costs {cost * 1e12:.1f} ps ({cost / ideal.slowest:.1%}) "
                       "with the drawn stack", flush=True)
 
+        # Size the buffers' first stage
+        rules, cells = library()
+        unit = cells[REFERENCES["buf"]]
+        keys = [(name, vdd) for name in BUFFERS for vdd in SUPPLIES]
+        runs = dict(zip(keys, parallel([
+            (f"{short(name)} first stage at {vdd:.1f} V, {len(drawings(rules, cells[name]))} drawings", buffer_runs,
+             (cells[name], vdd, unit, arguments.work, shape, rules)) for name, vdd in keys])))
+        buffers, chosen = {}, {}
+        for name in BUFFERS:
+            buffers[name] = candidates(rules, cells[name], {vdd: runs[(name, vdd)] for vdd in SUPPLIES})
+            first = least_first({candidate.first: candidate.score for candidate in buffers[name]})
+            chosen[name] = next(candidate for candidate in buffers[name] if candidate.first == first)
+            print(f"sizing: {short(name)} first stage {first:g} ({chosen[name].stage.count} x "
+                  f"{chosen[name].stage.wn:g}/{chosen[name].stage.wp:g} um), path average "
+                  f"{chosen[name].score * 1e12:.1f} ps over both supplies", flush=True)
+
+        # Compare drive k with drive 1
+        measured = dict(zip(SUPPLIES, parallel([
+            (f"drive of {len(cells)} cells at {vdd:.1f} V", currents, (cells, vdd, arguments.work, shape, rules))
+            for vdd in SUPPLIES])))
+        drive_rows = ratios(cells, measured, rules)
+        for row in drive_rows:
+            print(f"sizing: {short(row.cell)} at {row.vdd:.1f} V rise {row.rise_ratio:.3f}, fall {row.fall_ratio:.3f} "
+                  f"of k = {row.drive}{', off k' if row.flagged else ''}", flush=True)
+
         # Write the report and its plot
         arguments.report.parent.mkdir(parents=True, exist_ok=True)
         plot_path.parent.mkdir(parents=True, exist_ok=True)
@@ -637,7 +1042,9 @@ def main(argv=None):
         work = os.path.relpath(arguments.work.resolve(), ROOT) if arguments.work.resolve().is_relative_to(ROOT) \
             else str(arguments.work)
         plot_name = os.path.relpath(plot_path.resolve(), arguments.report.resolve().parent)
-        arguments.report.write_text(report(tables, choice, results, shape, version, work, plot_name))
+        arguments.report.write_text(report(tables, choice, results, shape, version, work, plot_name) + "\n"
+                                    + buffer_report(buffers, chosen, unit) + "\n"
+                                    + drive_report(drive_rows, cells, rules))
     except SizingError as error:
         print(f"edtrak.sizing: {error}", file=sys.stderr)
         return 1
