@@ -237,3 +237,185 @@ def test_delay_against_a_hand_written_deck(tmp_path):
     print(f"report rise {report_rise} ps, fall {report_fall} ps")
     assert report_rise == pytest.approx(rise * 1e12, rel=0.02)
     assert report_fall == pytest.approx(fall * 1e12, rel=0.02)
+
+
+# Buffer first stage
+
+@pytest.mark.parametrize("scores, least", [
+    ({1: 3.2e-10, 2: 2.9e-10}, 2),
+    ({2: 2.9e-10, 1: 3.2e-10}, 2),
+    ({1: 2.9e-10, 2: 3.2e-10}, 1),
+    ({2: 3.2e-10, 1: 2.9e-10}, 1),
+])
+def test_least_first_is_picked_in_either_order(scores, least):
+    print(f"least of {scores}")
+    assert sizing.least_first(scores) == least
+
+
+def test_tied_first_stages_keep_the_smaller():
+    assert sizing.least_first({1: 3.5e-10, 1.5: 3.4e-10, 2: 3.4e-10, 3: 3.6e-10}) == 1.5
+    assert sizing.least_first({3: 3.6e-10, 2: 3.4e-10, 1.5: 3.4e-10, 1: 3.5e-10}) == 1.5
+
+
+def test_no_first_stage_is_an_error():
+    with pytest.raises(SizingError, match="no first-stage candidates"):
+        sizing.least_first({})
+
+
+def test_buffer_drawings_follow_the_strip():
+    rules, cells = sizing.library(["edtrak__buf_2", "edtrak__buf_4"])
+    groups = sizing.drawings(rules, cells["edtrak__buf_4"])
+    print([firsts for _, firsts in groups])
+    assert [firsts for _, firsts in groups] == [[1], [1.5, 2, 2.5], [3, 4]]
+
+    # buf_4 at first = 1 is one finger of 1.0/1.8 ahead of three
+    devices = {device.name: device for device in groups[0][0]}
+    assert (devices["MN1"].count, devices["MN1"].width, devices["MP1"].width) == (1, 1.0, 1.8)
+    assert (devices["MN2"].count, devices["MN2"].width, devices["MP2"].width) == (3, 1.0, 1.8)
+    assert (devices["MN1"].drain, devices["MN2"].gate, devices["MN2"].drain) == ("mid", "mid", "Y")
+    devices = {device.name: device for device in sizing.drawn(rules, cells["edtrak__buf_2"])}
+    assert (devices["MN1"].count, devices["MN1"].width, devices["MP1"].width) == (1, 0.75, 1.35)
+    assert devices["MN2"].count == 2
+
+
+def test_stack_copies_have_their_own_inner_nets():
+    rules, cells = sizing.library(["edtrak__nand2_2", "edtrak__a21oi_2"])
+    devices = sizing.drawn(rules, cells["edtrak__nand2_2"])
+    print([(device.name, device.drain, device.source) for device in devices])
+    assert len(devices) == 8
+    inner = {(device.name, device.source) for device in devices if device.name.startswith("MNA")}
+    assert inner == {("MNA_1", "inner_n_1"), ("MNA_2", "inner_n_2")}
+    assert all(device.count == 1 and device.width == (1.0 if device.kind == "n" else 1.35) for device in devices)
+    devices = sizing.drawn(rules, cells["edtrak__a21oi_2"])
+    assert len(devices) == 12
+    assert {device.drain for device in devices if device.name.startswith("MPA1")} == {"inner_p_1", "inner_p_2"}
+
+
+def test_strip_of_one_finger_is_a_cell_end():
+    shape = sizing.geometry()
+    assert sizing.terminal(shape, 0.75, 1, "strip") == pytest.approx((0.23625, 2.13))
+
+    # Three fingers of 1.0: two ends of 0.315 and two shared boundaries of 0.34 over six terminals
+    area, perimeter = sizing.terminal(shape, 1.0, 3, "strip")
+    assert area == pytest.approx((2 * 0.315 + 2 * 0.34) / 6)
+    assert perimeter == pytest.approx((2 * 2.63 + 2 * 2.68) / 6)
+
+
+def garbled(text):
+    def run(deck, folder, name):
+        return text
+    return run
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", r"no result for cases \[0, 1, 2, 3, 4, 5\]"),
+    ("sizing 0 rise 2.4E-10 fall\n", "cannot read"),
+    ("Error: measure  path_fall0  trig(TRIG) : out of interval\n", "measure failed"),
+])
+def test_garbled_buffer_run_is_an_error(monkeypatch, text, message):
+    monkeypatch.setattr(sizing, "simulate", garbled(text))
+    monkeypatch.setattr(sizing, "kit_models", lambda: "/models.lib")
+    rules, cells = sizing.library(["edtrak__inv_1", "edtrak__buf_4"])
+    with pytest.raises(SizingError, match=message):
+        sizing.buffer_runs(cells["edtrak__buf_4"], 3.3, cells["edtrak__inv_1"], "/nonexistent", sizing.geometry(),
+                           rules)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", r"no result for cases \[0, 1\]"),
+    ("sizing 0 rise 1.8E-4 fall 2.4E-4\nsizing 1 rise 3.6E-4 fall -4.8E-4\n", "not positive"),
+    ("sizing 0 rise 1.8E-4 fall 2.4E-4\nsizing 1 rise 3.6E-4 fall 4.8E-4 uA\n", "cannot read"),
+])
+def test_garbled_drive_run_is_an_error(monkeypatch, text, message):
+    monkeypatch.setattr(sizing, "simulate", garbled(text))
+    monkeypatch.setattr(sizing, "kit_models", lambda: "/models.lib")
+    rules, cells = sizing.library(["edtrak__inv_1", "edtrak__inv_2"])
+    with pytest.raises(SizingError, match=message):
+        sizing.currents(cells, 3.3, "/nonexistent", sizing.geometry(), rules)
+
+
+# Drive ratio
+
+@pytest.mark.parametrize("ratio, drive, flagged", [
+    (2 * 1.101, 2, True), (2 * 1.099, 2, False), (4 * 0.899, 4, True), (4 * 0.901, 4, False), (1.0, 1, False),
+])
+def test_drive_ratio_flag_limit(ratio, drive, flagged):
+    assert sizing.off_drive(ratio, drive) == flagged
+
+
+def test_ratio_without_its_reference_is_an_error():
+    rules, cells = sizing.library(["edtrak__buf_2"])
+    with pytest.raises(SizingError, match="inv_1, which was not simulated"):
+        sizing.ratios(cells, {3.3: {"edtrak__buf_2": (1e-4, 1e-4)}}, rules)
+
+
+# One n and one p device of the unit, each at VDD/2 with its gate fully on, written by hand
+DEVICES = """* Hand-written unit device currents at 3.3 V
+.lib {models} tt
+.temp 25
+Vgate gate 0 3.3
+Vhalf half 0 1.65
+Vsupply vdd 0 3.3
+Xn half gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.75
+Xp half 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1.35
+.control
+op
+let n_current = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[id]
+let p_current = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[id]
+echo "hand n $&n_current p $&p_current"
+.endc
+.end
+"""
+
+
+def hand_currents(folder):
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "devices.sp").write_text(DEVICES.format(models=sizing.kit_models()))
+    done = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = re.findall(r"^hand n (\S+) p (\S+)$", done.stdout, re.M)
+    assert len(found) == 1, f"device currents not printed:\n{done.stdout}"
+    return float(found[0][0]), float(found[0][1])
+
+
+def reported_ratio(path, cell, vdd=3.3):
+    """Rise and fall ratio of one row of the sizing report's drive table."""
+    lines = path.read_text().splitlines()
+    header = next((line for line in lines if line.startswith("| cell | drawn | k |")), None)
+    assert header, f"{path} has no drive ratio table"
+    columns = [cell.strip() for cell in header.strip("|").split("|")]
+    row = next((line for line in lines if line.startswith(f"| {cell} |")), None)
+    assert row, f"{path} has no drive row for {cell}"
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    return (float(cells[columns.index(f"rise ratio {vdd:.1f} V")]),
+            float(cells[columns.index(f"fall ratio {vdd:.1f} V")]))
+
+
+def test_drive_against_hand_written_devices(tmp_path):
+    shape = sizing.geometry()
+    rules, cells = sizing.library(["edtrak__inv_1", "edtrak__inv_2"])
+    print("running the study's drive deck and a hand-written device deck at tt, 3.3 V")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        study = pool.submit(sizing.currents, cells, 3.3, tmp_path / "study", shape, rules)
+        hand = pool.submit(hand_currents, tmp_path / "hand")
+        measured, (n_current, p_current) = study.result(), hand.result()
+    rise, fall = measured["edtrak__inv_1"]
+    print(f"study inv_1 rise {rise * 1e6:.1f} uA, fall {fall * 1e6:.1f} uA; "
+          f"hand p {p_current * 1e6:.1f} uA, n {n_current * 1e6:.1f} uA")
+
+    # The unit's n and p currents differ by more than the tolerance, so a swapped edge would fail
+    assert abs(n_current / p_current - 1) > 0.1
+    assert rise == pytest.approx(p_current, rel=0.01)
+    assert fall == pytest.approx(n_current, rel=0.01)
+    (row,) = [row for row in sizing.ratios(cells, {3.3: measured}, rules) if row.cell == "edtrak__inv_2"]
+    print(f"inv_2 over inv_1: rise {row.rise_ratio:.3f}, fall {row.fall_ratio:.3f}")
+    assert row.rise_ratio == pytest.approx(2, rel=0.02)
+    assert row.fall_ratio == pytest.approx(2, rel=0.02)
+
+    # The committed report must hold the same ratio
+    report_rise, report_fall = reported_ratio(ROOT / "reports" / "sizing.md", "inv_2")
+    print(f"report inv_2 rise ratio {report_rise}, fall ratio {report_fall}")
+    assert report_rise == pytest.approx(2, rel=0.02)
+    assert report_fall == pytest.approx(2, rel=0.02)
