@@ -645,6 +645,20 @@ def candidates(rules, drive, runs):
     return found
 
 
+def own_output(rules, drive):
+    """The output stage as an inverter of the buffer's drive would draw it."""
+    one = drive_table.Drive(drive.name, "inv", drive.drive, drive.wn, drive.wp)
+    return drive_table.inputs(rules, one)["A"]
+
+
+def eligible(rules, drive, found):
+    """Candidates that keep the output stage of the buffer's own drive. A wider first stage can raise the strip's
+    finger width and with it the output stage, which changes the drive and is therefore not a choice of first
+    stage."""
+    output = own_output(rules, drive)
+    return [candidate for candidate in found if candidate.output == output]
+
+
 def least_first(scores):
     """The first drive of least score. A tie keeps the smaller first stage, which loads the driver less."""
     if not scores:
@@ -831,7 +845,7 @@ def report(tables, choice, results, shape, version, work, plot_name):
     return "\n".join(lines)
 
 
-def buffer_report(results, chosen, unit):
+def buffer_report(results, chosen, unit, rules, cells):
     """Section of the buffers' first stage, from the candidates of each buffer and the chosen first drive."""
     supplies = sorted(next(iter(results.values()))[0].path)
     lines = ["## Buffer first stage", "",
@@ -848,8 +862,10 @@ def buffer_report(results, chosen, unit):
              "stage's gates. Rise and fall name the edge at X, and delays are in ps.", "",
              "The first stage takes the candidate of least path delay, (rise + fall) / 2 averaged over "
              f"{' and '.join(f'{vdd:.1f} V' for vdd in supplies)}. A tie keeps the smaller `first`, which loads "
-             "the driver less. The cell delay alone would always favour the largest first stage, because it does not "
-             "see the input load.", ""]
+             "the driver less. The cell delay alone would favour a larger first stage, because it does not "
+             "see the input load. A candidate whose strip raises the output stage's fingers past those of an "
+             "inverter of the buffer's drive changes the drive, so it is listed but not chosen (marked "
+             "not eligible).", ""]
     for name, candidates in results.items():
         header = ("| first | stage 1 fingers | stage 1 gate width n/p (um) | stage 2 fingers | "
                   + " | ".join(f"cell rise {vdd:.1f} V | cell fall {vdd:.1f} V | path rise {vdd:.1f} V | "
@@ -858,15 +874,16 @@ def buffer_report(results, chosen, unit):
         lines += [f"### {short(name)}", "", header, "|" + "---|" * (5 + 5 * len(supplies))]
         for candidate in candidates:
             stage, output = candidate.stage, candidate.output
-            cells = [f"{candidate.first:g}", f"{stage.count} x {stage.wn:g}/{stage.wp:g}",
-                     f"{stage.count * stage.wn:g}/{stage.count * stage.wp:g}",
-                     f"{output.count} x {output.wn:g}/{output.wp:g}"]
+            row = [f"{candidate.first:g}", f"{stage.count} x {stage.wn:g}/{stage.wp:g}",
+                   f"{stage.count * stage.wn:g}/{stage.count * stage.wp:g}",
+                   f"{output.count} x {output.wn:g}/{output.wp:g}"]
             for vdd in supplies:
-                cells += [f"{value * 1e12:.1f}" for value in candidate.cell[vdd] + candidate.path[vdd]]
-                cells.append(f"{candidate.average(vdd) * 1e12:.1f}")
+                row += [f"{value * 1e12:.1f}" for value in candidate.cell[vdd] + candidate.path[vdd]]
+                row.append(f"{candidate.average(vdd) * 1e12:.1f}")
             mark = "**" if candidate.first == chosen[name].first else ""
-            cells.append(f"{mark}{candidate.score * 1e12:.1f}{mark}")
-            lines.append("| " + " | ".join(cells) + " |")
+            allowed = "" if candidate in eligible(rules, cells[name], candidates) else " (not eligible)"
+            row.append(f"{mark}{candidate.score * 1e12:.1f}{mark}{allowed}")
+            lines.append("| " + " | ".join(row) + " |")
         lines.append("")
 
     lines += ["| buffer | chosen first | stage 1 drawn | stage 1 gate width n/p (um) | input load against first = 1 "
@@ -936,8 +953,9 @@ def drive_report(rows, cells, rules):
     departure = max(abs(worst.rise_ratio / worst.drive - 1), abs(worst.fall_ratio / worst.drive - 1))
     lines += ["", f"The largest departure from k is {departure:.1%} ({short(worst.cell)} at {worst.vdd:.1f} V). "
               "The ratios hold because the drawn output width is k units in every cell. inv_4 is 3 fingers of "
-              "1.0/1.8 um, which is exactly 4 units of 0.75/1.35 um, and inv_8 is 6 such fingers. They fall slightly "
-              "short of k because a 1.0 um finger gives a little less current per um than a 0.75 um one. The stacks are drawn at 1.0 um rather than 1.5 um, the p stack of a21oi at 2.0 um rather than "
+              "1.0/1.8 um, which is exactly 4 units of 0.75/1.35 um, and inv_8 is 6 such fingers. Their small "
+              "departure comes from a 1.0 um finger giving a slightly different current per um from a 0.75 um one. "
+              "The stacks are drawn at 1.0 um rather than 1.5 um, the p stack of a21oi at 2.0 um rather than "
               "2.7 um, but drive 1 and drive 2 are drawn alike, so the ratio of 2 holds. What the narrowed stacks "
               "cost against the unit inverter is the subject of the stack cost above.", ""]
     return "\n".join(lines)
@@ -1020,7 +1038,8 @@ def main(argv=None):
         buffers, chosen = {}, {}
         for name in BUFFERS:
             buffers[name] = candidates(rules, cells[name], {vdd: runs[(name, vdd)] for vdd in SUPPLIES})
-            first = least_first({candidate.first: candidate.score for candidate in buffers[name]})
+            first = least_first({candidate.first: candidate.score
+                                 for candidate in eligible(rules, cells[name], buffers[name])})
             chosen[name] = next(candidate for candidate in buffers[name] if candidate.first == first)
             print(f"sizing: {short(name)} first stage {first:g} ({chosen[name].stage.count} x "
                   f"{chosen[name].stage.wn:g}/{chosen[name].stage.wp:g} um), path average "
@@ -1043,7 +1062,7 @@ def main(argv=None):
             else str(arguments.work)
         plot_name = os.path.relpath(plot_path.resolve(), arguments.report.resolve().parent)
         arguments.report.write_text(report(tables, choice, results, shape, version, work, plot_name) + "\n"
-                                    + buffer_report(buffers, chosen, unit) + "\n"
+                                    + buffer_report(buffers, chosen, unit, rules, cells) + "\n"
                                     + drive_report(drive_rows, cells, rules))
     except SizingError as error:
         print(f"edtrak.sizing: {error}", file=sys.stderr)

@@ -419,3 +419,14 @@ def test_drive_against_hand_written_devices(tmp_path):
     print(f"report inv_2 rise ratio {report_rise}, fall ratio {report_fall}")
     assert report_rise == pytest.approx(2, rel=0.02)
     assert report_fall == pytest.approx(2, rel=0.02)
+
+
+def test_first_stage_that_widens_the_output_is_not_eligible():
+    rules, cells = sizing.library(["edtrak__buf_2"])
+    drive = cells["edtrak__buf_2"]
+    timing = {3.3: (3e-10, 3e-10)}
+    found = sizing.candidates(rules, drive, {3.3: [(list(sizing.FIRSTS), (2e-10, 2e-10), (3e-10, 3e-10))]})
+    kept = [candidate.first for candidate in sizing.eligible(rules, drive, found)]
+    print(f"eligible first stages of buf_2: {kept}")
+    assert kept == [1, 1.5, 2, 3]
+    assert found[0].path == timing
