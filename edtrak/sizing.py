@@ -994,8 +994,8 @@ def plot(tables, choice, path, version):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="edtrak.sizing",
-                                     description="Size the unit inverter by ngspice sweeps and report the stack cost, the buffers' "
-                                     "first stage and the drive ratios.")
+                                     description="Size the unit inverter by ngspice sweeps and report the stack "
+                                     "cost, the buffers' first stage and the drive ratios.")
     parser.add_argument("--report", type=Path, default=ROOT / "reports" / "sizing.md")
     parser.add_argument("--plot", type=Path, help="PNG of the sweep, beside the report unless given")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "sizing", help="run folder")
