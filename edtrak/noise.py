@@ -11,12 +11,21 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise
+from . import drives
 from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m edtrak.noise --report reports/noise_margins.md"
 BENCH = ROOT / "benches" / "vtc.sp"
+CONFIG = Path("signoff/central.toml")
 CELLS = ("edtrak__inv_1", "edtrak__inv_4", "edtrak__a21oi_1")
+LIBRARY_BENCH = ROOT / "benches" / "vtc_library.sp"
+LIBRARY = ("edtrak__inv_1", "edtrak__inv_2", "edtrak__inv_4", "edtrak__inv_8", "edtrak__buf_2", "edtrak__buf_4",
+           "edtrak__nand2_1", "edtrak__nand2_2", "edtrak__a21oi_1", "edtrak__a21oi_2")
+
+# Logic functions, with the buffer and nand2 that the characteriser does not model yet
+FUNCTIONS = {**characterise.FUNCTIONS, "buf": {"X": "A"}, "nand2": {"Y": "!(A&B)"}}
+COUNTS = {2: "two", 3: "three", 4: "four"}
 
 # Operating points of the cross-check, either side of each reported point, spaced by a share of VDD
 CHECK_STEP = 0.001
@@ -37,6 +46,7 @@ class Sweep:
     output: str
     side: tuple
     name: str
+    inverting: bool = True
 
     @property
     def side_text(self):
@@ -68,20 +78,49 @@ class Margins:
         return max(abs(self.check_vil - self.vil), abs(self.check_vih - self.vih)) / self.vdd
 
 
+def cells_of(names, views=(ROOT / "build" / "views",)):
+    """The logic cells, with their ports from the CDL in the first folder of views that holds it."""
+    try:
+        table = drives.load(ROOT / "cells" / "drives.toml")
+    except drives.DriveError as error:
+        raise NoiseError(str(error)) from None
+    found = []
+    for name in names:
+        if name not in table:
+            raise NoiseError(f"{name} is not in the drive table")
+        function = table[name].function
+        if function not in FUNCTIONS:
+            raise NoiseError(f"{name}: {function} has no logic function")
+        paths = [Path(folder) / "cdl" / f"{name}.cdl" for folder in views]
+        path = next((path for path in paths if path.is_file()), None)
+        if path is None:
+            raise NoiseError(f"{name}: no CDL in {', '.join(str(folder) for folder in views)}")
+        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", path.read_text(), re.M | re.I)
+        if not match:
+            raise NoiseError(f"{path} has no .subckt {name}")
+        cell = characterise.Cell(name, function, table[name].drive, 0.0, match.group(1).split(), FUNCTIONS[function])
+        missing = [port for port in cell.outputs if port not in cell.ports]
+        if missing or not cell.inputs:
+            raise NoiseError(f"{name}: ports {' '.join(cell.ports)} hold no input or lack {' '.join(missing)}")
+        found.append(cell)
+    return found
+
+
 def sweeps_of(cells):
     """Every input of every cell in each of its sensitising side states, named as the bench names them."""
     found = []
     for cell in cells:
         short = cell.name.removeprefix("edtrak__")
         for arc in characterise.arcs_of(cell):
-            if arc.sense != "negative_unate":
-                raise NoiseError(f"{cell.name}: {arc.pin} to {arc.output} is {arc.sense}, and only inverting "
-                                 "inputs have unity-gain points at a slope of -1")
+            if arc.sense not in ("negative_unate", "positive_unate"):
+                raise NoiseError(f"{cell.name}: {arc.pin} to {arc.output} is {arc.sense}, and only a unate "
+                                 "input has one transfer curve a side state")
             for side in arc.states:
                 name = f"{short}_{arc.pin}"
                 if arc.when:
                     name += "_" + "".join(str(level) for level in side.values())
-                found.append(Sweep(cell.name, arc.pin, arc.output, tuple(side.items()), name.lower()))
+                found.append(Sweep(cell.name, arc.pin, arc.output, tuple(side.items()), name.lower(),
+                                   arc.sense == "negative_unate"))
     return found
 
 
@@ -102,12 +141,16 @@ def slopes(inputs, outputs):
     return found
 
 
-def unity_point(inputs, outputs, edge):
-    """The input where the slope first falls through -1 (edge "fall", VIL) or last rises through it ("rise", VIH)."""
-    points = slopes(inputs, outputs)
+def unity_point(inputs, outputs, edge, inverting=True):
+    """The input where the slope first falls through -1 (edge "fall", VIL) or last rises through it ("rise", VIH).
+    A non-inverting curve is read at +1 instead, first rising through it for VIL and last falling for VIH."""
+    # Turn the slopes of a non-inverting curve over, so that both senses are read at -1
+    sign = 1 if inverting else -1
+    target = "-1" if inverting else "+1"
+    points = [(place, sign * slope) for place, slope in slopes(inputs, outputs)]
     place, steepest = min(points, key=lambda point: point[1])
     if steepest > -1:
-        raise NoiseError(f"the slope never reaches -1 (steepest {steepest:.4g} at {place:.4g} V), "
+        raise NoiseError(f"the slope never reaches {target} (steepest {sign * steepest:.4g} at {place:.4g} V), "
                          "so the curve has no unity-gain point")
     found = []
     for (x0, g0), (x1, g1) in zip(points, points[1:]):
@@ -117,14 +160,14 @@ def unity_point(inputs, outputs, edge):
             found.append(x0 + (-1 - g0) * (x1 - x0) / (g1 - g0))
     if not found:
         side = "starts" if edge == "fall" else "ends"
-        raise NoiseError(f"the curve {side} steeper than -1, so its {'VIL' if edge == 'fall' else 'VIH'} "
+        raise NoiseError(f"the curve {side} steeper than {target}, so its {'VIL' if edge == 'fall' else 'VIH'} "
                          f"lies outside {inputs[0]:.4g} to {inputs[-1]:.4g} V")
     return found[0] if edge == "fall" else found[-1]
 
 
-def unity_gain(inputs, outputs):
-    """VIL and VIH of a falling transfer curve."""
-    return unity_point(inputs, outputs, "fall"), unity_point(inputs, outputs, "rise")
+def unity_gain(inputs, outputs, inverting=True):
+    """VIL and VIH of a falling transfer curve, or of a rising one where inverting is false."""
+    return unity_point(inputs, outputs, "fall", inverting), unity_point(inputs, outputs, "rise", inverting)
 
 
 def least(rows, kind):
@@ -199,6 +242,12 @@ def bench_margins(text, sweeps, vdd):
         raise NoiseError(f"the bench sweeps {', '.join(extra)}, which no arc of the cells names")
     rows = [Margins(sweep, vdd, *(figure(found, f"{kind}_{sweep.name}") for kind in ("vil", "vih", "vol", "voh")))
             for sweep in sweeps]
+
+    # Refuse output levels the wrong way round, which a deck gives when it takes a curve in the wrong sense
+    for row in rows:
+        if not row.voh > row.vol:
+            raise NoiseError(f"the bench gives {row.sweep.name} VOH {row.voh:.4g} V and VOL {row.vol:.4g} V, the wrong "
+                             f"way round for {'an inverting' if row.sweep.inverting else 'a non-inverting'} input")
 
     # Hold the least that the bench prints to the least of its rows
     for kind in ("nml", "nmh"):
@@ -287,7 +336,7 @@ def cross_check(text, rows):
         for kind, edge in (("vil", "fall"), ("vih", "rise")):
             inputs, outputs = curves[(row.sweep.name, kind)]
             try:
-                value = unity_point(inputs, outputs, edge)
+                value = unity_point(inputs, outputs, edge, row.sweep.inverting)
             except NoiseError as error:
                 raise NoiseError(f"{row.sweep.name} around {kind.upper()}: {error}") from None
             setattr(row, f"check_{kind}", value)
@@ -311,11 +360,11 @@ def measure(corner, cells, netlists, folder, bench=BENCH):
     return cross_check(output, rows)
 
 
-def corner_job(corner, cells, netlists, folder):
+def corner_job(corner, cells, netlists, folder, bench=BENCH):
     """One worker's corner; returns the rows or the error's text."""
     start = time.monotonic()
     try:
-        rows = measure(corner, cells, netlists, folder)
+        rows = measure(corner, cells, netlists, folder, bench)
     except NoiseError as error:
         return corner, None, str(error), time.monotonic() - start
     return corner, rows, "", time.monotonic() - start
@@ -347,31 +396,42 @@ def ngspice_version():
         raise NoiseError(str(error)) from None
 
 
-def report(results, bounds, version, work):
+def report(results, bounds, version, work, cells=None, bench=BENCH, config=CONFIG, command=COMMAND):
     low, high = bounds[("nml", False)], bounds[("nmh", False)]
     stretch = sorted({bounds[key] for key in (("nml", True), ("nmh", True)) if key in bounds})
+    cells = cells if cells is not None else cells_of(CELLS, (ROOT / "views",))
+    buffers = any(not row.sweep.inverting for _, rows in results for row in rows)
+    if Path(bench) == BENCH:
+        scope, source = "the central logic cells", "the deck of signoff's `vtc` bench"
+    else:
+        scope = "the logic cells " + ", ".join(cell.name.removeprefix("edtrak__") for cell in cells)
+        source = f"the deck `{relative(bench)}`"
+    views = ", which are the build's copies of the committed views" if Path(config) == CONFIG else ""
     lines = ["# Noise margins", "",
-             f"This report is generated by `{COMMAND}`. It gives the DC noise margins of every input of the central "
-             "logic cells at each CI corner from the deck of signoff's `vtc` bench, and checks the deck's VIL and "
+             f"This report is generated by `{command}`. It gives the DC noise margins of every input of {scope} "
+             f"at each CI corner from {source}, and checks the deck's VIL and "
              "VIH against a separate set of operating points. signoff runs the same deck under its own ngspice "
              "settings, so its figures can differ from these in the fourth decimal.", "",
              "## Testbench", "",
              "The cells are the RC netlists that `signoff extract` writes from the layouts that "
-             "`signoff/central.toml` names, which are the build's copies of the committed views. Each corner "
+             f"`{config}` names{views}. Each corner "
              "uses the kit's models from `libs.tech/combined` for its process, resistors and capacitors, as the "
              f"characteriser does. Every run is {version} on one thread. The decks and logs of the run are in "
              f"`{work}`, and you can rerun any deck there with `ngspice -b`.", "",
-             "The bench `benches/vtc.sp` sweeps one input from 0 to VDD in steps of 0.1% of VDD, with every other "
-             "input of the cell at a sensitising level. B1 of a21oi_1 has three sensitising states of A1 and A2, "
-             "and each is swept. ngspice's `deriv` gives the slope of the output, and VIL and VIH are the first "
+             f"The bench `{relative(bench)}` sweeps one input from 0 to VDD in steps of 0.1% of VDD, with every other "
+             f"input of the cell at a sensitising level. {side_states(cells)}ngspice's `deriv` gives the slope of the "
+             "output, and VIL and VIH are the first "
              "and the last input at which it passes -1. VOH and VOL are the outputs with the input at 0 and at VDD, "
              "the levels of a logic 1 and 0, and the margins are NML = VIL - VOL and NMH = VOH - VIH, as shares of "
              "VDD. Read at the unity-gain points instead, VOL and VOH would take the margins of the output's slope "
-             "twice, once in VIL or VIH and once in the output level.", "",
+             "twice, once in VIL or VIH and once in the output level."
+             + (" A buffer does not invert, so its VIL and VIH are where the slope passes +1, and its VOL and VOH "
+                "are the outputs with the input at 0 and at VDD." if buffers else ""), "",
              "The cross-check runs a second deck at each corner, in a process of its own. It sets "
              f"{2 * CHECK_STEPS + 1} operating points spaced {CHECK_STEP * 100:g}% of VDD apart around each VIL "
              "and VIH that the bench reported, takes the slope between neighbouring points by finite differences "
-             f"and interpolates where it passes -1. The two must agree within {AGREEMENT * 100:g}% of VDD.", "",
+             f"and interpolates where it passes -1{' (+1 for a buffer)' if buffers else ''}. The two must agree "
+             f"within {AGREEMENT * 100:g}% of VDD.", "",
              "## Least margins", ""]
     text = f"The locked rows hold each share to at least {low:g}" + ("" if high == low else f" (NML) and {high:g} (NMH)")
     if stretch:
@@ -401,6 +461,39 @@ def report(results, bounds, version, work):
     return "\n".join(lines)
 
 
+def relative(path):
+    try:
+        return Path(path).resolve().relative_to(ROOT)
+    except ValueError:
+        return Path(path)
+
+
+def side_states(cells):
+    """The sentence on each input that several side states sensitise, with a trailing space, or nothing."""
+    text = ""
+    for function in dict.fromkeys(cell.function for cell in cells):
+        group = [cell for cell in cells if cell.function == function]
+        owner = group[0].name.removeprefix("edtrak__") if len(group) == 1 else f"each {function}"
+        arcs = [arc for arc in characterise.arcs_of(group[0]) if arc.when]
+        for pin in dict.fromkeys(arc.pin for arc in arcs):
+            count = sum(arc.pin == pin for arc in arcs)
+            others = " and ".join(other for other in group[0].inputs if other != pin)
+            text += f"{pin} of {owner} has {COUNTS.get(count, count)} sensitising states of {others}, and each is swept. "
+    return text
+
+
+def command_of(arguments):
+    """The command line of a run, as the report quotes it."""
+    words = ["python3 -m edtrak.noise", "--report", str(relative(arguments.report))]
+    if Path(arguments.deck) != BENCH:
+        words += ["--deck", str(relative(arguments.deck))]
+    if tuple(arguments.cells) != CELLS:
+        words += ["--cells", *arguments.cells]
+    if Path(arguments.config) != CONFIG:
+        words += ["--config", str(arguments.config)]
+    return " ".join(words)
+
+
 def where(row):
     side = "" if row.sweep.side_text == "none" else f" ({row.sweep.side_text})"
     return f"{row.sweep.cell.removeprefix('edtrak__')} {row.sweep.pin}{side}"
@@ -409,19 +502,27 @@ def where(row):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="edtrak.noise", description="Measure the noise margins of the logic cells.")
     parser.add_argument("--report", type=Path, default=ROOT / "reports" / "noise_margins.md")
-    parser.add_argument("--config", type=Path, default=Path("signoff/central.toml"))
+    parser.add_argument("--config", type=Path, default=CONFIG,
+                        help="signoff configuration that names the layouts of the cells (default: %(default)s)")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "noise")
+    parser.add_argument("--deck", type=Path, default=BENCH,
+                        help=f"bench deck, such as {relative(LIBRARY_BENCH)} for the whole library "
+                             f"(default: {relative(BENCH)})")
+    parser.add_argument("--cells", nargs="+", default=list(CELLS), metavar="CELL",
+                        help="cells that the deck sweeps (default: the central logic cells)")
+    parser.add_argument("--views", type=Path, nargs="+", default=[ROOT / "build" / "views"],
+                        help="folders whose cdl/ holds the cells' ports, searched in order (default: build/views)")
     arguments = parser.parse_args(argv)
     start = time.monotonic()
     try:
         bounds = limits()
         version = ngspice_version()
         corner_list = characterise.corners()
-        cells = characterise.cells_of(list(CELLS), ROOT / "build" / "views")
+        cells = cells_of(arguments.cells, arguments.views)
 
         # Extract the cells as signoff does
-        print(f"noise: extracting {' '.join(CELLS)}", flush=True)
-        netlists = characterise.extract(arguments.config, list(CELLS), arguments.work / "extracted",
+        print(f"noise: extracting {' '.join(arguments.cells)}", flush=True)
+        netlists = characterise.extract(arguments.config, list(arguments.cells), arguments.work / "extracted",
                                         arguments.work / "extract")
     except (NoiseError, characterise.CharacteriseError) as error:
         print(f"edtrak.noise: {error}", file=sys.stderr)
@@ -430,7 +531,7 @@ def main(argv=None):
     # Run each corner in its own worker
     results, failed = [], False
     with ThreadPoolExecutor(max_workers=len(corner_list)) as pool:
-        futures = [pool.submit(corner_job, corner, cells, netlists, arguments.work / corner.name)
+        futures = [pool.submit(corner_job, corner, cells, netlists, arguments.work / corner.name, arguments.deck)
                    for corner in corner_list]
         for future in futures:
             corner, rows, error, seconds = future.result()
@@ -452,7 +553,8 @@ def main(argv=None):
     except ValueError:
         work = arguments.work
     arguments.report.parent.mkdir(parents=True, exist_ok=True)
-    arguments.report.write_text(report(results, bounds, version, work))
+    arguments.report.write_text(report(results, bounds, version, work, cells, arguments.deck, arguments.config,
+                                       command_of(arguments)))
     print(f"noise: wrote {arguments.report} in {time.monotonic() - start:.0f} s", flush=True)
     apart = [(corner.name, row.sweep.name) for corner, rows in results for row in rows
              if not row.disagreement <= AGREEMENT]
