@@ -42,14 +42,14 @@ let top = length(v(in)) - 1
 set inverting = ( inv_1_a inv_2_a inv_4_a inv_8_a nand2_1_a nand2_1_b nand2_2_a nand2_2_b a21oi_1_a1 a21oi_1_a2 a21oi_1_b1_00 a21oi_1_b1_01 a21oi_1_b1_10 a21oi_2_a1 a21oi_2_a2 a21oi_2_b1_00 a21oi_2_b1_01 a21oi_2_b1_10 )
 set buffers = ( buf_2_a buf_4_a )
 
-* Inverting curves
+* Turn the slope of an inverting curve over, so that every curve is read where its slope passes +1
 foreach name $inverting
   let slope_$name = -deriv(v(y_$name))
   let voh_$name = v(y_$name)[0]
   let vol_$name = v(y_$name)[top]
 end
 
-* Buffers
+* Buffers, low at input 0
 foreach name $buffers
   let slope_$name = deriv(v(y_$name))
   let vol_$name = v(y_$name)[0]
@@ -59,7 +59,7 @@ end
 let nml_share = 1
 let nmh_share = 1
 foreach name $inverting $buffers
-  * Take the first and the last point where the slope passes the unity gain in the sense of the cell
+  * Take the first and the last unity-gain point, so that a curve with a kink gives the narrower margins
   let slope = slope_$name
   meas dc vil_$name when slope=1 rise=1
   meas dc vih_$name when slope=1 fall=last

@@ -23,7 +23,7 @@ LIBRARY_BENCH = ROOT / "benches" / "vtc_library.sp"
 LIBRARY = ("edtrak__inv_1", "edtrak__inv_2", "edtrak__inv_4", "edtrak__inv_8", "edtrak__buf_2", "edtrak__buf_4",
            "edtrak__nand2_1", "edtrak__nand2_2", "edtrak__a21oi_1", "edtrak__a21oi_2")
 
-# Logic functions, with the buffer and nand2 that the characteriser does not model yet
+# Logic functions, adding the buffer and nand2, which the characteriser's table lacks
 FUNCTIONS = {**characterise.FUNCTIONS, "buf": {"X": "A"}, "nand2": {"Y": "!(A&B)"}}
 COUNTS = {2: "two", 3: "three", 4: "four"}
 
@@ -100,8 +100,10 @@ def cells_of(names, views=(ROOT / "build" / "views",)):
             raise NoiseError(f"{path} has no .subckt {name}")
         cell = characterise.Cell(name, function, table[name].drive, 0.0, match.group(1).split(), FUNCTIONS[function])
         missing = [port for port in cell.outputs if port not in cell.ports]
-        if missing or not cell.inputs:
-            raise NoiseError(f"{name}: ports {' '.join(cell.ports)} hold no input or lack {' '.join(missing)}")
+        if missing:
+            raise NoiseError(f"{path}: the ports of {name} lack its output {' '.join(missing)}")
+        if not cell.inputs:
+            raise NoiseError(f"{name} has no input to sweep")
         found.append(cell)
     return found
 
@@ -114,7 +116,7 @@ def sweeps_of(cells):
         for arc in characterise.arcs_of(cell):
             if arc.sense not in ("negative_unate", "positive_unate"):
                 raise NoiseError(f"{cell.name}: {arc.pin} to {arc.output} is {arc.sense}, and only a unate "
-                                 "input has one transfer curve a side state")
+                                 "input has a single transfer curve in each side state")
             for side in arc.states:
                 name = f"{short}_{arc.pin}"
                 if arc.when:
@@ -404,7 +406,8 @@ def report(results, bounds, version, work, cells=None, bench=BENCH, config=CONFI
     if Path(bench) == BENCH:
         scope, source = "the central logic cells", "the deck of signoff's `vtc` bench"
     else:
-        scope = "the logic cells " + ", ".join(cell.name.removeprefix("edtrak__") for cell in cells)
+        names = [cell.name.removeprefix("edtrak__") for cell in cells]
+        scope = "the logic cells " + (", ".join(names[:-1]) + " and " if len(names) > 1 else "") + names[-1]
         source = f"the deck `{relative(bench)}`"
     views = ", which are the build's copies of the committed views" if Path(config) == CONFIG else ""
     lines = ["# Noise margins", "",

@@ -268,3 +268,8 @@ def test_library_operating_points_agree_with_the_bench(library_views, corner, tm
     buffer = next(margins for margins in rows if margins.sweep.name == "buf_2_a")
     assert buffer.vol < 0.01 * corner.vdd and buffer.voh > 0.99 * corner.vdd
     assert buffer.vil < buffer.vih
+
+
+def test_cell_without_an_input_is_an_error():
+    with pytest.raises(NoiseError, match="no input to sweep"):
+        noise.cells_of(["edtrak__tie_1"], (ROOT / "views",))
