@@ -17,6 +17,10 @@ LI1 = ("li", "lih", "liv")
 
 # Cost of a li1 step against a met1 step in the maze runs that look for met1 crossings
 METAL_WEIGHT = 4
+
+# Weight of distance along the strips in the spanning tree, so that a net joins its n and p terminals in one
+# column before it runs along a strip past the other nets' columns
+ALONG_WEIGHT = 3
 MET1 = ("m1", "m1h")
 VIAS = ("licon", "pc", "mcon")
 
@@ -347,7 +351,7 @@ def spanning(grid, terminal_list):
     inside, edges = {0}, []
     while len(inside) < len(terminal_list):
         best = min(((a, b) for a in inside for b in range(len(terminal_list)) if b not in inside),
-                   key=lambda pair: (abs(centres[pair[0]][0] - centres[pair[1]][0])
+                   key=lambda pair: (ALONG_WEIGHT * abs(centres[pair[0]][0] - centres[pair[1]][0])
                                      + abs(centres[pair[0]][1] - centres[pair[1]][1]), pair))
         inside.add(best[1])
         edges.append(best)

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from edtrak import drives as drive_table
+from edtrak import place
 from edtrak import rules as rule_table
 from edtrak import spice
 
@@ -482,6 +483,7 @@ class Candidate:
     output: drive_table.Fingers
     cell: dict
     path: dict
+    sites: int = 0
 
     def average(self, vdd, delays="path"):
         rise, fall = getattr(self, delays)[vdd]
@@ -490,6 +492,10 @@ class Candidate:
     @property
     def score(self):
         return sum(self.average(vdd) for vdd in self.path) / len(self.path)
+
+    @property
+    def cost(self):
+        return self.score * self.sites
 
 
 @dataclass(frozen=True)
@@ -641,8 +647,21 @@ def candidates(rules, drive, runs):
             if len(match) != 1:
                 raise SizingError(f"{drive.name}: no run for first stage {first:g} at {vdd:.1f} V")
             cell[vdd], path[vdd] = match[0][1], match[0][2]
-        found.append(Candidate(first, fingers["A"], fingers["mid"], cell, path))
+        found.append(Candidate(first, fingers["A"], fingers["mid"], cell, path, buffer_sites(rules, drive, fingers)))
     return found
+
+
+def buffer_sites(rules, drive, fingers):
+    """Width in sites of the placer's first placement of a buffer's drawing, or 0 where it has none."""
+    devices = []
+    for stage, (drain, gate) in (("A", ("mid", "A")), ("mid", ("X", "mid"))):
+        for kind, rail, body, width in (("n", "VGND", "VNB", fingers[stage].wn), ("p", "VPWR", "VPB", fingers[stage].wp)):
+            devices.append(place.Device(f"M{kind}{gate}", kind, drain, gate, rail, body, width, rules.device.length,
+                                        fingers[stage].count))
+    try:
+        return place.variants(rules, drive.name, ["A", "VGND", "VNB", "VPB", "VPWR", "X"], devices, limit=1)[0].sites
+    except place.PlaceError:
+        return 0
 
 
 def own_output(rules, drive):
@@ -656,7 +675,7 @@ def eligible(rules, drive, found):
     finger width and with it the output stage, which changes the drive and is therefore not a choice of first
     stage."""
     output = own_output(rules, drive)
-    return [candidate for candidate in found if candidate.output == output]
+    return [candidate for candidate in found if candidate.output == output and candidate.sites > 0]
 
 
 def least_first(scores):
@@ -860,18 +879,20 @@ def buffer_report(results, chosen, unit, rules, cells):
              "boundaries spread over every finger. The cell delay runs from A to X. The path delay runs from the "
              "driving inverter's input to X, so that it also counts the time the driver takes to charge the first "
              "stage's gates. Rise and fall name the edge at X, and delays are in ps.", "",
-             "The first stage takes the candidate of least path delay, (rise + fall) / 2 averaged over "
-             f"{' and '.join(f'{vdd:.1f} V' for vdd in supplies)}. A tie keeps the smaller `first`, which loads "
-             "the driver less. The cell delay alone would favour a larger first stage, because it does not "
-             "see the input load. A candidate whose strip raises the output stage's fingers past those of an "
-             "inverter of the buffer's drive changes the drive, so it is listed but not chosen (marked "
-             "not eligible).", ""]
+             "The first stage takes the candidate of least product of path delay and cell width. The path delay "
+             f"is (rise + fall) / 2 averaged over {' and '.join(f'{vdd:.1f} V' for vdd in supplies)}, and the "
+             "width is the sites of the placer's first placement of the drawing. A tie keeps the smaller `first`, "
+             "which loads the driver less. The cell delay alone would favour a larger first stage, because it "
+             "does not see the input load, and the path delay alone would buy a few ps with whole sites. A "
+             "candidate whose strip raises the output stage's fingers past those of an inverter of the buffer's "
+             "drive changes the drive, and one that the placer cannot draw without a diffusion break has no "
+             "width, so both are listed but not chosen (marked not eligible).", ""]
     for name, candidates in results.items():
         header = ("| first | stage 1 fingers | stage 1 gate width n/p (um) | stage 2 fingers | "
                   + " | ".join(f"cell rise {vdd:.1f} V | cell fall {vdd:.1f} V | path rise {vdd:.1f} V | "
                                f"path fall {vdd:.1f} V | path average {vdd:.1f} V" for vdd in supplies)
-                  + " | path average, both supplies |")
-        lines += [f"### {short(name)}", "", header, "|" + "---|" * (5 + 5 * len(supplies))]
+                  + " | path average, both supplies | sites | path average x sites |")
+        lines += [f"### {short(name)}", "", header, "|" + "---|" * (7 + 5 * len(supplies))]
         for candidate in candidates:
             stage, output = candidate.stage, candidate.output
             row = [f"{candidate.first:g}", f"{stage.count} x {stage.wn:g}/{stage.wp:g}",
@@ -882,7 +903,8 @@ def buffer_report(results, chosen, unit, rules, cells):
                 row.append(f"{candidate.average(vdd) * 1e12:.1f}")
             mark = "**" if candidate.first == chosen[name].first else ""
             allowed = "" if candidate in eligible(rules, cells[name], candidates) else " (not eligible)"
-            row.append(f"{mark}{candidate.score * 1e12:.1f}{mark}{allowed}")
+            row += [f"{candidate.score * 1e12:.1f}", f"{candidate.sites or '-'}",
+                    f"{mark}{candidate.cost * 1e12:.0f}{mark}{allowed}"]
             lines.append("| " + " | ".join(row) + " |")
         lines.append("")
 
@@ -1038,7 +1060,7 @@ def main(argv=None):
         buffers, chosen = {}, {}
         for name in BUFFERS:
             buffers[name] = candidates(rules, cells[name], {vdd: runs[(name, vdd)] for vdd in SUPPLIES})
-            first = least_first({candidate.first: candidate.score
+            first = least_first({candidate.first: candidate.cost
                                  for candidate in eligible(rules, cells[name], buffers[name])})
             chosen[name] = next(candidate for candidate in buffers[name] if candidate.first == first)
             print(f"sizing: {short(name)} first stage {first:g} ({chosen[name].stage.count} x "

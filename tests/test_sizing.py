@@ -430,3 +430,22 @@ def test_first_stage_that_widens_the_output_is_not_eligible():
     print(f"eligible first stages of buf_2: {kept}")
     assert kept == [1, 1.5, 2, 3]
     assert found[0].path == timing
+
+
+def test_buffer_width_comes_from_the_placer():
+    # buf_2 with one first-stage finger shares VGND with its output stage in 7 sites; two fingers take 9
+    rules, cells = sizing.library(["edtrak__buf_2"])
+    drive = cells["edtrak__buf_2"]
+    found = sizing.candidates(rules, drive, {3.3: [(list(sizing.FIRSTS), (2e-10, 2e-10), (3e-10, 3e-10))]})
+    sites = {candidate.first: candidate.sites for candidate in found}
+    print(f"buf_2 sites by first stage: {sites}")
+    assert sites[1] == 7
+    assert sites[1.5] == 9
+
+
+def test_area_delay_product_prefers_the_narrower_buffer():
+    # A 1% faster drawing two sites wider loses, in either order
+    one = sizing.Candidate(1, None, None, {}, {3.3: (2.72e-10, 2.72e-10)}, 7)
+    wide = sizing.Candidate(1.5, None, None, {}, {3.3: (2.70e-10, 2.70e-10)}, 9)
+    for order in ((one, wide), (wide, one)):
+        assert sizing.least_first({candidate.first: candidate.cost for candidate in order}) == 1

@@ -120,34 +120,34 @@ A buffer is two inverters in one cell. Its output stage is the drive times the u
 
 The buffer is driven by a unit inverter from a 200 ps ramp and drives a fan-out of 4 of its own drive (4 times its drive in unit inverters with open outputs). Each stage is given the diffusion of its own row of fingers, with a contacted end at each side and the shared boundaries spread over every finger. The cell delay runs from A to X. The path delay runs from the driving inverter's input to X, so that it also counts the time the driver takes to charge the first stage's gates. Rise and fall name the edge at X, and delays are in ps.
 
-The first stage takes the candidate of least path delay, (rise + fall) / 2 averaged over 3.3 V and 5.0 V. A tie keeps the smaller `first`, which loads the driver less. The cell delay alone would favour a larger first stage, because it does not see the input load. A candidate whose strip raises the output stage's fingers past those of an inverter of the buffer's drive changes the drive, so it is listed but not chosen (marked not eligible).
+The first stage takes the candidate of least product of path delay and cell width. The path delay is (rise + fall) / 2 averaged over 3.3 V and 5.0 V, and the width is the sites of the placer's first placement of the drawing. A tie keeps the smaller `first`, which loads the driver less. The cell delay alone would favour a larger first stage, because it does not see the input load, and the path delay alone would buy a few ps with whole sites. A candidate whose strip raises the output stage's fingers past those of an inverter of the buffer's drive changes the drive, and one that the placer cannot draw without a diffusion break has no width, so both are listed but not chosen (marked not eligible).
 
 ### buf_2
 
-| first | stage 1 fingers | stage 1 gate width n/p (um) | stage 2 fingers | cell rise 3.3 V | cell fall 3.3 V | path rise 3.3 V | path fall 3.3 V | path average 3.3 V | cell rise 5.0 V | cell fall 5.0 V | path rise 5.0 V | path fall 5.0 V | path average 5.0 V | path average, both supplies |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 x 0.75/1.35 | 0.75/1.35 | 2 x 0.75/1.35 | 245.3 | 223.3 | 334.2 | 287.2 | 310.7 | 180.2 | 169.2 | 248.2 | 220.0 | 234.1 | 272.4 |
-| 1.5 | 2 x 0.75/1.35 | 1.5/2.7 | 2 x 0.75/1.35 | 220.6 | 189.7 | 337.3 | 276.5 | 306.9 | 158.1 | 146.1 | 249.5 | 217.4 | 233.5 | **270.2** |
-| 2 | 2 x 0.75/1.35 | 1.5/2.7 | 2 x 0.75/1.35 | 220.6 | 189.7 | 337.3 | 276.5 | 306.9 | 158.1 | 146.1 | 249.5 | 217.4 | 233.5 | 270.2 |
-| 2.5 | 2 x 0.94/1.69 | 1.88/3.38 | 2 x 0.94/1.69 | 199.8 | 178.9 | 330.4 | 275.7 | 303.0 | 141.1 | 134.6 | 242.9 | 215.4 | 229.1 | 266.1 (not eligible) |
-| 3 | 3 x 0.75/1.35 | 2.25/4.05 | 2 x 0.75/1.35 | 213.1 | 183.3 | 358.5 | 289.1 | 323.8 | 152.3 | 140.7 | 264.3 | 229.9 | 247.1 | 285.5 |
-| 4 | 3 x 1/1.8 | 3/5.4 | 2 x 1/1.8 | 186.4 | 173.2 | 361.1 | 296.8 | 329.0 | 131.5 | 128.9 | 264.1 | 234.4 | 249.2 | 289.1 (not eligible) |
+| first | stage 1 fingers | stage 1 gate width n/p (um) | stage 2 fingers | cell rise 3.3 V | cell fall 3.3 V | path rise 3.3 V | path fall 3.3 V | path average 3.3 V | cell rise 5.0 V | cell fall 5.0 V | path rise 5.0 V | path fall 5.0 V | path average 5.0 V | path average, both supplies | sites | path average x sites |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 x 0.75/1.35 | 0.75/1.35 | 2 x 0.75/1.35 | 245.3 | 223.3 | 334.2 | 287.2 | 310.7 | 180.2 | 169.2 | 248.2 | 220.0 | 234.1 | 272.4 | 7 | **1907** |
+| 1.5 | 2 x 0.75/1.35 | 1.5/2.7 | 2 x 0.75/1.35 | 220.6 | 189.7 | 337.3 | 276.5 | 306.9 | 158.1 | 146.1 | 249.5 | 217.4 | 233.5 | 270.2 | 9 | 2432 |
+| 2 | 2 x 0.75/1.35 | 1.5/2.7 | 2 x 0.75/1.35 | 220.6 | 189.7 | 337.3 | 276.5 | 306.9 | 158.1 | 146.1 | 249.5 | 217.4 | 233.5 | 270.2 | 9 | 2432 |
+| 2.5 | 2 x 0.94/1.69 | 1.88/3.38 | 2 x 0.94/1.69 | 199.8 | 178.9 | 330.4 | 275.7 | 303.0 | 141.1 | 134.6 | 242.9 | 215.4 | 229.1 | 266.1 | 9 | 2395 (not eligible) |
+| 3 | 3 x 0.75/1.35 | 2.25/4.05 | 2 x 0.75/1.35 | 213.1 | 183.3 | 358.5 | 289.1 | 323.8 | 152.3 | 140.7 | 264.3 | 229.9 | 247.1 | 285.5 | 10 | 2855 |
+| 4 | 3 x 1/1.8 | 3/5.4 | 2 x 1/1.8 | 186.4 | 173.2 | 361.1 | 296.8 | 329.0 | 131.5 | 128.9 | 264.1 | 234.4 | 249.2 | 289.1 | 10 | 2891 (not eligible) |
 
 ### buf_4
 
-| first | stage 1 fingers | stage 1 gate width n/p (um) | stage 2 fingers | cell rise 3.3 V | cell fall 3.3 V | path rise 3.3 V | path fall 3.3 V | path average 3.3 V | cell rise 5.0 V | cell fall 5.0 V | path rise 5.0 V | path fall 5.0 V | path average 5.0 V | path average, both supplies |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 x 1/1.8 | 1/1.8 | 3 x 1/1.8 | 279.2 | 263.7 | 378.0 | 335.8 | 356.9 | 203.8 | 195.8 | 279.5 | 253.8 | 266.6 | 311.8 |
-| 1.5 | 2 x 1/1.8 | 2/3.6 | 3 x 1/1.8 | 243.8 | 216.2 | 378.3 | 316.0 | 347.2 | 172.6 | 162.1 | 276.9 | 245.5 | 261.2 | **304.2** |
-| 2 | 2 x 1/1.8 | 2/3.6 | 3 x 1/1.8 | 243.8 | 216.2 | 378.3 | 316.0 | 347.2 | 172.6 | 162.1 | 276.9 | 245.5 | 261.2 | 304.2 |
-| 2.5 | 2 x 1/1.8 | 2/3.6 | 3 x 1/1.8 | 243.8 | 216.2 | 378.3 | 316.0 | 347.2 | 172.6 | 162.1 | 276.9 | 245.5 | 261.2 | 304.2 |
-| 3 | 3 x 1/1.8 | 3/5.4 | 3 x 1/1.8 | 232.0 | 207.6 | 405.5 | 331.0 | 368.3 | 163.9 | 155.2 | 295.6 | 260.5 | 278.0 | 323.2 |
-| 4 | 3 x 1/1.8 | 3/5.4 | 3 x 1/1.8 | 232.0 | 207.6 | 405.5 | 331.0 | 368.3 | 163.9 | 155.2 | 295.6 | 260.5 | 278.0 | 323.2 |
+| first | stage 1 fingers | stage 1 gate width n/p (um) | stage 2 fingers | cell rise 3.3 V | cell fall 3.3 V | path rise 3.3 V | path fall 3.3 V | path average 3.3 V | cell rise 5.0 V | cell fall 5.0 V | path rise 5.0 V | path fall 5.0 V | path average 5.0 V | path average, both supplies | sites | path average x sites |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 x 1/1.8 | 1/1.8 | 3 x 1/1.8 | 279.2 | 263.7 | 378.0 | 335.8 | 356.9 | 203.8 | 195.8 | 279.5 | 253.8 | 266.6 | 311.8 | 9 | **2806** |
+| 1.5 | 2 x 1/1.8 | 2/3.6 | 3 x 1/1.8 | 243.8 | 216.2 | 378.3 | 316.0 | 347.2 | 172.6 | 162.1 | 276.9 | 245.5 | 261.2 | 304.2 | 10 | 3042 |
+| 2 | 2 x 1/1.8 | 2/3.6 | 3 x 1/1.8 | 243.8 | 216.2 | 378.3 | 316.0 | 347.2 | 172.6 | 162.1 | 276.9 | 245.5 | 261.2 | 304.2 | 10 | 3042 |
+| 2.5 | 2 x 1/1.8 | 2/3.6 | 3 x 1/1.8 | 243.8 | 216.2 | 378.3 | 316.0 | 347.2 | 172.6 | 162.1 | 276.9 | 245.5 | 261.2 | 304.2 | 10 | 3042 |
+| 3 | 3 x 1/1.8 | 3/5.4 | 3 x 1/1.8 | 232.0 | 207.6 | 405.5 | 331.0 | 368.3 | 163.9 | 155.2 | 295.6 | 260.5 | 278.0 | 323.2 | 12 | 3878 |
+| 4 | 3 x 1/1.8 | 3/5.4 | 3 x 1/1.8 | 232.0 | 207.6 | 405.5 | 331.0 | 368.3 | 163.9 | 155.2 | 295.6 | 260.5 | 278.0 | 323.2 | 12 | 3878 |
 
 | buffer | chosen first | stage 1 drawn | stage 1 gate width n/p (um) | input load against first = 1 | path average (ps) | path average at first = 1 (ps) |
 |---|---|---|---|---|---|---|
-| buf_2 | 1.5 | 2 x 0.75/1.35 | 1.5/2.7 | 2.00 | 270.2 | 272.4 |
-| buf_4 | 1.5 | 2 x 1/1.8 | 2/3.6 | 2.00 | 304.2 | 311.8 |
+| buf_2 | 1 | 1 x 0.75/1.35 | 0.75/1.35 | 1.00 | 272.4 | 272.4 |
+| buf_4 | 1 | 1 x 1/1.8 | 1/1.8 | 1.00 | 311.8 | 311.8 |
 
 The input load is the drawn stage-1 gate width, n and p together, over that of first = 1. `cells/drives.toml` is not changed by this study.
 
