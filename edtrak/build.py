@@ -152,8 +152,13 @@ def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=No
     routed = {}
     if logic_cells:
         workers = min(len(logic_cells), len(os.sched_getaffinity(0)))
+        # Start the cells with the most fingers first, since they take longest
+        def fingers(name):
+            return sum(device.mult for device in parse_cdl(netlists[name], name)[1])
+
         with ProcessPoolExecutor(max_workers=workers) as pool:
-            jobs = {name: pool.submit(_route, table_path, name, netlists[name]) for name in logic_cells}
+            jobs = {name: pool.submit(_route, table_path, name, netlists[name])
+                    for name in sorted(logic_cells, key=lambda name: (-fingers(name), logic_cells.index(name)))}
             for name in logic_cells:
                 routed[name] = jobs[name].result()
                 print(f"{name}: routed in {routed[name][2]:.1f} s", flush=True)

@@ -461,12 +461,18 @@ def choose_cells(names, netlist):
     return list(names or given)
 
 
-def run(cells, gds_folder, lef_folder, drives, folder, seed=SEED, count=CONTEXTS, jobs=None):
-    """Study each cell in its own folder, a few cells at once; returns [CellResult]."""
+def run(cells, gds_folder, lef_folder, drives, folder, seed=SEED, count=CONTEXTS, jobs=None, library=None):
+    """Study each cell in its own folder, a few cells at once, with neighbours drawn from the library (default:
+    every cell of the drive table); returns [CellResult]."""
     try:
         functions = {name: drive.function for name, drive in load_drives(drives).items()}
     except DriveError as error:
         raise ContextError(str(error)) from None
+    if library is not None:
+        missing = [name for name in library if name not in functions]
+        if missing:
+            raise ContextError(f"{', '.join(missing)} is not in the drive table {drives}")
+        functions = {name: function for name, function in functions.items() if name in library}
     unknown = [cell for cell in cells if cell not in functions]
     if unknown:
         raise ContextError(f"{', '.join(unknown)} is not in the library {drives}")
@@ -603,6 +609,8 @@ def main(argv=None):
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds", help="folder of the cells' GDS")
     parser.add_argument("--lef", type=Path, default=ROOT / "build" / "views" / "lef", help="folder of the cells' LEF")
     parser.add_argument("--drives", type=Path, default=ROOT / "cells" / "drives.toml", help="the library's cells")
+    parser.add_argument("--library", nargs="+", metavar="CELL",
+                        help="cells the neighbours are drawn from (default: every cell of --drives)")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "context", help="run folder")
     parser.add_argument("--report", type=Path, default=ROOT / "build" / "reports" / "context_drc.md")
     parser.add_argument("--seed", default=str(SEED), help=f"seed of the draws (default {SEED})")
@@ -616,7 +624,7 @@ def main(argv=None):
             raise ContextError("--contexts must be at least 1")
         cells = choose_cells(arguments.names, arguments.netlist)
         results = run(cells, arguments.gds, arguments.lef, arguments.drives, arguments.work, arguments.seed,
-                      arguments.contexts, arguments.jobs)
+                      arguments.contexts, arguments.jobs, arguments.library)
         write_report(results, arguments.report, command, arguments.seed, arguments.contexts)
     except (ContextError, RuleError, OSError) as error:
         print(f"edtrak.context: {error}", file=sys.stderr)

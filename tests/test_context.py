@@ -125,6 +125,26 @@ def test_missing_cell_gds_fails_the_study(tmp_path, capsys):
     assert not (tmp_path / "context.md").exists()
 
 
+def test_library_cell_outside_the_drive_table_fails(tmp_path, capsys):
+    code = context.main(["edtrak__inv_1", "--gds", str(tmp_path), "--lef", str(LEF), "--work", str(tmp_path / "work"),
+                         "--report", str(tmp_path / "context.md"), "--library", "edtrak__inv_1", "edtrak__nokit_1"])
+    out, err = capsys.readouterr()
+    print(out, err)
+    assert code == 1
+    assert "edtrak__nokit_1 is not in the drive table" in err
+
+
+def test_library_limits_the_gds_that_must_exist(tmp_path, capsys):
+    # Only the library's cells need a GDS, so the study stops on the first of them that is missing
+    (tmp_path / "edtrak__inv_1.gds").write_bytes(b"")
+    code = context.main(["edtrak__inv_1", "--gds", str(tmp_path), "--lef", str(LEF), "--work", str(tmp_path / "work"),
+                         "--report", str(tmp_path / "context.md"), "--library", "edtrak__inv_1", "edtrak__tap_1"])
+    out, err = capsys.readouterr()
+    print(out, err)
+    assert code == 1
+    assert "edtrak__tap_1.gds" in err and "edtrak__inv_2" not in err
+
+
 @pytest.mark.parametrize("tools", ["failing_tools", "silent_tools"])
 def test_failed_drc_runs_fail_the_study(planted, tmp_path, monkeypatch, tools):
     gds, size = planted
