@@ -41,6 +41,7 @@ class Drive:
     wp: float = 0.0
     sites: int = 0
     first: float = 0.0
+    kit_sites: int = 0
 
 
 def split(rules, wn, wp):
@@ -121,6 +122,9 @@ def load(path=None):
             raise DriveError(f"{path}: {name}.first, the first stage's drive, must be a positive number")
         if function != "buf" and "first" in entry:
             raise DriveError(f"{path}: {name} gives a first stage, which only a buffer has")
+        kit_sites = entry.get("kit_sites", 0)
+        if not isinstance(kit_sites, int) or kit_sites < 0:
+            raise DriveError(f"{path}: {name}.kit_sites must be a whole number of sites")
         drives[name] = Drive(name, function, int(entry["drive"]), float(entry["wn"]), float(entry["wp"]),
-                             first=float(first))
+                             first=float(first), kit_sites=kit_sites)
     return drives

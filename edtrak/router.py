@@ -62,6 +62,7 @@ class Result:
     hit_points: dict = field(default_factory=dict)
     licons: dict = field(default_factory=dict)
     spent: dict = field(default_factory=dict)
+    unproven: list = field(default_factory=list)
 
 
 class Grid:
@@ -578,8 +579,9 @@ class Solve:
         self.limit = limit
         self.spent = 0
 
-    def check(self):
-        remaining = self.limit - self.spent
+    def check(self, cap=None):
+        """One check within the cell's limit and, where given, a lower cap on the count spent so far."""
+        remaining = min(self.limit, cap if cap is not None else self.limit) - self.spent
         if remaining <= 0:
             return z3.unknown, "resource limit exhausted"
         self.solver.set("rlimit", remaining)
@@ -821,17 +823,21 @@ def route(rules, placement, rlimit=None, drop=()):
         return result, None
     best_model = solve.solver.model()
     result.spent["first solution"] = solve.spent
+    # A level that spends its own count keeps the best it found, and is reported as not proven least
     for name, value, floor in levels:
         before = solve.spent
         best = best_model.eval(value, model_completion=True).as_long()
         while best > floor:
             solve.solver.push()
             solve.solver.add(value < best)
-            verdict, why = solve.check()
+            verdict, why = solve.check(before + router.level_rlimit)
             if verdict == z3.sat:
                 best_model = solve.solver.model()
                 best = best_model.eval(value, model_completion=True).as_long()
             solve.solver.pop()
+            if verdict == z3.unknown and solve.spent < limit and solve.spent >= before + router.level_rlimit:
+                result.unproven.append(name)
+                break
             if verdict == z3.unknown:
                 result.reason, result.rlimit = f"unknown at level {name} ({why})", solve.spent
                 return result, None

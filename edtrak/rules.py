@@ -23,7 +23,8 @@ REQUIRED = {
             "side_overhang": float, "pitch": float, "stagger": bool},
     "fill": {"sites": list},
     "hitpoint": {"pad_across": float, "pad_along": float, "min_per_pin": int},
-    "router": {"candidates": int, "seed": int, "rlimit": int, "rlimit_ceiling": int, "maze_limit": int},
+    "router": {"candidates": int, "seed": int, "rlimit": int, "level_rlimit": int, "rlimit_ceiling": int,
+               "maze_limit": int},
 }
 
 KIT_RULES = ("li.1", "li.3", "li.5", "li.6", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8",
@@ -123,6 +124,8 @@ def _check(table, path):
     router = table["router"]
     if not 0 < router["rlimit"] <= router["rlimit_ceiling"] < 2 ** 32:
         raise RuleError(f"{path}: router.rlimit must lie between 1 and {router['rlimit_ceiling']}, below 2^32")
+    if not 0 < router["level_rlimit"] <= router["rlimit"]:
+        raise RuleError(f"{path}: router.level_rlimit must lie between 1 and router.rlimit")
     template = table["template"]
     tracks = template["row_height"] / table["tracks"]["met1"]["pitch"]
     if abs(tracks - template["tracks"]) > 1e-6:
