@@ -8,6 +8,9 @@ from .template import body_labels, nm, row_cell
 
 LAYERS = {"li1": "locali", "met1": "metal1", "mcon": "viali"}
 
+# Routes of one placement after a notch fill that would crowd another net
+NOTCH_RETRIES = 6
+
 
 def draw(rules, placement, chosen, directions):
     """The layout of one routed cell."""
@@ -75,6 +78,14 @@ def snap(box, grid):
                   -(-box.top // grid) * grid)
 
 
+class NotchMiss(router.RouteMiss):
+    """A notch of one net whose fill would come near another net; it carries the fill and the layer."""
+
+    def __init__(self, message, net, layer, filled, spacing):
+        super().__init__(message)
+        self.net, self.layer, self.filled, self.spacing = net, layer, filled, spacing
+
+
 def fill_notches(layout, layer, spacing, rule, grid, rounds=4):
     """Fill every space under the rule between shapes of one net, and refuse a fill that comes near another net."""
     nets = sorted({rect.net for rect in layout.layers(layer) if rect.net})
@@ -87,11 +98,13 @@ def fill_notches(layout, layer, spacing, rule, grid, rounds=4):
             if not gaps:
                 break
             if attempt == rounds:
-                raise router.RouteMiss(f"{layout.name}: {net}'s {layer} still breaks {rule} after {rounds} fills")
+                raise NotchMiss(f"{layout.name}: {net}'s {layer} still breaks {rule} after {rounds} fills", net, layer,
+                                db.Region(gaps), spacing)
             others = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers(layer) if r.net != net])
             filled = db.Region(gaps)
             if not filled.separation_check(others, spacing).is_empty() or not (filled & others).is_empty():
-                raise router.RouteMiss(f"{layout.name}: filling {net}'s {layer} would break {rule} to another net")
+                raise NotchMiss(f"{layout.name}: filling {net}'s {layer} would break {rule} to another net", net,
+                                layer, filled, spacing)
             for box in gaps:
                 layout.add(layer, box.left, box.bottom, box.right, box.top, net)
 
@@ -102,24 +115,56 @@ def generate(rules, name, cdl):
     directions = pin_directions(cdl)
     misses, last = [], router.Result(name, False)
     for placement in variants(rules, name, ports, devices):
-        try:
-            result, chosen = router.route(rules, placement)
-        except router.RouteMiss as miss:
-            misses.append(f"{placement.variant}: {miss}")
-            continue
-        if result.closed:
-            # Try the next placement where the routes cannot be drawn, as where a notch fill would crowd a net
+        forbid = []
+        for attempt in range(NOTCH_RETRIES + 1):
             try:
-                return draw(rules, placement, chosen, directions), result
+                result, chosen = router.route(rules, placement, forbid=forbid)
+            except router.RouteMiss as miss:
+                misses.append(f"{placement.variant}: {miss}")
+                break
+            if not result.closed:
+                misses.append(f"{placement.variant}: {result.reason}")
+                last = result
+                break
+
+            # Route again without a notch whose fill would crowd another net, then try the next placement
+            try:
+                layout = draw(rules, placement, chosen, directions)
+                result.notch_retries = attempt
+                return layout, result
+            except NotchMiss as miss:
+                result.closed, result.reason = False, str(miss)
+                last = result
+                if attempt == NOTCH_RETRIES:
+                    misses.append(f"{placement.variant}: {miss} after {NOTCH_RETRIES} routes without such notches")
+                    break
+                forbid += notch_cuts(rules, placement, chosen, miss)
             except router.RouteMiss as miss:
                 misses.append(f"{placement.variant}: {miss}")
                 result.closed, result.reason = False, str(miss)
                 last = result
-                continue
-        misses.append(f"{placement.variant}: {result.reason}")
-        last = result
+                break
     last.reason = "; ".join(misses)
     return None, last
+
+
+def notch_cuts(rules, placement, chosen, miss):
+    """Payload sets that the next route may not use together: the net's shapes beside the failed fill, with each
+    shape of another net that the fill would come near."""
+    grid = router.Grid(rules, placement.width)
+    layer = {"locali": "li1", "metal1": "met1"}[miss.layer]
+    reach = miss.filled.sized(miss.spacing)
+
+    def near(payload):
+        payload_layer, box = grid.rect(payload)
+        return payload_layer == layer and not (reach & db.Region(db.Box(*box))).is_empty()
+
+    own = [(payload, miss.net) for payload in sorted(chosen.get(miss.net, ())) if near(payload)]
+    others = [(payload, net) for net, payloads in sorted(chosen.items()) if net != miss.net
+              for payload in sorted(payloads) if near(payload)]
+    if not own:
+        raise router.RouteMiss(f"{placement.name}: {miss} and no payloads of the net lie beside the fill")
+    return [own + [other] for other in others] or [own]
 
 
 def pin_directions(cdl):

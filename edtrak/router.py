@@ -63,6 +63,7 @@ class Result:
     licons: dict = field(default_factory=dict)
     spent: dict = field(default_factory=dict)
     unproven: list = field(default_factory=list)
+    notch_retries: int = 0
 
 
 class Grid:
@@ -597,8 +598,9 @@ class Solve:
         return verdict, self.solver.reason_unknown() if verdict == z3.unknown else ""
 
 
-def route(rules, placement, rlimit=None, drop=()):
-    """Route one placed cell; returns the Result and, when closed, the chosen payloads by net."""
+def route(rules, placement, rlimit=None, drop=(), forbid=()):
+    """Route one placed cell; returns the Result and, when closed, the chosen payloads by net. Each set of
+    (payload, net) in forbid may not be used whole."""
     model = Model(rules, placement)
     model.build_sites()
     result = Result(placement.name, False, variant=placement.variant, sites=placement.sites)
@@ -676,6 +678,11 @@ def route(rules, placement, rlimit=None, drop=()):
                     clause([z3.Not(used[(payload, net)]), z3.Not(used[(other, other_net)])], rule)
                 elif layer in ("licon", "mcon") and other != payload:
                     clause([z3.Not(used[(payload, net)]), z3.Not(used[(other, other_net)])], rule)
+
+    # Keep out the payload sets that an earlier route of this placement could not draw
+    for group in forbid:
+        if all(key in used for key in group):
+            clause([z3.Not(used[key]) for key in group], "notch")
 
     # Keep li.5 at every licon
     for (payload, net) in sorted(owners):

@@ -111,6 +111,41 @@ def test_placement_that_cannot_be_drawn_gives_way_to_the_next(monkeypatch):
     assert len(calls) == 2 and calls[0] != calls[1]
 
 
+def test_notch_that_crowds_a_net_is_routed_again_without_it(monkeypatch):
+    calls, routes = [], []
+    real_route = router.route
+
+    def route(rules, placement, rlimit=None, drop=(), forbid=()):
+        routes.append(list(forbid))
+        return real_route(rules, placement, rlimit, drop, forbid)
+
+    def draw(rules, placement, chosen, directions):
+        calls.append(placement.variant)
+        if len(calls) == 1:
+            # Put the failed fill on A's first li1 node
+            node = sorted(payload for payload in chosen["A"] if payload[0] == "li")[0]
+            box = router.Grid(rules, placement.width).rect(node)[1]
+            raise logic.NotchMiss("filling A's locali would break li.3 to another net", "A", "locali",
+                                  db.Region(db.Box(*box)), 170)
+        return "layout"
+
+    monkeypatch.setattr(router, "route", route)
+    monkeypatch.setattr(logic, "draw", draw)
+    layout, result = logic.generate(load(), "edtrak__inv_1", ROOT / "views" / "cdl" / "edtrak__inv_1.cdl")
+    assert layout == "layout" and result.closed and result.notch_retries == 1
+    assert calls[0] == calls[1], "the same placement is routed again"
+    assert routes[0] == [] and routes[1] and all(key[1] == "A" for key in routes[1][0][:-1])
+
+
+def test_notch_cut_without_payloads_beside_the_fill_is_a_miss():
+    rules = load()
+    placement = place.Placement("case", 3, 1440, ["A", "Y"])
+    miss = logic.NotchMiss("filling A's locali would break li.3", "A", "locali",
+                           db.Region(db.Box(100000, 100000, 100100, 100100)), 170)
+    with pytest.raises(router.RouteMiss, match="no payloads of the net"):
+        logic.notch_cuts(rules, placement, {"A": {("li", 2, 2)}}, miss)
+
+
 def test_no_drawable_placement_is_a_miss_with_its_reason(monkeypatch):
     def draw(rules, placement, chosen, directions):
         raise router.RouteMiss("filling Y's locali would break li.3 to another net")

@@ -196,6 +196,30 @@ def test_limit_spent_during_the_levels_is_a_miss(inverter):
     assert result.reason.startswith("unknown")
 
 
+def test_level_that_spends_its_count_keeps_its_best(inverter, monkeypatch):
+    # A count of one for each level leaves every descent unproven, and the cell still closes
+    monkeypatch.setattr(RULES.router, "level_rlimit", 1)
+    result, chosen = router.route(RULES, inverter)
+    print(result.levels, result.unproven)
+    assert result.closed and chosen
+    assert result.unproven and set(result.unproven) <= set(router.LEVELS)
+
+
+def test_forbidden_payload_set_is_not_used_whole(inverter):
+    first, chosen = router.route(RULES, inverter)
+    group = [(payload, "A") for payload in sorted(chosen["A"]) if payload[0] in ("li", "pc")]
+    again, rerouted = router.route(RULES, inverter, forbid=[group])
+    print(sorted(chosen["A"]), sorted(rerouted["A"]))
+    assert again.closed and again.patterns.get("notch") == 1
+    assert not all(payload in rerouted["A"] for payload, _ in group)
+
+
+def test_forbidden_set_with_a_payload_no_route_offers_is_dropped(inverter):
+    first, chosen = router.route(RULES, inverter)
+    _, rerouted = router.route(RULES, inverter, forbid=[[(("li", 0, 0), "nokit")]])
+    assert rerouted == chosen
+
+
 def test_licons_against_what_each_finger_holds(inverter):
     result, _ = router.route(RULES, inverter)
 
