@@ -59,7 +59,9 @@ def draw(rules, placement, chosen, directions):
     for port in placement.ports:
         if port in ("VGND", "VPWR", "VPB", "VNB"):
             continue
-        points = sorted(payload for payload in chosen.get(port, ()) if payload[0] == "li")
+        # Keep the label off an mcon, where Magic would write it on met1
+        points = sorted(payload for payload in chosen.get(port, ()) if payload[0] == "li"
+                        and ("mcon", payload[1], payload[2]) not in chosen[port])
         on_track = [point for point in points if point[2] in grid.tracks]
         via = [point for point in points if ("pc", point[1], point[2]) in chosen[port]]
         spot = (via or on_track or points or [None])[0]

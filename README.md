@@ -2,12 +2,12 @@
 
 ```
 make library characterise block   # build every cell from source, characterise it and route the block, into build/
-make test                         # pytest, the cells from source, characterisation, the block, signoff on the central set
+make test                         # pytest, then the central set and the whole library from source, each signed off
 ```
 
 Edtrak generates thick-oxide standard cells for SKY130 (sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5, L of 0.5 um) on one fixed template, for 3.3 V and 5.0 V logic. Each cell is described once as a Jinja2 template of an xschem schematic. The package fills in the fingers and widths for each drive, netlists the schematic with xschem, folds and places the devices, routes the cell with a Boolean router written for z3, and writes the layout in Magic's format. Magic writes the LEF and the GDS from that layout.
 
-This release builds and characterises the central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells, places and routes a comparator block of them with OpenROAD-flow-scripts, and checks them in random neighbour contexts, for noise margins and at the full corner matrix. `signoff run signoff/central.toml` ends in `SIGNOFF PASS`. The rest of the library follows. Everything that is not built yet is a row of `signoff/pending`, which `make test` prints.
+This release builds and characterises the sixteen cells of the first release, places and routes two blocks of them with OpenROAD-flow-scripts, and checks them in random neighbour contexts, for noise margins and at the full corner matrix. The central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells are signed off first, by `signoff run signoff/central.toml` with a comparator block, and the whole library after them, by `signoff run signoff/edtrak.toml` with an arithmetic unit that uses every row cell. Every figure not yet met is a row of `signoff/pending`, which `make test` prints.
 
 ## Set-up
 
@@ -41,22 +41,25 @@ Pins sit on li1 and are reached from the met1 tracks. Taps live in the separate 
 
 | cell | function | sites | ports |
 |---|---|---|---|
-| edtrak__inv_1 | Y = !A | 3 | A, Y |
-| edtrak__inv_4 | Y = !A | 7 | A, Y |
-| edtrak__a21oi_1 | Y = !((A1 & A2) \| B1) | 7 | A1, A2, B1, Y |
+| edtrak__inv_1, _2, _4, _8 | Y = !A | 3, 5, 7, 12 | A, Y |
+| edtrak__buf_2, _4 | X = A | 7, 9 | A, X |
+| edtrak__nand2_1, _2 | Y = !(A & B) | 5, 9 | A, B, Y |
+| edtrak__a21oi_1, _2 | Y = !((A1 & A2) \| B1) | 7, 12 | A1, A2, B1, Y |
 | edtrak__tie_1 | HI = 1, LO = 0 | 3 | HI, LO |
 | edtrak__tap_1 | well tap | 3 | (VPWR, VGND only) |
 | edtrak__fill_1, _2, _4, _8 | fill | 1, 2, 4, 8 | |
 
-Every cell but the tap has the supply ports VPWR, VGND, VPB (the nwell) and VNB (the substrate). The unit widths and fill widths are in `cells/drives.toml`, and a drive multiplies the unit. A total width is folded into fingers of at most 1.0 um (n) and 2.0 um (p), so inv_4 (Wn 3.0 um, Wp 5.4 um) has three fingers of 1.0 um and 1.8 um. A series stack is never folded at drive 1 and is drawn at the largest finger, and every finger of one diffusion strip is drawn at that strip's widest finger, because the placer draws a strip as one rectangle. a21oi_1 therefore has 1.0 um n devices (B1's included, where the plan has 0.75 um) and 2.0 um p devices, and its schematic says so. A width step at a contacted boundary would keep the rules (poly.7 from the wider gate, poly.4 from the narrower poly) and is on the pending list. The tap's width is `tap.sites` in the rule table, which refuses a tap whose HVNTM pocket is narrower than hvntm.2 or whose wall at a row end is narrower than hvntm.1. A two-site tap is a study on the pending list.
+Every cell but the tap has the supply ports VPWR, VGND, VPB (the nwell) and VNB (the substrate). The unit widths and fill widths are in `cells/drives.toml`, and a drive multiplies the unit. A total width is folded into fingers of at most 1.0 um (n) and 2.0 um (p), so inv_4 (Wn 3.0 um, Wp 5.4 um) has three fingers of 1.0 um and 1.8 um. A series stack is never folded at drive 1 and is drawn at the largest finger, and every finger of one diffusion strip is drawn at that strip's widest finger, because the placer draws a strip as one rectangle. a21oi_1 therefore has 1.0 um n devices (B1's included, where the plan has 0.75 um) and 2.0 um p devices, and its schematic says so. A width step at a contacted boundary would keep the rules (poly.7 from the wider gate, poly.4 from the narrower poly) and is on the pending list.
+
+A buffer is two inverters in one cell, whose inner node `mid` is routed like any other net. Its output stage is the drive times the unit, and its first stage is the drive table's `first` times the unit, which the buffer study of the sizing report sets to 1 for buf_2 and buf_4. That study takes the least product of path delay and width, because two first-stage fingers would save 2 ps on buf_2 and 8 ps on buf_4 at the cost of two sites and one site. buf_4's first stage takes the strip's 1.0 um and 1.8 um fingers. A cell with a series stack is k parallel copies of its drive-1 stack at drive k, each copy with its own inner nets (`stack_n_1`, `stack_n_2`), so nand2_2 and a21oi_2 are twice nand2_1 and a21oi_1 in one diffusion strip. The sizing report measures the output current of every cell with the output at VDD/2, and each drive-k cell gives k times its drive-1 cell within 0.5% at 3.3 V and 5.0 V. The tap's width is `tap.sites` in the rule table, which refuses a tap whose HVNTM pocket is narrower than hvntm.2 or whose wall at a row end is narrower than hvntm.1. A two-site tap is a study on the pending list.
 
 ## Building
 
-`make library` builds every cell into `build/views` (sch, cdl, mag, lef), writes each cell's GDS into `build/gds`, and prints the router's list. `make views` runs `make library` and `make characterise` and copies the views and reports into `views/` and `reports/`, which are committed. It must be run after any change to the templates, the rule table, the generator or the characteriser. Signoff's `rebuilt` check holds the committed views equal to a fresh build.
+`make library` builds every cell into `build/views` (sch, cdl, mag, lef), writes each cell's GDS into `build/gds`, and prints the router's list. `make library-central` builds the central cells and the fill cells alone. The router runs one process a cell, with the cells of most fingers first. `make views` runs `make library` and `make characterise` and copies the views and reports into `views/` and `reports/`, which are committed. It must be run after any change to the templates, the rule table, the generator or the characteriser. Signoff's `rebuilt` check holds the committed views equal to a fresh build.
 
 The placer chains the fingers of each strip so that neighbours share diffusion, pairs the n and p chains that share the most gate columns, and puts a contact only where a boundary's net goes anywhere else. A boundary with no contact on either strip takes the 0.72 um series pitch, the others 0.84 um. The router tries up to four placements in order.
 
-The router gives each two-terminal connection up to 8 candidate routes from a maze router and prunes pairs of candidates of different nets that clash before it calls z3. It must leave every signal pin with at least two distinct hit points. A hit point is a met1 track crossing the pin's li1 where an mcon fits, with a 0.23 um x 0.365 um pad that keeps met1.2 from other nets' met1 and 0.215 um from each side. Two hit points on one track are distinct only if their pads are met1.2 apart. Every licon site of a diffusion terminal is offered with its li1 strap along the finger. The router then lowers these counts in order, each with the earlier ones held:
+A net's terminals are joined along a spanning tree that weighs distance along the strips three times distance across them, so that a net joins its n and p terminals in one column before it runs past other columns. Every supply terminal is hooked straight to its rail. The router gives each two-terminal connection up to 8 candidate routes from a maze router that prefers li1, and up to 4 more from one that prefers met1, so that two connections that must cross can pass on met1. Each route is offered with every li1 stub that keeps li.5 at its two end contacts. Pairs of candidates of different nets that clash are pruned before the router calls z3. It must leave every signal pin with at least two distinct hit points. A hit point is a met1 track crossing the pin's li1 where an mcon fits, with a 0.23 um x 0.365 um pad that keeps met1.2 from other nets' met1 and 0.215 um from each side. Two hit points on one track are distinct only if their pads are met1.2 apart. Every licon site of a diffusion terminal is offered with its li1 strap along the finger. The router then lowers these counts in order, each with the earlier ones held:
 
 | level | what is counted |
 |---|---|
@@ -66,13 +69,15 @@ The router gives each two-terminal connection up to 8 candidate routes from a ma
 | long rail hook-up | rail hook-ups longer than the shortest candidate of their connection |
 | licons short | licons missing on every terminal against the most that its finger holds under licon.2 |
 
-z3 runs with a fixed seed on one resource count from the rule table, shared by every check of a cell, never a time limit. `unknown`, `unsat` or a count past the limit leaves the cell unbuilt, as a listed miss. The router prints a row for every logic cell that it was asked to route, with its variables, clauses, resource count, the count left at each level, the licons and the least hit points of any pin. The same table, with the licons of every diffusion terminal, is in `reports/router.md`.
+z3 runs with a fixed seed on one resource count from the rule table, shared by every check of a cell, never a time limit. `unknown`, `unsat` or a count past the limit leaves the cell unbuilt, as a listed miss. Each level of the descent may also spend its own count (`router.level_rlimit`). A level that spends it keeps the least count found so far, and the router's list marks it with an asterisk, because it was not proven least.
 
-`python3 benchmarks/router.py --report reports/router_benchmark.md` routes inv_1, inv_2, inv_4, inv_8, inv_16 and a21oi_1 one after another and writes their resource counts and times. It is kept out of `reports/router.md` because that file is a committed view that signoff compares with a rebuilt one, and times differ from run to run.
+The layout writer fills notches narrower than li.3 or met1.2 between shapes of one net. Where a fill would come near another net, or a net still has a notch after four fills, the same placement is routed again with that net's shapes beside the notch forbidden together with each shape of another net near it, up to six times, before the next placement is tried. The router prints a row for every logic cell that it was asked to route, with its variables, clauses, resource count, the count left at each level, the licons and the least hit points of any pin. The same table, with the licons of every diffusion terminal, is in `reports/router.md`.
+
+`python3 benchmarks/router.py --report reports/router_benchmark.md` routes inv_1, inv_2, inv_4, inv_8, inv_16 and a21oi_1 one after another and writes their resource counts and times. Its committed report was made before the router changes above. It is kept out of `reports/router.md` because that file is a committed view that signoff compares with a rebuilt one, and times differ from run to run.
 
 ## Characterisation
 
-`make characterise` has `signoff extract` write the RC netlist of each logic cell and the tie cell, and simulates that netlist in ngspice at every corner of `signoff/edtrak.limits.toml`, with the kit's models from `libs.tech/combined` for the corner's process, resistors and capacitors. One ngspice process runs every point of one cell at one corner on one thread, and a pool of workers, one per core, runs the cells and corners in parallel.
+`make characterise` has `signoff extract` write the RC netlist of each logic cell and the tie cell of `signoff/edtrak.toml` (`make characterise-central` of `signoff/central.toml`), and simulates that netlist in ngspice at every corner of `signoff/edtrak.limits.toml`, with the kit's models from `libs.tech/combined` for the corner's process, resistors and capacitors. One ngspice process runs every point of one cell at one corner on one thread, and a pool of workers, one per core, runs the cells and corners in parallel. Each result is kept in its run folder with a digest of the netlist, the corner and the characteriser, and a later run whose three are unchanged takes it from there, so that the whole library after the central set simulates only the cells that are new.
 
 | corner | process | temperature | VDD |
 |---|---|---|---|
@@ -83,23 +88,28 @@ z3 runs with a fixed seed on one resource count from the rule table, shared by e
 
 Each arc has 7 by 7 tables of delay, transition and internal energy against input slew (0.05 to 3.2 ns, 20% to 80%, from a straight ramp) and load. The load axis is 0.01 to 1 times the cell's max_capacitance, which is 0.1 pF times the drive. Delays are taken at 50% of VDD and transitions from 20% to 80%. Where several side states sensitise an input (B1 of a21oi_1), each state is an arc of its own with a `when` condition and an `sdf_cond`, and its own tables, so that a table never mixes states. The Verilog model gives these as state-dependent paths with an `ifnone` path at the slowest state's delays. Icarus Verilog does not annotate an SDF `COND` entry, so a gate-level simulation in Icarus keeps the specify delays of B1 unless you merge its COND entries into one IOPATH. Energy is the supply's charge over 25 ns past the input ramp times VDD, less leakage and, for a rising output, the load's CV2. Pin capacitance is the input's charge over the swing at 0.4 ns and the least load, and leakage is given in every input state. A missing netlist, an ngspice error, a failed measurement or a table that falls with load stops that cell and corner, and nothing is written for it.
 
-The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cell built so far. The Verilog models are `views/verilog/CELL.v`, whose specify delays are the tt_025C_3v30 tables at 0.4 ns input slew and the third load point, as each file's first line says. `make views` copies both from the build, with the layouts and reports, and writes a datasheet of every cell into `doc/datasheets/` with `python3 -m edtrak.datasheet`: its function, size, delays and transitions at each corner at the Verilog's point, input capacitance, leakage and a picture of its layout.
+The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cell of the library. The central run reads its own files of the central cells from `build/lib/central`. The Verilog models are `views/verilog/CELL.v`, whose specify delays are the tt_025C_3v30 tables at 0.4 ns input slew and the third load point, as each file's first line says. `make views` copies both from the build, with the layouts and reports, and writes a datasheet of every cell into `doc/datasheets/` with `python3 -m edtrak.datasheet`: its function, size, delays and transitions at each corner at the Verilog's point, input capacitance, leakage and a picture of its layout.
 
 The unit inverter (Wn 0.75 um, Wp 1.35 um) comes from the sizing study in `reports/sizing.md`, made by `python3 -m edtrak.sizing --report reports/sizing.md` (its plot needs the `study` extra).
 
 ## Block
 
-`platform/edtrak` is a platform of OpenROAD-flow-scripts for the cells, and its README tells you how to point your own design at it. `make block` synthesises the three-bit comparator of `blocks/cmp3` with Yosys onto the central cells, proves the netlist equal to the RTL, and runs it through the flow in `build/block/flow` with 3 cores (`NUM_CORES`). Every stage prints its time, and a stage that fails stops the run with the stage's name and log. Only a finished run writes `build/block/edtrak_cmp3.odb` and the merged `build/block/edtrak_cmp3.gds`, which are the `[routed]` inputs of `signoff/central.toml`. The figures and a picture of the block are in `reports/block.md`.
+`platform/edtrak` is a platform of OpenROAD-flow-scripts for the cells, and its README tells you how to point your own design at it. `tools/block NAME` synthesises the design of `blocks/NAME` with Yosys onto the cells and Liberty file that `blocks/NAME/cells` lists, proves the netlist equal to the RTL, and runs it through the flow in `build/block/NAME` on every core (`NUM_CORES`). Every stage prints its time, and a stage that fails stops the run with the stage's name and log. Only a finished run writes `build/block/edtrak_NAME.odb` and the merged `build/block/edtrak_NAME.gds`, the `[routed]` inputs of the sign-off.
 
-The central set has no buffer, so the block runs with the workarounds that the platform's README lists.
+| make target | block | cells | signed off by |
+|---|---|---|---|
+| `make block-central` | three-bit comparator, `blocks/cmp3` | central cells | `signoff/central.toml` |
+| `make block` | four-bit arithmetic and logic unit, `blocks/alu4` | every row cell | `signoff/edtrak.toml` |
+
+The central set has no buffer, so the comparator runs with the workarounds that the platform's README lists. The arithmetic unit runs the flow unchanged, with its buffers. ABC maps it onto the library, and a structural wrapper drives its outputs and flags through the cells that ABC does not choose. The figures and pictures of the blocks are in `reports/block.md`.
 
 ## Corner matrix
 
-`make matrix` characterises the central cells at the four further corners of `signoff/edtrak-matrix.limits.toml` (ff_n40C_3v60, ss_n40C_3v00, ff_n40C_5v50, ss_n40C_4v50) and runs `signoff run signoff/edtrak-matrix.toml` at all eight corners, whose `logic` check drives every input vector through each extracted cell. It writes the verdict, the date and the figures to `reports/matrix.md`. It is not part of CI.
+`make matrix` characterises every cell at the four further corners of `signoff/edtrak-matrix.limits.toml` (ff_n40C_3v60, ss_n40C_3v00, ff_n40C_5v50, ss_n40C_4v50) and runs `signoff run signoff/edtrak-matrix.toml` at all eight corners, whose `logic` check drives every input vector through each extracted cell. It writes the verdict, the date and the figures to `reports/matrix.md`. It is not part of CI.
 
 ## Checking
 
-`make test` runs pytest on the package, builds the cells from source, characterises them, routes the block, checks the periphery rules that the kit's KLayout deck leaves out, routes the block and runs `signoff run signoff/central.toml`, printing the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`.
+`make test` runs pytest on the package. It then builds the central cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out, routes the comparator and runs `signoff run signoff/central.toml`. Only if that verdict is PASS or OPEN does it build the whole library, characterise the cells that are new, route the arithmetic unit and run `signoff run signoff/edtrak.toml`. It prints the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`. The stage times on two cores are in `reports/ci_times.md`.
 
 The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
 
@@ -113,7 +123,7 @@ The bench `benches/vtc_library.sp` is the same deck for every logic cell of the 
 
 ## Planted faults
 
-Each fault is a `[[fault]]` entry of `signoff/central.toml`, which signoff plants in a copy of the project, rebuilds and checks.
+Each fault is a `[[fault]]` entry of `signoff/central.toml`, which signoff plants in a copy of the project, rebuilds with `make library-central` and checks. The faults test central cells, so `signoff/edtrak.toml` does not run them again.
 
 | fault | how it is planted | must fail |
 |---|---|---|

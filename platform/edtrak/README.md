@@ -22,6 +22,8 @@ make library characterise
 python3 -m edtrak.platform build/views/lef/edtrak_hv.lef build/views/lef/edtrak__*.lef --out build/platform/edtrak.lef
 ```
 
+The platform reads that LEF and the tt_025C_3v30 Liberty file of the whole library from `build/` unless you set `EDTRAK_LEF` and `EDTRAK_LIB`.
+
 Your design's `config.mk` then names the platform and its folder:
 
 ```
@@ -42,11 +44,11 @@ make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/my_block/config.mk NUM_CORES=
 
 The lower left corner of the core must lie on a multiple of 0.48 um in x and of 0.37 um in y, and the core must be a whole number of sites wide and rows high. Tracks start at the die origin, so only then do the met1 tracks cross every row at 0.185 um from its edge and the met2 tracks sit on the cells' rail contacts.
 
-`make block` in the Edtrak tree does all of this for the comparator in `blocks/cmp3`, whose `config.mk` is a complete example.
+`tools/block NAME` in the Edtrak tree does all of this for a design in `blocks/NAME`. `blocks/alu4` (the whole library, `make block`) and `blocks/cmp3` (the central cells, `make block-central`) are complete examples.
 
 ## Synthesis
 
-The central cells have no NAND2 or NOR2, and ABC's Liberty mappers cannot use such a library (`map` stops with "Could not match both phases of AIG node", and `&nf` crashes). The flow's own synthesis therefore cannot map a design onto them. Synthesise with a Yosys script such as `blocks/cmp3/synth.tcl`, which maps onto ABC's own NOR2, AOI21 and inverter, names the cells with a techmap and proves the netlist equal to the RTL, and hand the netlist to the flow with `SYNTH_NETLIST_FILES`.
+The whole library has nand2, a21oi, inverters and buffers, and ABC maps onto it from the Liberty file, as `blocks/alu4/synth.tcl` does. The central cells have no NAND2 or NOR2, and ABC's Liberty mappers cannot use such a library (`map` stops with "Could not match both phases of AIG node", and `&nf` crashes). The flow's own synthesis therefore cannot map a design onto them. Synthesise with a Yosys script such as `blocks/cmp3/synth.tcl`, which maps onto ABC's own NOR2, AOI21 and inverter, names the cells with a techmap and proves the netlist equal to the RTL, and hand the netlist to the flow with `SYNTH_NETLIST_FILES`.
 
 ## Blocks of the central cells
 
