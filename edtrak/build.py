@@ -1,7 +1,9 @@
 """Library build"""
 
 import argparse
+import hashlib
 import os
+import pickle
 import re
 import sys
 import time
@@ -127,6 +129,25 @@ def write_report(rules, results, path, kit_sites=None):
     path.write_text("\n".join(text))
 
 
+def route_digest(name, cdl, table_path=None):
+    """What a cell's routing depends on: its netlist, the rule table and the package's code."""
+    hashed = hashlib.sha256(name.encode())
+    package = Path(__file__).resolve().parent
+    sources = [Path(cdl), Path(table_path or package / "rules.toml")] + sorted(package.glob("*.py"))
+    for path in sources:
+        hashed.update(hashlib.sha256(path.read_bytes()).digest())
+    return hashed.hexdigest()
+
+
+def kept_route(folder, name, digest):
+    """The layout and result of the last routing of a cell whose inputs are unchanged, or None."""
+    try:
+        key, layout, result = pickle.loads((Path(folder) / f"{name}.pickle").read_bytes())
+    except (OSError, pickle.UnpicklingError, ValueError, EOFError):
+        return None
+    return (layout, result) if key == digest else None
+
+
 def _route(table_path, name, cdl):
     """Place and route one logic cell in a worker process; returns the layout, the result and the time."""
     start = time.monotonic()
@@ -154,9 +175,18 @@ def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=No
         schematic.write(name, root, rules, table, out=out)
         netlists[name] = schematic.netlist(name, root, out=out)
 
-    # Route the logic cells in parallel, one process a cell
+    # Take a cell whose netlist, rules and code are unchanged from the last routing
     logic_cells = [name for name in names if table[name].function not in ("tap", "fill")]
-    routed = {}
+    routed, digests, kept = {}, {}, work / "routes"
+    for name in list(logic_cells):
+        digests[name] = route_digest(name, netlists[name], table_path)
+        found = kept_route(kept, name, digests[name])
+        if found is not None:
+            routed[name] = (*found, 0.0)
+            print(f"{name}: kept from the last routing in {kept}", flush=True)
+    logic_cells = [name for name in logic_cells if name not in routed]
+
+    # Route the other logic cells in parallel, one process a cell
     if logic_cells:
         workers = min(len(logic_cells), len(os.sched_getaffinity(0)))
         # Start the cells with the most fingers first, since they take longest
@@ -166,9 +196,12 @@ def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=No
         with ProcessPoolExecutor(max_workers=workers) as pool:
             jobs = {name: pool.submit(_route, table_path, name, netlists[name])
                     for name in sorted(logic_cells, key=lambda name: (-fingers(name), logic_cells.index(name)))}
+            kept.mkdir(parents=True, exist_ok=True)
             for name in logic_cells:
                 routed[name] = jobs[name].result()
                 print(f"{name}: routed in {routed[name][2]:.1f} s", flush=True)
+                if routed[name][0] is not None:
+                    (kept / f"{name}.pickle").write_bytes(pickle.dumps((digests[name], *routed[name][:2])))
 
     for name in names:
         drive = table[name]

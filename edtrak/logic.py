@@ -91,12 +91,16 @@ class NotchMiss(router.RouteMiss):
 def fill_notches(layout, layer, spacing, rule, grid, rounds=4):
     """Fill every space under the rule between shapes of one net, and refuse a fill that comes near another net."""
     nets = sorted({rect.net for rect in layout.layers(layer) if rect.net})
+
+    # Keep every fill half a spacing from the sides, since a neighbour's shape may lie as close on its own side
+    margin = -(-spacing // 2 // grid) * grid
+    inside = db.Box(margin, -layout.height, layout.width - margin, 2 * layout.height)
     for net in nets:
         for attempt in range(rounds + 1):
             region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers(layer) if r.net == net])
             region.merge()
-            gaps = [snap(pair.bbox(), grid) for pair in region.space_check(spacing).each()]
-            gaps = [box for box in gaps if box.width() > 0 and box.height() > 0]
+            gaps = [snap(pair.bbox(), grid) & inside for pair in region.space_check(spacing).each()]
+            gaps = [box for box in gaps if not box.empty() and box.width() > 0 and box.height() > 0]
             if not gaps:
                 break
             if attempt == rounds:

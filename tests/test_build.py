@@ -1,5 +1,7 @@
 """Library build tests"""
 
+import pickle
+
 import pytest
 
 from edtrak import build, rules
@@ -44,3 +46,26 @@ def test_lef_off_the_template_is_refused(tmp_path):
         build.check_lef(rules.load(), lef)
     lef.write_text("MACRO cell\n  SIZE 1.440 BY 4.440 ;\n  SITE edtrak_hv ;\nEND cell\n")
     build.check_lef(rules.load(), lef)
+
+
+# Routes kept from the last build
+def test_route_digest_follows_the_netlist(tmp_path):
+    cdl = tmp_path / "cell.cdl"
+    cdl.write_text("* one\n")
+    first = build.route_digest("edtrak__inv_1", cdl)
+    cdl.write_text("* two\n")
+    assert build.route_digest("edtrak__inv_1", cdl) != first
+    assert build.route_digest("edtrak__inv_2", cdl) != build.route_digest("edtrak__inv_1", cdl)
+
+
+def test_kept_route_needs_the_same_digest(tmp_path):
+    (tmp_path / "edtrak__inv_1.pickle").write_bytes(pickle.dumps(("abc", "layout", "result")))
+    assert build.kept_route(tmp_path, "edtrak__inv_1", "abc") == ("layout", "result")
+    assert build.kept_route(tmp_path, "edtrak__inv_1", "abd") is None
+
+
+@pytest.mark.parametrize("content", [b"", b"not a pickle"])
+def test_garbled_or_missing_kept_route_is_routed_again(tmp_path, content):
+    assert build.kept_route(tmp_path, "edtrak__inv_1", "abc") is None
+    (tmp_path / "edtrak__inv_1.pickle").write_bytes(content)
+    assert build.kept_route(tmp_path, "edtrak__inv_1", "abc") is None

@@ -154,3 +154,17 @@ def test_no_drawable_placement_is_a_miss_with_its_reason(monkeypatch):
     layout, result = logic.generate(load(), "edtrak__inv_1", ROOT / "views" / "cdl" / "edtrak__inv_1.cdl")
     assert layout is None and not result.closed
     assert "would break li.3" in result.reason
+
+
+def test_fill_keeps_half_a_spacing_from_the_sides():
+    # A strap under a rail strip that starts at the side leaves a notch whose edge pair reaches x = 0
+    layout = Layout("case", 2400, 4440)
+    layout.add("locali", 0, 4270, 2400, 4610, "VPWR")
+    layout.add("locali", 95, 3800, 215, 4155, "VPWR")
+    logic.fill_notches(layout, "locali", 170, "li.3", 5)
+    fills = layout.layers("locali")[2:]
+    print([(rect.x0, rect.y0, rect.x1, rect.y1) for rect in fills])
+    assert fills and min(rect.x0 for rect in fills) == 85
+    region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers("locali")])
+    region.merge()
+    assert region.space_check(170).is_empty()
