@@ -14,7 +14,7 @@ FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 
 .PHONY: all library library-central characterise characterise-central views periphery context \
-        block block-central signoff signoff-central matrix test benchmark clean
+        block block-central signoff signoff-central matrix crosscheck test benchmark clean
 
 all: library characterise
 
@@ -70,6 +70,11 @@ matrix: characterise
 	  --corners signoff/edtrak-matrix.limits.toml
 	cp build/lib/whole/*.lib build/lib/matrix/
 	$(PYTHON) tools/matrix.py signoff/edtrak-matrix.toml reports/matrix.md
+
+# Cross-check energy, leakage and pin capacitance of buf_2 and nand2_1 at tt_025C_3v30, after characterise
+crosscheck:
+	$(PYTHON) -m edtrak.crosscheck --lib build/lib/whole --extracted build/extracted \
+	  --report build/reports/crosscheck.md
 
 test:
 	bash tools/test
