@@ -596,7 +596,7 @@ def check_cell(case, library, corner, extracted, work, kit, pool):
         except CrosscheckError as error:
             leak_jobs[state] = error
 
-    # Leakage of every state, in nW
+    # Collect the leakage of every state, in nW
     leaks, leak_error = {}, ""
     for state, job in leak_jobs.items():
         try:
@@ -615,7 +615,7 @@ def check_cell(case, library, corner, extracted, work, kit, pool):
     except CrosscheckError as error:
         leakage.error = str(error)
 
-    # Energy over the whole run, less the greatest leakage as the Liberty takes it
+    # Take the energy over the whole run, less the greatest leakage as the Liberty does
     if energy_job is not None:
         try:
             charge, switched, final = energy_job.result()
@@ -631,7 +631,7 @@ def check_cell(case, library, corner, extracted, work, kit, pool):
         except CrosscheckError as error:
             energy.error = str(error)
 
-    # Hand calculation of the gate capacitance
+    # Work out the gate capacitance by hand
     try:
         capacitance.liberty = liberty_capacitance(cell, case.capacitance_pin)
         devices = gate_devices(text, case.cell, case.capacitance_pin)
@@ -669,9 +669,9 @@ def report_text(rows, corner, lib_path, extracted, version, command):
              "The Liberty capacitance of an input is compared with the sum of W*L of the devices whose gate is on "
              "that pin's net (following the extracted wire resistors) times the oxide capacitance epsrox*e0/toxe of "
              "the device's model bin, plus (cgso + cgdo) times W. The hand figure leaves out the extracted wiring "
-             "capacitance, the Miller charge of the gate to drain overlap and the gate's depletion region, which "
-             f"together stay well under half of the total, so the limit is {CAPACITANCE_LIMIT:.0%}. It still "
-             "catches a factor of 2.", "",
+             "capacitance and the Miller charge of the gate to drain overlap, and it takes the full oxide "
+             "capacitance over the whole swing, so it can differ from the simulated charge by some percent either "
+             f"way. The limit is {CAPACITANCE_LIMIT:.0%}, which still catches a factor of 2.", "",
              f"Every run is {version} on one thread, with the kit's models for {corner.name} from "
              f"`libs.tech/combined`. The netlists are read from `{extracted}`.", "",
              "## Results", "",
