@@ -129,11 +129,15 @@ def write_report(rules, results, path, kit_sites=None):
     path.write_text("\n".join(text))
 
 
+# Modules that a routed layout depends on
+ROUTING = ("build", "layout", "logic", "magic", "place", "router", "rules", "template")
+
+
 def route_digest(name, cdl, table_path=None):
-    """What a cell's routing depends on: its netlist, the rule table and the package's code."""
+    """What a cell's routing depends on: its netlist, the rule table and the modules that route and draw it."""
     hashed = hashlib.sha256(name.encode())
     package = Path(__file__).resolve().parent
-    sources = [Path(cdl), Path(table_path or package / "rules.toml")] + sorted(package.glob("*.py"))
+    sources = [Path(cdl), Path(table_path or package / "rules.toml")] + [package / f"{module}.py" for module in ROUTING]
     for path in sources:
         hashed.update(hashlib.sha256(path.read_bytes()).digest())
     return hashed.hexdigest()

@@ -158,7 +158,7 @@ def write(name, lib_folder, lef_folder, gds_folder, out, root=ROOT, slew_index=3
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="edtrak.datasheet", description="Write a datasheet for each cell.")
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: every cell of the drive table)")
-    parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib" / "central")
+    parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib" / "whole")
     parser.add_argument("--lef", type=Path, default=ROOT / "build" / "views" / "lef")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "datasheets")

@@ -66,9 +66,12 @@ def wirelength(route_text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="block_figures", description="Print the figures of the routed block.")
-    parser.add_argument("--results", default="build/block/cmp3/results/edtrak/cmp3/base")
-    parser.add_argument("--logs", default="build/block/cmp3/logs/edtrak/cmp3/base")
+    parser.add_argument("block", nargs="?", default="alu4", help="a folder of blocks/ (default: alu4)")
+    parser.add_argument("--results", help="the flow's results folder (default: that of the block's run)")
+    parser.add_argument("--logs", help="the flow's logs folder (default: that of the block's run)")
     args = parser.parse_args(argv)
+    args.results = args.results or f"build/block/{args.block}/results/edtrak/{args.block}/base"
+    args.logs = args.logs or f"build/block/{args.block}/logs/edtrak/{args.block}/base"
     try:
         def_text = read(Path(args.results, "6_final.def"))
         masters = components(def_text)

@@ -70,29 +70,24 @@ rect 65 871 127 905
 rect 161 871 223 905
 rect 257 871 288 905
 rect 0 854 288 871
-rect 0 831 126 854
-rect 19 797 43 831
-rect 77 797 101 831
+rect 43 831 77 854
 rect 43 757 77 797
 rect 43 683 77 723
 rect 43 612 77 649
 rect 211 757 245 794
 rect 211 646 245 723
-rect 187 612 211 646
-rect 245 612 269 646
 rect 211 572 245 612
 rect 67 538 245 572
-rect 115 387 149 424
-rect 115 242 149 353
+rect 91 353 115 387
+rect 149 353 173 387
+rect 115 205 149 353
 rect 43 165 77 202
 rect 211 165 245 538
 rect 187 131 211 165
 rect 245 131 269 165
 rect 43 91 77 131
 rect 211 94 245 131
-rect 19 57 43 91
-rect 77 57 101 91
-rect 0 34 126 57
+rect 43 34 77 57
 rect 0 17 288 34
 rect 0 -17 31 17
 rect 65 -17 127 17

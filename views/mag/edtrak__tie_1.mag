@@ -40,7 +40,10 @@ rect 43 797 77 831
 rect 211 760 245 794
 << poly >>
 rect 94 841 194 867
-rect 94 535 194 741
+rect 94 683 194 741
+rect 94 649 139 683
+rect 173 649 194 683
+rect 94 535 194 649
 rect 94 501 115 535
 rect 149 501 194 535
 rect 94 491 194 501
@@ -50,6 +53,7 @@ rect 173 353 194 387
 rect 94 148 194 353
 rect 94 22 194 48
 << polycont >>
+rect 139 649 173 683
 rect 115 501 149 535
 rect 139 353 173 387
 << locali >>
@@ -59,15 +63,16 @@ rect 65 871 127 905
 rect 161 871 223 905
 rect 257 871 288 905
 rect 0 854 288 871
-rect 0 831 126 854
-rect 19 797 43 831
-rect 77 797 101 831
-rect 43 760 77 797
+rect 43 831 77 854
+rect 43 723 77 797
 rect 187 760 211 794
 rect 245 760 269 794
 rect 211 723 269 760
-rect 115 535 149 572
+rect 139 683 173 720
+rect 139 572 173 649
+rect 115 535 173 572
 rect 91 501 115 535
+rect 149 501 173 535
 rect 91 498 149 501
 rect 235 498 269 723
 rect 67 464 149 498
@@ -80,17 +85,18 @@ rect 43 424 77 427
 rect 187 424 221 427
 rect 19 390 77 424
 rect 139 390 221 424
-rect 19 202 53 390
+rect 19 165 53 390
 rect 139 387 197 390
+rect 115 353 139 387
 rect 173 353 197 387
-rect 139 316 173 353
-rect 19 168 221 202
-rect 19 128 77 168
+rect 139 205 173 353
+rect 19 128 77 165
 rect 19 94 43 128
 rect 77 94 101 128
+rect 211 91 245 128
 rect 187 57 211 91
 rect 245 57 269 91
-rect 162 34 288 57
+rect 162 34 271 57
 rect 0 17 288 34
 rect 0 -17 31 17
 rect 65 -17 127 17

@@ -12,6 +12,6 @@ module edtrak__inv_4 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.2163, 0.1431);
+    (A => Y) = (0.2149, 0.1416);
   endspecify
 endmodule

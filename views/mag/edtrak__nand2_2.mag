@@ -1,0 +1,327 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1260 2184 2124 2196
+rect -1296 -914 2160 2184
+rect -1260 -1308 2124 -914
+<< nwell >>
+rect -36 346 900 924
+<< pwell >>
+rect 0 48 34 82
+<< mvnmos >>
+rect 94 48 194 248
+rect 262 48 362 248
+rect 430 48 530 248
+rect 598 48 698 248
+<< mvpmos >>
+rect 94 571 194 841
+rect 262 571 362 841
+rect 430 571 530 841
+rect 598 571 698 841
+<< mvndiff >>
+rect 31 202 94 248
+rect 31 168 43 202
+rect 77 168 94 202
+rect 31 128 94 168
+rect 31 94 43 128
+rect 77 94 94 128
+rect 31 48 94 94
+rect 194 48 262 248
+rect 362 239 430 248
+rect 362 205 379 239
+rect 413 205 430 239
+rect 362 165 430 205
+rect 362 131 379 165
+rect 413 131 430 165
+rect 362 91 430 131
+rect 362 57 379 91
+rect 413 57 430 91
+rect 362 48 430 57
+rect 530 48 598 248
+rect 698 239 761 248
+rect 698 205 715 239
+rect 749 205 761 239
+rect 698 165 761 205
+rect 698 131 715 165
+rect 749 131 761 165
+rect 698 48 761 131
+<< mvpdiff >>
+rect 31 831 94 841
+rect 31 797 43 831
+rect 77 797 94 831
+rect 31 720 94 797
+rect 31 686 43 720
+rect 77 686 94 720
+rect 31 646 94 686
+rect 31 612 43 646
+rect 77 612 94 646
+rect 31 571 94 612
+rect 194 794 262 841
+rect 194 760 211 794
+rect 245 760 262 794
+rect 194 720 262 760
+rect 194 686 211 720
+rect 245 686 262 720
+rect 194 646 262 686
+rect 194 612 211 646
+rect 245 612 262 646
+rect 194 571 262 612
+rect 362 831 430 841
+rect 362 797 379 831
+rect 413 797 430 831
+rect 362 720 430 797
+rect 362 686 379 720
+rect 413 686 430 720
+rect 362 646 430 686
+rect 362 612 379 646
+rect 413 612 430 646
+rect 362 571 430 612
+rect 530 794 598 841
+rect 530 760 547 794
+rect 581 760 598 794
+rect 530 720 598 760
+rect 530 686 547 720
+rect 581 686 598 720
+rect 530 646 598 686
+rect 530 612 547 646
+rect 581 612 598 646
+rect 530 571 598 612
+rect 698 831 761 841
+rect 698 797 715 831
+rect 749 797 761 831
+rect 698 757 761 797
+rect 698 723 715 757
+rect 749 723 761 757
+rect 698 683 761 723
+rect 698 649 715 683
+rect 749 649 761 683
+rect 698 571 761 649
+<< mvndiffc >>
+rect 43 168 77 202
+rect 43 94 77 128
+rect 379 205 413 239
+rect 379 131 413 165
+rect 379 57 413 91
+rect 715 205 749 239
+rect 715 131 749 165
+<< mvpdiffc >>
+rect 43 797 77 831
+rect 43 686 77 720
+rect 43 612 77 646
+rect 211 760 245 794
+rect 211 686 245 720
+rect 211 612 245 646
+rect 379 797 413 831
+rect 379 686 413 720
+rect 379 612 413 646
+rect 547 760 581 794
+rect 547 686 581 720
+rect 547 612 581 646
+rect 715 797 749 831
+rect 715 723 749 757
+rect 715 649 749 683
+<< poly >>
+rect 94 841 194 867
+rect 262 841 362 867
+rect 430 841 530 867
+rect 598 841 698 867
+rect 94 424 194 571
+rect 94 390 139 424
+rect 173 390 194 424
+rect 94 248 194 390
+rect 262 424 362 571
+rect 262 390 307 424
+rect 341 390 362 424
+rect 262 248 362 390
+rect 430 424 530 571
+rect 430 390 451 424
+rect 485 390 530 424
+rect 430 248 530 390
+rect 598 424 698 571
+rect 598 390 619 424
+rect 653 390 698 424
+rect 598 248 698 390
+rect 94 22 194 48
+rect 262 22 362 48
+rect 430 22 530 48
+rect 598 22 698 48
+<< polycont >>
+rect 139 390 173 424
+rect 307 390 341 424
+rect 451 390 485 424
+rect 619 390 653 424
+<< locali >>
+rect 0 905 864 922
+rect 0 871 31 905
+rect 65 871 127 905
+rect 161 871 223 905
+rect 257 871 319 905
+rect 353 871 415 905
+rect 449 871 511 905
+rect 545 871 607 905
+rect 641 871 703 905
+rect 737 871 799 905
+rect 833 871 864 905
+rect 0 854 864 871
+rect 17 831 126 854
+rect 330 831 462 854
+rect 666 831 798 854
+rect 19 797 43 831
+rect 77 797 101 831
+rect 355 797 379 831
+rect 413 797 437 831
+rect 691 797 715 831
+rect 749 797 773 831
+rect 43 720 77 797
+rect 187 760 211 794
+rect 245 760 269 794
+rect 43 646 77 686
+rect 211 720 245 760
+rect 211 646 245 686
+rect 379 720 413 797
+rect 523 760 547 794
+rect 581 760 605 794
+rect 379 646 413 686
+rect 547 720 581 760
+rect 547 646 581 686
+rect 715 757 749 797
+rect 715 683 749 723
+rect 187 612 211 646
+rect 245 612 269 646
+rect 43 575 77 612
+rect 211 575 269 612
+rect 523 612 547 646
+rect 581 612 605 646
+rect 715 612 749 649
+rect 379 575 413 612
+rect 139 424 173 461
+rect 139 353 173 390
+rect 43 202 77 276
+rect 235 202 269 575
+rect 547 572 581 612
+rect 307 424 341 572
+rect 619 424 653 461
+rect 341 390 451 424
+rect 485 390 509 424
+rect 307 353 341 390
+rect 619 353 653 390
+rect 19 168 43 202
+rect 77 168 269 202
+rect 379 239 413 276
+rect 739 239 773 538
+rect 691 205 715 239
+rect 749 205 773 239
+rect 43 128 77 168
+rect 379 165 413 205
+rect 19 94 43 128
+rect 77 94 101 128
+rect 379 91 413 131
+rect 715 165 749 205
+rect 715 94 749 131
+rect 355 57 379 91
+rect 413 57 437 91
+rect 330 34 462 57
+rect 0 17 864 34
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 864 17
+rect 0 -34 864 -17
+<< viali >>
+rect 31 871 65 905
+rect 127 871 161 905
+rect 223 871 257 905
+rect 319 871 353 905
+rect 415 871 449 905
+rect 511 871 545 905
+rect 607 871 641 905
+rect 703 871 737 905
+rect 799 871 833 905
+rect 211 760 245 794
+rect 547 760 581 794
+rect 139 390 173 424
+rect 547 538 581 572
+rect 739 538 773 572
+rect 619 390 653 424
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+rect 415 -17 449 17
+rect 511 -17 545 17
+rect 607 -17 641 17
+rect 703 -17 737 17
+rect 799 -17 833 17
+<< metal1 >>
+rect 0 905 864 936
+rect 0 871 31 905
+rect 65 871 127 905
+rect 161 871 223 905
+rect 257 871 319 905
+rect 353 871 415 905
+rect 449 871 511 905
+rect 545 871 607 905
+rect 641 871 703 905
+rect 737 871 799 905
+rect 833 871 864 905
+rect 0 840 864 871
+rect 199 794 593 800
+rect 199 760 211 794
+rect 245 760 547 794
+rect 581 760 593 794
+rect 199 754 593 760
+rect 535 572 785 578
+rect 535 538 547 572
+rect 581 538 739 572
+rect 773 538 785 572
+rect 535 532 785 538
+rect 127 424 665 430
+rect 127 390 139 424
+rect 173 390 619 424
+rect 653 390 665 424
+rect 127 384 665 390
+rect 0 17 864 48
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 864 17
+rect 0 -48 864 -17
+<< labels >>
+flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 A
+port 1 nsew signal input
+flabel locali 307 390 341 424 0 FreeSans 320 0 0 0 B
+port 2 nsew signal input
+flabel metal1 0 -48 864 48 0 FreeSans 320 0 0 0 VGND
+port 3 nsew ground bidirectional
+flabel pwell 0 48 34 82 0 FreeSans 320 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
+port 5 nsew power bidirectional
+flabel metal1 0 840 864 936 0 FreeSans 320 0 0 0 VPWR
+port 6 nsew power bidirectional
+flabel locali 19 94 53 128 0 FreeSans 320 0 0 0 Y
+port 7 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 864 888
+string LEFclass CORE
+string LEFsite edtrak_hv
+string LEFsymmetry X Y
+string MASKHINTS_HVI -36 0 900 924
+string MASKHINTS_HVNTM -36 0 900 285
+string MASKHINTS_NSDM 0 0 864 273
+string MASKHINTS_PSDM 0 416 864 888
+<< end >>

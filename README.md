@@ -55,7 +55,7 @@ A buffer is two inverters in one cell, whose inner node `mid` is routed like any
 
 ## Building
 
-`make library` builds every cell into `build/views` (sch, cdl, mag, lef), writes each cell's GDS into `build/gds`, and prints the router's list. `make library-central` builds the central cells and the fill cells alone. The router runs one process a cell, with the cells of most fingers first. A cell whose netlist, rule table and package code are unchanged since its last routing keeps that routing from `build/work/routes`, so that the whole library after the central set routes only the cells that are new. `make views` runs `make library` and `make characterise` and copies the views and reports into `views/` and `reports/`, which are committed. It must be run after any change to the templates, the rule table, the generator or the characteriser. Signoff's `rebuilt` check holds the committed views equal to a fresh build.
+`make library` builds every cell into `build/views` (sch, cdl, mag, lef), writes each cell's GDS into `build/gds`, and prints the router's list. `make library-central` builds the central cells and the fill cells alone. The router runs one process a cell, with the cells of most fingers first. A cell whose netlist, rule table and routing modules are unchanged since its last routing keeps that routing from `build/work/routes`, so that the whole library after the central set routes only the cells that are new. `make views` runs `make library` and `make characterise` and copies the views and reports into `views/` and `reports/`, which are committed. It must be run after any change to the templates, the rule table, the generator or the characteriser. Signoff's `rebuilt` check holds the committed views equal to a fresh build.
 
 The placer chains the fingers of each strip so that neighbours share diffusion, pairs the n and p chains that share the most gate columns, and puts a contact only where a boundary's net goes anywhere else. A boundary with no contact on either strip takes the 0.72 um series pitch, the others 0.84 um. The router tries up to four placements in order.
 

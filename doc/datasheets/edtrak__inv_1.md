@@ -12,19 +12,19 @@ Delays and transitions at 0.4 ns input slew and 7 fF load, from the Liberty tabl
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 257.8 | 205.8 | 213.0 | 183.5 |
-| ss_125C_4v50 | A to Y | 192.7 | 150.7 | 179.3 | 167.7 |
-| tt_025C_3v30 | A to Y | 216.0 | 146.1 | 173.8 | 150.5 |
-| tt_025C_5v00 | A to Y | 168.7 | 110.6 | 150.7 | 147.7 |
+| ss_125C_3v00 | A to Y | 258.0 | 206.0 | 213.3 | 183.7 |
+| ss_125C_4v50 | A to Y | 192.9 | 151.0 | 179.5 | 167.8 |
+| tt_025C_3v30 | A to Y | 216.2 | 146.4 | 174.0 | 150.7 |
+| tt_025C_5v00 | A to Y | 168.9 | 110.8 | 150.9 | 147.9 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 4.41 |
-| ss_125C_4v50 | A | 4.55 |
-| tt_025C_3v30 | A | 4.47 |
-| tt_025C_5v00 | A | 4.62 |
+| ss_125C_3v00 | A | 4.42 |
+| ss_125C_4v50 | A | 4.56 |
+| tt_025C_3v30 | A | 4.48 |
+| tt_025C_5v00 | A | 4.63 |
 
 ## Leakage
 

@@ -12,19 +12,19 @@ Delays and transitions at 0.4 ns input slew and 28 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 255.6 | 198.6 | 211.9 | 180.7 |
-| ss_125C_4v50 | A to Y | 191.2 | 145.0 | 181.7 | 167.6 |
-| tt_025C_3v30 | A to Y | 216.3 | 143.1 | 175.4 | 149.9 |
-| tt_025C_5v00 | A to Y | 166.8 | 107.3 | 158.7 | 150.2 |
+| ss_125C_3v00 | A to Y | 254.0 | 196.9 | 209.3 | 178.6 |
+| ss_125C_4v50 | A to Y | 190.2 | 143.9 | 178.4 | 165.1 |
+| tt_025C_3v30 | A to Y | 214.9 | 141.6 | 172.5 | 147.9 |
+| tt_025C_5v00 | A to Y | 165.8 | 106.4 | 155.2 | 147.3 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 15.98 |
-| ss_125C_4v50 | A | 16.54 |
-| tt_025C_3v30 | A | 16.24 |
-| tt_025C_5v00 | A | 16.83 |
+| ss_125C_3v00 | A | 16.06 |
+| ss_125C_4v50 | A | 16.62 |
+| tt_025C_3v30 | A | 16.32 |
+| tt_025C_5v00 | A | 16.91 |
 
 ## Leakage
 
@@ -34,7 +34,7 @@ Average over the input states.
 |---|---|
 | ss_125C_3v00 | 0.8115 |
 | ss_125C_4v50 | 1.852 |
-| tt_025C_3v30 | 0.05202 |
+| tt_025C_3v30 | 0.05201 |
 | tt_025C_5v00 | 0.1272 |
 
 ## Layout
