@@ -59,6 +59,7 @@ def draw(rules, placement, chosen, directions):
     for port in placement.ports:
         if port in ("VGND", "VPWR", "VPB", "VNB"):
             continue
+
         # Keep the label off an mcon, where Magic would write it on met1
         points = sorted(payload for payload in chosen.get(port, ()) if payload[0] == "li"
                         and ("mcon", payload[1], payload[2]) not in chosen[port])

@@ -18,3 +18,6 @@ export SYNTH_NETLIST_FILES = $(EDTRAK_HOME)/build/block/edtrak_alu4.v
 # so the tracks of the template fall on every row
 export DIE_AREA = 0 0 60.00 57.72
 export CORE_AREA = 4.80 4.44 55.20 53.28
+
+# Hold the wrapper's cells through buffer removal and repair
+export PRE_FLOORPLAN_TCL = $(EDTRAK_HOME)/blocks/alu4/keep.tcl
