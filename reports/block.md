@@ -1,32 +1,60 @@
-# Comparator block
+# Blocks
 
-The block is a three-bit magnitude comparator (`blocks/cmp3/cmp3.v`) in a structural wrapper (`blocks/cmp3/edtrak_cmp3.v`) that drives a not-equal output through edtrak__inv_4. It was synthesised by `blocks/cmp3/synth.tcl` with the tt_025C_3v30 Liberty of the central cells, proved equal to the RTL by Yosys's SAT solver, and placed and routed by OpenROAD-flow-scripts on `platform/edtrak`. The GDS was merged by KLayout from the GDS that Magic writes for each cell into `build/gds`.
+Two blocks are placed and routed by OpenROAD-flow-scripts on `platform/edtrak`. Each is synthesised by its own Yosys script with the tt_025C_3v30 Liberty of its cells, proved equal to the RTL by Yosys's SAT solver, and its GDS is merged by KLayout from the GDS that Magic writes for each cell into `build/gds`. `tools/block` stops if the routed block lacks any cell of the block's list.
+
+## Arithmetic unit
+
+The arithmetic unit (`blocks/alu4`) is the `[routed]` design of `signoff/edtrak.toml`. ABC maps `blocks/alu4/alu4.v` onto the whole library, and the wrapper `blocks/alu4/edtrak_alu4.v` drives the carry, the flag and the outputs through the cells that ABC does not choose. `blocks/alu4/keep.tcl` marks the wrapper's cells dont_touch, because global placement removes the buffers of synthesis. The flow runs with its own buffering and repair, and no workaround.
 
 | port | direction | function |
 |---|---|---|
-| a[2:0], b[2:0] | input | operands |
-| gt, eq, lt | output | a > b, a = b, a < b |
-| ne | output | a != b, driven by edtrak__inv_4 |
-| id[1:0] | output | block identifier 01, from edtrak__tie_1 |
-
-## Cells
+| a[3:0], b[3:0], ci | input | operands and carry in |
+| op[1:0] | input | 00 add, 01 and, 10 or, 11 xor |
+| y[3:0] | output | result; y[0] through buf_4, y[1] through buf_2, y[2] through inv_2 and inv_8 |
+| co | output | carry out of a + b + ci, from a21oi_2 and inv_4 |
+| nonzero | output | some bit of y is set, from nand2_2 |
+| id[1:0] | output | block identifier 10, from edtrak__tie_1 |
 
 | cell | instances | placed by |
 |---|---|---|
-| edtrak__a21oi_1 | 14 | synthesis |
-| edtrak__inv_1 | 9 | synthesis |
-| edtrak__inv_4 | 1 | wrapper |
+| edtrak__a21oi_1 | 17 | synthesis |
+| edtrak__a21oi_2 | 1 | wrapper |
+| edtrak__buf_2 | 13 | wrapper (1) and port buffering (12) |
+| edtrak__buf_4 | 1 | wrapper |
+| edtrak__inv_1 | 35 | synthesis |
+| edtrak__inv_2, inv_4, inv_8 | 1 each | wrapper |
+| edtrak__nand2_1 | 29 | synthesis |
+| edtrak__nand2_2 | 1 | wrapper |
 | edtrak__tie_1 | 2 | synthesis (one for HI, one for LO) |
-| edtrak__tap_1 | 9 | `tapcell.tcl` |
-| edtrak__fill_1 | 13 | fill |
-| edtrak__fill_2 | 5 | fill |
-| edtrak__fill_4 | 9 | fill |
-| edtrak__fill_8 | 14 | fill |
-| all | 76 | |
+| edtrak__tap_1 | 28 | `tapcell.tcl` |
+| edtrak__fill_1, _2, _4, _8 | 41, 31, 34, 39 | fill |
+| all | 275 | |
 
-Twelve of the 14 a21oi_1 are NOR2 gates, with A1 and A2 on one net, because ABC cannot map onto a library with no NAND2 or NOR2 (see the platform's README).
+| figure | value |
+|---|---|
+| die | 60.00 um x 57.72 um |
+| core | 50.40 um x 48.84 um, 11 rows, 2461.5 um2 |
+| cell area (logic, tie and tap cells) | 1287 um2 |
+| utilisation | 52% |
+| wirelength | 1092 um (met1 580 um, met2 500 um, met3 11 um) |
+| detailed route violations | 0 |
+| worst setup slack | 12.74 ns against a 20 ns virtual clock (flow report, not signed off) |
 
-## Figures
+![Arithmetic unit](block_alu4.png)
+
+## Comparator
+
+The comparator (`blocks/cmp3`) is the `[routed]` design of `signoff/central.toml`. It is a three-bit magnitude comparator in a wrapper that drives a not-equal output through edtrak__inv_4. The central cells have no NAND2, NOR2 or buffer, so ABC maps onto its own NOR2, AOI21 and inverter, a techmap names the cells, and the flow runs with the workarounds of the platform's README.
+
+| cell | instances |
+|---|---|
+| edtrak__a21oi_1 | 14 |
+| edtrak__inv_1 | 9 |
+| edtrak__inv_4 | 1 |
+| edtrak__tie_1 | 2 |
+| edtrak__tap_1 | 9 |
+| fill cells | 37 |
+| all | 72 |
 
 | figure | value |
 |---|---|
@@ -34,42 +62,10 @@ Twelve of the 14 a21oi_1 are NOR2 gates, with A1 and A2 on one net, because ABC 
 | core | 26.88 um x 26.64 um, 6 rows, 716.1 um2 |
 | cell area (logic, tie and tap cells) | 352 um2 |
 | utilisation | 49% |
-| wirelength | 274 um (met1 114 um, met2 138 um, met3 21 um) |
-| detailed route violations | 0 |
-| tap reach | 12.00 um in even rows, 13.92 um in odd rows (limit 15 um) |
-| worst setup slack | 13.69 ns against a 20 ns virtual clock (flow report, not signed off) |
+| wirelength | 276 um (met1 122 um, met2 121 um, met3 32 um) |
 
-`python3 tools/block_figures.py` prints the cells, core, area, utilisation and wirelength from the flow's DEF and logs.
+![Comparator](block.png)
 
-## Verdicts
+## Runs
 
-`signoff run signoff/central.toml --only routed` on the outputs of the run below printed:
-
-```
-PASS  routed       12 of 12 items passed, 10 s
-        note: the block's timing, antennas and density are not checked here
-```
-
-Its items were: every one of the nine row cells used as now drawn, LVS (108 devices match), DRC in Magic's full rules (no violation) and DRC in the kit's KLayout deck (no violation), all on the merged GDS. The whole `signoff run signoff/central.toml` of that run ended in `SIGNOFF OPEN`, with `routed` passed and only the three spec rows that were then pending open. After the random-context and noise-margin benches were added, the whole run on this machine, with the block of a later `make block`, ended in `SIGNOFF PASS` with `routed` at 12 of 12 items.
-
-## Run
-
-The block was made by `make block` after `make library characterise`, with `NUM_CORES=3` and the run held to cores 5, 6 and 7 by `taskset -c 5,6,7`, on an eight-core machine where other jobs were running (load average about 6.5 shortly before the run). The routed `.odb` was identical, byte for byte, to that of an earlier run of the same flow without taskset.
-
-| step | wall time |
-|---|---|
-| synthesis and the flow's synth | 6 s |
-| floorplan | 14 s |
-| place | 24 s |
-| cts | 28 s |
-| route | 53 s |
-| finish, with the GDS merge | 53 s |
-| whole `make block` | 179 s (2 min 59 s), 546 MB peak |
-
-Each step is a separate call of the flow's Makefile, so a few seconds of each are the flow's own start-up.
-
-## Picture
-
-![Routed block](block.png)
-
-`python3 tools/block_picture.py build/block/edtrak_cmp3.gds --out reports/block.png` drew the picture in KLayout in batch, with the kit's layer colours. It shows nwell, diffusion, poly, li1, the metals and their vias, and leaves the implants out.
+The figures above are from `make block-central` and `make block` on an eight-core machine with `NUM_CORES=8`, with other jobs running. The comparator took 168 s and the arithmetic unit 225 s. `python3 tools/block_figures.py NAME` prints the cells, core, area, utilisation and wirelength from the flow's DEF and logs, and `python3 tools/block_picture.py build/block/edtrak_NAME.gds --out PNG` drew the pictures in KLayout in batch, with the kit's layer colours and without the implants. The sign-off verdicts of both blocks are in the closing sections of `reports/ci_times.md`.
