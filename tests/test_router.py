@@ -238,27 +238,24 @@ def test_most_licons_a_column_holds(model, rows, most):
 
 
 @pytest.fixture(scope="module")
-def inverter_4():
-    ports, devices = place.parse_cdl(ROOT / "views" / "cdl" / "edtrak__inv_4.cdl", "edtrak__inv_4")
-    for placement in place.variants(RULES, "edtrak__inv_4", ports, devices):
+def a21oi():
+    ports, devices = place.parse_cdl(ROOT / "views" / "cdl" / "edtrak__a21oi_1.cdl", "edtrak__a21oi_1")
+    for placement in place.variants(RULES, "edtrak__a21oi_1", ports, devices):
         try:
             result, chosen = router.route(RULES, placement)
         except router.RouteMiss:
             continue
         if result.closed:
             return placement, result, chosen
-    pytest.fail("inv_4 did not close")
+    pytest.fail("a21oi_1 did not close")
 
 
-def test_route_across_a_finger_costs_licons_and_the_report_says_so(inverter_4):
-    placement, result, chosen = inverter_4
-    grid = router.Grid(RULES, placement.width)
-    column = next(i for i in range(grid.nx) if grid.x(i) == 1140)
+def test_short_terminal_costs_licons_and_the_report_says_so(a21oi):
+    placement, result, chosen = a21oi
 
-    # Y crosses the VPWR p finger at x 1.14 um, which holds five licons and gets fewer
-    total, most = result.licons[("VPWR", "p", 1140)]
+    # The stack_p finger at x 0.30 um holds five licons and gets fewer
+    total, most = result.licons[("stack_p", "p", 300)]
+    print(sorted(result.licons.items()))
     assert most == 5 and total < most
-    p_strip = placement.diffusions[1]
-    rows = [payload[2] for payload in chosen["Y"] if payload[:2] == ("li", column)]
-    assert any(p_strip.y0 < grid.y(row) < p_strip.y1 for row in rows)
-    assert f"| edtrak__inv_4 | VPWR | p | 1.14 | {total} | 5 |" in build.terminal_table([result])
+    assert f"| edtrak__a21oi_1 | stack_p | p | 0.30 | {total} | 5 |" in build.terminal_table([result])
+    assert result.levels["licons short"] == sum(most - total for total, most in result.licons.values())

@@ -53,15 +53,15 @@ def test_inverter_sizes():
 
 def test_unknown_function(tmp_path):
     root = copy_project(tmp_path)
-    (root / "cells" / "drives.toml").write_text('[edtrak__nand2_1]\nfunction = "nand2"\ndrive = 1\n'
+    (root / "cells" / "drives.toml").write_text('[edtrak__nokit_1]\nfunction = "nokit"\ndrive = 1\n'
                                                 'wn = 0.75\nwp = 1.5\n')
     with pytest.raises(DriveError, match="unknown function"):
-        schematic.write("edtrak__nand2_1", root)
+        schematic.write("edtrak__nokit_1", root)
 
     # Check a drive entry that bypasses the table
-    drives = {"edtrak__nand2_1": Drive("edtrak__nand2_1", "nand2", 1, 0.75, 1.5)}
+    drives = {"edtrak__nokit_1": Drive("edtrak__nokit_1", "nokit", 1, 0.75, 1.5)}
     with pytest.raises(SchematicError, match="no template"):
-        schematic.write("edtrak__nand2_1", root, drives=drives)
+        schematic.write("edtrak__nokit_1", root, drives=drives)
     assert not (root / "views").exists()
 
 

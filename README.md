@@ -119,7 +119,7 @@ signoff extracts every cell with its wire, contact and diffusion resistance (`pa
 
 The `vtc` bench, `benches/vtc.sp`, sweeps every input of inv_1, inv_4 and a21oi_1 with the other inputs at each sensitising level (all three states of A1 and A2 for B1) and takes VIL and VIH where the output's slope is -1. VOL and VOH are the outputs with the input at VDD and at 0, the levels of a logic 0 and 1. The bench prints the least NML and NMH over every input as shares of VDD (`nml_share` and `nmh_share`), which the noise margin rows of the specification hold at every corner. `python3 -m edtrak.noise --report reports/noise_margins.md` runs the same deck on the extracted cells at each corner, finds VIL and VIH again from operating points 0.1% of VDD apart around each reported value, and fails if the two differ by more than 2% of VDD. It writes the table of every cell, input and corner to `reports/noise_margins.md`.
 
-The bench `benches/vtc_library.sp` is the same deck for every logic cell of the library (inv_1 to inv_8, buf_2, buf_4, nand2_1, nand2_2, a21oi_1 and a21oi_2). Each nand2 input is swept with the other input high. A buffer does not invert, so its VIL and VIH are the first and the last input at which the slope of X passes +1, and its VOL and VOH are the outputs with the input at 0 and at VDD. Only the output port of a buffer is probed. You run it on extracted netlists with `python3 -m edtrak.noise --deck benches/vtc_library.sp --cells edtrak__inv_1 edtrak__inv_2 edtrak__inv_4 edtrak__inv_8 edtrak__buf_2 edtrak__buf_4 edtrak__nand2_1 edtrak__nand2_2 edtrak__a21oi_1 edtrak__a21oi_2 --config CONFIG --report REPORT`, where CONFIG is a signoff configuration that names every one of them. The cells' ports are read from the CDL in `build/views/cdl` unless `--views` names other folders. No report of this deck is committed yet, because only the central cells have committed layouts to extract.
+The bench `benches/vtc_library.sp` is the same deck for every logic cell of the library (inv_1 to inv_8, buf_2, buf_4, nand2_1, nand2_2, a21oi_1 and a21oi_2). Each nand2 input is swept with the other input high. A buffer does not invert, so its VIL and VIH are the first and the last input at which the slope of X passes +1, and its VOL and VOH are the outputs with the input at 0 and at VDD. Only the output port of a buffer is probed. You run it on extracted netlists with `python3 -m edtrak.noise --deck benches/vtc_library.sp --cells edtrak__inv_1 edtrak__inv_2 edtrak__inv_4 edtrak__inv_8 edtrak__buf_2 edtrak__buf_4 edtrak__nand2_1 edtrak__nand2_2 edtrak__a21oi_1 edtrak__a21oi_2 --config CONFIG --report REPORT`, where CONFIG is a signoff configuration that names every one of them. The cells' ports are read from the CDL in `build/views/cdl` unless `--views` names other folders. It is the `vtc` bench of `signoff/edtrak.toml`, and its report on the extracted cells of this release is `reports/noise_margins_library.md`.
 
 ## Planted faults
 
