@@ -13,7 +13,7 @@ LOGIC ?= edtrak__inv_1 edtrak__inv_2 edtrak__inv_4 edtrak__inv_8 edtrak__buf_2 e
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 
-.PHONY: all library library-central characterise characterise-central views periphery context \
+.PHONY: all library library-central characterise characterise-central views periphery periphery-central context \
         block block-central signoff signoff-central matrix crosscheck test benchmark clean
 
 all: library characterise
@@ -44,8 +44,12 @@ views: library characterise
 	cp build/lib/whole/*.lib views/lib/
 	$(PYTHON) -m edtrak.datasheet --out doc/datasheets
 
-periphery: library-central
+# Periphery rules of each cell alone and in the standard rows, after the cells are built
+periphery:
 	$(PYTHON) -m edtrak.periphery
+
+periphery-central:
+	$(PYTHON) -m edtrak.periphery $(CENTRAL)
 
 # Random-context study of every cell, from the GDS and LEF of make library
 context:

@@ -15,7 +15,11 @@ from a clean clone and against the kit's thick-oxide library. Rows P1 to P5
 come from a review of the general placer, pin access and the order of
 undesired patterns, held in the same way on the committed views of inv_4 and
 a21oi_1 before they landed. Rows C1 to C3 come from a review of conditional
-timing arcs, the random-context study and the noise-margin bench.
+timing arcs, the random-context study and the noise-margin bench. Rows W1 to
+W8 come from a review of the route and characterisation caches, the router's
+count for each level, the notch re-route and the new candidates, held before
+the whole library landed. The reviewer read the code and wrote a failing
+pytest case for W1 to W5; W6 to W8 were found by reading the code alone.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -522,3 +526,85 @@ marked pending stands as a row on the pending list until it is built.
      - ``tests/test_noise.py`` and signoff ``spec`` rows noise_margin_low and
        noise_margin_high at the four CI corners; ``reports/noise_margins.md``.
      - Fixed
+   * - W1
+     - A notch re-route whose fill had no payload of its own net beside it
+       raised a router miss inside the handler of the notch, so the miss left
+       the placement loop and stopped the whole build with a traceback.
+     - Medium
+     - The cut is taken in its own try, and a cut that cannot be made ends
+       that placement with its reason, so the next placement is tried and a
+       cell with none left is listed as missed.
+     - ``tests/test_caches.py`` (notch cut miss gives way to the next
+       placement).
+     - Fixed
+   * - W2
+     - The characterisation digest held only the extracted netlist, the
+       corner and the characteriser, so a change of the kit's model files, of
+       ``edtrak/spice.py``, of ngspice or of a cell's load axis kept stale
+       tables.
+     - High
+     - The digest also holds the text of every model file that the corner
+       includes, ``edtrak/spice.py``, ngspice's version and the cell's ports,
+       outputs and maximum load.
+     - ``tests/test_caches.py`` (models, spice runner, load axis).
+     - Fixed
+   * - W3
+     - The route digest held no tool versions, so a z3 or KLayout upgrade
+       kept old layouts in a local build while a clean build routed afresh.
+     - Medium
+     - The digest holds the versions of z3, KLayout and Python.
+     - ``tests/test_caches.py`` (solver version).
+     - Fixed
+   * - W4
+     - A kept route or result was unpickled before its digest was compared,
+       so a pickle of a class that had since been renamed raised and stopped
+       every build.
+     - Low
+     - The digest is written as a plain first line and compared before
+       anything is unpickled, and any error of reading or unpickling routes
+       or simulates the cell again.
+     - ``tests/test_caches.py`` and ``tests/test_build.py`` (renamed class,
+       garbled and missing files).
+     - Fixed
+   * - W5
+     - A notch fill clipped to half a spacing from the cell's sides could be
+       clipped away whole, and the notch inside the margin was then dropped
+       as no gap, leaving a li.3 or met1.2 error without a miss.
+     - Low
+     - A notch that is found but whose fill lies wholly inside the margin
+       raises a notch miss, so the cell is routed again without it.
+     - ``tests/test_caches.py`` (notch inside the side margin).
+     - Fixed
+   * - W6
+     - Both caches were written with a plain write and their digests computed
+       after the work, so a cut-off write or a netlist rewritten during a run
+       could file a result under the wrong digest.
+     - Medium
+     - The characteriser computes each digest before it simulates and passes
+       it through, and both caches write through a temporary file and a
+       rename. A module edited while a build runs is still hashed after the
+       workers have loaded it, so a build must not run while its code is
+       edited.
+     - ``tests/test_build.py`` (no temporary file left).
+     - Fixed for writes and for the characteriser, open for edits during a build
+   * - W7
+     - A z3 ``unknown`` at a level was taken as the level's own count running
+       out from the count alone, so an ``unknown`` for another reason past
+       the level's cap would have been kept as the level's best.
+     - Low
+     - The level is marked as not proven least only when z3 also gives up for
+       its resource count, which it reports as ``canceled``. Any other reason
+       is a miss.
+     - ``tests/test_router.py`` (level unknown counts as spent only when z3
+       ran out).
+     - Fixed
+   * - W8
+     - The forbid clauses of the notch re-route forbid every payload of the
+       net within one spacing of the fill together with each payload of
+       another net near it, so a retry can change an unrelated payload in
+       that band, and the grown region cuts its corners.
+     - Low
+     - Not changed. Six retries bound the loop, after which the next
+       placement is tried, and every cell of the release closes.
+     - ``reports/router.md``.
+     - Open

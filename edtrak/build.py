@@ -10,6 +10,9 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import klayout.db
+import z3
+
 from . import drives as drive_table
 from . import logic, magic, router, schematic, special
 from .layout import LayoutError, write_mag
@@ -136,6 +139,7 @@ ROUTING = ("build", "layout", "logic", "magic", "place", "router", "rules", "tem
 def route_digest(name, cdl, table_path=None):
     """What a cell's routing depends on: its netlist, the rule table and the modules that route and draw it."""
     hashed = hashlib.sha256(name.encode())
+    hashed.update(f"{z3.get_version_string()} {klayout.db.__version__} {sys.version}".encode())
     package = Path(__file__).resolve().parent
     sources = [Path(cdl), Path(table_path or package / "rules.toml")] + [package / f"{module}.py" for module in ROUTING]
     for path in sources:
@@ -145,11 +149,24 @@ def route_digest(name, cdl, table_path=None):
 
 def kept_route(folder, name, digest):
     """The layout and result of the last routing of a cell whose inputs are unchanged, or None."""
+    # Read the digest before the layout, so that a pickle of classes that have since changed is never loaded
     try:
-        key, layout, result = pickle.loads((Path(folder) / f"{name}.pickle").read_bytes())
-    except (OSError, pickle.UnpicklingError, ValueError, EOFError):
+        key, payload = (Path(folder) / f"{name}.pickle").read_bytes().split(b"\n", 1)
+        if key.decode() != digest:
+            return None
+        layout, result = pickle.loads(payload)
+    except Exception:
         return None
-    return (layout, result) if key == digest else None
+    return layout, result
+
+
+def keep_route(folder, name, digest, layout, result):
+    """Write a routing under its digest through a temporary file, so that a cut-off write is never read."""
+    path = Path(folder) / f"{name}.pickle"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_bytes(digest.encode() + b"\n" + pickle.dumps((layout, result)))
+    os.replace(temporary, path)
 
 
 def _route(table_path, name, cdl):
@@ -200,12 +217,11 @@ def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=No
         with ProcessPoolExecutor(max_workers=workers) as pool:
             jobs = {name: pool.submit(_route, table_path, name, netlists[name])
                     for name in sorted(logic_cells, key=lambda name: (-fingers(name), logic_cells.index(name)))}
-            kept.mkdir(parents=True, exist_ok=True)
             for name in logic_cells:
                 routed[name] = jobs[name].result()
                 print(f"{name}: routed in {routed[name][2]:.1f} s", flush=True)
                 if routed[name][0] is not None:
-                    (kept / f"{name}.pickle").write_bytes(pickle.dumps((digests[name], *routed[name][:2])))
+                    keep_route(kept, name, digests[name], *routed[name][:2])
 
     for name in names:
         drive = table[name]

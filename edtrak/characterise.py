@@ -1,6 +1,7 @@
 """Cell characterisation in ngspice"""
 
 import argparse
+import functools
 import hashlib
 import itertools
 import math
@@ -588,26 +589,46 @@ def extract(config, names, folder, work):
     return {name: Path(folder) / f"{name}.spice" for name in names}
 
 
-def digest(netlist, corner):
-    """What a result depends on: the netlist, the corner and this module."""
-    hashed = hashlib.sha256()
-    for part in (Path(netlist).read_bytes(), repr(corner).encode(), Path(__file__).read_bytes()):
-        hashed.update(hashlib.sha256(part).digest())
+@functools.lru_cache(maxsize=None)
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).digest()
+
+
+@functools.lru_cache(maxsize=None)
+def simulator():
+    return spice.version().encode()
+
+
+def digest(netlist, corner, cell=None):
+    """What a result depends on: the netlist, the cell's ports and loads, the corner with the text of its model
+    files, the simulator and the modules that write and run the decks."""
+    hashed = hashlib.sha256(Path(netlist).read_bytes())
+    hashed.update(repr((corner, cell)).encode())
+    hashed.update(simulator())
+    models = [line.split(None, 1)[1].strip().strip('"') for line in model_lines(corner)
+              if line.startswith((".include", ".lib"))]
+    for path in [__file__, spice.__file__] + models:
+        hashed.update(file_digest(path.split()[0]))
     return hashed.hexdigest()
 
 
-def cached(folder, netlist, corner):
-    """The result kept in a run folder, or None where there is none or its inputs changed."""
+def cached(folder, key):
+    """The result kept in a run folder under a digest, or None where there is none or its inputs changed. The
+    digest is read before the result, so that a pickle of classes that have since changed is never loaded."""
     try:
-        key, result = pickle.loads((Path(folder) / "result.pickle").read_bytes())
-    except (OSError, pickle.UnpicklingError, ValueError, EOFError):
+        stored, payload = (Path(folder) / "result.pickle").read_bytes().split(b"\n", 1)
+        return pickle.loads(payload) if stored.decode() == key else None
+    except Exception:
         return None
-    return result if key == digest(netlist, corner) else None
 
 
-def keep(folder, netlist, corner, result):
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    (Path(folder) / "result.pickle").write_bytes(pickle.dumps((digest(netlist, corner), result)))
+def keep(folder, key, result):
+    """Write a result under its digest through a temporary file, so that a cut-off write is never read."""
+    path = Path(folder) / "result.pickle"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_bytes(key.encode() + b"\n" + pickle.dumps(result))
+    os.replace(temporary, path)
 
 
 def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=(LIMITS,), workers=None,
@@ -623,11 +644,12 @@ def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=
     extract(config, names, extracted, work / "extract")
 
     # Take a cell and corner from the last run where its netlist and this module are unchanged
-    results, errors, runs = {}, {}, []
+    results, errors, runs, keys = {}, {}, [], {}
     for corner in corner_list:
         for cell in cells:
             folder = work / corner.name / cell.name
-            kept = cached(folder, extracted / f"{cell.name}.spice", corner)
+            keys[folder] = digest(extracted / f"{cell.name}.spice", corner, cell)
+            kept = cached(folder, keys[folder])
             if kept is None:
                 runs.append((cell, corner, folder))
                 continue
@@ -644,7 +666,7 @@ def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=
                   + (f" ({error})" if error else ""), flush=True)
             if result:
                 results.setdefault(corner_name, {})[name] = result
-                keep(folder, extracted / f"{name}.spice", corner, result)
+                keep(folder, keys[folder], result)
             else:
                 errors[(name, corner_name)] = error
 

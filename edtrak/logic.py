@@ -100,10 +100,15 @@ def fill_notches(layout, layer, spacing, rule, grid, rounds=4):
         for attempt in range(rounds + 1):
             region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers(layer) if r.net == net])
             region.merge()
-            gaps = [snap(pair.bbox(), grid) & inside for pair in region.space_check(spacing).each()]
+            found = [snap(pair.bbox(), grid) for pair in region.space_check(spacing).each()]
+            found = [box for box in found if box.width() > 0 and box.height() > 0]
+            gaps = [box & inside for box in found]
             gaps = [box for box in gaps if not box.empty() and box.width() > 0 and box.height() > 0]
-            if not gaps:
+            if not found:
                 break
+            if not gaps:
+                raise NotchMiss(f"{layout.name}: {net}'s {layer} breaks {rule} within half a spacing of a side",
+                                net, layer, db.Region(found), spacing)
             if attempt == rounds:
                 raise NotchMiss(f"{layout.name}: {net}'s {layer} still breaks {rule} after {rounds} fills", net, layer,
                                 db.Region(gaps), spacing)
@@ -145,7 +150,11 @@ def generate(rules, name, cdl):
                 if attempt == NOTCH_RETRIES:
                     misses.append(f"{placement.variant}: {miss} after {NOTCH_RETRIES} routes without such notches")
                     break
-                forbid += notch_cuts(rules, placement, chosen, miss)
+                try:
+                    forbid += notch_cuts(rules, placement, chosen, miss)
+                except router.RouteMiss as cut:
+                    misses.append(f"{placement.variant}: {cut}")
+                    break
             except router.RouteMiss as miss:
                 misses.append(f"{placement.variant}: {miss}")
                 result.closed, result.reason = False, str(miss)

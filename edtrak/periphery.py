@@ -64,14 +64,19 @@ def check(gds, top, folder):
     return read_report(report)
 
 
-def run(root=ROOT, out=None, folder=None):
-    """Check every built cell alone and in the standard rows; returns [(case, rule, count)]."""
+def run(root=ROOT, out=None, folder=None, names=None):
+    """Check each cell (default: every cell of the drive table) alone and in the standard rows; returns
+    [(case, rule, count)]."""
     root = Path(root)
     views = Path(out or root / "build" / "views")
     folder = Path(folder or root / "build" / "periphery")
     gds_folder = root / "build" / "gds"
+    table = load_drives(root / "cells" / "drives.toml")
+    unknown = [name for name in names or () if name not in table]
+    if unknown:
+        raise PeripheryError(f"not in the drive table: {', '.join(unknown)}")
     counts = []
-    for name in load_drives(root / "cells" / "drives.toml"):
+    for name in names or table:
         found = check(gds_folder / f"{name}.gds", name, folder)
         counts += [(name, rule, len(places)) for rule, places in found.items()]
     array = rows.assemble(rows.standard_rows(), gds_folder, views / "lef", folder / "rows.gds")
@@ -82,11 +87,12 @@ def run(root=ROOT, out=None, folder=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="edtrak.periphery", description="Check the periphery rules that the kit deck leaves out.")
+    parser.add_argument("names", nargs="*", metavar="CELL", help="cells to check alone (default: every cell)")
     parser.add_argument("--out", type=Path, help="views folder (default: build/views)")
     parser.add_argument("--work", type=Path, help="run folder (default: build/periphery)")
     arguments = parser.parse_args(argv)
     try:
-        counts = run(out=arguments.out, folder=arguments.work)
+        counts = run(out=arguments.out, folder=arguments.work, names=arguments.names)
     except (PeripheryError, rows.RowsError, OSError) as error:
         print(f"edtrak.periphery: {error}", file=sys.stderr)
         return 1

@@ -842,7 +842,9 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
                 best_model = solve.solver.model()
                 best = best_model.eval(value, model_completion=True).as_long()
             solve.solver.pop()
-            if verdict == z3.unknown and solve.spent < limit and solve.spent >= before + router.level_rlimit:
+            # z3 gives up with "canceled" when its resource count runs out
+            spent_level = solve.spent < limit and solve.spent >= before + router.level_rlimit
+            if verdict == z3.unknown and spent_level and (why == "canceled" or "resource limit" in why):
                 result.unproven.append(name)
                 break
             if verdict == z3.unknown:

@@ -59,12 +59,13 @@ def test_route_digest_follows_the_netlist(tmp_path):
 
 
 def test_kept_route_needs_the_same_digest(tmp_path):
-    (tmp_path / "edtrak__inv_1.pickle").write_bytes(pickle.dumps(("abc", "layout", "result")))
+    build.keep_route(tmp_path, "edtrak__inv_1", "abc", "layout", "result")
     assert build.kept_route(tmp_path, "edtrak__inv_1", "abc") == ("layout", "result")
     assert build.kept_route(tmp_path, "edtrak__inv_1", "abd") is None
+    assert not list(tmp_path.glob("*.tmp"))
 
 
-@pytest.mark.parametrize("content", [b"", b"not a pickle"])
+@pytest.mark.parametrize("content", [b"", b"not a pickle", b"abc\nnot a pickle"])
 def test_garbled_or_missing_kept_route_is_routed_again(tmp_path, content):
     assert build.kept_route(tmp_path, "edtrak__inv_1", "abc") is None
     (tmp_path / "edtrak__inv_1.pickle").write_bytes(content)

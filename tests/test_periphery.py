@@ -75,3 +75,8 @@ def test_garbled_report_is_an_error(tmp_path):
     report.write_text("<report-database><categories>")
     with pytest.raises(periphery.PeripheryError, match="cannot read"):
         periphery.read_report(report)
+
+
+def test_cell_outside_the_drive_table_is_refused(tmp_path):
+    with pytest.raises(periphery.PeripheryError, match="edtrak__nokit_1"):
+        periphery.run(out=tmp_path, folder=tmp_path / "out", names=["edtrak__inv_1", "edtrak__nokit_1"])

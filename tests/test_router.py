@@ -259,3 +259,23 @@ def test_short_terminal_costs_licons_and_the_report_says_so(a21oi):
     assert most == 5 and total < most
     assert f"| edtrak__a21oi_1 | stack_p | p | 0.30 | {total} | 5 |" in build.terminal_table([result])
     assert result.levels["licons short"] == sum(most - total for total, most in result.licons.values())
+
+
+@pytest.mark.parametrize("why, closed", [("canceled", True), ("tactic failed", False)])
+def test_level_unknown_counts_as_spent_only_when_z3_ran_out(inverter, monkeypatch, why, closed):
+    # Every check after the first solution reports unknown at the level's cap, for the given reason
+    real = router.Solve.check
+
+    def check(self, cap=None):
+        if cap is None:
+            return real(self)
+        self.spent = cap
+        return router.z3.unknown, why
+
+    monkeypatch.setattr(router.Solve, "check", check)
+    result, chosen = router.route(RULES, inverter)
+    print(result.reason, result.unproven)
+    assert result.closed is closed
+    assert (chosen is not None) is closed
+    if not closed:
+        assert result.reason.startswith("unknown at level")

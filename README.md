@@ -90,6 +90,8 @@ Each arc has 7 by 7 tables of delay, transition and internal energy against inpu
 
 The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cell of the library. The central run reads its own files of the central cells from `build/lib/central`. The Verilog models are `views/verilog/CELL.v`, whose specify delays are the tt_025C_3v30 tables at 0.4 ns input slew and the third load point, as each file's first line says. `make views` copies both from the build, with the layouts and reports, and writes a datasheet of every cell into `doc/datasheets/` with `python3 -m edtrak.datasheet`: its function, size, delays and transitions at each corner at the Verilog's point, input capacitance, leakage and a picture of its layout.
 
+signoff holds Liberty energy, leakage and pin capacitance only within a factor of 1.35, so `make crosscheck` (`python3 -m edtrak.crosscheck`) compares them more tightly for buf_2 and nand2_1 at tt_025C_3v30: the internal energy of one arc and one leakage state against separate full-length ngspice runs of the extracted netlist within 5%, and the input capacitance against a hand calculation from the extracted gate area and the models' oxide thickness and overlap within 25%. It fails on any comparison out of its limit or that cannot be made, `make test` runs it after the whole library is characterised, and `reports/crosscheck.md` holds the table of this release.
+
 The unit inverter (Wn 0.75 um, Wp 1.35 um) comes from the sizing study in `reports/sizing.md`, made by `python3 -m edtrak.sizing --report reports/sizing.md` (its plot needs the `study` extra).
 
 ## Block
@@ -105,13 +107,13 @@ The central set has no buffer, so the comparator runs with the workarounds that 
 
 ## Corner matrix
 
-`make matrix` characterises every cell at the four further corners of `signoff/edtrak-matrix.limits.toml` (ff_n40C_3v60, ss_n40C_3v00, ff_n40C_5v50, ss_n40C_4v50) and runs `signoff run signoff/edtrak-matrix.toml` at all eight corners, whose `logic` check drives every input vector through each extracted cell. It writes the verdict, the date and the figures to `reports/matrix.md`. It is not part of CI.
+`make matrix` characterises every cell at the four further corners of `signoff/edtrak-matrix.limits.toml` (ff_n40C_3v60, ss_n40C_3v00, ff_n40C_5v50, ss_n40C_4v50) and runs `signoff run signoff/edtrak-matrix.toml` at all eight corners, whose `logic` check drives every input vector through each extracted cell. The tie cell's power-up bench runs at every corner too. It writes the verdict, the date and the figures to `reports/matrix.md`, where the run of this release ended in `SIGNOFF PASS edtrak-matrix` with every cell, the arithmetic unit and a least NML of 0.252 of VDD over the eight corners. It is not part of CI.
 
 ## Checking
 
 `make test` runs pytest on the package. It then builds the central cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out, routes the comparator and runs `signoff run signoff/central.toml`. Only if that verdict is PASS or OPEN does it build the whole library, characterise the cells that are new, route the arithmetic unit and run `signoff run signoff/edtrak.toml`. It prints the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`. The stage times on two cores are in `reports/ci_times.md`.
 
-The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every built cell and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
+The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every cell of the drive table (`make periphery-central` of the central cells) and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
 
 The random-context study (`make context`, or `python3 -m edtrak.context`) follows the method of Prins et al. (Inverse Lithography as a DFM Tool, section 2.3) with the kit's design rules. Each central cell is placed in 30 contexts drawn with a fixed seed. The first is the cell alone between two taps, and every other context is three rows high, with mirrored rows, one or two random library cells on each side, random rows below and above that each hold a tap over part of the central cell, and a random flip of every cell. The 30 contexts of a cell are assembled in KLayout from the cells' GDS in `build/gds`, 20 um apart in one layout, and checked by the kit's KLayout deck (feol and beol) on a flat copy and by Magic's full DRC after Magic flattens the layout. Magic reads the GDS as the kit's set-up does and grows implants and HVI from the devices, while the kit's deck judges the drawn bands. Each error is given to its context by position. You need `make library` first, because the study reads the GDS and LEF of the build. The study writes `reports/context_drc.md` with the errors of every context, their rules and places, and the spread over the contexts of the least spacing between the central cell's shapes and its neighbours' on li1, met1, diffusion and tap, poly, nwell and the implants, against each rule. It is the `context` bench of `signoff/central.toml`, which prints `drc_errors`, and the specification holds that figure to 0. A missing GDS, a tool that exits with an error and a report that cannot be read all stop the study without a count.
 
