@@ -194,20 +194,17 @@ def points_of(cell, arcs):
 
 
 def deck(cell, netlist, corner, points):
-    """One ngspice deck that runs every point of a cell at a corner, changing the sources with alterparam."""
+    """One ngspice deck that runs every point of a cell at a corner. Each point alters the sources and loads in
+    place, since alterparam would need a reset, which parses the whole deck and its models again."""
     nodes = {port: port.lower() for port in cell.ports}
     nodes.update({"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"})
     lines = [f"* characterisation of {cell.name} at {corner.name}"] + model_lines(corner) + [
-        f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {Path(netlist).resolve()}",
-        ".option method=gear reltol=1e-4 trtol=0.2",
-        ".param ramp=1n load=10f", "Vdd vdd 0 {vdd}"]
+        f".temp {corner.temp:g}", f".include {Path(netlist).resolve()}",
+        ".option method=gear reltol=1e-4 trtol=0.2", f"Vdd vdd 0 {corner.vdd:g}"]
     for pin in cell.inputs:
-        name = pin.lower()
-        lines.append(f".param start_{name}=0 end_{name}=0")
-        lines.append(f"V{name} {nodes[pin]} 0 pwl(0 {{start_{name}}} {START_NS}n {{start_{name}}} "
-                     f"{{{START_NS}n+ramp}} {{end_{name}}})")
+        lines.append(f"V{pin.lower()} {nodes[pin]} 0 pwl(0 0 {START_NS}n 0 {START_NS + 1:g}n 0)")
     for output in cell.outputs:
-        lines.append(f"Cload_{output.lower()} {nodes[output]} 0 {{load}}")
+        lines.append(f"Cload_{output.lower()} {nodes[output]} 0 10f")
     lines.append(f"Xdut {' '.join(nodes[port] for port in cell.ports)} {cell.name}")
     lines += [".control", "set noaskquit"]
     for index, point in enumerate(points):
@@ -219,21 +216,22 @@ def deck(cell, netlist, corner, points):
 def control(index, point, cell, nodes, vdd):
     """The control lines of one point, ending in a line that prints its figures."""
     lines = []
+    ramp = point.slew / (HIGH - LOW) if point.kind == "arc" else 1.0
     for pin in cell.inputs:
         level = (point.state if point.kind == "leak" else point.side).get(pin, 0) * vdd
         start = end = level
         if point.kind == "arc" and pin == point.pin:
             start, end = (0, vdd) if point.rising else (vdd, 0)
-        lines += [f"alterparam start_{pin.lower()}={start:g}", f"alterparam end_{pin.lower()}={end:g}"]
+        lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {start:g} {START_NS}n {start:g} "
+                     f"{START_NS + ramp:.9g}n {end:g} ]")
     if point.kind == "leak":
-        lines += ["reset", "op", f"let power = -i(vdd) * {vdd:g}", f"echo leak {index} $&power"]
+        lines += ["op", f"let power = -i(vdd) * {vdd:g}", f"echo leak {index} $&power", "destroy all"]
         return lines
 
     # Run past the edge long enough for the output and the supply current to settle
-    ramp = point.slew / (HIGH - LOW)
     stop = START_NS + ramp + SETTLE_NS
-    lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam load={point.load:.6g}p", "reset",
-              f"tran {ramp / 20:.4g}n {stop:.4g}n 0 {min(ramp / 10, 0.05):.4g}n"]
+    lines += [f"alter cload_{output.lower()} = {point.load:.6g}p" for output in cell.outputs]
+    lines.append(f"tran {ramp / 20:.4g}n {stop:.4g}n 0 {min(ramp / 10, 0.05):.4g}n")
     edge = "rise" if point.rising else "fall"
     net_in, net_out = nodes[point.pin], nodes[point.output]
     lines += [f"meas tran t_in when v({net_in})={vdd / 2:g} {edge}=1",
@@ -242,7 +240,7 @@ def control(index, point, cell, nodes, vdd):
               f"meas tran t_high when v({net_out})={vdd * HIGH:g} cross=1",
               f"meas tran q_supply integ i(vdd) from=0 to={stop:.4g}n",
               f"meas tran q_input integ i(v{point.pin.lower()}) from=0 to={stop:.4g}n",
-              f"echo arc {index} $&t_in $&t_out $&t_low $&t_high $&q_supply $&q_input"]
+              f"echo arc {index} $&t_in $&t_out $&t_low $&t_high $&q_supply $&q_input", "destroy all"]
     return lines
 
 
@@ -631,6 +629,23 @@ def keep(folder, key, result):
     os.replace(temporary, path)
 
 
+def cost(cell, netlist):
+    """A cell and corner's expected run time, for the order of the runs: its transients times the elements of its
+    netlist. A missing netlist costs nothing here; its run fails on it."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError:
+        return 0
+    elements = sum(1 for line in text.splitlines() if line[:1].isalpha())
+    transients = sum(1 for point in points_of(cell, arcs_of(cell)) if point.kind == "arc") if cell.outputs else 0
+    return (transients + 1) * elements
+
+
+def longest_first(runs, estimate):
+    """The runs in order of their estimated cost, the greatest first; equal costs keep their order."""
+    return sorted(runs, key=estimate, reverse=True)
+
+
 def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=(LIMITS,), workers=None,
         extracted=None, views=ROOT / "build" / "views"):
     """Extract, simulate and write every cell at every corner; returns the errors by cell and corner."""
@@ -656,7 +671,8 @@ def run(names, config, lib_folder, verilog_folder=None, work=None, corner_files=
             print(f"{cell.name} at {corner.name}: kept from the last run in {folder}", flush=True)
             results.setdefault(corner.name, {})[cell.name] = kept
 
-    # Run one ngspice process a cell and corner
+    # Run one ngspice process a cell and corner, the longest first, so that no long run starts last
+    runs = longest_first(runs, lambda run: cost(run[0], extracted / f"{run[0].name}.spice"))
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         futures = [(folder, corner, pool.submit(job, cell.name, extracted / f"{cell.name}.spice", corner, folder,
                                                 views)) for cell, corner, folder in runs]

@@ -598,6 +598,23 @@ class Solve:
         return verdict, self.solver.reason_unknown() if verdict == z3.unknown else ""
 
 
+def negate(literal):
+    """z3.Not of a Boolean term without the argument checks that took a tenth of a route's time; z3 builds the same
+    term."""
+    return z3.BoolRef(z3.Z3_mk_not(literal.ctx_ref(), literal.as_ast()), literal.ctx)
+
+
+def either(*literals):
+    """z3.Or of Boolean terms, given as arguments or as one list, without its argument checks; z3 builds the same
+    term."""
+    if len(literals) == 1 and isinstance(literals[0], list):
+        literals = literals[0]
+    if not literals:
+        raise ValueError("either needs at least one term")
+    array = (z3.Ast * len(literals))(*[literal.as_ast() for literal in literals])
+    return z3.BoolRef(z3.Z3_mk_or(literals[0].ctx_ref(), len(literals), array), literals[0].ctx)
+
+
 def route(rules, placement, rlimit=None, drop=(), forbid=()):
     """Route one placed cell; returns the Result and, when closed, the chosen payloads by net. Each set of
     (payload, net) in forbid may not be used whole."""
@@ -623,7 +640,7 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
     false = z3.BoolVal(False, context)
 
     def clause(literals, rule):
-        clauses.append(z3.Or(literals) if len(literals) > 1 else literals[0])
+        clauses.append(either(literals) if len(literals) > 1 else literals[0])
         result.patterns[rule] = result.patterns.get(rule, 0) + 1
 
     # Choose one candidate for each connection, or at most one for a pin wire
@@ -632,7 +649,7 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
         if not optional:
             clause(members, "one route")
         for a, b in itertools.combinations(members, 2):
-            clause([z3.Not(a), z3.Not(b)], "one route")
+            clause([negate(a), negate(b)], "one route")
 
     # Offer every licon site of a diffusion terminal, with the li1 strap along its column
     diffusion = diffusion_terminals(model)
@@ -653,9 +670,9 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
     used = {key: z3.Bool(f"u_{key[0][0]}_{key[0][1]}_{key[0][2]}_{key[1]}", context) for key in owners}
     for key, members in owners.items():
         sources = [choose[k] for k in members] + ([extra[key]] if key in extra else [])
-        clause([z3.Not(used[key])] + sources, "payload")
+        clause([negate(used[key])] + sources, "payload")
         for source in sources:
-            clause([z3.Not(source), used[key]], "payload")
+            clause([negate(source), used[key]], "payload")
 
     def have(payload, net):
         return used.get((payload, net), false)
@@ -675,14 +692,14 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
                 if rule in drop:
                     continue
                 if other_net != net:
-                    clause([z3.Not(used[(payload, net)]), z3.Not(used[(other, other_net)])], rule)
+                    clause([negate(used[(payload, net)]), negate(used[(other, other_net)])], rule)
                 elif layer in ("licon", "mcon") and other != payload:
-                    clause([z3.Not(used[(payload, net)]), z3.Not(used[(other, other_net)])], rule)
+                    clause([negate(used[(payload, net)]), negate(used[(other, other_net)])], rule)
 
     # Keep out the payload sets that an earlier route of this placement could not draw
     for group in forbid:
         if all(key in used for key in group):
-            clause([z3.Not(used[key]) for key in group], "notch")
+            clause([negate(used[key]) for key in group], "notch")
 
     # Keep li.5 at every licon
     for (payload, net) in sorted(owners):
@@ -690,7 +707,7 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
             _, i, j = payload
             across = z3.And(have(("lih", i - 1, j), net), have(("lih", i, j), net))
             along = z3.And(have(("liv", i, j - 1), net), have(("liv", i, j), net))
-            clause([z3.Not(used[(payload, net)]), across, along], "li.5")
+            clause([negate(used[(payload, net)]), across, along], "li.5")
 
     # Keep split poly pieces apart and in order
     separation = 2 * grid.via_half + 2 * nm(rules.rule("licon.8")) + nm(rules.rule("poly.2"))
@@ -702,33 +719,33 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
         highs = [key for key in sorted(used) if key[0][0] == "pc" and key[1] == upper_gate.net]
         for low, high in itertools.product(lows, highs):
             if grid.y(high[0][2]) - grid.y(low[0][2]) < separation and "poly.2" not in drop:
-                clause([z3.Not(used[low]), z3.Not(used[high])], "poly.2")
+                clause([negate(used[low]), negate(used[high])], "poly.2")
 
     # Prune candidate pairs that clash before solving
     halos = [set().union(*(model.halo(payload) for payload in candidate.payloads)) for candidate in found]
     for a, b in itertools.combinations(range(len(found)), 2):
         if found[a].net != found[b].net and found[a].payloads & halos[b]:
-            clause([z3.Not(choose[a]), z3.Not(choose[b])], "pair conflict")
+            clause([negate(choose[a]), negate(choose[b])], "pair conflict")
             result.pruned += 1
 
     # Join each extra licon and strap piece to the net's routed li1 along its column
     for index, (net, _, column, rows, _) in enumerate(diffusion):
         span = range(rows[0] - 1, rows[-1] + 2)
-        anchor = {row: z3.Or([choose[k] for k in owners.get((("li", column, row), net), [])] + [false])
+        anchor = {row: either([choose[k] for k in owners.get((("li", column, row), net), [])] + [false])
                   for row in span}
         up, down = {}, {}
         for row in span:
             below = up.get(row - 1, false)
-            up[row] = z3.Or(anchor[row], z3.And(below, have(("liv", column, row - 1), net),
+            up[row] = either(anchor[row], z3.And(below, have(("liv", column, row - 1), net),
                                                 have(("li", column, row), net)))
         for row in reversed(span):
             above = down.get(row + 1, false)
-            down[row] = z3.Or(anchor[row], z3.And(above, have(("liv", column, row), net),
+            down[row] = either(anchor[row], z3.And(above, have(("liv", column, row), net),
                                                   have(("li", column, row), net)))
-        reach = {row: z3.Or(up[row], down[row]) for row in span}
+        reach = {row: either(up[row], down[row]) for row in span}
         for key in strap_of.get(index, []):
             ends = [key[0][2], key[0][2] + 1] if key[0][0] == "liv" else [key[0][2]]
-            clause([z3.Not(extra[key]), z3.And([reach[row] for row in ends])], "strap")
+            clause([negate(extra[key]), z3.And([reach[row] for row in ends])], "strap")
 
     # Join on li1 every pair of contacts that routes land on in one terminal, so no route leans on the diffusion
     gate_columns = [(gate.net, "pc", column) for gate in placement.gates for column in range(grid.nx)
@@ -744,7 +761,7 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
         for low, high in itertools.combinations(sorted(landed), 2):
             strap = [have(("li", column, row), net) for row in range(low, high + 1)]
             strap += [have(("liv", column, row), net) for row in range(low, high)]
-            clause([z3.Not(z3.Or(landed[low])), z3.Not(z3.Or(landed[high])), z3.And(strap)], "joined terminal")
+            clause([negate(either(landed[low])), negate(either(landed[high])), z3.And(strap)], "joined terminal")
 
     # Require two distinct feasible hit points on every signal pin
     pad_half_x = nm(rules.hitpoint.pad_along) // 2
@@ -763,10 +780,10 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
                 x, y = grid.x(i), grid.y(j)
                 pad = (x - pad_half_x, y - pad_half_y, x + pad_half_x, y + pad_half_y)
                 blockers = [used[key] for key, box in metal if key[1] != pin and near(pad, box, model.spacing["met1"])]
-                points[(i, j)] = z3.And(used[(("li", i, j), pin)], z3.Not(z3.Or(blockers + [false])))
+                points[(i, j)] = z3.And(used[(("li", i, j), pin)], negate(either(blockers + [false])))
         if most_distinct(list(points), spread) < rules.hitpoint.min_per_pin:
             raise RouteMiss(f"pin {pin} has no li1 that could hold {rules.hitpoint.min_per_pin} distinct hit points")
-        tracks = [z3.Or([hit for (i, j), hit in points.items() if j == track] + [false]) for track in grid.tracks]
+        tracks = [either([hit for (i, j), hit in points.items() if j == track] + [false]) for track in grid.tracks]
         pairs = [z3.And(points[a], points[b]) for a, b in itertools.combinations(sorted(points), 2)
                  if a[1] == b[1] and abs(a[0] - b[0]) >= spread]
         if rules.hitpoint.min_per_pin != 2:

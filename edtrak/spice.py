@@ -31,7 +31,7 @@ def run(text, folder, name):
         raise SpiceError(f"ngspice exited {done.returncode} on {deck}")
 
     # Refuse any error but a failed measure, which the caller reads, because ngspice skips a failed alterparam
-    # and still exits 0
+    # or alter and still exits 0
     for line in output.splitlines():
         if line.lower().startswith("error") and "measure" not in line.lower():
             raise SpiceError(f"ngspice reported '{line.strip()}' on {deck}")

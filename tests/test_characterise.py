@@ -132,6 +132,15 @@ def test_garbled_netlist_is_an_error(tmp_path):
         characteriser.characterise(inverter(), netlist, TT, tmp_path / "run")
 
 
+def test_alter_of_a_missing_source_is_an_error(tmp_path, inverter_netlist):
+    # The deck names its input source after the cell's pin, so a cell whose pin the deck does not drive must fail
+    cell = inverter()
+    text = characteriser.deck(cell, inverter_netlist, TT, [characteriser.Point("leak", state={"A": 1})])
+    text = text.replace("Va a 0 pwl", "Vother a 0 pwl")
+    with pytest.raises(CharacteriseError, match="no such device"):
+        characteriser.run_deck(text, tmp_path / "run", "missing_source")
+
+
 def test_unknown_corner_file_is_an_error(tmp_path):
     with pytest.raises(CharacteriseError, match="cannot read the corners"):
         characteriser.corners([tmp_path / "absent.toml"])
@@ -249,3 +258,25 @@ def test_worst_leakage_state_against_a_second_simulation(tmp_path, inverter_netl
 def test_cell_missing_from_the_views_is_an_error(tmp_path):
     with pytest.raises(CharacteriseError, match="cannot read its views"):
         characteriser.cells_of(["edtrak__inv_1"], tmp_path)
+
+
+# Order of the runs
+def test_longest_runs_go_first_in_both_orders():
+    costs = {"short": 3, "long": 40, "middle": 7}
+    assert characteriser.longest_first(["short", "long", "middle"], costs.get) == ["long", "middle", "short"]
+    assert characteriser.longest_first(["long", "middle", "short"], costs.get) == ["long", "middle", "short"]
+    assert characteriser.longest_first(["b", "a"], {"a": 1, "b": 1}.get) == ["b", "a"]
+
+
+def test_cost_counts_transients_and_netlist_elements(tmp_path):
+    inv, a21oi = characteriser.cells_of(["edtrak__inv_1", "edtrak__a21oi_1"])
+    small = tmp_path / "small.spice"
+    small.write_text("* two elements\n.subckt x a y\nX0 a y n1 n2 m\nC0 a y 1f\n.ends\n")
+    large = tmp_path / "large.spice"
+    large.write_text("* four elements\n" + "".join(f"C{k} a y 1f\n" for k in range(4)))
+
+    # inv_1 has 2 edges x 49 points, a21oi_1 5 states x 2 edges x 49; one more run stands for the leakage
+    assert characteriser.cost(inv, small) == (98 + 1) * 2
+    assert characteriser.cost(a21oi, small) == (490 + 1) * 2
+    assert characteriser.cost(inv, large) == (98 + 1) * 4
+    assert characteriser.cost(inv, tmp_path / "missing.spice") == 0

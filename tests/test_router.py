@@ -279,3 +279,20 @@ def test_level_unknown_counts_as_spent_only_when_z3_ran_out(inverter, monkeypatc
     assert (chosen is not None) is closed
     if not closed:
         assert result.reason.startswith("unknown at level")
+
+
+# Term builders
+def test_negate_and_either_build_the_terms_of_z3():
+    import z3
+    context = z3.Context()
+    a, b, c = (z3.Bool(name, context) for name in "abc")
+    assert router.negate(a).eq(z3.Not(a))
+    assert router.either([a, router.negate(b), c]).eq(z3.Or([a, z3.Not(b), c]))
+    assert router.either(a, b).eq(z3.Or(a, b))
+    assert router.either([c, a]).eq(z3.Or(c, a)) and not router.either([c, a]).eq(z3.Or(a, c))
+    assert router.either([a]).eq(z3.Or([a]))
+
+
+def test_either_of_nothing_is_an_error():
+    with pytest.raises(ValueError, match="at least one term"):
+        router.either([])

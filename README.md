@@ -77,7 +77,7 @@ The layout writer fills notches narrower than li.3 or met1.2 between shapes of o
 
 ## Characterisation
 
-`make characterise` has `signoff extract` write the RC netlist of each logic cell and the tie cell of `signoff/edtrak.toml` (`make characterise-central` of `signoff/central.toml`), and simulates that netlist in ngspice at every corner of `signoff/edtrak.limits.toml`, with the kit's models from `libs.tech/combined` for the corner's process, resistors and capacitors. One ngspice process runs every point of one cell at one corner on one thread, and a pool of workers, one per core, runs the cells and corners in parallel. Each result is kept in its run folder with a digest of the netlist, the corner and the characteriser, and a later run whose three are unchanged takes it from there, so that the whole library after the central set simulates only the cells that are new.
+`make characterise` has `signoff extract` write the RC netlist of each logic cell and the tie cell of `signoff/edtrak.toml` (`make characterise-central` of `signoff/central.toml`), and simulates that netlist in ngspice at every corner of `signoff/edtrak.limits.toml`, with the kit's models from `libs.tech/combined` for the corner's process, resistors and capacitors. One ngspice process runs every point of one cell at one corner on one thread. Each point alters the input sources and the load in place, because `alterparam` needs a `reset`, which parses the deck and the kit's models again and took about half of each run. A pool of workers, one per core, runs the cells and corners in parallel, the costliest first by transients times netlist elements. Each result is kept in its run folder with a digest of the netlist, the corner and the characteriser, and a later run whose three are unchanged takes it from there, so that the whole library after the central set simulates only the cells that are new.
 
 | corner | process | temperature | VDD |
 |---|---|---|---|
@@ -111,7 +111,7 @@ The central set has no buffer, so the comparator runs with the workarounds that 
 
 ## Checking
 
-`make test` runs pytest on the package. It then builds the central cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out, routes the comparator and runs `signoff run signoff/central.toml`. Only if that verdict is PASS or OPEN does it build the whole library, characterise the cells that are new, route the arithmetic unit and run `signoff run signoff/edtrak.toml`. It prints the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`. The stage times on two cores are in `reports/ci_times.md`.
+`make test` runs pytest on the package, one worker a core (pytest-xdist). It then builds the central cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out, routes the comparator and runs `signoff run signoff/central.toml`. Only if that verdict is PASS or OPEN does it build the whole library, characterise the cells that are new, route the arithmetic unit and run `signoff run signoff/edtrak.toml`. It prints the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`. The stage times on two cores are in `reports/ci_times.md`.
 
 The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every cell of the drive table (`make periphery-central` of the central cells) and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
 

@@ -27,7 +27,7 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 | tt_025C_3v30 | B1 to Y when !A1 & !A2 | 225.4 | 129.5 | 187.8 | 137.0 |
 | tt_025C_3v30 | B1 to Y when !A1 & A2 | 261.2 | 129.6 | 227.5 | 136.0 |
 | tt_025C_3v30 | B1 to Y when A1 & !A2 | 283.7 | 135.0 | 240.9 | 155.7 |
-| tt_025C_5v00 | A1 to Y | 181.8 | 173.7 | 189.8 | 205.0 |
+| tt_025C_5v00 | A1 to Y | 181.8 | 173.7 | 189.8 | 205.1 |
 | tt_025C_5v00 | A2 to Y | 201.8 | 143.8 | 204.1 | 195.1 |
 | tt_025C_5v00 | B1 to Y when !A1 & !A2 | 175.8 | 91.5 | 164.0 | 139.8 |
 | tt_025C_5v00 | B1 to Y when !A1 & A2 | 208.4 | 84.8 | 190.1 | 139.0 |
@@ -56,7 +56,7 @@ Average over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| ss_125C_3v00 | 0.7041 |
+| ss_125C_3v00 | 0.7039 |
 | ss_125C_4v50 | 1.577 |
 | tt_025C_3v30 | 0.05656 |
 | tt_025C_5v00 | 0.1346 |

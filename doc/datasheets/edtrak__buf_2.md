@@ -32,7 +32,7 @@ Average over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| ss_125C_3v00 | 0.6787 |
+| ss_125C_3v00 | 0.6786 |
 | ss_125C_4v50 | 1.541 |
 | tt_025C_3v30 | 0.05046 |
 | tt_025C_5v00 | 0.1229 |

@@ -12,7 +12,7 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 247.1 | 195.7 | 205.2 | 177.8 |
+| ss_125C_3v00 | A to Y | 247.1 | 195.8 | 205.2 | 177.8 |
 | ss_125C_4v50 | A to Y | 185.0 | 143.0 | 173.9 | 163.9 |
 | tt_025C_3v30 | A to Y | 208.0 | 138.7 | 167.5 | 146.5 |
 | tt_025C_5v00 | A to Y | 162.6 | 104.6 | 147.9 | 145.3 |

@@ -12,7 +12,7 @@ Average over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| ss_125C_3v00 | 1.561e-08 |
+| ss_125C_3v00 | 1.301e-08 |
 | ss_125C_4v50 | 3.903e-08 |
 | tt_025C_3v30 | -2.032e-07 |
 | tt_025C_5v00 | -4.64e-07 |
