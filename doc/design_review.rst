@@ -193,7 +193,11 @@ marked pending stands as a row on the pending list until it is built.
      - The stage times of the first clean-clone run, given in the CI timing
        report. The random-context study took 55 s on two cores, alone and as
        the ``context`` bench, whose ``signoff run signoff/central.toml --only
-       spec`` took 73 s in all.
+       spec`` took 73 s in all. The whole first release ran in 39 min 46 s
+       on two cores, on a clean clone of commit 4959c7b, with none of the
+       ordered fallbacks taken. ngspice runs alter their sources in place of
+       a ``reset`` each point, and the router builds its clauses through
+       z3's C API.
      - Times reported
    * - S1
      - Function is compared with the Verilog only at a typical and a slow

@@ -176,8 +176,9 @@ def _route(table_path, name, cdl):
     return layout, result, time.monotonic() - start
 
 
-def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=None):
-    """Build cells from source into out; returns the router results."""
+def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=None, work=None):
+    """Build cells from source into out, with Magic's runs and the kept routes in work (default: build/work);
+    returns the router results."""
     root = Path(root)
     out = Path(out or root / "build" / "views")
     gds = Path(gds or root / "build" / "gds")
@@ -187,7 +188,7 @@ def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=No
     unknown = [name for name in names if name not in table]
     if unknown:
         raise BuildError(f"not in the drive table: {', '.join(unknown)}")
-    work = root / "build" / "work"
+    work = Path(work or root / "build" / "work")
     results, built, failed = [], [], []
 
     # Draw each schematic and netlist it

@@ -183,11 +183,14 @@ def _check(name, schematic, netlist, log):
 
 
 def netlist(name, root=ROOT, out=None):
+    """Netlist one schematic of out (default: the committed views) into its cdl folder. xschem's log goes beside
+    out, or into build/xschem for the committed views, so that runs into different folders never share a log."""
     root = Path(root).resolve()
+    logs = root / "build" / "xschem" if out is None else Path(out).resolve().parent / "xschem"
     out = Path(out or root / "views").resolve()
     schematic = out / "sch" / f"{name}.sch"
     cdl = out / "cdl" / f"{name}.cdl"
-    log = root / "build" / "xschem" / f"{name}.log"
+    log = logs / f"{name}.log"
 
     # Remove the old netlist so that a failed run leaves none
     cdl.unlink(missing_ok=True)

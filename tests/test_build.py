@@ -9,7 +9,8 @@ from edtrak import build, rules
 
 def test_inverter_tap_and_fill_build(tmp_path):
     out, reports = tmp_path / "views", tmp_path / "reports"
-    results = build.build(["edtrak__inv_1", "edtrak__tap_1", "edtrak__fill_1"], out, reports, gds=tmp_path / "gds")
+    results = build.build(["edtrak__inv_1", "edtrak__tap_1", "edtrak__fill_1"], out, reports, gds=tmp_path / "gds",
+                          work=tmp_path / "work")
     assert [result.closed for result in results] == [True]
     for name in ("edtrak__inv_1", "edtrak__tap_1", "edtrak__fill_1"):
         assert (out / "mag" / f"{name}.mag").is_file()
@@ -24,13 +25,13 @@ def test_garbled_rule_table_writes_nothing(tmp_path):
     table.write_text(rules.TABLE.read_text().replace("[grid]", "[grid"))
     out = tmp_path / "views"
     with pytest.raises(rules.RuleError):
-        build.build(["edtrak__inv_1"], out, tmp_path / "reports", table_path=table)
+        build.build(["edtrak__inv_1"], out, tmp_path / "reports", table_path=table, work=tmp_path / "work")
     assert not out.exists()
 
 
 def test_unknown_cell_is_refused(tmp_path):
     with pytest.raises(build.BuildError, match="not in the drive table"):
-        build.build(["edtrak__nokit_1"], tmp_path / "views", tmp_path / "reports")
+        build.build(["edtrak__nokit_1"], tmp_path / "views", tmp_path / "reports", work=tmp_path / "work")
 
 
 def test_site_lef_has_the_template_numbers():

@@ -220,7 +220,7 @@ def test_magic_failure_fails(tmp_path, capsys, monkeypatch):
 # Built inverter against a hand count
 def test_inverter_against_hand_count(tmp_path, capsys, magic_on_path):
     out, reports = tmp_path / "views", tmp_path / "reports"
-    build.build(["edtrak__inv_1"], out, reports, gds=tmp_path / "gds")
+    build.build(["edtrak__inv_1"], out, reports, gds=tmp_path / "gds", work=tmp_path / "work")
     lef = (out / "lef" / "edtrak__inv_1.lef").read_text()
     assert "RECT 0.575 1.025 0.745 1.765 ;" in lef, "pin A has moved; redo the hand count"
     assert "RECT 0.455 1.765 0.865 1.935 ;" in lef, "pin A has moved; redo the hand count"

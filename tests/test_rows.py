@@ -17,7 +17,7 @@ KIT_DECK = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A" / "libs.tech" 
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("views")
     build.build(["edtrak__inv_1", "edtrak__tie_1", "edtrak__tap_1", "edtrak__fill_1", "edtrak__fill_2"],
-                folder / "views", folder / "reports", gds=folder / "gds")
+                folder / "views", folder / "reports", gds=folder / "gds", work=folder / "work")
     return folder
 
 

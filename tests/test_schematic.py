@@ -43,6 +43,16 @@ def test_netlist_same_in_any_folder(tmp_path):
     assert netlists[0].splitlines()[0] == b"** sch_path: views/sch/edtrak__inv_1.sch"
 
 
+def test_log_goes_beside_the_folder_it_netlists(tmp_path):
+    # Two pytest workers netlist the same cell into their own folders, so neither may write the project's log
+    root = copy_project(tmp_path / "project")
+    out = tmp_path / "elsewhere" / "views"
+    schematic.write("edtrak__inv_1", root, out=out)
+    schematic.netlist("edtrak__inv_1", root, out=out)
+    assert (tmp_path / "elsewhere" / "xschem" / "edtrak__inv_1.log").is_file()
+    assert not (root / "build" / "xschem").exists()
+
+
 def test_inverter_sizes():
     # The unit of the sizing study, Wp/Wn = 1.8
     lines = schematic.render("edtrak__inv_1").splitlines()

@@ -1,49 +1,72 @@
 # CI stage times
 
-These are the stage times of `.ci/run` on a clean clone of commit 4f6d1f1 (the whole first release), run with an empty HOME and limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine, and a corner-matrix run, a library build and a second CI run used the other six cores for most of the time.
+These are the stage times of `.ci/run` on a clean clone of commit 4959c7b (the whole first release), run with an empty HOME and limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine. The other six cores were idle for the whole run. The run ended with exit 0.
 
 | stage | time |
 |---|---|
 | install (pip, the package and its test extras) | 10 s |
-| pytest (399 tests) | 551 s |
-| library-central (9 cells from source, with LEF, GDS and the hit-point recount) | 337 s |
-| characterise-central (4 cells at 4 corners, two workers) | 375 s |
-| periphery-central | 42 s (from the run of commit 739941d on six cores; the run of 4f6d1f1 stopped this stage on a missing GDS in 4 s) |
-| block-central (comparator) | 169 s |
-| signoff on `signoff/central.toml`, with its 4 planted faults | 531 s |
-| library (the 7 new cells routed, the central cells kept from the central build) | 451 s |
-| characterise (the 7 new cells at 4 corners, the central cells kept) | 990 s |
-| periphery (every cell) | not run in that commit |
-| crosscheck | 4 s |
-| block (arithmetic unit) | 221 s |
-| signoff on `signoff/edtrak.toml` | 309 s |
-| whole run | 65 min 50 s |
+| pytest (411 tests, two workers) | 226 s |
+| library-central (9 cells from source, with LEF, GDS and the hit-point recount) | 201 s |
+| characterise-central (4 cells at 4 corners, two workers) | 163 s |
+| periphery-central | 35 s |
+| block-central (comparator) | 157 s |
+| signoff on `signoff/central.toml`, with its 4 planted faults | 296 s, of which the faults took 231 s |
+| library (the 7 new cells routed, the central cells kept from the central build) | 299 s |
+| characterise (the 7 new cells at 4 corners, the central cells kept) | 441 s |
+| periphery (every cell) | 55 s |
+| crosscheck | 5 s |
+| block (arithmetic unit) | 186 s |
+| signoff on `signoff/edtrak.toml` | 312 s |
+| whole run | 39 min 46 s (2386 s) |
 
-Both sign-offs ended in PASS (`SIGNOFF PASS central` and `SIGNOFF PASS edtrak`, with the lock check N/A in a clone that has no `../shared` beside it). The run failed only in the periphery stage, whose cell list was fixed in commit 739941d.
+Both sign-offs ended in PASS (`SIGNOFF PASS central` and `SIGNOFF PASS edtrak`, with the lock check N/A in a clone that has no `../shared` beside it).
+
+In that run, pytest wrote the routes of inv_1 and tie_1 into the project's route folder, so library-central kept them. The next commit gives the tests their own folders. Routing those two cells takes about 25 s on the core that inv_4 leaves free, so it is not on the stage's longest path.
 
 ## Budget
 
-The budget is 60 minutes on two cores, and the whole run took 65 min 50 s, so it is about six minutes over, and more once the periphery of every cell runs. The router (inv_4 takes three routes of its placement to clear a notch, about 300 s on one core), the characterisation of a21oi_2 (about 250 s a corner) and the planted faults of the central run, which route the central cells again, take most of it.
+The budget is 60 minutes on two cores. The run took 39 min 46 s, so 20 minutes are left. The first release's run of commit 4f6d1f1 took 65 min 50 s on the same two cores, but that run shared the machine with three other jobs. Four changes made up the difference, and none of them changes a transient, a route or a figure beyond the simulator's tolerance:
 
-The plan's first way back is early-stopping transients in the characteriser. It was not taken in this release: the internal energy is integrated over 25 ns after each input edge from the same transient, so a transient that stops at 80% of the swing would need its own energy run, and the Liberty files would change. The overrun is a row of `signoff/pending`. The project's CI runs on the submitting machine, which has eight cores, where the same stages take about half as long.
+- **Characterisation.** Each point of the deck used to set its sources with `alterparam` and then `reset`, which parses the deck and the kit's models again. It now alters the sources and the load in place with `alter`, and each ngspice run took about half as long. On a21oi_1 at ss_125C_4v50, all 490 transients gave the same delays and transitions within 0.01 ps and the same energy within 0.01% as before. Leakage moved by up to 1e-5 nW, because each operating point now starts from the last one, and that is within the simulator's current tolerance. The runs now go costliest first, by transients times netlist elements, so a21oi_2 no longer starts last.
+- **Router.** It builds its clauses through z3's C API (`Z3_mk_not`, `Z3_mk_or`), which makes the same terms without the Python argument checks. a21oi_1 routed in 37.4 s against 46.2 s. It spent the same resource count (34756577) and chose the same payloads. A rebuild of every cell gave the same layouts and the same router list.
+- **pytest.** It now runs on one worker a core (pytest-xdist), with the tests of a module kept on one worker, since they share its fixtures.
+- **Planted faults.** Two of the four faults rebuild the central cells with a patched router or generator. They take less time now because the router is faster.
+
+The plan's ordered fallbacks are early-stopping transients, the slowest side state only, a smaller whole-library run and smaller tables. None of them was taken, so the Liberty tables keep their 25 ns energy window, every side state and 7 by 7 points.
 
 ## Characterisation time per cell and corner
 
-These are the times of one ngspice process each in the two-core run above, the central cells from its characterise-central stage and the others from its characterise stage.
+These are the times of one ngspice process each in the two-core run above. The central cells come from its characterise-central stage and the others from its characterise stage. The first release's run of commit 4f6d1f1 took 144 to 283 s a corner for a21oi_2 and 144 to 154 s for a21oi_1, with its other jobs on the machine.
 
 | cell | tt_025C_3v30 | ss_125C_3v00 | tt_025C_5v00 | ss_125C_4v50 |
 |---|---|---|---|---|
-| edtrak__inv_1 | 7.2 s | 8.2 s | 8.2 s | 9.3 s |
-| edtrak__inv_2 | 13.1 s | 12.6 s | 13.2 s | 13.0 s |
-| edtrak__inv_4 | 15.7 s | 19.0 s | 20.2 s | 20.8 s |
-| edtrak__inv_8 | 37.3 s | 31.2 s | 39.4 s | 39.1 s |
-| edtrak__buf_2 | 18.5 s | 18.3 s | 18.2 s | 19.2 s |
-| edtrak__buf_4 | 24.2 s | 24.9 s | 25.9 s | 26.5 s |
-| edtrak__nand2_1 | 28.6 s | 28.2 s | 28.4 s | 28.7 s |
-| edtrak__nand2_2 | 54.7 s | 54.3 s | 52.9 s | 49.1 s |
-| edtrak__a21oi_1 | 150.6 s | 150.4 s | 154.4 s | 144.2 s |
-| edtrak__a21oi_2 | 271.4 s | 282.9 s | 273.5 s | 233.9 s |
-| edtrak__tie_1 | 0.4 s | 0.6 s | 0.5 s | 0.3 s |
+| edtrak__inv_1 | 4.3 s | 4.4 s | 3.8 s | 4.4 s |
+| edtrak__inv_2 | 7.9 s | 7.1 s | 7.4 s | 6.9 s |
+| edtrak__inv_4 | 10.9 s | 10.6 s | 10.6 s | 9.5 s |
+| edtrak__inv_8 | 23.1 s | 20.1 s | 26.0 s | 24.9 s |
+| edtrak__buf_2 | 12.4 s | 11.8 s | 12.4 s | 12.6 s |
+| edtrak__buf_4 | 17.0 s | 16.9 s | 16.2 s | 15.9 s |
+| edtrak__nand2_1 | 11.7 s | 12.1 s | 12.1 s | 12.5 s |
+| edtrak__nand2_2 | 30.9 s | 28.3 s | 26.6 s | 26.1 s |
+| edtrak__a21oi_1 | 69.0 s | 64.1 s | 59.6 s | 58.8 s |
+| edtrak__a21oi_2 | 104.5 s | 105.8 s | 122.7 s | 122.1 s |
+| edtrak__tie_1 | 0.3 s | 0.4 s | 0.3 s | 0.3 s |
+
+## Routing time per cell
+
+These are the times of one router process each in the same run. The central cells come from library-central and the others from library. inv_1 and tie_1 were kept from pytest's routes, as said above.
+
+| cell | time |
+|---|---|
+| edtrak__inv_4 | 191.9 s (three routes, two of them to clear a notch) |
+| edtrak__a21oi_1 | 34.9 s |
+| edtrak__inv_2 | 13.1 s |
+| edtrak__inv_8 | 218.4 s |
+| edtrak__buf_2 | 38.8 s |
+| edtrak__buf_4 | 89.3 s |
+| edtrak__nand2_1 | 6.7 s |
+| edtrak__nand2_2 | 52.8 s |
+| edtrak__a21oi_2 | 149.8 s |
 
 ## Extraction with resistance
 
