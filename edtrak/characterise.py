@@ -216,6 +216,8 @@ def deck(cell, netlist, corner, points):
 def control(index, point, cell, nodes, vdd):
     """The control lines of one point, ending in a line that prints its figures."""
     lines = []
+
+    # A leakage point holds every source flat, so its ramp only places the last corner
     ramp = point.slew / (HIGH - LOW) if point.kind == "arc" else 1.0
     for pin in cell.inputs:
         level = (point.state if point.kind == "leak" else point.side).get(pin, 0) * vdd
@@ -637,7 +639,7 @@ def cost(cell, netlist):
     except OSError:
         return 0
     elements = sum(1 for line in text.splitlines() if line[:1].isalpha())
-    transients = sum(1 for point in points_of(cell, arcs_of(cell)) if point.kind == "arc") if cell.outputs else 0
+    transients = sum(1 for point in points_of(cell, arcs_of(cell)) if point.kind == "arc")
     return (transients + 1) * elements
 
 

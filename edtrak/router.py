@@ -737,11 +737,11 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
         for row in span:
             below = up.get(row - 1, false)
             up[row] = either(anchor[row], z3.And(below, have(("liv", column, row - 1), net),
-                                                have(("li", column, row), net)))
+                                                 have(("li", column, row), net)))
         for row in reversed(span):
             above = down.get(row + 1, false)
             down[row] = either(anchor[row], z3.And(above, have(("liv", column, row), net),
-                                                  have(("li", column, row), net)))
+                                                   have(("li", column, row), net)))
         reach = {row: either(up[row], down[row]) for row in span}
         for key in strap_of.get(index, []):
             ends = [key[0][2], key[0][2] + 1] if key[0][0] == "liv" else [key[0][2]]

@@ -1,33 +1,31 @@
 # CI stage times
 
-These are the stage times of `.ci/run` on a clean clone of commit 4959c7b (the whole first release), run with an empty HOME and limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine. The other six cores were idle for the whole run. The run ended with exit 0.
+These are the stage times of `.ci/run` on clean clones of two commits of the whole first release, 4959c7b and cb6a67f. Each run had an empty HOME and was limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine. The other six cores were idle during both runs, and both ended with exit 0. cb6a67f differs from 4959c7b in its tests, which route and netlist into their own folders. In the run of 4959c7b, pytest wrote the routes of inv_1 and tie_1 into the project's route folder, so library-central kept them.
 
-| stage | time |
-|---|---|
-| install (pip, the package and its test extras) | 10 s |
-| pytest (411 tests, two workers) | 226 s |
-| library-central (9 cells from source, with LEF, GDS and the hit-point recount) | 201 s |
-| characterise-central (4 cells at 4 corners, two workers) | 163 s |
-| periphery-central | 35 s |
-| block-central (comparator) | 157 s |
-| signoff on `signoff/central.toml`, with its 4 planted faults | 296 s, of which the faults took 231 s |
-| library (the 7 new cells routed, the central cells kept from the central build) | 299 s |
-| characterise (the 7 new cells at 4 corners, the central cells kept) | 441 s |
-| periphery (every cell) | 55 s |
-| crosscheck | 5 s |
-| block (arithmetic unit) | 186 s |
-| signoff on `signoff/edtrak.toml` | 312 s |
-| whole run | 39 min 46 s (2386 s) |
+| stage | 4959c7b | cb6a67f |
+|---|---|---|
+| install (pip, the package and its test extras) | 10 s | 14 s |
+| pytest (two workers; 411 tests, then 417) | 226 s | 261 s |
+| library-central (9 cells from source, with LEF, GDS and the hit-point recount) | 201 s | 204 s |
+| characterise-central (4 cells at 4 corners, two workers) | 163 s | 197 s |
+| periphery-central | 35 s | 42 s |
+| block-central (comparator) | 157 s | 162 s |
+| signoff on `signoff/central.toml`, with its 4 planted faults | 296 s (faults 231 s) | 334 s |
+| library (the 7 new cells routed, the central cells kept from the central build) | 299 s | 263 s |
+| characterise (the 7 new cells at 4 corners, the central cells kept) | 441 s | 508 s |
+| periphery (every cell) | 55 s | 59 s |
+| crosscheck | 5 s | 3 s |
+| block (arithmetic unit) | 186 s | 185 s |
+| signoff on `signoff/edtrak.toml` | 312 s | 260 s |
+| whole run | 39 min 46 s (2386 s) | 41 min 32 s (2492 s) |
 
-Both sign-offs ended in PASS (`SIGNOFF PASS central` and `SIGNOFF PASS edtrak`, with the lock check N/A in a clone that has no `../shared` beside it).
-
-In that run, pytest wrote the routes of inv_1 and tie_1 into the project's route folder, so library-central kept them. The next commit gives the tests their own folders. Routing those two cells takes about 25 s on the core that inv_4 leaves free, so it is not on the stage's longest path.
+Both runs ended in `SIGNOFF PASS central` and `SIGNOFF PASS edtrak`. The lock check was N/A, because a clone has no `../shared` beside it. The same ngspice runs took 10% to 25% longer in the second run than in the first, with the same code and the same idle cores. For example, a21oi_1 took 59 to 69 s a corner in the first run and 76 to 80 s in the second. The difference between the two runs is of that kind.
 
 ## Budget
 
-The budget is 60 minutes on two cores. The run took 39 min 46 s, so 20 minutes are left. The first release's run of commit 4f6d1f1 took 65 min 50 s on the same two cores, but that run shared the machine with three other jobs. Four changes made up the difference, and none of them changes a transient, a route or a figure beyond the simulator's tolerance:
+The budget is 60 minutes on two cores. The runs took 39 min 46 s and 41 min 32 s, so 18 minutes or more are left. The first release's run of commit 4f6d1f1 took 65 min 50 s on the same two cores, but that run shared the machine with three other jobs. Four changes made up the difference, and none of them changes a transient, a route or a figure beyond the simulator's tolerance:
 
-- **Characterisation.** Each point of the deck used to set its sources with `alterparam` and then `reset`, which parses the deck and the kit's models again. It now alters the sources and the load in place with `alter`, and each ngspice run took about half as long. On a21oi_1 at ss_125C_4v50, all 490 transients gave the same delays and transitions within 0.01 ps and the same energy within 0.01% as before. Leakage moved by up to 1e-5 nW, because each operating point now starts from the last one, and that is within the simulator's current tolerance. The runs now go costliest first, by transients times netlist elements, so a21oi_2 no longer starts last.
+- **Characterisation.** Each point of the deck used to set its sources with `alterparam` and then `reset`, which parses the deck and the kit's models again. It now alters the sources and the load in place with `alter`. On one core, nand2_1 at ss_125C_3v00 took 12.8 s against 28.7 s, and a21oi_1 at ss_125C_4v50 took 65.6 s against 124.9 s. With the committed code, nand2_1 at ss_125C_3v00 gave every delay and transition within 0.01 ps of the old deck and every energy within 0.01%. Its leakage moved by up to 1.1e-5 nW, which is far inside ngspice's current tolerance (abstol 1 pA), probably because each operating point now starts from the last one. The same kind of change to the leakage of tie_1, whose figure lies below that tolerance, moved it from 1.561e-8 to 1.301e-8 nW at ss_125C_3v00. The committed Liberty files and datasheets are rebuilt with the new deck. Their table values differ from the old ones by at most 1e-4 in the file's units (4.1313 against 4.1312 at tt_025C_5v00). Their leakage differs by at most 3.4e-4 nW, which is 1.1% of a21oi_2's state A1 & A2 & B1 at ss_125C_3v00 and is inside the same tolerance. The runs now go costliest first, by transients times netlist elements, so a21oi_2 no longer starts last.
 - **Router.** It builds its clauses through z3's C API (`Z3_mk_not`, `Z3_mk_or`), which makes the same terms without the Python argument checks. a21oi_1 routed in 37.4 s against 46.2 s. It spent the same resource count (34756577) and chose the same payloads. A rebuild of every cell gave the same layouts and the same router list.
 - **pytest.** It now runs on one worker a core (pytest-xdist), with the tests of a module kept on one worker, since they share its fixtures.
 - **Planted faults.** Two of the four faults rebuild the central cells with a patched router or generator. They take less time now because the router is faster.
@@ -36,7 +34,7 @@ The plan's ordered fallbacks are early-stopping transients, the slowest side sta
 
 ## Characterisation time per cell and corner
 
-These are the times of one ngspice process each in the two-core run above. The central cells come from its characterise-central stage and the others from its characterise stage. The first release's run of commit 4f6d1f1 took 144 to 283 s a corner for a21oi_2 and 144 to 154 s for a21oi_1, with its other jobs on the machine.
+These are the times of one ngspice process each in the two-core run of commit 4959c7b. The central cells come from its characterise-central stage and the others from its characterise stage. The first release's run of commit 4f6d1f1 took 144 to 283 s a corner for a21oi_2 and 144 to 154 s for a21oi_1, with its other jobs on the machine.
 
 | cell | tt_025C_3v30 | ss_125C_3v00 | tt_025C_5v00 | ss_125C_4v50 |
 |---|---|---|---|---|
@@ -54,7 +52,7 @@ These are the times of one ngspice process each in the two-core run above. The c
 
 ## Routing time per cell
 
-These are the times of one router process each in the same run. The central cells come from library-central and the others from library. inv_1 and tie_1 were kept from pytest's routes, as said above.
+These are the times of one router process each in the run of commit 4959c7b. The central cells come from library-central and the others from library. inv_1 and tie_1 were kept from pytest's routes, as said above.
 
 | cell | time |
 |---|---|
