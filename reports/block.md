@@ -68,4 +68,6 @@ The comparator (`blocks/cmp3`) is the `[routed]` design of `signoff/central.toml
 
 ## Runs
 
-The figures above are from `make block-central` and `make block` on an eight-core machine with `NUM_CORES=8`, with other jobs running. The comparator took 168 s and the arithmetic unit 225 s. `python3 tools/block_figures.py NAME` prints the cells, core, area, utilisation and wirelength from the flow's DEF and logs, and `python3 tools/block_picture.py build/block/edtrak_NAME.gds --out PNG` drew the pictures in KLayout in batch, with the kit's layer colours and without the implants. The sign-off verdicts of both blocks are in the closing sections of `reports/ci_times.md`.
+The figures above are from `make block-central` and `make block` on an eight-core machine with `NUM_CORES=8`, with other jobs running. The comparator took 168 s and the arithmetic unit 225 s. `python3 tools/block_figures.py NAME` prints the cells, core, area, utilisation and wirelength from the flow's DEF and logs, and `python3 tools/block_picture.py build/block/edtrak_NAME.gds --out PNG` drew the pictures in KLayout in batch, with the kit's layer colours and without the implants. The sign-off verdicts of both blocks are in `reports/ci_times.md`.
+
+The two-core CI run of commit cb6a67f (`NUM_CORES=2`, Liberty files rebuilt with the characteriser's in-place `alter`) gave the comparator the same cells, utilisation and wirelength as above, with a worst setup slack of 13.66 ns. It gave the arithmetic unit the same logic, tie and tap cells, but 139 fill cells (37, 29, 32 and 41), 269 instances in all, 1118 um of wire (met1 592 um, met2 493 um, met3 32 um) and a worst setup slack of 12.70 ns. The cause of the difference was not traced. The core count and the rebuilt Liberty files are the two inputs that changed.
