@@ -1,29 +1,29 @@
 # CI stage times
 
-These are the stage times of `.ci/run` on clean clones of two commits of the whole first release, 4959c7b and cb6a67f. Each run had an empty HOME and was limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine. The other six cores were idle during both runs, and both ended with exit 0. cb6a67f differs from 4959c7b in its tests, which route and netlist into their own folders. In the run of 4959c7b, pytest wrote the routes of inv_1 and tie_1 into the project's route folder, so library-central kept them.
+These are the stage times of `.ci/run` on clean clones of three commits of the whole first release, 4959c7b, cb6a67f and 6341515. Each run had an empty HOME and was limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine. The other six cores were idle during all three runs, and all three ended with exit 0. cb6a67f differs from 4959c7b in its tests, which route and netlist into their own folders. 6341515 differs from cb6a67f in two continuation lines of the router, a comment and a redundant guard of the characteriser, and this report. In the run of 4959c7b, pytest wrote the routes of inv_1 and tie_1 into the project's route folder, so library-central kept them.
 
-| stage | 4959c7b | cb6a67f |
-|---|---|---|
-| install (pip, the package and its test extras) | 10 s | 14 s |
-| pytest (two workers; 411 tests, then 417) | 226 s | 261 s |
-| library-central (9 cells from source, with LEF, GDS and the hit-point recount) | 201 s | 204 s |
-| characterise-central (4 cells at 4 corners, two workers) | 163 s | 197 s |
-| periphery-central | 35 s | 42 s |
-| block-central (comparator) | 157 s | 162 s |
-| signoff on `signoff/central.toml`, with its 4 planted faults | 296 s (faults 231 s) | 334 s |
-| library (the 7 new cells routed, the central cells kept from the central build) | 299 s | 263 s |
-| characterise (the 7 new cells at 4 corners, the central cells kept) | 441 s | 508 s |
-| periphery (every cell) | 55 s | 59 s |
-| crosscheck | 5 s | 3 s |
-| block (arithmetic unit) | 186 s | 185 s |
-| signoff on `signoff/edtrak.toml` | 312 s | 260 s |
-| whole run | 39 min 46 s (2386 s) | 41 min 32 s (2492 s) |
+| stage | 4959c7b | cb6a67f | 6341515 |
+|---|---|---|---|
+| install (pip, the package and its test extras) | 10 s | 14 s | 10 s |
+| pytest (two workers; 411 tests, then 417) | 226 s | 261 s | 241 s |
+| library-central (9 cells from source, with LEF, GDS and the hit-point recount) | 201 s | 204 s | 277 s |
+| characterise-central (4 cells at 4 corners, two workers) | 163 s | 197 s | 180 s |
+| periphery-central | 35 s | 42 s | 40 s |
+| block-central (comparator) | 157 s | 162 s | 181 s |
+| signoff on `signoff/central.toml`, with its 4 planted faults | 296 s (faults 231 s) | 334 s | 501 s |
+| library (the 7 new cells routed, the central cells kept from the central build) | 299 s | 263 s | 431 s |
+| characterise (the 7 new cells at 4 corners, the central cells kept) | 441 s | 508 s | 598 s |
+| periphery (every cell) | 55 s | 59 s | 66 s |
+| crosscheck | 5 s | 3 s | 3 s |
+| block (arithmetic unit) | 186 s | 185 s | 203 s |
+| signoff on `signoff/edtrak.toml` | 312 s | 260 s | 367 s |
+| whole run | 39 min 46 s (2386 s) | 41 min 32 s (2492 s) | 51 min 38 s (3098 s) |
 
-Both runs ended in `SIGNOFF PASS central` and `SIGNOFF PASS edtrak`. The lock check was N/A, because a clone has no `../shared` beside it. The same ngspice runs took 10% to 25% longer in the second run than in the first, with the same code and the same idle cores. For example, a21oi_1 took 59 to 69 s a corner in the first run and 76 to 80 s in the second. The difference between the two runs is of that kind.
+All three runs ended in `SIGNOFF PASS central` and `SIGNOFF PASS edtrak`. The lock check was N/A, because a clone has no `../shared` beside it. The machine is a virtual one (top reports steal time). The same jobs ran at different speeds in the three runs, with the same code and the same idle cores. a21oi_2 took 104 to 123 s a corner to characterise in the first run, 125 to 157 s in the second and 161 to 165 s in the third. inv_8 took 218 s to route in the first run and 313 s in the third. The differences between the runs are of that kind.
 
 ## Budget
 
-The budget is 60 minutes on two cores. The runs took 39 min 46 s and 41 min 32 s, so 18 minutes or more are left. The first release's run of commit 4f6d1f1 took 65 min 50 s on the same two cores, but that run shared the machine with three other jobs. Four changes made up the difference, and none of them changes a transient, a route or a figure beyond the simulator's tolerance:
+The budget is 60 minutes on two cores. The runs took 39 min 46 s, 41 min 32 s and 51 min 38 s, so the slowest left 8 minutes. The plan revisits the budget before more cells are added once a measured total passes 50 minutes, and the third run did. The largest items that are left are the routes of inv_4 and inv_8, at 190 to 310 s each. inv_4 is routed three times to clear a notch, and so are the two planted faults that rebuild the central cells. Design review W8 would shorten those routes. The first release's run of commit 4f6d1f1 took 65 min 50 s on the same two cores, but that run shared the machine with three other jobs. Four changes made up the difference, and none of them changes a transient, a route or a figure beyond the simulator's tolerance:
 
 - **Characterisation.** Each point of the deck used to set its sources with `alterparam` and then `reset`, which parses the deck and the kit's models again. It now alters the sources and the load in place with `alter`. On one core, nand2_1 at ss_125C_3v00 took 12.8 s against 28.7 s, and a21oi_1 at ss_125C_4v50 took 65.6 s against 124.9 s. With the committed code, nand2_1 at ss_125C_3v00 gave every delay and transition within 0.01 ps of the old deck and every energy within 0.01%. Its leakage moved by up to 1.1e-5 nW, which is far inside ngspice's current tolerance (abstol 1 pA), probably because each operating point now starts from the last one. The same kind of change to the leakage of tie_1, whose figure lies below that tolerance, moved it from 1.561e-8 to 1.301e-8 nW at ss_125C_3v00. The committed Liberty files and datasheets are rebuilt with the new deck. Their table values differ from the old ones by at most 1e-4 in the file's units (4.1313 against 4.1312 at tt_025C_5v00). Their leakage differs by at most 3.4e-4 nW, which is 1.1% of a21oi_2's state A1 & A2 & B1 at ss_125C_3v00 and is inside the same tolerance. The runs now go costliest first, by transients times netlist elements, so a21oi_2 no longer starts last.
 - **Router.** It builds its clauses through z3's C API (`Z3_mk_not`, `Z3_mk_or`), which makes the same terms without the Python argument checks. a21oi_1 routed in 37.4 s against 46.2 s. It spent the same resource count (34756577) and chose the same payloads. A rebuild of every cell gave the same layouts and the same router list.
