@@ -301,7 +301,12 @@ def write_report(rules, results, passed, path):
             where = ", ".join(f"{track} at {x:g}" for track, x in points) or "-"
             text.append(f"| {cell} | {pin} | {len(points)} | {where} |")
     cell, pin, least = least_pin(results)
-    text += ["", f"The least count is {least}, at {pin} of {cell}."]
+    at_least = [(name, port) for name, counts in results for port, points in counts.items() if len(points) == least]
+    if len(at_least) == 1:
+        text += ["", f"The least count is {least}, at {pin} of {cell}."]
+    else:
+        text += ["", f"The least count is {least}, at {len(at_least)} pins: "
+                     + ", ".join(f"{port} of {name}" for name, port in at_least) + "."]
     if passed:
         text += ["", f"Not counted, for want of a signal port: {', '.join(passed)}."]
     path.write_text("\n".join(text) + "\n")

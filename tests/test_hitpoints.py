@@ -149,6 +149,15 @@ def test_least_of_two_pins(tmp_path, capsys, a_count, b_count):
     assert f"The least count is 1, at {least} of two." in report.read_text()
 
 
+# Several pins at the least count
+def test_least_shared_by_two_pins(tmp_path, capsys):
+    gds = cell_gds(tmp_path / "two.gds", {"A": [column(660, 1580, 1750)], "B": [column(1020, 1580, 1750)]})
+    report = tmp_path / "hitpoints.md"
+    code, _, _ = run(capsys, "--gds", gds, "--report", report)
+    assert code == 0
+    assert "The least count is 1, at 2 pins: A of two, B of two." in report.read_text()
+
+
 # Distinct points on one track
 @pytest.mark.parametrize("apart, expected", [(480, 1), (600, 2)])
 def test_points_on_one_track(tmp_path, apart, expected):

@@ -125,7 +125,7 @@ The bench `benches/vtc_library.sp` is the same deck for every logic cell of the 
 
 ## Planted faults
 
-Each fault is a `[[fault]]` entry of `signoff/central.toml`, which signoff plants in a copy of the project, rebuilds with `make library-central` and checks. The faults test central cells, so `signoff/edtrak.toml` does not run them again.
+Each fault is a `[[fault]]` entry of `signoff/central.toml`, which signoff plants in a copy of the project and its build, and checks. A patched fault rebuilds only the cell that it damages, with `python3 -m edtrak build CELL`, because the rest of the build is copied unchanged. The faults test central cells, so `signoff/edtrak.toml` does not run them again.
 
 | fault | how it is planted | must fail |
 |---|---|---|
