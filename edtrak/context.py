@@ -19,7 +19,7 @@ import klayout.db as db
 from . import magic, rows
 from .drives import DriveError, load as load_drives
 from .hitpoints import HitPointError, netlist_ports
-from .rules import RuleError, load
+from .rules import RuleError, load, tap_reach
 from .template import nm
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +27,7 @@ CONTEXTS = 30
 SEED = 2008
 COLUMNS = 6
 
-# Contexts stand 20 um apart, more than the 15 um tap reach, the longest interaction of either deck
+# Contexts stand 20 um apart, more than the 15 um latch-up distance, the longest interaction of either deck
 GAP = 20.0
 SEARCH = 3.0
 
@@ -134,6 +134,51 @@ def generate(cell, functions, size, seed=SEED, count=CONTEXTS):
         below = cover(rng, names, size, tap, start, size[cell], width, site)
         above = cover(rng, names, size, tap, start, size[cell], width, site)
         contexts.append(Context(index, [below, middle, above], (1, len(left)), rng.random() < 0.5))
+    return contexts
+
+
+def limit_room(reach=None):
+    """The room in nm from a tap's outline to its row's end that the tap policy leaves, in whole sites; reach in um
+    replaces the rule table's."""
+    rules = load()
+    site = nm(rules.template.site_width)
+    room = tap_reach(rules.table)[2] if reach is None else nm(reach)
+    if room < site:
+        raise ContextError(f"a reach of {room / 1000:g} um leaves no whole site past a tap")
+    return room // site * site
+
+
+def tap_row(rng, names, size, tap, left_room, right_room):
+    """One tap with random cells filling the given room on each side."""
+    return (random_cells(rng, names, size, left_room) + [(tap, rng.random() < 0.5)]
+            + random_cells(rng, names, size, right_room))
+
+
+def generate_at_limit(cell, functions, size, seed=SEED, count=CONTEXTS, reach=None):
+    """Contexts of three rows, each with one tap and both of its ends at the policy's reach from that tap; the central
+    cell lies at one end of the middle row, or is its tap."""
+    room = limit_room(reach)
+    rng = random.Random(f"{seed}/{cell}/limit")
+    tap = tap_name(functions)
+    if cell != tap and size[cell] > room:
+        raise ContextError(f"{cell} is wider than the {room / 1000:g} um between a tap and the row's end")
+
+    # Draw neighbours without the tap, so that no row holds a second one
+    names = sorted(name for name in functions if name != tap)
+    contexts = []
+    for index in range(count):
+        below = tap_row(rng, names, size, tap, room, room)
+        if cell == tap:
+            middle = tap_row(rng, names, size, tap, room, room)
+            central = (1, [name for name, _ in middle].index(tap))
+        elif rng.random() < 0.5:
+            middle = [(cell, rng.random() < 0.5)] + tap_row(rng, names, size, tap, room - size[cell], room)
+            central = (1, 0)
+        else:
+            middle = tap_row(rng, names, size, tap, room, room - size[cell]) + [(cell, rng.random() < 0.5)]
+            central = (1, len(middle) - 1)
+        above = tap_row(rng, names, size, tap, room, room)
+        contexts.append(Context(index, [below, middle, above], central, rng.random() < 0.5))
     return contexts
 
 
@@ -439,9 +484,12 @@ def cells_at(cells, x, y, reach=0.2):
     return [name for name, box in cells if box.enlarged(reach, reach).contains(db.DPoint(x, y))]
 
 
-def study_cell(cell, functions, size, gds_folder, folder, seed, count, threads):
+def study_cell(cell, functions, size, gds_folder, folder, seed, count, threads, taps="cover", reach=None):
     start = time.monotonic()
-    contexts = generate(cell, functions, size, seed, count)
+    if taps == "limit":
+        contexts = generate_at_limit(cell, functions, size, seed, count, reach)
+    else:
+        contexts = generate(cell, functions, size, seed, count)
     kit, found, spacing, boxes, cells = check_contexts(cell, contexts, gds_folder, size, folder, threads)
     return CellResult(cell, contexts, kit, found, spacing, boxes, cells, time.monotonic() - start)
 
@@ -461,9 +509,11 @@ def choose_cells(names, netlist):
     return list(names or given)
 
 
-def run(cells, gds_folder, lef_folder, drives, folder, seed=SEED, count=CONTEXTS, jobs=None, library=None):
+def run(cells, gds_folder, lef_folder, drives, folder, seed=SEED, count=CONTEXTS, jobs=None, library=None,
+        taps="cover", reach=None):
     """Study each cell in its own folder, a few cells at once, with neighbours drawn from the library (default:
-    every cell of the drive table); returns [CellResult]."""
+    every cell of the drive table) and taps that cover the central cell or stand at the policy's limit; returns
+    [CellResult]."""
     try:
         functions = {name: drive.function for name, drive in load_drives(drives).items()}
     except DriveError as error:
@@ -489,7 +539,7 @@ def run(cells, gds_folder, lef_folder, drives, folder, seed=SEED, count=CONTEXTS
     threads = max(1, cores // jobs)
     with ThreadPoolExecutor(jobs) as pool:
         futures = [pool.submit(study_cell, cell, functions, size, gds_folder, Path(folder) / cell, seed, count,
-                               threads) for cell in cells]
+                               threads, taps, reach) for cell in cells]
         results = []
         for future in futures:
             result = future.result()
@@ -508,7 +558,28 @@ def format_spacing(value):
     return "-" if value is None else f"{value:.3f}"
 
 
-def write_report(results, path, command, seed, count):
+def describe_draws(seed, taps, reach):
+    """The report's paragraph on how the contexts are drawn."""
+    if taps == "limit":
+        room = limit_room(reach)
+        source = ("the reach that the platform's tap policy takes from the rule table (the least of LU.2 and LU.3 less "
+                  "the offset of the tap's licon from its outline)" if reach is None else f"a reach of {reach:g} um")
+        return (f"Every context is three rows high, every other row mirrored about its shared rail. Each row holds "
+                f"one tap and {room / 1000:g} um of random cells on each side of it, the most whole sites within "
+                f"{source}, so both ends of every row stand at the policy's limit. The "
+                "taps of the three rows stand one above another, so no row's ends are nearer a tap of the next row. "
+                "The central cell sits at the left or right end of the middle row, drawn at random, or is the middle "
+                "row's tap. The neighbours are drawn from the library without the tap, every cell is flipped at "
+                "random, and which row stands upright is drawn too. The draws use Python's random generator seeded "
+                f"with `{seed}/CELL/limit` for each cell, so a run with the same seed gives the same contexts.")
+    return ("Context 0 is the cell alone in one row between two taps. Every other context is three rows high, every "
+            "other row mirrored about its shared rail, with one or two random cells on each side of the central cell, "
+            "a random row below and above it, and a random flip of every cell. The rows below and above each hold a "
+            "tap over part of the central cell. Which row stands upright is drawn too. The draws use Python's random "
+            f"generator seeded with `{seed}/CELL` for each cell, so a run with the same seed gives the same contexts.")
+
+
+def write_report(results, path, command, seed, count, taps="cover", reach=None):
     rules = load()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -520,11 +591,7 @@ def write_report(results, path, command, seed, count):
         "Lithography as a DFM Tool, section 2.3), with the kit's design rules in place of the paper's lithography "
         "figures.",
         "",
-        "Context 0 is the cell alone in one row between two taps. Every other context is three rows high, every "
-        "other row mirrored about its shared rail, with one or two random cells on each side of the central cell, "
-        "a random row below and above it, and a random flip of every cell. The rows below and above each hold a tap "
-        "over part of the central cell. Which row stands upright is drawn too. The draws use Python's random "
-        f"generator seeded with `{seed}/CELL` for each cell, so a run with the same seed gives the same contexts.",
+        describe_draws(seed, taps, reach),
         "",
         f"The {count} contexts of one cell are assembled in KLayout from the cells' GDS, as written by Magic, into "
         f"one layout on a grid with {GAP:g} um between contexts. The kit's KLayout deck (sky130A_mr.drc, feol and "
@@ -616,16 +683,24 @@ def main(argv=None):
     parser.add_argument("--seed", default=str(SEED), help=f"seed of the draws (default {SEED})")
     parser.add_argument("--contexts", type=int, default=CONTEXTS, help=f"contexts a cell (default {CONTEXTS})")
     parser.add_argument("--jobs", type=int, help="cells at once (default: one a core)")
+    parser.add_argument("--taps", choices=["cover", "limit"], default="cover",
+                        help="cover: taps in the rows below and above over the central cell (default); limit: one tap "
+                             "a row with both row ends at the tap policy's reach")
+    parser.add_argument("--reach", type=float, metavar="UM",
+                        help="with --taps limit, a reach from a tap's outline in place of the rule table's")
     arguments = parser.parse_args(argv)
     command = " ".join(["python3 -m edtrak.context", *(argv if argv is not None else sys.argv[1:])])
     start = time.monotonic()
     try:
         if arguments.contexts < 1:
             raise ContextError("--contexts must be at least 1")
+        if arguments.reach is not None and arguments.taps != "limit":
+            raise ContextError("--reach needs --taps limit")
         cells = choose_cells(arguments.names, arguments.netlist)
         results = run(cells, arguments.gds, arguments.lef, arguments.drives, arguments.work, arguments.seed,
-                      arguments.contexts, arguments.jobs, arguments.library)
-        write_report(results, arguments.report, command, arguments.seed, arguments.contexts)
+                      arguments.contexts, arguments.jobs, arguments.library, arguments.taps, arguments.reach)
+        write_report(results, arguments.report, command, arguments.seed, arguments.contexts, arguments.taps,
+                     arguments.reach)
     except (ContextError, RuleError, OSError) as error:
         print(f"edtrak.context: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,8 @@
 """Rule table reader"""
 
+import argparse
 import math
+import sys
 import tomllib
 from pathlib import Path
 
@@ -31,7 +33,7 @@ KIT_RULES = ("li.1", "li.3", "li.5", "li.6", "licon.1", "licon.2", "licon.5a", "
              "licon.8a", "licon.11", "licon.14", "licon.9", "ct.1", "ct.2", "met1.1", "met1.2", "met1.4", "met1.5",
              "met1.6", "poly.1a", "poly.2", "poly.7", "poly.8", "difftap.14", "difftap.15a", "difftap.15b",
              "difftap.9", "difftap.17", "difftap.19", "difftap.20", "nwell.1", "nwell.8", "hvntm.1", "hvntm.2", "psd.5a", "npc.2", "nsdm.1",
-             "psdm.1")
+             "psdm.1", "LU.2", "LU.3")
 
 
 class RuleError(Exception):
@@ -133,6 +135,7 @@ def _check(table, path):
     check_nwell(table, path)
     check_pad(table, path)
     check_tap(table, path)
+    check_tap_reach(table, path)
 
 
 def _nm(value):
@@ -180,6 +183,40 @@ def check_tap(table, path="rule table"):
                         f"({rules['hvntm.1']['value']} um)")
 
 
+def tap_reach(table):
+    """In nm: the latch-up distance, the offset of the tap's licon from its outline, and the reach from the outline
+    that is left."""
+    rules, tap = table["rules"], table["tap"]
+    distance = min(_nm(rules["LU.2"]["value"]), _nm(rules["LU.3"]["value"]))
+
+    # Magic grows LU.2 and LU.3 from the tap's licon, which sits in the middle of the diffusion from tap.inset to the
+    # width less tap.inset, and not from the diffusion's edge
+    width = tap["sites"] * _nm(table["template"]["site_width"])
+    inset = _nm(tap["inset"])
+    offset = inset + (width - 2 * inset) // 2
+    return distance, offset, distance - offset
+
+
+def check_tap_reach(table, path="rule table"):
+    """Half the tap pitch must lie within the latch-up distance, because a point midway between two taps is that far
+    from both licons."""
+    distance, offset, reach = tap_reach(table)
+    pitch = _nm(table["tap"]["pitch"])
+    if reach <= 0:
+        raise RuleError(f"{path}: the tap's licon lies {offset / 1000:g} um in from its side, at or past the latch-up "
+                        f"distance of {distance / 1000:g} um (LU.2, LU.3)")
+    if pitch > 2 * distance:
+        raise RuleError(f"{path}: tap.pitch = {pitch / 1000:g} um leaves a point {pitch / 2000:g} um from a tap's "
+                        f"licon, over the latch-up distance of {distance / 1000:g} um (LU.2, LU.3)")
+
+
+def tap_variables(table):
+    """The flow's tap variables in um, from the rule table."""
+    distance, offset, reach = tap_reach(table)
+    return {"TAP_PITCH": _nm(table["tap"]["pitch"]) / 1000, "TAP_LATCHUP": distance / 1000,
+            "TAP_OFFSET": offset / 1000, "TAP_REACH": reach / 1000}
+
+
 def nwell_window(table):
     """The lowest and highest legal nwell edge for the largest fingers (difftap.9 and difftap.17)."""
     device, rules = table["device"], table["rules"]
@@ -208,3 +245,22 @@ def load(path=None):
         raise RuleError(f"{path}: malformed rule table ({error})") from None
     _check(table, path)
     return Rules(table, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="edtrak.rules", description="Print values that the flow takes from the rule table.")
+    parser.add_argument("what", choices=["taps"], help="taps: the flow's tap variables, one NAME=VALUE a line, in um")
+    parser.add_argument("--table", type=Path, help="rule table (default: the package's)")
+    arguments = parser.parse_args(argv)
+    try:
+        table = load(arguments.table)
+    except RuleError as error:
+        print(f"edtrak.rules: {error}", file=sys.stderr)
+        return 1
+    for name, value in tap_variables(table.table).items():
+        print(f"{name}={value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

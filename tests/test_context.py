@@ -58,6 +58,73 @@ def test_contexts_have_taps_above_and_below(library):
             assert any(left < end and right > start for left, right in spans), f"context {item.index}"
 
 
+# Taps at the policy's limit: 29 sites (13.92 um) within the 14.28 um reach on each side of the tap
+def test_limit_contexts_put_every_row_end_at_the_reach(library):
+    functions, size = library
+    room = context.limit_room()
+    assert room == 29 * 480
+    for cell in ("edtrak__inv_4", "edtrak__tap_1"):
+        contexts = context.generate_at_limit(cell, functions, size, seed=7)
+        print(*contexts[1].describe(), sep="\n")
+        assert len(contexts) == context.CONTEXTS
+        ends = set()
+        for item in contexts:
+            assert len(item.rows) == 3
+            for row in item.rows:
+                names = [name for name, _ in row]
+                assert names.count("edtrak__tap_1") == 1, f"context {item.index}"
+                tap = names.index("edtrak__tap_1")
+                assert sum(size[name] for name in names[:tap]) == room
+                assert sum(size[name] for name in names[tap + 1:]) == room
+            row_index, position = item.central
+            middle = item.rows[1]
+            assert row_index == 1 and middle[position][0] == cell
+            if cell != "edtrak__tap_1":
+                assert position in (0, len(middle) - 1)
+                ends.add("left" if position == 0 else "right")
+        if cell != "edtrak__tap_1":
+            assert ends == {"left", "right"}
+
+
+def test_same_seed_gives_the_same_limit_contexts(library):
+    functions, size = library
+    first = context.generate_at_limit("edtrak__tie_1", functions, size, seed=7)
+    again = context.generate_at_limit("edtrak__tie_1", functions, size, seed=7)
+    other = context.generate_at_limit("edtrak__tie_1", functions, size, seed=8)
+    assert [item.describe() for item in first] == [item.describe() for item in again]
+    assert [item.describe() for item in first] != [item.describe() for item in other]
+
+
+@pytest.mark.parametrize("reach, sites", [(14.88, 31), (14.875, 30), (14.40, 30), (0.48, 1)])
+def test_reach_given_in_um_is_taken_in_whole_sites(reach, sites):
+    assert context.limit_room(reach) == sites * 480
+
+
+def test_reach_under_one_site_is_refused():
+    with pytest.raises(context.ContextError, match="no whole site"):
+        context.limit_room(0.475)
+
+
+@pytest.mark.parametrize("extra, legal", [(0, True), (480, False)])
+def test_central_cell_just_wider_than_the_room_is_refused(library, extra, legal):
+    functions, size = library
+    size = dict(size, edtrak__inv_8=context.limit_room() + extra)
+    if legal:
+        assert context.generate_at_limit("edtrak__inv_8", functions, size, count=2)
+    else:
+        with pytest.raises(context.ContextError, match="wider than"):
+            context.generate_at_limit("edtrak__inv_8", functions, size, count=2)
+
+
+def test_reach_without_limit_taps_is_refused(tmp_path, capsys):
+    code = context.main(["edtrak__inv_1", "--gds", str(tmp_path), "--lef", str(LEF), "--work", str(tmp_path / "work"),
+                         "--report", str(tmp_path / "context.md"), "--reach", "14.4"])
+    out, err = capsys.readouterr()
+    print(out, err)
+    assert code == 1
+    assert "--reach needs --taps limit" in err
+
+
 def synthetic_cell(folder, name, li1_boxes):
     """A 1.44 um cell with its outline and li1 boxes in nm."""
     layout = db.Layout()

@@ -1,9 +1,6 @@
 """Platform against the rule table"""
 
 import re
-import shutil
-import subprocess
-import tempfile
 from pathlib import Path
 
 import pytest
@@ -101,8 +98,7 @@ def test_block_core_sits_on_the_tracks():
 
 
 # Taps and fill
-def test_tap_pitch_is_the_table():
-    assert float(CONFIG["TAP_PITCH"]) == TABLE.tap.pitch
+def test_tap_cell_is_the_librarys():
     assert CONFIG["TAP_CELL_NAME"] == f"{TABLE.template.library}__tap_1"
 
 
@@ -114,74 +110,6 @@ def test_taps_are_staggered_as_the_table_says():
 def test_fill_cells_are_the_table():
     wanted = [f"{TABLE.template.library}__fill_{sites}" for sites in TABLE.fill.sites]
     assert CONFIG["FILL_CELLS"].split() == wanted
-
-
-# Tap reach, in pure Tcl
-def tcl(script):
-    if shutil.which("tclsh") is None:
-        pytest.fail("tclsh is not on PATH")
-    # Run from a file, because tclsh exits 0 after an error in a script read from stdin
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "case.tcl"
-        path.write_text(f"source {PLATFORM / 'tap_reach.tcl'}\n{script}\n")
-        result = subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
-    print(result.stdout, result.stderr)
-    return result
-
-
-def test_row_just_inside_reach_passes():
-    result = tcl("edtrak_check_reach {{ROW_0 0 16.43 {{0 1.44}}}} 15.0\nputs [edtrak_row_reach 0 16.43 {{0 1.44}}]")
-    assert result.returncode == 0
-    assert float(result.stdout.split()[-1]) == pytest.approx(14.99)
-
-
-def test_row_just_past_reach_fails():
-    result = tcl("edtrak_check_reach {{ROW_0 0 16.45 {{0 1.44}}}} 15.0")
-    assert result.returncode != 0
-    assert "row ROW_0" in result.stderr
-    assert "15.01" in result.stderr
-
-
-def test_reach_between_taps_is_half_the_gap():
-    result = tcl("puts [edtrak_row_reach 0 40 {{30 31.44} {0 1.44}}]")
-    assert result.returncode == 0
-    assert float(result.stdout) == pytest.approx(14.28)
-
-
-def test_row_without_tap_fails():
-    result = tcl("edtrak_row_reach 0 10 {}")
-    assert result.returncode != 0
-    assert "no tap" in result.stderr
-
-
-@pytest.mark.parametrize("width", [11.52, 12.0, 12.96, 26.88, 60.0])
-@pytest.mark.parametrize("offset", [0, 14000])
-def test_positions_reach_every_row(width, offset):
-    """Rows of the short-row case and the six-row 60 um case, in database units, upright and staggered."""
-    row_end = round(width * 1000)
-    result = tcl(f"set taps {{}}\n"
-                 f"foreach x [edtrak_tap_positions 0 {row_end} 1440 480 28000 {offset} 15000] "
-                 f"{{ lappend taps [list $x [expr {{$x + 1440}}]] }}\n"
-                 f"puts [edtrak_row_reach 0 {row_end} $taps]\nputs [llength $taps]")
-    assert result.returncode == 0
-    reach, count = result.stdout.split()
-    assert int(count) >= 1
-    assert float(reach) <= 15000
-
-
-def test_positions_sit_on_the_site_grid():
-    result = tcl("puts [edtrak_tap_positions 960 60960 1440 480 28000 14000 15000]")
-    assert result.returncode == 0
-    positions = [int(word) for word in result.stdout.split()]
-    assert positions
-    assert all((x - 960) % 480 == 0 for x in positions)
-    assert all(x + 1440 <= 60960 for x in positions)
-
-
-def test_row_narrower_than_a_tap_fails():
-    result = tcl("edtrak_tap_positions 0 960 1440 480 28000 0 15000")
-    assert result.returncode != 0
-    assert "narrower than a tap" in result.stderr
 
 
 # LEF merge

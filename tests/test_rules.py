@@ -143,3 +143,70 @@ def test_pocket_inside_a_neighbours_band_is_refused(tmp_path):
     path = write(tmp_path, with_value("tap", "inset", 0.36))
     with pytest.raises(rules.RuleError, match="from the side, inside a neighbour's band"):
         rules.load(path)
+
+
+# Tap reach: 15 um (LU.2, LU.3) from the licon in the middle of the three-site tap, 0.72 um in
+def test_tap_reach_at_three_sites():
+    assert rules.tap_reach(tomllib.loads(TABLE)) == (15000, 720, 14280)
+
+
+@pytest.mark.parametrize("lu2, lu3", [(14.0, 15.0), (15.0, 14.0)])
+def test_tap_reach_takes_the_lesser_latchup_rule(tmp_path, lu2, lu3):
+    text = with_value('rules."LU.2"', "value", lu2)
+    text = text.replace('[rules."LU.3"]\nvalue = 15.0', f'[rules."LU.3"]\nvalue = {lu3}')
+    table = rules.load(write(tmp_path, text))
+    assert rules.tap_reach(table.table) == (14000, 720, 13280)
+
+
+@pytest.mark.parametrize("rule", ["LU.2", "LU.3"])
+@pytest.mark.parametrize("value, legal", [(14.0, True), (13.995, False)])
+def test_pitch_just_past_twice_the_latchup_distance_is_refused(tmp_path, rule, value, legal):
+    # Half of the 28 um pitch must lie within the lesser rule
+    path = write(tmp_path, with_value(f'rules."{rule}"', "value", value))
+    if legal:
+        assert rules.load(path).tap.pitch == 28.0
+    else:
+        with pytest.raises(rules.RuleError, match=r"tap\.pitch = 28 um leaves a point 14 um from a tap's licon, over "
+                                                  r"the latch-up distance of 13\.995 um"):
+            rules.load(path)
+
+
+@pytest.mark.parametrize("pitch, legal", [(30.0, True), (30.005, False)])
+def test_pitch_at_and_past_the_reach(tmp_path, pitch, legal):
+    path = write(tmp_path, with_value("tap", "pitch", pitch))
+    if legal:
+        assert rules.load(path).tap.pitch == pitch
+    else:
+        with pytest.raises(rules.RuleError, match="over the latch-up distance of 15 um"):
+            rules.load(path)
+
+
+def test_latchup_distance_inside_the_tap_is_refused(tmp_path):
+    with pytest.raises(rules.RuleError, match="at or past the latch-up distance"):
+        rules.load(write(tmp_path, with_value('rules."LU.3"', "value", 0.72)))
+
+
+@pytest.mark.parametrize("text", [
+    TABLE.replace('[rules."LU.2"]', '[rules."LU.2x"]'),
+    with_value('rules."LU.3"', "value", '"15.0"'),
+    with_value('rules."LU.2"', "value", 0),
+    "\n".join(line for line in TABLE.splitlines() if not line.startswith("pitch = 28.0")),
+])
+def test_missing_or_garbled_latchup_entry_is_refused(tmp_path, text):
+    assert text != TABLE
+    with pytest.raises(rules.RuleError, match="LU.2|LU.3|tap.pitch"):
+        rules.load(write(tmp_path, text))
+
+
+def test_taps_command_prints_the_flow_variables(capsys):
+    assert rules.main(["taps"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert out.split() == ["TAP_PITCH=28", "TAP_LATCHUP=15", "TAP_OFFSET=0.72", "TAP_REACH=14.28"]
+
+
+def test_taps_command_fails_on_a_bad_table(tmp_path, capsys):
+    assert rules.main(["taps", "--table", str(write(tmp_path, TABLE.replace("[tap]", "[tap")))]) == 1
+    out, err = capsys.readouterr()
+    print(out, err)
+    assert out == "" and "malformed rule table" in err

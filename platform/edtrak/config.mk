@@ -44,11 +44,19 @@ export IO_PLACER_V ?= met2
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 
 # Taps follow the rule table (tap.pitch, staggered), and every row is
-# checked against the latch-up reach of LU.2 and LU.3.
+# checked against the latch-up distance of LU.2 and LU.3 from a tap's licon.
+# The rule table is read with the project's Python, from this platform's own
+# tree, because OpenROAD's Python lacks the package.
 export TAP_CELL_NAME = edtrak__tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
-export TAP_PITCH ?= 28.0
-export TAP_REACH ?= 15.0
+EDTRAK_TAPS := $(shell PYTHONPATH=$(EDTRAK_HOME) $(or $(PYTHON),python3) -m edtrak.rules taps \
+                 --table $(EDTRAK_HOME)/edtrak/rules.toml)
+ifneq ($(.SHELLSTATUS),0)
+  $(error the tap variables could not be read from $(EDTRAK_HOME)/edtrak/rules.toml)
+endif
+$(foreach assignment,$(EDTRAK_TAPS),$(eval export $(assignment)))
+$(foreach name,TAP_PITCH TAP_LATCHUP TAP_OFFSET TAP_REACH,\
+  $(if $(filter $(name)=%,$(EDTRAK_TAPS)),,$(error the rule table gave no $(name))))
 
 #-----------------------------------------------------
 # Place

@@ -1,7 +1,10 @@
 # Tap positions and reach in a row
 
-# Place taps from offset on at pitch, and add one at each end that is out of reach.
 # Every length is in database units, and positions are on the site grid of the row.
+# A tap's reach is measured from its licon, offset in from each side of the tap,
+# because Magic grows LU.2 and LU.3 from the licon and not from the tap's outline.
+
+# Place taps from offset on at pitch, and add one at each end that lies more than reach past a tap's outline.
 proc edtrak_tap_positions { row_start row_end tap_width site pitch offset reach } {
   set step [expr { ($pitch / $site) * $site }]
   set first [expr { $row_start + ($offset / $site) * $site }]
@@ -29,16 +32,28 @@ proc edtrak_tap_positions { row_start row_end tap_width site pitch offset reach 
   return $positions
 }
 
-# Return the farthest distance from any point of the row to the outline of a tap, in the unit of its arguments
-proc edtrak_row_reach { row_start row_end taps } {
+# Return the farthest distance from any point of the row to the licon of a tap, each tap given by its outline
+proc edtrak_row_reach { row_start row_end taps licon_offset } {
   if { [llength $taps] == 0 } {
     error "row from $row_start to $row_end has no tap"
   }
+
+  # Shrink each tap to the span of its licon
+  set licons {}
+  foreach tap $taps {
+    lassign $tap left right
+    if { 2 * $licon_offset > $right - $left } {
+      error "tap from $left to $right is narrower than twice its licon offset of $licon_offset"
+    }
+    lappend licons [list [expr { $left + $licon_offset }] [expr { $right - $licon_offset }]]
+  }
+
+  # Take the worst of the row start, every gap between licons and the row end
   set worst 0
   set cursor $row_start
   set first 1
-  foreach tap [lsort -real -index 0 $taps] {
-    lassign $tap left right
+  foreach licon [lsort -integer -index 0 $licons] {
+    lassign $licon left right
     set gap [expr { $left - $cursor }]
     if { $first } {
       set reach $gap
@@ -60,13 +75,14 @@ proc edtrak_row_reach { row_start row_end taps } {
   return $worst
 }
 
-# Fail on the first row whose reach is over the limit
-proc edtrak_check_reach { rows limit } {
+# Fail on the first row with a point past the latch-up distance, giving lengths in um
+proc edtrak_check_reach { rows distance licon_offset dbu } {
   foreach row $rows {
     lassign $row name row_start row_end taps
-    set reach [edtrak_row_reach $row_start $row_end $taps]
-    if { $reach > $limit } {
-      error "row $name: a point lies $reach from the nearest tap, over the limit of $limit"
+    set reach [edtrak_row_reach $row_start $row_end $taps $licon_offset]
+    if { $reach > $distance } {
+      error [format "row %s: a point lies %.3f um from the nearest tap's licon, over the latch-up distance of %.3f um" \
+               $name [expr { $reach / double($dbu) }] [expr { $distance / double($dbu) }]]
     }
   }
 }

@@ -12,6 +12,8 @@ if { $master == "NULL" } {
 set dbu [$block getDbUnitsPerMicron]
 set pitch [expr { round($::env(TAP_PITCH) * $dbu) }]
 set reach [expr { round($::env(TAP_REACH) * $dbu) }]
+set distance [expr { round($::env(TAP_LATCHUP) * $dbu) }]
+set licon_offset [expr { round($::env(TAP_OFFSET) * $dbu) }]
 set tap_width [$master getWidth]
 
 # Sort rows from the bottom
@@ -38,18 +40,17 @@ foreach entry $rows {
     $inst setOrient [$row getOrient]
     $inst setLocation $x [$box yMin]
     $inst setPlacementStatus LOCKED
-    lappend taps [list [expr { $x / double($dbu) }] [expr { ($x + $tap_width) / double($dbu) }]]
+    lappend taps [list $x [expr { $x + $tap_width }]]
     incr count
   }
-  set row_start [expr { [$box xMin] / double($dbu) }]
-  set row_end [expr { [$box xMax] / double($dbu) }]
-  lappend checked [list [$row getName] $row_start $row_end $taps]
+  lappend checked [list [$row getName] [$box xMin] [$box xMax] $taps]
 
-  set worst [edtrak_row_reach $row_start $row_end $taps]
-  puts [format "tapcell: row %s, %d taps, reach %.2f um" [$row getName] [llength $taps] $worst]
+  set worst [edtrak_row_reach [$box xMin] [$box xMax] $taps $licon_offset]
+  puts [format "tapcell: row %s, %d taps, farthest point %.3f um from a tap's licon" [$row getName] [llength $taps] \
+          [expr { $worst / double($dbu) }]]
   incr index
 }
 
-# Check the reach of every row
-edtrak_check_reach $checked $::env(TAP_REACH)
-puts "tapcell: $count taps in $index rows, every point within $::env(TAP_REACH) um of a tap"
+# Check every row against the latch-up distance
+edtrak_check_reach $checked $distance $licon_offset $dbu
+puts "tapcell: $count taps in $index rows, every point within $::env(TAP_LATCHUP) um of a tap's licon"

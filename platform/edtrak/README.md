@@ -68,7 +68,20 @@ The central cells have no buffer. OpenROAD then stops with RSZ-0022 ("no buffers
 
 ## Taps
 
-Each row gets a tap cell (`edtrak__tap_1`) every `TAP_PITCH` (28 um, the rule table's `tap.pitch`), from the row's start on even rows and from half a pitch on odd rows. A tap is added at either end of a row that would otherwise lie more than `TAP_REACH` (15 um, LU.2 and LU.3) from a tap. The script then measures, in every row, the farthest point from the outline of a tap and stops the floorplan if any row is over 15 um. It prints the reach of each row.
+Each row gets a tap cell (`edtrak__tap_1`) every `TAP_PITCH`, from the row's start on even rows and from half a pitch on odd rows. A tap is added at either end of a row whose end would otherwise lie more than `TAP_REACH` past a tap's outline. The script then measures, in every row, the farthest point from the licon of a tap and stops the floorplan if any row has a point more than `TAP_LATCHUP` from one. It prints that distance for each row.
+
+The four variables come from the rule table of the Edtrak tree (`edtrak/rules.toml`), and `config.mk` holds no number for them. When the flow reads `config.mk`, it runs `python3 -m edtrak.rules taps` with the project's Python (`PYTHON`, or `python3` when unset) on the platform's own tree. A table that is missing, garbled or refused by its checks stops the flow before anything is placed. You change the pitch or the rules in the rule table only.
+
+| variable | value | from the rule table |
+|---|---|---|
+| `TAP_PITCH` | 28 um | `tap.pitch` |
+| `TAP_LATCHUP` | 15 um | the lesser of LU.2 and LU.3 |
+| `TAP_OFFSET` | 0.72 um | the tap's licon, in the middle of its diffusion (`tap.inset` to the width less `tap.inset`), so half the tap's width |
+| `TAP_REACH` | 14.28 um | `TAP_LATCHUP` less `TAP_OFFSET` |
+
+Magic measures LU.2 and LU.3 from the tap's licon and not from its outline. It grows the licon by 14.915 um, which is 15 um from the licon's centre, so diffusion may lie up to 14.28 um past the tap's outline. The rule table refuses a pitch of more than twice the latch-up distance, because the point midway between two taps lies half a pitch from both licons.
+
+The script measures to the end of the row, while Magic measures to diffusion, which lies at least 0.155 um inside every cell. On the site grid a row end may therefore lie 29 sites (13.92 um) past a tap's outline. A row end 30 sites (14.40 um) past is refused, although its diffusion is still within Magic's reach, and one 31 sites (14.88 um) past fails both the script and Magic's full DRC. These rows are tests in `tests/test_tap_reach.py`, and `reports/tap_reach.md` gives their results and a random-context study with every row end at the limit.
 
 The taps are not placed by OpenROAD's `tapcell` command, because `tapcell -distance 14` placed no taps in rows of 11.5 to 13 um. The reach is measured within each row, so the rows above and below are not counted on.
 
