@@ -64,20 +64,41 @@ def wirelength(route_text):
     return int(totals[-1]), {layer: int(length) for layer, length in layers.items()}
 
 
+def worst_slack(report_text):
+    """Worst setup slack in ns, from the one line of the final report that gives it."""
+    found = re.findall(r"^worst slack max (-?[\d.]+)$", report_text, re.M)
+    if len(found) != 1:
+        raise FigureError(f"the final report has {len(found)} worst slack lines, not one")
+    return float(found[0])
+
+
+def route_violations(route_text):
+    """Violations left after the last detailed-route iteration."""
+    found = re.findall(r"Number of violations = (\d+)\.", route_text)
+    if not found:
+        raise FigureError("the route log has no violation count")
+    return int(found[-1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="block_figures", description="Print the figures of the routed block.")
     parser.add_argument("block", nargs="?", default="alu4", help="a folder of blocks/ (default: alu4)")
     parser.add_argument("--results", help="the flow's results folder (default: that of the block's run)")
     parser.add_argument("--logs", help="the flow's logs folder (default: that of the block's run)")
+    parser.add_argument("--reports", help="the flow's reports folder (default: that of the block's run)")
     args = parser.parse_args(argv)
     args.results = args.results or f"build/block/{args.block}/results/edtrak/{args.block}/base"
     args.logs = args.logs or f"build/block/{args.block}/logs/edtrak/{args.block}/base"
+    args.reports = args.reports or f"build/block/{args.block}/reports/edtrak/{args.block}/base"
     try:
         def_text = read(Path(args.results, "6_final.def"))
         masters = components(def_text)
         width, height, rows = core(def_text)
         area, utilisation = area_line(read(Path(args.logs, "6_report.log")))
-        total, layers = wirelength(read(Path(args.logs, "5_2_route.log")))
+        route_text = read(Path(args.logs, "5_2_route.log"))
+        total, layers = wirelength(route_text)
+        violations = route_violations(route_text)
+        slack = worst_slack(read(Path(args.reports, "6_finish.rpt")))
     except FigureError as error:
         print(f"block_figures: {error}", file=sys.stderr)
         return 1
@@ -91,6 +112,8 @@ def main(argv=None):
     print(f"| cell area (logic, tie and tap cells) | {area:.0f} um2 |")
     print(f"| utilisation | {utilisation:.0f}% |")
     print(f"| wirelength | {total} um ({', '.join(f'{layer} {length} um' for layer, length in layers.items() if length)}) |")
+    print(f"| detailed route violations | {violations} |")
+    print(f"| worst setup slack | {slack:.2f} ns (flow report) |")
     return 0
 
 

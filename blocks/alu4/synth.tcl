@@ -7,8 +7,6 @@ set lib $::env(BLOCK_LIB)
 set netlist $::env(BLOCK_NETLIST)
 set sources [list $here/alu4.v $here/edtrak_alu4.v]
 set top edtrak_alu4
-set row_cells {edtrak__inv_1 edtrak__inv_2 edtrak__inv_4 edtrak__inv_8 edtrak__buf_2 edtrak__buf_4
-               edtrak__nand2_1 edtrak__nand2_2 edtrak__a21oi_1 edtrak__a21oi_2 edtrak__tie_1}
 
 # Read the cells as black boxes and the RTL
 read_liberty -lib $lib

@@ -19,7 +19,10 @@ export SYNTH_NETLIST_FILES = $(EDTRAK_HOME)/build/block/edtrak_cmp3.v
 export DIE_AREA = 0 0 36.48 35.52
 export CORE_AREA = 4.80 4.44 31.68 31.08
 
-# The central cells have no buffer (RSZ-0022)
+# The central cells have no buffer (RSZ-0022). The flow's synthesis, which
+# reads the first two, is skipped.
+export SYNTH_INSBUF = 0
+export ABC_DRIVER_CELL = edtrak__inv_1
 export DONT_BUFFER_PORTS = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export REMOVE_ABC_BUFFERS = 1

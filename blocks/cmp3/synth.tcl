@@ -7,7 +7,6 @@ set lib $::env(BLOCK_LIB)
 set netlist $::env(BLOCK_NETLIST)
 set sources [list $here/cmp3.v $here/edtrak_cmp3.v]
 set top edtrak_cmp3
-set row_cells {edtrak__inv_1 edtrak__inv_4 edtrak__a21oi_1 edtrak__tie_1}
 
 # Read the cells as black boxes and the RTL
 read_liberty -lib $lib

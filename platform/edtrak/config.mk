@@ -19,7 +19,8 @@ export SC_LEF = $(EDTRAK_LEF)
 
 export LIB_FILES = $(EDTRAK_LIB) \
                    $(ADDITIONAL_LIBS)
-export GDS_FILES = $(sort $(wildcard $(EDTRAK_HOME)/build/gds/*.gds)) \
+export EDTRAK_GDS ?= $(sort $(wildcard $(EDTRAK_HOME)/build/gds/*.gds))
+export GDS_FILES = $(EDTRAK_GDS) \
                    $(ADDITIONAL_GDS)
 
 export DONT_USE_CELLS ?=
@@ -32,6 +33,13 @@ export FILL_CELLS ?= edtrak__fill_1 edtrak__fill_2 edtrak__fill_4 edtrak__fill_8
 #-----------------------------------------------------
 export TIEHI_CELL_AND_PORT = edtrak__tie_1 HI
 export TIELO_CELL_AND_PORT = edtrak__tie_1 LO
+
+# Buffer for pass-through wires, and ABC's input driver and output load (about
+# two inputs of inv_1). The central cells have no buffer, so a design on them
+# sets its own, as the README says.
+export MIN_BUF_CELL_AND_PORTS ?= edtrak__buf_2 A X
+export ABC_DRIVER_CELL ?= edtrak__buf_2
+export ABC_LOAD_IN_FF ?= 9
 
 #-----------------------------------------------------
 # Floorplan

@@ -1,0 +1,16 @@
+# Priority arbiter block on the Edtrak platform
+
+export EDTRAK_HOME ?= $(realpath $(dir $(DESIGN_CONFIG))/../..)
+
+export DESIGN_NAME = edtrak_arb2
+export DESIGN_NICKNAME = arb2
+export PLATFORM = edtrak
+export PLATFORM_DIR = $(EDTRAK_HOME)/platform/edtrak
+
+export VERILOG_FILES = $(EDTRAK_HOME)/blocks/arb2/arb2.v
+export SDC_FILE = $(EDTRAK_HOME)/blocks/arb2/constraint.sdc
+
+# Core corners on the met2 x pitch (0.48 um) and the met1 y pitch (0.37 um),
+# so the tracks of the template fall on every row
+export DIE_AREA = 0 0 36.48 35.52
+export CORE_AREA = 4.80 4.44 31.68 31.08

@@ -96,7 +96,17 @@ The unit inverter (Wn 0.75 um, Wp 1.35 um) comes from the sizing study in `repor
 
 ## Block
 
-`platform/edtrak` is a platform of OpenROAD-flow-scripts for the cells, and its README tells you how to point your own design at it. `tools/block NAME` synthesises the design of `blocks/NAME` with Yosys onto the cells and Liberty file that `blocks/NAME/cells` lists, proves the netlist equal to the RTL, and runs it through the flow in `build/block/NAME` on every core (`NUM_CORES`). Every stage prints its time, and a stage that fails stops the run with the stage's name and log. Only a finished run writes `build/block/edtrak_NAME.odb` and the merged `build/block/edtrak_NAME.gds`, the `[routed]` inputs of the sign-off.
+`platform/edtrak` is a platform of OpenROAD-flow-scripts for the cells, and its README tells you how to point your own design at it. `tools/block NAME` synthesises the design of `blocks/NAME` with the design's own Yosys script (`blocks/NAME/synth.tcl`), proves the netlist equal to the RTL, and runs it through the flow in `build/block/NAME` on every core (`NUM_CORES`). The file `blocks/NAME/cells` gives the block's cells:
+
+| key | contents |
+|---|---|
+| `lib` | the Liberty file, relative to the tree |
+| `cells` | every cell that synthesis and the flow may place, the platform's tap and fill cells included |
+| `required` | the cells that the routed block must contain, given only for a sign-off block of the library |
+
+The flow reads the LEF and GDS of the listed cells only, and gets the Liberty file's other cells as `DONT_USE_CELLS`. ABC still maps onto the whole Liberty file, because its mapper stops on a library without an inverter or a buffer, so the netlist check stops synthesis on a cell that the list leaves out, and on a required cell that the netlist lacks. `blocks/alu4` and `blocks/cmp3` require every row cell of the whole library and of the central cells. `blocks/arb2`, a two-request arbiter of two nand2_1 and one a21oi_1 with buf_2 for the flow's port buffering, requires none, and it is the one to copy for a design of your own. A missing or garbled cells file stops the script before anything is written.
+
+The flow runs in one make call, so that every step runs once. The script prints each stage as it starts and its time from the flow's logs, and at the end a table of every stage with its steps, the OpenROAD steps started, the time in the flow's logs and the wall time. The wall time is the larger, because the flow starts OpenROAD once before each step and reads its makefiles again for each, outside the logged time. A stage that fails stops the run with the stage's name and logs, and so does a step started twice. `--through STAGE` stops after that stage. Only a finished run writes `build/block/edtrak_NAME.odb` and the merged `build/block/edtrak_NAME.gds`, the `[routed]` inputs of the sign-off.
 
 | make target | block | cells | signed off by |
 |---|---|---|---|

@@ -36,26 +36,42 @@ export DIE_AREA = 0 0 36.48 35.52
 export CORE_AREA = 4.80 4.44 31.68 31.08
 ```
 
-Run the flow from a work folder of your own:
+The platform sets the variables of the flow's synthesis below with `?=`, so your `config.mk` can set any of them first.
+
+| variable | platform's value | use |
+|---|---|---|
+| `MIN_BUF_CELL_AND_PORTS` | `edtrak__buf_2 A X` | buffer that synthesis puts on a wire from an input straight to an output |
+| `ABC_DRIVER_CELL` | `edtrak__buf_2` | driver that ABC assumes on every input |
+| `ABC_LOAD_IN_FF` | 9 | load in fF that ABC assumes on every output, about two inputs of inv_1 (4.5 fF each) |
+| `DONT_USE_CELLS` | none | cells of the Liberty file that neither synthesis nor OpenROAD may place |
+
+A design may use any number of the cells. Every cell that the flow can place must be in the merged LEF, so if you merge only some cells, put the Liberty file's other cells in `DONT_USE_CELLS`.
+
+Run the flow from a work folder of your own, in one make call:
 
 ```
 make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/my_block/config.mk NUM_CORES=3
 ```
 
+`blocks/arb2/config.mk` is a design of this kind, a two-request arbiter that synthesises onto two nand2_1 and one a21oi_1. If you hand the flow a netlist of your own with `SYNTH_NETLIST_FILES`, the flow copies it and writes no canonical RTLIL (`1_1_yosys_canonicalize.rtlil`), so a later `make place` or `make route` starts again from synthesis and runs every earlier stage again. Run every stage in one call to avoid that.
+
 The lower left corner of the core must lie on a multiple of 0.48 um in x and of 0.37 um in y, and the core must be a whole number of sites wide and rows high. Tracks start at the die origin, so only then do the met1 tracks cross every row at 0.185 um from its edge and the met2 tracks sit on the cells' rail contacts.
 
-`tools/block NAME` in the Edtrak tree does all of this for a design in `blocks/NAME`. `blocks/alu4` (the whole library, `make block`) and `blocks/cmp3` (the central cells, `make block-central`) are complete examples.
+`tools/block NAME` in the Edtrak tree does all of this for a design in `blocks/NAME`, with the design's own synthesis and the cells that `blocks/NAME/cells` lists. `blocks/arb2` is the smallest example. `blocks/alu4` (the whole library, `make block`) and `blocks/cmp3` (the central cells, `make block-central`) are the sign-off blocks of the library, which must contain every row cell.
 
 ## Synthesis
 
-The whole library has nand2, a21oi, inverters and buffers, and ABC maps onto it from the Liberty file, as `blocks/alu4/synth.tcl` does. The central cells have no NAND2 or NOR2, and ABC's Liberty mappers cannot use such a library (`map` stops with "Could not match both phases of AIG node", and `&nf` crashes). The flow's own synthesis therefore cannot map a design onto them. Synthesise with a Yosys script such as `blocks/cmp3/synth.tcl`, which maps onto ABC's own NOR2, AOI21 and inverter, names the cells with a techmap and proves the netlist equal to the RTL, and hand the netlist to the flow with `SYNTH_NETLIST_FILES`.
+The whole library has nand2, a21oi, inverters and buffers, and ABC maps onto it from the Liberty file, as `blocks/alu4/synth.tcl` does. The central cells have no NAND2 or NOR2, and ABC's Liberty mappers cannot use such a library (`map` stops with "Could not match both phases of AIG node", and `&nf` crashes). ABC's mapping also stops ("ABC failed with status B") on the whole library once `DONT_USE_CELLS` leaves it without a buffer or without an inverter, so keep one of each even where your design uses neither. The flow's own synthesis cannot map a design onto the central cells. Synthesise with a Yosys script such as `blocks/cmp3/synth.tcl`, which maps onto ABC's own NOR2, AOI21 and inverter, names the cells with a techmap and proves the netlist equal to the RTL, and hand the netlist to the flow with `SYNTH_NETLIST_FILES`.
 
 ## Blocks of the central cells
 
-The central cells have no buffer. OpenROAD then stops with RSZ-0022 ("no buffers found") wherever it would insert or size a buffer, and clock tree synthesis stops with RSZ-0110. A block of the central cells must set:
+The central cells have no buffer, so the platform's `MIN_BUF_CELL_AND_PORTS` and `ABC_DRIVER_CELL` name a cell that they lack, and OpenROAD stops with RSZ-0022 ("no buffers found") wherever it would insert or size a buffer. Clock tree synthesis stops with RSZ-0110. A block of the central cells must set:
 
 | variable | value | step that needs it |
 |---|---|---|
+| `SYNTH_NETLIST_FILES` | the netlist of your own synthesis | synthesis, which ABC cannot map onto the central cells |
+| `SYNTH_INSBUF` | 0 | the pass-through buffer of synthesis |
+| `ABC_DRIVER_CELL` | `edtrak__inv_1` | ABC's input driver |
 | `DONT_BUFFER_PORTS` | 1 | port buffering in global placement |
 | `REMOVE_ABC_BUFFERS` | 1 | timing repair in the floorplan |
 | `GPL_TIMING_DRIVEN` | 0 | timing-driven global placement, which calls the resizer |
@@ -64,7 +80,7 @@ The central cells have no buffer. OpenROAD then stops with RSZ-0022 ("no buffers
 | `SKIP_CTS_REPAIR_TIMING` | 1 | timing repair after clock tree synthesis |
 | `SKIP_INCREMENTAL_REPAIR` | 1 | timing repair after global routing |
 
-`no_buffer.tcl` turns `repair_design` into a message and skips clock tree synthesis only where the block has no register, so a sequential block still stops. Timing is reported but never repaired, so you should read the slack in the flow's reports yourself. A library with buf_2 and buf_4 runs the flow with none of these settings.
+`SYNTH_INSBUF` and `ABC_DRIVER_CELL` are read only by the flow's own synthesis, which `SYNTH_NETLIST_FILES` skips. They are set so that no setting of the block names a cell outside the central cells. `no_buffer.tcl` turns `repair_design` into a message and skips clock tree synthesis only where the block has no register, so a sequential block still stops. Timing is reported but never repaired, so you should read the slack in the flow's reports yourself. A library with buf_2 and buf_4 runs the flow with none of these settings.
 
 ## Taps
 
