@@ -20,6 +20,8 @@ W8 come from a review of the route and characterisation caches, the router's
 count for each level, the notch re-route and the new candidates, held before
 the whole library landed. The reviewer read the code and wrote a failing
 pytest case for W1 to W5; W6 to W8 were found by reading the code alone.
+Rows Q3 and Q4 come from the review of the whole first release, which copied
+a block for a small design of its own and read the flow's logs.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -612,3 +614,33 @@ marked pending stands as a row on the pending list until it is built.
        placement is tried, and every cell of the release closes.
      - ``reports/router.md``.
      - Open
+   * - Q3
+     - A user's design could not use the platform as documented. Copied from
+       ``blocks/alu4``, synthesis stopped on ``t:edtrak__inv_1`` for a design
+       with no inverter, and the block script stopped after the whole flow on
+       a listed cell that the design left unused. The platform's
+       ``config.mk`` lacked ``ABC_DRIVER_CELL``, ``ABC_LOAD_IN_FF`` and
+       ``MIN_BUF_CELL_AND_PORTS``, so the flow's own synthesis stopped.
+     - Medium
+     - The platform sets the three variables with ``?=``. A block's cells file
+       lists the cells that the design may use apart from the cells that a
+       sign-off block must contain (``required``), and only ``blocks/alu4``
+       and ``blocks/cmp3`` give the latter. ``blocks/arb2`` uses two nand2_1
+       and one a21oi_1 and runs both ways.
+     - ``tests/test_block.py`` (cell lists, a missing or garbled cells file,
+       the arbiter's synthesis with no inverter, the flow's own synthesis of
+       it, and ``tools/block`` through the floorplan); ``reports/block.md``.
+     - Fixed
+   * - Q4
+     - The block script ran make once a stage, and with
+       ``SYNTH_NETLIST_FILES`` the flow writes no canonical RTLIL, so every
+       later stage ran the earlier ones again: alu4's floorplan ran 5 times,
+       place 4, CTS 3 and route 2, and the stage times printed were inflated.
+     - Medium
+     - ``tools/block`` runs the flow in one make call, stops if a step starts
+       twice, and prints each stage's time from the flow's logs and the wall
+       time.
+     - ``tests/test_block.py`` (each step of the arbiter's floorplan started
+       once); ``reports/ci_times.md`` (stage times of both blocks before and
+       after).
+     - Fixed

@@ -321,8 +321,9 @@ def arc_delay(library, name, related, output, edge, slew, load):
     return max(delays)
 
 
-# Input slew (ns), load (pF) and delay (ns) of each arc of the arbiter's worst path (req[1] rising to grant1),
-# from OpenSTA with the flow's global-route parasitics on the routed block of tools/block arb2
+# Input slew (ns), load (pF) and delay (ns) of each arc of the arbiter's worst path (req[1] rising to grant1).
+# OpenSTA printed them with report_checks -digits 4 on 6_1_fill.odb of tools/block arb2 at commit 85fae71,
+# with estimate_parasitics -global_routing as the flow's final report does.
 WORST_PATH = [
     ("edtrak__buf_2", "A", "X", "cell_rise", 0.4002, 0.0099, 0.2650),
     ("edtrak__nand2_1", "A", "Y", "cell_fall", 0.0989, 0.0101, 0.1430),

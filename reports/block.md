@@ -1,6 +1,6 @@
 # Blocks
 
-Two blocks are placed and routed by OpenROAD-flow-scripts on `platform/edtrak`. Each is synthesised by its own Yosys script with the tt_025C_3v30 Liberty of its cells, proved equal to the RTL by Yosys's SAT solver, and its GDS is merged by KLayout from the GDS that Magic writes for each cell into `build/gds`. `tools/block` stops if the routed block lacks any cell of the block's list.
+Three blocks are placed and routed by OpenROAD-flow-scripts on `platform/edtrak`. Each is synthesised by its own Yosys script with the tt_025C_3v30 Liberty of its cells, proved equal to the RTL by Yosys's SAT solver, and its GDS is merged by KLayout from the GDS that Magic writes for each cell into `build/gds`. The arithmetic unit and the comparator are the sign-off blocks of the whole library and of the central cells, and `tools/block` stops if either lacks a row cell of its library. The arbiter is a small design that uses three cells and must contain none in particular.
 
 ## Arithmetic unit
 
@@ -66,8 +66,46 @@ The comparator (`blocks/cmp3`) is the `[routed]` design of `signoff/central.toml
 
 ![Comparator](block.png)
 
+## Arbiter
+
+The arbiter (`blocks/arb2`) grants one of two requests, each gated by its enable, and request 0 wins. No sign-off configuration routes it. ABC maps it onto two nand2_1 and one a21oi_1, with no inverter, and the flow buffers its ports with buf_2. Its cells file lists those three cells and the tap and fill cells, and requires none. The flow runs with its own buffering and repair, and no workaround.
+
+| port | direction | function |
+|---|---|---|
+| req[1:0] | input | requests |
+| enable[1:0] | input | one enable a request |
+| grant0_n | output | low while request 0 is asserted and enabled, from nand2_1 |
+| grant1 | output | high while request 1 is asserted and enabled and request 0 is not, from a21oi_1 of req[0], enable[0] and the nand2_1 of request 1 |
+
+| cell | instances | placed by |
+|---|---|---|
+| edtrak__a21oi_1 | 1 | synthesis |
+| edtrak__nand2_1 | 2 | synthesis |
+| edtrak__buf_2 | 6 | port buffering |
+| edtrak__tap_1 | 9 | `tapcell.tcl` |
+| edtrak__fill_1, _2, _4, _8 | 6, 2, 8, 26 | fill |
+| all | 60 | |
+
+| figure | value |
+|---|---|
+| die | 36.48 um x 35.52 um |
+| core | 26.88 um x 26.64 um, 6 rows, 716.1 um2 |
+| cell area (logic, tie and tap cells) | 183 um2 |
+| utilisation | 26% |
+| wirelength | 117 um (met1 38 um, met2 72 um, met3 7 um) |
+| detailed route violations | 0 |
+| worst setup slack | 15.08 ns against a 20 ns virtual clock (flow report, not signed off) |
+
+The worst path runs from req[1] through its input buffer, the nand2_1 of request 1, the a21oi_1 and the output buffer of grant1, with 0.916 ns of cell delay between the 2 ns budgets at each end. The four arcs, interpolated by hand in the tt_025C_3v30 tables at the slews and loads of the path, give the timer's delays within 0.5 ps each. The a21oi_1 arc is B1 rising to Y at its slowest side state (A1 high, A2 low), which is what the timer takes for a max path. `tests/test_block.py` repeats that comparison on the committed Liberty file, with the slews, loads and delays of this run.
+
+![Arbiter](block_arb2.png)
+
+The platform README's own way gave the same cells and figures: the flow's own synthesis, from `blocks/arb2/config.mk` alone, with the merged LEF of every cell and `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/arb2/config.mk NUM_CORES=2` in a work folder of its own.
+
 ## Runs
 
-The figures above are from `make block-central` and `make block` on an eight-core machine with `NUM_CORES=8`, with other jobs running. The comparator took 168 s and the arithmetic unit 225 s. `python3 tools/block_figures.py NAME` prints the cells, core, area, utilisation and wirelength from the flow's DEF and logs, and `python3 tools/block_picture.py build/block/edtrak_NAME.gds --out PNG` drew the pictures in KLayout in batch, with the kit's layer colours and without the implants. The sign-off verdicts of both blocks are in `reports/ci_times.md`.
+The figures of the arithmetic unit and the comparator are from `make block-central` and `make block` on an eight-core machine with `NUM_CORES=8`, with other jobs running. The comparator took 168 s and the arithmetic unit 225 s. The arbiter's figures are from `taskset -c 6,7 env NUM_CORES=2 tools/block arb2` at commit 85fae71, on two cores of an eight-core machine of the project's kind. `python3 tools/block_figures.py NAME` prints the cells, core, area, utilisation, wirelength, detailed route violations and worst setup slack from the flow's DEF, logs and final report, and `python3 tools/block_picture.py build/block/edtrak_NAME.gds --out PNG` drew the pictures in KLayout in batch, with the kit's layer colours and without the implants. The sign-off verdicts of the two sign-off blocks are in `reports/ci_times.md`, with the stage times of all three.
 
 The two-core CI run of commit cb6a67f (`NUM_CORES=2`, Liberty files rebuilt with the characteriser's in-place `alter`) gave the comparator the same cells, utilisation and wirelength as above, with a worst setup slack of 13.66 ns. It gave the arithmetic unit the same logic, tie and tap cells, but 139 fill cells (37, 29, 32 and 41), 269 instances in all, 1118 um of wire (met1 592 um, met2 493 um, met3 32 um) and a worst setup slack of 12.70 ns. The cause of the difference was not traced. The core count and the rebuilt Liberty files are the two inputs that changed.
+
+The runs of `tools/block cmp3` and `tools/block alu4` at commit 85fae71, with `NUM_CORES=2` on the same two cores, gave both blocks the cells, utilisation, wirelength and worst setup slack of that two-core CI run.

@@ -32,6 +32,43 @@ The budget is 60 minutes on two cores. The runs took 39 min 46 s, 41 min 32 s an
 
 The plan's ordered fallbacks are early-stopping transients, the slowest side state only, a smaller whole-library run and smaller tables. None of them was taken, so the Liberty tables keep their 25 ns energy window, every side state and 7 by 7 points.
 
+## Block stage times
+
+`tools/block` used to run make once a stage (synth, floorplan, place, cts, route and finish). With `SYNTH_NETLIST_FILES` the flow writes no canonical RTLIL (`1_1_yosys_canonicalize.rtlil`), so each call made synthesis again and every stage before its own. The script now runs the flow in one make call. These runs were made with `taskset -c 6,7 env NUM_CORES=2 tools/block NAME` on the same kind of eight-core machine, with commit c283b7b (before) and commit 85fae71 (after) taking turns, two rounds of each block. Another job pinned to cores 5 and 6 ran during parts of them, so core 6 was shared at times, and the same code ran up to 1.5 times slower in one round than in the other. The flow's output, kept in `build/block/logs/NAME`, gives how often each OpenROAD step started, which was the same for both blocks:
+
+| steps | before | after |
+|---|---|---|
+| 1_synth | 6 | 1 |
+| 2_1_floorplan to 2_4_floorplan_pdn | 5 each | 1 each |
+| 3_1_place_gp_skip_io to 3_5_place_dp | 4 each | 1 each |
+| 4_1_cts | 3 | 1 |
+| 5_1_grt to 5_3_fillcell | 2 each | 1 each |
+| 6_1_fill, 6_report | 1 each | 1 each |
+
+The stage times below are, before, the times that the old script printed, which held every earlier stage run again, and after, the time in the flow's logs of the stage's steps and the wall time of the stage. The wall time is the larger, because every step is started by a make of its own, which reads the flow's makefiles again (0.9 s on this machine), and by an OpenROAD run outside the timed command. The script's own synthesis and proof took 0.3 to 1.0 s and is in the whole run only. Both rounds are given, round 1 first.
+
+| comparator stage | before, printed | after, flow logs | after, wall |
+|---|---|---|---|
+| synth | 5 s, 9 s | 1.4 s, 1.4 s | 13.1 s, 10.2 s |
+| floorplan | 11 s, 17 s | 2.6 s, 2.7 s | 14.8 s, 11.6 s |
+| place | 25 s, 56 s | 4.3 s, 4.1 s | 19.2 s, 14.4 s |
+| cts | 27 s, 44 s | 1.5 s, 0.8 s | 5.2 s, 3.9 s |
+| route | 39 s, 61 s | 15.2 s, 14.7 s | 26.8 s, 24.9 s |
+| finish | 61 s, 61 s | 10.7 s, 10.3 s | 25.4 s, 23.0 s |
+| whole run | 168 s, 249 s | | 106 s, 89 s |
+
+| arithmetic unit stage | before, printed | after, flow logs | after, wall |
+|---|---|---|---|
+| synth | 13 s, 9 s | 1.3 s, 1.2 s | 9.7 s, 8.9 s |
+| floorplan | 29 s, 19 s | 2.5 s, 2.7 s | 10.9 s, 11.1 s |
+| place | 65 s, 40 s | 5.2 s, 3.7 s | 15.4 s, 13.6 s |
+| cts | 66 s, 41 s | 3.1 s, 3.1 s | 5.5 s, 5.4 s |
+| route | 96 s, 70 s | 24.6 s, 23.2 s | 31.3 s, 29.5 s |
+| finish | 121 s, 87 s | 7.9 s, 8.6 s | 15.8 s, 17.0 s |
+| whole run | 391 s, 268 s | | 91 s, 86 s |
+
+Both blocks came out of every run with the same cells, utilisation, wirelength and worst setup slack. The arbiter of `blocks/arb2` took 65 s in the same way (22.6 s in the flow's logs). These are single runs of `tools/block`, not CI runs, so the stage rows of the table above still hold the old script's times.
+
 ## Characterisation time per cell and corner
 
 These are the times of one ngspice process each in the two-core run of commit 4959c7b. The central cells come from its characterise-central stage and the others from its characterise stage. The first release's run of commit 4f6d1f1 took 144 to 283 s a corner for a21oi_2 and 144 to 154 s for a21oi_1, with its other jobs on the machine.
