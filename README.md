@@ -104,7 +104,7 @@ The unit inverter (Wn 0.75 um, Wp 1.35 um) comes from the sizing study in `repor
 | `cells` | every cell that synthesis and the flow may place, the platform's tap and fill cells included |
 | `required` | the cells that the routed block must contain, given only for a sign-off block of the library |
 
-The flow reads the LEF and GDS of the listed cells only, and gets the Liberty file's other cells as `DONT_USE_CELLS`. ABC still maps onto the whole Liberty file, because its mapper stops on a library without an inverter or a buffer, so the netlist check stops synthesis on a cell that the list leaves out, and on a required cell that the netlist lacks. `blocks/alu4` and `blocks/cmp3` require every row cell of the whole library and of the central cells. `blocks/arb2`, a two-request arbiter of two nand2_1 and one a21oi_1 with buf_2 for the flow's port buffering, requires none, and it is the one to copy for a design of your own. A missing or garbled cells file stops the script before anything is written.
+The flow reads the LEF and GDS of the listed cells only, and gets the Liberty file's other cells as `DONT_USE_CELLS`. Synthesis still maps onto the whole Liberty file, because ABC's mapper stops on a library without an inverter or a buffer, so the netlist check stops synthesis on a cell that the list leaves out, and on a required cell that the netlist lacks. `blocks/alu4` and `blocks/cmp3` require every row cell of the whole library and of the central cells. `blocks/arb2`, a two-request arbiter of two nand2_1 and one a21oi_1 with buf_2 for the flow's port buffering, requires none, and it is the one to copy for a design of your own. A missing or garbled cells file stops the script before anything is written.
 
 The flow runs in one make call, so that every step runs once. The script prints each stage as it starts and its time from the flow's logs, and at the end a table of every stage with its steps, the OpenROAD steps started, the time in the flow's logs and the wall time. The wall time is the larger, because the flow starts OpenROAD once before each step and reads its makefiles again for each, outside the logged time. A stage that fails stops the run with the stage's name and logs, and so does a step started twice. `--through STAGE` stops after that stage. Only a finished run writes `build/block/edtrak_NAME.odb` and the merged `build/block/edtrak_NAME.gds`, the `[routed]` inputs of the sign-off.
 
@@ -112,6 +112,7 @@ The flow runs in one make call, so that every step runs once. The script prints 
 |---|---|---|---|
 | `make block-central` | three-bit comparator, `blocks/cmp3` | central cells | `signoff/central.toml` |
 | `make block` | four-bit arithmetic and logic unit, `blocks/alu4` | every row cell | `signoff/edtrak.toml` |
+| `tools/block arb2` | two-request arbiter, `blocks/arb2` | nand2_1, a21oi_1 and buf_2 | none, and pytest runs it through the floorplan |
 
 The central set has no buffer, so the comparator runs with the workarounds that the platform's README lists. The arithmetic unit runs the flow unchanged, with its buffers. ABC maps it onto the library, and a structural wrapper drives its outputs and flags through the cells that ABC does not choose. The figures and pictures of the blocks are in `reports/block.md`.
 
