@@ -20,8 +20,14 @@ W8 come from a review of the route and characterisation caches, the router's
 count for each level, the notch re-route and the new candidates, held before
 the whole library landed. The reviewer read the code and wrote a failing
 pytest case for W1 to W5; W6 to W8 were found by reading the code alone.
-Rows Q3 and Q4 come from the review of the whole first release, which copied
-a block for a small design of its own and read the flow's logs.
+Rows Q1 to Q7 come from the review of the whole first release, which measured
+it from a clean clone on two cores, at the eight-corner matrix, in one ngspice
+bench beside the kit's thick-oxide library, in random contexts with a new
+seed, by OpenROAD's pin access, with designs that the project had not seen,
+and by a spot check of its Liberty files against separate decks. Rows N1 to
+N5 come from the review of the plan of the second release, held in the same
+way with small ngspice, KLayout and OpenROAD runs on the kit's cells. Q5 and
+N2 to N5 are built by later work and stand as pending rows until then.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -614,6 +620,34 @@ marked pending stands as a row on the pending list until it is built.
        placement is tried, and every cell of the release closes.
      - ``reports/router.md``.
      - Open
+   * - Q1
+     - Liberty leakage was ngspice's gmin, not the devices'. inv_1 with A
+       high at tt_025C_3v30 was listed at 10.91 pW, which is 3.3 V across
+       the default 1 pS. At a gmin of 1e-15 the models give 0.03 pW, and 13
+       of 18 states checked at tt and ss differed by more than 10%.
+     - High
+     - LEAKFIX
+     - LEAKTEST
+     - LEAKSTATUS
+   * - Q2
+     - The tap policy measured reach to the tap cell's outline. A row end
+       14.88 um (31 sites) past a tap outline passed the 15.0 um check and
+       failed Magic's LU.2 and LU.3, which measure from the tap's diffusion,
+       0.635 um further in, wherever no tap of the next row covered it.
+     - Medium
+     - Reach is measured from each tap's licon, where Magic's LU.2 and LU.3
+       measure from (15.0 um from the licon's centre, 0.72 um inside the tap's
+       outline, not 0.635 um). The latch-up distance is in the rule table
+       under LU.2 and LU.3, the offset follows from the tap's width, and the
+       platform's ``config.mk`` reads the pitch and reach from the table with
+       ``python3 -m edtrak.rules taps``. A row end 29 sites past a tap is
+       accepted and 30 are refused.
+     - ``tests/test_tap_reach.py`` (rows from the committed layouts in
+       Magic's full rules: 31 sites past the tap flagged and refused, 29
+       clean and accepted, and diffusion 15.000 um and 15.005 um from the
+       licon). The context study at the policy's limit (``--taps limit``),
+       150 contexts clean in both decks, in ``reports/tap_reach.md``.
+     - Fixed
    * - Q3
      - A user's design could not use the platform as documented. Copied from
        ``blocks/alu4``, synthesis stopped on ``t:edtrak__inv_1`` for a design
@@ -644,3 +678,87 @@ marked pending stands as a row on the pending list until it is built.
        once); ``reports/ci_times.md`` (stage times of both blocks before and
        after).
      - Fixed
+   * - Q5
+     - a21oi_1 spends 1.33 to 1.51 times the kit's energy a cycle at 10 fF.
+       Y sits on two unshared end diffusions of 0.315 um2 where the kit's
+       cell shares one pair of 0.1425 um2, and the stack devices are 1.0 um
+       and 2.0 um against the kit's 0.75 um and 1.5 um.
+     - Medium
+     - The placer weighs the output's diffusion area when it orders a strip,
+       and the sizing study sizes stacks by area, delay and energy a cycle at
+       a fixed load at both supplies.
+     - The sizing report's energy table and the bench beside the kit's cell.
+     - Open, pending row ``library:energy:edtrak__a21oi_1``
+   * - Q6
+     - The pending list held no cell of the second release.
+     - Low
+     - ``signoff/pending`` has a row for every cell of the second release
+       and for each row of the level shifter's specification, whose locked
+       limits file is copied into the project.
+     - ``signoff/pending``, printed by ``make test``; ``signoff lock``.
+     - Fixed
+   * - Q7
+     - A cell's resource count was not bounded as the README said. Each
+       re-route started a fresh count in a new z3 context, and the router's
+       list gave only the last route's count. inv_4 was listed at 44.0 M and
+       spent 115.3 M over three routes, buf_2 at 9.5 M and spent 36.2 M over
+       four.
+     - Medium
+     - COUNTFIX
+     - COUNTTEST
+     - COUNTSTATUS
+   * - N1
+     - CI cannot hold 60 minutes on two cores once the flip-flops land. One
+       9 ns transient of the kit's dfrtp_1 takes 0.43 s of CPU, so three
+       flip-flops at four corners take 31 to 63 minutes of two cores,
+       against 8 to 26 minutes left.
+     - High
+     - A stage budget for the second release. Each planted fault rebuilds
+       only the cell that it damages, the block script runs each stage once,
+       and the router counts its levels in z3's SAT core. Constraint tables
+       of 3 by 3 with brackets from the neighbouring point, and transients
+       that stop once the output settles, come with the flip-flops.
+     - ``reports/ci_times.md`` after each change.
+     - BUDGETSTATUS
+   * - N2
+     - The clocked block of the sequential stage has no buffer for clock-tree
+       synthesis, because buffers are built after the sequential cells, and
+       ``no_buffer.tcl`` stops on any block with registers.
+     - High
+     - The counter's clock runs through an inv_4 pair that the wrapper
+       places, and the block runs without tree synthesis. The whole-library
+       block adds flip-flops with tree synthesis.
+     - Signoff ``routed`` on the sequential configuration.
+     - Open, pending row ``library:cell:edtrak__dfrtp_1``
+   * - N3
+     - The placer cannot place a flip-flop. It needs one chain of shared
+       diffusion and one finger width a strip, and the kit's dfrtp_1 has 16
+       fingers a strip, 6 nets of odd degree and two or four widths, whose
+       transmission gates never share a poly column.
+     - High
+     - Chains split at diffusion breaks (diff/tap.15a), width steps at
+       contacted boundaries, split gates in their own columns, and a bounded
+       search of chain orders.
+     - A placement test of dfrtp_1, and signoff ``drc`` and ``lvs`` on it.
+     - Open, pending rows ``library:cell:edtrak__dfrtp_1`` and
+       ``library:placer:width_step``
+   * - N4
+     - The level shifter's 1.8 V well has no tap. nwell.8 keeps it 2.0 um
+       from every 5 V well, so no tap cell reaches it. Magic fails nwell.4
+       and LU.3, and LVS sees the thin p device's body float.
+     - Medium
+     - An N+ tap to LVPWR in that well, as the kit's cell has, recorded
+       with the HVI cut-out as the template's two exceptions.
+     - Signoff ``drc`` and ``lvs`` on the level shifter.
+     - Open, pending row ``library:cell:edtrak__lsbuf_lv2hv_1``
+   * - N5
+     - The planned setup cross-check compared two criteria that differ by
+       more than its tolerance. On the kit's dfrtp_1 a 10% push-out gives
+       about 138 ps of setup, the last captured data edge 100 to 120 ps.
+     - Low
+     - The second search uses the same criterion by another method (a
+       linear sweep), and a test holds the push-out setup at or above the
+       last captured edge.
+     - The characteriser's pytest cases.
+     - Open, pending row ``library:cell:edtrak__dfrtp_1``
+
