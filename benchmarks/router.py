@@ -1,7 +1,9 @@
 """Router cost against fingers"""
 
 import argparse
+import math
 import platform
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,28 +13,45 @@ ROOT = Path(__file__).resolve().parent.parent
 # Import the package of this checkout, whatever copy pip has installed
 sys.path.insert(0, str(ROOT))
 
-from edtrak import drives, router, schematic  # noqa: E402
-from edtrak.place import parse_cdl, variants  # noqa: E402
+import z3  # noqa: E402
+
+from edtrak import drives, logic, schematic  # noqa: E402
 from edtrak.rules import load  # noqa: E402
+
 CELLS = [("edtrak__inv_1", "inv", 1), ("edtrak__inv_2", "inv", 2), ("edtrak__inv_4", "inv", 4),
          ("edtrak__a21oi_1", "a21oi", 1), ("edtrak__inv_8", "inv", 8), ("edtrak__inv_16", "inv", 16)]
 
 
 def route_one(rules, name, cdl):
-    """Route a cell's placements in order until one closes; returns the last result, placements tried and time."""
-    ports, devices = parse_cdl(cdl, name)
+    """Place and route a cell as the build does, notch re-routes included; returns the result and the time."""
     start = time.monotonic()
-    spent, tried, result = 0, 0, None
-    for placement in variants(rules, name, ports, devices):
-        tried += 1
-        try:
-            result, _ = router.route(rules, placement)
-        except router.RouteMiss as miss:
-            result = router.Result(name, False, reason=str(miss), variant=placement.variant, sites=placement.sites)
-        spent += result.rlimit
-        if result.closed:
-            break
-    return result, tried, spent, time.monotonic() - start
+    layout, result = logic.generate(rules, name, cdl)
+    return layout is not None, result, time.monotonic() - start
+
+
+def power_fit(points):
+    """Least-squares fit of log t = log a + b log f over (f, t) points; returns (a, b)."""
+    if any(f <= 0 or t <= 0 for f, t in points):
+        raise ValueError("a power fit needs positive fingers and times")
+    if len({f for f, _ in points}) < 2:
+        raise ValueError("a power fit needs at least two finger counts")
+    xs = [math.log(f) for f, _ in points]
+    ys = [math.log(t) for _, t in points]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    return math.exp(mean_y - slope * mean_x), slope
+
+
+def commit():
+    """The checkout's commit, marked when the tree has changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return f"{head} with uncommitted changes" if dirty else head
 
 
 def main(argv=None):
@@ -48,29 +67,40 @@ def main(argv=None):
         schematic.write(name, ROOT, rules, table, out=arguments.work)
         cdl = schematic.netlist(name, ROOT, out=arguments.work)
         fingers = next(iter(drives.inputs(rules, table[name]).values())).count
-        result, tried, spent, seconds = route_one(rules, name, cdl)
-        rows.append((name, fingers, result, tried, spent, seconds))
-        print(f"{name}: {'closed' if result.closed else 'missed'} after {tried} placements, "
-              f"{spent} resource count, {seconds:.1f} s", flush=True)
+        print(f"{name}: routing, {fingers} fingers an input", flush=True)
+        closed, result, seconds = route_one(rules, name, cdl)
+        rows.append((name, fingers, closed, result, seconds))
+        print(f"{name}: {'closed' if closed else 'missed'} after {result.routes} routes, "
+              f"{result.total_rlimit} resource count, {seconds:.1f} s", flush=True)
 
         # Write the report after every cell, so that a long run leaves what it has measured
         if arguments.report:
             write_report(arguments.report, rules, rows, [entry[0] for entry in CELLS[len(rows):]])
-    return 0
+    return 0 if all(row[2] for row in rows) else 1
 
 
 def write_report(path, rules, rows, waiting):
-    lines = ["| cell | fingers an input | sites | result | placements tried | variables | clauses "
-             "| resource count | wall time (s) |", "|---|---|---|---|---|---|---|---|---|"]
-    for name, fingers, result, tried, spent, seconds in rows:
-        lines.append(f"| {name} | {fingers} | {result.sites or '-'} | {'closed' if result.closed else 'missed'} "
-                     f"| {tried} | {result.variables} | {result.clauses} | {spent} | {seconds:.1f} |")
+    lines = ["| cell | fingers an input | sites | result | placement | routes | variables | clauses "
+             "| resource count | time (s) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, fingers, closed, result, seconds in rows:
+        lines.append(f"| {name} | {fingers} | {result.sites or '-'} | {'closed' if closed else 'missed'} "
+                     f"| {result.variant or '-'} | {result.routes} | {result.variables} | {result.clauses} "
+                     f"| {result.total_rlimit} | {seconds:.1f} |")
     text = ["# Router benchmark", "",
             "This file is generated by `python3 benchmarks/router.py --report reports/router_benchmark.md`, which "
-            "routes each cell in turn in one process, trying its placements in order until one closes, at the "
-            f"rule table's resource limit of {rules.router.rlimit}. The resource count and the time add up over "
-            f"the placements tried. The run was made on {platform.machine()} with Python "
-            f"{platform.python_version()}; the times depend on the machine, the counts do not.", ""] + lines
+            "places and routes each cell in turn in one process through the build's own path (`logic.generate`), "
+            "so that every placement tried and every route again without a notch is counted. Every route of a "
+            f"cell spends from the rule table's one resource count of {rules.router.rlimit}, and the resource "
+            "count and the time add up over the routes. The time is the wall time of the cell's placement, routes "
+            f"and drawing. The run was made at commit {commit()} with z3 {z3.get_version_string()} and Python "
+            f"{platform.python_version()} on {platform.machine()}, on one core; the times depend on the machine, "
+            "the counts do not.", ""] + lines
+    measured = [(fingers, seconds) for _, fingers, closed, _, seconds in rows if closed]
+    if len({fingers for fingers, _ in measured}) >= 2:
+        scale, power = power_fit(measured)
+        text += ["", f"A least-squares fit of log t = log a + b log f over the closed cells, with t the time in "
+                 f"seconds and f the fingers an input, gives t = {scale:.2f} f^{power:.2f} s "
+                 f"(a = {scale:.3f} s, b = {power:.3f})."]
     if waiting:
         text += ["", f"The run had not routed {', '.join(waiting)} when this file was written."]
     Path(path).write_text("\n".join(text) + "\n")

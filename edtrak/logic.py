@@ -122,18 +122,33 @@ def fill_notches(layout, layer, spacing, rule, grid, rounds=4):
 
 
 def generate(rules, name, cdl):
-    """Place and route a logic cell, trying each placement in order; returns (layout, result)."""
+    """Place and route a logic cell, trying each placement in order; returns (layout, result). Every route of the
+    cell spends from the rule table's one resource count."""
     ports, devices = parse_cdl(cdl, name)
     directions = pin_directions(cdl)
-    misses, last = [], router.Result(name, False)
+    budget = rules.router.rlimit
+    misses, last, spent, routes = [], router.Result(name, False), 0, 0
+
+    def listed(result):
+        result.total_rlimit, result.routes = spent, routes
+        return result
+
     for placement in variants(rules, name, ports, devices):
         forbid = []
         for attempt in range(NOTCH_RETRIES + 1):
+            # Stop once the cell's count is spent, since a further route could only pass it
+            if spent >= budget:
+                misses.append(f"{placement.variant}: the cell's resource count of {budget} is spent after "
+                              f"{routes} routes")
+                last.reason = "; ".join(misses)
+                return None, listed(last)
             try:
-                result, chosen = router.route(rules, placement, forbid=forbid)
+                routes += 1
+                result, chosen = router.route(rules, placement, rlimit=budget - spent, forbid=forbid)
             except router.RouteMiss as miss:
                 misses.append(f"{placement.variant}: {miss}")
                 break
+            spent += result.rlimit
             if not result.closed:
                 misses.append(f"{placement.variant}: {result.reason}")
                 last = result
@@ -143,7 +158,7 @@ def generate(rules, name, cdl):
             try:
                 layout = draw(rules, placement, chosen, directions)
                 result.notch_retries = attempt
-                return layout, result
+                return layout, listed(result)
             except NotchMiss as miss:
                 result.closed, result.reason = False, str(miss)
                 last = result
@@ -161,7 +176,7 @@ def generate(rules, name, cdl):
                 last = result
                 break
     last.reason = "; ".join(misses)
-    return None, last
+    return None, listed(last)
 
 
 def notch_cuts(rules, placement, chosen, miss):

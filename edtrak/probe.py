@@ -1,6 +1,7 @@
 """Missing-rule probe"""
 
 import argparse
+import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -83,7 +84,7 @@ def main(argv=None):
     parser.add_argument("--report", type=Path, help="markdown table to write")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     arguments = parser.parse_args(argv)
-    rows = probe(arguments.cells, arguments.cdl)
+    rows = probe(arguments.cells, arguments.cdl, len(os.sched_getaffinity(0)))
     if arguments.report:
         report(rows, arguments.report)
     qualified = [f"{pattern} on {name}" for pattern, name, _, _, better in rows if better]

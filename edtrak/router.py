@@ -24,6 +24,10 @@ ALONG_WEIGHT = 3
 MET1 = ("m1", "m1h")
 VIAS = ("licon", "pc", "mcon")
 
+# Each level's count is lowered by halving the span between its floor and the best found, which spent 8% less of
+# z3's count over the first-release cells than a step of one below the best ("linear")
+DESCENT = "bisect"
+
 
 class RouteMiss(Exception):
     """The router could not close a cell; the reason says why."""
@@ -64,6 +68,8 @@ class Result:
     spent: dict = field(default_factory=dict)
     unproven: list = field(default_factory=list)
     notch_retries: int = 0
+    total_rlimit: int = 0
+    routes: int = 0
 
 
 class Grid:
@@ -157,6 +163,8 @@ class Model:
         self.forbidden = {}
         self.sites = {}
         self._halo = {}
+        self._offsets = {}
+        self.pads = {}
 
     def _fixed(self):
         """Shapes that placement fixes: rails, their strips and contacts, on their nets."""
@@ -277,22 +285,29 @@ class Model:
         if payload in self._halo:
             return self._halo[payload]
         grid = self.grid
-        layer, box = grid.rect(payload)
+        kind, i, j = payload
+        found = frozenset((other, i + di, j + dj) for other, di, dj in self._reach(kind)
+                          if 0 <= i + di < grid.nx and 0 <= j + dj < grid.ny)
+        self._halo[payload] = found
+        return found
+
+    def _reach(self, kind):
+        """The offsets of every payload near one of this kind; the grid is uniform, so they hold everywhere."""
+        if kind in self._offsets:
+            return self._offsets[kind]
+        grid = self.grid
+        layer, box = grid.rect((kind, 0, 0))
         reach_x = 1 + self.spacing[layer] // grid.x_pitch + 3
         reach_y = 1 + self.spacing[layer] // grid.y_pitch + 2
-        _, i, j = payload
-        found = set()
+        found = []
         for di in range(-reach_x, reach_x + 1):
             for dj in range(-reach_y, reach_y + 1):
-                for kind in LI1 + MET1 + VIAS:
-                    other = (kind, i + di, j + dj)
-                    if not (0 <= other[1] < grid.nx and 0 <= other[2] < grid.ny):
-                        continue
-                    other_layer, other_box = grid.rect(other)
+                for other in LI1 + MET1 + VIAS:
+                    other_layer, other_box = grid.rect((other, di, dj))
                     if other_layer == layer and near(box, other_box, self.spacing[layer]):
-                        found.add(other)
-        self._halo[payload] = frozenset(found)
-        return self._halo[payload]
+                        found.append((other, di, dj))
+        self._offsets[kind] = found
+        return found
 
 
 @dataclass
@@ -438,6 +453,12 @@ def track_wire(columns, j):
 
 def pad_fits(model, i, j):
     """Whether a hit-point pad at a grid point keeps the side keep-out and met1.2 to the rails."""
+    if (i, j) not in model.pads:
+        model.pads[(i, j)] = _pad_fits(model, i, j)
+    return model.pads[(i, j)]
+
+
+def _pad_fits(model, i, j):
     grid, rules = model.grid, model.rules
     if j not in grid.tracks:
         return False
@@ -572,10 +593,11 @@ def most_distinct(points, spread):
 
 
 class Solve:
-    """One z3 solver under a resource limit that is shared by every check of a cell."""
+    """One z3 solver under a resource limit that is shared by every check of a route."""
 
     def __init__(self, context, limit, seed):
-        self.solver = z3.Solver(ctx=context)
+        # The finite-domain logic keeps the pseudo-Boolean levels in z3's SAT core
+        self.solver = z3.SolverFor("QF_FD", ctx=context)
         self.solver.set("random_seed", seed)
         self.limit = limit
         self.spent = 0
@@ -598,10 +620,77 @@ class Solve:
         return verdict, self.solver.reason_unknown() if verdict == z3.unknown else ""
 
 
+def descend(solve, level, best_model, level_rlimit, order=None):
+    """Lower one level from the best model found, and hold it there for the later levels; returns the model, the
+    least count and whether it was proven least. A level that spends its own count keeps the least found; any
+    other unknown is a miss."""
+    order = order or DESCENT
+    before = solve.spent
+    cap = before + level_rlimit
+    best, floor, proven = level.value(best_model), level.floor(), True
+    while best > floor:
+        bound = best - 1 if order == "linear" else (floor + best) // 2
+        solve.solver.push()
+        solve.solver.add(level.at_most(bound))
+        verdict, why = solve.check(cap)
+        if verdict == z3.sat:
+            best_model = solve.solver.model()
+            best = level.value(best_model)
+        solve.solver.pop()
+        if verdict == z3.unknown and ran_out(why) and solve.spent < solve.limit and solve.spent >= cap:
+            proven = False
+            break
+        if verdict == z3.unknown:
+            raise RouteMiss(f"unknown at level {level.name} ({why})")
+        if verdict == z3.unsat:
+            floor = bound + 1
+    if level.literals:
+        solve.solver.add(level.at_most(best))
+    return best_model, best, proven
+
+
+def ran_out(why):
+    """Whether z3's reason for unknown is a spent resource count."""
+    return why in ("canceled", "sat.canceled") or "resource limit" in why
+
+
+def true_count(model, literals):
+    return sum(z3.is_true(model.eval(literal, model_completion=True)) for literal in literals)
+
+
+@dataclass
+class Level:
+    """One level of the order, whose count is offset + sign times the number of true literals."""
+    name: str
+    literals: list
+    offset: int = 0
+    sign: int = 1
+
+    def floor(self):
+        return self.offset - len(self.literals) if self.sign < 0 else self.offset
+
+    def value(self, model):
+        return self.offset + self.sign * true_count(model, self.literals)
+
+    def at_most(self, bound):
+        """The pseudo-Boolean constraint that holds the count at or below the bound."""
+        if self.sign > 0:
+            return z3.PbLe([(literal, 1) for literal in self.literals], bound)
+        return z3.PbGe([(literal, 1) for literal in self.literals], self.offset - bound)
+
+
 def negate(literal):
     """z3.Not of a Boolean term without the argument checks that took a tenth of a route's time; z3 builds the same
     term."""
     return z3.BoolRef(z3.Z3_mk_not(literal.ctx_ref(), literal.as_ast()), literal.ctx)
+
+
+def every(*literals):
+    """z3.And of Boolean terms, given as arguments or as one list, without its argument checks."""
+    if len(literals) == 1 and isinstance(literals[0], list):
+        literals = literals[0]
+    array = (z3.Ast * len(literals))(*[literal.as_ast() for literal in literals])
+    return z3.BoolRef(z3.Z3_mk_and(literals[0].ctx_ref(), len(literals), array), literals[0].ctx)
 
 
 def either(*literals):
@@ -616,8 +705,9 @@ def either(*literals):
 
 
 def route(rules, placement, rlimit=None, drop=(), forbid=()):
-    """Route one placed cell; returns the Result and, when closed, the chosen payloads by net. Each set of
-    (payload, net) in forbid may not be used whole."""
+    """Route one placed cell within rlimit of z3's count (default: the rule table's count for a cell); returns the
+    Result and, when closed, the chosen payloads by net. Each set of (payload, net) in forbid may not be used
+    whole."""
     model = Model(rules, placement)
     model.build_sites()
     result = Result(placement.name, False, variant=placement.variant, sites=placement.sites)
@@ -632,24 +722,31 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
     result.connections = len(connections)
     result.candidates = len(found)
 
-    # Give each cell its own context, so that z3's resource count starts at zero
+    # Give each route its own context, whose count starts at zero; the limit is what the cell has left
     context = z3.Context()
     solve = Solve(context, limit, router.seed)
-    clauses = []
     choose = [z3.Bool(f"c{k}", context) for k in range(len(found))]
+    skip = [negate(literal) for literal in choose]
     false = z3.BoolVal(False, context)
 
+    # Assert each clause as it is made, without a Python term for it, since building the terms took most of a route
     def clause(literals, rule):
-        clauses.append(either(literals) if len(literals) > 1 else literals[0])
+        if len(literals) > 1:
+            array = (z3.Ast * len(literals))(*[literal.as_ast() for literal in literals])
+            term = z3.Z3_mk_or(context.ref(), len(literals), array)
+        else:
+            term = literals[0].as_ast()
+        z3.Z3_solver_assert(context.ref(), solve.solver.solver, term)
+        result.clauses += 1
         result.patterns[rule] = result.patterns.get(rule, 0) + 1
 
     # Choose one candidate for each connection, or at most one for a pin wire
     for index, (_, _, optional) in enumerate(connections):
-        members = [choose[k] for k, candidate in enumerate(found) if candidate.connection == index]
+        members = [k for k, candidate in enumerate(found) if candidate.connection == index]
         if not optional:
-            clause(members, "one route")
+            clause([choose[k] for k in members], "one route")
         for a, b in itertools.combinations(members, 2):
-            clause([negate(a), negate(b)], "one route")
+            clause([skip[a], skip[b]], "one route")
 
     # Offer every licon site of a diffusion terminal, with the li1 strap along its column
     diffusion = diffusion_terminals(model)
@@ -668,11 +765,14 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
         for payload in sorted(candidate.payloads):
             owners.setdefault((payload, candidate.net), []).append(k)
     used = {key: z3.Bool(f"u_{key[0][0]}_{key[0][1]}_{key[0][2]}_{key[1]}", context) for key in owners}
+    unused = {key: negate(literal) for key, literal in used.items()}
     for key, members in owners.items():
         sources = [choose[k] for k in members] + ([extra[key]] if key in extra else [])
-        clause([negate(used[key])] + sources, "payload")
-        for source in sources:
-            clause([negate(source), used[key]], "payload")
+        clause([unused[key]] + sources, "payload")
+        for k in members:
+            clause([skip[k], used[key]], "payload")
+        if key in extra:
+            clause([negate(extra[key]), used[key]], "payload")
 
     def have(payload, net):
         return used.get((payload, net), false)
@@ -692,22 +792,22 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
                 if rule in drop:
                     continue
                 if other_net != net:
-                    clause([negate(used[(payload, net)]), negate(used[(other, other_net)])], rule)
+                    clause([unused[(payload, net)], unused[(other, other_net)]], rule)
                 elif layer in ("licon", "mcon") and other != payload:
-                    clause([negate(used[(payload, net)]), negate(used[(other, other_net)])], rule)
+                    clause([unused[(payload, net)], unused[(other, other_net)]], rule)
 
     # Keep out the payload sets that an earlier route of this placement could not draw
     for group in forbid:
         if all(key in used for key in group):
-            clause([negate(used[key]) for key in group], "notch")
+            clause([unused[key] for key in group], "notch")
 
     # Keep li.5 at every licon
     for (payload, net) in sorted(owners):
         if payload[0] in ("licon", "pc") and "li.5" not in drop:
             _, i, j = payload
-            across = z3.And(have(("lih", i - 1, j), net), have(("lih", i, j), net))
-            along = z3.And(have(("liv", i, j - 1), net), have(("liv", i, j), net))
-            clause([negate(used[(payload, net)]), across, along], "li.5")
+            across = every(have(("lih", i - 1, j), net), have(("lih", i, j), net))
+            along = every(have(("liv", i, j - 1), net), have(("liv", i, j), net))
+            clause([unused[(payload, net)], across, along], "li.5")
 
     # Keep split poly pieces apart and in order
     separation = 2 * grid.via_half + 2 * nm(rules.rule("licon.8")) + nm(rules.rule("poly.2"))
@@ -719,14 +819,21 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
         highs = [key for key in sorted(used) if key[0][0] == "pc" and key[1] == upper_gate.net]
         for low, high in itertools.product(lows, highs):
             if grid.y(high[0][2]) - grid.y(low[0][2]) < separation and "poly.2" not in drop:
-                clause([negate(used[low]), negate(used[high])], "poly.2")
+                clause([unused[low], unused[high]], "poly.2")
 
-    # Prune candidate pairs that clash before solving
-    halos = [set().union(*(model.halo(payload) for payload in candidate.payloads)) for candidate in found]
-    for a, b in itertools.combinations(range(len(found)), 2):
-        if found[a].net != found[b].net and found[a].payloads & halos[b]:
-            clause([negate(choose[a]), negate(choose[b])], "pair conflict")
-            result.pruned += 1
+    # Prune candidate pairs that clash before solving, finding each pair through the candidates of every payload
+    holders = {}
+    for k, candidate in enumerate(found):
+        for payload in candidate.payloads:
+            holders.setdefault(payload, []).append(k)
+    clashes = []
+    for b, candidate in enumerate(found):
+        halo = set().union(*(model.halo(payload) for payload in candidate.payloads))
+        near_b = {a for payload in halo for a in holders.get(payload, ()) if a < b}
+        clashes += [(a, b) for a in near_b if found[a].net != candidate.net]
+    for a, b in sorted(clashes):
+        clause([skip[a], skip[b]], "pair conflict")
+        result.pruned += 1
 
     # Join each extra licon and strap piece to the net's routed li1 along its column
     for index, (net, _, column, rows, _) in enumerate(diffusion):
@@ -736,16 +843,16 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
         up, down = {}, {}
         for row in span:
             below = up.get(row - 1, false)
-            up[row] = either(anchor[row], z3.And(below, have(("liv", column, row - 1), net),
-                                                 have(("li", column, row), net)))
+            up[row] = either(anchor[row], every(below, have(("liv", column, row - 1), net),
+                                                have(("li", column, row), net)))
         for row in reversed(span):
             above = down.get(row + 1, false)
-            down[row] = either(anchor[row], z3.And(above, have(("liv", column, row), net),
-                                                   have(("li", column, row), net)))
+            down[row] = either(anchor[row], every(above, have(("liv", column, row), net),
+                                                  have(("li", column, row), net)))
         reach = {row: either(up[row], down[row]) for row in span}
         for key in strap_of.get(index, []):
             ends = [key[0][2], key[0][2] + 1] if key[0][0] == "liv" else [key[0][2]]
-            clause([negate(extra[key]), z3.And([reach[row] for row in ends])], "strap")
+            clause([negate(extra[key]), every([reach[row] for row in ends])], "strap")
 
     # Join on li1 every pair of contacts that routes land on in one terminal, so no route leans on the diffusion
     gate_columns = [(gate.net, "pc", column) for gate in placement.gates for column in range(grid.nx)
@@ -761,13 +868,17 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
         for low, high in itertools.combinations(sorted(landed), 2):
             strap = [have(("li", column, row), net) for row in range(low, high + 1)]
             strap += [have(("liv", column, row), net) for row in range(low, high)]
-            clause([negate(either(landed[low])), negate(either(landed[high])), z3.And(strap)], "joined terminal")
+            clause([negate(either(landed[low])), negate(either(landed[high])), every(strap)], "joined terminal")
 
     # Require two distinct feasible hit points on every signal pin
     pad_half_x = nm(rules.hitpoint.pad_along) // 2
     pad_half_y = nm(rules.hitpoint.pad_across) // 2
     spread = -(-(nm(rules.hitpoint.pad_along) + model.spacing["met1"]) // grid.x_pitch)
     metal = [(key, grid.rect(key[0])[1]) for key in sorted(used) if key[0][0] in MET1]
+    metal_rows = {}
+    for index, (key, _) in enumerate(metal):
+        metal_rows.setdefault(key[0][2], []).append(index)
+    rows_near = -(-(pad_half_y + grid.pad_y + model.spacing["met1"]) // grid.y_pitch)
     hits = {}
     for pin in pins:
         points = {}
@@ -779,7 +890,10 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
                     continue
                 x, y = grid.x(i), grid.y(j)
                 pad = (x - pad_half_x, y - pad_half_y, x + pad_half_x, y + pad_half_y)
-                blockers = [used[key] for key, box in metal if key[1] != pin and near(pad, box, model.spacing["met1"])]
+                nearby = sorted(index for row in range(j - rows_near, j + rows_near + 1)
+                                for index in metal_rows.get(row, ()))
+                blockers = [used[metal[index][0]] for index in nearby
+                            if metal[index][0][1] != pin and near(pad, metal[index][1], model.spacing["met1"])]
                 points[(i, j)] = z3.And(used[(("li", i, j), pin)], negate(either(blockers + [false])))
         if most_distinct(list(points), spread) < rules.hitpoint.min_per_pin:
             raise RouteMiss(f"pin {pin} has no li1 that could hold {rules.hitpoint.min_per_pin} distinct hit points")
@@ -797,14 +911,13 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
             key = reason.split(" to ")[0]
             result.patterns[key] = result.patterns.get(key, 0) + 1
 
-    # Undesired patterns, counted for the lexicographic order
-    def count(literals):
-        return z3.Sum([z3.If(literal, 1, 0) for literal in literals] + [z3.IntVal(0, context)])
-
+    # Undesired patterns, as literals for the lexicographic order
     licons = {}
     for net, kind, column, rows, most in diffusion:
-        licons[(net, kind, column)] = (count([have(("licon", column, row), net) for row in rows]), most)
-    singles = [total == 1 for total, most in licons.values() if most >= 2]
+        literals = [have(("licon", column, row), net) for row in rows]
+        licons[(net, kind, column)] = ([literal for literal in literals if not z3.is_false(literal)], most)
+    singles = [z3.PbEq([(literal, 1) for literal in literals], 1) for literals, most in licons.values()
+               if most >= 2 and literals]
     long_poly, peripheral = [], []
     step, half_gate = grid.y_pitch, nm(rules.device.length) // 2
     for gate in placement.gates:
@@ -826,16 +939,14 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
             members = [k for k, candidate in enumerate(found) if candidate.connection == index]
             shortest = min(found[k].length for k in members)
             long_hookups += [choose[k] for k in members if found[k].length > shortest]
-    short = z3.Sum([most - total for total, most in licons.values()] + [z3.IntVal(0, context)])
 
-    # Licons can only fall short of the most a finger holds, unless a pattern is missing and every site fills
-    fullest = sum(most - len(rows) for _, _, _, rows, most in diffusion)
-    levels = list(zip(LEVELS, (count(singles), count(long_poly), count(peripheral), count(long_hookups), short),
-                      (0, 0, 0, 0, fullest)))
+    # Licons short is the most every finger holds less the licons placed, so it falls as licons are added
+    fullest = sum(most for _, most in licons.values())
+    placed = [literal for literals, _ in licons.values() for literal in literals]
+    levels = [Level(LEVELS[0], singles), Level(LEVELS[1], long_poly), Level(LEVELS[2], peripheral),
+              Level(LEVELS[3], long_hookups), Level(LEVELS[4], placed, fullest, -1)]
 
-    solve.solver.add(clauses)
     result.variables = len(choose) + len(used)
-    result.clauses = len(clauses)
 
     # Solve, then lower each level in turn with the earlier ones held
     verdict, why = solve.check()
@@ -847,31 +958,17 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
         return result, None
     best_model = solve.solver.model()
     result.spent["first solution"] = solve.spent
-    # A level that spends its own count keeps the best it found, and is reported as not proven least
-    for name, value, floor in levels:
+    for level in levels:
         before = solve.spent
-        best = best_model.eval(value, model_completion=True).as_long()
-        while best > floor:
-            solve.solver.push()
-            solve.solver.add(value < best)
-            verdict, why = solve.check(before + router.level_rlimit)
-            if verdict == z3.sat:
-                best_model = solve.solver.model()
-                best = best_model.eval(value, model_completion=True).as_long()
-            solve.solver.pop()
-            # z3 gives up with "canceled" when its resource count runs out
-            spent_level = solve.spent < limit and solve.spent >= before + router.level_rlimit
-            if verdict == z3.unknown and spent_level and (why == "canceled" or "resource limit" in why):
-                result.unproven.append(name)
-                break
-            if verdict == z3.unknown:
-                result.reason, result.rlimit = f"unknown at level {name} ({why})", solve.spent
-                return result, None
-            if verdict == z3.unsat:
-                break
-        solve.solver.add(value <= best)
-        result.levels[name] = best
-        result.spent[name] = solve.spent - before
+        try:
+            best_model, best, proven = descend(solve, level, best_model, router.level_rlimit)
+        except RouteMiss as miss:
+            result.reason, result.rlimit = str(miss), solve.spent
+            return result, None
+        if not proven:
+            result.unproven.append(level.name)
+        result.levels[level.name] = best
+        result.spent[level.name] = solve.spent - before
     result.rlimit = solve.spent
 
     # Read the chosen payloads and the figures of the solution
@@ -885,7 +982,7 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
     for pin, points in hits.items():
         feasible = [point for point, hit in points.items() if z3.is_true(best_model.eval(hit, model_completion=True))]
         result.hit_points[pin] = most_distinct(feasible, spread)
-    for (net, kind, column), (total, most) in licons.items():
-        result.licons[(net, kind, grid.x(column))] = (best_model.eval(total, model_completion=True).as_long(), most)
+    for (net, kind, column), (literals, most) in licons.items():
+        result.licons[(net, kind, grid.x(column))] = (true_count(best_model, literals), most)
     result.closed = True
     return result, chosen

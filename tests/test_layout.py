@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from edtrak import hitpoints, logic, place, router
+from edtrak import build, hitpoints, logic, place, router
 from edtrak.layout import Layout
 from edtrak.rules import load
 
@@ -135,6 +135,46 @@ def test_notch_that_crowds_a_net_is_routed_again_without_it(monkeypatch):
     assert layout == "layout" and result.closed and result.notch_retries == 1
     assert calls[0] == calls[1], "the same placement is routed again"
     assert routes[0] == [] and routes[1] and all(key[1] == "A" for key in routes[1][0][:-1])
+
+
+def test_routes_that_together_pass_the_cell_count_are_a_miss(monkeypatch):
+    # Every route of inv_1 meets a notch, and the cell's count holds two and a half routes
+    rules = load()
+    name, cdl = "edtrak__inv_1", ROOT / "views" / "cdl" / "edtrak__inv_1.cdl"
+    first = place.variants(rules, name, *place.parse_cdl(cdl, name))[0]
+    alone, _ = router.route(rules, first)
+    budget = alone.rlimit * 5 // 2
+    monkeypatch.setattr(rules.router, "rlimit", budget)
+    print(f"one route spends {alone.rlimit}, the cell may spend {budget}", flush=True)
+    routes = []
+    real_route = router.route
+
+    def route(rules, placement, rlimit=None, drop=(), forbid=()):
+        routes.append((placement, list(forbid), rlimit))
+        return real_route(rules, placement, rlimit, drop, forbid)
+
+    def draw(rules, placement, chosen, directions):
+        node = sorted(payload for payload in chosen["A"] if payload[0] == "li")[0]
+        box = router.Grid(rules, placement.width).rect(node)[1]
+        raise logic.NotchMiss("filling A's locali would break li.3 to another net", "A", "locali",
+                              db.Region(db.Box(*box)), 170)
+
+    monkeypatch.setattr(router, "route", route)
+    monkeypatch.setattr(logic, "draw", draw)
+    layout, result = logic.generate(rules, name, cdl)
+    print(result.routes, result.total_rlimit, result.reason, flush=True)
+    assert layout is None and not result.closed
+    assert result.routes == len(routes) >= 3
+    assert result.total_rlimit >= budget
+    assert f"resource count of {budget} is spent after {len(routes)} routes" in result.reason
+    assert f"| {name} | missed |" in build.router_table([result])
+    assert f"| {len(routes)} | {result.total_rlimit} |" in build.router_table([result])
+
+    # Each route alone fits the cell's count
+    for placement, forbid, _ in routes:
+        single, chosen = real_route(rules, placement, budget, (), forbid)
+        assert single.closed and chosen and single.rlimit < budget
+    assert [rlimit for _, _, rlimit in routes][0] == budget
 
 
 def test_notch_cut_without_payloads_beside_the_fill_is_a_miss():

@@ -4,6 +4,7 @@ import dataclasses
 from pathlib import Path
 
 import pytest
+import z3
 
 from edtrak import build, place, router, rules
 
@@ -272,7 +273,9 @@ def test_level_unknown_counts_as_spent_only_when_z3_ran_out(inverter, monkeypatc
         self.spent = cap
         return router.z3.unknown, why
 
+    # Hold each level's cap well inside the cell's count, since five levels at the table's cap would pass it
     monkeypatch.setattr(router.Solve, "check", check)
+    monkeypatch.setattr(RULES.router, "level_rlimit", 1000)
     result, chosen = router.route(RULES, inverter)
     print(result.reason, result.unproven)
     assert result.closed is closed
@@ -281,9 +284,99 @@ def test_level_unknown_counts_as_spent_only_when_z3_ran_out(inverter, monkeypatc
         assert result.reason.startswith("unknown at level")
 
 
+# Pseudo-Boolean levels
+def toy(count=5, limit=10 ** 8):
+    context = z3.Context()
+    return router.Solve(context, limit, 1), [z3.Bool(f"x{k}", context) for k in range(count)]
+
+
+@pytest.mark.parametrize("offset, sign, bound, true, holds", [
+    (0, 1, 2, 2, True),     # a count of two at a bound of two
+    (0, 1, 2, 3, False),    # one past it
+    (5, -1, 3, 2, True),    # five less two true literals is three
+    (5, -1, 3, 1, False),   # five less one is four
+])
+def test_level_bound_and_value(offset, sign, bound, true, holds):
+    solve, literals = toy()
+    level = router.Level("case", literals, offset, sign)
+    for k, literal in enumerate(literals):
+        solve.solver.add(literal if k < true else router.negate(literal))
+    assert solve.check()[0] == z3.sat
+    assert level.value(solve.solver.model()) == offset + sign * true
+    solve.solver.add(level.at_most(bound))
+    assert (solve.check()[0] == z3.sat) is holds
+
+
+@pytest.mark.parametrize("order", ["linear", "bisect"])
+@pytest.mark.parametrize("offset, sign, least", [(0, 1, 2), (5, -1, 2)])
+def test_descent_finds_and_proves_the_least_count(order, offset, sign, least):
+    # Two of the five literals must hold and at most three may, so the count is least at two either way
+    solve, literals = toy()
+    solve.solver.add(z3.AtLeast(*literals, 2), z3.AtMost(*literals, 3))
+    level = router.Level("case", literals, offset, sign)
+    solve.check()
+    model, best, proven = router.descend(solve, level, solve.solver.model(), 10 ** 7, order)
+    print(order, offset, sign, best, solve.spent)
+    assert (best, proven) == (least, True)
+    assert level.value(model) == least
+    solve.solver.add(level.at_most(least - 1))
+    assert solve.check()[0] == z3.unsat, "the least count is held for the later levels"
+
+
+@pytest.mark.parametrize("order", ["linear", "bisect"])
+@pytest.mark.parametrize("names", [("first", "second"), ("second", "first")])
+def test_level_lowered_first_wins(order, names):
+    # x0 or x2, x1 or x3: emptying one level fills the other
+    solve, literals = toy(4)
+    solve.solver.add(z3.Or(literals[0], literals[2]), z3.Or(literals[1], literals[3]))
+    levels = {"first": router.Level("first", literals[:2]), "second": router.Level("second", literals[2:])}
+    solve.check()
+    model, found = solve.solver.model(), {}
+    for name in names:
+        model, found[name], proven = router.descend(solve, levels[name], model, 10 ** 7, order)
+        assert proven
+    print(order, names, found)
+    assert found == {names[0]: 0, names[1]: 2}
+
+
+def test_descent_out_of_its_own_count_keeps_the_best_unproven():
+    solve, literals = toy(12)
+    solve.solver.add(z3.AtLeast(*literals, 3))
+    level = router.Level("case", literals)
+    solve.check()
+    model, best, proven = router.descend(solve, level, solve.solver.model(), 1)
+    assert not proven and best >= 3 and level.value(model) == best
+
+
+def test_descent_unknown_for_another_reason_is_a_miss(monkeypatch):
+    solve, literals = toy()
+    solve.solver.add(z3.AtLeast(*literals, 2))
+    solve.check()
+    model = solve.solver.model()
+    monkeypatch.setattr(router.Solve, "check", lambda self, cap=None: (z3.unknown, "tactic failed"))
+    with pytest.raises(router.RouteMiss, match="unknown at level case"):
+        router.descend(solve, router.Level("case", literals), model, 10 ** 7)
+
+
+def test_inverter_levels_are_the_same_in_either_descent(inverter, monkeypatch):
+    found = {}
+    for order in ("linear", "bisect"):
+        monkeypatch.setattr(router, "DESCENT", order)
+        result, _ = router.route(RULES, inverter)
+        print(order, result.levels, result.rlimit)
+        assert result.closed and not result.unproven
+        found[order] = result.levels
+    assert found["linear"] == found["bisect"]
+
+
+def test_single_licon_counts_a_terminal_with_exactly_one(inverter):
+    result, _ = router.route(RULES, inverter)
+    singles = sum(1 for total, most in result.licons.values() if most >= 2 and total == 1)
+    assert result.levels["single licon"] == singles
+
+
 # Term builders
 def test_negate_and_either_build_the_terms_of_z3():
-    import z3
     context = z3.Context()
     a, b, c = (z3.Bool(name, context) for name in "abc")
     assert router.negate(a).eq(z3.Not(a))
@@ -291,6 +384,13 @@ def test_negate_and_either_build_the_terms_of_z3():
     assert router.either(a, b).eq(z3.Or(a, b))
     assert router.either([c, a]).eq(z3.Or(c, a)) and not router.either([c, a]).eq(z3.Or(a, c))
     assert router.either([a]).eq(z3.Or([a]))
+
+
+def test_every_builds_the_and_of_z3():
+    context = z3.Context()
+    a, b = z3.Bool("a", context), z3.Bool("b", context)
+    assert router.every(a, b).eq(z3.And(a, b))
+    assert router.every([b, a]).eq(z3.And([b, a]))
 
 
 def test_either_of_nothing_is_an_error():

@@ -65,15 +65,19 @@ def test_rlimit_past_z3s_range_is_an_error(tmp_path):
         rules.load(write(tmp_path, with_value("router", "rlimit", 4294967296)))
 
 
-@pytest.mark.parametrize("value", [0, 400000001])
+CELL_COUNT = tomllib.loads(TABLE)["router"]["rlimit"]
+
+
+@pytest.mark.parametrize("value", [0, CELL_COUNT + 1])
 def test_level_count_outside_the_cell_count_is_an_error(tmp_path, value):
-    # The cell's count is 400000000, so a level may spend 1 to 400000000
+    # A level may spend 1 to the cell's whole count
     with pytest.raises(rules.RuleError, match="level_rlimit"):
         rules.load(write(tmp_path, with_value("router", "level_rlimit", value)))
 
 
 def test_level_count_equal_to_the_cell_count_is_accepted(tmp_path):
-    assert rules.load(write(tmp_path, with_value("router", "level_rlimit", 400000000))).router.level_rlimit == 400000000
+    assert rules.load(write(tmp_path, with_value("router", "level_rlimit", CELL_COUNT))).router.level_rlimit \
+        == CELL_COUNT
 
 
 def test_nwell_window_follows_the_largest_fingers():
