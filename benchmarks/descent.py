@@ -56,6 +56,7 @@ def main(argv=None):
     parser.add_argument("--cdl", type=Path, default=ROOT / "views" / "cdl", help="netlist folder")
     parser.add_argument("--report", type=Path, help="markdown table to write")
     arguments = parser.parse_args(argv)
+    head = commit()
     jobs = [(name, order) for order in ORDERS for name in CELLS]
     with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         futures = {job: pool.submit(route_cell, job[0], arguments.cdl / f"{job[0]}.cdl", job[1]) for job in jobs}
@@ -69,11 +70,11 @@ def main(argv=None):
     print("total resource count: " + ", ".join(f"{order} {totals[order]}" for order in ORDERS) + f"; {choice} "
           "is cheaper", flush=True)
     if arguments.report:
-        write_report(arguments.report, found, totals, choice)
+        write_report(arguments.report, found, totals, choice, head)
     return 0
 
 
-def write_report(path, found, totals, choice):
+def write_report(path, found, totals, choice, head):
     def levels(entry):
         counts, unproven, _, _ = entry
         return ", ".join(f"{count}{'*' if name in unproven else ''}" for name, count in zip(router.LEVELS, counts))
@@ -93,7 +94,7 @@ def write_report(path, found, totals, choice):
             "(linear) and halving the span between the level's floor and the best count found (bisect). The "
             "levels are given in the router's order, and a level marked * was not proven least. The resource "
             "count adds up over the routes of a cell. The run was made at commit "
-            f"{commit()} with z3 {z3.get_version_string()}.", "", *lines, "",
+            f"{head} with z3 {z3.get_version_string()}.", "", *lines, "",
             f"The {choice} descent spent the least count in total, and the level counts of the two orders "
             f"{'are the same for every cell' if same else 'differ'}."]
     Path(path).write_text("\n".join(text) + "\n")

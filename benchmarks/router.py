@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import platform
 import subprocess
 import sys
@@ -60,6 +61,7 @@ def main(argv=None):
     parser.add_argument("--report", type=Path, help="markdown table to write")
     arguments = parser.parse_args(argv)
     rules = load()
+    run = {"commit": commit(), "cores": len(os.sched_getaffinity(0))}
     unit = drives.load()["edtrak__inv_1"]
     table = {name: drives.Drive(name, function, drive, unit.wn, unit.wp) for name, function, drive in CELLS}
     rows = []
@@ -75,11 +77,11 @@ def main(argv=None):
 
         # Write the report after every cell, so that a long run leaves what it has measured
         if arguments.report:
-            write_report(arguments.report, rules, rows, [entry[0] for entry in CELLS[len(rows):]])
+            write_report(arguments.report, rules, rows, [entry[0] for entry in CELLS[len(rows):]], run)
     return 0 if all(row[2] for row in rows) else 1
 
 
-def write_report(path, rules, rows, waiting):
+def write_report(path, rules, rows, waiting, run):
     lines = ["| cell | fingers an input | sites | result | placement | routes | variables | clauses "
              "| resource count | time (s) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for name, fingers, closed, result, seconds in rows:
@@ -92,9 +94,10 @@ def write_report(path, rules, rows, waiting):
             "so that every placement tried and every route again without a notch is counted. Every route of a "
             f"cell spends from the rule table's one resource count of {rules.router.rlimit}, and the resource "
             "count and the time add up over the routes. The time is the wall time of the cell's placement, routes "
-            f"and drawing. The run was made at commit {commit()} with z3 {z3.get_version_string()} and Python "
-            f"{platform.python_version()} on {platform.machine()}, on one core; the times depend on the machine, "
-            "the counts do not.", ""] + lines
+            f"and drawing. The run was made at commit {run['commit']}, with z3 {z3.get_version_string()} and "
+            f"Python {platform.python_version()} on {platform.machine()} and {run['cores']} "
+            f"core{'s' if run['cores'] > 1 else ''} allowed. The times depend on the machine, the counts do not.",
+            ""] + lines
     measured = [(fingers, seconds) for _, fingers, closed, _, seconds in rows if closed]
     if len({fingers for fingers, _ in measured}) >= 2:
         scale, power = power_fit(measured)
