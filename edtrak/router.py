@@ -487,9 +487,12 @@ def pin_wires(model, net, options, rise=4):
                 wires.add(option.payloads | frozenset(shape))
                 continue
             for step in (1, -1):
+                # Grow the pads along the track by one column a step
+                along = [(i, end)] if pad_fits(model, i, end) else []
                 for length in range(1, grid.nx):
                     columns = range(min(i, i + length * step), max(i, i + length * step) + 1)
-                    along = [(column, end) for column in columns if pad_fits(model, column, end)]
+                    if pad_fits(model, i + length * step, end):
+                        along.append((i + length * step, end))
                     if most_distinct(points + along, spread) >= 2:
                         wires.add(option.payloads | frozenset(shape + track_wire(columns, end)))
                         break
@@ -894,11 +897,11 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
                                 for index in metal_rows.get(row, ()))
                 blockers = [used[metal[index][0]] for index in nearby
                             if metal[index][0][1] != pin and near(pad, metal[index][1], model.spacing["met1"])]
-                points[(i, j)] = z3.And(used[(("li", i, j), pin)], negate(either(blockers + [false])))
+                points[(i, j)] = every(used[(("li", i, j), pin)], negate(either(blockers + [false])))
         if most_distinct(list(points), spread) < rules.hitpoint.min_per_pin:
             raise RouteMiss(f"pin {pin} has no li1 that could hold {rules.hitpoint.min_per_pin} distinct hit points")
         tracks = [either([hit for (i, j), hit in points.items() if j == track] + [false]) for track in grid.tracks]
-        pairs = [z3.And(points[a], points[b]) for a, b in itertools.combinations(sorted(points), 2)
+        pairs = [every(points[a], points[b]) for a, b in itertools.combinations(sorted(points), 2)
                  if a[1] == b[1] and abs(a[0] - b[0]) >= spread]
         if rules.hitpoint.min_per_pin != 2:
             raise RouteMiss("the pin-access model is written for two hit points a pin")
