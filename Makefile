@@ -85,6 +85,7 @@ test:
 
 benchmark:
 	$(PYTHON) benchmarks/router.py --report reports/router_benchmark.md
+	$(PYTHON) benchmarks/descent.py --report reports/router_descent.md
 
 clean:
 	rm -rf build

@@ -69,11 +69,13 @@ A net's terminals are joined along a spanning tree that weighs distance along th
 | long rail hook-up | rail hook-ups longer than the shortest candidate of their connection |
 | licons short | licons missing on every terminal against the most that its finger holds under licon.2 |
 
-z3 runs with a fixed seed on one resource count from the rule table, shared by every check of a cell, never a time limit. `unknown`, `unsat` or a count past the limit leaves the cell unbuilt, as a listed miss. Each level of the descent may also spend its own count (`router.level_rlimit`). A level that spends it keeps the least count found so far, and the router's list marks it with an asterisk, because it was not proven least.
+z3 solves each route in its SAT core, on the finite-domain logic (`QF_FD`), with every level written as a pseudo-Boolean bound on Boolean literals. A terminal counts as a single licon where exactly one of its licon literals holds, and licons short is held at k or below by holding the licons placed at the most that the fingers hold less k or above. Each level is lowered by bisection between its floor and the least count found so far, and it is then held at its least for the later levels. `python3 benchmarks/descent.py --report reports/router_descent.md` routes every first-release cell with each order. At commit 6cc0565 the bisection spent 63238894 of z3's count over the eleven cells and a descent one below the best count found spent 68608831, with the same level counts in every cell, so the router bisects (`DESCENT` in `edtrak/router.py`).
 
-The layout writer fills notches narrower than li.3 or met1.2 between shapes of one net. Where a fill would come near another net, or a net still has a notch after four fills, the same placement is routed again with that net's shapes beside the notch forbidden together with each shape of another net near it, up to six times, before the next placement is tried. The router prints a row for every logic cell that it was asked to route, with its variables, clauses, resource count, the count left at each level, the licons and the least hit points of any pin. The same table, with the licons of every diffusion terminal, is in `reports/router.md`.
+z3 runs with a fixed seed, never a time limit. Every route of a cell, each placement tried and each route again without a notch, spends from one resource count (`router.rlimit`), and each route is given only what the cell has left. A route that ends in `unknown` or `unsat`, or that passes what is left of the count, gives no layout. Once the count is spent, the cell is not built and the router's list gives it as a miss with the reason. Each level of one route may also spend its own count (`router.level_rlimit`). A level that spends it keeps the least count found so far, and the router's list marks it with an asterisk, because it was not proven least. Any other `unknown` during a level is a miss. The rule table says which routes the two counts were set from.
 
-`python3 benchmarks/router.py --report reports/router_benchmark.md` routes inv_1, inv_2, inv_4, inv_8, inv_16 and a21oi_1 one after another and writes their resource counts and times. Its committed report was made before the router changes above. It is kept out of `reports/router.md` because that file is a committed view that signoff compares with a rebuilt one, and times differ from run to run.
+The layout writer fills notches narrower than li.3 or met1.2 between shapes of one net. Where a fill would come near another net, or a net still has a notch after four fills, the same placement is routed again with that net's shapes beside the notch forbidden together with each shape of another net near it, up to six times, before the next placement is tried. The router prints a row for every logic cell that it was asked to route, with the number of its routes and the resource count that they spent together, and the variables, clauses, the count left at each level, the licons and the least hit points of any pin of its last route. The same table, with the licons of every diffusion terminal, is in `reports/router.md`.
+
+`python3 benchmarks/router.py --report reports/router_benchmark.md` places and routes inv_1, inv_2, inv_4, a21oi_1, inv_8 and inv_16 one after another through the build's own path, so that every placement and notch re-route counts, and writes each cell's resource count, routes and times with a least-squares fit of time against fingers an input. Run it on one core (`taskset -c 0`). At commit 6cc0565 inv_16 (twelve fingers an input) closed in one route at 60866928 of z3's count and 56.8 s of processor time, and inv_8 at 15152691 and 12.5 s. The fit of log t = log a + b log f over the six cells gave t = 1.37 f^1.35 s. The benchmark is kept out of `reports/router.md` because that file is a committed view that signoff compares with a rebuilt one, and times differ from run to run.
 
 ## Characterisation
 
