@@ -19,6 +19,11 @@ def test_inverter_tap_and_fill_build(tmp_path):
     report = (reports / "router.md").read_text()
     assert "| edtrak__inv_1 | closed |" in report
 
+    # The list gives the routes of the cell and the count that they spent together
+    assert "| clauses | routes | resource count |" in report
+    assert results[0].routes == 1 and results[0].total_rlimit == results[0].rlimit > 0
+    assert f"| {results[0].clauses} | 1 | {results[0].total_rlimit} |" in report
+
 
 def test_garbled_rule_table_writes_nothing(tmp_path):
     table = tmp_path / "rules.toml"

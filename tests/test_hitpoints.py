@@ -222,20 +222,21 @@ def test_inverter_against_hand_count(tmp_path, capsys, magic_on_path):
     out, reports = tmp_path / "views", tmp_path / "reports"
     build.build(["edtrak__inv_1"], out, reports, gds=tmp_path / "gds", work=tmp_path / "work")
     lef = (out / "lef" / "edtrak__inv_1.lef").read_text()
-    assert "RECT 0.575 1.025 0.745 1.765 ;" in lef, "pin A has moved; redo the hand count"
-    assert "RECT 0.455 1.765 0.865 1.935 ;" in lef, "pin A has moved; redo the hand count"
-    assert "RECT 0.335 2.690 1.225 2.860 ;" in lef, "pin Y has moved; redo the hand count"
-    assert "RECT 1.055 0.470 1.225 0.655 ;" in lef, "pin Y has moved; redo the hand count"
+    assert "RECT 0.695 1.025 0.865 2.120 ;" in lef, "pin A has moved; redo the hand count"
+    assert "RECT 0.335 3.060 1.345 3.230 ;" in lef, "pin Y has moved; redo the hand count"
+    assert "RECT 0.935 3.800 1.345 3.970 ;" in lef, "pin Y has moved; redo the hand count"
+    assert "RECT 1.055 0.470 1.225 3.060 ;" in lef, "pin Y has moved; redo the hand count"
 
-    # A is a li1 column at x 0.575 to 0.745 um from y 1.025 to 1.765 um under a bar up to 1.935 um. Only x =
-    # 0.66 um takes an mcon, on track 3 (mcon y 1.21 to 1.38) and track 4 (1.58 to 1.75). Track 5 (1.95 to
-    # 2.12) passes above the bar and track 2 (0.84 to 1.01) below the column.
-    hand = {"A": 2}
-    # Y crosses track 7 (mcon y 2.69 to 2.86) in a bar at x 0.335 to 1.225 um. Pads at x 0.42 to 1.02 um keep
-    # the 0.215 um side keep-out, and 0.42 and 1.02 um are 0.60 um apart, so they count twice. Every other
-    # track of Y reaches an mcon only on the column at x 1.14 um, whose pad ends at 1.3225 um, past the
-    # keep-out at 1.225 um.
-    hand["Y"] = 2
+    # A is a li1 column at x 0.695 to 0.865 um from y 1.025 to 2.12 um, so only x = 0.78 um takes an mcon, on
+    # track 3 (mcon y 1.21 to 1.38), track 4 (1.58 to 1.75) and track 5 (1.95 to 2.12). Track 2 (0.84 to 1.01)
+    # passes below the column and track 6 (2.32 to 2.49) above it.
+    hand = {"A": 3}
+    # Y crosses track 8 (mcon y 3.06 to 3.23) in a bar at x 0.335 to 1.345 um. Pads at x 0.42 to 1.02 um keep
+    # the 0.215 um side keep-out, and 0.42 and 1.02 um are 0.60 um apart, so they count twice. Track 10 (3.80 to
+    # 3.97) crosses a bar at x 0.935 to 1.345 um, where only x = 1.02 um keeps the keep-out, and its pad ends
+    # 0.20 um below VPWR's met1. Every other track of Y reaches an mcon only on the column at x 1.14 um, whose
+    # pad ends at 1.3225 um, past the keep-out at 1.225 um.
+    hand["Y"] = 3
 
     report = tmp_path / "hitpoints.md"
     code, printed, _ = run(capsys, "edtrak__inv_1", "--mag", out / "mag", "--work", tmp_path / "work",

@@ -137,6 +137,19 @@ def test_notch_that_crowds_a_net_is_routed_again_without_it(monkeypatch):
     assert routes[0] == [] and routes[1] and all(key[1] == "A" for key in routes[1][0][:-1])
 
 
+@pytest.mark.parametrize("spare, closed", [(0, True), (-1, False)])
+def test_cell_count_exactly_enough_or_one_short(monkeypatch, spare, closed):
+    rules = load()
+    name, cdl = "edtrak__inv_1", ROOT / "views" / "cdl" / "edtrak__inv_1.cdl"
+    _, full = logic.generate(rules, name, cdl)
+    monkeypatch.setattr(rules.router, "rlimit", full.total_rlimit + spare)
+    layout, result = logic.generate(rules, name, cdl)
+    print(full.total_rlimit, spare, result.reason, flush=True)
+    assert (layout is not None) is closed and result.closed is closed
+    if not closed:
+        assert "resource limit exhausted" in result.reason and "is spent after 1 routes" in result.reason
+
+
 def test_routes_that_together_pass_the_cell_count_are_a_miss(monkeypatch):
     # Every route of inv_1 meets a notch, and the cell's count holds two and a half routes
     rules = load()
