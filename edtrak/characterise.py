@@ -38,6 +38,11 @@ SETTLE_NS = 25.0
 # Pin capacitance is taken at this slew, with the least load
 CAPACITANCE_SLEW = 3
 
+# Leakage operating points run at a gmin of 1 fS, because ngspice's default of 1 pS across every junction would
+# swamp the off current of a thick-oxide device. Transients keep the default, since a gmin of 1 fS moved the
+# delays of the stacked cells by up to 3 ps.
+GMIN = 1e-15
+
 
 class CharacteriseError(Exception):
     """A netlist, a corner or an ngspice run could not be used; nothing is written for that cell and corner."""
@@ -193,14 +198,23 @@ def points_of(cell, arcs):
     return points
 
 
-def deck(cell, netlist, corner, points):
-    """One ngspice deck that runs every point of a cell at a corner. Each point alters the sources and loads in
-    place, since alterparam would need a reset, which parses the whole deck and its models again."""
+def deck(cell, netlist, corner, points, transient_gmin=None):
+    """One ngspice deck that runs either every transient or every leakage point of a cell at a corner. Each point
+    alters the sources and loads in place, since alterparam would need a reset, which parses the whole deck and
+    its models again. Transients run at ngspice's default gmin unless the gmin study sets another."""
+    leakage = bool(points) and points[0].kind == "leak"
+    if any((point.kind == "leak") != leakage for point in points):
+        raise CharacteriseError(f"{cell.name}: a deck holds either transients or leakage points, not both")
+    ground = "vss" if leakage else "0"
     nodes = {port: port.lower() for port in cell.ports}
-    nodes.update({"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"})
+    nodes.update({"VPWR": "vdd", "VPB": "vdd", "VGND": ground, "VNB": ground})
     lines = [f"* characterisation of {cell.name} at {corner.name}"] + model_lines(corner) + [
-        f".temp {corner.temp:g}", f".include {Path(netlist).resolve()}",
-        ".option method=gear reltol=1e-4 trtol=0.2", f"Vdd vdd 0 {corner.vdd:g}"]
+        f".temp {corner.temp:g}", f".include {Path(netlist).resolve()}"]
+    if leakage:
+        lines += leakage_supplies(corner.vdd)
+    else:
+        options = "method=gear reltol=1e-4 trtol=0.2" + (f" gmin={transient_gmin:g}" if transient_gmin else "")
+        lines += [f".option {options}", f"Vdd vdd 0 {corner.vdd:g}"]
     for pin in cell.inputs:
         lines.append(f"V{pin.lower()} {nodes[pin]} 0 pwl(0 0 {START_NS}n 0 {START_NS + 1:g}n 0)")
     for output in cell.outputs:
@@ -213,14 +227,23 @@ def deck(cell, netlist, corner, points):
     return "\n".join(lines)
 
 
+def leakage_supplies(vdd):
+    """The gmin and supplies of a leakage deck. The cell sits one VDD down, with VPWR at 0 V and VGND at -VDD,
+    because the extracted rails hold resistors of a few milliohms, and at VDD the current through one of them is
+    rounded to its conductance times the spacing of doubles (0.14 pA at 3 milliohms), ten times the off current
+    of a device."""
+    return [f".option gmin={GMIN:g}", "Vdd vdd 0 0", f"Vss vss 0 {-vdd:g}"]
+
+
 def control(index, point, cell, nodes, vdd):
     """The control lines of one point, ending in a line that prints its figures."""
     lines = []
 
-    # A leakage point holds every source flat, so its ramp only places the last corner
+    # A leakage point holds every source flat, one VDD down, so its ramp only places the last corner
     ramp = point.slew / (HIGH - LOW) if point.kind == "arc" else 1.0
+    shift = vdd if point.kind == "leak" else 0.0
     for pin in cell.inputs:
-        level = (point.state if point.kind == "leak" else point.side).get(pin, 0) * vdd
+        level = (point.state if point.kind == "leak" else point.side).get(pin, 0) * vdd - shift
         start = end = level
         if point.kind == "arc" and pin == point.pin:
             start, end = (0, vdd) if point.rising else (vdd, 0)
@@ -290,14 +313,28 @@ def run_deck(text, folder, name):
         raise CharacteriseError(str(error)) from None
 
 
-def characterise(cell, netlist, corner, folder):
+def simulate(cell, netlist, corner, points, folder, transient_gmin=None):
+    """The figures of every point, from one deck of the transients and one of the leakage points."""
+    values = [None] * len(points)
+    for kind, suffix in (("arc", ""), ("leak", ".leak")):
+        chosen = [index for index, point in enumerate(points) if point.kind == kind]
+        if not chosen:
+            continue
+        subset = [points[index] for index in chosen]
+        output = run_deck(deck(cell, netlist, corner, subset, transient_gmin), folder,
+                          f"{cell.name}.{corner.name}{suffix}")
+        for index, value in zip(chosen, parse(output, subset)):
+            values[index] = value
+    return values
+
+
+def characterise(cell, netlist, corner, folder, transient_gmin=None):
     """Tables, capacitances and leakage of one cell at one corner."""
     if not Path(netlist).is_file():
         raise CharacteriseError(f"{cell.name}: no extracted netlist {netlist}")
     arcs = arcs_of(cell)
     points = points_of(cell, arcs)
-    output = run_deck(deck(cell, netlist, corner, points), folder, f"{cell.name}.{corner.name}")
-    values = parse(output, points)
+    values = simulate(cell, netlist, corner, points, folder, transient_gmin)
 
     # Leakage in every input state, in nW
     leakage = {}
@@ -409,8 +446,7 @@ def characterise_tie(cell, netlist, corner, folder):
     if not Path(netlist).is_file():
         raise CharacteriseError(f"{cell.name}: no extracted netlist {netlist}")
     points = [Point("leak", state={})]
-    output = run_deck(deck(cell, netlist, corner, points), folder, f"{cell.name}.{corner.name}")
-    values = parse(output, points)
+    values = simulate(cell, netlist, corner, points, folder)
     return {"arcs": [], "tables": {}, "capacitance": {}, "leakage": {(): values[0][0] * 1e9}}
 
 

@@ -1,4 +1,4 @@
-"""Liberty cross-check of buf and nand2"""
+"""Liberty cross-check of buf, nand2 and inv"""
 
 import argparse
 import math
@@ -21,6 +21,7 @@ EPSILON0 = 8.8541878128e-12
 ENERGY_LIMIT = 0.05
 LEAKAGE_LIMIT = 0.05
 CAPACITANCE_LIMIT = 0.25
+HAND_LEAKAGE_LIMIT = 0.10
 
 # Energy run, in ns
 STOP_NS = 100.0
@@ -64,6 +65,22 @@ class Case:
 
 CASES = (Case("edtrak__buf_2", "buf", "A", "X", (), (("A", 0),), "A"),
          Case("edtrak__nand2_1", "nand2", "A", "Y", (("B", 1),), (("A", 1), ("B", 1)), "A"))
+
+
+@dataclass(frozen=True)
+class OffCase:
+    cell: str
+    kind: str
+    state: tuple
+    model: str
+
+    @property
+    def label(self):
+        return " ".join(f"{pin}={level}" for pin, level in self.state)
+
+
+# With A high, inv_1's n device is on and its p device is off
+OFF_CASES = (OffCase("edtrak__inv_1", "inv", (("A", 1),), "sky130_fd_pr__pfet_g5v0d10v5"),)
 
 
 @dataclass
@@ -284,8 +301,9 @@ def plain_number(text, line):
     return float(text)
 
 
-def gate_devices(text, name, pin):
-    """Devices whose gate is on a pin's net, following the extracted wire resistors, with W and L in um."""
+def devices_of(text, name):
+    """Every device of a subcircuit with its terminals, W and L in um and all its parameters, and a function that
+    gives the net of a node, following the extracted wire resistors."""
     parent = {}
 
     def root(node):
@@ -327,12 +345,20 @@ def gate_devices(text, name, pin):
             if "w" not in parameters or "l" not in parameters:
                 raise CrosscheckError(f"the device line lacks w or l: '{line}'")
             count = parameters.get("m", 1.0) * parameters.get("mult", 1.0)
-            devices.append({"name": words[0], "gate": positional[1], "model": model, "w": parameters["w"],
-                            "l": parameters["l"], "m": count, "nf": parameters.get("nf", 1.0)})
+            devices.append({"name": words[0], "drain": positional[0], "gate": positional[1],
+                            "source": positional[2], "bulk": positional[3], "model": model, "w": parameters["w"],
+                            "l": parameters["l"], "m": count, "nf": parameters.get("nf", 1.0),
+                            "parameters": parameters})
         else:
             raise CrosscheckError(f"cannot read the netlist line '{line}'")
     if not found:
         raise CrosscheckError(f"the netlist holds no .subckt {name}")
+    return devices, root
+
+
+def gate_devices(text, name, pin):
+    """Devices whose gate is on a pin's net, following the extracted wire resistors, with W and L in um."""
+    devices, root = devices_of(text, name)
     net = root(pin)
     return [device for device in devices if root(device["gate"]) == net]
 
@@ -452,20 +478,25 @@ def load_kit(corner):
 
 
 # ngspice decks
-def header(title, corner, netlist):
-    return [f"* {title}"] + characterise.model_lines(corner) + [f".temp {corner.temp:g}",
-                                                                f".include {Path(netlist).resolve()}"]
+def header(title, corner, netlist=None):
+    lines = [f"* {title}"] + characterise.model_lines(corner) + [f".temp {corner.temp:g}"]
+    if netlist is not None:
+        lines.append(f".include {Path(netlist).resolve()}")
+    return lines
 
 
-def wiring(case, ports, corner, levels):
-    """Sources and instance of the cell, with each input at a level or a PWL text."""
-    lines = [f"Vsupply supply 0 {corner.vdd:g}"]
+def wiring(case, ports, corner, levels, shift=0.0):
+    """Sources and instance of the cell, with each input at a level or a PWL text, and the supplies moved down by
+    a shift."""
+    lines = [f"Vsupply supply 0 {corner.vdd - shift:g}"]
+    if shift:
+        lines.append(f"Vground ground 0 {-shift:g}")
     nets = {}
     for port in ports:
         if port in ("VPWR", "VPB"):
             nets[port] = "supply"
         elif port in ("VGND", "VNB"):
-            nets[port] = "0"
+            nets[port] = "ground" if shift else "0"
         else:
             nets[port] = f"n_{port.lower()}"
     inputs = [port for port in ports if port in levels]
@@ -501,15 +532,17 @@ def energy_deck(case, ports, corner, netlist, slew, load):
 
 
 def leakage_deck(case, ports, corner, netlist, state):
+    """An operating point at the characteriser's gmin, with VPWR at 0 V and VGND at -VDD as there, so that the
+    current through the rail resistors is not rounded away at VDD."""
     vdd = corner.vdd
-    levels = {pin: f"{level * vdd:g}" for pin, level in state}
+    levels = {pin: f"{(level - 1) * vdd:g}" for pin, level in state}
     missing = [port for port in ports if port not in levels and port not in characterise.SUPPLIES
                and port != case.output]
     if missing:
         raise CrosscheckError(f"{case.cell}: no level for {' '.join(missing)}")
-    lines, _ = wiring(case, ports, corner, levels)
+    lines, _ = wiring(case, ports, corner, levels, shift=vdd)
     title = f"leakage of {case.cell} with {' '.join(f'{pin}={level}' for pin, level in state)}"
-    lines = header(title, corner, netlist) + lines
+    lines = header(title, corner, netlist) + [f".option gmin={characterise.GMIN:g}"] + lines
     lines += [".control", "set noaskquit", "op", f"let power = -i(vsupply) * {vdd:g}",
               "echo crosscheck_leakage $&power", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -551,6 +584,135 @@ def internal_energy(charge, vdd, leakage_nw, stop_ns, load_pf, output_rises):
     if output_rises:
         energy -= load_pf * 1e-12 * vdd ** 2
     return energy * 1e12
+
+
+# Off current of one device alone
+def port_levels(case, ports):
+    """The level of every port in the case's input state, 1 for VDD and 0 for ground."""
+    state = dict(case.state)
+    functions = characterise.FUNCTIONS.get(case.kind)
+    if functions is None:
+        raise CrosscheckError(f"{case.cell}: no logic function for {case.kind}")
+    unknown = sorted(set(state) - set(ports))
+    if unknown:
+        raise CrosscheckError(f"{case.cell} has no port {' '.join(unknown)}")
+    levels = {}
+    for port in ports:
+        if port in ("VPWR", "VPB"):
+            levels[port] = 1
+        elif port in ("VGND", "VNB"):
+            levels[port] = 0
+        elif port in functions:
+            try:
+                levels[port] = int(characterise.evaluate(functions[port], state))
+            except characterise.CharacteriseError as error:
+                raise CrosscheckError(f"{case.cell}: {error}") from None
+        elif port in state:
+            levels[port] = state[port]
+        else:
+            raise CrosscheckError(f"{case.cell}: no level for {port}")
+    return levels
+
+
+def off_groups(case, text, ports):
+    """The devices that are off in the case's state, grouped by model, terminal ports and parameters. Each group
+    is a list of fingers that one single-device run stands for."""
+    devices, root = devices_of(text, case.cell)
+    nets = {root(port): port for port in ports}
+    levels = port_levels(case, ports)
+    groups = {}
+    for device in devices:
+        gate = nets.get(root(device["gate"]))
+        if gate is None:
+            raise CrosscheckError(f"{case.cell}: the gate of {device['name']} is on an inner net, so its state "
+                                  "is unknown")
+        off = levels[gate] == (1 if "pfet" in device["model"] else 0)
+        if not off:
+            continue
+        terminals = {}
+        for terminal in ("drain", "gate", "source", "bulk"):
+            port = nets.get(root(device[terminal]))
+            if port is None:
+                raise CrosscheckError(f"{case.cell}: the {terminal} of the off device {device['name']} is on an "
+                                      "inner net")
+            terminals[terminal] = port
+        geometry = tuple(sorted((key, value) for key, value in device["parameters"].items()
+                                if key not in ("m", "mult")))
+        key = (device["model"], tuple(terminals.items()), geometry)
+        groups.setdefault(key, []).append(device)
+    if not groups:
+        raise CrosscheckError(f"{case.cell}: no device is off with {case.label}")
+    models = sorted({key[0] for key in groups})
+    if models != [case.model]:
+        raise CrosscheckError(f"{case.cell}: the off devices with {case.label} are {' '.join(models)}, "
+                              f"not {case.model}")
+    return [(dict(key[1]), devices_in) for key, devices_in in groups.items()]
+
+
+def off_deck(case, device, terminals, levels, corner):
+    """An operating point of one device alone, each terminal at its port's level. Supply ports and a high output
+    hang on one source, so that its current is what the cell draws from VPWR and VPB."""
+    nodes = []
+    for terminal in ("drain", "gate", "source", "bulk"):
+        port = terminals[terminal]
+        if not levels[port]:
+            nodes.append("0")
+        elif port in characterise.SUPPLIES or port in characterise.FUNCTIONS[case.kind]:
+            nodes.append("supply")
+        else:
+            nodes.append("input_high")
+    parameters = " ".join(f"{key}={value:.10g}" for key, value in device["parameters"].items()
+                          if key not in ("m", "mult"))
+    lines = header(f"off current of {device['name']} of {case.cell} alone, with {case.label}", corner)
+    lines += [f".option gmin={characterise.GMIN:g}", f"Vsupply supply 0 {corner.vdd:g}",
+              f"Vinput input_high 0 {corner.vdd:g}",
+              f"{device['name']} {' '.join(nodes)} {device['model']} {parameters}",
+              ".control", "set noaskquit", "op", "echo crosscheck_off $&i(vsupply)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def hand_leakage(currents, vdd):
+    """Leakage in nW from the supply current of each group's single device (ngspice's sign, into the source's
+    positive node) and its number of fingers."""
+    total = 0.0
+    for current, fingers in currents:
+        if not -current > 0:
+            raise CrosscheckError(f"a single device gives {current:.4g} A into the supply, where an off device "
+                                  "must draw current from it")
+        total += -current * fingers
+    return total * vdd * 1e9
+
+
+def check_off(case, library, corner, extracted, work, pool):
+    """One leakage state against the off current of its devices, each simulated alone."""
+    row = Row(case.cell, f"leakage {case.label} by hand", "nW", limit=HAND_LEAKAGE_LIMIT)
+    try:
+        row.liberty = liberty_leakage(cell_group(library, case.cell), case.state)
+        text = (Path(extracted) / f"{case.cell}.spice").read_text()
+        ports = subckt_ports(text, case.cell)
+        levels = port_levels(case, ports)
+        groups = off_groups(case, text, ports)
+
+        # Run one device of each group
+        jobs, notes = [], []
+        for index, (terminals, devices) in enumerate(groups):
+            device = devices[0]
+            name = f"off_{index}"
+            text_deck = off_deck(case, device, terminals, levels, corner)
+            jobs.append((pool.submit(simulate, text_deck, Path(work) / case.cell / name, name, "crosscheck_off", 1),
+                         sum(finger["m"] for finger in devices)))
+            parameters = " ".join(f"{key} {value:g}" for key, value in device["parameters"].items())
+            notes.append(f"{device['name']} {device['model']} {parameters}, "
+                         f"{' '.join(f'{key} on {port}' for key, port in terminals.items())}, "
+                         f"{len(devices)} finger{'s' if len(devices) != 1 else ''}")
+        currents = [(job.result()[0], fingers) for job, fingers in jobs]
+        row.second = hand_leakage(currents, corner.vdd)
+        row.note = (f"single-device operating points at gmin {characterise.GMIN:g}, current from the supply of "
+                    f"{', '.join(f'{-current:.4g} A x {fingers:g}' for current, fingers in currents)}; "
+                    + "; ".join(notes))
+    except (CrosscheckError, OSError) as error:
+        row.error = str(error)
+    return row
 
 
 # Checks of one cell
@@ -611,7 +773,8 @@ def check_cell(case, library, corner, extracted, work, kit, pool):
         if key not in leaks:
             raise CrosscheckError(leak_error or f"no operating point for {dict(case.leak_state)}")
         leakage.second = leaks[key]
-        leakage.note = "operating point of the extracted netlist"
+        leakage.note = (f"operating point of the extracted netlist at gmin {characterise.GMIN:g}, with VPWR at 0 V "
+                        f"and VGND at {-corner.vdd:g} V")
     except CrosscheckError as error:
         leakage.error = str(error)
 
@@ -657,7 +820,9 @@ def report_text(rows, corner, lib_path, extracted, version, command):
     lines = ["# Liberty cross-check", "",
              f"This report is generated by `{command}`. It compares figures of the {corner.name} Liberty file "
              f"(`{lib_path}`) for one buffer and one nand2 cell with runs of their extracted netlists that are "
-             "independent of the characteriser's deck, and with a hand calculation of the input capacitance.", "",
+             "independent of the characteriser's deck, and with a hand calculation of the input capacitance. "
+             "One leakage state of an inverter is compared with the off current of its devices, each run alone.",
+             "",
              "## Method", "",
              f"Internal energy is read at one grid point of one arc and compared with a {STOP_NS:g} ns transient of "
              "the extracted netlist, with its own stimulus. The supply charge is integrated over the whole run, and "
@@ -665,7 +830,15 @@ def report_text(rows, corner, lib_path, extracted, version, command):
              "subtracted, as is the load's CV^2 for a rising output. "
              f"The limit is {ENERGY_LIMIT:.0%}.", "",
              "Leakage of one input state is compared with an operating point of the extracted netlist "
-             f"(limit {LEAKAGE_LIMIT:.0%}).", "",
+             f"(limit {LEAKAGE_LIMIT:.0%}). Every leakage run is at gmin {characterise.GMIN:g}, as in the "
+             "characteriser, and the cell's runs have VPWR at 0 V and VGND at -VDD, also as there, because the "
+             "current through the milliohm rail resistors of the extracted netlist is rounded away at VDD.", "",
+             "The hand figure of a leakage state takes the devices that are off in that state from the extracted "
+             "netlist and runs one of each geometry alone in a DC operating point, with the netlist's own W, L, "
+             "AD, AS, PD and PS and each terminal at its port's level. The supply ports and a high output share one "
+             "source, whose current times VDD times the number of fingers is the figure, so it is the same VPWR "
+             f"and VPB current that the Liberty gives. The limit is {HAND_LEAKAGE_LIMIT:.0%}, which catches a "
+             "factor of 2.", "",
              "The Liberty capacitance of an input is compared with the sum of W*L of the devices whose gate is on "
              "that pin's net (following the extracted wire resistors) times the oxide capacitance epsrox*e0/toxe of "
              "the device's model bin, plus (cgso + cgdo) times W. The hand figure leaves out the extracted wiring "
@@ -691,9 +864,20 @@ def report_text(rows, corner, lib_path, extracted, version, command):
     return "\n".join(lines)
 
 
+def show(row):
+    verdict = "pass" if row.passed else "FAIL"
+    difference = f"{row.difference:.2%}" if math.isfinite(row.difference) else "none"
+    print(f"crosscheck: {row.cell} {row.figure}: Liberty {figure(row.liberty)} {row.unit}, "
+          f"second {figure(row.second)} {row.unit}, difference {difference}, limit {row.limit:.0%}, "
+          f"{verdict}" + (f" ({row.error})" if row.error else ""), flush=True)
+    if row.note and not row.error:
+        print(f"crosscheck:   {row.note}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="edtrak.crosscheck",
-                                     description="Cross-check Liberty energy, leakage and capacitance of buf and nand2.")
+                                     description="Cross-check Liberty energy, leakage and capacitance "
+                                                 "of buf, nand2 and inv.")
     parser.add_argument("--lib", type=Path, required=True, help="folder of the Liberty files")
     parser.add_argument("--extracted", type=Path, required=True, help="folder of the extracted netlists")
     parser.add_argument("--report", type=Path, required=True, help="markdown report to write")
@@ -720,7 +904,7 @@ def main(argv=None):
     for model, (_, table, path) in kit.items():
         print(f"crosscheck: {model} models from {path}", flush=True)
 
-    # Run both cells, one thread for each ngspice process
+    # Run every cell, one thread for each ngspice process
     rows = []
     workers = max(1, min(8, len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -728,13 +912,11 @@ def main(argv=None):
             print(f"crosscheck: {case.cell}", flush=True)
             for row in check_cell(case, library, corner, arguments.extracted, arguments.work, kit, pool):
                 rows.append(row)
-                verdict = "pass" if row.passed else "FAIL"
-                difference = f"{row.difference:.2%}" if math.isfinite(row.difference) else "none"
-                print(f"crosscheck: {row.cell} {row.figure}: Liberty {figure(row.liberty)} {row.unit}, "
-                      f"second {figure(row.second)} {row.unit}, difference {difference}, limit {row.limit:.0%}, "
-                      f"{verdict}" + (f" ({row.error})" if row.error else ""), flush=True)
-                if row.note and not row.error:
-                    print(f"crosscheck:   {row.note}", flush=True)
+                show(row)
+        for case in OFF_CASES:
+            print(f"crosscheck: {case.cell} off current by hand", flush=True)
+            rows.append(check_off(case, library, corner, arguments.extracted, arguments.work / "hand", pool))
+            show(rows[-1])
 
     # Write the report
     arguments.report.parent.mkdir(parents=True, exist_ok=True)

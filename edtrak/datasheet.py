@@ -118,7 +118,7 @@ def write(name, lib_folder, lef_folder, gds_folder, out, root=ROOT, slew_index=3
             continue
         corner = path.stem.removeprefix("edtrak__")
         body = block(text, "cell", name)
-        rows_leak.append(f"| {corner} | {number(body, 'cell_leakage_power'):.4g} |")
+        rows_leak.append(f"| {corner} | {number(body, 'cell_leakage_power') * 1000:.4g} |")
         for pin in re.finditer(r"\bpin \((\w+)\) \{", body):
             pin_text = block(body, "pin", pin.group(1))
             if "direction : input" in pin_text:
@@ -142,7 +142,7 @@ def write(name, lib_folder, lef_folder, gds_folder, out, root=ROOT, slew_index=3
     if rows_pin:
         lines += ["## Input capacitance", "", "| corner | pin | capacitance (fF) |", "|---|---|---|"] + rows_pin + [""]
     if rows_leak:
-        lines += ["## Leakage", "", "Average over the input states.", "", "| corner | leakage (nW) |", "|---|---|"] \
+        lines += ["## Leakage", "", "Average over the input states.", "", "| corner | leakage (pW) |", "|---|---|"] \
             + rows_leak + [""]
     elif drive.function not in ("tap", "fill"):
         raise DatasheetError(f"no Liberty file in {lib_folder} holds {name}")

@@ -217,6 +217,7 @@ LEAK = """* inv_1 leakage in both input states, written by hand
 .lib {models} tt
 .include {netlist}
 .temp 25
+.option gmin=1e-15
 Vdd vdd 0 3.3
 Va a 0 0
 Xdut a 0 0 vdd vdd y edtrak__inv_1
@@ -253,6 +254,63 @@ def test_worst_leakage_state_against_a_second_simulation(tmp_path, inverter_netl
     assert (low > high) == (hand["low"] > hand["high"])
     assert low == pytest.approx(hand["low"], rel=0.02)
     assert high == pytest.approx(hand["high"], rel=0.02)
+
+
+# Leakage deck
+def test_leakage_deck_has_its_own_gmin_and_sits_one_vdd_down(tmp_path):
+    cell = inverter()
+    points = [characteriser.Point("leak", state={"A": 0}), characteriser.Point("leak", state={"A": 1})]
+    lines = characteriser.deck(cell, tmp_path / "inv.spice", TT, points).splitlines()
+    assert {".option gmin=1e-15", "Vdd vdd 0 0", "Vss vss 0 -3.3"} <= set(lines)
+    assert "Xdut a vss vss vdd vdd y edtrak__inv_1" in lines
+    assert "alter @va[pwl] = [ 0 -3.3 0.2n -3.3 1.2n -3.3 ]" in lines
+    assert "alter @va[pwl] = [ 0 0 0.2n 0 1.2n 0 ]" in lines
+    assert "let power = -i(vdd) * 3.3" in lines
+
+
+def test_transient_deck_keeps_the_default_gmin(tmp_path):
+    cell = inverter()
+    point = characteriser.Point("arc", 0, "A", "Y", True, {}, 0.4, 0.015)
+    text = characteriser.deck(cell, tmp_path / "inv.spice", TT, [point])
+    assert "gmin" not in text
+    assert "Vdd vdd 0 3.3" in text.splitlines()
+    assert "Xdut a 0 0 vdd vdd y edtrak__inv_1" in text.splitlines()
+
+    # The gmin study sets its own
+    text = characteriser.deck(cell, tmp_path / "inv.spice", TT, [point], transient_gmin=1e-15)
+    assert ".option method=gear reltol=1e-4 trtol=0.2 gmin=1e-15" in text.splitlines()
+
+
+def test_deck_of_transients_and_leakage_is_refused(tmp_path):
+    points = [characteriser.Point("arc", 0, "A", "Y", True, {}, 0.4, 0.015), characteriser.Point("leak", state={})]
+    for order in (points, points[::-1]):
+        with pytest.raises(CharacteriseError, match="not both"):
+            characteriser.deck(inverter(), tmp_path / "inv.spice", TT, order)
+
+
+def test_figures_of_both_decks_keep_their_points(tmp_path, monkeypatch):
+    # Leakage points on either side of a transient must get their own figures back
+    arc = characteriser.Point("arc", 0, "A", "Y", True, {}, 0.4, 0.015)
+    points = [characteriser.Point("leak", state={"A": 0}), arc, characteriser.Point("leak", state={"A": 1})]
+    outputs = {"": "arc 0 1 2 3 4 5 6\n", ".leak": "leak 0 7e-12\nleak 1 3e-14\n"}
+    names = []
+
+    def run(text, folder, name):
+        names.append(name)
+        return outputs[name.removeprefix("edtrak__inv_1.tt_025C_3v30")]
+    monkeypatch.setattr(characteriser, "run_deck", run)
+    values = characteriser.simulate(inverter(), tmp_path / "inv.spice", TT, points, tmp_path)
+    assert values == [[7e-12], [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [3e-14]]
+    assert names == ["edtrak__inv_1.tt_025C_3v30", "edtrak__inv_1.tt_025C_3v30.leak"]
+
+
+def test_missing_leakage_figure_is_an_error(tmp_path, monkeypatch):
+    points = [characteriser.Point("arc", 0, "A", "Y", True, {}, 0.4, 0.015),
+              characteriser.Point("leak", state={"A": 0}), characteriser.Point("leak", state={"A": 1})]
+    monkeypatch.setattr(characteriser, "run_deck", lambda text, folder, name:
+                        "arc 0 1 2 3 4 5 6\n" if not name.endswith(".leak") else "leak 0 7e-12\n")
+    with pytest.raises(CharacteriseError, match="1 of 2 points gave no figures"):
+        characteriser.simulate(inverter(), tmp_path / "inv.spice", TT, points, tmp_path)
 
 
 def test_cell_missing_from_the_views_is_an_error(tmp_path):

@@ -1,6 +1,7 @@
 """Liberty cross-check tests"""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -164,7 +165,8 @@ def test_garbled_liberty_fails(text, message):
 
 
 # Limits
-@pytest.mark.parametrize("limit", [crosscheck.ENERGY_LIMIT, crosscheck.LEAKAGE_LIMIT, crosscheck.CAPACITANCE_LIMIT])
+@pytest.mark.parametrize("limit", [crosscheck.ENERGY_LIMIT, crosscheck.LEAKAGE_LIMIT, crosscheck.CAPACITANCE_LIMIT,
+                                   crosscheck.HAND_LEAKAGE_LIMIT])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_limits_just_inside_and_just_past(limit, sign):
     inside = Row("cell", "figure", "pJ", liberty=2.0, second=2.0 * (1 + sign * limit * 0.99), limit=limit)
@@ -175,6 +177,7 @@ def test_limits_just_inside_and_just_past(limit, sign):
 
 def test_limits_used_are_those_of_the_brief():
     assert (crosscheck.ENERGY_LIMIT, crosscheck.LEAKAGE_LIMIT, crosscheck.CAPACITANCE_LIMIT) == (0.05, 0.05, 0.25)
+    assert crosscheck.HAND_LEAKAGE_LIMIT == 0.10
 
 
 def test_factor_of_two_in_capacitance_fails():
@@ -327,3 +330,164 @@ def test_report_marks_failures():
 
 def test_cases_switch_their_outputs():
     assert [case.output_rises for case in crosscheck.CASES] == [True, False]
+
+
+# Off current by hand
+INVERTER = """* inv_1 with one finger a device
+.subckt edtrak__inv_1 A VGND VNB VPB VPWR Y
+X0 Y__t0 A__t1 VPWR__t0 VPB__t0 sky130_fd_pr__pfet_g5v0d10v5 ad=0.42525 pd=3.33 as=0.42525 ps=3.33 w=1.35 l=0.5
+X1 Y__t1 A__t0 VGND__t0 VNB__t0 sky130_fd_pr__nfet_g5v0d10v5 ad=0.23625 pd=2.13 as=0.23625 ps=2.13 w=0.75 l=0.5
+Rw0 VGND VGND__t0 147.599
+Rw1 Y__n0 Y__t1 353.918
+Rw2 Y__n0 Y__t0 348.099
+Rw3 Y Y__n0 54.2123
+Rw4 VPWR VPWR__t0 256.654
+Rw5 A__n0 A__t1 161.952
+Rw6 A__n0 A__t0 119.055
+Rw7 A A__n0 152
+Rw8 VPB VPB__t0 950
+Rw9 VNB VNB__t0 1608.12
+Cw0 A__n0 VGND__t0 3.7525e-17
+.ends edtrak__inv_1
+"""
+
+# Three p fingers, the outer two alike and the middle one with its diffusions shared
+FINGERS = """* inverter with three p fingers
+.subckt edtrak__inv_4 A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.2 pd=2 as=0.4 ps=4 w=1.8 l=0.5
+X1 VPWR A Y VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.2 pd=2 as=0.2 ps=2 w=1.8 l=0.5
+X2 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.2 pd=2 as=0.4 ps=4 w=1.8 l=0.5
+X3 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 ad=0.3 pd=3 as=0.3 ps=3 w=1 l=0.5 m=3
+.ends edtrak__inv_4
+"""
+
+PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+HIGH = crosscheck.OffCase("edtrak__inv_1", "inv", (("A", 1),), "sky130_fd_pr__pfet_g5v0d10v5")
+LOW = crosscheck.OffCase("edtrak__inv_1", "inv", (("A", 0),), "sky130_fd_pr__nfet_g5v0d10v5")
+TT = crosscheck.characterise.Corner("tt_025C_3v30", "tt", 25, 3.3)
+
+# Supply current of inv_1's p device alone at tt_025C_3v30 and gmin 1e-15, from one ngspice-45 run
+OFF_CURRENT = -9.6728e-15
+OFF_LEAKAGE = -OFF_CURRENT * 3.3 * 1e9
+
+
+def inverter_liberty(value):
+    return crosscheck.parse_liberty(f"""library (edtrak__tt_025C_3v30) {{
+  cell (edtrak__inv_1) {{
+    leakage_power () {{
+      when : "!A";
+      value : 0.011838;
+    }}
+    leakage_power () {{
+      when : "A";
+      value : {value:.6g};
+    }}
+  }}
+}}
+""")
+
+
+def check_inverter(tmp_path, monkeypatch, value, output=None):
+    (tmp_path / "edtrak__inv_1.spice").write_text(INVERTER)
+    text = f"crosscheck_off {OFF_CURRENT:g}\n" if output is None else output
+    monkeypatch.setattr(crosscheck, "simulate", lambda deck, folder, name, tag, count:
+                        crosscheck.read_figures(text, tag, count))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        return crosscheck.check_off(HIGH, inverter_liberty(value), TT, tmp_path, tmp_path / "work", pool)
+
+
+def test_off_device_with_a_high_is_the_p_device():
+    [(terminals, devices)] = crosscheck.off_groups(HIGH, INVERTER, PORTS)
+    assert [device["name"] for device in devices] == ["X0"]
+    assert terminals == {"drain": "Y", "gate": "A", "source": "VPWR", "bulk": "VPB"}
+
+
+def test_off_device_with_a_low_is_the_n_device():
+    [(terminals, devices)] = crosscheck.off_groups(LOW, INVERTER, PORTS)
+    assert [device["name"] for device in devices] == ["X1"]
+    assert terminals == {"drain": "Y", "gate": "A", "source": "VGND", "bulk": "VNB"}
+
+
+@pytest.mark.parametrize("case, model", [(HIGH, "sky130_fd_pr__nfet_g5v0d10v5"),
+                                         (LOW, "sky130_fd_pr__pfet_g5v0d10v5")])
+def test_off_device_of_the_other_sense_fails(case, model):
+    swapped = crosscheck.OffCase(case.cell, case.kind, case.state, model)
+    with pytest.raises(CrosscheckError, match=f"not {model}"):
+        crosscheck.off_groups(swapped, INVERTER, PORTS)
+
+
+def test_off_deck_keeps_the_device_geometry_and_its_terminals():
+    [(terminals, devices)] = crosscheck.off_groups(HIGH, INVERTER, PORTS)
+    levels = crosscheck.port_levels(HIGH, PORTS)
+    deck = crosscheck.off_deck(HIGH, devices[0], terminals, levels, TT)
+    assert ("X0 0 input_high supply supply sky130_fd_pr__pfet_g5v0d10v5 "
+            "ad=0.42525 pd=3.33 as=0.42525 ps=3.33 w=1.35 l=0.5") in deck.splitlines()
+    assert ".option gmin=1e-15" in deck.splitlines()
+    assert "echo crosscheck_off $&i(vsupply)" in deck
+
+    # With A low the output is high and draws from the supply through the on p device
+    [(terminals, devices)] = crosscheck.off_groups(LOW, INVERTER, PORTS)
+    deck = crosscheck.off_deck(LOW, devices[0], terminals, crosscheck.port_levels(LOW, PORTS), TT)
+    assert any(line.startswith("X1 supply 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 ") for line in deck.splitlines())
+
+
+def test_fingers_of_one_geometry_share_a_run():
+    groups = crosscheck.off_groups(crosscheck.OffCase("edtrak__inv_4", "inv", (("A", 1),), HIGH.model),
+                                   FINGERS, PORTS)
+    assert sorted([device["name"] for device in devices] for _, devices in groups) == [["X0", "X2"], ["X1"]]
+    [(_, nmos)] = crosscheck.off_groups(crosscheck.OffCase("edtrak__inv_4", "inv", (("A", 0),), LOW.model),
+                                        FINGERS, PORTS)
+    assert nmos[0]["m"] == 3
+
+
+def test_hand_leakage_scales_by_fingers():
+    assert crosscheck.hand_leakage([(-1e-14, 2), (-3e-14, 1)], 3.3) == pytest.approx(5e-14 * 3.3 * 1e9)
+
+
+@pytest.mark.parametrize("current", [1e-14, 0.0])
+def test_current_into_the_supply_fails(current):
+    with pytest.raises(CrosscheckError, match="into the supply"):
+        crosscheck.hand_leakage([(current, 1)], 3.3)
+
+
+def test_hand_figure_against_the_liberty(tmp_path, monkeypatch):
+    row = check_inverter(tmp_path, monkeypatch, OFF_LEAKAGE * 1.02)
+    assert row.passed, row.error
+    assert row.second == pytest.approx(OFF_LEAKAGE)
+    assert "1 finger" in row.note and "w 1.35 l 0.5" in row.note
+
+
+@pytest.mark.parametrize("factor", [2, 0.5, 1000, 0.001])
+def test_doctored_liberty_leakage_fails(tmp_path, monkeypatch, factor):
+    row = check_inverter(tmp_path, monkeypatch, OFF_LEAKAGE * factor)
+    assert not row.error
+    assert not row.passed
+
+
+@pytest.mark.parametrize("share, passed", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_hand_limit_just_inside_and_just_past(tmp_path, monkeypatch, share, passed):
+    # The Liberty value is the reference, so a hand figure 10.1% off it is a Liberty value of 1 / 1.101
+    row = check_inverter(tmp_path, monkeypatch, OFF_LEAKAGE / share)
+    assert row.passed is passed
+
+
+@pytest.mark.parametrize("output", ["crosscheck_off $&i(vsupply)\n", "crosscheck_off nan\n", "", "op failed\n"])
+def test_garbled_single_device_run_fails(tmp_path, monkeypatch, output):
+    row = check_inverter(tmp_path, monkeypatch, OFF_LEAKAGE, output)
+    assert not row.passed and "crosscheck_off" in row.error
+
+
+def test_missing_netlist_or_state_fails_the_hand_row(tmp_path):
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        row = crosscheck.check_off(HIGH, inverter_liberty(OFF_LEAKAGE), TT, tmp_path, tmp_path / "work", pool)
+        assert not row.passed and "edtrak__inv_1.spice" in row.error
+        (tmp_path / "edtrak__inv_1.spice").write_text(INVERTER)
+        state = crosscheck.OffCase(HIGH.cell, HIGH.kind, (("A", 1), ("B", 1)), HIGH.model)
+        row = crosscheck.check_off(state, inverter_liberty(OFF_LEAKAGE), TT, tmp_path, tmp_path / "work", pool)
+        assert not row.passed and "0 leakage_power" in row.error
+
+
+def test_gate_on_an_inner_net_fails():
+    text = INVERTER.replace("Rw7 A A__n0 152", "Rw7 B A__n0 152")
+    with pytest.raises(CrosscheckError, match="inner net"):
+        crosscheck.off_groups(HIGH, text, PORTS)

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TT = Corner("tt_025C_3v30", "tt", 25, 3.3)
 
 
-def synthetic_library(folder):
+def synthetic_library(folder, leakage=(0.02, 0.01)):
     """A Liberty file for inv_1 whose rise and fall tables differ at every point."""
     cell = characteriser.cells_of(["edtrak__inv_1"])[0]
     arcs = characteriser.arcs_of(cell)
@@ -21,7 +21,7 @@ def synthetic_library(folder):
         rows = [[offset + 0.1 * k + 0.001 * j for j in range(7)] for k in range(7)]
         tables[(0, edge)] = {"delay": rows, "slew": [[value / 2 for value in row] for row in rows], "energy": rows}
     result = {"arcs": arcs, "tables": tables, "capacitance": {"A": (0.004, 0.006)},
-              "leakage": {(("A", 0),): 0.02, (("A", 1),): 0.01}}
+              "leakage": {(("A", 0),): leakage[0], (("A", 1),): leakage[1]}}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "edtrak__tt_025C_3v30.lib").write_text(characteriser.liberty(TT, [cell], {cell.name: result}))
     return tables
@@ -38,7 +38,17 @@ def test_datasheet_gives_the_stated_table_point(tmp_path, monkeypatch):
     assert "| tt_025C_3v30 | A to Y | 1302.0 | 2302.0 | 651.0 | 1151.0 |" in text
     assert tables[(0, "rise")]["delay"][3][2] == pytest.approx(1.302)
     assert "| tt_025C_3v30 | A | 5.00 |" in text
-    assert "| tt_025C_3v30 | 0.015 |" in text
+    assert "| tt_025C_3v30 | 15 |" in text
+
+
+def test_leakage_far_below_a_nanowatt_is_read(tmp_path, monkeypatch):
+    # Leakage at gmin 1e-15 reaches the Liberty file as 1.1838e-05 and 3.184e-08 nW
+    synthetic_library(tmp_path / "lib", (1.1838e-05, 3.184e-08))
+    assert "cell_leakage_power : 5.9349e-06;" in (tmp_path / "lib" / "edtrak__tt_025C_3v30.lib").read_text()
+    monkeypatch.setattr(datasheet, "picture", lambda gds, name, png: Path(png).write_bytes(b""))
+    path = datasheet.write("edtrak__inv_1", tmp_path / "lib", ROOT / "views" / "lef", tmp_path, tmp_path / "out")
+    assert "| corner | leakage (pW) |" in path.read_text()
+    assert "| tt_025C_3v30 | 0.005935 |" in path.read_text()
 
 
 def test_logic_cell_without_liberty_is_an_error(tmp_path, monkeypatch):

@@ -77,7 +77,7 @@ The layout writer fills notches narrower than li.3 or met1.2 between shapes of o
 
 ## Characterisation
 
-`make characterise` has `signoff extract` write the RC netlist of each logic cell and the tie cell of `signoff/edtrak.toml` (`make characterise-central` of `signoff/central.toml`), and simulates that netlist in ngspice at every corner of `signoff/edtrak.limits.toml`, with the kit's models from `libs.tech/combined` for the corner's process, resistors and capacitors. One ngspice process runs every point of one cell at one corner on one thread. Each point alters the input sources and the load in place, because `alterparam` needs a `reset`, which parses the deck and the kit's models again and took about half of each run. A pool of workers, one per core, runs the cells and corners in parallel, the costliest first by transients times netlist elements. Each result is kept in its run folder with a digest of the netlist, the corner and the characteriser, and a later run whose three are unchanged takes it from there, so that the whole library after the central set simulates only the cells that are new.
+`make characterise` has `signoff extract` write the RC netlist of each logic cell and the tie cell of `signoff/edtrak.toml` (`make characterise-central` of `signoff/central.toml`), and simulates that netlist in ngspice at every corner of `signoff/edtrak.limits.toml`, with the kit's models from `libs.tech/combined` for the corner's process, resistors and capacitors. One ngspice process runs every transient of one cell at one corner on one thread, and a second one runs its leakage points. Each point alters the input sources and the load in place, because `alterparam` needs a `reset`, which parses the deck and the kit's models again and took about half of each run. A pool of workers, one per core, runs the cells and corners in parallel, the costliest first by transients times netlist elements. Each result is kept in its run folder with a digest of the netlist, the corner and the characteriser, and a later run whose three are unchanged takes it from there, so that the whole library after the central set simulates only the cells that are new.
 
 | corner | process | temperature | VDD |
 |---|---|---|---|
@@ -86,11 +86,17 @@ The layout writer fills notches narrower than li.3 or met1.2 between shapes of o
 | tt_025C_5v00 | tt | 25 C | 5.00 V |
 | ss_125C_4v50 | ss | 125 C | 4.50 V |
 
-Each arc has 7 by 7 tables of delay, transition and internal energy against input slew (0.05 to 3.2 ns, 20% to 80%, from a straight ramp) and load. The load axis is 0.01 to 1 times the cell's max_capacitance, which is 0.1 pF times the drive. Delays are taken at 50% of VDD and transitions from 20% to 80%. Where several side states sensitise an input (B1 of a21oi_1), each state is an arc of its own with a `when` condition and an `sdf_cond`, and its own tables, so that a table never mixes states. The Verilog model gives these as state-dependent paths with an `ifnone` path at the slowest state's delays. Icarus Verilog does not annotate an SDF `COND` entry, so a gate-level simulation in Icarus keeps the specify delays of B1 unless you merge its COND entries into one IOPATH. Energy is the supply's charge over 25 ns past the input ramp times VDD, less leakage and, for a rising output, the load's CV2. Pin capacitance is the input's charge over the swing at 0.4 ns and the least load, and leakage is given in every input state. A missing netlist, an ngspice error, a failed measurement or a table that falls with load stops that cell and corner, and nothing is written for it.
+Each arc has 7 by 7 tables of delay, transition and internal energy against input slew (0.05 to 3.2 ns, 20% to 80%, from a straight ramp) and load. The load axis is 0.01 to 1 times the cell's max_capacitance, which is 0.1 pF times the drive. Delays are taken at 50% of VDD and transitions from 20% to 80%. Where several side states sensitise an input (B1 of a21oi_1), each state is an arc of its own with a `when` condition and an `sdf_cond`, and its own tables, so that a table never mixes states. The Verilog model gives these as state-dependent paths with an `ifnone` path at the slowest state's delays. Icarus Verilog does not annotate an SDF `COND` entry, so a gate-level simulation in Icarus keeps the specify delays of B1 unless you merge its COND entries into one IOPATH. Energy is the supply's charge over 25 ns past the input ramp times VDD, less leakage and, for a rising output, the load's CV2. Pin capacitance is the input's charge over the swing at 0.4 ns and the least load. A missing netlist, an ngspice error, a failed measurement or a table that falls with load stops that cell and corner, and nothing is written for it.
+
+Leakage is given in every input state, as the supply current of a DC operating point times VDD. These operating points run at a gmin of 1e-15, because ngspice's default of 1e-12 across every junction would add 3.3 pW at 3.3 V to each off device, where the models give inv_1 with A high 0.03 pW. They run in a deck of their own, with VPWR at 0 V and VGND at -VDD. The extracted rails hold resistors of a few milliohms (3.1 milliohms in a21oi_2), and at VDD the current through such a resistor is rounded to its conductance times the spacing of doubles near VDD, about 0.14 pA, which is ten times the off current of a device. With the rails near 0 V the rounding is gone, and a21oi_2, two copies of a21oi_1's stack, gives twice a21oi_1's leakage in each state with B1 high.
+
+The transients keep ngspice's default gmin. `python3 -m edtrak.gmin CELLS --report reports/gmin.md` characterises the cells twice, with the transients at the default gmin and at 1e-15, and gives the greatest change of every kind of figure at each corner. At 1e-15 the inverters and buffers moved by at most 0.01 ps, but the cells with a series stack moved by up to 3 ps (3% of a21oi_1's delay at tt_025C_3v30), because the inner node of an off stack starts from a voltage that gmin sets. No run at either gmin reported a convergence problem.
+
+signoff simulates at the same gmin, because `signoff/central.toml`, `signoff/edtrak.toml` and `signoff/edtrak-matrix.toml` set `[spice] options = "gmin=1e-15"`, so that the leakage of its `arcs` items is the devices' own.
 
 The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cell of the library. The central run reads its own files of the central cells from `build/lib/central`. The Verilog models are `views/verilog/CELL.v`, whose specify delays are the tt_025C_3v30 tables at 0.4 ns input slew and the third load point, as each file's first line says. `make views` copies both from the build, with the layouts and reports, and writes a datasheet of every cell into `doc/datasheets/` with `python3 -m edtrak.datasheet`: its function, size, delays and transitions at each corner at the Verilog's point, input capacitance, leakage and a picture of its layout.
 
-signoff holds Liberty energy, leakage and pin capacitance only within a factor of 1.35, so `make crosscheck` (`python3 -m edtrak.crosscheck`) compares them more tightly for buf_2 and nand2_1 at tt_025C_3v30: the internal energy of one arc and one leakage state against separate full-length ngspice runs of the extracted netlist within 5%, and the input capacitance against a hand calculation from the extracted gate area and the models' oxide thickness and overlap within 25%. It fails on any comparison out of its limit or that cannot be made, `make test` runs it after the whole library is characterised, and `reports/crosscheck.md` holds the table of this release.
+signoff holds Liberty energy, leakage and pin capacitance only within a factor of 1.35, so `make crosscheck` (`python3 -m edtrak.crosscheck`) compares them more tightly for buf_2 and nand2_1 at tt_025C_3v30: the internal energy of one arc and one leakage state against separate full-length ngspice runs of the extracted netlist within 5%, and the input capacitance against a hand calculation from the extracted gate area and the models' oxide thickness and overlap within 25%. It also compares inv_1's leakage with A high, where the p device is off, against a hand calculation within 10%. That device is run alone in a DC operating point at gmin 1e-15, with the extracted netlist's own W, L, AD, AS, PD and PS, its drain at 0 V and its gate, source and body at VDD. The current from the source that holds its source and body, times VDD and the cell's fingers of that device, is the VPWR current that the Liberty gives. The comparison needs the extracted netlist and the Liberty file of a build, so it runs in `make crosscheck` and not in pytest, whose own tests of it use a doctored Liberty value and a recorded current. The crosscheck fails on any comparison out of its limit or that cannot be made, `make test` runs it after the whole library is characterised, and `reports/crosscheck.md` holds the table of this release.
 
 The unit inverter (Wn 0.75 um, Wp 1.35 um) comes from the sizing study in `reports/sizing.md`, made by `python3 -m edtrak.sizing --report reports/sizing.md` (its plot needs the `study` extra).
 
