@@ -93,9 +93,11 @@ def test_report_lists_changes_and_failures():
     found = changes()
     gmin.compare("edtrak__a21oi_1", result(), result(delay=1.5), found)
     rows = [("tt_025C_3v30", found, {"default": 0, "1e-15": 2})]
-    text = gmin.report_text(rows, ["edtrak__a21oi_1 at tt_025C_3v30, 1e-15 gmin: singular matrix"],
-                            ["edtrak__a21oi_1"], "python3 -m edtrak.gmin", "ngspice-45")
+    text = gmin.report_text(rows, {"edtrak__a21oi_1": found},
+                            ["edtrak__a21oi_1 at tt_025C_3v30, 1e-15 gmin: singular matrix"],
+                            "python3 -m edtrak.gmin", "ngspice-45")
     assert "| tt_025C_3v30 | 500 ps (33.33%) | 0 ps (0.00%) |" in text
+    assert "| edtrak__a21oi_1 | 500 ps (33.33%) | 0 ps (0.00%) |" in text
     assert "0 and 2 |" in text
     assert "## Failures" in text and "singular matrix" in text
     assert not math.isnan(found["delay"].share)
