@@ -90,13 +90,13 @@ Each arc has 7 by 7 tables of delay, transition and internal energy against inpu
 
 Leakage is given in every input state, as the supply current of a DC operating point times VDD. These operating points run at a gmin of 1e-15, because ngspice's default of 1e-12 across every junction would add 3.3 pW at 3.3 V to each off device, where the models give inv_1 with A high 0.03 pW. They run in a deck of their own, with VPWR at 0 V and VGND at -VDD. The extracted rails hold resistors of a few milliohms (3.1 milliohms in a21oi_2), and at VDD the current through such a resistor is rounded to its conductance times the spacing of doubles near VDD, about 0.14 pA, which is ten times the off current of a device. With the rails near 0 V the rounding is gone, and a21oi_2, two copies of a21oi_1's stack, gives twice a21oi_1's leakage in each state with B1 high.
 
-The transients keep ngspice's default gmin. `python3 -m edtrak.gmin CELLS --report reports/gmin.md` characterises the cells twice, with the transients at the default gmin and at 1e-15, and gives the greatest change of every kind of figure at each corner. At 1e-15 the inverters and buffers moved by at most 0.01 ps, but the cells with a series stack moved by up to 3 ps (3% of a21oi_1's delay at tt_025C_3v30), because the inner node of an off stack starts from a voltage that gmin sets. No run at either gmin reported a convergence problem.
+The transients keep ngspice's default gmin. `python3 -m edtrak.gmin CELL ... --report reports/gmin.md` characterises the cells twice, with the transients at the default gmin and at 1e-15, and gives the greatest change of each kind of figure at each corner and for each cell. In its run on the ten logic cells at commit 2865591, the delays and transitions of the inverters and buffers moved by at most 0.01 ps, but those of the cells with a series stack moved by up to 0.8 ps (nand2) and 3.2 ps (a21oi, 2% of a21oi_2's delay at tt_025C_3v30), far beyond that. The inner node of an off stack is held only by leakage and gmin, so a transient starts from another state. Only the leakage points therefore run at 1e-15. No run at either gmin printed a convergence message at any of the four corners.
 
-signoff simulates at the same gmin, because `signoff/central.toml`, `signoff/edtrak.toml` and `signoff/edtrak-matrix.toml` set `[spice] options = "gmin=1e-15"`, so that the leakage of its `arcs` items is the devices' own.
+signoff simulates at the same gmin, because `signoff/central.toml`, `signoff/edtrak.toml` and `signoff/edtrak-matrix.toml` set `[spice] options = "gmin=1e-15"`, so that the leakage of its `arcs` items is the devices' own. The setting applies to every simulation of signoff, its transients included, and the delays of the stacked cells then differ from the Liberty tables by the changes above, which are well inside the 5% of the `arcs` check. At commit 6c746db, with the Liberty files built there, `signoff run signoff/central.toml --only arcs,logic` and `--only spec` passed every item, and so did `signoff run signoff/edtrak.toml --only arcs,logic -D libs=build/lib/whole`. The same configuration with `--only arcs` on the Liberty files of commit c283b7b, whose leakage was taken at the default gmin, failed 61 leakage items.
 
 The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cell of the library. The central run reads its own files of the central cells from `build/lib/central`. The Verilog models are `views/verilog/CELL.v`, whose specify delays are the tt_025C_3v30 tables at 0.4 ns input slew and the third load point, as each file's first line says. `make views` copies both from the build, with the layouts and reports, and writes a datasheet of every cell into `doc/datasheets/` with `python3 -m edtrak.datasheet`: its function, size, delays and transitions at each corner at the Verilog's point, input capacitance, leakage and a picture of its layout.
 
-signoff holds Liberty energy, leakage and pin capacitance only within a factor of 1.35, so `make crosscheck` (`python3 -m edtrak.crosscheck`) compares them more tightly for buf_2 and nand2_1 at tt_025C_3v30: the internal energy of one arc and one leakage state against separate full-length ngspice runs of the extracted netlist within 5%, and the input capacitance against a hand calculation from the extracted gate area and the models' oxide thickness and overlap within 25%. It also compares inv_1's leakage with A high, where the p device is off, against a hand calculation within 10%. That device is run alone in a DC operating point at gmin 1e-15, with the extracted netlist's own W, L, AD, AS, PD and PS, its drain at 0 V and its gate, source and body at VDD. The current from the source that holds its source and body, times VDD and the cell's fingers of that device, is the VPWR current that the Liberty gives. The comparison needs the extracted netlist and the Liberty file of a build, so it runs in `make crosscheck` and not in pytest, whose own tests of it use a doctored Liberty value and a recorded current. The crosscheck fails on any comparison out of its limit or that cannot be made, `make test` runs it after the whole library is characterised, and `reports/crosscheck.md` holds the table of this release.
+signoff holds Liberty energy, leakage and pin capacitance only within a factor of 1.35, so `make crosscheck` (`python3 -m edtrak.crosscheck`) compares them more tightly for buf_2 and nand2_1 at tt_025C_3v30: the internal energy of one arc and one leakage state against separate full-length ngspice runs of the extracted netlist within 5%, and the input capacitance against a hand calculation from the extracted gate area and the models' oxide thickness and overlap within 25%. It also compares inv_1's leakage with A high, where the p device is off, against a hand calculation within 10%. That device is run alone in a DC operating point at gmin 1e-15, with the extracted netlist's own W, L, AD, AS, PD and PS, its drain at 0 V and its gate, source and body at VDD. The current of the source that holds its source and body, times VDD and the cell's fingers of that device, is compared with the Liberty state, which is the VPWR current times VDD as well. The comparison needs the extracted netlist and the Liberty file of a build, so it runs in `make crosscheck` and not in pytest, whose own tests of it use a doctored Liberty value and a recorded current. The crosscheck fails on any comparison out of its limit or that cannot be made, `make test` runs it after the whole library is characterised, and `reports/crosscheck.md` holds the table of this release.
 
 The unit inverter (Wn 0.75 um, Wp 1.35 um) comes from the sizing study in `reports/sizing.md`, made by `python3 -m edtrak.sizing --report reports/sizing.md` (its plot needs the `study` extra).
 
