@@ -704,9 +704,16 @@ marked pending stands as a row on the pending list until it is built.
        spent 115.3 M over three routes, buf_2 at 9.5 M and spent 36.2 M over
        four.
      - Medium
-     - COUNTFIX
-     - COUNTTEST
-     - COUNTSTATUS
+     - One count bounds every route of a cell. ``logic.generate`` gives each
+       placement and each notch re-route only what the cell has left, and
+       the router's list gives the total count and the number of routes. The
+       router also counts its levels as pseudo-Boolean constraints on z3's
+       finite-domain solver and lowers each by bisection, so inv_4 takes one
+       route of 4.5 M where it took three of 115.3 M.
+     - ``tests/test_router.py`` (routes that together pass the cell's count
+       are a listed miss while each alone fits; the count exactly enough and
+       one short); the routes and total columns of ``reports/router.md``.
+     - Fixed
    * - N1
      - CI cannot hold 60 minutes on two cores once the flip-flops land. One
        9 ns transient of the kit's dfrtp_1 takes 0.43 s of CPU, so three
