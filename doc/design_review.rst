@@ -626,9 +626,20 @@ marked pending stands as a row on the pending list until it is built.
        the default 1 pS. At a gmin of 1e-15 the models give 0.03 pW, and 13
        of 18 states checked at tt and ss differed by more than 10%.
      - High
-     - LEAKFIX
-     - LEAKTEST
-     - LEAKSTATUS
+     - Leakage operating points run at a gmin of 1e-15 in a deck of their
+       own, in the characteriser and the cross-check, with the cell one VDD
+       down so that the milliohm rail resistors of the extracted netlist do
+       not round the current away. The transients keep ngspice's default,
+       because the gmin study (``reports/gmin.md``) moved the delays of the
+       stacked cells by up to 3.2 ps at 1e-15. The signoff configurations set
+       ``[spice] options = "gmin=1e-15"``, so their leakage items compare
+       like with like.
+     - ``make crosscheck``: inv_1 with A high against its off p device run
+       alone with the extracted W, L, AD, AS, PD and PS, within 10%
+       (``reports/crosscheck.md``). ``tests/test_crosscheck.py`` (a doctored
+       Liberty value off by a factor of 2 and of 1000, 9.9% and 10.1%, a
+       missing netlist or state); signoff ``arcs`` leakage items.
+     - Fixed
    * - Q2
      - The tap policy measured reach to the tap cell's outline. A row end
        14.88 um (31 sites) past a tap outline passed the 15.0 um check and

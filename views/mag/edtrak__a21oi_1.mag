@@ -19,10 +19,10 @@ rect 94 441 194 841
 rect 262 441 362 841
 rect 430 441 530 841
 << mvndiff >>
-rect 31 202 94 248
-rect 31 168 43 202
-rect 77 168 94 202
-rect 31 128 94 168
+rect 31 239 94 248
+rect 31 205 43 239
+rect 77 205 94 239
+rect 31 128 94 205
 rect 31 94 43 128
 rect 77 94 94 128
 rect 31 48 94 94
@@ -45,16 +45,16 @@ rect 530 94 547 128
 rect 581 94 593 128
 rect 530 48 593 94
 << mvpdiff >>
-rect 31 757 94 841
-rect 31 723 43 757
-rect 77 723 94 757
-rect 31 683 94 723
-rect 31 649 43 683
-rect 77 649 94 683
-rect 31 609 94 649
-rect 31 575 43 609
-rect 77 575 94 609
-rect 31 498 94 575
+rect 31 720 94 841
+rect 31 686 43 720
+rect 77 686 94 720
+rect 31 646 94 686
+rect 31 612 43 646
+rect 77 612 94 646
+rect 31 572 94 612
+rect 31 538 43 572
+rect 77 538 94 572
+rect 31 498 94 538
 rect 31 464 43 498
 rect 77 464 94 498
 rect 31 441 94 464
@@ -74,13 +74,13 @@ rect 194 535 262 575
 rect 194 501 211 535
 rect 245 501 262 535
 rect 194 441 262 501
-rect 362 757 430 841
-rect 362 723 379 757
-rect 413 723 430 757
-rect 362 683 430 723
-rect 362 649 379 683
-rect 413 649 430 683
-rect 362 572 430 649
+rect 362 720 430 841
+rect 362 686 379 720
+rect 413 686 430 720
+rect 362 646 430 686
+rect 362 612 379 646
+rect 413 612 430 646
+rect 362 572 430 612
 rect 362 538 379 572
 rect 413 538 430 572
 rect 362 498 430 538
@@ -104,7 +104,7 @@ rect 530 464 547 498
 rect 581 464 593 498
 rect 530 441 593 464
 << mvndiffc >>
-rect 43 168 77 202
+rect 43 205 77 239
 rect 43 94 77 128
 rect 379 205 413 239
 rect 379 131 413 165
@@ -112,17 +112,17 @@ rect 379 57 413 91
 rect 547 205 581 239
 rect 547 94 581 128
 << mvpdiffc >>
-rect 43 723 77 757
-rect 43 649 77 683
-rect 43 575 77 609
+rect 43 686 77 720
+rect 43 612 77 646
+rect 43 538 77 572
 rect 43 464 77 498
 rect 211 797 245 831
 rect 211 723 245 757
 rect 211 649 245 683
 rect 211 575 245 609
 rect 211 501 245 535
-rect 379 723 413 757
-rect 379 649 413 683
+rect 379 686 413 720
+rect 379 612 413 646
 rect 379 538 413 572
 rect 379 464 413 498
 rect 547 760 581 794
@@ -134,25 +134,25 @@ rect 547 464 581 498
 rect 94 841 194 867
 rect 262 841 362 867
 rect 430 841 530 867
-rect 94 387 194 441
-rect 94 353 139 387
-rect 173 353 194 387
-rect 94 248 194 353
+rect 94 350 194 441
+rect 94 316 139 350
+rect 173 316 194 350
+rect 94 248 194 316
 rect 262 387 362 441
-rect 262 353 283 387
-rect 317 353 362 387
+rect 262 353 307 387
+rect 341 353 362 387
 rect 262 248 362 353
 rect 430 350 530 441
-rect 430 316 475 350
-rect 509 316 530 350
+rect 430 316 451 350
+rect 485 316 530 350
 rect 430 248 530 316
 rect 94 22 194 48
 rect 262 22 362 48
 rect 430 22 530 48
 << polycont >>
-rect 139 353 173 387
-rect 283 353 317 387
-rect 475 316 509 350
+rect 139 316 173 350
+rect 307 353 341 387
+rect 451 316 485 350
 << locali >>
 rect 0 905 672 922
 rect 0 871 31 905
@@ -167,47 +167,44 @@ rect 0 854 672 871
 rect 162 831 294 854
 rect 187 797 211 831
 rect 245 797 269 831
-rect 43 757 77 794
-rect 43 683 77 723
-rect 43 609 77 649
-rect 43 498 77 575
+rect 43 720 77 794
 rect 211 757 245 797
+rect 427 760 547 794
+rect 581 760 605 794
+rect 19 686 43 720
+rect 43 646 77 686
+rect 43 572 77 612
+rect 43 498 77 538
+rect 43 427 77 464
 rect 211 683 245 723
+rect 547 720 581 760
+rect 355 686 379 720
+rect 413 686 437 720
 rect 211 609 245 649
 rect 211 535 245 575
-rect 43 427 77 464
-rect 139 387 173 535
-rect 211 464 245 501
-rect 379 757 413 794
-rect 523 760 547 794
-rect 581 760 605 794
-rect 379 683 413 723
-rect 379 572 413 649
+rect 211 427 245 501
+rect 379 646 413 686
+rect 379 572 413 612
 rect 379 498 413 538
-rect 547 720 581 760
+rect 379 427 413 464
 rect 547 646 581 686
 rect 547 572 581 612
 rect 547 498 581 538
-rect 355 464 379 498
-rect 413 464 437 498
-rect 523 464 547 498
-rect 581 464 605 498
-rect 139 316 173 353
-rect 283 390 437 424
-rect 283 387 317 390
-rect 283 316 317 353
-rect 475 350 509 387
-rect 355 316 475 350
-rect 475 279 509 316
-rect 43 202 77 276
-rect 43 128 77 168
+rect 283 353 307 387
+rect 341 353 365 387
+rect 115 316 139 350
+rect 173 316 197 350
+rect 43 239 77 276
+rect 43 128 77 205
+rect 139 168 173 316
+rect 307 205 341 353
+rect 451 350 485 424
+rect 451 279 485 316
 rect 379 239 413 276
-rect 547 239 581 464
-rect 523 205 547 239
-rect 581 205 605 239
 rect 379 165 413 205
 rect 19 94 43 128
 rect 379 91 413 131
+rect 547 239 581 464
 rect 547 128 581 205
 rect 523 94 547 128
 rect 581 94 605 128
@@ -232,9 +229,9 @@ rect 319 871 353 905
 rect 415 871 449 905
 rect 511 871 545 905
 rect 607 871 641 905
-rect 67 464 77 498
-rect 77 464 101 498
-rect 379 464 413 498
+rect 67 686 77 720
+rect 77 686 101 720
+rect 379 686 413 720
 rect 67 94 77 128
 rect 77 94 101 128
 rect 547 94 581 128
@@ -256,11 +253,11 @@ rect 449 871 511 905
 rect 545 871 607 905
 rect 641 871 672 905
 rect 0 840 672 871
-rect 55 498 425 504
-rect 55 464 67 498
-rect 101 464 379 498
-rect 413 464 425 498
-rect 55 458 425 464
+rect 55 720 425 726
+rect 55 686 67 720
+rect 101 686 379 720
+rect 413 686 425 720
+rect 55 680 425 686
 rect 55 128 593 134
 rect 55 94 67 128
 rect 101 94 547 128
@@ -277,11 +274,11 @@ rect 545 -17 607 17
 rect 641 -17 672 17
 rect 0 -48 672 -17
 << labels >>
-flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 A1
+flabel locali 139 316 173 350 0 FreeSans 320 0 0 0 A1
 port 1 nsew signal input
-flabel locali 283 353 317 387 0 FreeSans 320 0 0 0 A2
+flabel locali 307 353 341 387 0 FreeSans 320 0 0 0 A2
 port 2 nsew signal input
-flabel locali 475 316 509 350 0 FreeSans 320 0 0 0 B1
+flabel locali 451 316 485 350 0 FreeSans 320 0 0 0 B1
 port 3 nsew signal input
 flabel metal1 0 -48 672 48 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional

@@ -25,10 +25,10 @@ rect 598 441 698 841
 rect 766 441 866 841
 rect 934 441 1034 841
 << mvndiff >>
-rect 31 202 94 248
-rect 31 168 43 202
-rect 77 168 94 202
-rect 31 128 94 168
+rect 31 239 94 248
+rect 31 205 43 239
+rect 77 205 94 239
+rect 31 128 94 205
 rect 31 94 43 128
 rect 77 94 94 128
 rect 31 48 94 94
@@ -69,39 +69,42 @@ rect 1034 94 1051 128
 rect 1085 94 1097 128
 rect 1034 48 1097 94
 << mvpdiff >>
-rect 31 720 94 841
-rect 31 686 43 720
-rect 77 686 94 720
-rect 31 646 94 686
-rect 31 612 43 646
-rect 77 612 94 646
-rect 31 572 94 612
-rect 31 538 43 572
-rect 77 538 94 572
-rect 31 498 94 538
+rect 31 757 94 841
+rect 31 723 43 757
+rect 77 723 94 757
+rect 31 683 94 723
+rect 31 649 43 683
+rect 77 649 94 683
+rect 31 609 94 649
+rect 31 575 43 609
+rect 77 575 94 609
+rect 31 498 94 575
 rect 31 464 43 498
 rect 77 464 94 498
 rect 31 441 94 464
 rect 194 831 262 841
 rect 194 797 211 831
 rect 245 797 262 831
-rect 194 720 262 797
-rect 194 686 211 720
-rect 245 686 262 720
-rect 194 609 262 686
+rect 194 757 262 797
+rect 194 723 211 757
+rect 245 723 262 757
+rect 194 683 262 723
+rect 194 649 211 683
+rect 245 649 262 683
+rect 194 609 262 649
 rect 194 575 211 609
 rect 245 575 262 609
 rect 194 535 262 575
 rect 194 501 211 535
 rect 245 501 262 535
 rect 194 441 262 501
-rect 362 720 430 841
-rect 362 686 379 720
-rect 413 686 430 720
-rect 362 646 430 686
-rect 362 612 379 646
-rect 413 612 430 646
-rect 362 572 430 612
+rect 362 757 430 841
+rect 362 723 379 757
+rect 413 723 430 757
+rect 362 683 430 723
+rect 362 649 379 683
+rect 413 649 430 683
+rect 362 572 430 649
 rect 362 538 379 572
 rect 413 538 430 572
 rect 362 498 430 538
@@ -124,13 +127,13 @@ rect 530 498 598 538
 rect 530 464 547 498
 rect 581 464 598 498
 rect 530 441 598 464
-rect 698 720 766 841
-rect 698 686 715 720
-rect 749 686 766 720
-rect 698 646 766 686
-rect 698 612 715 646
-rect 749 612 766 646
-rect 698 572 766 612
+rect 698 757 766 841
+rect 698 723 715 757
+rect 749 723 766 757
+rect 698 683 766 723
+rect 698 649 715 683
+rect 749 649 766 683
+rect 698 572 766 649
 rect 698 538 715 572
 rect 749 538 766 572
 rect 698 498 766 538
@@ -146,28 +149,28 @@ rect 917 723 934 757
 rect 866 683 934 723
 rect 866 649 883 683
 rect 917 649 934 683
-rect 866 609 934 649
-rect 866 575 883 609
-rect 917 575 934 609
-rect 866 535 934 575
-rect 866 501 883 535
-rect 917 501 934 535
-rect 866 441 934 501
-rect 1034 720 1097 841
-rect 1034 686 1051 720
-rect 1085 686 1097 720
-rect 1034 646 1097 686
-rect 1034 612 1051 646
-rect 1085 612 1097 646
-rect 1034 572 1097 612
-rect 1034 538 1051 572
-rect 1085 538 1097 572
-rect 1034 498 1097 538
+rect 866 572 934 649
+rect 866 538 883 572
+rect 917 538 934 572
+rect 866 498 934 538
+rect 866 464 883 498
+rect 917 464 934 498
+rect 866 441 934 464
+rect 1034 757 1097 841
+rect 1034 723 1051 757
+rect 1085 723 1097 757
+rect 1034 683 1097 723
+rect 1034 649 1051 683
+rect 1085 649 1097 683
+rect 1034 609 1097 649
+rect 1034 575 1051 609
+rect 1085 575 1097 609
+rect 1034 498 1097 575
 rect 1034 464 1051 498
 rect 1085 464 1097 498
 rect 1034 441 1097 464
 << mvndiffc >>
-rect 43 168 77 202
+rect 43 205 77 239
 rect 43 94 77 128
 rect 379 205 413 239
 rect 379 131 413 165
@@ -180,16 +183,17 @@ rect 715 57 749 91
 rect 1051 168 1085 202
 rect 1051 94 1085 128
 << mvpdiffc >>
-rect 43 686 77 720
-rect 43 612 77 646
-rect 43 538 77 572
+rect 43 723 77 757
+rect 43 649 77 683
+rect 43 575 77 609
 rect 43 464 77 498
 rect 211 797 245 831
-rect 211 686 245 720
+rect 211 723 245 757
+rect 211 649 245 683
 rect 211 575 245 609
 rect 211 501 245 535
-rect 379 686 413 720
-rect 379 612 413 646
+rect 379 723 413 757
+rect 379 649 413 683
 rect 379 538 413 572
 rect 379 464 413 498
 rect 547 760 581 794
@@ -197,18 +201,18 @@ rect 547 686 581 720
 rect 547 612 581 646
 rect 547 538 581 572
 rect 547 464 581 498
-rect 715 686 749 720
-rect 715 612 749 646
+rect 715 723 749 757
+rect 715 649 749 683
 rect 715 538 749 572
 rect 715 464 749 498
 rect 883 797 917 831
 rect 883 723 917 757
 rect 883 649 917 683
-rect 883 575 917 609
-rect 883 501 917 535
-rect 1051 686 1085 720
-rect 1051 612 1085 646
-rect 1051 538 1085 572
+rect 883 538 917 572
+rect 883 464 917 498
+rect 1051 723 1085 757
+rect 1051 649 1085 683
+rect 1051 575 1085 609
 rect 1051 464 1085 498
 << poly >>
 rect 94 841 194 867
@@ -217,30 +221,30 @@ rect 430 841 530 867
 rect 598 841 698 867
 rect 766 841 866 867
 rect 934 841 1034 867
-rect 94 387 194 441
-rect 94 353 115 387
-rect 149 353 194 387
-rect 94 248 194 353
-rect 262 350 362 441
-rect 262 316 307 350
-rect 341 316 362 350
-rect 262 248 362 316
-rect 430 387 530 441
-rect 430 353 475 387
-rect 509 353 530 387
-rect 430 248 530 353
-rect 598 387 698 441
-rect 598 353 643 387
-rect 677 353 698 387
-rect 598 248 698 353
-rect 766 350 866 441
-rect 766 316 787 350
-rect 821 316 866 350
-rect 766 248 866 316
-rect 934 387 1034 441
-rect 934 353 955 387
-rect 989 353 1034 387
-rect 934 248 1034 353
+rect 94 350 194 441
+rect 94 316 139 350
+rect 173 316 194 350
+rect 94 248 194 316
+rect 262 387 362 441
+rect 262 353 307 387
+rect 341 353 362 387
+rect 262 248 362 353
+rect 430 350 530 441
+rect 430 316 475 350
+rect 509 316 530 350
+rect 430 248 530 316
+rect 598 350 698 441
+rect 598 316 619 350
+rect 653 316 698 350
+rect 598 248 698 316
+rect 766 387 866 441
+rect 766 353 811 387
+rect 845 353 866 387
+rect 766 248 866 353
+rect 934 350 1034 441
+rect 934 316 955 350
+rect 989 316 1034 350
+rect 934 248 1034 316
 rect 94 22 194 48
 rect 262 22 362 48
 rect 430 22 530 48
@@ -248,12 +252,12 @@ rect 598 22 698 48
 rect 766 22 866 48
 rect 934 22 1034 48
 << polycont >>
-rect 115 353 149 387
-rect 307 316 341 350
-rect 475 353 509 387
-rect 643 353 677 387
-rect 787 316 821 350
-rect 955 353 989 387
+rect 139 316 173 350
+rect 307 353 341 387
+rect 475 316 509 350
+rect 619 316 653 350
+rect 811 353 845 387
+rect 955 316 989 350
 << locali >>
 rect 0 905 1152 922
 rect 0 871 31 905
@@ -270,68 +274,76 @@ rect 929 871 991 905
 rect 1025 871 1087 905
 rect 1121 871 1152 905
 rect 0 854 1152 871
-rect 211 831 245 854
-rect 43 720 77 757
-rect 211 720 245 797
-rect 883 831 917 854
+rect 162 831 294 854
+rect 834 831 966 854
+rect 187 797 211 831
+rect 245 797 269 831
+rect 859 797 883 831
+rect 917 797 941 831
+rect 43 757 77 794
+rect 43 683 77 723
+rect 43 609 77 649
+rect 43 498 77 575
+rect 211 757 245 797
+rect 211 683 245 723
+rect 211 609 245 649
+rect 211 535 245 575
+rect 19 464 43 498
+rect 211 464 245 501
+rect 379 757 413 794
 rect 523 760 547 794
 rect 581 760 605 794
-rect 43 646 77 686
-rect 43 572 77 612
-rect 43 498 77 538
-rect 211 609 245 686
-rect 211 535 245 575
-rect 43 427 77 464
-rect 211 464 245 501
-rect 379 720 413 757
-rect 379 646 413 686
-rect 379 572 413 612
+rect 379 683 413 723
+rect 379 572 413 649
 rect 379 498 413 538
 rect 547 720 581 760
-rect 715 720 749 794
-rect 883 757 917 797
-rect 691 686 715 720
-rect 749 686 773 720
 rect 547 646 581 686
 rect 547 572 581 612
 rect 547 498 581 538
-rect 715 646 749 686
-rect 715 572 749 612
-rect 715 498 749 538
-rect 523 464 547 498
-rect 581 464 605 498
-rect 883 683 917 723
-rect 883 609 917 649
-rect 883 535 917 575
-rect 883 464 917 501
-rect 1051 720 1085 794
-rect 1051 646 1085 686
-rect 1051 572 1085 612
-rect 1051 498 1085 538
-rect 115 387 149 464
-rect 379 427 413 464
-rect 475 387 509 390
-rect 91 353 115 387
-rect 149 353 173 387
-rect 43 202 77 276
-rect 115 242 149 353
-rect 283 316 307 350
-rect 341 316 365 350
-rect 475 316 509 353
-rect 43 128 77 168
+rect 355 464 379 498
+rect 413 464 437 498
+rect 43 427 77 464
+rect 139 350 173 424
+rect 307 387 341 390
+rect 283 353 307 387
+rect 341 353 365 387
+rect 115 316 139 350
+rect 173 316 197 350
+rect 139 276 173 316
+rect 43 239 77 276
+rect 307 205 341 353
+rect 475 350 509 387
+rect 475 279 509 316
 rect 379 239 413 276
+rect 43 128 77 205
 rect 379 165 413 205
 rect 19 94 43 128
 rect 379 91 413 131
 rect 547 239 581 464
+rect 715 757 749 794
+rect 715 683 749 723
+rect 715 572 749 649
+rect 715 498 749 538
 rect 715 427 749 464
-rect 643 387 677 390
-rect 955 387 989 464
-rect 1051 427 1085 464
-rect 643 316 677 353
-rect 787 350 821 387
-rect 955 316 989 353
-rect 787 279 821 316
+rect 883 757 917 797
+rect 883 683 917 723
+rect 883 572 917 649
+rect 883 498 917 538
+rect 1051 757 1085 794
+rect 1051 683 1085 723
+rect 1051 609 1085 649
+rect 1051 498 1085 575
+rect 1027 464 1051 498
+rect 1085 464 1109 498
+rect 883 427 917 464
+rect 811 387 845 390
+rect 619 350 653 387
+rect 811 316 845 353
+rect 955 350 989 387
+rect 931 316 955 350
+rect 619 279 653 316
+rect 931 279 989 316
+rect 931 276 965 279
 rect 547 128 581 205
 rect 715 239 749 276
 rect 715 165 749 205
@@ -376,19 +388,19 @@ rect 799 871 833 905
 rect 895 871 929 905
 rect 991 871 1025 905
 rect 1087 871 1121 905
-rect 67 686 77 720
-rect 77 686 101 720
-rect 115 464 149 498
-rect 379 686 413 720
-rect 715 686 749 720
-rect 1051 686 1085 720
-rect 955 464 989 498
-rect 475 390 509 424
-rect 307 316 341 350
+rect 67 464 77 498
+rect 77 464 101 498
+rect 379 464 413 498
+rect 307 390 341 424
+rect 139 242 173 276
+rect 475 316 509 350
 rect 67 94 77 128
 rect 77 94 101 128
-rect 643 390 677 424
-rect 787 316 821 350
+rect 715 464 749 498
+rect 1051 464 1085 498
+rect 811 390 845 424
+rect 619 316 653 350
+rect 931 242 965 276
 rect 547 94 581 128
 rect 1051 94 1085 128
 rect 31 -17 65 17
@@ -419,31 +431,31 @@ rect 929 871 991 905
 rect 1025 871 1087 905
 rect 1121 871 1152 905
 rect 0 840 1152 871
-rect 55 720 425 726
-rect 55 686 67 720
-rect 101 686 379 720
-rect 413 686 425 720
-rect 55 680 425 686
-rect 703 720 1097 726
-rect 703 686 715 720
-rect 749 686 1051 720
-rect 1085 686 1097 720
-rect 703 680 1097 686
-rect 103 498 1001 504
-rect 103 464 115 498
-rect 149 464 955 498
-rect 989 464 1001 498
-rect 103 458 1001 464
-rect 463 424 689 430
-rect 463 390 475 424
-rect 509 390 643 424
-rect 677 390 689 424
-rect 463 384 689 390
-rect 295 350 833 356
-rect 295 316 307 350
-rect 341 316 787 350
-rect 821 316 833 350
-rect 295 310 833 316
+rect 55 498 425 504
+rect 55 464 67 498
+rect 101 464 379 498
+rect 413 464 425 498
+rect 55 458 425 464
+rect 703 498 1097 504
+rect 703 464 715 498
+rect 749 464 1051 498
+rect 1085 464 1097 498
+rect 703 458 1097 464
+rect 295 424 857 430
+rect 295 390 307 424
+rect 341 390 811 424
+rect 845 390 857 424
+rect 295 384 857 390
+rect 463 350 665 356
+rect 463 316 475 350
+rect 509 316 619 350
+rect 653 316 665 350
+rect 463 310 665 316
+rect 127 276 977 282
+rect 127 242 139 276
+rect 173 242 931 276
+rect 965 242 977 276
+rect 127 236 977 242
 rect 55 128 1097 134
 rect 55 94 67 128
 rect 101 94 547 128
@@ -466,11 +478,11 @@ rect 1025 -17 1087 17
 rect 1121 -17 1152 17
 rect 0 -48 1152 -17
 << labels >>
-flabel locali 115 353 149 387 0 FreeSans 320 0 0 0 A1
+flabel locali 139 316 173 350 0 FreeSans 320 0 0 0 A1
 port 1 nsew signal input
-flabel locali 283 316 307 350 0 FreeSans 320 0 0 0 A2
+flabel locali 307 353 341 387 0 FreeSans 320 0 0 0 A2
 port 2 nsew signal input
-flabel locali 475 353 509 387 0 FreeSans 320 0 0 0 B1
+flabel locali 475 279 509 313 0 FreeSans 320 0 0 0 B1
 port 3 nsew signal input
 flabel metal1 0 -48 1152 48 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional

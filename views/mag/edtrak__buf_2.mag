@@ -102,10 +102,10 @@ rect 547 612 581 646
 rect 94 841 194 867
 rect 262 841 362 867
 rect 430 841 530 867
-rect 94 424 194 571
-rect 94 390 139 424
-rect 173 390 194 424
-rect 94 198 194 390
+rect 94 387 194 571
+rect 94 353 139 387
+rect 173 353 194 387
+rect 94 198 194 353
 rect 262 424 362 571
 rect 262 390 283 424
 rect 317 390 362 424
@@ -121,7 +121,7 @@ rect 94 22 194 48
 rect 262 22 362 48
 rect 430 22 530 48
 << polycont >>
-rect 139 390 173 424
+rect 139 353 173 387
 rect 283 390 317 424
 rect 307 316 341 350
 rect 451 316 485 350
@@ -147,19 +147,15 @@ rect 211 720 245 797
 rect 355 760 379 794
 rect 413 760 437 794
 rect 211 646 245 686
+rect 211 575 245 612
 rect 379 720 413 760
 rect 379 646 413 686
-rect 547 720 581 797
-rect 547 646 581 686
-rect 355 612 379 646
-rect 413 612 437 646
-rect 211 575 245 612
-rect 139 424 173 535
-rect 115 390 139 424
-rect 173 390 197 424
+rect 139 387 173 498
 rect 259 390 283 424
 rect 317 390 341 424
 rect 259 387 341 390
+rect 115 353 139 387
+rect 173 353 197 387
 rect 235 350 341 387
 rect 235 316 307 350
 rect 235 279 341 316
@@ -168,6 +164,8 @@ rect 235 239 269 255
 rect 43 205 269 239
 rect 43 165 77 205
 rect 379 165 413 612
+rect 547 720 581 797
+rect 547 646 581 686
 rect 547 575 581 612
 rect 451 350 485 387
 rect 451 279 485 316
@@ -237,7 +235,7 @@ rect 545 -17 607 17
 rect 641 -17 672 17
 rect 0 -48 672 -17
 << labels >>
-flabel locali 139 390 173 424 0 FreeSans 320 0 0 0 A
+flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel metal1 0 -48 672 48 0 FreeSans 320 0 0 0 VGND
 port 2 nsew ground bidirectional
@@ -247,7 +245,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 0 840 672 936 0 FreeSans 320 0 0 0 VPWR
 port 5 nsew power bidirectional
-flabel locali 355 612 389 646 0 FreeSans 320 0 0 0 X
+flabel locali 355 760 389 794 0 FreeSans 320 0 0 0 X
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 672 888

@@ -41,10 +41,10 @@ rect 194 48 262 57
 rect 362 239 430 248
 rect 362 205 379 239
 rect 413 205 430 239
-rect 362 128 430 205
-rect 362 94 379 128
-rect 413 94 430 128
-rect 362 48 430 94
+rect 362 165 430 205
+rect 362 131 379 165
+rect 413 131 430 165
+rect 362 48 430 131
 rect 530 239 598 248
 rect 530 205 547 239
 rect 581 205 598 239
@@ -58,10 +58,10 @@ rect 530 48 598 57
 rect 698 239 761 248
 rect 698 205 715 239
 rect 749 205 761 239
-rect 698 128 761 205
-rect 698 94 715 128
-rect 749 94 761 128
-rect 698 48 761 94
+rect 698 165 761 205
+rect 698 131 715 165
+rect 749 131 761 165
+rect 698 48 761 131
 << mvpdiff >>
 rect 31 757 94 841
 rect 31 723 43 757
@@ -92,16 +92,16 @@ rect 194 535 262 575
 rect 194 501 211 535
 rect 245 501 262 535
 rect 194 481 262 501
-rect 362 794 430 841
-rect 362 760 379 794
-rect 413 760 430 794
-rect 362 720 430 760
-rect 362 686 379 720
-rect 413 686 430 720
-rect 362 646 430 686
-rect 362 612 379 646
-rect 413 612 430 646
-rect 362 535 430 612
+rect 362 757 430 841
+rect 362 723 379 757
+rect 413 723 430 757
+rect 362 683 430 723
+rect 362 649 379 683
+rect 413 649 430 683
+rect 362 609 430 649
+rect 362 575 379 609
+rect 413 575 430 609
+rect 362 535 430 575
 rect 362 501 379 535
 rect 413 501 430 535
 rect 362 481 430 501
@@ -121,10 +121,10 @@ rect 530 535 598 575
 rect 530 501 547 535
 rect 581 501 598 535
 rect 530 481 598 501
-rect 698 757 761 841
-rect 698 723 715 757
-rect 749 723 761 757
-rect 698 683 761 723
+rect 698 794 761 841
+rect 698 760 715 794
+rect 749 760 761 794
+rect 698 683 761 760
 rect 698 649 715 683
 rect 749 649 761 683
 rect 698 609 761 649
@@ -141,12 +141,12 @@ rect 211 205 245 239
 rect 211 131 245 165
 rect 211 57 245 91
 rect 379 205 413 239
-rect 379 94 413 128
+rect 379 131 413 165
 rect 547 205 581 239
 rect 547 131 581 165
 rect 547 57 581 91
 rect 715 205 749 239
-rect 715 94 749 128
+rect 715 131 749 165
 << mvpdiffc >>
 rect 43 723 77 757
 rect 43 649 77 683
@@ -157,16 +157,16 @@ rect 211 723 245 757
 rect 211 649 245 683
 rect 211 575 245 609
 rect 211 501 245 535
-rect 379 760 413 794
-rect 379 686 413 720
-rect 379 612 413 646
+rect 379 723 413 757
+rect 379 649 413 683
+rect 379 575 413 609
 rect 379 501 413 535
 rect 547 797 581 831
 rect 547 723 581 757
 rect 547 649 581 683
 rect 547 575 581 609
 rect 547 501 581 535
-rect 715 723 749 757
+rect 715 760 749 794
 rect 715 649 749 683
 rect 715 575 749 609
 rect 715 501 749 535
@@ -175,10 +175,10 @@ rect 94 841 194 867
 rect 262 841 362 867
 rect 430 841 530 867
 rect 598 841 698 867
-rect 94 350 194 481
-rect 94 316 139 350
-rect 173 316 194 350
-rect 94 248 194 316
+rect 94 424 194 481
+rect 94 390 139 424
+rect 173 390 194 424
+rect 94 248 194 390
 rect 262 424 362 481
 rect 262 390 307 424
 rect 341 390 362 424
@@ -202,7 +202,7 @@ rect 262 22 362 48
 rect 430 22 530 48
 rect 598 22 698 48
 << polycont >>
-rect 139 316 173 350
+rect 139 390 173 424
 rect 307 390 341 424
 rect 283 316 317 350
 rect 451 390 485 424
@@ -229,72 +229,71 @@ rect 43 757 77 794
 rect 43 683 77 723
 rect 43 609 77 649
 rect 43 535 77 575
+rect 43 276 77 501
 rect 211 757 245 797
-rect 355 760 379 794
-rect 413 760 437 794
 rect 211 683 245 723
 rect 211 609 245 649
 rect 211 535 245 575
-rect 379 720 413 760
-rect 379 646 413 686
-rect 379 535 413 612
+rect 211 464 245 501
+rect 379 757 413 794
+rect 379 683 413 723
+rect 379 609 413 649
+rect 379 535 413 575
+rect 307 424 341 461
+rect 115 390 139 424
+rect 173 390 197 424
+rect 139 279 173 390
+rect 307 353 341 390
+rect 273 350 341 353
+rect 259 316 283 350
+rect 317 316 341 350
+rect 283 276 317 316
+rect 43 242 67 276
+rect 43 239 101 242
+rect 19 205 43 239
+rect 77 205 101 239
+rect 211 239 245 276
+rect 379 276 413 501
 rect 547 757 581 797
+rect 691 760 715 794
+rect 749 760 773 794
 rect 547 683 581 723
 rect 547 609 581 649
 rect 547 535 581 575
-rect 715 757 749 794
-rect 715 683 749 723
+rect 715 683 749 760
 rect 715 609 749 649
 rect 715 535 749 575
-rect 19 501 43 535
-rect 77 501 101 535
-rect 355 501 379 535
-rect 413 501 437 535
 rect 691 501 715 535
 rect 749 501 773 535
-rect 43 276 77 501
-rect 211 464 245 501
-rect 307 424 341 461
-rect 307 387 341 390
-rect 139 350 173 387
-rect 43 242 67 276
-rect 43 239 101 242
-rect 77 205 101 239
-rect 43 165 77 205
-rect 139 168 173 316
-rect 283 353 341 387
-rect 283 350 317 353
-rect 283 276 317 316
-rect 211 239 245 276
-rect 379 239 413 501
 rect 547 464 581 501
 rect 451 424 485 461
-rect 451 387 485 390
-rect 451 353 509 387
-rect 475 350 509 353
-rect 509 316 619 350
-rect 653 316 677 350
-rect 475 279 509 316
+rect 451 353 485 390
+rect 451 350 519 353
+rect 619 350 653 387
+rect 451 316 475 350
+rect 509 316 533 350
+rect 619 279 653 316
+rect 715 276 749 501
+rect 379 239 413 242
 rect 547 239 581 276
+rect 715 239 749 242
 rect 355 205 379 239
 rect 413 205 437 239
+rect 691 205 715 239
+rect 749 205 773 239
+rect 43 165 77 205
 rect 43 94 77 131
 rect 211 165 245 205
 rect 211 91 245 131
-rect 379 128 413 205
+rect 379 165 413 205
+rect 379 94 413 131
 rect 547 165 581 205
-rect 355 94 379 128
-rect 413 94 437 128
 rect 547 91 581 131
-rect 715 239 749 501
-rect 715 128 749 205
-rect 691 94 715 128
-rect 749 94 773 128
-rect 187 57 211 91
-rect 245 57 269 91
+rect 715 165 749 205
+rect 715 94 749 131
 rect 523 57 547 91
 rect 581 57 605 91
-rect 162 34 294 57
+rect 211 34 245 57
 rect 498 34 630 57
 rect 0 17 864 34
 rect 0 -17 31 17
@@ -322,8 +321,10 @@ rect 307 390 341 424
 rect 67 242 101 276
 rect 283 242 317 276
 rect 451 390 485 424
-rect 379 94 413 128
-rect 715 94 749 128
+rect 475 316 509 350
+rect 619 316 653 350
+rect 379 242 413 276
+rect 715 242 749 276
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -351,16 +352,21 @@ rect 295 390 307 424
 rect 341 390 451 424
 rect 485 390 497 424
 rect 295 384 497 390
+rect 463 350 665 356
+rect 463 316 475 350
+rect 509 316 619 350
+rect 653 316 665 350
+rect 463 310 665 316
 rect 55 276 329 282
 rect 55 242 67 276
 rect 101 242 283 276
 rect 317 242 329 276
 rect 55 236 329 242
-rect 367 128 761 134
-rect 367 94 379 128
-rect 413 94 715 128
-rect 749 94 761 128
-rect 367 88 761 94
+rect 367 276 761 282
+rect 367 242 379 276
+rect 413 242 715 276
+rect 749 242 761 276
+rect 367 236 761 242
 rect 0 17 864 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -374,7 +380,7 @@ rect 737 -17 799 17
 rect 833 -17 864 17
 rect 0 -48 864 -17
 << labels >>
-flabel locali 139 316 173 350 0 FreeSans 320 0 0 0 A
+flabel locali 139 390 173 424 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel metal1 0 -48 864 48 0 FreeSans 320 0 0 0 VGND
 port 2 nsew ground bidirectional
@@ -384,7 +390,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 0 840 864 936 0 FreeSans 320 0 0 0 VPWR
 port 5 nsew power bidirectional
-flabel locali 355 94 379 128 0 FreeSans 320 0 0 0 X
+flabel locali 379 94 413 128 0 FreeSans 320 0 0 0 X
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 864 888

@@ -33,14 +33,14 @@ rect 77 797 94 831
 rect 31 757 94 797
 rect 31 723 43 757
 rect 77 723 94 757
-rect 31 683 94 723
-rect 31 649 43 683
-rect 77 649 94 683
-rect 31 571 94 649
-rect 194 757 257 841
-rect 194 723 211 757
-rect 245 723 257 757
-rect 194 646 257 723
+rect 31 571 94 723
+rect 194 794 257 841
+rect 194 760 211 794
+rect 245 760 257 794
+rect 194 720 257 760
+rect 194 686 211 720
+rect 245 686 257 720
+rect 194 646 257 686
 rect 194 612 211 646
 rect 245 612 257 646
 rect 194 571 257 612
@@ -51,18 +51,18 @@ rect 211 131 245 165
 << mvpdiffc >>
 rect 43 797 77 831
 rect 43 723 77 757
-rect 43 649 77 683
-rect 211 723 245 757
+rect 211 760 245 794
+rect 211 686 245 720
 rect 211 612 245 646
 << poly >>
 rect 94 841 194 867
 rect 94 387 194 571
-rect 94 353 115 387
-rect 149 353 194 387
+rect 94 353 139 387
+rect 173 353 194 387
 rect 94 198 194 353
 rect 94 22 194 48
 << polycont >>
-rect 115 353 149 387
+rect 139 353 173 387
 << locali >>
 rect 0 905 288 922
 rect 0 871 31 905
@@ -72,20 +72,18 @@ rect 257 871 288 905
 rect 0 854 288 871
 rect 43 831 77 854
 rect 43 757 77 797
-rect 43 683 77 723
-rect 43 612 77 649
-rect 211 757 245 794
-rect 211 646 245 723
-rect 211 572 245 612
-rect 67 538 245 572
-rect 91 353 115 387
-rect 149 353 173 387
-rect 115 205 149 353
+rect 187 760 211 794
+rect 245 760 269 794
+rect 43 686 77 723
+rect 211 720 245 760
+rect 211 646 245 686
+rect 67 612 211 646
+rect 245 612 269 646
+rect 139 387 173 424
+rect 139 205 173 353
 rect 43 165 77 202
-rect 211 165 245 538
-rect 187 131 211 165
-rect 245 131 269 165
 rect 43 91 77 131
+rect 211 165 245 612
 rect 211 94 245 131
 rect 43 34 77 57
 rect 0 17 288 34
@@ -115,7 +113,7 @@ rect 161 -17 223 17
 rect 257 -17 288 17
 rect 0 -48 288 -17
 << labels >>
-flabel locali 115 353 149 387 0 FreeSans 320 0 0 0 A
+flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel metal1 0 -48 288 48 0 FreeSans 320 0 0 0 VGND
 port 2 nsew ground bidirectional
@@ -125,7 +123,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 0 840 288 936 0 FreeSans 320 0 0 0 VPWR
 port 5 nsew power bidirectional
-flabel locali 67 538 101 572 0 FreeSans 320 0 0 0 Y
+flabel locali 67 612 101 646 0 FreeSans 320 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 288 888

@@ -59,13 +59,13 @@ rect 194 571 262 612
 rect 362 831 425 841
 rect 362 797 379 831
 rect 413 797 425 831
-rect 362 757 425 797
-rect 362 723 379 757
-rect 413 723 425 757
-rect 362 683 425 723
-rect 362 649 379 683
-rect 413 649 425 683
-rect 362 571 425 649
+rect 362 720 425 797
+rect 362 686 379 720
+rect 413 686 425 720
+rect 362 646 425 686
+rect 362 612 379 646
+rect 413 612 425 646
+rect 362 571 425 612
 << mvndiffc >>
 rect 43 131 77 165
 rect 43 57 77 91
@@ -80,24 +80,28 @@ rect 211 760 245 794
 rect 211 686 245 720
 rect 211 612 245 646
 rect 379 797 413 831
-rect 379 723 413 757
-rect 379 649 413 683
+rect 379 686 413 720
+rect 379 612 413 646
 << poly >>
 rect 94 841 194 867
 rect 262 841 362 867
 rect 94 424 194 571
-rect 94 390 139 424
-rect 173 390 194 424
-rect 94 198 194 390
-rect 262 424 362 571
-rect 262 390 283 424
-rect 317 390 362 424
-rect 262 198 362 390
+rect 94 390 115 424
+rect 149 390 194 424
+rect 94 350 194 390
+rect 94 316 139 350
+rect 173 316 194 350
+rect 94 198 194 316
+rect 262 350 362 571
+rect 262 316 283 350
+rect 317 316 362 350
+rect 262 198 362 316
 rect 94 22 194 48
 rect 262 22 362 48
 << polycont >>
-rect 139 390 173 424
-rect 283 390 317 424
+rect 115 390 149 424
+rect 139 316 173 350
+rect 283 316 317 350
 << locali >>
 rect 0 905 480 922
 rect 0 871 31 905
@@ -107,31 +111,32 @@ rect 257 871 319 905
 rect 353 871 415 905
 rect 449 871 480 905
 rect 0 854 480 871
-rect 43 831 77 854
-rect 43 720 77 797
+rect 17 831 126 854
 rect 379 831 413 854
+rect 19 797 43 831
+rect 77 797 101 831
+rect 43 720 77 797
 rect 187 760 211 794
 rect 245 760 269 794
 rect 43 646 77 686
+rect 43 575 77 612
 rect 211 720 245 760
 rect 211 646 245 686
-rect 379 757 413 797
-rect 379 683 413 723
-rect 187 612 211 646
-rect 245 612 269 646
-rect 379 612 413 649
-rect 43 575 77 612
-rect 139 424 173 461
-rect 139 353 173 390
+rect 115 424 149 498
+rect 115 387 149 390
+rect 115 353 173 387
+rect 139 350 173 353
+rect 139 279 173 316
 rect 43 165 77 202
-rect 211 165 245 612
-rect 283 424 317 461
-rect 283 353 317 390
-rect 379 165 413 202
-rect 187 131 211 165
-rect 245 131 269 165
 rect 43 91 77 131
+rect 211 165 245 612
+rect 379 720 413 797
+rect 379 646 413 686
+rect 379 575 413 612
+rect 283 350 317 387
+rect 283 279 317 316
 rect 211 94 245 131
+rect 379 165 413 202
 rect 379 91 413 131
 rect 19 57 43 91
 rect 77 57 101 91
@@ -153,8 +158,8 @@ rect 127 871 161 905
 rect 223 871 257 905
 rect 319 871 353 905
 rect 415 871 449 905
-rect 139 390 173 424
-rect 283 390 317 424
+rect 139 316 173 350
+rect 283 316 317 350
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -169,11 +174,11 @@ rect 257 871 319 905
 rect 353 871 415 905
 rect 449 871 480 905
 rect 0 840 480 871
-rect 127 424 329 430
-rect 127 390 139 424
-rect 173 390 283 424
-rect 317 390 329 424
-rect 127 384 329 390
+rect 127 350 329 356
+rect 127 316 139 350
+rect 173 316 283 350
+rect 317 316 329 350
+rect 127 310 329 316
 rect 0 17 480 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -183,7 +188,7 @@ rect 353 -17 415 17
 rect 449 -17 480 17
 rect 0 -48 480 -17
 << labels >>
-flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 A
+flabel locali 115 390 149 424 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel metal1 0 -48 480 48 0 FreeSans 320 0 0 0 VGND
 port 2 nsew ground bidirectional
@@ -193,7 +198,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 0 840 480 936 0 FreeSans 320 0 0 0 VPWR
 port 5 nsew power bidirectional
-flabel locali 187 612 221 646 0 FreeSans 320 0 0 0 Y
+flabel locali 187 760 221 794 0 FreeSans 320 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 480 888

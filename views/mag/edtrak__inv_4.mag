@@ -32,10 +32,10 @@ rect 31 48 94 57
 rect 194 239 262 248
 rect 194 205 211 239
 rect 245 205 262 239
-rect 194 128 262 205
-rect 194 94 211 128
-rect 245 94 262 128
-rect 194 48 262 94
+rect 194 165 262 205
+rect 194 131 211 165
+rect 245 131 262 165
+rect 194 48 262 131
 rect 362 239 430 248
 rect 362 205 379 239
 rect 413 205 430 239
@@ -49,10 +49,10 @@ rect 362 48 430 57
 rect 530 239 593 248
 rect 530 205 547 239
 rect 581 205 593 239
-rect 530 128 593 205
-rect 530 94 547 128
-rect 581 94 593 128
-rect 530 48 593 94
+rect 530 165 593 205
+rect 530 131 547 165
+rect 581 131 593 165
+rect 530 48 593 131
 << mvpdiff >>
 rect 31 831 94 841
 rect 31 797 43 831
@@ -70,16 +70,16 @@ rect 31 535 94 575
 rect 31 501 43 535
 rect 77 501 94 535
 rect 31 481 94 501
-rect 194 757 262 841
-rect 194 723 211 757
-rect 245 723 262 757
-rect 194 683 262 723
-rect 194 649 211 683
-rect 245 649 262 683
-rect 194 609 262 649
-rect 194 575 211 609
-rect 245 575 262 609
-rect 194 535 262 575
+rect 194 794 262 841
+rect 194 760 211 794
+rect 245 760 262 794
+rect 194 720 262 760
+rect 194 686 211 720
+rect 245 686 262 720
+rect 194 646 262 686
+rect 194 612 211 646
+rect 245 612 262 646
+rect 194 535 262 612
 rect 194 501 211 535
 rect 245 501 262 535
 rect 194 481 262 501
@@ -99,13 +99,13 @@ rect 362 535 430 575
 rect 362 501 379 535
 rect 413 501 430 535
 rect 362 481 430 501
-rect 530 794 593 841
-rect 530 760 547 794
-rect 581 760 593 794
-rect 530 720 593 760
-rect 530 686 547 720
-rect 581 686 593 720
-rect 530 609 593 686
+rect 530 757 593 841
+rect 530 723 547 757
+rect 581 723 593 757
+rect 530 683 593 723
+rect 530 649 547 683
+rect 581 649 593 683
+rect 530 609 593 649
 rect 530 575 547 609
 rect 581 575 593 609
 rect 530 535 593 575
@@ -117,29 +117,29 @@ rect 43 205 77 239
 rect 43 131 77 165
 rect 43 57 77 91
 rect 211 205 245 239
-rect 211 94 245 128
+rect 211 131 245 165
 rect 379 205 413 239
 rect 379 131 413 165
 rect 379 57 413 91
 rect 547 205 581 239
-rect 547 94 581 128
+rect 547 131 581 165
 << mvpdiffc >>
 rect 43 797 77 831
 rect 43 723 77 757
 rect 43 649 77 683
 rect 43 575 77 609
 rect 43 501 77 535
-rect 211 723 245 757
-rect 211 649 245 683
-rect 211 575 245 609
+rect 211 760 245 794
+rect 211 686 245 720
+rect 211 612 245 646
 rect 211 501 245 535
 rect 379 797 413 831
 rect 379 723 413 757
 rect 379 649 413 683
 rect 379 575 413 609
 rect 379 501 413 535
-rect 547 760 581 794
-rect 547 686 581 720
+rect 547 723 581 757
+rect 547 649 581 683
 rect 547 575 581 609
 rect 547 501 581 535
 << poly >>
@@ -149,7 +149,10 @@ rect 430 841 530 867
 rect 94 424 194 481
 rect 94 390 139 424
 rect 173 390 194 424
-rect 94 248 194 390
+rect 94 350 194 390
+rect 94 316 115 350
+rect 149 316 194 350
+rect 94 248 194 316
 rect 262 424 362 481
 rect 262 390 283 424
 rect 317 390 362 424
@@ -166,6 +169,7 @@ rect 262 22 362 48
 rect 430 22 530 48
 << polycont >>
 rect 139 390 173 424
+rect 115 316 149 350
 rect 283 390 317 424
 rect 307 316 341 350
 rect 451 316 485 350
@@ -180,56 +184,71 @@ rect 449 871 511 905
 rect 545 871 607 905
 rect 641 871 672 905
 rect 0 854 672 871
-rect 43 831 77 854
+rect 17 831 126 854
+rect 330 831 462 854
+rect 19 797 43 831
+rect 77 797 101 831
+rect 355 797 379 831
+rect 413 797 437 831
 rect 43 757 77 797
-rect 379 831 413 854
+rect 187 760 211 794
+rect 245 760 269 794
 rect 43 683 77 723
 rect 43 609 77 649
 rect 43 535 77 575
-rect 211 757 245 794
-rect 211 683 245 723
-rect 211 609 245 649
-rect 211 535 245 575
+rect 211 720 245 760
+rect 211 646 245 686
+rect 211 535 245 612
 rect 379 757 413 797
-rect 523 760 547 794
-rect 581 760 605 794
 rect 379 683 413 723
 rect 379 609 413 649
 rect 379 535 413 575
+rect 547 757 581 794
+rect 547 683 581 723
+rect 547 609 581 649
+rect 547 535 581 575
 rect 187 501 211 535
 rect 245 501 269 535
+rect 523 501 547 535
+rect 581 501 605 535
 rect 43 464 77 501
 rect 139 424 173 461
-rect 139 353 173 390
+rect 139 387 173 390
+rect 115 353 173 387
+rect 115 350 149 353
 rect 43 239 77 276
-rect 43 165 77 205
-rect 43 91 77 131
-rect 211 239 245 501
+rect 115 242 149 316
+rect 211 276 245 501
 rect 379 464 413 501
-rect 547 720 581 760
-rect 547 609 581 686
-rect 547 535 581 575
 rect 283 424 317 461
 rect 283 353 317 390
 rect 283 350 351 353
-rect 451 350 485 387
 rect 283 316 307 350
-rect 341 316 451 350
-rect 451 279 485 316
-rect 211 128 245 205
+rect 341 316 365 350
+rect 427 316 451 350
+rect 485 316 509 350
+rect 547 276 581 501
+rect 211 239 245 242
 rect 379 239 413 276
-rect 547 239 581 501
+rect 547 239 581 242
+rect 187 205 211 239
+rect 245 205 269 239
 rect 523 205 547 239
 rect 581 205 605 239
+rect 43 165 77 205
+rect 43 91 77 131
+rect 211 165 245 205
+rect 211 94 245 131
 rect 379 165 413 205
-rect 187 94 211 128
-rect 245 94 269 128
-rect 43 34 77 57
 rect 379 91 413 131
-rect 547 128 581 205
-rect 523 94 547 128
-rect 581 94 605 128
-rect 379 34 413 57
+rect 547 165 581 205
+rect 547 94 581 131
+rect 19 57 43 91
+rect 77 57 101 91
+rect 355 57 379 91
+rect 413 57 437 91
+rect 17 34 126 57
+rect 330 34 462 57
 rect 0 17 672 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -250,8 +269,10 @@ rect 511 871 545 905
 rect 607 871 641 905
 rect 139 390 173 424
 rect 283 390 317 424
-rect 211 94 245 128
-rect 547 94 581 128
+rect 307 316 341 350
+rect 451 316 485 350
+rect 211 242 245 276
+rect 547 242 581 276
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -275,11 +296,16 @@ rect 127 390 139 424
 rect 173 390 283 424
 rect 317 390 329 424
 rect 127 384 329 390
-rect 199 128 593 134
-rect 199 94 211 128
-rect 245 94 547 128
-rect 581 94 593 128
-rect 199 88 593 94
+rect 295 350 497 356
+rect 295 316 307 350
+rect 341 316 451 350
+rect 485 316 497 350
+rect 295 310 497 316
+rect 199 276 593 282
+rect 199 242 211 276
+rect 245 242 547 276
+rect 581 242 593 276
+rect 199 236 593 242
 rect 0 17 672 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -291,7 +317,7 @@ rect 545 -17 607 17
 rect 641 -17 672 17
 rect 0 -48 672 -17
 << labels >>
-flabel locali 307 316 341 350 0 FreeSans 320 0 0 0 A
+flabel locali 115 316 149 350 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel metal1 0 -48 672 48 0 FreeSans 320 0 0 0 VGND
 port 2 nsew ground bidirectional
@@ -301,7 +327,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 0 840 672 936 0 FreeSans 320 0 0 0 VPWR
 port 5 nsew power bidirectional
-flabel locali 187 94 211 128 0 FreeSans 320 0 0 0 Y
+flabel locali 187 760 221 794 0 FreeSans 320 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 672 888

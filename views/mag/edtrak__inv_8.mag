@@ -38,10 +38,10 @@ rect 31 48 94 57
 rect 194 239 262 248
 rect 194 205 211 239
 rect 245 205 262 239
-rect 194 128 262 205
-rect 194 94 211 128
-rect 245 94 262 128
-rect 194 48 262 94
+rect 194 165 262 205
+rect 194 131 211 165
+rect 245 131 262 165
+rect 194 48 262 131
 rect 362 239 430 248
 rect 362 205 379 239
 rect 413 205 430 239
@@ -55,10 +55,10 @@ rect 362 48 430 57
 rect 530 239 598 248
 rect 530 205 547 239
 rect 581 205 598 239
-rect 530 128 598 205
-rect 530 94 547 128
-rect 581 94 598 128
-rect 530 48 598 94
+rect 530 165 598 205
+rect 530 131 547 165
+rect 581 131 598 165
+rect 530 48 598 131
 rect 698 239 766 248
 rect 698 205 715 239
 rect 749 205 766 239
@@ -72,10 +72,10 @@ rect 698 48 766 57
 rect 866 239 934 248
 rect 866 205 883 239
 rect 917 205 934 239
-rect 866 128 934 205
-rect 866 94 883 128
-rect 917 94 934 128
-rect 866 48 934 94
+rect 866 165 934 205
+rect 866 131 883 165
+rect 917 131 934 165
+rect 866 48 934 131
 rect 1034 239 1097 248
 rect 1034 205 1051 239
 rect 1085 205 1097 239
@@ -138,65 +138,74 @@ rect 581 760 598 794
 rect 530 720 598 760
 rect 530 686 547 720
 rect 581 686 598 720
-rect 530 609 598 686
-rect 530 575 547 609
-rect 581 575 598 609
-rect 530 535 598 575
+rect 530 646 598 686
+rect 530 612 547 646
+rect 581 612 598 646
+rect 530 535 598 612
 rect 530 501 547 535
 rect 581 501 598 535
 rect 530 481 598 501
 rect 698 831 766 841
 rect 698 797 715 831
 rect 749 797 766 831
-rect 698 720 766 797
-rect 698 686 715 720
-rect 749 686 766 720
-rect 698 646 766 686
-rect 698 612 715 646
-rect 749 612 766 646
-rect 698 572 766 612
-rect 698 538 715 572
-rect 749 538 766 572
-rect 698 481 766 538
+rect 698 757 766 797
+rect 698 723 715 757
+rect 749 723 766 757
+rect 698 683 766 723
+rect 698 649 715 683
+rect 749 649 766 683
+rect 698 609 766 649
+rect 698 575 715 609
+rect 749 575 766 609
+rect 698 535 766 575
+rect 698 501 715 535
+rect 749 501 766 535
+rect 698 481 766 501
 rect 866 757 934 841
 rect 866 723 883 757
 rect 917 723 934 757
-rect 866 646 934 723
-rect 866 612 883 646
-rect 917 612 934 646
-rect 866 535 934 612
+rect 866 683 934 723
+rect 866 649 883 683
+rect 917 649 934 683
+rect 866 609 934 649
+rect 866 575 883 609
+rect 917 575 934 609
+rect 866 535 934 575
 rect 866 501 883 535
 rect 917 501 934 535
 rect 866 481 934 501
 rect 1034 831 1097 841
 rect 1034 797 1051 831
 rect 1085 797 1097 831
-rect 1034 720 1097 797
-rect 1034 686 1051 720
-rect 1085 686 1097 720
-rect 1034 646 1097 686
-rect 1034 612 1051 646
-rect 1085 612 1097 646
-rect 1034 572 1097 612
-rect 1034 538 1051 572
-rect 1085 538 1097 572
-rect 1034 481 1097 538
+rect 1034 757 1097 797
+rect 1034 723 1051 757
+rect 1085 723 1097 757
+rect 1034 683 1097 723
+rect 1034 649 1051 683
+rect 1085 649 1097 683
+rect 1034 609 1097 649
+rect 1034 575 1051 609
+rect 1085 575 1097 609
+rect 1034 535 1097 575
+rect 1034 501 1051 535
+rect 1085 501 1097 535
+rect 1034 481 1097 501
 << mvndiffc >>
 rect 43 205 77 239
 rect 43 131 77 165
 rect 43 57 77 91
 rect 211 205 245 239
-rect 211 94 245 128
+rect 211 131 245 165
 rect 379 205 413 239
 rect 379 131 413 165
 rect 379 57 413 91
 rect 547 205 581 239
-rect 547 94 581 128
+rect 547 131 581 165
 rect 715 205 749 239
 rect 715 131 749 165
 rect 715 57 749 91
 rect 883 205 917 239
-rect 883 94 917 128
+rect 883 131 917 165
 rect 1051 205 1085 239
 rect 1051 131 1085 165
 rect 1051 57 1085 91
@@ -217,19 +226,22 @@ rect 379 575 413 609
 rect 379 501 413 535
 rect 547 760 581 794
 rect 547 686 581 720
-rect 547 575 581 609
+rect 547 612 581 646
 rect 547 501 581 535
 rect 715 797 749 831
-rect 715 686 749 720
-rect 715 612 749 646
-rect 715 538 749 572
+rect 715 723 749 757
+rect 715 649 749 683
+rect 715 575 749 609
+rect 715 501 749 535
 rect 883 723 917 757
-rect 883 612 917 646
+rect 883 649 917 683
+rect 883 575 917 609
 rect 883 501 917 535
 rect 1051 797 1085 831
-rect 1051 686 1085 720
-rect 1051 612 1085 646
-rect 1051 538 1085 572
+rect 1051 723 1085 757
+rect 1051 649 1085 683
+rect 1051 575 1085 609
+rect 1051 501 1085 535
 << poly >>
 rect 94 841 194 867
 rect 262 841 362 867
@@ -309,13 +321,15 @@ rect 0 854 1152 871
 rect 17 831 126 854
 rect 330 831 462 854
 rect 666 831 798 854
-rect 1051 831 1085 854
+rect 1002 831 1134 854
 rect 19 797 43 831
 rect 77 797 101 831
 rect 355 797 379 831
 rect 413 797 437 831
 rect 691 797 715 831
 rect 749 797 773 831
+rect 1027 797 1051 831
+rect 1085 797 1109 831
 rect 43 757 77 797
 rect 43 683 77 723
 rect 43 609 77 649
@@ -327,82 +341,93 @@ rect 211 609 245 649
 rect 211 535 245 575
 rect 139 350 173 387
 rect 139 279 173 316
-rect 43 239 77 276
-rect 43 165 77 205
-rect 43 91 77 131
-rect 211 239 245 501
+rect 211 276 245 501
 rect 379 757 413 797
 rect 523 760 547 794
 rect 581 760 605 794
 rect 379 683 413 723
 rect 379 609 413 649
 rect 379 535 413 575
-rect 547 720 581 760
-rect 547 609 581 686
-rect 547 535 581 575
-rect 715 720 749 797
-rect 715 646 749 686
-rect 715 572 749 612
-rect 523 501 547 535
-rect 581 501 605 535
 rect 379 464 413 501
+rect 547 720 581 760
+rect 547 646 581 686
+rect 547 535 581 612
 rect 307 424 341 461
-rect 341 390 451 424
-rect 485 390 509 424
 rect 307 387 341 390
-rect 441 387 509 390
 rect 283 353 341 387
-rect 283 350 375 353
-rect 475 350 509 387
-rect 317 316 437 350
+rect 451 424 485 461
+rect 451 387 485 390
+rect 451 353 509 387
+rect 283 350 317 353
 rect 283 279 317 316
+rect 475 350 509 353
 rect 475 279 509 316
-rect 211 128 245 205
-rect 379 239 413 276
-rect 379 165 413 205
-rect 187 94 211 128
-rect 245 94 269 128
-rect 43 34 77 57
-rect 379 91 413 131
-rect 547 239 581 501
-rect 715 464 749 538
+rect 547 276 581 501
+rect 715 757 749 797
+rect 715 683 749 723
+rect 715 609 749 649
+rect 715 535 749 575
 rect 883 757 917 794
-rect 883 646 917 723
-rect 883 535 917 612
+rect 883 683 917 723
+rect 883 609 917 649
+rect 883 535 917 575
+rect 1051 757 1085 797
+rect 1051 683 1085 723
+rect 1051 609 1085 649
+rect 1051 535 1085 575
+rect 859 501 883 535
+rect 917 501 941 535
+rect 715 464 749 501
+rect 643 424 677 461
 rect 787 424 821 461
-rect 619 390 643 424
-rect 677 390 701 424
-rect 619 387 687 390
-rect 787 387 821 390
-rect 619 350 653 387
-rect 787 353 845 387
+rect 763 390 787 424
+rect 821 390 845 424
+rect 643 387 677 390
+rect 619 353 677 387
+rect 619 350 653 353
+rect 787 350 845 390
+rect 787 316 811 350
 rect 619 279 653 316
-rect 811 350 845 353
 rect 811 279 845 316
-rect 547 128 581 205
-rect 715 239 749 276
-rect 715 165 749 205
-rect 523 94 547 128
-rect 581 94 605 128
-rect 715 91 749 131
-rect 883 239 917 501
-rect 1051 720 1085 797
-rect 1051 646 1085 686
-rect 1051 572 1085 612
-rect 1051 464 1085 538
+rect 883 276 917 501
+rect 1051 464 1085 501
 rect 955 350 989 387
 rect 955 279 989 316
-rect 883 128 917 205
+rect 43 239 77 276
+rect 211 239 245 242
+rect 379 239 413 276
+rect 547 239 581 242
+rect 715 239 749 276
+rect 187 205 211 239
+rect 245 205 269 239
+rect 523 205 547 239
+rect 581 205 605 239
+rect 43 165 77 205
+rect 43 91 77 131
+rect 211 165 245 205
+rect 211 94 245 131
+rect 379 165 413 205
+rect 379 91 413 131
+rect 547 165 581 205
+rect 547 94 581 131
+rect 715 165 749 205
+rect 715 91 749 131
+rect 883 239 917 242
+rect 883 165 917 205
+rect 883 94 917 131
 rect 1051 239 1085 276
 rect 1051 165 1085 205
-rect 859 94 883 128
-rect 917 94 941 128
 rect 1051 91 1085 131
+rect 19 57 43 91
+rect 77 57 101 91
+rect 355 57 379 91
+rect 413 57 437 91
 rect 691 57 715 91
 rect 749 57 773 91
 rect 1027 57 1051 91
 rect 1085 57 1109 91
-rect 379 34 413 57
+rect 17 34 126 57
+rect 330 34 462 57
 rect 666 34 798 57
 rect 1002 34 1134 57
 rect 0 17 1152 34
@@ -434,16 +459,18 @@ rect 895 871 929 905
 rect 991 871 1025 905
 rect 1087 871 1121 905
 rect 139 316 173 350
+rect 307 390 341 424
+rect 451 390 485 424
 rect 283 316 317 350
 rect 475 316 509 350
-rect 211 94 245 128
 rect 643 390 677 424
 rect 787 390 821 424
 rect 619 316 653 350
 rect 811 316 845 350
-rect 547 94 581 128
 rect 955 316 989 350
-rect 883 94 917 128
+rect 211 242 245 276
+rect 547 242 581 276
+rect 883 242 917 276
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -472,6 +499,11 @@ rect 929 871 991 905
 rect 1025 871 1087 905
 rect 1121 871 1152 905
 rect 0 840 1152 871
+rect 295 424 497 430
+rect 295 390 307 424
+rect 341 390 451 424
+rect 485 390 497 424
+rect 295 384 497 390
 rect 631 424 833 430
 rect 631 390 643 424
 rect 677 390 787 424
@@ -492,12 +524,12 @@ rect 799 316 811 350
 rect 845 316 955 350
 rect 989 316 1001 350
 rect 799 310 1001 316
-rect 199 128 929 134
-rect 199 94 211 128
-rect 245 94 547 128
-rect 581 94 883 128
-rect 917 94 929 128
-rect 199 88 929 94
+rect 199 276 929 282
+rect 199 242 211 276
+rect 245 242 547 276
+rect 581 242 883 276
+rect 917 242 929 276
+rect 199 236 929 242
 rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -514,7 +546,7 @@ rect 1025 -17 1087 17
 rect 1121 -17 1152 17
 rect 0 -48 1152 -17
 << labels >>
-flabel locali 307 390 341 424 0 FreeSans 320 0 0 0 A
+flabel locali 763 390 787 424 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel metal1 0 -48 1152 48 0 FreeSans 320 0 0 0 VGND
 port 2 nsew ground bidirectional
@@ -524,7 +556,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 0 840 1152 936 0 FreeSans 320 0 0 0 VPWR
 port 5 nsew power bidirectional
-flabel locali 187 94 211 128 0 FreeSans 320 0 0 0 Y
+flabel locali 211 94 245 128 0 FreeSans 320 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1152 888

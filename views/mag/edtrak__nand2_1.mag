@@ -39,13 +39,13 @@ rect 362 48 425 57
 rect 31 831 94 841
 rect 31 797 43 831
 rect 77 797 94 831
-rect 31 757 94 797
-rect 31 723 43 757
-rect 77 723 94 757
-rect 31 683 94 723
-rect 31 649 43 683
-rect 77 649 94 683
-rect 31 571 94 649
+rect 31 720 94 797
+rect 31 686 43 720
+rect 77 686 94 720
+rect 31 646 94 686
+rect 31 612 43 646
+rect 77 612 94 646
+rect 31 571 94 612
 rect 194 794 262 841
 rect 194 760 211 794
 rect 245 760 262 794
@@ -74,8 +74,8 @@ rect 379 131 413 165
 rect 379 57 413 91
 << mvpdiffc >>
 rect 43 797 77 831
-rect 43 723 77 757
-rect 43 649 77 683
+rect 43 686 77 720
+rect 43 612 77 646
 rect 211 760 245 794
 rect 211 686 245 720
 rect 211 612 245 646
@@ -85,19 +85,19 @@ rect 379 649 413 683
 << poly >>
 rect 94 841 194 867
 rect 262 841 362 867
-rect 94 424 194 571
-rect 94 390 115 424
-rect 149 390 194 424
-rect 94 248 194 390
-rect 262 424 362 571
-rect 262 390 307 424
-rect 341 390 362 424
-rect 262 248 362 390
+rect 94 387 194 571
+rect 94 353 115 387
+rect 149 353 194 387
+rect 94 248 194 353
+rect 262 387 362 571
+rect 262 353 283 387
+rect 317 353 362 387
+rect 262 248 362 353
 rect 94 22 194 48
 rect 262 22 362 48
 << polycont >>
-rect 115 390 149 424
-rect 307 390 341 424
+rect 115 353 149 387
+rect 283 353 317 387
 << locali >>
 rect 0 905 480 922
 rect 0 871 31 905
@@ -107,38 +107,38 @@ rect 257 871 319 905
 rect 353 871 415 905
 rect 449 871 480 905
 rect 0 854 480 871
-rect 17 831 126 854
+rect 43 831 77 854
 rect 330 831 462 854
-rect 19 797 43 831
-rect 77 797 101 831
 rect 355 797 379 831
 rect 413 797 437 831
-rect 43 757 77 797
+rect 43 720 77 797
 rect 187 760 211 794
 rect 245 760 269 794
-rect 43 683 77 723
+rect 43 646 77 686
 rect 211 720 245 760
-rect 43 575 77 649
-rect 187 686 211 720
-rect 187 646 245 686
-rect 187 612 211 646
+rect 211 646 245 686
 rect 379 757 413 797
 rect 379 683 413 723
+rect 187 612 211 646
+rect 245 612 269 646
 rect 379 612 413 649
-rect 187 575 245 612
-rect 115 424 149 461
-rect 115 316 149 390
-rect 187 276 221 575
-rect 307 424 341 572
-rect 307 353 341 390
-rect 43 242 221 276
-rect 43 239 77 242
+rect 43 575 77 612
+rect 115 387 149 498
+rect 91 353 115 387
+rect 149 353 173 387
+rect 43 239 77 276
+rect 211 239 245 612
+rect 77 205 245 239
+rect 283 387 317 424
+rect 283 205 317 353
+rect 379 239 413 276
 rect 43 165 77 205
 rect 43 94 77 131
-rect 379 239 413 276
 rect 379 165 413 205
 rect 379 91 413 131
-rect 379 34 413 57
+rect 355 57 379 91
+rect 413 57 437 91
+rect 330 34 462 57
 rect 0 17 480 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -176,9 +176,9 @@ rect 353 -17 415 17
 rect 449 -17 480 17
 rect 0 -48 480 -17
 << labels >>
-flabel locali 115 390 149 424 0 FreeSans 320 0 0 0 A
+flabel locali 115 353 149 387 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 307 390 341 424 0 FreeSans 320 0 0 0 B
+flabel locali 283 353 317 387 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
 flabel metal1 0 -48 480 48 0 FreeSans 320 0 0 0 VGND
 port 3 nsew ground bidirectional

@@ -21,13 +21,13 @@ rect 262 571 362 841
 rect 430 571 530 841
 rect 598 571 698 841
 << mvndiff >>
-rect 31 202 94 248
-rect 31 168 43 202
-rect 77 168 94 202
-rect 31 128 94 168
-rect 31 94 43 128
-rect 77 94 94 128
-rect 31 48 94 94
+rect 31 239 94 248
+rect 31 205 43 239
+rect 77 205 94 239
+rect 31 165 94 205
+rect 31 131 43 165
+rect 77 131 94 165
+rect 31 48 94 131
 rect 194 48 262 248
 rect 362 239 430 248
 rect 362 205 379 239
@@ -51,13 +51,13 @@ rect 698 48 761 131
 rect 31 831 94 841
 rect 31 797 43 831
 rect 77 797 94 831
-rect 31 720 94 797
-rect 31 686 43 720
-rect 77 686 94 720
-rect 31 646 94 686
-rect 31 612 43 646
-rect 77 612 94 646
-rect 31 571 94 612
+rect 31 757 94 797
+rect 31 723 43 757
+rect 77 723 94 757
+rect 31 683 94 723
+rect 31 649 43 683
+rect 77 649 94 683
+rect 31 571 94 649
 rect 194 794 262 841
 rect 194 760 211 794
 rect 245 760 262 794
@@ -71,13 +71,13 @@ rect 194 571 262 612
 rect 362 831 430 841
 rect 362 797 379 831
 rect 413 797 430 831
-rect 362 720 430 797
-rect 362 686 379 720
-rect 413 686 430 720
-rect 362 646 430 686
-rect 362 612 379 646
-rect 413 612 430 646
-rect 362 571 430 612
+rect 362 757 430 797
+rect 362 723 379 757
+rect 413 723 430 757
+rect 362 683 430 723
+rect 362 649 379 683
+rect 413 649 430 683
+rect 362 571 430 649
 rect 530 794 598 841
 rect 530 760 547 794
 rect 581 760 598 794
@@ -99,8 +99,8 @@ rect 698 649 715 683
 rect 749 649 761 683
 rect 698 571 761 649
 << mvndiffc >>
-rect 43 168 77 202
-rect 43 94 77 128
+rect 43 205 77 239
+rect 43 131 77 165
 rect 379 205 413 239
 rect 379 131 413 165
 rect 379 57 413 91
@@ -108,14 +108,14 @@ rect 715 205 749 239
 rect 715 131 749 165
 << mvpdiffc >>
 rect 43 797 77 831
-rect 43 686 77 720
-rect 43 612 77 646
+rect 43 723 77 757
+rect 43 649 77 683
 rect 211 760 245 794
 rect 211 686 245 720
 rect 211 612 245 646
 rect 379 797 413 831
-rect 379 686 413 720
-rect 379 612 413 646
+rect 379 723 413 757
+rect 379 649 413 683
 rect 547 760 581 794
 rect 547 686 581 720
 rect 547 612 581 646
@@ -165,59 +165,57 @@ rect 641 871 703 905
 rect 737 871 799 905
 rect 833 871 864 905
 rect 0 854 864 871
-rect 17 831 126 854
+rect 43 831 77 854
 rect 330 831 462 854
 rect 666 831 798 854
-rect 19 797 43 831
-rect 77 797 101 831
 rect 355 797 379 831
 rect 413 797 437 831
 rect 691 797 715 831
 rect 749 797 773 831
-rect 43 720 77 797
+rect 43 757 77 797
 rect 187 760 211 794
 rect 245 760 269 794
-rect 43 646 77 686
+rect 43 683 77 723
+rect 43 575 77 649
 rect 211 720 245 760
 rect 211 646 245 686
-rect 379 720 413 797
+rect 379 757 413 797
 rect 523 760 547 794
 rect 581 760 605 794
-rect 379 646 413 686
+rect 379 683 413 723
+rect 187 612 211 646
+rect 245 612 269 646
+rect 139 424 173 498
+rect 139 353 173 390
+rect 43 239 77 276
+rect 211 239 245 612
+rect 379 575 413 649
 rect 547 720 581 760
 rect 547 646 581 686
 rect 715 757 749 797
 rect 715 683 749 723
-rect 187 612 211 646
-rect 245 612 269 646
-rect 43 575 77 612
-rect 211 575 269 612
 rect 523 612 547 646
 rect 581 612 605 646
 rect 715 612 749 649
-rect 379 575 413 612
-rect 139 424 173 461
-rect 139 353 173 390
-rect 43 202 77 276
-rect 235 202 269 575
 rect 547 572 581 612
-rect 307 424 341 572
+rect 451 424 485 461
 rect 619 424 653 461
+rect 283 390 307 424
 rect 341 390 451 424
 rect 485 390 509 424
-rect 307 353 341 390
-rect 619 353 653 390
-rect 19 168 43 202
-rect 77 168 269 202
+rect 77 205 245 239
+rect 43 202 245 205
 rect 379 239 413 276
-rect 739 239 773 538
-rect 691 205 715 239
-rect 749 205 773 239
-rect 43 128 77 168
+rect 451 242 485 390
+rect 619 353 653 390
+rect 739 276 773 538
+rect 43 168 221 202
+rect 43 165 77 168
+rect 43 94 77 131
 rect 379 165 413 205
-rect 19 94 43 128
-rect 77 94 101 128
 rect 379 91 413 131
+rect 715 239 773 276
+rect 749 205 773 239
 rect 715 165 749 205
 rect 715 94 749 131
 rect 355 57 379 91
@@ -301,7 +299,7 @@ rect 737 -17 799 17
 rect 833 -17 864 17
 rect 0 -48 864 -17
 << labels >>
-flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 A
+flabel locali 139 464 173 498 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel locali 307 390 341 424 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
@@ -313,7 +311,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 0 840 864 936 0 FreeSans 320 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel locali 19 94 53 128 0 FreeSans 320 0 0 0 Y
+flabel locali 43 94 77 128 0 FreeSans 320 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 864 888

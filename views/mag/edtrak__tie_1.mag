@@ -40,22 +40,26 @@ rect 43 797 77 831
 rect 211 760 245 794
 << poly >>
 rect 94 841 194 867
-rect 94 683 194 741
-rect 94 649 139 683
-rect 173 649 194 683
-rect 94 535 194 649
+rect 94 646 194 741
+rect 94 612 139 646
+rect 173 612 194 646
+rect 94 535 194 612
 rect 94 501 115 535
 rect 149 501 194 535
 rect 94 491 194 501
 rect 94 387 194 397
 rect 94 353 139 387
 rect 173 353 194 387
-rect 94 148 194 353
+rect 94 276 194 353
+rect 94 242 139 276
+rect 173 242 194 276
+rect 94 148 194 242
 rect 94 22 194 48
 << polycont >>
-rect 139 649 173 683
+rect 139 612 173 646
 rect 115 501 149 535
 rect 139 353 173 387
+rect 139 242 173 276
 << locali >>
 rect 0 905 288 922
 rect 0 871 31 905
@@ -64,18 +68,19 @@ rect 161 871 223 905
 rect 257 871 288 905
 rect 0 854 288 871
 rect 43 831 77 854
-rect 43 723 77 797
+rect 43 760 77 797
 rect 187 760 211 794
 rect 245 760 269 794
 rect 211 723 269 760
-rect 139 683 173 720
-rect 139 572 173 649
-rect 115 535 173 572
+rect 115 612 139 646
+rect 173 612 197 646
+rect 139 538 173 612
+rect 105 535 173 538
 rect 91 501 115 535
 rect 149 501 173 535
-rect 91 498 149 501
+rect 91 498 125 501
 rect 235 498 269 723
-rect 67 464 149 498
+rect 67 464 125 498
 rect 211 464 269 498
 rect 67 461 101 464
 rect 211 461 245 464
@@ -87,13 +92,12 @@ rect 19 390 77 424
 rect 139 390 221 424
 rect 19 165 53 390
 rect 139 387 197 390
-rect 115 353 139 387
 rect 173 353 197 387
-rect 139 205 173 353
+rect 139 276 173 353
+rect 139 205 173 242
 rect 19 128 77 165
 rect 19 94 43 128
 rect 77 94 101 128
-rect 211 91 245 128
 rect 187 57 211 91
 rect 245 57 269 91
 rect 162 34 271 57
@@ -124,7 +128,7 @@ rect 161 -17 223 17
 rect 257 -17 288 17
 rect 0 -48 288 -17
 << labels >>
-flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 HI
+flabel locali 139 242 173 276 0 FreeSans 320 0 0 0 HI
 port 1 nsew signal output
 flabel locali 115 501 149 535 0 FreeSans 320 0 0 0 LO
 port 2 nsew signal output

@@ -12,6 +12,6 @@ module edtrak__buf_2 (A, VGND, VNB, VPB, VPWR, X);
   assign X = A;
 
   specify
-    (A => X) = (0.2859, 0.3424);
+    (A => X) = (0.2861, 0.3427);
   endspecify
 endmodule

@@ -12,6 +12,6 @@ module edtrak__inv_2 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.2080, 0.1387);
+    (A => Y) = (0.2077, 0.1387);
   endspecify
 endmodule

@@ -12,6 +12,6 @@ module edtrak__inv_8 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.2148, 0.1407);
+    (A => Y) = (0.2144, 0.1407);
   endspecify
 endmodule

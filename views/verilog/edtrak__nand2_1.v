@@ -13,7 +13,7 @@ module edtrak__nand2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A&B);
 
   specify
-    (A => Y) = (0.2266, 0.1635);
-    (B => Y) = (0.2495, 0.1451);
+    (A => Y) = (0.2274, 0.1635);
+    (B => Y) = (0.2504, 0.1454);
   endspecify
 endmodule

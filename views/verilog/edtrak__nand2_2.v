@@ -13,7 +13,7 @@ module edtrak__nand2_2 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A&B);
 
   specify
-    (A => Y) = (0.2308, 0.1685);
-    (B => Y) = (0.2584, 0.1507);
+    (A => Y) = (0.2306, 0.1684);
+    (B => Y) = (0.2574, 0.1503);
   endspecify
 endmodule

@@ -12,30 +12,30 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to X | 391.6 | 433.8 | 171.5 | 147.5 |
-| ss_125C_4v50 | A to X | 282.7 | 322.7 | 127.3 | 117.0 |
-| tt_025C_3v30 | A to X | 285.9 | 342.4 | 125.5 | 106.0 |
-| tt_025C_5v00 | A to X | 214.3 | 265.3 | 95.9 | 87.9 |
+| ss_125C_3v00 | A to X | 391.8 | 434.2 | 171.4 | 148.0 |
+| ss_125C_4v50 | A to X | 282.9 | 323.0 | 127.3 | 117.4 |
+| tt_025C_3v30 | A to X | 286.1 | 342.7 | 125.5 | 106.5 |
+| tt_025C_5v00 | A to X | 214.5 | 265.7 | 95.9 | 88.2 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 4.55 |
-| ss_125C_4v50 | A | 4.69 |
-| tt_025C_3v30 | A | 4.62 |
-| tt_025C_5v00 | A | 4.77 |
+| ss_125C_3v00 | A | 4.57 |
+| ss_125C_4v50 | A | 4.71 |
+| tt_025C_3v30 | A | 4.64 |
+| tt_025C_5v00 | A | 4.78 |
 
 ## Leakage
 
 Average over the input states.
 
-| corner | leakage (nW) |
+| corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 0.6786 |
-| ss_125C_4v50 | 1.541 |
-| tt_025C_3v30 | 0.05046 |
-| tt_025C_5v00 | 0.1229 |
+| ss_125C_3v00 | 651.6 |
+| ss_125C_4v50 | 1480 |
+| tt_025C_3v30 | 17.8 |
+| tt_025C_5v00 | 47.81 |
 
 ## Layout
 

@@ -12,30 +12,30 @@ Delays and transitions at 0.4 ns input slew and 28 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to X | 436.6 | 484.7 | 184.6 | 159.4 |
-| ss_125C_4v50 | A to X | 320.1 | 360.3 | 138.2 | 125.7 |
-| tt_025C_3v30 | A to X | 326.4 | 385.1 | 136.3 | 114.0 |
-| tt_025C_5v00 | A to X | 246.7 | 294.0 | 106.0 | 96.4 |
+| ss_125C_3v00 | A to X | 439.3 | 487.2 | 185.6 | 160.5 |
+| ss_125C_4v50 | A to X | 322.3 | 362.1 | 138.9 | 126.3 |
+| tt_025C_3v30 | A to X | 328.7 | 386.9 | 137.1 | 114.7 |
+| tt_025C_5v00 | A to X | 248.7 | 295.3 | 106.7 | 97.0 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 5.63 |
-| ss_125C_4v50 | A | 5.82 |
-| tt_025C_3v30 | A | 5.72 |
-| tt_025C_5v00 | A | 5.91 |
+| ss_125C_3v00 | A | 5.56 |
+| ss_125C_4v50 | A | 5.74 |
+| tt_025C_3v30 | A | 5.65 |
+| tt_025C_5v00 | A | 5.84 |
 
 ## Leakage
 
 Average over the input states.
 
-| corner | leakage (nW) |
+| corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 1.087 |
-| ss_125C_4v50 | 2.477 |
-| tt_025C_3v30 | 0.06937 |
-| tt_025C_5v00 | 0.1696 |
+| ss_125C_3v00 | 1051 |
+| ss_125C_4v50 | 2396 |
+| tt_025C_3v30 | 25.84 |
+| tt_025C_5v00 | 69.68 |
 
 ## Layout
 

@@ -12,30 +12,30 @@ Delays and transitions at 0.4 ns input slew and 7 fF load, from the Liberty tabl
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 258.0 | 206.0 | 213.3 | 183.7 |
-| ss_125C_4v50 | A to Y | 192.9 | 151.0 | 179.5 | 167.8 |
-| tt_025C_3v30 | A to Y | 216.2 | 146.4 | 174.0 | 150.7 |
-| tt_025C_5v00 | A to Y | 168.9 | 110.8 | 150.9 | 147.9 |
+| ss_125C_3v00 | A to Y | 259.6 | 206.6 | 214.2 | 183.9 |
+| ss_125C_4v50 | A to Y | 194.5 | 151.3 | 180.3 | 167.8 |
+| tt_025C_3v30 | A to Y | 217.8 | 146.8 | 174.9 | 150.9 |
+| tt_025C_5v00 | A to Y | 170.6 | 110.9 | 151.6 | 147.6 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 4.42 |
-| ss_125C_4v50 | A | 4.56 |
-| tt_025C_3v30 | A | 4.48 |
-| tt_025C_5v00 | A | 4.63 |
+| ss_125C_3v00 | A | 4.44 |
+| ss_125C_4v50 | A | 4.58 |
+| tt_025C_3v30 | A | 4.50 |
+| tt_025C_5v00 | A | 4.65 |
 
 ## Leakage
 
 Average over the input states.
 
-| corner | leakage (nW) |
+| corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 0.2298 |
-| ss_125C_4v50 | 0.5191 |
-| tt_025C_3v30 | 0.01681 |
-| tt_025C_5v00 | 0.04091 |
+| ss_125C_3v00 | 220.8 |
+| ss_125C_4v50 | 498.9 |
+| tt_025C_3v30 | 5.935 |
+| tt_025C_5v00 | 15.94 |
 
 ## Layout
 

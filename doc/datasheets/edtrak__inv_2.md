@@ -12,30 +12,30 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 247.1 | 195.8 | 205.2 | 177.8 |
-| ss_125C_4v50 | A to Y | 185.0 | 143.0 | 173.9 | 163.9 |
-| tt_025C_3v30 | A to Y | 208.0 | 138.7 | 167.5 | 146.5 |
-| tt_025C_5v00 | A to Y | 162.6 | 104.6 | 147.9 | 145.3 |
+| ss_125C_3v00 | A to Y | 246.9 | 195.7 | 205.2 | 178.1 |
+| ss_125C_4v50 | A to Y | 184.8 | 143.0 | 173.8 | 164.1 |
+| tt_025C_3v30 | A to Y | 207.7 | 138.7 | 167.4 | 146.7 |
+| tt_025C_5v00 | A to Y | 162.3 | 104.7 | 148.0 | 145.3 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 8.55 |
-| ss_125C_4v50 | A | 8.83 |
-| tt_025C_3v30 | A | 8.68 |
-| tt_025C_5v00 | A | 8.98 |
+| ss_125C_3v00 | A | 8.61 |
+| ss_125C_4v50 | A | 8.89 |
+| tt_025C_3v30 | A | 8.74 |
+| tt_025C_5v00 | A | 9.03 |
 
 ## Leakage
 
 Average over the input states.
 
-| corner | leakage (nW) |
+| corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 0.4489 |
-| ss_125C_4v50 | 1.022 |
-| tt_025C_3v30 | 0.03365 |
-| tt_025C_5v00 | 0.08189 |
+| ss_125C_3v00 | 430.8 |
+| ss_125C_4v50 | 981.6 |
+| tt_025C_3v30 | 11.87 |
+| tt_025C_5v00 | 31.87 |
 
 ## Layout
 

@@ -12,30 +12,30 @@ Delays and transitions at 0.4 ns input slew and 28 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 254.0 | 196.9 | 209.3 | 178.6 |
-| ss_125C_4v50 | A to Y | 190.2 | 143.9 | 178.4 | 165.1 |
-| tt_025C_3v30 | A to Y | 214.9 | 141.6 | 172.5 | 147.9 |
-| tt_025C_5v00 | A to Y | 165.8 | 106.4 | 155.2 | 147.3 |
+| ss_125C_3v00 | A to Y | 253.9 | 198.4 | 207.7 | 180.2 |
+| ss_125C_4v50 | A to Y | 189.4 | 145.8 | 177.6 | 165.4 |
+| tt_025C_3v30 | A to Y | 214.5 | 143.0 | 171.3 | 148.7 |
+| tt_025C_5v00 | A to Y | 164.3 | 108.9 | 155.7 | 146.3 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 16.06 |
-| ss_125C_4v50 | A | 16.62 |
-| tt_025C_3v30 | A | 16.32 |
-| tt_025C_5v00 | A | 16.91 |
+| ss_125C_3v00 | A | 16.41 |
+| ss_125C_4v50 | A | 16.96 |
+| tt_025C_3v30 | A | 16.67 |
+| tt_025C_5v00 | A | 17.26 |
 
 ## Leakage
 
 Average over the input states.
 
-| corner | leakage (nW) |
+| corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 0.8115 |
-| ss_125C_4v50 | 1.852 |
-| tt_025C_3v30 | 0.05201 |
-| tt_025C_5v00 | 0.1272 |
+| ss_125C_3v00 | 784.5 |
+| ss_125C_4v50 | 1792 |
+| tt_025C_3v30 | 19.38 |
+| tt_025C_5v00 | 52.26 |
 
 ## Layout
 

@@ -12,30 +12,30 @@ Delays and transitions at 0.4 ns input slew and 56 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 253.1 | 195.3 | 208.2 | 177.4 |
-| ss_125C_4v50 | A to Y | 190.3 | 142.8 | 178.1 | 164.6 |
-| tt_025C_3v30 | A to Y | 214.8 | 140.7 | 171.8 | 147.1 |
-| tt_025C_5v00 | A to Y | 166.2 | 105.6 | 155.7 | 147.9 |
+| ss_125C_3v00 | A to Y | 253.0 | 195.3 | 207.9 | 177.7 |
+| ss_125C_4v50 | A to Y | 190.0 | 143.0 | 177.6 | 164.6 |
+| tt_025C_3v30 | A to Y | 214.4 | 140.7 | 171.5 | 147.2 |
+| tt_025C_5v00 | A to Y | 165.7 | 105.7 | 155.4 | 147.5 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 32.27 |
-| ss_125C_4v50 | A | 33.39 |
-| tt_025C_3v30 | A | 32.80 |
-| tt_025C_5v00 | A | 33.97 |
+| ss_125C_3v00 | A | 32.76 |
+| ss_125C_4v50 | A | 33.88 |
+| tt_025C_3v30 | A | 33.29 |
+| tt_025C_5v00 | A | 34.46 |
 
 ## Leakage
 
 Average over the input states.
 
-| corner | leakage (nW) |
+| corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 1.609 |
-| ss_125C_4v50 | 3.684 |
-| tt_025C_3v30 | 0.104 |
-| tt_025C_5v00 | 0.2544 |
+| ss_125C_3v00 | 1555 |
+| ss_125C_4v50 | 3563 |
+| tt_025C_3v30 | 38.76 |
+| tt_025C_5v00 | 104.5 |
 
 ## Layout
 
