@@ -27,7 +27,7 @@ The arithmetic unit (`blocks/alu4`) is the `[routed]` design of `signoff/edtrak.
 | edtrak__nand2_2 | 1 | wrapper |
 | edtrak__tie_1 | 2 | synthesis (one for HI, one for LO) |
 | edtrak__tap_1 | 28 | `tapcell.tcl` |
-| edtrak__fill_1, _2, _4, _8 | 41, 31, 34, 39 | fill |
+| edtrak__fill_1, _2, _4, _8 | 41, 35, 28, 41 | fill |
 | all | 275 | |
 
 | figure | value |
@@ -36,9 +36,9 @@ The arithmetic unit (`blocks/alu4`) is the `[routed]` design of `signoff/edtrak.
 | core | 50.40 um x 48.84 um, 11 rows, 2461.5 um2 |
 | cell area (logic, tie and tap cells) | 1287 um2 |
 | utilisation | 52% |
-| wirelength | 1092 um (met1 580 um, met2 500 um, met3 11 um) |
+| wirelength | 1059 um (met1 546 um, met2 502 um, met3 10 um) |
 | detailed route violations | 0 |
-| worst setup slack | 12.74 ns against a 20 ns virtual clock (flow report, not signed off) |
+| worst setup slack | 12.70 ns against a 20 ns virtual clock (flow report, not signed off) |
 
 ![Arithmetic unit](block_alu4.png)
 
@@ -53,8 +53,8 @@ The comparator (`blocks/cmp3`) is the `[routed]` design of `signoff/central.toml
 | edtrak__inv_4 | 1 |
 | edtrak__tie_1 | 2 |
 | edtrak__tap_1 | 9 |
-| fill cells | 37 |
-| all | 72 |
+| fill cells | 42 |
+| all | 77 |
 
 | figure | value |
 |---|---|
@@ -62,7 +62,9 @@ The comparator (`blocks/cmp3`) is the `[routed]` design of `signoff/central.toml
 | core | 26.88 um x 26.64 um, 6 rows, 716.1 um2 |
 | cell area (logic, tie and tap cells) | 352 um2 |
 | utilisation | 49% |
-| wirelength | 276 um (met1 122 um, met2 121 um, met3 32 um) |
+| wirelength | 269 um (met1 122 um, met2 117 um, met3 28 um) |
+| detailed route violations | 0 |
+| worst setup slack | 13.66 ns against a 20 ns virtual clock (flow report, not signed off) |
 
 ![Comparator](block.png)
 
@@ -83,8 +85,8 @@ The arbiter (`blocks/arb2`) grants one of two requests, each gated by its enable
 | edtrak__nand2_1 | 2 | synthesis |
 | edtrak__buf_2 | 6 | port buffering |
 | edtrak__tap_1 | 9 | `tapcell.tcl` |
-| edtrak__fill_1, _2, _4, _8 | 6, 2, 8, 26 | fill |
-| all | 60 | |
+| edtrak__fill_1, _2, _4, _8 | 6, 6, 6, 26 | fill |
+| all | 62 | |
 
 | figure | value |
 |---|---|
@@ -92,11 +94,11 @@ The arbiter (`blocks/arb2`) grants one of two requests, each gated by its enable
 | core | 26.88 um x 26.64 um, 6 rows, 716.1 um2 |
 | cell area (logic, tie and tap cells) | 183 um2 |
 | utilisation | 26% |
-| wirelength | 117 um (met1 38 um, met2 72 um, met3 7 um) |
+| wirelength | 99 um (met1 45 um, met2 46 um, met3 7 um) |
 | detailed route violations | 0 |
-| worst setup slack | 15.08 ns against a 20 ns virtual clock (flow report, not signed off) |
+| worst setup slack | 15.13 ns against a 20 ns virtual clock (flow report, not signed off) |
 
-The worst path runs from req[1] through its input buffer, the nand2_1 of request 1, the a21oi_1 and the output buffer of grant1, with 0.916 ns of cell delay between the 2 ns budgets at each end. The four arcs, interpolated by hand in the tt_025C_3v30 tables at the slews and loads of the path, give the timer's delays within 0.5 ps each. The a21oi_1 arc is B1 rising to Y at its slowest side state (A1 high, A2 low), which is what the timer takes for a max path. `tests/test_block.py` repeats that comparison on the committed Liberty file, with the slews, loads and delays of this run.
+The worst path runs from req[1] through its input buffer, the nand2_1 of request 1, the a21oi_1 and the output buffer of grant1. In the run of commit 85fae71, whose Liberty files were taken at the default gmin and whose cells were routed by the arithmetic router, its four arcs had 0.916 ns of cell delay, and the tt_025C_3v30 tables interpolated by hand at the slews and loads of that path gave the timer's delays within 0.5 ps each. The a21oi_1 arc is B1 rising to Y at its slowest side state (A1 high, A2 low), which is what the timer takes for a max path. `tests/test_block.py` repeats that comparison on the committed Liberty file with the slews, loads and delays of that run, within 2%, and it passes on the rebuilt Liberty files (0.9173 ns by the tables against 0.9159 ns). The timer was not run again on the path of the run below.
 
 ![Arbiter](block_arb2.png)
 
@@ -104,8 +106,6 @@ The platform README's own way gave the same cells and figures: the flow's own sy
 
 ## Runs
 
-The figures of the arithmetic unit and the comparator are from `make block-central` and `make block` on an eight-core machine with `NUM_CORES=8`, with other jobs running. The comparator took 168 s and the arithmetic unit 225 s. The arbiter's figures are from `taskset -c 6,7 env NUM_CORES=2 tools/block arb2` at commit 85fae71, on two cores of an eight-core machine of the project's kind. `python3 tools/block_figures.py NAME` prints the cells, core, area, utilisation, wirelength, detailed route violations and worst setup slack from the flow's DEF, logs and final report, and `python3 tools/block_picture.py build/block/edtrak_NAME.gds --out PNG` drew the pictures in KLayout in batch, with the kit's layer colours and without the implants. The sign-off verdicts of the two sign-off blocks are in `reports/ci_times.md`, with the stage times of all three.
+Every figure above is from `taskset -c C,C env NUM_CORES=2 bash tools/block NAME` for cmp3, alu4 and arb2, run side by side on two cores each of an eight-core machine of the project's kind, on the views of commit 4e07724, whose cells were routed by the router on z3's SAT core and whose Liberty files take leakage at gmin 1e-15. The comparator took 63 s, the arithmetic unit 78 s and the arbiter 52 s, and each step of the flow ran once. `python3 tools/block_figures.py NAME` prints the cells, core, area, utilisation, wirelength, detailed route violations and worst setup slack from the flow's DEF, logs and final report, and `python3 tools/block_picture.py build/block/edtrak_NAME.gds --out PNG` drew the pictures in KLayout in batch, with the kit's layer colours and without the implants. The pictures are of earlier runs and were not drawn again. The sign-off verdicts of the two sign-off blocks are in `reports/ci_times.md`, with the stage times.
 
-The two-core CI run of commit cb6a67f (`NUM_CORES=2`, Liberty files rebuilt with the characteriser's in-place `alter`) gave the comparator the same cells, utilisation and wirelength as above, with a worst setup slack of 13.66 ns. It gave the arithmetic unit the same logic, tie and tap cells, but 139 fill cells (37, 29, 32 and 41), 269 instances in all, 1118 um of wire (met1 592 um, met2 493 um, met3 32 um) and a worst setup slack of 12.70 ns. The cause of the difference was not traced. The core count and the rebuilt Liberty files are the two inputs that changed.
-
-The runs of `tools/block cmp3` and `tools/block alu4` at commit 85fae71, with `NUM_CORES=2` on the same two cores, gave both blocks the cells, utilisation, wirelength and worst setup slack of that two-core CI run.
+The arithmetic unit's figures depend on the number of cores. An eight-core run of the first release's views gave it 275 instances with 145 fill cells (41, 31, 34 and 39) and 1092 um of wire, and two-core runs of the same views gave 269 instances and 1118 um. The cause was not traced.
