@@ -2,7 +2,6 @@
 
 import bisect
 import os
-import re
 import shutil
 import subprocess
 import tomllib
@@ -11,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from edtrak import block, crosscheck, platform
+from test_platform import make_variables
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEWS = ROOT / "views"
@@ -121,18 +121,10 @@ def test_small_block_requires_nothing():
 
 
 # Synthesis settings of the platform
-def exported(path):
-    """The exported variables of a flow makefile, as written."""
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"^export\s+(\w+)\s*\??=\s*(.*?)\s*$", line)
-        if match:
-            values[match.group(1)] = match.group(2)
-    return values
 
 
 def test_platform_buffer_and_driver_are_a_buffer_of_the_library():
-    config = exported(ROOT / "platform" / "edtrak" / "config.mk")
+    config = make_variables(ROOT / "platform" / "edtrak" / "config.mk")
     cell, source, sink = config["MIN_BUF_CELL_AND_PORTS"].split()
     print(config["MIN_BUF_CELL_AND_PORTS"], config["ABC_DRIVER_CELL"], config["ABC_LOAD_IN_FF"])
     library = crosscheck.parse_liberty(LIB.read_text())
@@ -143,7 +135,7 @@ def test_platform_buffer_and_driver_are_a_buffer_of_the_library():
 
 
 def test_central_block_names_no_missing_driver():
-    config = exported(ROOT / "blocks" / "cmp3" / "config.mk")
+    config = make_variables(ROOT / "blocks" / "cmp3" / "config.mk")
     assert config["SYNTH_INSBUF"] == "0"
     assert config["ABC_DRIVER_CELL"] in signoff_cells("central")
 
