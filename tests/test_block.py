@@ -121,8 +121,6 @@ def test_small_block_requires_nothing():
 
 
 # Synthesis settings of the platform
-
-
 def test_platform_buffer_and_driver_are_a_buffer_of_the_library():
     config = make_variables(ROOT / "platform" / "edtrak" / "config.mk")
     cell, source, sink = config["MIN_BUF_CELL_AND_PORTS"].split()
