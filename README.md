@@ -93,7 +93,7 @@ Each arc has 7 by 7 tables of delay, transition and internal energy against inpu
 
 Leakage is given in every input state, as the supply current of a DC operating point times VDD. These operating points run at a gmin of 1e-15, because ngspice's default of 1e-12 across every junction would add 3.3 pW at 3.3 V to each off device, where the models give inv_1 with A high 0.03 pW. They run in a deck of their own, with VPWR at 0 V and VGND at -VDD. The extracted rails hold resistors of a few milliohms (3.1 milliohms in a21oi_2), and at VDD the current through such a resistor is rounded to its conductance times the spacing of doubles near VDD, about 0.14 pA, which is ten times the off current of a device. With the rails near 0 V the rounding is gone, and a21oi_2, two copies of a21oi_1's stack, gives twice a21oi_1's leakage in each state with B1 high.
 
-The transients keep ngspice's default gmin. `python3 -m edtrak.gmin CELL ... --report reports/gmin.md` characterises the cells twice, with the transients at the default gmin and at 1e-15, and gives the greatest change of each kind of figure at each corner and for each cell. In its run on the ten logic cells at commit 2865591, the delays and transitions of the inverters and buffers moved by at most 0.01 ps, but those of the cells with a series stack moved by up to 0.8 ps (nand2) and 3.2 ps (a21oi, 2% of a21oi_2's delay at tt_025C_3v30), far beyond that. The inner node of an off stack is held only by leakage and gmin, so a transient starts from another state. Only the leakage points therefore run at 1e-15. No run at either gmin printed a convergence message at any of the four corners.
+The transients keep ngspice's default gmin. `python3 -m edtrak.gmin CELL ... --report reports/gmin.md` characterises the cells twice, with the transients at the default gmin and at 1e-15, and gives the greatest change of each kind of figure at each corner and for each cell. In its run on the ten logic cells at commit 2865591, the delays and transitions of the inverters and buffers moved by at most 0.01 ps, but those of the cells with a series stack moved by up to 0.8 ps (nand2) and 3.2 ps (a21oi, 2% of a21oi_2's delay at tt_025C_3v30). The inner node of an off stack is held only by leakage and gmin, so at 1e-15 a transient starts from another state. Only the leakage points run at 1e-15, so the delay and transition tables keep the figures of the default gmin. No run at either gmin printed a convergence message at any of the four corners.
 
 signoff simulates at the same gmin, because `signoff/central.toml`, `signoff/edtrak.toml` and `signoff/edtrak-matrix.toml` set `[spice] options = "gmin=1e-15"`, so that the leakage of its `arcs` items is the devices' own. The setting applies to every simulation of signoff, its transients included, and the delays of the stacked cells then differ from the Liberty tables by the changes above, which are well inside the 5% of the `arcs` check. At commit 6c746db, with the Liberty files built there, `signoff run signoff/central.toml --only arcs,logic` and `--only spec` passed every item, and so did `signoff run signoff/edtrak.toml --only arcs,logic -D libs=build/lib/whole`. The same configuration with `--only arcs` on the Liberty files of commit c283b7b, whose leakage was taken at the default gmin, failed 61 leakage items.
 
