@@ -639,7 +639,9 @@ marked pending stands as a row on the pending list until it is built.
        (``reports/crosscheck.md``). ``tests/test_crosscheck.py`` (a doctored
        Liberty value off by a factor of 2 and of 1000, 9.9% and 10.1%, a
        missing netlist or state); signoff ``arcs`` leakage items.
-     - Fixed
+     - Fixed at the four CI corners. Open at one item of the corner
+       matrix, nand2_2 with A and B high at ss_n40C_4v50 (0.4582 pW
+       against signoff's 0.3094 pW), a pending row
    * - Q2
      - The tap policy measured reach to the tap cell's outline. A row end
        14.88 um (31 sites) past a tap outline passed the 15.0 um check and
@@ -737,7 +739,9 @@ marked pending stands as a row on the pending list until it is built.
        of 3 by 3 with brackets from the neighbouring point, and transients
        that stop once the output settles, come with the flip-flops.
      - ``reports/ci_times.md`` after each change.
-     - BUDGETSTATUS
+     - Fixed for the first release's stages: three two-core CI runs took
+       29 to 30 minutes. Open for the flip-flops, whose corner time is
+       measured before they land.
    * - N2
      - The clocked block of the sequential stage has no buffer for clock-tree
        synthesis, because buffers are built after the sequential cells, and

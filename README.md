@@ -127,7 +127,7 @@ The central set has no buffer, so the comparator runs with the workarounds that 
 
 ## Corner matrix
 
-`make matrix` characterises every cell at the four further corners of `signoff/edtrak-matrix.limits.toml` (ff_n40C_3v60, ss_n40C_3v00, ff_n40C_5v50, ss_n40C_4v50) and runs `signoff run signoff/edtrak-matrix.toml` at all eight corners, whose `logic` check drives every input vector through each extracted cell. The tie cell's power-up bench runs at every corner too. It writes the verdict, the date and the figures to `reports/matrix.md`, where the run of this release ended in `SIGNOFF PASS edtrak-matrix` with every cell, the arithmetic unit and a least NML of 0.252 of VDD over the eight corners. It is not part of CI.
+`make matrix` characterises every cell at the four further corners of `signoff/edtrak-matrix.limits.toml` (ff_n40C_3v60, ss_n40C_3v00, ff_n40C_5v50, ss_n40C_4v50) and runs `signoff run signoff/edtrak-matrix.toml` at all eight corners, whose `logic` check drives every input vector through each extracted cell. The tie cell's power-up bench runs at every corner too. It writes the verdict, the date and the figures to `reports/matrix.md`. Its run on the views of commit 4e07724, with leakage taken at gmin 1e-15 and signoff simulating at the same gmin, passed every check but one item of `arcs` and ended in `SIGNOFF FAIL edtrak-matrix`. Every cell worked at every corner, and the least NML over the eight corners was 0.253 of VDD. The item is the leakage of nand2_2 with A and B high at ss_n40C_4v50, where the Liberty file gives 0.4582 pW and signoff 0.3094 pW, which is past the check's factor of 1.35. It stands as a row of `signoff/pending`. The matrix is not part of CI.
 
 ## Checking
 

@@ -1,5 +1,39 @@
 # CI stage times
 
+These are the stage times of `.ci/run` on clean clones of the review repairs of the first release, commit 8d10d73 (run 3) and commit 0861039 (runs 1 and 2), which differs from it only in `tests/test_block.py`. Each run had an empty HOME and was limited to two cores with `taskset` (runs 1, 2 and 3 on cores 0 and 1, 2 and 3, and 4 and 5) of an eight-core machine of the project's kind. The three ran side by side, run 3 started 11 minutes before the other two, and cores 6 and 7 held a context study, the noise margin reports and the corner matrix during most of them, so memory and caches were shared. All three ended with exit 0, 598 passed tests, `SIGNOFF PASS central` (its four planted faults caught) and `SIGNOFF PASS edtrak`.
+
+| stage | run 1 | run 2 | run 3 |
+|---|---|---|---|
+| install (pip, the package and its test extras) | 12 s | 11 s | 12 s |
+| pytest (two workers, 598 tests) | 215 s | 220 s | 177 s |
+| library-central (9 cells from source, with LEF, GDS and the hit-point recount) | 19 s | 20 s | 12 s |
+| characterise-central (4 cells at 4 corners, two workers) | 173 s | 161 s | 169 s |
+| periphery-central | 30 s | 41 s | 44 s |
+| block-central (comparator) | 70 s | 72 s | 74 s |
+| signoff on `signoff/central.toml`, with its 4 planted faults | 143 s (faults 40 s) | 139 s (faults 39 s) | 150 s (faults 44 s) |
+| library (the 7 new cells routed, the central cells kept from the central build) | 42 s | 46 s | 41 s |
+| characterise (the 7 new cells at 4 corners, the central cells kept) | 583 s | 576 s | 542 s |
+| periphery (every cell) | 73 s | 71 s | 70 s |
+| crosscheck | 4 s | 4 s | 5 s |
+| block (arithmetic unit) | 82 s | 90 s | 87 s |
+| signoff on `signoff/edtrak.toml` | 361 s | 341 s | 354 s |
+| whole run | 30 min 6 s (1806 s) | 29 min 52 s (1792 s) | 28 min 57 s (1737 s) |
+
+The whole run is the wall time from the start of `.ci/run` to its exit. The lock check passed in each, because the clones had `../shared` beside them.
+
+## Budget
+
+The budget is 60 minutes on two cores, and these runs took 29 to 30 minutes, against 40 to 52 minutes for the whole first release below. Four changes made the difference, each measured by the stage that it touches:
+
+- **Router.** The router counts its levels as pseudo-Boolean constraints on z3's finite-domain solver and lowers each by bisection, and every route of a cell spends from one count. inv_4 now closes in one route where it took three, so library-central fell from 201 to 277 s to 12 to 20 s and library from 263 to 431 s to 41 to 46 s. `reports/router_benchmark.md` gives the count and time of every cell from inv_1 to inv_16.
+- **Planted faults.** Each fault rebuilds only the cell that it damages (`python3 -m edtrak build CELL`) instead of every central cell, and with the faster router the four faults took 39 to 44 s of signoff-central, against 231 s in the first run of the first release.
+- **Block.** `tools/block` runs the flow in one make call, so every step runs once. block-central fell from 157 to 181 s to 70 to 74 s and block from 185 to 203 s to 82 to 90 s.
+- **Leakage.** Each cell and corner now runs a second, short ngspice process for its leakage points at gmin 1e-15, which the characterise stages hold. They did not grow measurably.
+
+characterise is now the largest stage, at 542 to 583 s for seven cells, with a21oi_2 the costliest as before. The second release's flip-flops add to this stage, and the time of one flip-flop's corner is to be measured before they land.
+
+## First release
+
 These are the stage times of `.ci/run` on clean clones of three commits of the whole first release, 4959c7b, cb6a67f and 6341515. Each run had an empty HOME and was limited to two cores with `taskset -c 0,1` on an eight-core machine of the project's kind. taskset limits the processors only, so memory and caches were those of the larger machine. The other six cores were idle during all three runs, and all three ended with exit 0. cb6a67f differs from 4959c7b in its tests, which route and netlist into their own folders. 6341515 differs from cb6a67f in two continuation lines of the router, a comment and a redundant guard of the characteriser, and this report. In the run of 4959c7b, pytest wrote the routes of inv_1 and tie_1 into the project's route folder, so library-central kept them.
 
 | stage | 4959c7b | cb6a67f | 6341515 |
@@ -21,7 +55,7 @@ These are the stage times of `.ci/run` on clean clones of three commits of the w
 
 All three runs ended in `SIGNOFF PASS central` and `SIGNOFF PASS edtrak`. The lock check was N/A, because a clone has no `../shared` beside it. The machine is a virtual one (top reports steal time). The same jobs ran at different speeds in the three runs, with the same code and the same idle cores. a21oi_2 took 104 to 123 s a corner to characterise in the first run, 125 to 157 s in the second and 161 to 165 s in the third. inv_8 took 218 s to route in the first run and 313 s in the third. The differences between the runs are of that kind.
 
-## Budget
+### Budget of the first release
 
 The budget is 60 minutes on two cores. The runs took 39 min 46 s, 41 min 32 s and 51 min 38 s, so the slowest left 8 minutes. The plan revisits the budget before more cells are added once a measured total passes 50 minutes, and the third run did. The largest items that are left are the routes of inv_4 and inv_8, at 190 to 310 s each. inv_4 is routed three times to clear a notch, and so are the two planted faults that rebuild the central cells. Design review W8 would shorten those routes. The first release's run of commit 4f6d1f1 took 65 min 50 s on the same two cores, but that run shared the machine with three other jobs. Four changes made up the difference, and none of them changes a transient, a route or a figure beyond the simulator's tolerance:
 
@@ -67,7 +101,7 @@ The stage times below are, before, the times that the old script printed, which 
 | finish | 121 s, 87 s | 7.9 s, 8.6 s | 15.8 s, 17.0 s |
 | whole run | 391 s, 268 s | | 91 s, 86 s |
 
-Both blocks came out of every run with the same cells, utilisation, wirelength and worst setup slack. The arbiter of `blocks/arb2` took 65 s in the same way (22.6 s in the flow's logs). These are single runs of `tools/block`, not CI runs, so the stage rows of the table above still hold the old script's times.
+Both blocks came out of every run with the same cells, utilisation, wirelength and worst setup slack. The arbiter of `blocks/arb2` took 65 s in the same way (22.6 s in the flow's logs). These are single runs of `tools/block`. The block stages of the three CI runs at the top were run by the new script.
 
 ## Characterisation time per cell and corner
 
