@@ -7,7 +7,7 @@ make test                         # pytest, then the central set and the whole l
 
 Edtrak generates thick-oxide standard cells for SKY130 (sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5, L of 0.5 um) on one fixed template, for 3.3 V and 5.0 V logic. Each cell is described once as a Jinja2 template of an xschem schematic. The package fills in the fingers and widths for each drive, netlists the schematic with xschem, folds and places the devices, routes the cell with a Boolean router written for z3, and writes the layout in Magic's format. Magic writes the LEF and the GDS from that layout.
 
-This release builds and characterises the sixteen cells of the first release, places and routes two blocks of them with OpenROAD-flow-scripts, and checks them in random neighbour contexts, for noise margins and at the full corner matrix. The central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells are signed off first, by `signoff run signoff/central.toml` with a comparator block, and the whole library after them, by `signoff run signoff/edtrak.toml` with an arithmetic unit that uses every row cell. Every figure not yet met is a row of `signoff/pending`, which `make test` prints. So is every cell of the second release (the level shifter from 1.8 V, the flip-flops with reset and the wider drives) until it is built, and every row of the level shifter's specification, `signoff/lsbuf.limits.toml`. That file and the other `*.limits.toml` files are locked copies of the specification, which you copy unchanged with `rsync -rl --exclude pending ../shared/lock/ .` and never edit. `signoff run` compares them with the lock.
+This release builds and characterises the sixteen cells of the first release, places and routes two blocks of them with OpenROAD-flow-scripts, and checks them in random neighbour contexts, for noise margins and at the full corner matrix. The central cells (inv_1, inv_4, a21oi_1, tie_1 and tap_1) and the fill cells are signed off first, by `signoff run signoff/central.toml` with a comparator block, and the whole library after them, by `signoff run signoff/edtrak.toml` with an arithmetic unit that uses every row cell. Every figure not yet met is a row of `signoff/pending`, which `make test` prints. So is every cell of the second release (the level shifter from 1.8 V, the flip-flops with reset and the wider drives) until it is built, and every row of the level shifter's specification, `signoff/lsbuf.limits.toml`. That file and the other `*.limits.toml` files are locked copies of the specification, which you copy unchanged from the project's lock folder with the command that `signoff help project` gives, and never edit. `signoff run` compares them with the lock.
 
 ## Set-up
 
