@@ -45,6 +45,8 @@ at commit 65569c4, on the GDS and LEF of `make library` at that commit, whose vi
 
 At 31 sites the errors were inv_1 228, inv_4 206, a21oi_1 216, tie_1 212 and tap_1 184, and the centre of every marker lies within 0.6 um of a row end.
 
+The same command at the rule table's reach was run again on the views of commit 8275e6c, whose cells the router on z3's SAT core routed again. Its 150 contexts gave 0 errors in the kit's deck and 0 in Magic, and the limit tests of `tests/test_tap_reach.py` passed on those views in the clean-clone CI run of commit 7aa30ef. The runs at 14.40 um and 14.88 um were not repeated.
+
 ## Block
 
 `make block` on the tree committed as 65569c4 placed 28 taps in the 11 rows of the arithmetic unit. The farthest point from a tap's licon is 13.92 um in even rows and 14.64 um in odd rows, which start half a pitch in. The old script, with a reach of 15 um from a tap's outline, gives the same positions for these rows.
