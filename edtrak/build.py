@@ -83,10 +83,10 @@ def router_table(results, kit_sites=None):
     left at each level of the order. A level marked with an asterisk spent its own count before it was proven
     least."""
     kit_sites = kit_sites or {}
-    rows = ["| cell | result | placement | sites | kit sites | connections | candidates | pruned pairs | variables "
-            "| clauses | routes | resource count | " + " | ".join(router.LEVELS) + " | licons: least, total, most "
-            "| least hit points | reason |",
-            "|---" * (15 + len(router.LEVELS)) + "|"]
+    rows = ["| cell | result | placement | sites | kit sites | output diffusion (um2) | connections | candidates "
+            "| pruned pairs | variables | clauses | routes | resource count | " + " | ".join(router.LEVELS)
+            + " | licons: least, total, most | least hit points | reason |",
+            "|---" * (16 + len(router.LEVELS)) + "|"]
     for result in results:
         levels = [f"{result.levels[name]}{'*' if name in result.unproven else ''}" if name in result.levels else "-"
                   for name in router.LEVELS]
@@ -97,7 +97,8 @@ def router_table(results, kit_sites=None):
                      f"{sum(most for _, most in counts)}"
         hits = str(min(result.hit_points.values())) if result.hit_points else "-"
         rows.append(f"| {result.name} | {'closed' if result.closed else 'missed'} | {result.variant or '-'} "
-                    f"| {result.sites or '-'} | {kit_sites.get(result.name) or '-'} | {result.connections} "
+                    f"| {result.sites or '-'} | {kit_sites.get(result.name) or '-'} "
+                    f"| {f'{result.output_area:.4f}' if result.output_area else '-'} | {result.connections} "
                     f"| {result.candidates} | {result.pruned} "
                     f"| {result.variables} | {result.clauses} | {result.routes} | {result.total_rlimit} "
                     f"| {' | '.join(levels)} | {licons} "
@@ -122,7 +123,10 @@ def write_report(rules, results, path, kit_sites=None):
             f"Every route of a cell, each placement tried and each route again without a notch, spends from one "
             f"resource count of {rules.router.rlimit}, and the list gives the routes and the count that they spent "
             "together. The other columns are those of the last route. A missed cell has no layout. The kit sites "
-            "are the width of the kit's thick-oxide cell of the same name, where the specification gives one.", "",
+            "are the width of the kit's thick-oxide cell of the same name, where the specification gives one. The "
+            "output diffusion is the area of the output's n and p diffusion, each contacted column out to its "
+            "gates' edges or the strip's end, which the placer keeps least among the orders of most shared gates.",
+            "",
             "Each level of the order is the count left once it was minimised with the earlier levels held: "
             "diffusion terminals with a single licon where two fit, split gates contacted more than one row past "
             "their nearest legal row, gate contacts more than one row from the middle of the n to p gap, rail "
@@ -181,14 +185,14 @@ def _route(table_path, name, cdl):
     return layout, result, time.monotonic() - start
 
 
-def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=None, work=None):
+def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=None, work=None, drives=None):
     """Build cells from source into out, with Magic's runs and the kept routes in work (default: build/work);
-    returns the router results."""
+    returns the router results. A drive table given as drives stands in for the one under root."""
     root = Path(root)
     out = Path(out or root / "build" / "views")
     gds = Path(gds or root / "build" / "gds")
     rules = load(table_path)
-    table = drive_table.load(root / "cells" / "drives.toml")
+    table = drives if drives is not None else drive_table.load(root / "cells" / "drives.toml")
     names = names or list(table)
     unknown = [name for name in names if name not in table]
     if unknown:

@@ -42,6 +42,10 @@ class Drive:
     sites: int = 0
     first: float = 0.0
     kit_sites: int = 0
+    stack_wn: float = 0.0
+    stack_wp: float = 0.0
+    single_wn: float = 0.0
+    single_wp: float = 0.0
 
 
 def split(rules, wn, wp):
@@ -62,10 +66,11 @@ def inputs(rules, drive):
     """Fingers of each input of a logic cell, in the order of its stack table.
 
     A series device is depth times the unit, drawn at the largest finger where that is less, because a stack is
-    never folded. A cell with a stack at drive k is k parallel copies of its drive-1 stack, each copy with its own
-    inner nets, so that the schematic has the layout's topology. A buffer's first stage is its drive table entry
-    'first' times the unit, and its second stage the drive. Every finger of one strip takes the strip's widest
-    finger, because the placer draws a strip as one rectangle."""
+    never folded, unless the drive table gives the stack's widths (stack_wn, stack_wp). A device of such a cell
+    that is in no series stack is the unit unless the table gives its width (single_wn, single_wp). A cell with a
+    stack at drive k is k parallel copies of its drive-1 stack, each copy with its own inner nets, so that the
+    schematic has the layout's topology. A buffer's first stage is its drive table entry 'first' times the unit, and its second stage
+    the drive. Each finger keeps its own width, and the placer steps the strip at a contacted boundary."""
     stacks = STACKS.get(drive.function)
     if stacks is None:
         raise DriveError(f"{drive.name}: {drive.function} has no stack table")
@@ -78,17 +83,16 @@ def inputs(rules, drive):
         if scale <= 0:
             raise DriveError(f"{drive.name}: a buffer needs a positive first-stage drive 'first'")
         wn, wp = scale * drive.wn * depth_n, scale * drive.wp * depth_p
-        wn = min(wn, device.max_finger_n) if depth_n > 1 else wn
-        wp = min(wp, device.max_finger_p) if depth_p > 1 else wp
+        if stacked:
+            wn = (drive.stack_wn or min(wn, device.max_finger_n)) if depth_n > 1 else (drive.single_wn or wn)
+            wp = (drive.stack_wp or min(wp, device.max_finger_p)) if depth_p > 1 else (drive.single_wp or wp)
         widths[name] = (wn, wp)
     fingers = {name: split(rules, wn, wp) for name, (wn, wp) in widths.items()}
     if drive.function in SHARED and len({finger.count for finger in fingers.values()}) > 1:
         raise DriveError(f"{drive.name}: inputs fold into different finger counts, which the placer cannot share")
     if stacked and any(finger.count > 1 for finger in fingers.values()):
         raise DriveError(f"{drive.name}: a stack copy folds into more than one finger")
-    strip_n = max(finger.wn for finger in fingers.values())
-    strip_p = max(finger.wp for finger in fingers.values())
-    return {name: Fingers(finger.count * copies, strip_n, strip_p, copies) for name, finger in fingers.items()}
+    return {name: Fingers(finger.count * copies, finger.wn, finger.wp, copies) for name, finger in fingers.items()}
 
 
 def load(path=None):
@@ -125,6 +129,15 @@ def load(path=None):
         kit_sites = entry.get("kit_sites", 0)
         if not isinstance(kit_sites, int) or kit_sites < 0:
             raise DriveError(f"{path}: {name}.kit_sites must be a whole number of sites")
+        stack = {}
+        for key in ("stack_wn", "stack_wp", "single_wn", "single_wp"):
+            if key not in entry:
+                continue
+            if function not in ("nand2", "a21oi"):
+                raise DriveError(f"{path}: {name} gives {key}, but a {function} has no series stack")
+            if not isinstance(entry[key], (int, float)) or entry[key] <= 0:
+                raise DriveError(f"{path}: {name}.{key} must be a positive number")
+            stack[key] = float(entry[key])
         drives[name] = Drive(name, function, int(entry["drive"]), float(entry["wn"]), float(entry["wp"]),
-                             first=float(first), kit_sites=kit_sites)
+                             first=float(first), kit_sites=kit_sites, **stack)
     return drives

@@ -22,7 +22,8 @@ def draw(rules, placement, chosen, directions):
     # Draw diffusion strips
     for diffusion in placement.diffusions:
         layer = "mvndiff" if diffusion.kind == "n" else "mvpdiff"
-        layout.add(layer, diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1)
+        for box in diffusion.boxes():
+            layout.add(layer, *box)
 
     # Draw wires and vias
     contacts = {}

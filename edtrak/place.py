@@ -33,6 +33,17 @@ class Diffusion:
     y0: int
     y1: int
     columns: list
+    segments: tuple = ()
+
+    def boxes(self):
+        """The strip as rectangles side by side, one a width; an unstepped strip is its bounding box."""
+        return list(self.segments) or [(self.x0, self.y0, self.x1, self.y1)]
+
+    def covers(self, x0, y0, x1, y1):
+        """Whether the strip holds a whole box."""
+        if x0 < self.x0 or x1 > self.x1:
+            return False
+        return all(b0 <= y0 and y1 <= b1 for a0, b0, a1, b1 in self.boxes() if a0 < x1 and a1 > x0)
 
 
 @dataclass
@@ -55,6 +66,8 @@ class Placement:
     diffusions: list = field(default_factory=list)
     gates: list = field(default_factory=list)
     variant: str = ""
+    outputs: list = field(default_factory=list)
+    gate_half: int = 0
 
 
 def parse_cdl(path, name):
@@ -85,8 +98,8 @@ def parse_cdl(path, name):
 
 
 def fingers(devices, kind):
-    """Each finger of one kind as (gate, source, drain), m fingers for a device of m."""
-    return [(device.gate, device.source, device.drain) for device in devices if device.kind == kind
+    """Each finger of one kind as (gate, source, drain, width), m fingers for a device of m."""
+    return [(device.gate, device.source, device.drain, device.width) for device in devices if device.kind == kind
             for _ in range(device.mult)]
 
 
@@ -101,51 +114,96 @@ def chains(strip):
         for finger in sorted(set(left)):
             rest = list(left)
             rest.remove(finger)
-            gate, one, other = finger
+            gate, one, other, width = finger
             for start, end in ((one, other), (other, one)):
                 if not chain or chain[-1][2] == start:
-                    extend(chain + [(gate, start, end)], rest)
+                    extend(chain + [(gate, start, end, width)], rest)
 
     extend([], strip)
     return sorted(found)
 
 
+def outputs_of(ports, devices):
+    """Ports that only diffusion drives: no gate and no supply or body."""
+    gates = {device.gate for device in devices}
+    bodies = {device.body for device in devices}
+    return sorted(port for port in ports if port not in gates and port not in bodies
+                  and port not in ("VGND", "VPWR"))
+
+
+def output_order(chain, outputs):
+    """How a strip holds its outputs: outputs with no diffusion between two fingers, then output ends."""
+    ends = [chain[0][1]] + [finger[2] for finger in chain]
+    inner, outer = ends[1:-1], [ends[0], ends[-1]]
+    present = [net for net in outputs if net in ends]
+    return sum(net not in inner for net in present), sum(net in outputs for net in outer)
+
+
+def mirrored(chain):
+    return tuple((gate, end, start, width) for gate, start, end, width in reversed(chain))
+
+
 def variants(rules, name, ports, devices, limit=4):
-    """Placements to try in order: most shared gate columns first, mirror images dropped."""
+    """Placements to try in order: most shared gate columns, then outputs on shared diffusion, the fewest output
+    ends, the fewest sites and the least output diffusion; mirror images are dropped."""
     if not devices:
         raise PlaceError(f"{name} has no devices to place")
     strip_n, strip_p = fingers(devices, "n"), fingers(devices, "p")
     if len(strip_n) != len(strip_p):
         raise PlaceError(f"{name}: n and p fingers differ ({len(strip_n)} and {len(strip_p)})")
-    widths = {(device.kind, device.width) for device in devices}
-    if len(widths) != 2:
-        raise PlaceError(f"{name}: every finger of a strip must have one width, found {sorted(widths)}")
-    width_n = next(width for kind, width in widths if kind == "n")
-    width_p = next(width for kind, width in widths if kind == "p")
     chains_n, chains_p = chains(strip_n), chains(strip_p)
     if not chains_n or not chains_p:
         raise PlaceError(f"{name}: a strip has no order without a diffusion break")
+    outputs = outputs_of(ports, devices)
 
-    # Rank pairs by shared gate columns, and keep one of each mirror pair
+    # Rank pairs by shared gate columns and how they hold the outputs, and keep one of each mirror pair
     ranked, seen = [], set()
     for chain_n in chains_n:
         for chain_p in chains_p:
-            mirror = (tuple((g, b, a) for g, a, b in reversed(chain_n)),
-                      tuple((g, b, a) for g, a, b in reversed(chain_p)))
-            if mirror in seen:
+            if (mirrored(chain_n), mirrored(chain_p)) in seen:
                 continue
             seen.add((chain_n, chain_p))
             shared = sum(a[0] == b[0] for a, b in zip(chain_n, chain_p))
-            ranked.append((-shared, chain_n, chain_p))
+            unshared_n, outer_n = output_order(chain_n, outputs)
+            unshared_p, outer_p = output_order(chain_p, outputs)
+            ranked.append(((-shared, unshared_n + unshared_p, outer_n + outer_p), chain_n, chain_p))
     ranked.sort()
-    best = ranked[0][0]
-    found = []
-    for index, (shared, chain_n, chain_p) in enumerate(ranked):
-        if shared != best or len(found) == limit:
+    most = ranked[0][0][0]
+
+    # Lay out the pairs with the most shared columns, and within one rank prefer fewer sites, then less output
+    # diffusion
+    placed = []
+    for index, (key, chain_n, chain_p) in enumerate(ranked):
+        if key[0] != most:
             break
-        found.append(_place(rules, name, ports, chain_n, chain_p, width_n, width_p,
-                            "as drawn" if index == 0 else f"order {index + 1}"))
+        placement = _place(rules, name, ports, chain_n, chain_p, "", outputs)
+        placed.append((key, placement.sites, round(output_area(placement, outputs), 6), index, placement))
+    placed.sort(key=lambda item: item[:4])
+    found = []
+    for order, (*_, placement) in enumerate(placed[:limit]):
+        placement.variant = "as drawn" if order == 0 else f"order {order + 1}"
+        found.append(placement)
     return found
+
+
+def output_area(placement, outputs=None):
+    """Diffusion area of the output nets in um2: each contacted column's diffusion out to its gates' edges or the
+    strip's end."""
+    outputs = outputs if outputs is not None else placement.outputs
+    area = 0
+    for diffusion in placement.diffusions:
+        edges = sorted({edge for gate in placement.gates if gate.kind in ("np", diffusion.kind)
+                        for edge in (gate.x - placement.gate_half, gate.x + placement.gate_half)})
+        for x, net in diffusion.columns:
+            if net not in outputs:
+                continue
+            left = max([edge for edge in edges if edge <= x] + [diffusion.x0])
+            right = min([edge for edge in edges if edge >= x] + [diffusion.x1])
+            for a0, b0, a1, b1 in diffusion.boxes():
+                overlap = min(a1, right) - max(a0, left)
+                if overlap > 0:
+                    area += overlap * (b1 - b0)
+    return area / 1e6
 
 
 def boundaries(chain, ports, others):
@@ -161,16 +219,45 @@ def boundaries(chain, ports, others):
     return [(net, needs(index, net)) for index, net in enumerate(ends)]
 
 
-def _place(rules, name, ports, chain_n, chain_p, width_n, width_p, variant):
+def steps(rules, chain, gates_x, x0, x1):
+    """Segments of one strip as (x start, x end, width in nm), with a step where neighbouring fingers differ in
+    width. The wider diffusion runs poly.7 past its own gate and stops poly.4 short of the narrower gate's poly."""
+    half_gate = nm(rules.device.length) // 2
+    extension, spacing = nm(rules.rule("poly.7")), nm(rules.rule("poly.4"))
+    segments, start = [], x0
+    for k in range(1, len(chain)):
+        left, right = nm(chain[k - 1][3]), nm(chain[k][3])
+        if left == right:
+            continue
+        if left > right:
+            step = gates_x[k - 1] + half_gate + extension
+            room = gates_x[k] - half_gate - step
+        else:
+            step = gates_x[k] - half_gate - extension
+            room = step - gates_x[k - 1] - half_gate
+        if room < spacing:
+            raise PlaceError(f"width step at x {step} nm is {room} nm from the narrower gate, under poly.4")
+        segments.append((start, step, left))
+        start = step
+    segments.append((start, x1, nm(chain[-1][3])))
+    return segments
+
+
+def _place(rules, name, ports, chain_n, chain_p, variant, outputs=()):
     grid, device = rules.grid, rules.device
     contact = nm(rules.rule("licon.1"))
     enclosure = nm(rules.rule("licon.5c"))
     cap = nm(rules.rule("poly.8"))
     first = nm(grid.end_contact)
-    nets_n, nets_p = [finger[1:] for finger in chain_n], [finger[1:] for finger in chain_p]
+    nets_n, nets_p = [finger[1:3] for finger in chain_n], [finger[1:3] for finger in chain_p]
     ends_n = boundaries(chain_n, ports, {net for pair in nets_p for net in pair} | {f[0] for f in chain_p})
     ends_p = boundaries(chain_p, ports, {net for pair in nets_n for net in pair} | {f[0] for f in chain_n})
+
+    # Take the contacted pitch at a contact of either strip and at every width step
     either = [a[1] or b[1] for a, b in zip(ends_n, ends_p)]
+    for k in range(1, len(chain_n)):
+        if chain_n[k - 1][3] != chain_n[k][3] or chain_p[k - 1][3] != chain_p[k][3]:
+            either[k] = True
 
     # Step along the boundaries, at the contacted pitch where either strip has a contact there
     columns_x = [first]
@@ -187,16 +274,26 @@ def _place(rules, name, ports, chain_n, chain_p, width_n, width_p, variant):
     x0 = columns_x[0] - contact // 2 - enclosure
     x1 = columns_x[-1] + contact // 2 + enclosure
     n_bottom = nm(device.ndiff_bottom)
-    n_top = n_bottom + nm(width_n)
     p_top = nm(device.pdiff_top)
-    p_bottom = p_top - nm(width_p)
+    try:
+        segments_n = steps(rules, chain_n, gates_x, x0, x1)
+        segments_p = steps(rules, chain_p, gates_x, x0, x1)
+    except PlaceError as error:
+        raise PlaceError(f"{name}: {error}") from None
+    n_top = n_bottom + max(width for _, _, width in segments_n)
+    p_bottom = p_top - max(width for _, _, width in segments_p)
     sites = math.ceil((x1 + first - contact // 2 - enclosure) / nm(rules.template.site_width))
     width = sites * nm(rules.template.site_width)
-    placement = Placement(name, sites, width, ports, variant=variant)
-    placement.diffusions.append(Diffusion("n", x0, x1, n_bottom, n_top,
-                                          [(x, net) for x, (net, used) in zip(columns_x, ends_n) if used]))
-    placement.diffusions.append(Diffusion("p", x0, x1, p_bottom, p_top,
-                                          [(x, net) for x, (net, used) in zip(columns_x, ends_p) if used]))
+    placement = Placement(name, sites, width, ports, variant=variant, gate_half=nm(device.length) // 2)
+    placement.outputs = list(outputs)
+    stepped_n = len(segments_n) > 1
+    stepped_p = len(segments_p) > 1
+    placement.diffusions.append(Diffusion(
+        "n", x0, x1, n_bottom, n_top, [(x, net) for x, (net, used) in zip(columns_x, ends_n) if used],
+        tuple((a, n_bottom, b, n_bottom + w) for a, b, w in segments_n) if stepped_n else ()))
+    placement.diffusions.append(Diffusion(
+        "p", x0, x1, p_bottom, p_top, [(x, net) for x, (net, used) in zip(columns_x, ends_p) if used],
+        tuple((a, p_top - w, b, p_top) for a, b, w in segments_p) if stepped_p else ()))
 
     # Give each gate its poly and its contact window in the gap
     low = n_top + nm(rules.rule("licon.14")) + contact // 2
@@ -205,6 +302,6 @@ def _place(rules, name, ports, chain_n, chain_p, width_n, width_p, variant):
         if finger_n[0] == finger_p[0]:
             placement.gates.append(Gate(x, "np", finger_n[0], n_bottom - cap, p_top + cap, low, high))
         else:
-            placement.gates.append(Gate(x, "n", finger_n[0], n_bottom - cap, n_top, low, high))
-            placement.gates.append(Gate(x, "p", finger_p[0], p_bottom, p_top + cap, low, high))
+            placement.gates.append(Gate(x, "n", finger_n[0], n_bottom - cap, n_bottom + nm(finger_n[3]), low, high))
+            placement.gates.append(Gate(x, "p", finger_p[0], p_top - nm(finger_p[3]), p_top + cap, low, high))
     return placement

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 import z3
 
+from .place import output_area
 from .template import nm
 
 SUPPLIES = ("VGND", "VPWR", "VPB", "VNB")
@@ -70,6 +71,7 @@ class Result:
     notch_retries: int = 0
     total_rlimit: int = 0
     routes: int = 0
+    output_area: float = 0.0
 
 
 class Grid:
@@ -251,12 +253,14 @@ class Model:
                 if not (diffusion.x0 < x < diffusion.x1 and diffusion.y0 < y < diffusion.y1):
                     continue
                 payload = ("licon", i, j)
-                left, right = x - half - diffusion.x0, diffusion.x1 - x - half
-                below, above = y - half - diffusion.y0, diffusion.y1 - y - half
-                if min(left, right, below, above) < enclosure:
+                if not diffusion.covers(x - half - enclosure, y - half - enclosure, x + half + enclosure,
+                                        y + half + enclosure):
                     self.patterns.append(Pattern("licon.5a", f"licon at ({x}, {y}) nm"))
                     continue
-                if min(left, right) < one_way and min(below, above) < one_way:
+                if not (diffusion.covers(x - half - one_way, y - half - enclosure, x + half + one_way,
+                                         y + half + enclosure)
+                        or diffusion.covers(x - half - enclosure, y - half - one_way, x + half + enclosure,
+                                            y + half + one_way)):
                     self.patterns.append(Pattern("licon.5c", f"licon at ({x}, {y}) nm"))
                     continue
                 if any(abs(x - gate.x) < gate_half + half + to_gate for gate in self.placement.gates):
@@ -713,7 +717,8 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
     whole."""
     model = Model(rules, placement)
     model.build_sites()
-    result = Result(placement.name, False, variant=placement.variant, sites=placement.sites)
+    result = Result(placement.name, False, variant=placement.variant, sites=placement.sites,
+                    output_area=output_area(placement))
     router = rules.router
     limit = rlimit if rlimit is not None else router.rlimit
     if not 0 < limit < 2 ** 32:

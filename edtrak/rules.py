@@ -31,9 +31,9 @@ REQUIRED = {
 
 KIT_RULES = ("li.1", "li.3", "li.5", "li.6", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8",
              "licon.8a", "licon.11", "licon.14", "licon.9", "ct.1", "ct.2", "met1.1", "met1.2", "met1.4", "met1.5",
-             "met1.6", "poly.1a", "poly.2", "poly.7", "poly.8", "difftap.14", "difftap.15a", "difftap.15b",
-             "difftap.9", "difftap.17", "difftap.19", "difftap.20", "nwell.1", "nwell.8", "hvntm.1", "hvntm.2", "psd.5a", "npc.2", "nsdm.1",
-             "psdm.1", "LU.2", "LU.3")
+             "met1.6", "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "difftap.14", "difftap.15a",
+             "difftap.15b", "difftap.9", "difftap.17", "difftap.19", "difftap.20", "nwell.1", "nwell.8", "hvntm.1",
+             "hvntm.2", "psd.5a", "npc.2", "nsdm.1", "psdm.1", "LU.2", "LU.3")
 
 
 class RuleError(Exception):

@@ -45,3 +45,23 @@ def test_first_stage_only_for_a_buffer(tmp_path):
 def test_buffer_first_stage_is_read(tmp_path):
     text = '[edtrak__buf_4]\nfunction = "buf"\ndrive = 4\nwn = 0.75\nwp = 1.35\nfirst = 1.5\n'
     assert drives.load(write(tmp_path, text))["edtrak__buf_4"].first == 1.5
+
+
+A21OI = '[edtrak__a21oi_1]\nfunction = "a21oi"\ndrive = 1\nwn = 0.75\nwp = 1.35\n'
+
+
+def test_stack_widths_are_read(tmp_path):
+    table = drives.load(write(tmp_path, A21OI + "stack_wn = 0.85\nstack_wp = 1.7\n"))
+    assert (table["edtrak__a21oi_1"].stack_wn, table["edtrak__a21oi_1"].stack_wp) == (0.85, 1.7)
+
+
+def test_stack_width_without_a_stack_is_refused(tmp_path):
+    with pytest.raises(DriveError, match="no series stack"):
+        drives.load(write(tmp_path, '[edtrak__inv_1]\nfunction = "inv"\ndrive = 1\nwn = 0.75\nwp = 1.35\n'
+                                    'stack_wn = 1.0\n'))
+
+
+@pytest.mark.parametrize("value", ["0", "-0.5", '"wide"'])
+def test_stack_width_that_is_not_positive_is_refused(tmp_path, value):
+    with pytest.raises(DriveError, match="stack_wp must be a positive number"):
+        drives.load(write(tmp_path, A21OI + f"stack_wp = {value}\n"))

@@ -90,22 +90,48 @@ def a21oi_drive(drive=1):
 
 
 def test_a21oi_at_the_unit_size():
-    # Stacks at the largest finger (R7), one finger an input, B1's n device raised to its strip's width
+    # Stacks at the largest finger (R7), one finger an input, B1's n device at the unit
     fingers = drives.inputs(RULES, a21oi_drive())
     assert fingers == {"A1": drives.Fingers(1, 1.0, 2.0), "A2": drives.Fingers(1, 1.0, 2.0),
-                       "B1": drives.Fingers(1, 1.0, 2.0)}
+                       "B1": drives.Fingers(1, 0.75, 2.0)}
+
+
+def test_stack_widths_from_the_drive_table():
+    drive = drives.Drive("edtrak__a21oi_1", "a21oi", 1, 0.75, 1.35, stack_wn=0.8, stack_wp=1.6)
+    fingers = drives.inputs(RULES, drive)
+    assert (fingers["A1"].wn, fingers["A1"].wp, fingers["B1"].wn, fingers["B1"].wp) == (0.8, 1.6, 0.75, 1.6)
 
 
 def test_a21oi_takes_seven_sites_with_shared_gates(tmp_path):
     ports, devices = place.parse_cdl(netlist(tmp_path, A21OI), "a21oi")
     first = place.variants(RULES, "a21oi", ports, devices)[0]
     assert first.sites == 7
-    assert [(gate.kind, gate.net) for gate in first.gates] == [("np", "A1"), ("np", "A2"), ("np", "B1")]
+    assert [(gate.kind, gate.net) for gate in first.gates] == [("np", "A2"), ("np", "A1"), ("np", "B1")]
 
-    # The inner node of the n stack needs no contact, and the p stack's inner node has two
+    # Put Y between A1 and B1 on the n strip; the n stack's inner node needs no contact
     n, p = first.diffusions
-    assert [net for _, net in n.columns] == ["Y", "VGND", "Y"]
+    assert [net for _, net in n.columns] == ["VGND", "Y", "VGND"]
     assert [net for _, net in p.columns] == ["stack_p", "VPWR", "stack_p", "Y"]
+
+
+def test_output_on_shared_diffusion_comes_first(tmp_path):
+    ports, devices = place.parse_cdl(netlist(tmp_path, A21OI), "a21oi")
+    found = place.variants(RULES, "a21oi", ports, devices)
+
+    # Y on two n ends and one p end: 2 x 0.315 um x 1.0 um plus 0.315 um x 2.0 um
+    assert place.output_area(found[0]) == pytest.approx(0.34 * 1.0 + 0.315 * 2.0)
+    assert place.output_area(found[1]) == pytest.approx(2 * 0.315 * 1.0 + 0.315 * 2.0)
+
+
+def test_output_area_counts_both_widths_of_a_step(tmp_path):
+    ports, devices = place.parse_cdl(netlist(tmp_path, A21OI.replace("W=1.0 nf=1 m=1\nXMPA1", "W=0.75 nf=1 m=1\nXMPA1")),
+                                     "a21oi")
+    first = place.variants(RULES, "a21oi", ports, devices)[0]
+    n, _ = first.diffusions
+
+    # Step poly.7 past A1's gate edge at 1.81 um: 0.25 um at 1.0 um, then 0.09 um at 0.75 um
+    assert n.segments == ((155, 240, 2060, 1240), (2060, 240, 2965, 990))
+    assert place.output_area(first) == pytest.approx(0.25 * 1.0 + 0.09 * 0.75 + 0.315 * 2.0)
 
 
 def test_stack_is_not_folded_at_drive_one():
@@ -126,10 +152,10 @@ def test_stack_copy_that_would_fold_is_refused():
         drives.inputs(RULES, drives.Drive("edtrak__nand2_2", "nand2", 2, 0.75, 2.5))
 
 
-def test_buffer_stages_share_the_strip_width():
+def test_buffer_stages_keep_their_widths():
     drive = drives.Drive("edtrak__buf_4", "buf", 4, 0.75, 1.35, first=1.0)
     fingers = drives.inputs(RULES, drive)
-    assert fingers["A"] == drives.Fingers(1, 1.0, 1.8)
+    assert fingers["A"] == drives.Fingers(1, 0.75, 1.35)
     assert fingers["mid"] == drives.Fingers(3, 1.0, 1.8)
 
 
@@ -168,8 +194,36 @@ XMP2 Z B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
         place.variants(RULES, "two", ports, devices)
 
 
-def test_strip_of_two_widths_is_refused(tmp_path):
+def two_widths(tmp_path, rule_table):
     ports, devices = place.parse_cdl(netlist(tmp_path, A21OI.replace("W=1.0 nf=1 m=1\nXMPA1", "W=0.75 nf=1 m=1\nXMPA1")),
                                      "a21oi")
-    with pytest.raises(PlaceError, match="one width"):
-        place.variants(RULES, "a21oi", ports, devices)
+    return place.variants(rule_table, "a21oi", ports, devices)
+
+
+def spaced(tmp_path, value):
+    text = rules.TABLE.read_text()
+    path = tmp_path / "rules.toml"
+    path.write_text(text.replace('[rules."poly.4"]\nvalue = 0.075', f'[rules."poly.4"]\nvalue = {value}'))
+    return rules.load(path)
+
+
+def test_width_step_keeps_poly_four_from_the_narrower_gate(tmp_path):
+    # The step sits 0.09 um from B1's poly, so poly.4 of 0.09 um passes and 0.095 um fails
+    assert two_widths(tmp_path, spaced(tmp_path, 0.09))[0].sites == 7
+    with pytest.raises(PlaceError, match="under poly.4"):
+        two_widths(tmp_path, spaced(tmp_path, 0.095))
+
+
+def test_width_step_takes_the_contacted_pitch(tmp_path):
+    # The n stack's inner node needs no contact, but a step there must have the contacted gap
+    text = """** test
+.subckt and A B VGND VNB VPB VPWR Y
+XMN1 Y A mid VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMN2 mid B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.75 nf=1 m=1
+XMP1 Y A high VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+XMP2 high B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+.ends
+"""
+    ports, devices = place.parse_cdl(netlist(tmp_path, text), "and")
+    first = place.variants(RULES, "and", ports, devices)[0]
+    assert [gate.x for gate in first.gates] == [720, 1560]

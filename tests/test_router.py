@@ -396,3 +396,29 @@ def test_every_builds_the_and_of_z3():
 def test_either_of_nothing_is_an_error():
     with pytest.raises(ValueError, match="at least one term"):
         router.either([])
+
+
+STEPPED = """.subckt a21oi A1 A2 B1 VGND VNB VPB VPWR Y
+XMNA1 Y A1 stack_n VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMNA2 stack_n A2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMNB1 Y B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.75 nf=1 m=1
+XMPA1 stack_p A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+XMPA2 stack_p A2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+XMPB1 Y B1 stack_p VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
+.ends
+"""
+
+
+def test_licons_at_a_width_step_stay_on_the_narrower_diffusion(tmp_path):
+    stepped = placements(tmp_path, STEPPED, "a21oi")[0]
+    built = router.Model(RULES, stepped)
+    built.build_sites()
+    n = stepped.diffusions[0]
+    assert len(n.segments) == 2
+    narrow_top = n.segments[1][3]
+
+    # Y's column at the step straddles it, so its licons need the narrower diffusion's licon.5a above them
+    rows = [built.grid.y(j) for (kind, i, j), (strip, net) in built.sites.items()
+            if kind == "licon" and net == "Y" and strip == "n"]
+    assert rows and max(rows) + built.grid.via_half + 40 <= narrow_top
+    assert max(rows) + built.grid.y_pitch + built.grid.via_half + 40 > narrow_top
