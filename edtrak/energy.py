@@ -122,7 +122,7 @@ def default_load(cell, table=None):
     return UNIT_LOAD_FF * entries[cell].drive
 
 
-def deck(cell, ports, netlist, supply, load_ff, cycle, half_ns=HALF_NS, ramp_ns=RAMP_NS):
+def deck(cell, ports, netlist, supply, load_ff, cycle, half_ns=HALF_NS, ramp_ns=RAMP_NS, count_vpb=False):
     """Every arc of one cell at one supply, each a transient of one full input cycle from a settled start."""
     vdd = supply
     nodes = {port: port.lower() for port in ports}
@@ -133,9 +133,10 @@ def deck(cell, ports, netlist, supply, load_ff, cycle, half_ns=HALF_NS, ramp_ns=
     lines += [f".temp {TEMPERATURE:g}", f".include {Path(netlist).resolve()}",
               f".option gmin={GMIN:g} reltol=1e-5 method=gear"]
 
-    # Give VPB a source of its own, so that the charge counted is VPWR's alone. The models' body current flows
-    # from VPB during the edges (1.7 fJ a cycle of inv_1 at 5.0 V), where a deck that ties VPB to VPWR counts it.
-    lines += [f"Vpwr {nodes['VPWR']} 0 {vdd:g}", f"Vpb {nodes['VPB']} 0 {vdd:g}"]
+    # Give VPB a source of its own unless its charge is counted. VPB draws charge during the edges alone, which
+    # was 1.7 fJ a cycle of inv_1 and 18.5 fJ of a21oi_1's B1 at 5.0 V.
+    vpb = f"{nodes['VPWR']} 0" if count_vpb else f"0 {vdd:g}"
+    lines += [f"Vpwr {nodes['VPWR']} 0 {vdd:g}", f"Vpb {nodes['VPB']} {vpb}"]
     lines += [f"V{pin.lower()} {nodes[pin]} 0 0" for pin in inputs]
     lines += [f"Cload_{output.lower()} {nodes[output]} 0 {load_ff:g}f" for output in outputs]
     lines.append(f"Xdut {' '.join(nodes[port] for port in ports)} {cell}")
@@ -225,10 +226,12 @@ def read(text, cycle, vdd, load_ff, cell="the cell", half_ns=HALF_NS):
     return results
 
 
-def measure(netlist, cell, function, supply, load_ff=None, folder=None, half_ns=HALF_NS, ramp_ns=RAMP_NS):
+def measure(netlist, cell, function, supply, load_ff=None, folder=None, half_ns=HALF_NS, ramp_ns=RAMP_NS,
+            count_vpb=False):
     """Energy a full input cycle from VPWR less the load's CV^2 (fJ), and the rise and fall delays from 50% of
     the input to 50% of the output (ps), of every arc of one cell at one supply and load. The load defaults to
-    10 fF times the cell's drive. The run is one ngspice process in its own folder."""
+    10 fF times the cell's drive. With count_vpb, VPB hangs on VPWR's source, as taps tie it in a row, and its
+    charge is counted too. The run is one ngspice process in its own folder."""
     netlist = Path(netlist)
     try:
         text = netlist.read_text()
@@ -252,7 +255,8 @@ def measure(netlist, cell, function, supply, load_ff=None, folder=None, half_ns=
     cycle = arcs(function, ports)
     folder = Path(folder or ROOT / "build" / "energy" / cell / f"{supply:g}V")
     try:
-        output = spice.run(deck(cell, ports, netlist, supply, load_ff, cycle, half_ns, ramp_ns), folder, "energy")
+        text = deck(cell, ports, netlist, supply, load_ff, cycle, half_ns, ramp_ns, count_vpb)
+        output = spice.run(text, folder, "energy")
     except (spice.SpiceError, characterise.CharacteriseError) as error:
         raise EnergyError(f"{cell}: {error}") from None
     figures = read(output, cycle, supply, load_ff, cell, half_ns)
@@ -537,10 +541,10 @@ def kit_cell(name):
     return match.group(1), int(match.group(2))
 
 
-def job(netlist, cell, function, supply, load_ff, folder, ramp_ns):
+def job(netlist, cell, function, supply, load_ff, folder, ramp_ns, count_vpb):
     start = time.monotonic()
     try:
-        figures = measure(netlist, cell, function, supply, load_ff, folder, ramp_ns=ramp_ns)
+        figures = measure(netlist, cell, function, supply, load_ff, folder, ramp_ns=ramp_ns, count_vpb=count_vpb)
         return cell, supply, figures, None, time.monotonic() - start
     except EnergyError as error:
         return cell, supply, None, str(error), time.monotonic() - start
@@ -568,6 +572,7 @@ def main(argv=None):
     parser.add_argument("--supplies", type=float, nargs="+", default=list(SUPPLIES), metavar="VDD")
     parser.add_argument("--load", type=float, help="load in fF (default: 10 fF times the drive)")
     parser.add_argument("--ramp", type=float, default=RAMP_NS, help="input ramp from 0 to VDD in ns")
+    parser.add_argument("--count-vpb", action="store_true", help="tie VPB to VPWR's source and count its charge")
     arguments = parser.parse_args(argv)
     if not arguments.cells and not arguments.kit:
         parser.error("name at least one cell")
@@ -594,11 +599,11 @@ def main(argv=None):
     figures, failed = [], 0
     with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         futures = [pool.submit(job, netlist, cell, function, supply, load, arguments.work / cell / f"{supply:g}V",
-                               arguments.ramp)
+                               arguments.ramp, arguments.count_vpb)
                    for netlist, cell, function, load in runs for supply in arguments.supplies]
         for future in futures:
             cell, supply, found, error, seconds = future.result()
-            print(f"energy: {cell} at {supply:g} V {'done' if found else 'failed'} in {seconds:.1f} s"
+            print(f"energy: {cell} at {supply:.1f} V {'done' if found else 'failed'} in {seconds:.1f} s"
                   + (f" ({error})" if error else ""), flush=True)
             if found:
                 figures += found

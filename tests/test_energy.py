@@ -220,20 +220,21 @@ def test_inverter_energy_less_its_short_circuit_meets_the_hand_figure(tmp_path):
     assert energy.compare(total - short, hand) < energy.HAND_LIMIT
 
 
-def test_inverter_meets_the_characteriser(tmp_path):
-    """The characteriser's deck, one run an input edge, must give the same delays and, summed over both edges,
-    the same energy. At 3.3 V its tie of VPB to VPWR adds under 0.1%, where at 5.0 V the body current of the
-    models during the edges adds about 2%."""
-    vdd, ramp = 3.3, energy.RAMP_NS
-    [figure] = energy.measure(INVERTER, CELL, "inv", vdd, 10.0, tmp_path / "bench")
+@pytest.mark.parametrize("vdd, count_vpb", [(3.3, False), (5.0, True)])
+def test_inverter_meets_the_characteriser(tmp_path, vdd, count_vpb):
+    """The characteriser's deck, one run an input edge with VPB tied to VPWR, must give the same delays and,
+    summed over both edges, the same energy. At 3.3 V VPB's charge is under 0.1% of the energy, and at 5.0 V
+    about 2%, so there the bench counts it too."""
+    [figure] = energy.measure(INVERTER, CELL, "inv", vdd, 10.0, tmp_path / "bench", count_vpb=count_vpb)
     cell = characterise.Cell(CELL, "inv", 1, 0.0, PORTS, characterise.FUNCTIONS["inv"])
-    slew = ramp * (characterise.HIGH - characterise.LOW)
+    slew = energy.RAMP_NS * (characterise.HIGH - characterise.LOW)
     points = [characterise.Point("arc", 0, "A", "Y", rising, {}, slew, 0.01) for rising in (True, False)]
     values = characterise.simulate(cell, INVERTER, energy.corner(vdd), points, tmp_path / "characterise")
     falling, rising = (characterise.figures(point, value, vdd, 0.0) for point, value in zip(points, values))
     total = (falling[2] + rising[2]) * 1e3 - 10.0 * vdd ** 2
-    print(f"inv_1: bench {figure.energy_fj:.3f} fJ, {figure.rise_ps:.2f} ps rise, {figure.fall_ps:.2f} ps fall; "
-          f"characteriser {total:.3f} fJ, {rising[0] * 1e3:.2f} ps rise, {falling[0] * 1e3:.2f} ps fall")
+    print(f"inv_1 at {vdd:g} V: bench {figure.energy_fj:.3f} fJ, {figure.rise_ps:.2f} ps rise, "
+          f"{figure.fall_ps:.2f} ps fall; characteriser {total:.3f} fJ, {rising[0] * 1e3:.2f} ps rise, "
+          f"{falling[0] * 1e3:.2f} ps fall")
     assert figure.energy_fj == pytest.approx(total, rel=0.01)
     assert figure.rise_ps == pytest.approx(rising[0] * 1e3, rel=0.01)
     assert figure.fall_ps == pytest.approx(falling[0] * 1e3, rel=0.01)
