@@ -106,13 +106,6 @@ def test_least_at_the_end_of_a_sweep_is_an_error(first, second):
         sizing.choose(sweeps(first, second))
 
 
-def test_stack_widths_at_the_kit_unit():
-    shape = sizing.geometry()
-    sizes = sizing.stack_widths(0.75, 1.5, shape)
-    assert sizes["drawn"] == {"stack_n": 1.0, "stack_p": 2.0, "single_n": 1.0, "single_p": 1.5}
-    assert sizes["ideal"] == {"stack_n": 1.5, "stack_p": 3.0, "single_n": 0.75, "single_p": 1.5}
-
-
 def test_diffusion_matches_the_extracted_inverter():
     # Magic wrote ad = 0.23625 and pd = 2.13 for inv_1's 0.75 um n device
     shape = sizing.geometry()
@@ -208,7 +201,7 @@ def hand_run(folder):
 
 
 def reported(path, vdd=3.3, ratio="2.00"):
-    """Rise and fall in ps of one row of the sizing report's sweep table."""
+    """Rise and fall in ps of one row of the schematic study's sweep table."""
     lines = path.read_text().splitlines()
     header = next((line for line in lines if line.startswith("| Wp/Wn |")), None)
     assert header, f"{path} has no sweep table"
@@ -233,49 +226,28 @@ def test_delay_against_a_hand_written_deck(tmp_path):
     assert point.fall == pytest.approx(fall, rel=0.02)
 
     # The committed report must hold the same point
-    report_rise, report_fall = reported(ROOT / "reports" / "sizing.md")
+    report_rise, report_fall = reported(ROOT / "reports" / "sizing_schematic.md")
     print(f"report rise {report_rise} ps, fall {report_fall} ps")
     assert report_rise == pytest.approx(rise * 1e12, rel=0.02)
     assert report_fall == pytest.approx(fall * 1e12, rel=0.02)
 
 
-# Buffer first stage
+# Drawn cells
 
-@pytest.mark.parametrize("scores, least", [
-    ({1: 3.2e-10, 2: 2.9e-10}, 2),
-    ({2: 2.9e-10, 1: 3.2e-10}, 2),
-    ({1: 2.9e-10, 2: 3.2e-10}, 1),
-    ({2: 3.2e-10, 1: 2.9e-10}, 1),
-])
-def test_least_first_is_picked_in_either_order(scores, least):
-    print(f"least of {scores}")
-    assert sizing.least_first(scores) == least
-
-
-def test_tied_first_stages_keep_the_smaller():
-    assert sizing.least_first({1: 3.5e-10, 1.5: 3.4e-10, 2: 3.4e-10, 3: 3.6e-10}) == 1.5
-    assert sizing.least_first({3: 3.6e-10, 2: 3.4e-10, 1.5: 3.4e-10, 1: 3.5e-10}) == 1.5
-
-
-def test_no_first_stage_is_an_error():
-    with pytest.raises(SizingError, match="no first-stage candidates"):
-        sizing.least_first({})
-
-
-def test_buffer_drawings_follow_the_strip():
+def test_buffer_stages_keep_their_own_widths():
     rules, cells = sizing.library(["edtrak__buf_2", "edtrak__buf_4"])
-    groups = sizing.drawings(rules, cells["edtrak__buf_4"])
-    print([firsts for _, firsts in groups])
-    assert [firsts for _, firsts in groups] == [[1], [1.5, 2, 2.5], [3, 4]]
 
-    # buf_4 at first = 1 is one finger of 1.0/1.8 ahead of three
-    devices = {device.name: device for device in groups[0][0]}
-    assert (devices["MN1"].count, devices["MN1"].width, devices["MP1"].width) == (1, 1.0, 1.8)
+    # buf_4's first stage is 2.5 units, two fingers of 0.94/1.69 ahead of three of 1.0/1.8
+    devices = {device.name: device for device in sizing.drawn(rules, cells["edtrak__buf_4"])}
+    print({name: (device.count, device.width) for name, device in devices.items()})
+    assert (devices["MN1"].count, devices["MN1"].width, devices["MP1"].width) == (2, 0.94, 1.69)
     assert (devices["MN2"].count, devices["MN2"].width, devices["MP2"].width) == (3, 1.0, 1.8)
     assert (devices["MN1"].drain, devices["MN2"].gate, devices["MN2"].drain) == ("mid", "mid", "Y")
+
+    # buf_2's first stage is 1.25 units in one finger, wider than its output fingers
     devices = {device.name: device for device in sizing.drawn(rules, cells["edtrak__buf_2"])}
-    assert (devices["MN1"].count, devices["MN1"].width, devices["MP1"].width) == (1, 0.75, 1.35)
-    assert devices["MN2"].count == 2
+    assert (devices["MN1"].count, devices["MN1"].width, devices["MP1"].width) == (1, 0.94, 1.69)
+    assert (devices["MN2"].count, devices["MN2"].width, devices["MP2"].width) == (2, 0.75, 1.35)
 
 
 def test_stack_copies_have_their_own_inner_nets():
@@ -285,10 +257,18 @@ def test_stack_copies_have_their_own_inner_nets():
     assert len(devices) == 8
     inner = {(device.name, device.source) for device in devices if device.name.startswith("MNA")}
     assert inner == {("MNA_1", "inner_n_1"), ("MNA_2", "inner_n_2")}
-    assert all(device.count == 1 and device.width == (1.0 if device.kind == "n" else 1.35) for device in devices)
+    assert all(device.count == 1 and device.width == (0.75 if device.kind == "n" else 1.35) for device in devices)
     devices = sizing.drawn(rules, cells["edtrak__a21oi_2"])
     assert len(devices) == 12
     assert {device.drain for device in devices if device.name.startswith("MPA1")} == {"inner_p_1", "inner_p_2"}
+
+
+def test_each_input_keeps_its_own_width():
+    # a21oi_1's B1 n device is the unit, narrower than the n stack beside it
+    rules, cells = sizing.library(["edtrak__a21oi_1"])
+    widths = {device.name: device.width for device in sizing.drawn(rules, cells["edtrak__a21oi_1"])}
+    print(widths)
+    assert widths == {"MNB1": 0.75, "MNA1": 0.875, "MNA2": 0.875, "MPB1": 1.35, "MPA1": 1.35, "MPA2": 1.35}
 
 
 def test_strip_of_one_finger_is_a_cell_end():
@@ -305,20 +285,6 @@ def garbled(text):
     def run(deck, folder, name):
         return text
     return run
-
-
-@pytest.mark.parametrize("text, message", [
-    ("", r"no result for cases \[0, 1, 2, 3, 4, 5\]"),
-    ("sizing 0 rise 2.4E-10 fall\n", "cannot read"),
-    ("Error: measure  path_fall0  trig(TRIG) : out of interval\n", "measure failed"),
-])
-def test_garbled_buffer_run_is_an_error(monkeypatch, text, message):
-    monkeypatch.setattr(sizing, "simulate", garbled(text))
-    monkeypatch.setattr(sizing, "kit_models", lambda: "/models.lib")
-    rules, cells = sizing.library(["edtrak__inv_1", "edtrak__buf_4"])
-    with pytest.raises(SizingError, match=message):
-        sizing.buffer_runs(cells["edtrak__buf_4"], 3.3, cells["edtrak__inv_1"], "/nonexistent", sizing.geometry(),
-                           rules)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -341,6 +307,28 @@ def test_garbled_drive_run_is_an_error(monkeypatch, text, message):
 ])
 def test_drive_ratio_flag_limit(ratio, drive, flagged):
     assert sizing.off_drive(ratio, drive) == flagged
+
+
+def ratio_row(cell, drive, rise, fall):
+    return sizing.Ratio(cell, drive, 3.3, 1e-4, 1e-4, rise, fall, drive, drive)
+
+
+@pytest.mark.parametrize("rows, worst", [
+    ((ratio_row("inv_2", 2, 2.02, 1.99), ratio_row("inv_4", 4, 3.98, 3.90)), "inv_4"),
+    ((ratio_row("inv_4", 4, 3.98, 3.90), ratio_row("inv_2", 2, 2.02, 1.99)), "inv_4"),
+    ((ratio_row("inv_2", 2, 2.06, 1.99), ratio_row("inv_4", 4, 3.98, 3.90)), "inv_2"),
+    ((ratio_row("inv_4", 4, 3.98, 3.90), ratio_row("inv_2", 2, 1.99, 2.06)), "inv_2"),
+])
+def test_largest_departure_is_found_in_either_order(rows, worst):
+    # inv_4's fall of 3.90 departs by 2.5%; inv_2's 2.06 departs by 3%
+    row = sizing.largest_departure(rows)
+    print(f"largest departure {row.cell}, {sizing.departure(row):.3f}")
+    assert row.cell == worst
+
+
+def test_no_drive_ratios_is_an_error():
+    with pytest.raises(SizingError, match="no drive ratios"):
+        sizing.largest_departure([])
 
 
 def test_ratio_without_its_reference_is_an_error():
@@ -381,7 +369,7 @@ def hand_currents(folder):
 
 
 def reported_ratio(path, cell, vdd=3.3):
-    """Rise and fall ratio of one row of the sizing report's drive table."""
+    """Rise and fall ratio of one row of the schematic study's drive table."""
     lines = path.read_text().splitlines()
     header = next((line for line in lines if line.startswith("| cell | drawn | k |")), None)
     assert header, f"{path} has no drive ratio table"
@@ -415,37 +403,7 @@ def test_drive_against_hand_written_devices(tmp_path):
     assert row.fall_ratio == pytest.approx(2, rel=0.02)
 
     # The committed report must hold the same ratio
-    report_rise, report_fall = reported_ratio(ROOT / "reports" / "sizing.md", "inv_2")
+    report_rise, report_fall = reported_ratio(ROOT / "reports" / "sizing_schematic.md", "inv_2")
     print(f"report inv_2 rise ratio {report_rise}, fall ratio {report_fall}")
     assert report_rise == pytest.approx(2, rel=0.02)
     assert report_fall == pytest.approx(2, rel=0.02)
-
-
-def test_first_stage_that_widens_the_output_is_not_eligible():
-    rules, cells = sizing.library(["edtrak__buf_2"])
-    drive = cells["edtrak__buf_2"]
-    timing = {3.3: (3e-10, 3e-10)}
-    found = sizing.candidates(rules, drive, {3.3: [(list(sizing.FIRSTS), (2e-10, 2e-10), (3e-10, 3e-10))]})
-    kept = [candidate.first for candidate in sizing.eligible(rules, drive, found)]
-    print(f"eligible first stages of buf_2: {kept}")
-    assert kept == [1, 1.5, 2, 3]
-    assert found[0].path == timing
-
-
-def test_buffer_width_comes_from_the_placer():
-    # buf_2 with one first-stage finger shares VGND with its output stage in 7 sites; two fingers take 9
-    rules, cells = sizing.library(["edtrak__buf_2"])
-    drive = cells["edtrak__buf_2"]
-    found = sizing.candidates(rules, drive, {3.3: [(list(sizing.FIRSTS), (2e-10, 2e-10), (3e-10, 3e-10))]})
-    sites = {candidate.first: candidate.sites for candidate in found}
-    print(f"buf_2 sites by first stage: {sites}")
-    assert sites[1] == 7
-    assert sites[1.5] == 9
-
-
-def test_area_delay_product_prefers_the_narrower_buffer():
-    # A 1% faster drawing two sites wider loses, in either order
-    one = sizing.Candidate(1, None, None, {}, {3.3: (2.72e-10, 2.72e-10)}, 7)
-    wide = sizing.Candidate(1.5, None, None, {}, {3.3: (2.70e-10, 2.70e-10)}, 9)
-    for order in ((one, wide), (wide, one)):
-        assert sizing.least_first({candidate.first: candidate.cost for candidate in order}) == 1
