@@ -26,8 +26,8 @@ bench beside the kit's thick-oxide library, in random contexts with a new
 seed, by OpenROAD's pin access, with designs that the project had not seen,
 and by a spot check of its Liberty files against separate decks. Rows N1 to
 N5 come from the review of the plan of the second release, held in the same
-way with small ngspice, KLayout and OpenROAD runs on the kit's cells. Q5 and
-N2 to N5 are built by later work and stand as pending rows until then.
+way with small ngspice, KLayout and OpenROAD runs on the kit's cells. N2 to N5
+are built by later work and stand as pending rows until then.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -697,11 +697,24 @@ marked pending stands as a row on the pending list until it is built.
        cell shares one pair of 0.1425 um2, and the stack devices are 1.0 um
        and 2.0 um against the kit's 0.75 um and 1.5 um.
      - Medium
-     - The placer weighs the output's diffusion area when it orders a strip,
-       and the sizing study sizes stacks by area, delay and energy a cycle at
-       a fixed load at both supplies.
-     - The sizing report's energy table and the bench beside the kit's cell.
-     - Open, pending row ``library:energy:edtrak__a21oi_1``
+     - The placer puts each output on diffusion shared between two fingers
+       where an order allows it, then the fewest output ends, and steps a
+       strip's width at a contacted boundary, so that B1's n device is drawn
+       at its own width. The sizing study builds, extracts and measures every
+       candidate width of the stacks, B1's n device and the buffers' first
+       stages, and takes the least geometric mean over 3.3 V and 5.0 V of
+       area, delay and energy a cycle at 10 fF times the drive. Its bench
+       gives the first release's figures of this row within 1.2%. a21oi_1's
+       Y diffusion fell from 1.26 um2 to 0.71 um2, and its energy a cycle is
+       0.91 to 0.92 of the kit's cell. Its average delay at that load is 1.07
+       to 1.17 times the first release's, and no candidate of the sweep has
+       both.
+     - ``tests/test_place.py`` (output order, output area by hand, the step
+       just either side of poly.4); ``tests/test_router.py`` (licons at a
+       step); ``tests/test_sweep.py``; ``tests/test_energy.py``; the sizing
+       report's tables against the first release and the kit's cell.
+     - Energy fixed. Delay open, pending rows ``library:delay:edtrak__a21oi_1``,
+       ``edtrak__nand2_1`` and ``edtrak__a21oi_2``
    * - Q6
      - The pending list held no cell of the second release.
      - Low

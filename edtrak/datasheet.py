@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import drives as drive_table
+from . import energy
 
 ROOT = Path(__file__).resolve().parent.parent
 FUNCTION_TEXT = {"inv": "Y = !A", "buf": "X = A", "nand2": "Y = !(A & B)", "a21oi": "Y = !((A1 & A2) | B1)", "tie": "HI = 1, LO = 0",
@@ -96,7 +97,24 @@ def picture(gds, name, png, width=360):
         raise DatasheetError(f"KLayout drew no picture of {name}")
 
 
-def write(name, lib_folder, lef_folder, gds_folder, out, root=ROOT, slew_index=3, load_index=2):
+def energy_rows(name, function, netlist, work):
+    """Delay and energy a cycle of every arc at the sizing point, at both supplies of the sizing study."""
+    figures = []
+    for supply in energy.SUPPLIES:
+        try:
+            figures.append(energy.measure(netlist, name, function, supply, folder=Path(work) / name / f"{supply:g}V"))
+        except energy.EnergyError as error:
+            raise DatasheetError(str(error)) from None
+    rows = []
+    for index, figure in enumerate(figures[0]):
+        values = " | ".join(f"{found[index].average_ps:.1f} | {found[index].energy_fj:.2f}" for found in figures)
+        rows.append(f"| {figure.arc.label} | {figure.load_ff:g} | {values} |")
+    header = " | ".join(f"delay {supply:g} V (ps) | energy {supply:g} V (fJ)" for supply in energy.SUPPLIES)
+    return [f"| arc | load (fF) | {header} |", "|---" * (2 + 2 * len(energy.SUPPLIES)) + "|"] + rows
+
+
+def write(name, lib_folder, lef_folder, gds_folder, out, root=ROOT, slew_index=3, load_index=2, extracted=None,
+          work=None):
     """One datasheet in markdown, with its picture beside it."""
     drive = drive_table.load(root / "cells" / "drives.toml")[name]
     width, height = lef_size(Path(lef_folder) / f"{name}.lef")
@@ -147,6 +165,18 @@ def write(name, lib_folder, lef_folder, gds_folder, out, root=ROOT, slew_index=3
     elif drive.function not in ("tap", "fill"):
         raise DatasheetError(f"no Liberty file in {lib_folder} holds {name}")
 
+    # Measure the energy a cycle at the sizing point on the extracted netlist
+    if drive.function not in ("tap", "fill", "tie"):
+        extracted = Path(extracted or root / "build" / "extracted")
+        lines += ["## Energy a cycle", "",
+                  "Energy a full input cycle drawn from VPWR and VPB, less the load's C VDD^2, and the average of "
+                  "rise and fall delay, at tt and 25 C with an input slew of 0.2 ns (20% to 80%) into 10 fF times "
+                  "the drive. The other inputs are held at the sensitising state with the fewest of them high. The "
+                  "figures come from edtrak/energy.py on the netlist that `signoff extract` writes, as in the "
+                  "sizing study.", ""] \
+            + energy_rows(name, drive.function, extracted / f"{name}.spice",
+                          Path(work or root / "build" / "datasheet_energy")) + [""]
+
     # Draw the layout
     picture(Path(gds_folder) / f"{name}.gds", name, out / f"{name}.png")
     lines += ["## Layout", "", f"![{name}]({name}.png)", ""]
@@ -162,10 +192,13 @@ def main(argv=None):
     parser.add_argument("--lef", type=Path, default=ROOT / "build" / "views" / "lef")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "datasheets")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "datasheet_energy")
     arguments = parser.parse_args(argv)
     try:
         for name in arguments.cells or list(drive_table.load(ROOT / "cells" / "drives.toml")):
-            path = write(name, arguments.lib, arguments.lef, arguments.gds, arguments.out)
+            path = write(name, arguments.lib, arguments.lef, arguments.gds, arguments.out,
+                         extracted=arguments.extracted, work=arguments.work)
             print(f"{name}: {path}", flush=True)
     except (DatasheetError, OSError, drive_table.DriveError) as error:
         print(f"edtrak.datasheet: {error}", file=sys.stderr)

@@ -23,8 +23,10 @@ TEMPERATURE = 25.0
 UNIT_LOAD_FF = 10.0
 GMIN = 1e-15
 
-# Stimulus times in ns
-RAMP_NS = 0.2
+# Stimulus times in ns. The input slew is 0.2 ns from 20% to 80% of VDD, as the Liberty tables read it, so the
+# straight ramp from 0 to VDD lasts 0.2 / 0.6 ns.
+SLEW_NS = 0.2
+RAMP_NS = round(SLEW_NS / 0.6, 6)
 EDGE_NS = 1.0
 
 # The inner node of an off stack goes on discharging below threshold long after the output settles, so each half
@@ -122,7 +124,7 @@ def default_load(cell, table=None):
     return UNIT_LOAD_FF * entries[cell].drive
 
 
-def deck(cell, ports, netlist, supply, load_ff, cycle, half_ns=HALF_NS, ramp_ns=RAMP_NS, count_vpb=False):
+def deck(cell, ports, netlist, supply, load_ff, cycle, half_ns=HALF_NS, ramp_ns=RAMP_NS, count_vpb=True):
     """Every arc of one cell at one supply, each a transient of one full input cycle from a settled start."""
     vdd = supply
     nodes = {port: port.lower() for port in ports}
@@ -227,11 +229,12 @@ def read(text, cycle, vdd, load_ff, cell="the cell", half_ns=HALF_NS):
 
 
 def measure(netlist, cell, function, supply, load_ff=None, folder=None, half_ns=HALF_NS, ramp_ns=RAMP_NS,
-            count_vpb=False):
+            count_vpb=True):
     """Energy a full input cycle from VPWR less the load's CV^2 (fJ), and the rise and fall delays from 50% of
     the input to 50% of the output (ps), of every arc of one cell at one supply and load. The load defaults to
     10 fF times the cell's drive. With count_vpb, VPB hangs on VPWR's source, as taps tie it in a row, and its
-    charge is counted too. The run is one ngspice process in its own folder."""
+    charge is counted too; without it, VPB has a source of its own. The run is one ngspice process in its own
+    folder."""
     netlist = Path(netlist)
     try:
         text = netlist.read_text()
@@ -572,7 +575,8 @@ def main(argv=None):
     parser.add_argument("--supplies", type=float, nargs="+", default=list(SUPPLIES), metavar="VDD")
     parser.add_argument("--load", type=float, help="load in fF (default: 10 fF times the drive)")
     parser.add_argument("--ramp", type=float, default=RAMP_NS, help="input ramp from 0 to VDD in ns")
-    parser.add_argument("--count-vpb", action="store_true", help="tie VPB to VPWR's source and count its charge")
+    parser.add_argument("--own-vpb", dest="count_vpb", action="store_false",
+                        help="give VPB a source of its own instead of VPWR's, so that its charge is not counted")
     arguments = parser.parse_args(argv)
     if not arguments.cells and not arguments.kit:
         parser.error("name at least one cell")

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from edtrak import characterise as characteriser
-from edtrak import datasheet
+from edtrak import datasheet, energy
 from edtrak.characterise import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,8 +27,13 @@ def synthetic_library(folder, leakage=(0.02, 0.01)):
     return tables
 
 
+def no_energy(monkeypatch):
+    monkeypatch.setattr(datasheet, "energy_rows", lambda name, function, netlist, work: [])
+
+
 def test_datasheet_gives_the_stated_table_point(tmp_path, monkeypatch):
     tables = synthetic_library(tmp_path / "lib")
+    no_energy(monkeypatch)
     monkeypatch.setattr(datasheet, "picture", lambda gds, name, png: Path(png).write_bytes(b""))
     path = datasheet.write("edtrak__inv_1", tmp_path / "lib", ROOT / "views" / "lef", tmp_path, tmp_path / "out")
     text = path.read_text()
@@ -45,6 +50,7 @@ def test_leakage_far_below_a_nanowatt_is_read(tmp_path, monkeypatch):
     # Leakage at gmin 1e-15 reaches the Liberty file as 1.1838e-05 and 3.184e-08 nW
     synthetic_library(tmp_path / "lib", (1.1838e-05, 3.184e-08))
     assert "cell_leakage_power : 5.9349e-06;" in (tmp_path / "lib" / "edtrak__tt_025C_3v30.lib").read_text()
+    no_energy(monkeypatch)
     monkeypatch.setattr(datasheet, "picture", lambda gds, name, png: Path(png).write_bytes(b""))
     path = datasheet.write("edtrak__inv_1", tmp_path / "lib", ROOT / "views" / "lef", tmp_path, tmp_path / "out")
     assert "| corner | leakage (pW) |" in path.read_text()
@@ -67,3 +73,27 @@ def test_missing_gds_is_an_error(tmp_path):
 def test_unclosed_liberty_group_is_an_error():
     with pytest.raises(datasheet.DatasheetError, match="not closed"):
         datasheet.block("cell (edtrak__inv_1) { area : 1;", "cell", "edtrak__inv_1")
+
+
+def measured(netlist, cell, function, supply, load_ff=None, folder=None):
+    arc = energy.Arc("A", (), "Y", True)
+    return [energy.Figure(cell, arc, supply, 10.0, 30.0 * supply, 100.0 / supply, 200.0 / supply)]
+
+
+def test_energy_column_at_both_supplies(tmp_path, monkeypatch):
+    synthetic_library(tmp_path / "lib")
+    monkeypatch.setattr(datasheet.energy, "measure", measured)
+    monkeypatch.setattr(datasheet, "picture", lambda gds, name, png: Path(png).write_bytes(b""))
+    path = datasheet.write("edtrak__inv_1", tmp_path / "lib", ROOT / "views" / "lef", tmp_path, tmp_path / "out",
+                           extracted=tmp_path, work=tmp_path / "work")
+
+    # Rise 100 / V and fall 200 / V average to 150 / V ps; the energy is 30 V fJ
+    assert "| A | 10 | 45.5 | 99.00 | 30.0 | 150.00 |" in path.read_text()
+
+
+def test_failed_energy_run_fails_the_datasheet(tmp_path, monkeypatch):
+    synthetic_library(tmp_path / "lib")
+    monkeypatch.setattr(datasheet, "picture", lambda gds, name, png: Path(png).write_bytes(b""))
+    with pytest.raises(datasheet.DatasheetError, match="netlist"):
+        datasheet.write("edtrak__inv_1", tmp_path / "lib", ROOT / "views" / "lef", tmp_path, tmp_path / "out",
+                        extracted=tmp_path / "missing", work=tmp_path / "work")

@@ -11,53 +11,42 @@ rect -36 346 708 924
 << pwell >>
 rect 0 48 34 82
 << mvnmos >>
-rect 94 48 194 248
-rect 262 48 362 248
-rect 430 48 530 248
+rect 94 48 194 223
+rect 262 48 362 223
+rect 430 48 530 198
 << mvpmos >>
-rect 94 441 194 841
-rect 262 441 362 841
-rect 430 441 530 841
+rect 94 571 194 841
+rect 262 571 362 841
+rect 430 571 530 841
 << mvndiff >>
-rect 31 239 94 248
-rect 31 205 43 239
-rect 77 205 94 239
-rect 31 128 94 205
-rect 31 94 43 128
-rect 77 94 94 128
-rect 31 48 94 94
-rect 194 48 262 248
-rect 362 239 430 248
-rect 362 205 379 239
-rect 413 205 430 239
-rect 362 165 430 205
+rect 31 165 94 223
+rect 31 131 43 165
+rect 77 131 94 165
+rect 31 91 94 131
+rect 31 57 43 91
+rect 77 57 94 91
+rect 31 48 94 57
+rect 194 48 262 223
+rect 362 198 412 223
+rect 362 165 430 198
 rect 362 131 379 165
 rect 413 131 430 165
-rect 362 91 430 131
-rect 362 57 379 91
-rect 413 57 430 91
-rect 362 48 430 57
-rect 530 239 593 248
-rect 530 205 547 239
-rect 581 205 593 239
-rect 530 128 593 205
-rect 530 94 547 128
-rect 581 94 593 128
-rect 530 48 593 94
+rect 362 48 430 131
+rect 530 91 593 198
+rect 530 57 547 91
+rect 581 57 593 91
+rect 530 48 593 57
 << mvpdiff >>
-rect 31 720 94 841
+rect 31 794 94 841
+rect 31 760 43 794
+rect 77 760 94 794
+rect 31 720 94 760
 rect 31 686 43 720
 rect 77 686 94 720
 rect 31 646 94 686
 rect 31 612 43 646
 rect 77 612 94 646
-rect 31 572 94 612
-rect 31 538 43 572
-rect 77 538 94 572
-rect 31 498 94 538
-rect 31 464 43 498
-rect 77 464 94 498
-rect 31 441 94 464
+rect 31 571 94 612
 rect 194 831 262 841
 rect 194 797 211 831
 rect 245 797 262 831
@@ -67,26 +56,17 @@ rect 245 723 262 757
 rect 194 683 262 723
 rect 194 649 211 683
 rect 245 649 262 683
-rect 194 609 262 649
-rect 194 575 211 609
-rect 245 575 262 609
-rect 194 535 262 575
-rect 194 501 211 535
-rect 245 501 262 535
-rect 194 441 262 501
-rect 362 720 430 841
+rect 194 571 262 649
+rect 362 794 430 841
+rect 362 760 379 794
+rect 413 760 430 794
+rect 362 720 430 760
 rect 362 686 379 720
 rect 413 686 430 720
 rect 362 646 430 686
 rect 362 612 379 646
 rect 413 612 430 646
-rect 362 572 430 612
-rect 362 538 379 572
-rect 413 538 430 572
-rect 362 498 430 538
-rect 362 464 379 498
-rect 413 464 430 498
-rect 362 441 430 464
+rect 362 571 430 612
 rect 530 794 593 841
 rect 530 760 547 794
 rect 581 760 593 794
@@ -96,63 +76,48 @@ rect 581 686 593 720
 rect 530 646 593 686
 rect 530 612 547 646
 rect 581 612 593 646
-rect 530 572 593 612
-rect 530 538 547 572
-rect 581 538 593 572
-rect 530 498 593 538
-rect 530 464 547 498
-rect 581 464 593 498
-rect 530 441 593 464
+rect 530 571 593 612
 << mvndiffc >>
-rect 43 205 77 239
-rect 43 94 77 128
-rect 379 205 413 239
+rect 43 131 77 165
+rect 43 57 77 91
 rect 379 131 413 165
-rect 379 57 413 91
-rect 547 205 581 239
-rect 547 94 581 128
+rect 547 57 581 91
 << mvpdiffc >>
+rect 43 760 77 794
 rect 43 686 77 720
 rect 43 612 77 646
-rect 43 538 77 572
-rect 43 464 77 498
 rect 211 797 245 831
 rect 211 723 245 757
 rect 211 649 245 683
-rect 211 575 245 609
-rect 211 501 245 535
+rect 379 760 413 794
 rect 379 686 413 720
 rect 379 612 413 646
-rect 379 538 413 572
-rect 379 464 413 498
 rect 547 760 581 794
 rect 547 686 581 720
 rect 547 612 581 646
-rect 547 538 581 572
-rect 547 464 581 498
 << poly >>
 rect 94 841 194 867
 rect 262 841 362 867
 rect 430 841 530 867
-rect 94 350 194 441
-rect 94 316 139 350
-rect 173 316 194 350
-rect 94 248 194 316
-rect 262 387 362 441
-rect 262 353 307 387
-rect 341 353 362 387
-rect 262 248 362 353
-rect 430 350 530 441
-rect 430 316 451 350
-rect 485 316 530 350
-rect 430 248 530 316
+rect 94 387 194 571
+rect 94 353 115 387
+rect 149 353 194 387
+rect 94 223 194 353
+rect 262 424 362 571
+rect 262 390 307 424
+rect 341 390 362 424
+rect 262 223 362 390
+rect 430 387 530 571
+rect 430 353 451 387
+rect 485 353 530 387
+rect 430 198 530 353
 rect 94 22 194 48
 rect 262 22 362 48
 rect 430 22 530 48
 << polycont >>
-rect 139 316 173 350
-rect 307 353 341 387
-rect 451 316 485 350
+rect 115 353 149 387
+rect 307 390 341 424
+rect 451 353 485 387
 << locali >>
 rect 0 905 672 922
 rect 0 871 31 905
@@ -167,50 +132,43 @@ rect 0 854 672 871
 rect 162 831 294 854
 rect 187 797 211 831
 rect 245 797 269 831
-rect 43 720 77 794
-rect 211 757 245 797
-rect 427 760 547 794
-rect 581 760 605 794
-rect 19 686 43 720
+rect 19 760 43 794
+rect 43 720 77 760
 rect 43 646 77 686
-rect 43 572 77 612
-rect 43 498 77 538
-rect 43 427 77 464
+rect 43 575 77 612
+rect 211 757 245 797
+rect 355 760 379 794
+rect 413 760 437 794
+rect 523 760 547 794
+rect 581 760 605 794
 rect 211 683 245 723
+rect 211 575 245 649
+rect 379 720 413 760
 rect 547 720 581 760
-rect 355 686 379 720
-rect 413 686 437 720
-rect 211 609 245 649
-rect 211 535 245 575
-rect 211 427 245 501
 rect 379 646 413 686
-rect 379 572 413 612
-rect 379 498 413 538
-rect 379 427 413 464
-rect 547 646 581 686
-rect 547 572 581 612
-rect 547 498 581 538
-rect 283 353 307 387
-rect 341 353 365 387
-rect 115 316 139 350
-rect 173 316 197 350
-rect 43 239 77 276
-rect 43 128 77 205
-rect 139 168 173 316
-rect 307 205 341 353
-rect 451 350 485 424
-rect 451 279 485 316
-rect 379 239 413 276
-rect 379 165 413 205
-rect 19 94 43 128
-rect 379 91 413 131
-rect 547 239 581 464
-rect 547 128 581 205
-rect 523 94 547 128
-rect 581 94 605 128
-rect 355 57 379 91
-rect 413 57 437 91
-rect 330 34 462 57
+rect 379 575 413 612
+rect 523 686 547 720
+rect 581 686 605 720
+rect 523 646 581 686
+rect 523 612 547 646
+rect 523 575 581 612
+rect 307 424 341 461
+rect 115 387 149 424
+rect 115 350 149 353
+rect 115 316 269 350
+rect 307 316 341 390
+rect 451 387 485 424
+rect 451 316 485 353
+rect 43 165 77 239
+rect 523 202 557 575
+rect 379 168 557 202
+rect 379 165 471 168
+rect 355 131 379 165
+rect 413 131 437 165
+rect 43 91 77 131
+rect 43 34 77 57
+rect 547 91 581 128
+rect 547 34 581 57
 rect 0 17 672 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -229,12 +187,9 @@ rect 319 871 353 905
 rect 415 871 449 905
 rect 511 871 545 905
 rect 607 871 641 905
-rect 67 686 77 720
-rect 77 686 101 720
-rect 379 686 413 720
-rect 67 94 77 128
-rect 77 94 101 128
-rect 547 94 581 128
+rect 67 760 77 794
+rect 77 760 101 794
+rect 379 760 413 794
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -253,16 +208,11 @@ rect 449 871 511 905
 rect 545 871 607 905
 rect 641 871 672 905
 rect 0 840 672 871
-rect 55 720 425 726
-rect 55 686 67 720
-rect 101 686 379 720
-rect 413 686 425 720
-rect 55 680 425 686
-rect 55 128 593 134
-rect 55 94 67 128
-rect 101 94 547 128
-rect 581 94 593 128
-rect 55 88 593 94
+rect 55 794 425 800
+rect 55 760 67 794
+rect 101 760 379 794
+rect 413 760 425 794
+rect 55 754 425 760
 rect 0 17 672 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -274,11 +224,11 @@ rect 545 -17 607 17
 rect 641 -17 672 17
 rect 0 -48 672 -17
 << labels >>
-flabel locali 139 316 173 350 0 FreeSans 320 0 0 0 A1
+flabel locali 307 390 341 424 0 FreeSans 320 0 0 0 A1
 port 1 nsew signal input
-flabel locali 307 353 341 387 0 FreeSans 320 0 0 0 A2
+flabel locali 115 353 149 387 0 FreeSans 320 0 0 0 A2
 port 2 nsew signal input
-flabel locali 451 316 485 350 0 FreeSans 320 0 0 0 B1
+flabel locali 451 353 485 387 0 FreeSans 320 0 0 0 B1
 port 3 nsew signal input
 flabel metal1 0 -48 672 48 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional
@@ -288,7 +238,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 0 840 672 936 0 FreeSans 320 0 0 0 VPWR
 port 7 nsew power bidirectional
-flabel locali 19 94 53 128 0 FreeSans 320 0 0 0 Y
+flabel locali 379 168 413 202 0 FreeSans 320 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 672 888

@@ -11,106 +11,78 @@ rect -36 346 1188 924
 << pwell >>
 rect 0 48 34 82
 << mvnmos >>
-rect 94 48 194 248
-rect 262 48 362 248
-rect 430 48 530 248
-rect 598 48 698 248
-rect 766 48 866 248
-rect 934 48 1034 248
+rect 94 48 194 223
+rect 262 48 362 223
+rect 430 48 530 198
+rect 598 48 698 198
+rect 766 48 866 223
+rect 934 48 1034 223
 << mvpmos >>
-rect 94 441 194 841
-rect 262 441 362 841
-rect 430 441 530 841
-rect 598 441 698 841
-rect 766 441 866 841
-rect 934 441 1034 841
+rect 94 571 194 841
+rect 262 571 362 841
+rect 430 571 530 841
+rect 598 571 698 841
+rect 766 571 866 841
+rect 934 571 1034 841
 << mvndiff >>
-rect 31 239 94 248
-rect 31 205 43 239
-rect 77 205 94 239
-rect 31 128 94 205
-rect 31 94 43 128
-rect 77 94 94 128
-rect 31 48 94 94
-rect 194 48 262 248
-rect 362 239 430 248
-rect 362 205 379 239
-rect 413 205 430 239
-rect 362 165 430 205
+rect 31 202 94 223
+rect 31 168 43 202
+rect 77 168 94 202
+rect 31 91 94 168
+rect 31 57 43 91
+rect 77 57 94 91
+rect 31 48 94 57
+rect 194 48 262 223
+rect 362 198 412 223
+rect 716 198 766 223
+rect 362 165 430 198
 rect 362 131 379 165
 rect 413 131 430 165
-rect 362 91 430 131
-rect 362 57 379 91
-rect 413 57 430 91
-rect 362 48 430 57
-rect 530 239 598 248
-rect 530 205 547 239
-rect 581 205 598 239
-rect 530 128 598 205
-rect 530 94 547 128
-rect 581 94 598 128
-rect 530 48 598 94
-rect 698 239 766 248
-rect 698 205 715 239
-rect 749 205 766 239
-rect 698 165 766 205
+rect 362 48 430 131
+rect 530 165 598 198
+rect 530 131 547 165
+rect 581 131 598 165
+rect 530 91 598 131
+rect 530 57 547 91
+rect 581 57 598 91
+rect 530 48 598 57
+rect 698 165 766 198
 rect 698 131 715 165
 rect 749 131 766 165
-rect 698 91 766 131
-rect 698 57 715 91
-rect 749 57 766 91
-rect 698 48 766 57
-rect 866 48 934 248
-rect 1034 202 1097 248
+rect 698 48 766 131
+rect 866 48 934 223
+rect 1034 202 1097 223
 rect 1034 168 1051 202
 rect 1085 168 1097 202
-rect 1034 128 1097 168
-rect 1034 94 1051 128
-rect 1085 94 1097 128
-rect 1034 48 1097 94
+rect 1034 91 1097 168
+rect 1034 57 1051 91
+rect 1085 57 1097 91
+rect 1034 48 1097 57
 << mvpdiff >>
-rect 31 757 94 841
-rect 31 723 43 757
-rect 77 723 94 757
-rect 31 683 94 723
-rect 31 649 43 683
-rect 77 649 94 683
-rect 31 609 94 649
-rect 31 575 43 609
-rect 77 575 94 609
-rect 31 498 94 575
-rect 31 464 43 498
-rect 77 464 94 498
-rect 31 441 94 464
+rect 31 794 94 841
+rect 31 760 43 794
+rect 77 760 94 794
+rect 31 720 94 760
+rect 31 686 43 720
+rect 77 686 94 720
+rect 31 646 94 686
+rect 31 612 43 646
+rect 77 612 94 646
+rect 31 571 94 612
 rect 194 831 262 841
 rect 194 797 211 831
 rect 245 797 262 831
-rect 194 757 262 797
-rect 194 723 211 757
-rect 245 723 262 757
-rect 194 683 262 723
-rect 194 649 211 683
-rect 245 649 262 683
-rect 194 609 262 649
-rect 194 575 211 609
-rect 245 575 262 609
-rect 194 535 262 575
-rect 194 501 211 535
-rect 245 501 262 535
-rect 194 441 262 501
-rect 362 757 430 841
-rect 362 723 379 757
-rect 413 723 430 757
-rect 362 683 430 723
-rect 362 649 379 683
-rect 413 649 430 683
-rect 362 572 430 649
-rect 362 538 379 572
-rect 413 538 430 572
-rect 362 498 430 538
-rect 362 464 379 498
-rect 413 464 430 498
-rect 362 441 430 464
+rect 194 720 262 797
+rect 194 686 211 720
+rect 245 686 262 720
+rect 194 646 262 686
+rect 194 612 211 646
+rect 245 612 262 646
+rect 194 571 262 612
+rect 362 794 430 841
+rect 362 760 379 794
+rect 413 760 430 794
+rect 362 571 430 760
 rect 530 794 598 841
 rect 530 760 547 794
 rect 581 760 598 794
@@ -120,100 +92,66 @@ rect 581 686 598 720
 rect 530 646 598 686
 rect 530 612 547 646
 rect 581 612 598 646
-rect 530 572 598 612
-rect 530 538 547 572
-rect 581 538 598 572
-rect 530 498 598 538
-rect 530 464 547 498
-rect 581 464 598 498
-rect 530 441 598 464
-rect 698 757 766 841
-rect 698 723 715 757
-rect 749 723 766 757
-rect 698 683 766 723
-rect 698 649 715 683
-rect 749 649 766 683
-rect 698 572 766 649
-rect 698 538 715 572
-rect 749 538 766 572
-rect 698 498 766 538
-rect 698 464 715 498
-rect 749 464 766 498
-rect 698 441 766 464
+rect 530 571 598 612
+rect 698 794 766 841
+rect 698 760 715 794
+rect 749 760 766 794
+rect 698 720 766 760
+rect 698 686 715 720
+rect 749 686 766 720
+rect 698 646 766 686
+rect 698 612 715 646
+rect 749 612 766 646
+rect 698 571 766 612
 rect 866 831 934 841
 rect 866 797 883 831
 rect 917 797 934 831
 rect 866 757 934 797
 rect 866 723 883 757
 rect 917 723 934 757
-rect 866 683 934 723
-rect 866 649 883 683
-rect 917 649 934 683
-rect 866 572 934 649
-rect 866 538 883 572
-rect 917 538 934 572
-rect 866 498 934 538
-rect 866 464 883 498
-rect 917 464 934 498
-rect 866 441 934 464
-rect 1034 757 1097 841
-rect 1034 723 1051 757
-rect 1085 723 1097 757
-rect 1034 683 1097 723
-rect 1034 649 1051 683
-rect 1085 649 1097 683
-rect 1034 609 1097 649
-rect 1034 575 1051 609
-rect 1085 575 1097 609
-rect 1034 498 1097 575
-rect 1034 464 1051 498
-rect 1085 464 1097 498
-rect 1034 441 1097 464
+rect 866 646 934 723
+rect 866 612 883 646
+rect 917 612 934 646
+rect 866 571 934 612
+rect 1034 794 1097 841
+rect 1034 760 1051 794
+rect 1085 760 1097 794
+rect 1034 720 1097 760
+rect 1034 686 1051 720
+rect 1085 686 1097 720
+rect 1034 646 1097 686
+rect 1034 612 1051 646
+rect 1085 612 1097 646
+rect 1034 571 1097 612
 << mvndiffc >>
-rect 43 205 77 239
-rect 43 94 77 128
-rect 379 205 413 239
+rect 43 168 77 202
+rect 43 57 77 91
 rect 379 131 413 165
-rect 379 57 413 91
-rect 547 205 581 239
-rect 547 94 581 128
-rect 715 205 749 239
+rect 547 131 581 165
+rect 547 57 581 91
 rect 715 131 749 165
-rect 715 57 749 91
 rect 1051 168 1085 202
-rect 1051 94 1085 128
+rect 1051 57 1085 91
 << mvpdiffc >>
-rect 43 723 77 757
-rect 43 649 77 683
-rect 43 575 77 609
-rect 43 464 77 498
+rect 43 760 77 794
+rect 43 686 77 720
+rect 43 612 77 646
 rect 211 797 245 831
-rect 211 723 245 757
-rect 211 649 245 683
-rect 211 575 245 609
-rect 211 501 245 535
-rect 379 723 413 757
-rect 379 649 413 683
-rect 379 538 413 572
-rect 379 464 413 498
+rect 211 686 245 720
+rect 211 612 245 646
+rect 379 760 413 794
 rect 547 760 581 794
 rect 547 686 581 720
 rect 547 612 581 646
-rect 547 538 581 572
-rect 547 464 581 498
-rect 715 723 749 757
-rect 715 649 749 683
-rect 715 538 749 572
-rect 715 464 749 498
+rect 715 760 749 794
+rect 715 686 749 720
+rect 715 612 749 646
 rect 883 797 917 831
 rect 883 723 917 757
-rect 883 649 917 683
-rect 883 538 917 572
-rect 883 464 917 498
-rect 1051 723 1085 757
-rect 1051 649 1085 683
-rect 1051 575 1085 609
-rect 1051 464 1085 498
+rect 883 612 917 646
+rect 1051 760 1085 794
+rect 1051 686 1085 720
+rect 1051 612 1085 646
 << poly >>
 rect 94 841 194 867
 rect 262 841 362 867
@@ -221,30 +159,30 @@ rect 430 841 530 867
 rect 598 841 698 867
 rect 766 841 866 867
 rect 934 841 1034 867
-rect 94 350 194 441
-rect 94 316 139 350
-rect 173 316 194 350
-rect 94 248 194 316
-rect 262 387 362 441
-rect 262 353 307 387
-rect 341 353 362 387
-rect 262 248 362 353
-rect 430 350 530 441
-rect 430 316 475 350
-rect 509 316 530 350
-rect 430 248 530 316
-rect 598 350 698 441
-rect 598 316 619 350
-rect 653 316 698 350
-rect 598 248 698 316
-rect 766 387 866 441
-rect 766 353 811 387
-rect 845 353 866 387
-rect 766 248 866 353
-rect 934 350 1034 441
-rect 934 316 955 350
-rect 989 316 1034 350
-rect 934 248 1034 316
+rect 94 424 194 571
+rect 94 390 139 424
+rect 173 390 194 424
+rect 94 223 194 390
+rect 262 350 362 571
+rect 262 316 307 350
+rect 341 316 362 350
+rect 262 223 362 316
+rect 430 424 530 571
+rect 430 390 475 424
+rect 509 390 530 424
+rect 430 198 530 390
+rect 598 424 698 571
+rect 598 390 619 424
+rect 653 390 698 424
+rect 598 198 698 390
+rect 766 350 866 571
+rect 766 316 787 350
+rect 821 316 866 350
+rect 766 223 866 316
+rect 934 424 1034 571
+rect 934 390 955 424
+rect 989 390 1034 424
+rect 934 223 1034 390
 rect 94 22 194 48
 rect 262 22 362 48
 rect 430 22 530 48
@@ -252,12 +190,12 @@ rect 598 22 698 48
 rect 766 22 866 48
 rect 934 22 1034 48
 << polycont >>
-rect 139 316 173 350
-rect 307 353 341 387
-rect 475 316 509 350
-rect 619 316 653 350
-rect 811 353 845 387
-rect 955 316 989 350
+rect 139 390 173 424
+rect 307 316 341 350
+rect 475 390 509 424
+rect 619 390 653 424
+rect 787 316 821 350
+rect 955 390 989 424
 << locali >>
 rect 0 905 1152 922
 rect 0 871 31 905
@@ -280,86 +218,66 @@ rect 187 797 211 831
 rect 245 797 269 831
 rect 859 797 883 831
 rect 917 797 941 831
-rect 43 757 77 794
-rect 43 683 77 723
-rect 43 609 77 649
-rect 43 498 77 575
-rect 211 757 245 797
-rect 211 683 245 723
-rect 211 609 245 649
-rect 211 535 245 575
-rect 19 464 43 498
-rect 211 464 245 501
-rect 379 757 413 794
+rect 19 760 43 794
+rect 43 720 77 760
+rect 43 646 77 686
+rect 43 575 77 612
+rect 211 720 245 797
+rect 355 760 379 794
+rect 413 760 437 794
 rect 523 760 547 794
 rect 581 760 605 794
-rect 379 683 413 723
-rect 379 572 413 649
-rect 379 498 413 538
+rect 691 760 715 794
+rect 749 760 773 794
+rect 379 686 413 760
 rect 547 720 581 760
+rect 211 646 245 686
 rect 547 646 581 686
-rect 547 572 581 612
-rect 547 498 581 538
-rect 355 464 379 498
-rect 413 464 437 498
-rect 43 427 77 464
-rect 139 350 173 424
-rect 307 387 341 390
-rect 283 353 307 387
-rect 341 353 365 387
-rect 115 316 139 350
-rect 173 316 197 350
-rect 139 276 173 316
-rect 43 239 77 276
-rect 307 205 341 353
-rect 475 350 509 387
-rect 475 279 509 316
-rect 379 239 413 276
-rect 43 128 77 205
-rect 379 165 413 205
-rect 19 94 43 128
-rect 379 91 413 131
-rect 547 239 581 464
-rect 715 757 749 794
-rect 715 683 749 723
-rect 715 572 749 649
-rect 715 498 749 538
-rect 715 427 749 464
+rect 715 720 749 760
+rect 715 646 749 686
+rect 211 575 245 612
+rect 523 612 547 646
+rect 581 612 605 646
+rect 115 390 139 424
+rect 173 390 197 424
+rect 307 350 341 387
+rect 307 242 341 316
+rect 43 202 77 239
+rect 43 91 77 168
+rect 379 202 413 612
+rect 547 575 581 612
+rect 715 575 749 612
 rect 883 757 917 797
-rect 883 683 917 723
-rect 883 572 917 649
-rect 883 498 917 538
-rect 1051 757 1085 794
-rect 1051 683 1085 723
-rect 1051 609 1085 649
-rect 1051 498 1085 575
-rect 1027 464 1051 498
-rect 1085 464 1109 498
-rect 883 427 917 464
-rect 811 387 845 390
-rect 619 350 653 387
-rect 811 316 845 353
-rect 955 350 989 387
-rect 931 316 955 350
-rect 619 279 653 316
-rect 931 279 989 316
-rect 931 276 965 279
-rect 547 128 581 205
-rect 715 239 749 276
-rect 715 165 749 205
-rect 523 94 547 128
-rect 581 94 605 128
-rect 715 91 749 131
-rect 1051 202 1085 276
-rect 1051 128 1085 168
-rect 1027 94 1051 128
-rect 1085 94 1109 128
-rect 355 57 379 91
-rect 413 57 437 91
-rect 691 57 715 91
-rect 749 57 773 91
-rect 330 34 462 57
-rect 666 34 798 57
+rect 1027 760 1051 794
+rect 1085 760 1109 794
+rect 883 646 917 723
+rect 883 575 917 612
+rect 1051 720 1085 760
+rect 1051 646 1085 686
+rect 1051 575 1085 612
+rect 475 424 509 461
+rect 619 424 653 572
+rect 509 390 619 424
+rect 653 390 677 424
+rect 931 390 955 424
+rect 989 390 1013 424
+rect 475 353 509 390
+rect 619 353 653 390
+rect 787 350 821 387
+rect 787 279 821 316
+rect 1051 202 1085 239
+rect 379 165 413 168
+rect 379 94 413 131
+rect 547 165 581 202
+rect 547 91 581 131
+rect 715 165 749 168
+rect 715 94 749 131
+rect 19 57 43 91
+rect 77 57 101 91
+rect 17 34 126 57
+rect 547 34 581 57
+rect 1051 91 1085 168
+rect 1051 34 1085 57
 rect 0 17 1152 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -388,21 +306,19 @@ rect 799 871 833 905
 rect 895 871 929 905
 rect 991 871 1025 905
 rect 1087 871 1121 905
-rect 67 464 77 498
-rect 77 464 101 498
-rect 379 464 413 498
-rect 307 390 341 424
-rect 139 242 173 276
-rect 475 316 509 350
-rect 67 94 77 128
-rect 77 94 101 128
-rect 715 464 749 498
-rect 1051 464 1085 498
-rect 811 390 845 424
-rect 619 316 653 350
-rect 931 242 965 276
-rect 547 94 581 128
-rect 1051 94 1085 128
+rect 67 760 77 794
+rect 77 760 101 794
+rect 379 760 413 794
+rect 715 760 749 794
+rect 379 612 413 646
+rect 547 612 581 646
+rect 139 390 173 424
+rect 307 316 341 350
+rect 1051 760 1085 794
+rect 955 390 989 424
+rect 787 316 821 350
+rect 379 168 413 202
+rect 715 168 749 202
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -431,37 +347,36 @@ rect 929 871 991 905
 rect 1025 871 1087 905
 rect 1121 871 1152 905
 rect 0 840 1152 871
-rect 55 498 425 504
-rect 55 464 67 498
-rect 101 464 379 498
-rect 413 464 425 498
-rect 55 458 425 464
-rect 703 498 1097 504
-rect 703 464 715 498
-rect 749 464 1051 498
-rect 1085 464 1097 498
-rect 703 458 1097 464
-rect 295 424 857 430
-rect 295 390 307 424
-rect 341 390 811 424
-rect 845 390 857 424
-rect 295 384 857 390
-rect 463 350 665 356
-rect 463 316 475 350
-rect 509 316 619 350
-rect 653 316 665 350
-rect 463 310 665 316
-rect 127 276 977 282
-rect 127 242 139 276
-rect 173 242 931 276
-rect 965 242 977 276
-rect 127 236 977 242
-rect 55 128 1097 134
-rect 55 94 67 128
-rect 101 94 547 128
-rect 581 94 1051 128
-rect 1085 94 1097 128
-rect 55 88 1097 94
+rect 55 794 425 800
+rect 55 760 67 794
+rect 101 760 379 794
+rect 413 760 425 794
+rect 55 754 425 760
+rect 703 794 1097 800
+rect 703 760 715 794
+rect 749 760 1051 794
+rect 1085 760 1097 794
+rect 703 754 1097 760
+rect 367 646 593 652
+rect 367 612 379 646
+rect 413 612 547 646
+rect 581 612 593 646
+rect 367 606 593 612
+rect 127 424 1001 430
+rect 127 390 139 424
+rect 173 390 955 424
+rect 989 390 1001 424
+rect 127 384 1001 390
+rect 295 350 833 356
+rect 295 316 307 350
+rect 341 316 787 350
+rect 821 316 833 350
+rect 295 310 833 316
+rect 367 202 761 208
+rect 367 168 379 202
+rect 413 168 715 202
+rect 749 168 761 202
+rect 367 162 761 168
 rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -478,11 +393,11 @@ rect 1025 -17 1087 17
 rect 1121 -17 1152 17
 rect 0 -48 1152 -17
 << labels >>
-flabel locali 139 316 173 350 0 FreeSans 320 0 0 0 A1
+flabel locali 307 242 341 276 0 FreeSans 320 0 0 0 A1
 port 1 nsew signal input
-flabel locali 307 353 341 387 0 FreeSans 320 0 0 0 A2
+flabel locali 115 390 139 424 0 FreeSans 320 0 0 0 A2
 port 2 nsew signal input
-flabel locali 475 279 509 313 0 FreeSans 320 0 0 0 B1
+flabel locali 475 390 509 424 0 FreeSans 320 0 0 0 B1
 port 3 nsew signal input
 flabel metal1 0 -48 1152 48 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional
@@ -492,7 +407,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 0 840 1152 936 0 FreeSans 320 0 0 0 VPWR
 port 7 nsew power bidirectional
-flabel locali 19 94 53 128 0 FreeSans 320 0 0 0 Y
+flabel locali 379 94 413 128 0 FreeSans 320 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1152 888

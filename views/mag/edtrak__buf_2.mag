@@ -11,18 +11,19 @@ rect -36 346 708 924
 << pwell >>
 rect 0 48 34 82
 << mvnmos >>
-rect 94 48 194 198
+rect 94 48 194 236
 rect 262 48 362 198
 rect 430 48 530 198
 << mvpmos >>
-rect 94 571 194 841
+rect 94 503 194 841
 rect 262 571 362 841
 rect 430 571 530 841
 << mvndiff >>
-rect 31 165 94 198
-rect 31 131 43 165
-rect 77 131 94 165
-rect 31 48 94 131
+rect 31 202 94 236
+rect 31 168 43 202
+rect 77 168 94 202
+rect 31 48 94 168
+rect 194 198 244 236
 rect 194 165 262 198
 rect 194 131 211 165
 rect 245 131 262 165
@@ -45,20 +46,23 @@ rect 530 48 593 57
 rect 31 757 94 841
 rect 31 723 43 757
 rect 77 723 94 757
-rect 31 646 94 723
-rect 31 612 43 646
-rect 77 612 94 646
-rect 31 571 94 612
+rect 31 683 94 723
+rect 31 649 43 683
+rect 77 649 94 683
+rect 31 572 94 649
+rect 31 538 43 572
+rect 77 538 94 572
+rect 31 503 94 538
 rect 194 831 262 841
 rect 194 797 211 831
 rect 245 797 262 831
-rect 194 720 262 797
-rect 194 686 211 720
-rect 245 686 262 720
-rect 194 646 262 686
-rect 194 612 211 646
-rect 245 612 262 646
-rect 194 571 262 612
+rect 194 757 262 797
+rect 194 723 211 757
+rect 245 723 262 757
+rect 194 683 262 723
+rect 194 649 211 683
+rect 245 649 262 683
+rect 194 571 262 649
 rect 362 794 430 841
 rect 362 760 379 794
 rect 413 760 430 794
@@ -72,15 +76,16 @@ rect 362 571 430 612
 rect 530 831 593 841
 rect 530 797 547 831
 rect 581 797 593 831
-rect 530 720 593 797
-rect 530 686 547 720
-rect 581 686 593 720
-rect 530 646 593 686
-rect 530 612 547 646
-rect 581 612 593 646
-rect 530 571 593 612
+rect 530 757 593 797
+rect 530 723 547 757
+rect 581 723 593 757
+rect 530 683 593 723
+rect 530 649 547 683
+rect 581 649 593 683
+rect 530 571 593 649
+rect 194 503 244 571
 << mvndiffc >>
-rect 43 131 77 165
+rect 43 168 77 202
 rect 211 131 245 165
 rect 211 57 245 91
 rect 379 131 413 165
@@ -88,43 +93,40 @@ rect 547 131 581 165
 rect 547 57 581 91
 << mvpdiffc >>
 rect 43 723 77 757
-rect 43 612 77 646
+rect 43 649 77 683
+rect 43 538 77 572
 rect 211 797 245 831
-rect 211 686 245 720
-rect 211 612 245 646
+rect 211 723 245 757
+rect 211 649 245 683
 rect 379 760 413 794
 rect 379 686 413 720
 rect 379 612 413 646
 rect 547 797 581 831
-rect 547 686 581 720
-rect 547 612 581 646
+rect 547 723 581 757
+rect 547 649 581 683
 << poly >>
 rect 94 841 194 867
 rect 262 841 362 867
 rect 430 841 530 867
-rect 94 387 194 571
+rect 94 387 194 503
 rect 94 353 139 387
 rect 173 353 194 387
-rect 94 198 194 353
-rect 262 424 362 571
-rect 262 390 283 424
-rect 317 390 362 424
-rect 262 350 362 390
+rect 94 236 194 353
+rect 262 350 362 571
 rect 262 316 307 350
 rect 341 316 362 350
 rect 262 198 362 316
 rect 430 350 530 571
-rect 430 316 451 350
-rect 485 316 530 350
+rect 430 316 475 350
+rect 509 316 530 350
 rect 430 198 530 316
 rect 94 22 194 48
 rect 262 22 362 48
 rect 430 22 530 48
 << polycont >>
 rect 139 353 173 387
-rect 283 390 317 424
 rect 307 316 341 350
-rect 451 316 485 350
+rect 475 316 509 350
 << locali >>
 rect 0 905 672 922
 rect 0 871 31 905
@@ -137,49 +139,45 @@ rect 545 871 607 905
 rect 641 871 672 905
 rect 0 854 672 871
 rect 211 831 245 854
-rect 498 831 630 854
-rect 523 797 547 831
-rect 581 797 605 831
 rect 43 757 77 794
-rect 43 646 77 723
-rect 43 239 77 612
-rect 211 720 245 797
+rect 43 683 77 723
+rect 43 572 77 649
+rect 211 757 245 797
+rect 547 831 581 854
 rect 355 760 379 794
 rect 413 760 437 794
-rect 211 646 245 686
-rect 211 575 245 612
+rect 211 683 245 723
+rect 211 612 245 649
 rect 379 720 413 760
 rect 379 646 413 686
-rect 139 387 173 498
-rect 259 390 283 424
-rect 317 390 341 424
-rect 259 387 341 390
-rect 115 353 139 387
-rect 173 353 197 387
-rect 235 350 341 387
-rect 235 316 307 350
-rect 235 279 341 316
-rect 235 255 293 279
-rect 235 239 269 255
-rect 43 205 269 239
-rect 43 165 77 205
+rect 43 350 77 538
+rect 139 387 173 424
+rect 43 316 67 350
+rect 43 279 101 316
+rect 43 202 77 279
+rect 139 242 173 353
+rect 307 350 341 387
+rect 307 279 341 316
+rect 19 168 43 202
+rect 77 168 101 202
+rect 43 131 77 168
+rect 211 165 245 202
 rect 379 165 413 612
-rect 547 720 581 797
-rect 547 646 581 686
-rect 547 575 581 612
-rect 451 350 485 387
-rect 451 279 485 316
-rect 187 131 211 165
-rect 245 131 293 165
-rect 43 94 77 131
-rect 211 91 293 131
-rect 379 94 413 131
+rect 547 757 581 797
+rect 547 683 581 723
+rect 547 575 581 649
+rect 451 316 475 350
+rect 509 316 533 350
 rect 547 165 581 202
+rect 355 131 379 165
+rect 413 131 437 165
+rect 211 91 245 131
 rect 547 91 581 131
-rect 245 57 293 91
+rect 187 57 211 91
+rect 245 57 269 91
 rect 523 57 547 91
 rect 581 57 605 91
-rect 211 34 293 57
+rect 162 34 294 57
 rect 498 34 630 57
 rect 0 17 672 34
 rect 0 -17 31 17
@@ -199,8 +197,9 @@ rect 319 871 353 905
 rect 415 871 449 905
 rect 511 871 545 905
 rect 607 871 641 905
+rect 67 316 101 350
 rect 307 316 341 350
-rect 451 316 485 350
+rect 475 316 509 350
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -219,11 +218,12 @@ rect 449 871 511 905
 rect 545 871 607 905
 rect 641 871 672 905
 rect 0 840 672 871
-rect 295 350 497 356
-rect 295 316 307 350
-rect 341 316 451 350
-rect 485 316 497 350
-rect 295 310 497 316
+rect 55 350 521 356
+rect 55 316 67 350
+rect 101 316 307 350
+rect 341 316 475 350
+rect 509 316 521 350
+rect 55 310 521 316
 rect 0 17 672 48
 rect 0 -17 31 17
 rect 65 -17 127 17

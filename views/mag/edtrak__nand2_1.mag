@@ -11,24 +11,18 @@ rect -36 346 516 924
 << pwell >>
 rect 0 48 34 82
 << mvnmos >>
-rect 94 48 194 248
-rect 262 48 362 248
+rect 94 48 194 198
+rect 262 48 362 198
 << mvpmos >>
 rect 94 571 194 841
 rect 262 571 362 841
 << mvndiff >>
-rect 31 239 94 248
-rect 31 205 43 239
-rect 77 205 94 239
-rect 31 165 94 205
-rect 31 131 43 165
-rect 77 131 94 165
-rect 31 48 94 131
-rect 194 48 262 248
-rect 362 239 425 248
-rect 362 205 379 239
-rect 413 205 425 239
-rect 362 165 425 205
+rect 31 128 94 198
+rect 31 94 43 128
+rect 77 94 94 128
+rect 31 48 94 94
+rect 194 48 262 198
+rect 362 165 425 198
 rect 362 131 379 165
 rect 413 131 425 165
 rect 362 91 425 131
@@ -67,9 +61,7 @@ rect 362 649 379 683
 rect 413 649 425 683
 rect 362 571 425 649
 << mvndiffc >>
-rect 43 205 77 239
-rect 43 131 77 165
-rect 379 205 413 239
+rect 43 94 77 128
 rect 379 131 413 165
 rect 379 57 413 91
 << mvpdiffc >>
@@ -88,11 +80,11 @@ rect 262 841 362 867
 rect 94 387 194 571
 rect 94 353 115 387
 rect 149 353 194 387
-rect 94 248 194 353
+rect 94 198 194 353
 rect 262 387 362 571
 rect 262 353 283 387
 rect 317 353 362 387
-rect 262 248 362 353
+rect 262 198 362 353
 rect 94 22 194 48
 rect 262 22 362 48
 << polycont >>
@@ -107,8 +99,10 @@ rect 257 871 319 905
 rect 353 871 415 905
 rect 449 871 480 905
 rect 0 854 480 871
-rect 43 831 77 854
+rect 17 831 126 854
 rect 330 831 462 854
+rect 19 797 43 831
+rect 77 797 101 831
 rect 355 797 379 831
 rect 413 797 437 831
 rect 43 720 77 797
@@ -117,28 +111,22 @@ rect 245 760 269 794
 rect 43 646 77 686
 rect 211 720 245 760
 rect 211 646 245 686
+rect 43 575 77 612
+rect 187 612 211 646
+rect 187 575 245 612
 rect 379 757 413 797
 rect 379 683 413 723
-rect 187 612 211 646
-rect 245 612 269 646
-rect 379 612 413 649
-rect 43 575 77 612
-rect 115 387 149 498
-rect 91 353 115 387
-rect 149 353 173 387
-rect 43 239 77 276
-rect 211 239 245 612
-rect 77 205 245 239
+rect 379 575 413 649
+rect 115 387 149 424
+rect 115 316 149 353
+rect 187 128 221 575
 rect 283 387 317 424
-rect 283 205 317 353
-rect 379 239 413 276
-rect 43 165 77 205
-rect 43 94 77 131
-rect 379 165 413 205
+rect 283 242 317 353
+rect 19 94 43 128
+rect 77 94 221 128
+rect 379 165 413 202
 rect 379 91 413 131
-rect 355 57 379 91
-rect 413 57 437 91
-rect 330 34 462 57
+rect 379 34 413 57
 rect 0 17 480 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -188,7 +176,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 0 840 480 936 0 FreeSans 320 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel locali 43 94 77 128 0 FreeSans 320 0 0 0 Y
+flabel locali 19 94 53 128 0 FreeSans 320 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 480 888

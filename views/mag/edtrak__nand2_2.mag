@@ -11,42 +11,36 @@ rect -36 346 900 924
 << pwell >>
 rect 0 48 34 82
 << mvnmos >>
-rect 94 48 194 248
-rect 262 48 362 248
-rect 430 48 530 248
-rect 598 48 698 248
+rect 94 48 194 198
+rect 262 48 362 198
+rect 430 48 530 198
+rect 598 48 698 198
 << mvpmos >>
 rect 94 571 194 841
 rect 262 571 362 841
 rect 430 571 530 841
 rect 598 571 698 841
 << mvndiff >>
-rect 31 239 94 248
-rect 31 205 43 239
-rect 77 205 94 239
-rect 31 165 94 205
-rect 31 131 43 165
-rect 77 131 94 165
-rect 31 48 94 131
-rect 194 48 262 248
-rect 362 239 430 248
-rect 362 205 379 239
-rect 413 205 430 239
-rect 362 165 430 205
-rect 362 131 379 165
-rect 413 131 430 165
-rect 362 91 430 131
-rect 362 57 379 91
-rect 413 57 430 91
-rect 362 48 430 57
-rect 530 48 598 248
-rect 698 239 761 248
-rect 698 205 715 239
-rect 749 205 761 239
-rect 698 165 761 205
-rect 698 131 715 165
-rect 749 131 761 165
-rect 698 48 761 131
+rect 31 128 94 198
+rect 31 94 43 128
+rect 77 94 94 128
+rect 31 48 94 94
+rect 194 165 262 198
+rect 194 131 211 165
+rect 245 131 262 165
+rect 194 48 262 131
+rect 362 48 430 198
+rect 530 165 598 198
+rect 530 131 547 165
+rect 581 131 598 165
+rect 530 91 598 131
+rect 530 57 547 91
+rect 581 57 598 91
+rect 530 48 598 57
+rect 698 128 761 198
+rect 698 94 715 128
+rect 749 94 761 128
+rect 698 48 761 94
 << mvpdiff >>
 rect 31 831 94 841
 rect 31 797 43 831
@@ -99,13 +93,11 @@ rect 698 649 715 683
 rect 749 649 761 683
 rect 698 571 761 649
 << mvndiffc >>
-rect 43 205 77 239
-rect 43 131 77 165
-rect 379 205 413 239
-rect 379 131 413 165
-rect 379 57 413 91
-rect 715 205 749 239
-rect 715 131 749 165
+rect 43 94 77 128
+rect 211 131 245 165
+rect 547 131 581 165
+rect 547 57 581 91
+rect 715 94 749 128
 << mvpdiffc >>
 rect 43 797 77 831
 rect 43 723 77 757
@@ -130,27 +122,27 @@ rect 598 841 698 867
 rect 94 424 194 571
 rect 94 390 139 424
 rect 173 390 194 424
-rect 94 248 194 390
+rect 94 198 194 390
 rect 262 424 362 571
-rect 262 390 307 424
-rect 341 390 362 424
-rect 262 248 362 390
+rect 262 390 283 424
+rect 317 390 362 424
+rect 262 198 362 390
 rect 430 424 530 571
-rect 430 390 451 424
-rect 485 390 530 424
-rect 430 248 530 390
+rect 430 390 475 424
+rect 509 390 530 424
+rect 430 198 530 390
 rect 598 424 698 571
 rect 598 390 619 424
 rect 653 390 698 424
-rect 598 248 698 390
+rect 598 198 698 390
 rect 94 22 194 48
 rect 262 22 362 48
 rect 430 22 530 48
 rect 598 22 698 48
 << polycont >>
 rect 139 390 173 424
-rect 307 390 341 424
-rect 451 390 485 424
+rect 283 390 317 424
+rect 475 390 509 424
 rect 619 390 653 424
 << locali >>
 rect 0 905 864 922
@@ -165,13 +157,10 @@ rect 641 871 703 905
 rect 737 871 799 905
 rect 833 871 864 905
 rect 0 854 864 871
-rect 43 831 77 854
-rect 330 831 462 854
-rect 666 831 798 854
-rect 355 797 379 831
-rect 413 797 437 831
-rect 691 797 715 831
-rect 749 797 773 831
+rect 17 831 126 854
+rect 379 831 413 854
+rect 19 797 43 831
+rect 77 797 101 831
 rect 43 757 77 797
 rect 187 760 211 794
 rect 245 760 269 794
@@ -180,47 +169,40 @@ rect 43 575 77 649
 rect 211 720 245 760
 rect 211 646 245 686
 rect 379 757 413 797
+rect 715 831 749 854
 rect 523 760 547 794
 rect 581 760 605 794
 rect 379 683 413 723
 rect 187 612 211 646
 rect 245 612 269 646
-rect 139 424 173 498
-rect 139 353 173 390
-rect 43 239 77 276
-rect 211 239 245 612
-rect 379 575 413 649
+rect 379 612 413 649
 rect 547 720 581 760
 rect 547 646 581 686
+rect 139 424 173 461
+rect 139 353 173 390
+rect 211 165 245 612
+rect 547 575 581 612
 rect 715 757 749 797
 rect 715 683 749 723
-rect 523 612 547 646
-rect 581 612 605 646
-rect 715 612 749 649
-rect 547 572 581 612
-rect 451 424 485 461
+rect 715 575 749 649
+rect 283 424 317 461
+rect 475 424 509 461
 rect 619 424 653 461
-rect 283 390 307 424
-rect 341 390 451 424
-rect 485 390 509 424
-rect 77 205 245 239
-rect 43 202 245 205
-rect 379 239 413 276
-rect 451 242 485 390
+rect 355 390 475 424
+rect 509 390 619 424
+rect 283 353 317 390
+rect 475 353 509 390
 rect 619 353 653 390
-rect 739 276 773 538
-rect 43 168 221 202
-rect 43 165 77 168
-rect 43 94 77 131
-rect 379 165 413 205
-rect 379 91 413 131
-rect 715 239 773 276
-rect 749 205 773 239
-rect 715 165 749 205
-rect 715 94 749 131
-rect 355 57 379 91
-rect 413 57 437 91
-rect 330 34 462 57
+rect 547 165 581 202
+rect 187 131 211 165
+rect 245 131 269 165
+rect 19 94 43 128
+rect 547 91 581 131
+rect 691 94 715 128
+rect 749 94 773 128
+rect 523 57 547 91
+rect 581 57 605 91
+rect 498 34 630 57
 rect 0 17 864 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -246,9 +228,10 @@ rect 799 871 833 905
 rect 211 760 245 794
 rect 547 760 581 794
 rect 139 390 173 424
-rect 547 538 581 572
-rect 739 538 773 572
-rect 619 390 653 424
+rect 283 390 317 424
+rect 67 94 77 128
+rect 77 94 101 128
+rect 715 94 749 128
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -276,16 +259,16 @@ rect 199 760 211 794
 rect 245 760 547 794
 rect 581 760 593 794
 rect 199 754 593 760
-rect 535 572 785 578
-rect 535 538 547 572
-rect 581 538 739 572
-rect 773 538 785 572
-rect 535 532 785 538
-rect 127 424 665 430
+rect 127 424 329 430
 rect 127 390 139 424
-rect 173 390 619 424
-rect 653 390 665 424
-rect 127 384 665 390
+rect 173 390 283 424
+rect 317 390 329 424
+rect 127 384 329 390
+rect 55 128 761 134
+rect 55 94 67 128
+rect 101 94 715 128
+rect 749 94 761 128
+rect 55 88 761 94
 rect 0 17 864 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -299,9 +282,9 @@ rect 737 -17 799 17
 rect 833 -17 864 17
 rect 0 -48 864 -17
 << labels >>
-flabel locali 139 464 173 498 0 FreeSans 320 0 0 0 A
+flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 307 390 341 424 0 FreeSans 320 0 0 0 B
+flabel locali 475 390 509 424 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
 flabel metal1 0 -48 864 48 0 FreeSans 320 0 0 0 VGND
 port 3 nsew ground bidirectional
@@ -311,7 +294,7 @@ flabel nwell 0 346 34 380 0 FreeSans 320 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 0 840 864 936 0 FreeSans 320 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel locali 43 94 77 128 0 FreeSans 320 0 0 0 Y
+flabel locali 187 612 221 646 0 FreeSans 320 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 864 888

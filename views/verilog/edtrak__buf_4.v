@@ -12,6 +12,6 @@ module edtrak__buf_4 (A, VGND, VNB, VPB, VPWR, X);
   assign X = A;
 
   specify
-    (A => X) = (0.3287, 0.3869);
+    (A => X) = (0.2546, 0.3107);
   endspecify
 endmodule

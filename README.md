@@ -50,15 +50,15 @@ Pins sit on li1 and are reached from the met1 tracks. Taps live in the separate 
 | edtrak__tap_1 | well tap | 3 | (VPWR, VGND only) |
 | edtrak__fill_1, _2, _4, _8 | fill | 1, 2, 4, 8 | |
 
-Every cell but the tap has the supply ports VPWR, VGND, VPB (the nwell) and VNB (the substrate). The unit widths and fill widths are in `cells/drives.toml`, and a drive multiplies the unit. A total width is folded into fingers of at most 1.0 um (n) and 2.0 um (p), so inv_4 (Wn 3.0 um, Wp 5.4 um) has three fingers of 1.0 um and 1.8 um. A series stack is never folded at drive 1 and is drawn at the largest finger, and every finger of one diffusion strip is drawn at that strip's widest finger, because the placer draws a strip as one rectangle. a21oi_1 therefore has 1.0 um n devices (B1's included, where the plan has 0.75 um) and 2.0 um p devices, and its schematic says so. A width step at a contacted boundary would keep the rules (poly.7 from the wider gate, poly.4 from the narrower poly) and is on the pending list.
+Every cell but the tap has the supply ports VPWR, VGND, VPB (the nwell) and VNB (the substrate). The unit widths and fill widths are in `cells/drives.toml`, and a drive multiplies the unit. A total width is folded into fingers of at most 1.0 um (n) and 2.0 um (p), so inv_4 (Wn 3.0 um, Wp 5.4 um) has three fingers of 1.0 um and 1.8 um. A series stack is never folded at drive 1. Its devices take the widths `stack_wn` and `stack_wp` of the drive table, and a device of a stacked cell that is in no stack takes `single_wn` or `single_wp`, or the unit where the table gives none. nand2_1's stack is 0.75 um, and a21oi_1 has a 0.875 um n stack, a 1.35 um p stack and a 0.75 um B1 n device. Every finger keeps its own width. Where two neighbours in a strip differ, the placer steps the diffusion at their boundary, which then takes the contacted pitch: the wider diffusion runs poly.7 (0.25 um) past its own gate and stops 0.09 um from the narrower gate's poly, where poly.4 asks for 0.075 um. A licon at the step's column sits on the narrower diffusion.
 
-A buffer is two inverters in one cell, whose inner node `mid` is routed like any other net. Its output stage is the drive times the unit, and its first stage is the drive table's `first` times the unit, which the buffer study of the sizing report sets to 1 for buf_2 and buf_4. That study takes the least product of path delay and width, because two first-stage fingers would save 2 ps on buf_2 and 8 ps on buf_4 at the cost of two sites and one site. buf_4's first stage takes the strip's 1.0 um and 1.8 um fingers. A cell with a series stack is k parallel copies of its drive-1 stack at drive k, each copy with its own inner nets (`stack_n_1`, `stack_n_2`), so nand2_2 and a21oi_2 are twice nand2_1 and a21oi_1 in one diffusion strip. The sizing report measures the output current of every cell with the output at VDD/2, and each drive-k cell gives k times its drive-1 cell within 0.5% at 3.3 V and 5.0 V. The tap's width is `tap.sites` in the rule table, which refuses a tap whose HVNTM pocket is narrower than hvntm.2 or whose wall at a row end is narrower than hvntm.1. A two-site tap is a study on the pending list.
+A buffer is two inverters in one cell, whose inner node `mid` is routed like any other net. Its output stage is the drive times the unit, and its first stage is the drive table's `first` times the unit, which the sizing study sets to 1.25 for buf_2 (one finger of 0.94 um and 1.69 um) and 2.5 for buf_4 (two such fingers, one site more than a first stage of one finger). A cell with a series stack is k parallel copies of its drive-1 stack at drive k, each copy with its own inner nets (`stack_n_1`, `stack_n_2`), so nand2_2 and a21oi_2 are twice nand2_1 and a21oi_1 in one diffusion strip. The schematic sizing report measures the output current of every cell with the output at VDD/2 and compares each drive-k cell with k times its drive-1 cell at 3.3 V and 5.0 V. The tap's width is `tap.sites` in the rule table, which refuses a tap whose HVNTM pocket is narrower than hvntm.2 or whose wall at a row end is narrower than hvntm.1. A two-site tap is a study on the pending list.
 
 ## Building
 
 `make library` builds every cell into `build/views` (sch, cdl, mag, lef), writes each cell's GDS into `build/gds`, and prints the router's list. `make library-central` builds the central cells and the fill cells alone. The router runs one process a cell, with the cells of most fingers first. A cell whose netlist, rule table and routing modules are unchanged since its last routing keeps that routing from `build/work/routes`, so that the whole library after the central set routes only the cells that are new. `make views` runs `make library` and `make characterise` and copies the views and reports into `views/` and `reports/`, which are committed. It must be run after any change to the templates, the rule table, the generator or the characteriser. Signoff's `rebuilt` check holds the committed views equal to a fresh build.
 
-The placer chains the fingers of each strip so that neighbours share diffusion, pairs the n and p chains that share the most gate columns, and puts a contact only where a boundary's net goes anywhere else. A boundary with no contact on either strip takes the 0.72 um series pitch, the others 0.84 um. The router tries up to four placements in order.
+The placer chains the fingers of each strip so that neighbours share diffusion, pairs the n and p chains that share the most gate columns, and puts a contact only where a boundary's net goes anywhere else. Among the pairs with the most shared columns it prefers the one that puts each output on diffusion shared between two fingers, then the fewest output diffusions at a strip's end, then the fewest sites and then the least output diffusion area, which the router's list gives for each cell. a21oi_1's Y is thus shared between A1's and B1's n fingers (0.3175 um2) and ends its p strip (0.63 um2). A boundary with no contact on either strip takes the 0.72 um series pitch, the others 0.84 um. The router tries up to four placements in order.
 
 A net's terminals are joined along a spanning tree that weighs distance along the strips three times distance across them, so that a net joins its n and p terminals in one column before it runs past other columns. Every supply terminal is hooked straight to its rail. The router gives each two-terminal connection up to 8 candidate routes from a maze router that prefers li1, and up to 4 more from one that prefers met1, so that two connections that must cross can pass on met1. Each route is offered with every li1 stub that keeps li.5 at its two end contacts. Pairs of candidates of different nets that clash are pruned before the router calls z3. It must leave every signal pin with at least two distinct hit points. A hit point is a met1 track crossing the pin's li1 where an mcon fits, with a 0.23 um x 0.365 um pad that keeps met1.2 from other nets' met1 and 0.215 um from each side. Two hit points on one track are distinct only if their pads are met1.2 apart. Every licon site of a diffusion terminal is offered with its li1 strap along the finger. The router then lowers these counts in order, each with the earlier ones held:
 
@@ -101,7 +101,7 @@ The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cel
 
 signoff holds Liberty energy, leakage and pin capacitance only within a factor of 1.35, so `make crosscheck` (`python3 -m edtrak.crosscheck`) compares them more tightly for buf_2 and nand2_1 at tt_025C_3v30: the internal energy of one arc and one leakage state against separate full-length ngspice runs of the extracted netlist within 5%, and the input capacitance against a hand calculation from the extracted gate area and the models' oxide thickness and overlap within 25%. It also compares inv_1's leakage with A high, where the p device is off, against a hand calculation within 10%. That device is run alone in a DC operating point at gmin 1e-15, with the extracted netlist's own W, L, AD, AS, PD and PS, its drain at 0 V and its gate, source and body at VDD. The current of the source that holds its source and body, times VDD and the cell's fingers of that device, is compared with the Liberty state, which is the VPWR current times VDD as well. The comparison needs the extracted netlist and the Liberty file of a build, so it runs in `make crosscheck` and not in pytest, whose own tests of it use a doctored Liberty value and a recorded current. The crosscheck fails on any comparison out of its limit or that cannot be made, `make test` runs it after the whole library is characterised, and `reports/crosscheck.md` holds the table of this release.
 
-The unit inverter (Wn 0.75 um, Wp 1.35 um) comes from the sizing study in `reports/sizing.md`, made by `python3 -m edtrak.sizing --report reports/sizing.md` (its plot needs the `study` extra).
+The widths of the series stacks, a21oi's B1 n device and the buffers' first stages come from the sizing study in `reports/sizing.md`, made by `python3 -m edtrak.sweep --report reports/sizing.md`. It builds each candidate entry of the drive table into its own folder, extracts it with `signoff extract` as the characteriser does, and measures it with `python3 -m edtrak.energy` at tt and 25 C: every input through one full cycle of a 0.2 ns ramp, into 10 fF times the drive, at 3.3 V and 5.0 V. The energy a cycle is the charge drawn from VPWR times VDD, less the load's C VDD^2. A candidate's product is its area times its mean delay times its mean energy a cycle, and the study takes the least geometric mean of the products at the two supplies. The unit is swept the same way, and its widths change only where both supplies' least products fall on the same candidate. They do not, so the unit inverter (Wn 0.75 um, Wp 1.35 um) still comes from the schematic study in `reports/sizing_schematic.md`, made by `python3 -m edtrak.sizing --report reports/sizing_schematic.md` (its plot needs the `study` extra), which also compares the output current of each drive with its drive-1 cell. `tests/test_energy.py` compares inv_1's energy a cycle with C VDD^2 of its switched capacitance, counted by hand from the extracted netlist and the models. Each datasheet gives the energy a cycle and the average delay of every arc at the study's point.
 
 ## Block
 

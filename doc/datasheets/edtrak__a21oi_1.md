@@ -12,43 +12,43 @@ Delays and transitions at 0.4 ns input slew and 7 fF load, from the Liberty tabl
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A1 to Y | 353.3 | 327.0 | 294.6 | 282.8 |
-| ss_125C_3v00 | A2 to Y | 381.1 | 308.1 | 319.2 | 276.6 |
-| ss_125C_3v00 | B1 to Y when !A1 & !A2 | 280.8 | 193.6 | 241.6 | 170.4 |
-| ss_125C_3v00 | B1 to Y when !A1 & A2 | 327.5 | 195.3 | 304.2 | 168.9 |
-| ss_125C_3v00 | B1 to Y when A1 & !A2 | 356.2 | 199.8 | 325.1 | 192.1 |
-| ss_125C_4v50 | A1 to Y | 229.8 | 242.8 | 235.6 | 249.5 |
-| ss_125C_4v50 | A2 to Y | 251.0 | 211.7 | 252.7 | 241.2 |
-| ss_125C_4v50 | B1 to Y when !A1 & !A2 | 209.0 | 137.9 | 199.5 | 158.1 |
-| ss_125C_4v50 | B1 to Y when !A1 & A2 | 247.0 | 134.8 | 238.7 | 157.0 |
-| ss_125C_4v50 | B1 to Y when A1 & !A2 | 265.8 | 145.3 | 254.0 | 177.8 |
-| tt_025C_3v30 | A1 to Y | 268.8 | 233.6 | 224.8 | 212.2 |
-| tt_025C_3v30 | A2 to Y | 291.1 | 208.3 | 239.8 | 198.3 |
-| tt_025C_3v30 | B1 to Y when !A1 & !A2 | 232.8 | 136.6 | 194.2 | 141.0 |
-| tt_025C_3v30 | B1 to Y when !A1 & A2 | 270.3 | 136.8 | 235.5 | 139.9 |
-| tt_025C_3v30 | B1 to Y when A1 & !A2 | 292.0 | 142.2 | 248.3 | 158.8 |
-| tt_025C_5v00 | A1 to Y | 184.0 | 179.3 | 193.8 | 205.5 |
-| tt_025C_5v00 | A2 to Y | 203.4 | 149.1 | 206.5 | 195.6 |
-| tt_025C_5v00 | B1 to Y when !A1 & !A2 | 179.6 | 97.9 | 167.7 | 141.5 |
-| tt_025C_5v00 | B1 to Y when !A1 & A2 | 213.3 | 91.3 | 195.7 | 141.0 |
-| tt_025C_5v00 | B1 to Y when A1 & !A2 | 224.7 | 103.2 | 208.3 | 158.5 |
+| ss_125C_3v00 | A1 to Y | 401.3 | 308.0 | 350.7 | 275.6 |
+| ss_125C_3v00 | A2 to Y | 447.1 | 289.9 | 400.2 | 267.3 |
+| ss_125C_3v00 | B1 to Y when !A1 & !A2 | 319.8 | 213.3 | 282.8 | 186.5 |
+| ss_125C_3v00 | B1 to Y when !A1 & A2 | 368.2 | 214.9 | 357.5 | 185.1 |
+| ss_125C_3v00 | B1 to Y when A1 & !A2 | 418.3 | 220.8 | 402.9 | 211.2 |
+| ss_125C_4v50 | A1 to Y | 269.5 | 223.1 | 266.4 | 247.5 |
+| ss_125C_4v50 | A2 to Y | 302.4 | 192.3 | 304.4 | 236.1 |
+| ss_125C_4v50 | B1 to Y when !A1 & !A2 | 241.3 | 151.9 | 224.3 | 171.6 |
+| ss_125C_4v50 | B1 to Y when !A1 & A2 | 279.8 | 149.9 | 269.2 | 170.7 |
+| ss_125C_4v50 | B1 to Y when A1 & !A2 | 316.6 | 161.8 | 304.9 | 194.5 |
+| tt_025C_3v30 | A1 to Y | 304.8 | 218.0 | 260.1 | 209.4 |
+| tt_025C_3v30 | A2 to Y | 340.0 | 194.1 | 295.6 | 194.7 |
+| tt_025C_3v30 | B1 to Y when !A1 & !A2 | 264.3 | 151.5 | 220.8 | 154.2 |
+| tt_025C_3v30 | B1 to Y when !A1 & A2 | 302.0 | 151.9 | 268.1 | 153.4 |
+| tt_025C_3v30 | B1 to Y when A1 & !A2 | 340.5 | 158.8 | 300.6 | 174.7 |
+| tt_025C_5v00 | A1 to Y | 216.3 | 160.0 | 212.7 | 205.2 |
+| tt_025C_5v00 | A2 to Y | 244.0 | 129.6 | 240.5 | 194.5 |
+| tt_025C_5v00 | B1 to Y when !A1 & !A2 | 209.5 | 107.8 | 180.7 | 152.5 |
+| tt_025C_5v00 | B1 to Y when !A1 & A2 | 240.0 | 103.1 | 211.4 | 151.9 |
+| tt_025C_5v00 | B1 to Y when A1 & !A2 | 269.0 | 114.6 | 237.9 | 171.8 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A1 | 5.54 |
-| ss_125C_3v00 | A2 | 5.45 |
-| ss_125C_3v00 | B1 | 5.71 |
-| ss_125C_4v50 | A1 | 5.77 |
-| ss_125C_4v50 | A2 | 5.69 |
-| ss_125C_4v50 | B1 | 5.91 |
-| tt_025C_3v30 | A1 | 5.62 |
-| tt_025C_3v30 | A2 | 5.52 |
-| tt_025C_3v30 | B1 | 5.80 |
-| tt_025C_5v00 | A1 | 5.86 |
-| tt_025C_5v00 | A2 | 5.78 |
-| tt_025C_5v00 | B1 | 6.02 |
+| ss_125C_3v00 | A1 | 4.39 |
+| ss_125C_3v00 | A2 | 4.31 |
+| ss_125C_3v00 | B1 | 4.40 |
+| ss_125C_4v50 | A1 | 4.55 |
+| ss_125C_4v50 | A2 | 4.47 |
+| ss_125C_4v50 | B1 | 4.53 |
+| tt_025C_3v30 | A1 | 4.44 |
+| tt_025C_3v30 | A2 | 4.36 |
+| tt_025C_3v30 | B1 | 4.46 |
+| tt_025C_5v00 | A1 | 4.61 |
+| tt_025C_5v00 | A2 | 4.54 |
+| tt_025C_5v00 | B1 | 4.61 |
 
 ## Leakage
 
@@ -56,10 +56,20 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 340.6 |
-| ss_125C_4v50 | 758.4 |
-| tt_025C_3v30 | 7.989 |
-| tt_025C_5v00 | 21.03 |
+| ss_125C_3v00 | 286.6 |
+| ss_125C_4v50 | 636.6 |
+| tt_025C_3v30 | 7.449 |
+| tt_025C_5v00 | 19.48 |
+
+## Energy a cycle
+
+Energy a full input cycle drawn from VPWR and VPB, less the load's C VDD^2, and the average of rise and fall delay, at tt and 25 C with an input slew of 0.2 ns (20% to 80%) into 10 fF times the drive. The other inputs are held at the sensitising state with the fewest of them high. The figures come from edtrak/energy.py on the netlist that `signoff extract` writes, as in the sizing study.
+
+| arc | load (fF) | delay 3.3 V (ps) | energy 3.3 V (fJ) | delay 5 V (ps) | energy 5 V (fJ) |
+|---|---|---|---|---|---|
+| A1 (A2=1 B1=0) | 10 | 261.0 | 65.40 | 186.9 | 178.29 |
+| A2 (A1=1 B1=0) | 10 | 275.1 | 78.95 | 191.0 | 209.25 |
+| B1 (A1=0 A2=0) | 10 | 196.5 | 37.45 | 150.1 | 125.08 |
 
 ## Layout
 

@@ -12,43 +12,43 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A1 to Y | 345.2 | 318.8 | 281.2 | 274.0 |
-| ss_125C_3v00 | A2 to Y | 372.8 | 299.8 | 306.1 | 267.8 |
-| ss_125C_3v00 | B1 to Y when !A1 & !A2 | 270.2 | 184.5 | 232.9 | 165.2 |
-| ss_125C_3v00 | B1 to Y when !A1 & A2 | 314.6 | 186.2 | 291.6 | 163.6 |
-| ss_125C_3v00 | B1 to Y when A1 & !A2 | 344.5 | 190.7 | 312.9 | 187.7 |
-| ss_125C_4v50 | A1 to Y | 225.0 | 236.3 | 229.5 | 246.3 |
-| ss_125C_4v50 | A2 to Y | 246.6 | 205.3 | 247.2 | 237.6 |
-| ss_125C_4v50 | B1 to Y when !A1 & !A2 | 202.7 | 130.6 | 193.4 | 154.9 |
-| ss_125C_4v50 | B1 to Y when !A1 & A2 | 239.2 | 127.4 | 231.7 | 153.7 |
-| ss_125C_4v50 | B1 to Y when A1 & !A2 | 258.5 | 138.1 | 247.3 | 175.3 |
-| tt_025C_3v30 | A1 to Y | 263.2 | 227.5 | 217.6 | 207.8 |
-| tt_025C_3v30 | A2 to Y | 285.6 | 202.6 | 232.7 | 194.2 |
-| tt_025C_3v30 | B1 to Y when !A1 & !A2 | 225.4 | 129.8 | 187.9 | 137.2 |
-| tt_025C_3v30 | B1 to Y when !A1 & A2 | 261.3 | 129.9 | 227.8 | 136.2 |
-| tt_025C_3v30 | B1 to Y when A1 & !A2 | 283.7 | 135.3 | 240.9 | 155.9 |
-| tt_025C_5v00 | A1 to Y | 181.4 | 174.1 | 190.3 | 205.1 |
-| tt_025C_5v00 | A2 to Y | 201.4 | 144.2 | 204.0 | 195.2 |
-| tt_025C_5v00 | B1 to Y when !A1 & !A2 | 175.6 | 91.9 | 164.1 | 140.0 |
-| tt_025C_5v00 | B1 to Y when !A1 & A2 | 208.4 | 85.2 | 190.3 | 139.2 |
-| tt_025C_5v00 | B1 to Y when A1 & !A2 | 220.6 | 97.6 | 204.0 | 157.5 |
+| ss_125C_3v00 | A1 to Y | 400.1 | 306.2 | 346.8 | 273.7 |
+| ss_125C_3v00 | A2 to Y | 446.8 | 288.3 | 399.8 | 266.1 |
+| ss_125C_3v00 | B1 to Y when !A1 & !A2 | 316.4 | 209.0 | 281.2 | 184.7 |
+| ss_125C_3v00 | B1 to Y when !A1 & A2 | 363.3 | 210.5 | 353.2 | 183.3 |
+| ss_125C_3v00 | B1 to Y when A1 & !A2 | 415.2 | 216.5 | 402.2 | 209.7 |
+| ss_125C_4v50 | A1 to Y | 269.6 | 221.4 | 266.2 | 248.0 |
+| ss_125C_4v50 | A2 to Y | 303.8 | 190.6 | 307.2 | 236.8 |
+| ss_125C_4v50 | B1 to Y when !A1 & !A2 | 239.9 | 148.2 | 224.4 | 170.9 |
+| ss_125C_4v50 | B1 to Y when !A1 & A2 | 277.2 | 146.2 | 267.8 | 169.9 |
+| ss_125C_4v50 | B1 to Y when A1 & !A2 | 316.6 | 158.0 | 306.8 | 193.9 |
+| tt_025C_3v30 | A1 to Y | 304.5 | 216.6 | 259.2 | 209.1 |
+| tt_025C_3v30 | A2 to Y | 340.7 | 193.1 | 297.7 | 194.7 |
+| tt_025C_3v30 | B1 to Y when !A1 & !A2 | 262.3 | 148.2 | 220.6 | 153.0 |
+| tt_025C_3v30 | B1 to Y when !A1 & A2 | 298.8 | 148.4 | 266.4 | 152.2 |
+| tt_025C_3v30 | B1 to Y when A1 & !A2 | 339.9 | 155.4 | 302.0 | 173.8 |
+| tt_025C_5v00 | A1 to Y | 217.0 | 158.5 | 214.0 | 206.9 |
+| tt_025C_5v00 | A2 to Y | 246.1 | 128.0 | 244.7 | 196.2 |
+| tt_025C_5v00 | B1 to Y when !A1 & !A2 | 209.2 | 104.2 | 181.6 | 152.7 |
+| tt_025C_5v00 | B1 to Y when !A1 & A2 | 238.8 | 99.7 | 211.2 | 152.0 |
+| tt_025C_5v00 | B1 to Y when A1 & !A2 | 270.5 | 111.1 | 240.9 | 172.2 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A1 | 12.05 |
-| ss_125C_3v00 | A2 | 11.60 |
-| ss_125C_3v00 | B1 | 11.55 |
-| ss_125C_4v50 | A1 | 12.51 |
-| ss_125C_4v50 | A2 | 12.09 |
-| ss_125C_4v50 | B1 | 11.96 |
-| tt_025C_3v30 | A1 | 12.20 |
-| tt_025C_3v30 | A2 | 11.74 |
-| tt_025C_3v30 | B1 | 11.74 |
-| tt_025C_5v00 | A1 | 12.69 |
-| tt_025C_5v00 | A2 | 12.26 |
-| tt_025C_5v00 | B1 | 12.17 |
+| ss_125C_3v00 | A1 | 9.59 |
+| ss_125C_3v00 | A2 | 9.30 |
+| ss_125C_3v00 | B1 | 8.62 |
+| ss_125C_4v50 | A1 | 9.90 |
+| ss_125C_4v50 | A2 | 9.64 |
+| ss_125C_4v50 | B1 | 8.90 |
+| tt_025C_3v30 | A1 | 9.70 |
+| tt_025C_3v30 | A2 | 9.40 |
+| tt_025C_3v30 | B1 | 8.75 |
+| tt_025C_5v00 | A1 | 10.04 |
+| tt_025C_5v00 | A2 | 9.77 |
+| tt_025C_5v00 | B1 | 9.04 |
 
 ## Leakage
 
@@ -56,10 +56,20 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 670.3 |
-| ss_125C_4v50 | 1500 |
-| tt_025C_3v30 | 15.98 |
-| tt_025C_5v00 | 42.06 |
+| ss_125C_3v00 | 572.3 |
+| ss_125C_4v50 | 1272 |
+| tt_025C_3v30 | 14.9 |
+| tt_025C_5v00 | 38.95 |
+
+## Energy a cycle
+
+Energy a full input cycle drawn from VPWR and VPB, less the load's C VDD^2, and the average of rise and fall delay, at tt and 25 C with an input slew of 0.2 ns (20% to 80%) into 10 fF times the drive. The other inputs are held at the sensitising state with the fewest of them high. The figures come from edtrak/energy.py on the netlist that `signoff extract` writes, as in the sizing study.
+
+| arc | load (fF) | delay 3.3 V (ps) | energy 3.3 V (fJ) | delay 5 V (ps) | energy 5 V (fJ) |
+|---|---|---|---|---|---|
+| A1 (A2=1 B1=0) | 20 | 260.8 | 126.68 | 187.2 | 347.78 |
+| A2 (A1=1 B1=0) | 20 | 276.0 | 153.58 | 192.1 | 409.03 |
+| B1 (A1=0 A2=0) | 20 | 194.6 | 69.98 | 148.9 | 240.24 |
 
 ## Layout
 

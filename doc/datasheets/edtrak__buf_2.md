@@ -12,19 +12,19 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to X | 391.8 | 434.2 | 171.4 | 148.0 |
-| ss_125C_4v50 | A to X | 282.9 | 323.0 | 127.3 | 117.4 |
-| tt_025C_3v30 | A to X | 286.1 | 342.7 | 125.5 | 106.5 |
-| tt_025C_5v00 | A to X | 214.5 | 265.7 | 95.9 | 88.2 |
+| ss_125C_3v00 | A to X | 359.2 | 401.4 | 166.8 | 141.2 |
+| ss_125C_4v50 | A to X | 257.2 | 297.8 | 123.2 | 111.8 |
+| tt_025C_3v30 | A to X | 261.1 | 317.5 | 121.5 | 101.5 |
+| tt_025C_5v00 | A to X | 194.7 | 244.9 | 93.2 | 84.1 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 4.57 |
-| ss_125C_4v50 | A | 4.71 |
-| tt_025C_3v30 | A | 4.64 |
-| tt_025C_5v00 | A | 4.78 |
+| ss_125C_3v00 | A | 5.31 |
+| ss_125C_4v50 | A | 5.49 |
+| tt_025C_3v30 | A | 5.39 |
+| tt_025C_5v00 | A | 5.58 |
 
 ## Leakage
 
@@ -32,10 +32,18 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 651.6 |
-| ss_125C_4v50 | 1480 |
-| tt_025C_3v30 | 17.8 |
-| tt_025C_5v00 | 47.81 |
+| ss_125C_3v00 | 686.1 |
+| ss_125C_4v50 | 1560 |
+| tt_025C_3v30 | 18.18 |
+| tt_025C_5v00 | 48.87 |
+
+## Energy a cycle
+
+Energy a full input cycle drawn from VPWR and VPB, less the load's C VDD^2, and the average of rise and fall delay, at tt and 25 C with an input slew of 0.2 ns (20% to 80%) into 10 fF times the drive. The other inputs are held at the sensitising state with the fewest of them high. The figures come from edtrak/energy.py on the netlist that `signoff extract` writes, as in the sizing study.
+
+| arc | load (fF) | delay 3.3 V (ps) | energy 3.3 V (fJ) | delay 5 V (ps) | energy 5 V (fJ) |
+|---|---|---|---|---|---|
+| A | 20 | 271.3 | 181.63 | 204.3 | 526.51 |
 
 ## Layout
 

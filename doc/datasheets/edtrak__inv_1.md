@@ -37,6 +37,14 @@ Average over the input states.
 | tt_025C_3v30 | 5.935 |
 | tt_025C_5v00 | 15.94 |
 
+## Energy a cycle
+
+Energy a full input cycle drawn from VPWR and VPB, less the load's C VDD^2, and the average of rise and fall delay, at tt and 25 C with an input slew of 0.2 ns (20% to 80%) into 10 fF times the drive. The other inputs are held at the sensitising state with the fewest of them high. The figures come from edtrak/energy.py on the netlist that `signoff extract` writes, as in the sizing study.
+
+| arc | load (fF) | delay 3.3 V (ps) | energy 3.3 V (fJ) | delay 5 V (ps) | energy 5 V (fJ) |
+|---|---|---|---|---|---|
+| A | 10 | 170.0 | 33.99 | 132.0 | 125.68 |
+
 ## Layout
 
 ![edtrak__inv_1](edtrak__inv_1.png)

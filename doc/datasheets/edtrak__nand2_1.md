@@ -12,27 +12,27 @@ Delays and transitions at 0.4 ns input slew and 7 fF load, from the Liberty tabl
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 272.6 | 236.2 | 218.0 | 222.7 |
-| ss_125C_3v00 | B to Y | 298.9 | 219.7 | 236.8 | 209.1 |
-| ss_125C_4v50 | A to Y | 203.0 | 169.3 | 184.8 | 192.0 |
-| ss_125C_4v50 | B to Y | 226.0 | 143.6 | 203.0 | 183.1 |
-| tt_025C_3v30 | A to Y | 227.4 | 163.5 | 179.2 | 170.8 |
-| tt_025C_3v30 | B to Y | 250.4 | 145.4 | 192.8 | 157.3 |
-| tt_025C_5v00 | A to Y | 176.3 | 120.6 | 155.8 | 160.4 |
-| tt_025C_5v00 | B to Y | 198.3 | 96.1 | 169.9 | 154.6 |
+| ss_125C_3v00 | A to Y | 265.1 | 289.6 | 218.8 | 261.6 |
+| ss_125C_3v00 | B to Y | 284.8 | 269.8 | 232.9 | 252.0 |
+| ss_125C_4v50 | A to Y | 189.8 | 216.4 | 189.3 | 219.2 |
+| ss_125C_4v50 | B to Y | 208.2 | 187.1 | 204.8 | 210.2 |
+| tt_025C_3v30 | A to Y | 219.5 | 204.3 | 180.8 | 198.7 |
+| tt_025C_3v30 | B to Y | 237.2 | 180.8 | 192.0 | 184.2 |
+| tt_025C_5v00 | A to Y | 160.4 | 161.6 | 162.6 | 175.7 |
+| tt_025C_5v00 | B to Y | 179.1 | 133.1 | 175.5 | 169.8 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 4.83 |
-| ss_125C_3v00 | B | 4.74 |
-| ss_125C_4v50 | A | 4.98 |
-| ss_125C_4v50 | B | 4.90 |
-| tt_025C_3v30 | A | 4.91 |
-| tt_025C_3v30 | B | 4.82 |
-| tt_025C_5v00 | A | 5.06 |
-| tt_025C_5v00 | B | 4.98 |
+| ss_125C_3v00 | A | 4.37 |
+| ss_125C_3v00 | B | 4.27 |
+| ss_125C_4v50 | A | 4.51 |
+| ss_125C_4v50 | B | 4.41 |
+| tt_025C_3v30 | A | 4.44 |
+| tt_025C_3v30 | B | 4.33 |
+| tt_025C_5v00 | A | 4.58 |
+| tt_025C_5v00 | B | 4.48 |
 
 ## Leakage
 
@@ -40,10 +40,19 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 279.5 |
-| ss_125C_4v50 | 598 |
-| tt_025C_3v30 | 6.281 |
-| tt_025C_5v00 | 16.01 |
+| ss_125C_3v00 | 232.2 |
+| ss_125C_4v50 | 498.5 |
+| tt_025C_3v30 | 5.769 |
+| tt_025C_5v00 | 14.73 |
+
+## Energy a cycle
+
+Energy a full input cycle drawn from VPWR and VPB, less the load's C VDD^2, and the average of rise and fall delay, at tt and 25 C with an input slew of 0.2 ns (20% to 80%) into 10 fF times the drive. The other inputs are held at the sensitising state with the fewest of them high. The figures come from edtrak/energy.py on the netlist that `signoff extract` writes, as in the sizing study.
+
+| arc | load (fF) | delay 3.3 V (ps) | energy 3.3 V (fJ) | delay 5 V (ps) | energy 5 V (fJ) |
+|---|---|---|---|---|---|
+| A (B=1) | 10 | 198.1 | 38.93 | 151.9 | 125.82 |
+| B (A=1) | 10 | 200.0 | 49.54 | 149.0 | 151.47 |
 
 ## Layout
 

@@ -12,27 +12,27 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 276.5 | 241.7 | 220.4 | 226.7 |
-| ss_125C_3v00 | B to Y | 305.7 | 225.2 | 244.0 | 213.8 |
-| ss_125C_4v50 | A to Y | 206.1 | 174.3 | 187.3 | 195.6 |
-| ss_125C_4v50 | B to Y | 233.0 | 148.2 | 209.0 | 186.5 |
-| tt_025C_3v30 | A to Y | 230.7 | 168.4 | 181.6 | 174.4 |
-| tt_025C_3v30 | B to Y | 257.4 | 150.3 | 198.6 | 160.9 |
-| tt_025C_5v00 | A to Y | 178.6 | 125.4 | 157.9 | 162.9 |
-| tt_025C_5v00 | B to Y | 205.4 | 100.2 | 175.2 | 157.3 |
+| ss_125C_3v00 | A to Y | 260.2 | 287.5 | 215.4 | 263.1 |
+| ss_125C_3v00 | B to Y | 285.7 | 276.0 | 235.1 | 252.4 |
+| ss_125C_4v50 | A to Y | 185.3 | 216.4 | 187.6 | 221.7 |
+| ss_125C_4v50 | B to Y | 208.6 | 190.9 | 209.9 | 212.9 |
+| tt_025C_3v30 | A to Y | 215.6 | 204.7 | 178.6 | 201.5 |
+| tt_025C_3v30 | B to Y | 238.3 | 185.5 | 194.3 | 186.8 |
+| tt_025C_5v00 | A to Y | 155.6 | 163.5 | 162.9 | 178.4 |
+| tt_025C_5v00 | B to Y | 178.7 | 136.4 | 182.8 | 173.5 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 10.03 |
-| ss_125C_3v00 | B | 9.28 |
-| ss_125C_4v50 | A | 10.33 |
-| ss_125C_4v50 | B | 9.59 |
-| tt_025C_3v30 | A | 10.18 |
-| tt_025C_3v30 | B | 9.42 |
-| tt_025C_5v00 | A | 10.49 |
-| tt_025C_5v00 | B | 9.75 |
+| ss_125C_3v00 | A | 8.64 |
+| ss_125C_3v00 | B | 8.21 |
+| ss_125C_4v50 | A | 8.91 |
+| ss_125C_4v50 | B | 8.51 |
+| tt_025C_3v30 | A | 8.77 |
+| tt_025C_3v30 | B | 8.34 |
+| tt_025C_5v00 | A | 9.05 |
+| tt_025C_5v00 | B | 8.65 |
 
 ## Leakage
 
@@ -40,10 +40,19 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 559 |
-| ss_125C_4v50 | 1196 |
-| tt_025C_3v30 | 12.56 |
-| tt_025C_5v00 | 32.03 |
+| ss_125C_3v00 | 457.9 |
+| ss_125C_4v50 | 988.1 |
+| tt_025C_3v30 | 11.54 |
+| tt_025C_5v00 | 29.47 |
+
+## Energy a cycle
+
+Energy a full input cycle drawn from VPWR and VPB, less the load's C VDD^2, and the average of rise and fall delay, at tt and 25 C with an input slew of 0.2 ns (20% to 80%) into 10 fF times the drive. The other inputs are held at the sensitising state with the fewest of them high. The figures come from edtrak/energy.py on the netlist that `signoff extract` writes, as in the sizing study.
+
+| arc | load (fF) | delay 3.3 V (ps) | energy 3.3 V (fJ) | delay 5 V (ps) | energy 5 V (fJ) |
+|---|---|---|---|---|---|
+| A (B=1) | 20 | 197.4 | 72.09 | 151.6 | 236.84 |
+| B (A=1) | 20 | 203.6 | 99.81 | 151.3 | 301.11 |
 
 ## Layout
 
