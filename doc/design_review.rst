@@ -27,7 +27,12 @@ seed, by OpenROAD's pin access, with designs that the project had not seen,
 and by a spot check of its Liberty files against separate decks. Rows N1 to
 N5 come from the review of the plan of the second release, held in the same
 way with small ngspice, KLayout and OpenROAD runs on the kit's cells. N2 to N5
-are built by later work and stand as pending rows until then.
+are built by later work and stand as pending rows until then. Rows G1 to G9
+come from the review of the width steps, the output order and the sizing
+sweep of row Q5, held before they landed by a reviewer who had no part in
+them. The reviewer built the library and test cells through Magic's full DRC,
+extracted four cells with ``signoff extract`` and wrote a pytest case for each
+finding in ``tests/test_review_widths.py``.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -775,8 +780,8 @@ marked pending stands as a row on the pending list until it is built.
        contacted boundaries, split gates in their own columns, and a bounded
        search of chain orders.
      - A placement test of dfrtp_1, and signoff ``drc`` and ``lvs`` on it.
-     - Open, pending rows ``library:cell:edtrak__dfrtp_1`` and
-       ``library:placer:width_step``
+     - Width steps built (row Q5). Chains at breaks and split gates open,
+       pending row ``library:cell:edtrak__dfrtp_1``
    * - N4
      - The level shifter's 1.8 V well has no tap. nwell.8 keeps it 2.0 um
        from every 5 V well, so no tap cell reaches it. Magic fails nwell.4
@@ -796,4 +801,84 @@ marked pending stands as a row on the pending list until it is built.
        last captured edge.
      - The characteriser's pytest cases.
      - Open, pending row ``library:cell:edtrak__dfrtp_1``
-
+   * - G1
+     - The schematic sizing study still assumed that every finger of a strip
+       is drawn at its widest, and four of its tests failed on the new drive
+       table.
+     - High
+     - The study's stack cost and buffer first stage parts are removed,
+       since the sweep on extracted cells sizes both. Its unit sweep and
+       drive ratios remain, with its report in ``reports/sizing_schematic.md``.
+     - ``tests/test_sizing.py``
+     - Fixed
+   * - G2
+     - nand2_2's first order contacted ``stack_n_1`` at both ends of the n
+       strip and routed it across the cell, where another order of the same
+       sites and output area kept both stack nodes in diffusion. B's energy
+       a cycle at 20 fF was 99.81 fJ against 94.50 fJ at 3.3 V.
+     - Medium
+     - The order counts contacts on nets that are no port after the output
+       terms and before the sites, and drops orders that differ only in
+       which stack copy goes where.
+     - ``test_first_nand2_2_order_keeps_stack_nodes_in_diffusion``
+     - Fixed
+   * - G3
+     - nand2_4 with a 1.0 um n stack routes under the new order with two
+       poly contacts of B 15 nm apart on li1, which the notch fill joins
+       with a 15 nm strip. Magic's full DRC gives li.1 at (3.265, 1.95) um.
+       At the 0.75 um stack of the drive table the cell is clean.
+     - Medium
+     - The notch fill must widen its fill to li.1 and met1.1 or raise a
+       notch miss. Not built, because nand2_4 belongs to the wider drives.
+     - ``test_nand2_4_li1_keeps_its_width`` (listed miss)
+     - Open, pending row ``library:review:notch_width``
+   * - G4
+     - A finger under 0.44 um beside a step (a21oi_1 with B1 at 0.42 um) or
+       at a strip's end (buf_2 with ``first`` 0.5) leaves a terminal with no
+       licon clear of the rail keep-out, and the router misses the cell.
+     - Low
+     - The miss is loud and no candidate of the sweep comes near it. A
+       floor of 0.44 um for signal fingers, or a wider pitch at such a
+       step, is not built.
+     - ``test_some_order_offers_a_licon_to_every_terminal`` (two listed
+       misses)
+     - Open, listed misses
+   * - G5
+     - The tie cell's HI and LO each gate the other device, so the placer
+       found no output and the router's list gave no output diffusion.
+     - Low
+     - The outputs come from the netlist's pin directions.
+     - ``test_outputs_are_the_output_pins``
+     - Fixed
+   * - G6
+     - The drive table accepted ``stack_wp`` on nand2 and ``single_wp`` on
+       a21oi, which no device takes.
+     - Low
+     - A width key that reaches no device is refused.
+     - ``test_width_key_that_sets_no_device_is_refused``
+     - Fixed
+   * - G7
+     - The sweep's cache digest missed the modules that the energy bench
+       runs through (characterise, crosscheck, spice), the model files and
+       signoff's version, so a kept point survived a change of its bench.
+     - Medium
+     - The digest reads them all.
+     - ``test_digest_follows_each_module_of_the_bench``
+     - Fixed
+   * - G8
+     - Where two unit candidates tie at 3.3 V, the choice compared the two
+       supplies' least points by identity and could drop the point that is
+       least at both.
+     - Low
+     - The choice takes the sets of least points at each supply.
+     - ``test_unit_takes_the_point_least_at_both_supplies_through_a_tie``
+     - Fixed
+   * - G9
+     - A point with other arcs at one supply, or with an energy of 0 fJ or
+       less, still got a score and could be chosen.
+     - Low
+     - A point must have the same arcs at both supplies and positive
+       energies and delays, or the sweep stops.
+     - ``test_point_with_other_arcs_at_one_supply_fails``,
+       ``test_non_positive_energy_fails``
+     - Fixed

@@ -95,6 +95,14 @@ def inputs(rules, drive):
     return {name: Fingers(finger.count * copies, finger.wn, finger.wp, copies) for name, finger in fingers.items()}
 
 
+def sets_a_device(function, key):
+    """Whether a width key of the drive table reaches a device: a stack key a series device, a single key one
+    that is in no stack."""
+    kind, series = key[-1], key.startswith("stack")
+    depths = [depth[0 if kind == "n" else 1] for depth in STACKS[function].values()]
+    return any((depth > 1) == series for depth in depths)
+
+
 def load(path=None):
     path = Path(path or TABLE)
     try:
@@ -135,6 +143,8 @@ def load(path=None):
                 continue
             if function not in ("nand2", "a21oi"):
                 raise DriveError(f"{path}: {name} gives {key}, but a {function} has no series stack")
+            if not sets_a_device(function, key):
+                raise DriveError(f"{path}: {name} gives {key}, but no device of a {function} takes it")
             if not isinstance(entry[key], (int, float)) or entry[key] <= 0:
                 raise DriveError(f"{path}: {name}.{key} must be a positive number")
             stack[key] = float(entry[key])

@@ -134,7 +134,8 @@ def generate(rules, name, cdl):
         result.total_rlimit, result.routes = spent, routes
         return result
 
-    for placement in variants(rules, name, ports, devices):
+    outputs = [pin for pin, kind in directions.items() if kind == "output"]
+    for placement in variants(rules, name, ports, devices, outputs=outputs):
         forbid = []
         for attempt in range(NOTCH_RETRIES + 1):
             # Stop once the cell's count is spent, since a further route could only pass it

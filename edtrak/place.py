@@ -123,8 +123,11 @@ def chains(strip):
     return sorted(found)
 
 
-def outputs_of(ports, devices):
-    """Ports that only diffusion drives: no gate and no supply or body."""
+def outputs_of(ports, devices, directions=None):
+    """Output ports: those that the netlist's pin directions call outputs, or without directions the ports that
+    only diffusion drives."""
+    if directions is not None:
+        return sorted(port for port in ports if directions.get(port) == "output")
     gates = {device.gate for device in devices}
     bodies = {device.body for device in devices}
     return sorted(port for port in ports if port not in gates and port not in bodies
@@ -143,9 +146,26 @@ def mirrored(chain):
     return tuple((gate, end, start, width) for gate, start, end, width in reversed(chain))
 
 
-def variants(rules, name, ports, devices, limit=4):
+def inner_contacts(chain_n, chain_p, ports):
+    """Contacts that a pair of chains needs on nets that are no port, each of which costs a wire."""
+    nets_n = {net for finger in chain_n for net in finger[1:3]} | {finger[0] for finger in chain_n}
+    nets_p = {net for finger in chain_p for net in finger[1:3]} | {finger[0] for finger in chain_p}
+    return sum(used and net not in ports for chain, others in ((chain_n, nets_p), (chain_p, nets_n))
+               for net, used in boundaries(chain, ports, others))
+
+
+def copy_free(chain, ports):
+    """A chain with the copy number taken off each inner net, so that orders that differ only by which copy of a
+    stack goes where compare equal."""
+    def plain(net):
+        return net if net in ports else re.sub(r"_\d+$", "", net)
+    return tuple((gate, plain(start), plain(end), width) for gate, start, end, width in chain)
+
+
+def variants(rules, name, ports, devices, limit=4, outputs=None):
     """Placements to try in order: most shared gate columns, then outputs on shared diffusion, the fewest output
-    ends, the fewest sites and the least output diffusion; mirror images are dropped."""
+    ends, the fewest contacts on inner nets, the fewest sites and the least output diffusion. Mirror images and
+    orders that differ only in which stack copy goes where are dropped."""
     if not devices:
         raise PlaceError(f"{name} has no devices to place")
     strip_n, strip_p = fingers(devices, "n"), fingers(devices, "p")
@@ -154,19 +174,21 @@ def variants(rules, name, ports, devices, limit=4):
     chains_n, chains_p = chains(strip_n), chains(strip_p)
     if not chains_n or not chains_p:
         raise PlaceError(f"{name}: a strip has no order without a diffusion break")
-    outputs = outputs_of(ports, devices)
+    outputs = outputs_of(ports, devices) if outputs is None else sorted(outputs)
 
     # Rank pairs by shared gate columns and how they hold the outputs, and keep one of each mirror pair
     ranked, seen = [], set()
     for chain_n in chains_n:
         for chain_p in chains_p:
-            if (mirrored(chain_n), mirrored(chain_p)) in seen:
+            plain = (copy_free(chain_n, ports), copy_free(chain_p, ports))
+            if (mirrored(plain[0]), mirrored(plain[1])) in seen or plain in seen:
                 continue
-            seen.add((chain_n, chain_p))
+            seen.add(plain)
             shared = sum(a[0] == b[0] for a, b in zip(chain_n, chain_p))
             unshared_n, outer_n = output_order(chain_n, outputs)
             unshared_p, outer_p = output_order(chain_p, outputs)
-            ranked.append(((-shared, unshared_n + unshared_p, outer_n + outer_p), chain_n, chain_p))
+            ranked.append(((-shared, unshared_n + unshared_p, outer_n + outer_p,
+                            inner_contacts(chain_n, chain_p, ports)), chain_n, chain_p))
     ranked.sort()
     most = ranked[0][0][0]
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import build as library
 from . import drives as drive_table
-from . import energy, rules as rule_table, spice
+from . import characterise, energy, rules as rule_table, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = (3.3, 5.0)
@@ -95,6 +95,17 @@ class Point:
             raise SweepError(f"{self.drive.name}: no figures at {supply:g} V")
         return found
 
+    def check(self):
+        """The same arcs at every supply, each with a positive energy and delays."""
+        arcs = [sorted(figure.arc.label for figure in self.at(supply)) for supply in SUPPLIES]
+        if any(found != arcs[0] for found in arcs):
+            raise SweepError(f"{self.drive.name}: the supplies have different arcs ({arcs})")
+        for figure in self.figures:
+            if not (figure.energy_fj > 0 and figure.rise_ps > 0 and figure.fall_ps > 0):
+                raise SweepError(f"{self.drive.name}: {figure.arc.label} at {figure.supply:g} V has energy "
+                                 f"{figure.energy_fj} fJ and delays {figure.rise_ps} and {figure.fall_ps} ps")
+        return self
+
     def delay(self, supply):
         """Mean over the arcs of the average of rise and fall, in ps."""
         found = self.at(supply)
@@ -110,6 +121,7 @@ class Point:
 
     def score(self):
         """Geometric mean of the products at both supplies."""
+        self.check()
         return math.sqrt(math.prod(self.product(supply) for supply in SUPPLIES))
 
 
@@ -123,11 +135,17 @@ def choose(study, points, current):
     point, and keeps the current widths otherwise."""
     if not points:
         raise SweepError(f"{study.name}: no candidate was measured")
+    for point in points:
+        point.check()
     if not study.unit:
         return min(points, key=lambda point: point.score()), "it has the least geometric mean of the two products"
-    least = [min(points, key=lambda point: point.product(supply)) for supply in SUPPLIES]
-    if least[0] is least[1]:
-        return least[0], "it has the least product at both supplies"
+    least = []
+    for supply in SUPPLIES:
+        lowest = min(point.product(supply) for point in points)
+        least.append({index for index, point in enumerate(points) if point.product(supply) == lowest})
+    both = sorted(set.intersection(*least))
+    if both:
+        return points[both[0]], "it has the least product at both supplies"
     kept = [point for point in points if point.drive == current]
     if not kept:
         raise SweepError(f"{study.name}: the supplies differ and the current widths are not a candidate")
@@ -139,11 +157,28 @@ def digest(drive):
     measure it."""
     hashed = hashlib.sha256(repr(drive).encode())
     package = Path(__file__).resolve().parent
+    modules = library.ROUTING + ("drives", "schematic", "energy", "sweep", "characterise", "crosscheck", "spice")
+    models = [line.split(None, 1)[1].strip().strip('"').split()[0]
+              for line in characterise.model_lines(energy.corner(SUPPLIES[0]))
+              if line.startswith((".include", ".lib"))]
     for path in [package / "rules.toml", ROOT / LIMITS, ROOT / "cells" / drive.function / f"{drive.function}.sch.j2"] \
-            + [package / f"{module}.py" for module in library.ROUTING + ("drives", "schematic", "energy", "sweep")]:
+            + [package / f"{module}.py" for module in modules] + [Path(model) for model in models]:
         hashed.update(hashlib.sha256(path.read_bytes()).digest())
     hashed.update(spice.version().encode())
+    hashed.update(signoff_version().encode())
     return hashed.hexdigest()[:16]
+
+
+def signoff_version():
+    """What signoff says of itself, since its extraction sets the netlists that the bench runs."""
+    try:
+        done = subprocess.run(["signoff", "--version"], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SweepError("signoff is not on PATH") from None
+    text = (done.stdout + done.stderr).strip()
+    if done.returncode != 0 or not text:
+        raise SweepError(f"signoff --version said nothing useful ({text[-200:]!r})")
+    return text
 
 
 def config_text(views, name):

@@ -1,9 +1,7 @@
 """Review cases of width steps, output order and the sizing sweep"""
 
 import importlib
-import importlib.util
 import shutil
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -14,7 +12,6 @@ from edtrak import drives, logic, place, router, rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FIXTURES = ROOT / "tests" / "fixtures" / "review_sweep"
 RULES = rules.load()
 
 
@@ -38,11 +35,6 @@ def test_stack_nodes_can_stay_in_shared_diffusion():
     assert place.output_area(inner[0]) == pytest.approx(place.output_area(found[0]))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the first order contacts stack_n_1 at both ends of the n strip and routes it 3.36 um across the cell, "
-    "although order 3 has the same sites (9) and output area (1.173 um2) with both stack nodes in diffusion; "
-    "extracted and run with energy.py at 20 fF, tt, 25 C, B's energy a cycle is 99.81 against 94.50 fJ at 3.3 V "
-    "and 301.11 against 292.19 fJ at 5.0 V"))
 def test_first_nand2_2_order_keeps_stack_nodes_in_diffusion():
     ports, found = placements(CASES / "review_nand2_2.cdl", "edtrak__nand2_2")
     print(f"first order contacts {sorted(contacted_nets(found[0]) - set(ports))}")
@@ -121,17 +113,16 @@ def test_some_order_offers_a_licon_to_every_terminal(tmp_path, case):
 
 # Outputs of the order
 
-@pytest.mark.parametrize("name", [
-    "edtrak__inv_1",
-    pytest.param("edtrak__tie_1", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "HI and LO each gate the other device, so outputs_of finds no output, the order ignores them and the "
-        "router's list prints '-' for the tie cell's output diffusion"))),
-])
+@pytest.mark.parametrize("name", ["edtrak__inv_1", "edtrak__tie_1"])
 def test_outputs_are_the_output_pins(name):
+    # HI and LO of the tie cell each gate the other device, so only the pin directions name them outputs
     cdl = ROOT / "views" / "cdl" / f"{name}.cdl"
     ports, devices = place.parse_cdl(cdl, name)
     directions = logic.pin_directions(cdl)
-    assert place.outputs_of(ports, devices) == sorted(pin for pin, kind in directions.items() if kind == "output")
+    outputs = place.outputs_of(ports, devices, directions)
+    assert outputs == sorted(pin for pin, kind in directions.items() if kind == "output")
+    layout, result = logic.generate(RULES, name, cdl)
+    assert result.closed and result.output_area > 0
 
 
 # Stack widths of the drive table
@@ -148,9 +139,6 @@ def test_nand2_single_wp_sets_the_p_devices(tmp_path):
     assert drives.inputs(RULES, table["edtrak__nand2_1"])["A"].wp == 1.6
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
-    "nand2's p devices are in no series stack and every a21oi p device is, so nand2's stack_wp and a21oi's "
-    "single_wp are read and then never used"))
 @pytest.mark.parametrize("function, key", [("nand2", "stack_wp"), ("a21oi", "single_wp")])
 def test_width_key_that_sets_no_device_is_refused(tmp_path, function, key):
     path = write_table(tmp_path, f'[edtrak__{function}_1]\nfunction = "{function}"\ndrive = 1\nwn = 0.75\n'
@@ -163,54 +151,22 @@ def test_width_key_that_sets_no_device_is_refused(tmp_path, function, key):
 
 # Sizing sweep
 
-def load_sweep():
-    """The package's sweep, or the copy under review while the package has none."""
-    try:
-        return importlib.import_module("edtrak.sweep")
-    except ModuleNotFoundError as error:
-        if error.name != "edtrak.sweep":
-            raise
-    for name in ("energy", "sweep"):
-        full = f"edtrak.{name}"
-        try:
-            importlib.import_module(full)
-            continue
-        except ModuleNotFoundError as error:
-            if error.name != full:
-                raise
-        spec = importlib.util.spec_from_file_location(full, FIXTURES / f"{name}.py")
-        module = importlib.util.module_from_spec(spec)
-        sys.modules[full] = module
-        spec.loader.exec_module(module)
-        setattr(edtrak, name, module)
-    return sys.modules["edtrak.sweep"]
-
-
 @pytest.fixture(scope="module")
 def sweep():
-    return load_sweep()
+    return importlib.import_module("edtrak.sweep")
 
 
 def tree(sweep, folder):
-    """A copy of what the digest reads, with the sweep and its bench beside the package."""
+    """A copy of what the digest reads."""
     package = folder / "edtrak"
     shutil.copytree(Path(edtrak.__file__).resolve().parent, package, ignore=shutil.ignore_patterns("__pycache__"))
-    for module in (sweep, sweep.energy):
-        shutil.copy(module.__file__, package)
     shutil.copytree(ROOT / "cells", folder / "cells")
     (folder / sweep.LIMITS).parent.mkdir(parents=True)
     shutil.copy(ROOT / sweep.LIMITS, folder / sweep.LIMITS)
     return folder
 
 
-UNHASHED = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "energy.py takes the model lines and arcs from characterise.py, the ports from crosscheck.py and runs ngspice "
-    "through spice.py, none of which the digest reads, so a kept point.json survives a change of its bench"))
-
-
-@pytest.mark.parametrize("module", ["energy.py", pytest.param("characterise.py", marks=UNHASHED),
-                                    pytest.param("crosscheck.py", marks=UNHASHED),
-                                    pytest.param("spice.py", marks=UNHASHED)])
+@pytest.mark.parametrize("module", ["energy.py", "characterise.py", "crosscheck.py", "spice.py"])
 def test_digest_follows_each_module_of_the_bench(sweep, tmp_path, monkeypatch, module):
     root = tree(sweep, tmp_path)
     monkeypatch.setattr(sweep, "ROOT", root)
@@ -237,13 +193,7 @@ def point(sweep, wp, energies, arcs=("A",)):
     return sweep.Point(drive, 3, 1.0, tuple(figures))
 
 
-@pytest.mark.parametrize("tied_first", [
-    False,
-    pytest.param(True, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "min() at 3.3 V returns the first of two tied points, and choose() compares the two supplies' least "
-        "points by identity, so the point that is least at both supplies is dropped and the current widths "
-        "stay"))),
-])
+@pytest.mark.parametrize("tied_first", [False, True])
 def test_unit_takes_the_point_least_at_both_supplies_through_a_tie(sweep, tied_first):
     unit = sweep.Study("unit", "edtrak__inv_1", ("wp",), ((1.05,), (1.2,), (1.35,)), unit=True)
     tied, both, current = point(sweep, 1.05, (1.0, 2.0)), point(sweep, 1.2, (1.0, 1.0)), point(sweep, 1.35, (3.0, 3.0))
@@ -253,9 +203,6 @@ def test_unit_takes_the_point_least_at_both_supplies_through_a_tie(sweep, tied_f
     assert chosen is both
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
-    "Point.at only checks that a supply has some figure, so a point with three arcs at 3.3 V and one at 5.0 V "
-    "gets a score from means over different arcs"))
 def test_point_with_other_arcs_at_one_supply_fails(sweep):
     partial = point(sweep, 1.35, ((10.0, 20.0, 30.0), (10.0, 20.0, 30.0)), arcs=("A1", "A2", "B1"))
     partial = sweep.Point(partial.drive, 3, 1.0, partial.figures[:4])
@@ -263,9 +210,6 @@ def test_point_with_other_arcs_at_one_supply_fails(sweep):
         print(f"score {partial.score():.4g}")
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
-    "neither energy.read nor Point checks the sign of an energy, so a candidate that reads 0 fJ scores 0 and "
-    "is chosen, and one that reads -5 fJ at both supplies scores 5"))
 @pytest.mark.parametrize("energy", [0.0, -5.0])
 def test_non_positive_energy_fails(sweep, energy):
     stack = sweep.Study("stack", "edtrak__inv_1", ("wp",), ((1.2,), (1.35,)))

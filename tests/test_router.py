@@ -254,11 +254,11 @@ def a21oi():
 def test_short_terminal_costs_licons_and_the_report_says_so(a21oi):
     placement, result, chosen = a21oi
 
-    # The stack_p finger at x 0.30 um holds five licons and gets fewer
-    total, most = result.licons[("stack_p", "p", 300)]
+    # The VGND n source at x 2.82 um, beside B1's narrower finger, holds two licons and gets one
+    total, most = result.licons[("VGND", "n", 2820)]
     print(sorted(result.licons.items()))
-    assert most == 5 and total < most
-    assert f"| edtrak__a21oi_1 | stack_p | p | 0.30 | {total} | 5 |" in build.terminal_table([result])
+    assert most == 2 and total < most
+    assert f"| edtrak__a21oi_1 | VGND | n | 2.82 | {total} | 2 |" in build.terminal_table([result])
     assert result.levels["licons short"] == sum(most - total for total, most in result.licons.values())
 
 

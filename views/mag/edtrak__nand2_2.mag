@@ -21,26 +21,26 @@ rect 262 571 362 841
 rect 430 571 530 841
 rect 598 571 698 841
 << mvndiff >>
-rect 31 128 94 198
-rect 31 94 43 128
-rect 77 94 94 128
-rect 31 48 94 94
-rect 194 165 262 198
-rect 194 131 211 165
-rect 245 131 262 165
-rect 194 48 262 131
-rect 362 48 430 198
-rect 530 165 598 198
-rect 530 131 547 165
-rect 581 131 598 165
-rect 530 91 598 131
-rect 530 57 547 91
-rect 581 57 598 91
-rect 530 48 598 57
-rect 698 128 761 198
-rect 698 94 715 128
-rect 749 94 761 128
-rect 698 48 761 94
+rect 31 165 94 198
+rect 31 131 43 165
+rect 77 131 94 165
+rect 31 91 94 131
+rect 31 57 43 91
+rect 77 57 94 91
+rect 31 48 94 57
+rect 194 48 262 198
+rect 362 165 430 198
+rect 362 131 379 165
+rect 413 131 430 165
+rect 362 48 430 131
+rect 530 48 598 198
+rect 698 165 761 198
+rect 698 131 715 165
+rect 749 131 761 165
+rect 698 91 761 131
+rect 698 57 715 91
+rect 749 57 761 91
+rect 698 48 761 57
 << mvpdiff >>
 rect 31 831 94 841
 rect 31 797 43 831
@@ -48,10 +48,10 @@ rect 77 797 94 831
 rect 31 757 94 797
 rect 31 723 43 757
 rect 77 723 94 757
-rect 31 683 94 723
-rect 31 649 43 683
-rect 77 649 94 683
-rect 31 571 94 649
+rect 31 646 94 723
+rect 31 612 43 646
+rect 77 612 94 646
+rect 31 571 94 612
 rect 194 794 262 841
 rect 194 760 211 794
 rect 245 760 262 794
@@ -88,20 +88,20 @@ rect 749 797 761 831
 rect 698 757 761 797
 rect 698 723 715 757
 rect 749 723 761 757
-rect 698 683 761 723
-rect 698 649 715 683
-rect 749 649 761 683
-rect 698 571 761 649
+rect 698 646 761 723
+rect 698 612 715 646
+rect 749 612 761 646
+rect 698 571 761 612
 << mvndiffc >>
-rect 43 94 77 128
-rect 211 131 245 165
-rect 547 131 581 165
-rect 547 57 581 91
-rect 715 94 749 128
+rect 43 131 77 165
+rect 43 57 77 91
+rect 379 131 413 165
+rect 715 131 749 165
+rect 715 57 749 91
 << mvpdiffc >>
 rect 43 797 77 831
 rect 43 723 77 757
-rect 43 649 77 683
+rect 43 612 77 646
 rect 211 760 245 794
 rect 211 686 245 720
 rect 211 612 245 646
@@ -113,37 +113,37 @@ rect 547 686 581 720
 rect 547 612 581 646
 rect 715 797 749 831
 rect 715 723 749 757
-rect 715 649 749 683
+rect 715 612 749 646
 << poly >>
 rect 94 841 194 867
 rect 262 841 362 867
 rect 430 841 530 867
 rect 598 841 698 867
-rect 94 424 194 571
-rect 94 390 139 424
-rect 173 390 194 424
-rect 94 198 194 390
-rect 262 424 362 571
-rect 262 390 283 424
-rect 317 390 362 424
-rect 262 198 362 390
-rect 430 424 530 571
-rect 430 390 475 424
-rect 509 390 530 424
-rect 430 198 530 390
-rect 598 424 698 571
-rect 598 390 619 424
-rect 653 390 698 424
-rect 598 198 698 390
+rect 94 350 194 571
+rect 94 316 139 350
+rect 173 316 194 350
+rect 94 198 194 316
+rect 262 387 362 571
+rect 262 353 307 387
+rect 341 353 362 387
+rect 262 198 362 353
+rect 430 387 530 571
+rect 430 353 451 387
+rect 485 353 530 387
+rect 430 198 530 353
+rect 598 350 698 571
+rect 598 316 619 350
+rect 653 316 698 350
+rect 598 198 698 316
 rect 94 22 194 48
 rect 262 22 362 48
 rect 430 22 530 48
 rect 598 22 698 48
 << polycont >>
-rect 139 390 173 424
-rect 283 390 317 424
-rect 475 390 509 424
-rect 619 390 653 424
+rect 139 316 173 350
+rect 307 353 341 387
+rect 451 353 485 387
+rect 619 316 653 350
 << locali >>
 rect 0 905 864 922
 rect 0 871 31 905
@@ -157,52 +157,52 @@ rect 641 871 703 905
 rect 737 871 799 905
 rect 833 871 864 905
 rect 0 854 864 871
-rect 17 831 126 854
-rect 379 831 413 854
-rect 19 797 43 831
-rect 77 797 101 831
+rect 43 831 77 854
 rect 43 757 77 797
+rect 379 831 413 854
+rect 666 831 798 854
+rect 691 797 715 831
+rect 749 797 773 831
 rect 187 760 211 794
 rect 245 760 269 794
-rect 43 683 77 723
-rect 43 575 77 649
+rect 43 646 77 723
 rect 211 720 245 760
 rect 211 646 245 686
 rect 379 757 413 797
-rect 715 831 749 854
 rect 523 760 547 794
 rect 581 760 605 794
 rect 379 683 413 723
 rect 187 612 211 646
 rect 245 612 269 646
-rect 379 612 413 649
+rect 43 575 77 612
+rect 139 350 173 387
+rect 139 279 173 316
+rect 43 165 77 202
+rect 211 165 245 612
+rect 379 575 413 649
 rect 547 720 581 760
 rect 547 646 581 686
-rect 139 424 173 461
-rect 139 353 173 390
-rect 211 165 245 612
 rect 547 575 581 612
 rect 715 757 749 797
-rect 715 683 749 723
-rect 715 575 749 649
-rect 283 424 317 461
-rect 475 424 509 461
-rect 619 424 653 461
-rect 355 390 475 424
-rect 509 390 619 424
-rect 283 353 317 390
-rect 475 353 509 390
-rect 619 353 653 390
-rect 547 165 581 202
-rect 187 131 211 165
-rect 245 131 269 165
-rect 19 94 43 128
-rect 547 91 581 131
-rect 691 94 715 128
-rect 749 94 773 128
-rect 523 57 547 91
-rect 581 57 605 91
-rect 498 34 630 57
+rect 715 646 749 723
+rect 715 575 749 612
+rect 331 390 485 424
+rect 297 387 485 390
+rect 283 353 307 387
+rect 341 353 451 387
+rect 485 353 509 387
+rect 451 316 485 353
+rect 595 316 619 350
+rect 653 316 677 350
+rect 715 165 749 202
+rect 211 131 379 165
+rect 413 131 437 165
+rect 43 91 77 131
+rect 715 91 749 131
+rect 19 57 43 91
+rect 77 57 101 91
+rect 17 34 126 57
+rect 715 34 749 57
 rect 0 17 864 34
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -227,11 +227,8 @@ rect 703 871 737 905
 rect 799 871 833 905
 rect 211 760 245 794
 rect 547 760 581 794
-rect 139 390 173 424
-rect 283 390 317 424
-rect 67 94 77 128
-rect 77 94 101 128
-rect 715 94 749 128
+rect 139 316 173 350
+rect 619 316 653 350
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -259,16 +256,11 @@ rect 199 760 211 794
 rect 245 760 547 794
 rect 581 760 593 794
 rect 199 754 593 760
-rect 127 424 329 430
-rect 127 390 139 424
-rect 173 390 283 424
-rect 317 390 329 424
-rect 127 384 329 390
-rect 55 128 761 134
-rect 55 94 67 128
-rect 101 94 715 128
-rect 749 94 761 128
-rect 55 88 761 94
+rect 127 350 665 356
+rect 127 316 139 350
+rect 173 316 619 350
+rect 653 316 665 350
+rect 127 310 665 316
 rect 0 17 864 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -282,9 +274,9 @@ rect 737 -17 799 17
 rect 833 -17 864 17
 rect 0 -48 864 -17
 << labels >>
-flabel locali 139 353 173 387 0 FreeSans 320 0 0 0 A
+flabel locali 307 353 341 387 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 475 390 509 424 0 FreeSans 320 0 0 0 B
+flabel locali 595 316 619 350 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
 flabel metal1 0 -48 864 48 0 FreeSans 320 0 0 0 VGND
 port 3 nsew ground bidirectional

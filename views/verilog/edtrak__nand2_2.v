@@ -13,7 +13,7 @@ module edtrak__nand2_2 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A&B);
 
   specify
-    (A => Y) = (0.2156, 0.2047);
-    (B => Y) = (0.2383, 0.1855);
+    (A => Y) = (0.2200, 0.2014);
+    (B => Y) = (0.2343, 0.1795);
   endspecify
 endmodule

@@ -13,10 +13,10 @@ Each level of the order is the count left once it was minimised with the earlier
 | edtrak__buf_2 | closed | as drawn | 7 | 7 | 0.7140 | 10 | 389 | 9339 | 2055 | 52227 | 1 | 1723382 | 1 | 0 | 0 | 0 | 2 | 1, 18, 20 | 2 | - |
 | edtrak__buf_4 | closed | as drawn | 10 | 10 | 1.8340 | 16 | 788 | 17612 | 3570 | 124895 | 1 | 4974010 | 1 | 0 | 0 | 0 | 2 | 1, 36, 38 | 2 | - |
 | edtrak__nand2_1 | closed | as drawn | 5 | 5 | 0.6953 | 7 | 520 | 15541 | 1597 | 77692 | 1 | 2449270 | 0 | 0 | 0 | 0 | 0 | 1, 12, 12 | 2 | - |
-| edtrak__nand2_2 | closed | as drawn | 9 | - | 1.1730 | 12 | 1236 | 33921 | 3828 | 290547 | 1 | 9105825 | 0 | 0 | 0 | 0 | 0 | 1, 20, 20 | 2 | - |
+| edtrak__nand2_2 | closed | as drawn | 9 | - | 1.1730 | 12 | 1217 | 42473 | 3645 | 295978 | 1 | 9302665 | 0 | 0 | 0 | 0 | 0 | 1, 20, 20 | 2 | - |
 | edtrak__a21oi_1 | closed | as drawn | 7 | - | 0.7115 | 9 | 713 | 21686 | 2294 | 105406 | 1 | 3369055 | 1 | 0 | 0 | 0 | 1 | 1, 16, 17 | 2 | - |
 | edtrak__a21oi_2 | closed | as drawn | 12 | - | 1.0315 | 16 | 1497 | 76189 | 5472 | 397173 | 1 | 13221123 | 1 | 0 | 2 | 0 | 2 | 1, 27, 29 | 2 | - |
-| edtrak__tie_1 | closed | order 2 | 3 | - | - | 6 | 562 | 46018 | 1240 | 127331 | 2 | 7752529 | 0 | 2 | 0 | 0 | 0 | 1, 4, 4 | 4 | - |
+| edtrak__tie_1 | closed | order 2 | 3 | - | 0.3150 | 6 | 562 | 46018 | 1240 | 127331 | 2 | 7752529 | 0 | 2 | 0 | 0 | 0 | 1, 4, 4 | 4 | - |
 
 ## Licons per diffusion terminal
 
@@ -79,14 +79,13 @@ Each level of the order is the count left once it was minimised with the earlier
 | edtrak__nand2_1 | Y | p | 1.14 | 3 | 3 |
 | edtrak__nand2_1 | VGND | n | 1.98 | 2 | 2 |
 | edtrak__nand2_1 | VPWR | p | 1.98 | 3 | 3 |
-| edtrak__nand2_2 | stack_n_1 | n | 0.30 | 1 | 1 |
+| edtrak__nand2_2 | VGND | n | 0.30 | 2 | 2 |
 | edtrak__nand2_2 | VPWR | p | 0.30 | 3 | 3 |
-| edtrak__nand2_2 | Y | n | 1.14 | 1 | 1 |
 | edtrak__nand2_2 | Y | p | 1.14 | 3 | 3 |
+| edtrak__nand2_2 | Y | n | 1.98 | 1 | 1 |
 | edtrak__nand2_2 | VPWR | p | 1.98 | 3 | 3 |
-| edtrak__nand2_2 | VGND | n | 2.82 | 2 | 2 |
 | edtrak__nand2_2 | Y | p | 2.82 | 3 | 3 |
-| edtrak__nand2_2 | stack_n_1 | n | 3.66 | 1 | 1 |
+| edtrak__nand2_2 | VGND | n | 3.66 | 2 | 2 |
 | edtrak__nand2_2 | VPWR | p | 3.66 | 3 | 3 |
 | edtrak__a21oi_1 | VGND | n | 0.30 | 2 | 2 |
 | edtrak__a21oi_1 | stack_p | p | 0.30 | 3 | 3 |

@@ -12,27 +12,27 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 260.2 | 287.5 | 215.4 | 263.1 |
-| ss_125C_3v00 | B to Y | 285.7 | 276.0 | 235.1 | 252.4 |
-| ss_125C_4v50 | A to Y | 185.3 | 216.4 | 187.6 | 221.7 |
-| ss_125C_4v50 | B to Y | 208.6 | 190.9 | 209.9 | 212.9 |
-| tt_025C_3v30 | A to Y | 215.6 | 204.7 | 178.6 | 201.5 |
-| tt_025C_3v30 | B to Y | 238.3 | 185.5 | 194.3 | 186.8 |
-| tt_025C_5v00 | A to Y | 155.6 | 163.5 | 162.9 | 178.4 |
-| tt_025C_5v00 | B to Y | 178.7 | 136.4 | 182.8 | 173.5 |
+| ss_125C_3v00 | A to Y | 264.0 | 285.1 | 218.6 | 260.1 |
+| ss_125C_3v00 | B to Y | 281.0 | 267.2 | 229.9 | 251.1 |
+| ss_125C_4v50 | A to Y | 189.9 | 213.2 | 190.4 | 219.1 |
+| ss_125C_4v50 | B to Y | 204.9 | 185.8 | 204.1 | 211.0 |
+| tt_025C_3v30 | A to Y | 220.0 | 201.4 | 181.7 | 198.8 |
+| tt_025C_3v30 | B to Y | 234.3 | 179.5 | 190.0 | 185.0 |
+| tt_025C_5v00 | A to Y | 161.6 | 159.0 | 164.9 | 176.7 |
+| tt_025C_5v00 | B to Y | 176.0 | 132.7 | 177.4 | 171.2 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 8.64 |
-| ss_125C_3v00 | B | 8.21 |
-| ss_125C_4v50 | A | 8.91 |
-| ss_125C_4v50 | B | 8.51 |
-| tt_025C_3v30 | A | 8.77 |
-| tt_025C_3v30 | B | 8.34 |
-| tt_025C_5v00 | A | 9.05 |
-| tt_025C_5v00 | B | 8.65 |
+| ss_125C_3v00 | A | 8.53 |
+| ss_125C_3v00 | B | 8.75 |
+| ss_125C_4v50 | A | 8.80 |
+| ss_125C_4v50 | B | 9.05 |
+| tt_025C_3v30 | A | 8.66 |
+| tt_025C_3v30 | B | 8.88 |
+| tt_025C_5v00 | A | 8.94 |
+| tt_025C_5v00 | B | 9.18 |
 
 ## Leakage
 
@@ -40,8 +40,8 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 457.9 |
-| ss_125C_4v50 | 988.1 |
+| ss_125C_3v00 | 449.4 |
+| ss_125C_4v50 | 974.4 |
 | tt_025C_3v30 | 11.54 |
 | tt_025C_5v00 | 29.47 |
 
@@ -51,8 +51,8 @@ Energy a full input cycle drawn from VPWR and VPB, less the load's C VDD^2, and 
 
 | arc | load (fF) | delay 3.3 V (ps) | energy 3.3 V (fJ) | delay 5 V (ps) | energy 5 V (fJ) |
 |---|---|---|---|---|---|
-| A (B=1) | 20 | 197.4 | 72.09 | 151.6 | 236.84 |
-| B (A=1) | 20 | 203.6 | 99.81 | 151.3 | 301.11 |
+| A (B=1) | 20 | 197.7 | 72.84 | 151.9 | 238.85 |
+| B (A=1) | 20 | 198.5 | 94.50 | 147.8 | 292.19 |
 
 ## Layout
 
