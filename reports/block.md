@@ -27,18 +27,18 @@ The arithmetic unit (`blocks/alu4`) is the `[routed]` design of `signoff/edtrak.
 | edtrak__nand2_2 | 1 | wrapper |
 | edtrak__tie_1 | 2 | synthesis (one for HI, one for LO) |
 | edtrak__tap_1 | 28 | `tapcell.tcl` |
-| edtrak__fill_1, _2, _4, _8 | 41, 35, 28, 41 | fill |
-| all | 275 | |
+| edtrak__fill_1, _2, _4, _8 | 42, 34, 26, 42 | fill |
+| all | 274 | |
 
 | figure | value |
 |---|---|
 | die | 60.00 um x 57.72 um |
 | core | 50.40 um x 48.84 um, 11 rows, 2461.5 um2 |
-| cell area (logic, tie and tap cells) | 1287 um2 |
+| cell area (logic, tie and tap cells) | 1289 um2 |
 | utilisation | 52% |
-| wirelength | 1059 um (met1 546 um, met2 502 um, met3 10 um) |
+| wirelength | 1120 um (met1 612 um, met2 458 um, met3 50 um) |
 | detailed route violations | 0 |
-| worst setup slack | 12.70 ns against a 20 ns virtual clock (flow report, not signed off) |
+| worst setup slack | 12.64 ns against a 20 ns virtual clock (flow report, not signed off) |
 
 ![Arithmetic unit](block_alu4.png)
 
@@ -53,8 +53,8 @@ The comparator (`blocks/cmp3`) is the `[routed]` design of `signoff/central.toml
 | edtrak__inv_4 | 1 |
 | edtrak__tie_1 | 2 |
 | edtrak__tap_1 | 9 |
-| fill cells | 42 |
-| all | 77 |
+| fill cells | 43 |
+| all | 78 |
 
 | figure | value |
 |---|---|
@@ -62,9 +62,9 @@ The comparator (`blocks/cmp3`) is the `[routed]` design of `signoff/central.toml
 | core | 26.88 um x 26.64 um, 6 rows, 716.1 um2 |
 | cell area (logic, tie and tap cells) | 352 um2 |
 | utilisation | 49% |
-| wirelength | 269 um (met1 122 um, met2 117 um, met3 28 um) |
+| wirelength | 281 um (met1 130 um, met2 116 um, met3 34 um) |
 | detailed route violations | 0 |
-| worst setup slack | 13.66 ns against a 20 ns virtual clock (flow report, not signed off) |
+| worst setup slack | 13.68 ns against a 20 ns virtual clock (flow report, not signed off) |
 
 ![Comparator](block.png)
 
@@ -85,8 +85,8 @@ The arbiter (`blocks/arb2`) grants one of two requests, each gated by its enable
 | edtrak__nand2_1 | 2 | synthesis |
 | edtrak__buf_2 | 6 | port buffering |
 | edtrak__tap_1 | 9 | `tapcell.tcl` |
-| edtrak__fill_1, _2, _4, _8 | 6, 6, 6, 26 | fill |
-| all | 62 | |
+| edtrak__fill_1, _2, _4, _8 | 6, 4, 7, 26 | fill |
+| all | 61 | |
 
 | figure | value |
 |---|---|
@@ -94,9 +94,9 @@ The arbiter (`blocks/arb2`) grants one of two requests, each gated by its enable
 | core | 26.88 um x 26.64 um, 6 rows, 716.1 um2 |
 | cell area (logic, tie and tap cells) | 183 um2 |
 | utilisation | 26% |
-| wirelength | 99 um (met1 45 um, met2 46 um, met3 7 um) |
+| wirelength | 105 um (met1 39 um, met2 57 um, met3 8 um) |
 | detailed route violations | 0 |
-| worst setup slack | 15.13 ns against a 20 ns virtual clock (flow report, not signed off) |
+| worst setup slack | 15.06 ns against a 20 ns virtual clock (flow report, not signed off) |
 
 The worst path runs from req[1] through its input buffer, the nand2_1 of request 1, the a21oi_1 and the output buffer of grant1. In the run of commit 85fae71, whose Liberty files were taken at the default gmin and whose cells were routed by the arithmetic router, its four arcs had 0.916 ns of cell delay, and the tt_025C_3v30 tables interpolated by hand at the slews and loads of that path gave the timer's delays within 0.5 ps each. The a21oi_1 arc is B1 rising to Y at its slowest side state (A1 high, A2 low), which is what the timer takes for a max path. `tests/test_block.py` repeats that comparison on the committed Liberty file with the slews, loads and delays of that run, within 2%, and it passes on the rebuilt Liberty files (0.9173 ns by the tables against 0.9159 ns). The timer was not run again on the path of the run below.
 
@@ -106,6 +106,6 @@ The platform README's own way gave the same cells and figures: the flow's own sy
 
 ## Runs
 
-Every figure above is from `taskset -c C,C env NUM_CORES=2 bash tools/block NAME` for cmp3, alu4 and arb2, run side by side on two cores each of an eight-core machine of the project's kind, on the views of commit 4e07724, whose cells were routed by the router on z3's SAT core and whose Liberty files take leakage at gmin 1e-15. The comparator took 63 s, the arithmetic unit 78 s and the arbiter 52 s, and each step of the flow ran once. `python3 tools/block_figures.py NAME` prints the cells, core, area, utilisation, wirelength, detailed route violations and worst setup slack from the flow's DEF, logs and final report, and `python3 tools/block_picture.py build/block/edtrak_NAME.gds --out PNG` drew the pictures in KLayout in batch, with the kit's layer colours and without the implants. The pictures are of earlier runs and were not drawn again. The sign-off verdicts of the two sign-off blocks are in `reports/ci_times.md`, with the stage times.
+Every figure above is from `taskset -c C,C env NUM_CORES=2 bash tools/block NAME` for cmp3, alu4 and arb2, run side by side on two cores each of an eight-core machine of the project's kind, on the views of commit d12ee5e, whose stacks and buffer first stages come from the sizing study on extracted cells. The comparator took 46 s, the arithmetic unit 54 s and the arbiter 45 s, and each step of the flow ran once. `python3 tools/block_figures.py NAME` prints the cells, core, area, utilisation, wirelength, detailed route violations and worst setup slack from the flow's DEF, logs and final report, and `python3 tools/block_picture.py build/block/edtrak_NAME.gds --out PNG` drew the pictures in KLayout in batch, with the kit's layer colours and without the implants. The sign-off verdicts of the two sign-off blocks are in `reports/ci_times.md`, with the stage times.
 
 The arithmetic unit's figures depend on the number of cores. An eight-core run of the first release's views gave it 275 instances with 145 fill cells (41, 31, 34 and 39) and 1092 um of wire, and two-core runs of the same views gave 269 instances and 1118 um. The cause was not traced.
