@@ -713,7 +713,9 @@ marked pending stands as a row on the pending list until it is built.
        Y diffusion fell from 1.26 um2 to 0.71 um2, and its energy a cycle is
        0.91 to 0.92 of the kit's cell. Its average delay at that load is 1.07
        to 1.17 times the first release's, and no candidate of the sweep has
-       both.
+       both. The smaller p stack lowers the least noise margin low of the
+       library from 0.261 to 0.229 of VDD (a21oi_2 A2 at tt_025C_5v00),
+       which still meets the binding row of 0.20.
      - ``tests/test_place.py`` (output order, output area by hand, the step
        just either side of poly.4); ``tests/test_router.py`` (licons at a
        step); ``tests/test_sweep.py``; ``tests/test_energy.py``; the sizing

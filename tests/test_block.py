@@ -311,14 +311,14 @@ def arc_delay(library, name, related, output, edge, slew, load):
     return max(delays)
 
 
-# Input slew (ns), load (pF) and delay (ns) of each arc of the arbiter's worst path (req[1] rising to grant1).
-# OpenSTA printed them with report_checks -digits 4 on 6_1_fill.odb of tools/block arb2 at commit 85fae71,
-# with estimate_parasitics -global_routing as the flow's final report does.
+# Input slew (ns), load (pF) and delay (ns) of each arc of the arbiter's worst path (enable[1] rising to grant1).
+# OpenSTA printed them with report_checks -digits 4 on 6_1_fill.odb of tools/block arb2 on the views of commit
+# d12ee5e, with estimate_parasitics -global_routing as the flow's final report does.
 WORST_PATH = [
-    ("edtrak__buf_2", "A", "X", "cell_rise", 0.4002, 0.0099, 0.2650),
-    ("edtrak__nand2_1", "A", "Y", "cell_fall", 0.0989, 0.0101, 0.1430),
-    ("edtrak__a21oi_1", "B1", "Y", "cell_rise", 0.1375, 0.0077, 0.2137),
-    ("edtrak__buf_2", "A", "X", "cell_rise", 0.2195, 0.0227, 0.2942),
+    ("edtrak__buf_2", "A", "X", "cell_rise", 0.4002, 0.0080, 0.2311),
+    ("edtrak__nand2_1", "B", "Y", "cell_fall", 0.0847, 0.0069, 0.1458),
+    ("edtrak__a21oi_1", "B1", "Y", "cell_rise", 0.1342, 0.0082, 0.2738),
+    ("edtrak__buf_2", "A", "X", "cell_rise", 0.2960, 0.0228, 0.2857),
 ]
 
 

@@ -14,3 +14,8 @@ export SDC_FILE = $(EDTRAK_HOME)/blocks/arb2/constraint.sdc
 # so the tracks of the template fall on every row
 export DIE_AREA = 0 0 36.48 35.52
 export CORE_AREA = 4.80 4.44 31.68 31.08
+
+# Keep the flow's own synthesis to the cells of blocks/arb2/cells, with inv_1
+# kept for ABC, whose mapper stops on a library without an inverter
+export DONT_USE_CELLS = edtrak__inv_2 edtrak__inv_4 edtrak__inv_8 edtrak__buf_4 edtrak__nand2_2 edtrak__a21oi_2 \
+                        edtrak__tie_1

@@ -102,7 +102,7 @@ The worst path runs from req[1] through its input buffer, the nand2_1 of request
 
 ![Arbiter](block_arb2.png)
 
-The platform README's own way gave the same cells and figures: the flow's own synthesis, from `blocks/arb2/config.mk` alone, with the merged LEF of every cell and `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/arb2/config.mk NUM_CORES=2` in a work folder of its own.
+The platform README's own way gave the same cells, fill cells and worst slack on the same views: the flow's own synthesis, from `blocks/arb2/config.mk` alone, with the merged LEF of every cell and `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/arb2/config.mk NUM_CORES=2` in a work folder of its own (50 s on two cores). Its `DONT_USE_CELLS` keeps ABC to the arbiter's cells and inv_1, and without it ABC picked nand2_1, nand2_2 and a21oi_2 once a21oi_1 was sized by energy.
 
 ## Runs
 

@@ -31,18 +31,18 @@ For each layer the least distance is measured from the central cell's shapes to 
 
 | cell | layer | rule | rule value | least | median | greatest | range | contexts measured | under the rule |
 |---|---|---|---|---|---|---|---|---|---|
-| edtrak__inv_1 | li1 | li.3 | 0.17 | 0.190 | 0.300 | 0.315 | 0.125 | 30 | 0 |
-| edtrak__inv_1 | met1 | met1.2 | 0.14 | 0.200 | 1.015 | 2.062 | 1.862 | 27 | 0 |
-| edtrak__inv_1 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.310 | 0.740 | 0.430 | 30 | 0 |
-| edtrak__inv_1 | poly | poly.2 | 0.21 | 0.210 | 0.506 | 1.913 | 1.703 | 29 | 0 |
+| edtrak__inv_1 | li1 | li.3 | 0.17 | 0.190 | 0.281 | 0.315 | 0.125 | 30 | 0 |
+| edtrak__inv_1 | met1 | met1.2 | 0.14 | 0.200 | 1.251 | 1.800 | 1.600 | 26 | 0 |
+| edtrak__inv_1 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.310 | 0.710 | 0.400 | 30 | 0 |
+| edtrak__inv_1 | poly | poly.2 | 0.21 | 0.210 | 0.506 | 1.180 | 0.970 | 29 | 0 |
 | edtrak__inv_1 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
-| edtrak__inv_1 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.464 | 0.384 | 3 | 0 |
+| edtrak__inv_1 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.272 | 2.464 | 0.384 | 2 | 0 |
 | edtrak__inv_1 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
 | edtrak__inv_1 | hvntm | hvntm.2 | 0.7 | - | - | - | - | 0 | 0 |
 | edtrak__inv_2 | li1 | li.3 | 0.17 | 0.191 | 0.300 | 0.982 | 0.791 | 30 | 0 |
-| edtrak__inv_2 | met1 | met1.2 | 0.14 | 0.200 | 1.260 | 1.456 | 1.256 | 30 | 0 |
-| edtrak__inv_2 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.430 | 0.710 | 0.400 | 30 | 0 |
-| edtrak__inv_2 | poly | poly.2 | 0.21 | 0.210 | 0.220 | 0.963 | 0.753 | 29 | 0 |
+| edtrak__inv_2 | met1 | met1.2 | 0.14 | 0.200 | 1.140 | 1.456 | 1.256 | 30 | 0 |
+| edtrak__inv_2 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.430 | 0.740 | 0.430 | 30 | 0 |
+| edtrak__inv_2 | poly | poly.2 | 0.21 | 0.210 | 0.220 | 1.437 | 1.227 | 29 | 0 |
 | edtrak__inv_2 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
 | edtrak__inv_2 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.764 | 0.684 | 6 | 0 |
 | edtrak__inv_2 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
@@ -50,55 +50,55 @@ For each layer the least distance is measured from the central cell's shapes to 
 | edtrak__inv_4 | li1 | li.3 | 0.17 | 0.191 | 0.300 | 0.545 | 0.354 | 30 | 0 |
 | edtrak__inv_4 | met1 | met1.2 | 0.14 | 0.200 | 0.940 | 1.020 | 0.820 | 30 | 0 |
 | edtrak__inv_4 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.470 | 0.710 | 0.400 | 30 | 0 |
-| edtrak__inv_4 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 0.620 | 0.410 | 29 | 0 |
+| edtrak__inv_4 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 0.734 | 0.524 | 29 | 0 |
 | edtrak__inv_4 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
-| edtrak__inv_4 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.464 | 0.384 | 7 | 0 |
+| edtrak__inv_4 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.464 | 0.384 | 6 | 0 |
 | edtrak__inv_4 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
 | edtrak__inv_4 | hvntm | hvntm.2 | 0.7 | - | - | - | - | 0 | 0 |
 | edtrak__inv_8 | li1 | li.3 | 0.17 | 0.191 | 0.300 | 1.097 | 0.906 | 30 | 0 |
-| edtrak__inv_8 | met1 | met1.2 | 0.14 | 0.200 | 0.570 | 1.369 | 1.169 | 30 | 0 |
-| edtrak__inv_8 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.370 | 0.710 | 0.400 | 30 | 0 |
-| edtrak__inv_8 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 0.242 | 0.032 | 29 | 0 |
+| edtrak__inv_8 | met1 | met1.2 | 0.14 | 0.200 | 0.561 | 1.369 | 1.169 | 30 | 0 |
+| edtrak__inv_8 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.430 | 0.710 | 0.400 | 30 | 0 |
+| edtrak__inv_8 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 0.620 | 0.410 | 29 | 0 |
 | edtrak__inv_8 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
-| edtrak__inv_8 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.155 | 2.229 | 0.149 | 2 | 0 |
+| edtrak__inv_8 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.229 | 0.149 | 9 | 0 |
 | edtrak__inv_8 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
 | edtrak__inv_8 | hvntm | hvntm.2 | 0.7 | - | - | - | - | 0 | 0 |
-| edtrak__buf_2 | li1 | li.3 | 0.17 | 0.300 | 0.300 | 0.369 | 0.069 | 30 | 0 |
-| edtrak__buf_2 | met1 | met1.2 | 0.14 | 0.200 | 1.015 | 1.575 | 1.375 | 30 | 0 |
+| edtrak__buf_2 | li1 | li.3 | 0.17 | 0.190 | 0.300 | 0.369 | 0.179 | 30 | 0 |
+| edtrak__buf_2 | met1 | met1.2 | 0.14 | 0.200 | 0.910 | 1.339 | 1.139 | 30 | 0 |
 | edtrak__buf_2 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.450 | 0.710 | 0.400 | 30 | 0 |
 | edtrak__buf_2 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 1.180 | 0.970 | 29 | 0 |
 | edtrak__buf_2 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
-| edtrak__buf_2 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.464 | 0.384 | 6 | 0 |
+| edtrak__buf_2 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.080 | 0.000 | 5 | 0 |
 | edtrak__buf_2 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
 | edtrak__buf_2 | hvntm | hvntm.2 | 0.7 | - | - | - | - | 0 | 0 |
 | edtrak__buf_4 | li1 | li.3 | 0.17 | 0.190 | 0.300 | 0.369 | 0.179 | 30 | 0 |
-| edtrak__buf_4 | met1 | met1.2 | 0.14 | 0.200 | 0.561 | 0.979 | 0.779 | 30 | 0 |
-| edtrak__buf_4 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.430 | 0.710 | 0.400 | 30 | 0 |
-| edtrak__buf_4 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 0.963 | 0.753 | 29 | 0 |
+| edtrak__buf_4 | met1 | met1.2 | 0.14 | 0.200 | 0.570 | 0.979 | 0.779 | 30 | 0 |
+| edtrak__buf_4 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.310 | 0.710 | 0.400 | 30 | 0 |
+| edtrak__buf_4 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 0.506 | 0.296 | 29 | 0 |
 | edtrak__buf_4 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
-| edtrak__buf_4 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.464 | 0.384 | 5 | 0 |
+| edtrak__buf_4 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.080 | 0.000 | 7 | 0 |
 | edtrak__buf_4 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
 | edtrak__buf_4 | hvntm | hvntm.2 | 0.7 | - | - | - | - | 0 | 0 |
-| edtrak__nand2_1 | li1 | li.3 | 0.17 | 0.262 | 0.300 | 0.369 | 0.107 | 30 | 0 |
-| edtrak__nand2_1 | met1 | met1.2 | 0.14 | 0.200 | 0.979 | 2.420 | 2.220 | 28 | 0 |
+| edtrak__nand2_1 | li1 | li.3 | 0.17 | 0.190 | 0.300 | 0.315 | 0.125 | 30 | 0 |
+| edtrak__nand2_1 | met1 | met1.2 | 0.14 | 0.200 | 1.020 | 1.512 | 1.312 | 27 | 0 |
 | edtrak__nand2_1 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.430 | 0.710 | 0.400 | 30 | 0 |
-| edtrak__nand2_1 | poly | poly.2 | 0.21 | 0.210 | 0.220 | 1.060 | 0.850 | 29 | 0 |
+| edtrak__nand2_1 | poly | poly.2 | 0.21 | 0.210 | 0.220 | 0.940 | 0.730 | 29 | 0 |
 | edtrak__nand2_1 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
 | edtrak__nand2_1 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.229 | 0.149 | 7 | 0 |
 | edtrak__nand2_1 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
 | edtrak__nand2_1 | hvntm | hvntm.2 | 0.7 | - | - | - | - | 0 | 0 |
-| edtrak__nand2_2 | li1 | li.3 | 0.17 | 0.300 | 0.300 | 0.369 | 0.069 | 30 | 0 |
+| edtrak__nand2_2 | li1 | li.3 | 0.17 | 0.300 | 0.300 | 0.982 | 0.682 | 30 | 0 |
 | edtrak__nand2_2 | met1 | met1.2 | 0.14 | 0.200 | 0.200 | 1.015 | 0.815 | 30 | 0 |
-| edtrak__nand2_2 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.370 | 0.710 | 0.400 | 30 | 0 |
-| edtrak__nand2_2 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 0.940 | 0.730 | 29 | 0 |
+| edtrak__nand2_2 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.470 | 0.818 | 0.508 | 30 | 0 |
+| edtrak__nand2_2 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 1.317 | 1.107 | 29 | 0 |
 | edtrak__nand2_2 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
-| edtrak__nand2_2 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.080 | 0.000 | 2 | 0 |
+| edtrak__nand2_2 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.229 | 0.149 | 6 | 0 |
 | edtrak__nand2_2 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
 | edtrak__nand2_2 | hvntm | hvntm.2 | 0.7 | - | - | - | - | 0 | 0 |
 | edtrak__a21oi_1 | li1 | li.3 | 0.17 | 0.190 | 0.300 | 0.315 | 0.125 | 30 | 0 |
 | edtrak__a21oi_1 | met1 | met1.2 | 0.14 | 0.200 | 0.200 | 0.340 | 0.140 | 30 | 0 |
 | edtrak__a21oi_1 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.310 | 0.710 | 0.400 | 30 | 0 |
-| edtrak__a21oi_1 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 1.180 | 0.970 | 29 | 0 |
+| edtrak__a21oi_1 | poly | poly.2 | 0.21 | 0.210 | 0.220 | 1.180 | 0.970 | 29 | 0 |
 | edtrak__a21oi_1 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
 | edtrak__a21oi_1 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.080 | 0.000 | 2 | 0 |
 | edtrak__a21oi_1 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
@@ -106,22 +106,22 @@ For each layer the least distance is measured from the central cell's shapes to 
 | edtrak__a21oi_2 | li1 | li.3 | 0.17 | 0.190 | 0.300 | 0.315 | 0.125 | 30 | 0 |
 | edtrak__a21oi_2 | met1 | met1.2 | 0.14 | 0.200 | 0.200 | 0.340 | 0.140 | 30 | 0 |
 | edtrak__a21oi_2 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.430 | 0.710 | 0.400 | 30 | 0 |
-| edtrak__a21oi_2 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 0.510 | 0.300 | 29 | 0 |
+| edtrak__a21oi_2 | poly | poly.2 | 0.21 | 0.210 | 0.210 | 0.220 | 0.010 | 29 | 0 |
 | edtrak__a21oi_2 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
-| edtrak__a21oi_2 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.080 | 0.000 | 4 | 0 |
+| edtrak__a21oi_2 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.080 | 0.000 | 5 | 0 |
 | edtrak__a21oi_2 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
 | edtrak__a21oi_2 | hvntm | hvntm.2 | 0.7 | - | - | - | - | 0 | 0 |
-| edtrak__tie_1 | li1 | li.3 | 0.17 | 0.190 | 0.227 | 0.315 | 0.125 | 30 | 0 |
-| edtrak__tie_1 | met1 | met1.2 | 0.14 | 0.200 | 0.941 | 2.898 | 2.698 | 27 | 0 |
+| edtrak__tie_1 | li1 | li.3 | 0.17 | 0.190 | 0.191 | 0.315 | 0.125 | 30 | 0 |
+| edtrak__tie_1 | met1 | met1.2 | 0.14 | 0.203 | 1.020 | 2.898 | 2.695 | 27 | 0 |
 | edtrak__tie_1 | diff/tap | difftap.15a | 0.3 | 0.310 | 0.310 | 0.740 | 0.430 | 30 | 0 |
-| edtrak__tie_1 | poly | poly.2 | 0.21 | 0.210 | 0.506 | 1.200 | 0.990 | 27 | 0 |
+| edtrak__tie_1 | poly | poly.2 | 0.21 | 0.210 | 0.510 | 1.180 | 0.970 | 28 | 0 |
 | edtrak__tie_1 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
-| edtrak__tie_1 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.080 | 0.000 | 2 | 0 |
+| edtrak__tie_1 | nsdm | nsdm.1 | 0.38 | 2.080 | 2.080 | 2.080 | 0.000 | 1 | 0 |
 | edtrak__tie_1 | psdm | psdm.1 | 0.38 | 0.788 | 2.840 | 2.840 | 2.052 | 30 | 0 |
 | edtrak__tie_1 | hvntm | hvntm.2 | 0.7 | - | - | - | - | 0 | 0 |
-| edtrak__tap_1 | li1 | li.3 | 0.17 | 0.300 | 0.300 | 2.636 | 2.336 | 30 | 0 |
-| edtrak__tap_1 | met1 | met1.2 | 0.14 | 0.203 | 1.188 | 1.956 | 1.753 | 28 | 0 |
-| edtrak__tap_1 | diff/tap | difftap.15a | 0.3 | 0.710 | 0.710 | 1.110 | 0.400 | 30 | 0 |
+| edtrak__tap_1 | li1 | li.3 | 0.17 | 0.300 | 0.315 | 2.636 | 2.336 | 29 | 0 |
+| edtrak__tap_1 | met1 | met1.2 | 0.14 | 0.340 | 1.147 | 2.393 | 2.053 | 25 | 0 |
+| edtrak__tap_1 | diff/tap | difftap.15a | 0.3 | 0.710 | 0.710 | 1.190 | 0.480 | 30 | 0 |
 | edtrak__tap_1 | poly | poly.2 | 0.21 | - | - | - | - | 0 | 0 |
 | edtrak__tap_1 | nwell | nwell.8 | 2 | - | - | - | - | 0 | 0 |
 | edtrak__tap_1 | nsdm | nsdm.1 | 0.38 | 0.760 | 0.760 | 0.860 | 0.100 | 30 | 0 |
@@ -137,33 +137,33 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 | 0 | 0 | 0 | 0.315 | - | 0.710 | - | - | 2.080 | 0.788 | - |
 | 1 | 0 | 0 | 0.190 | - | 0.310 | 0.506 | - | - | 2.840 | - |
 | 2 | 0 | 0 | 0.191 | 1.015 | 0.310 | 0.506 | - | - | 2.840 | - |
-| 3 | 0 | 0 | 0.300 | - | 0.740 | 1.913 | - | - | 2.840 | - |
-| 4 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 5 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.506 | - | - | 2.840 | - |
-| 6 | 0 | 0 | 0.300 | 1.575 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 7 | 0 | 0 | 0.262 | 0.340 | 0.310 | 0.405 | - | - | 2.840 | - |
-| 8 | 0 | 0 | 0.191 | 1.072 | 0.310 | 0.510 | - | - | 2.840 | - |
-| 9 | 0 | 0 | 0.300 | 0.443 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 10 | 0 | 0 | 0.300 | 1.015 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 11 | 0 | 0 | 0.300 | 0.979 | 0.310 | 0.510 | - | - | 2.840 | - |
-| 12 | 0 | 0 | 0.300 | 2.062 | 0.310 | 0.233 | - | - | 2.840 | - |
-| 13 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.242 | - | - | 2.840 | - |
-| 14 | 0 | 0 | 0.191 | 1.015 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 15 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.506 | - | 2.080 | 0.788 | - |
-| 16 | 0 | 0 | 0.300 | 1.072 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 18 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.242 | - | 2.464 | 1.539 | - |
-| 20 | 0 | 0 | 0.300 | 1.015 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 21 | 0 | 0 | 0.191 | 1.369 | 0.310 | 0.233 | - | - | 2.840 | - |
-| 22 | 0 | 0 | 0.300 | 1.368 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 23 | 0 | 0 | 0.300 | 1.072 | 0.480 | 0.620 | - | - | 2.840 | - |
-| 24 | 0 | 0 | 0.300 | 1.369 | 0.310 | 0.506 | - | - | 2.840 | - |
-| 25 | 0 | 0 | 0.191 | 1.020 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 26 | 0 | 0 | 0.191 | 1.369 | 0.310 | 0.506 | - | - | 2.840 | - |
-| 27 | 0 | 0 | 0.300 | 0.946 | 0.310 | 0.617 | - | - | 2.840 | - |
-| 28 | 0 | 0 | 0.191 | 1.368 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 29 | 0 | 0 | 0.262 | 0.203 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 3 | 0 | 0 | 0.190 | 1.458 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 4 | 0 | 0 | 0.300 | 1.147 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 5 | 0 | 0 | 0.190 | 1.800 | 0.310 | 0.617 | - | - | 2.840 | - |
+| 6 | 0 | 0 | 0.300 | 1.512 | 0.550 | 1.180 | - | - | 2.840 | - |
+| 7 | 0 | 0 | 0.262 | 0.340 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 8 | 0 | 0 | 0.300 | 1.251 | 0.470 | 0.506 | - | - | 2.840 | - |
+| 9 | 0 | 0 | 0.191 | 1.251 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 10 | 0 | 0 | 0.191 | 1.456 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 11 | 0 | 0 | 0.300 | 1.488 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 12 | 0 | 0 | 0.191 | 1.458 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 13 | 0 | 0 | 0.262 | 1.251 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 14 | 0 | 0 | 0.190 | 1.310 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 15 | 0 | 0 | 0.300 | - | 0.310 | 0.940 | - | - | 2.840 | - |
+| 16 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.311 | - | - | 2.840 | - |
+| 17 | 0 | 0 | 0.300 | 0.979 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 18 | 0 | 0 | 0.300 | 1.319 | 0.470 | 0.233 | - | 2.464 | 1.539 | - |
+| 19 | 0 | 0 | 0.300 | 1.512 | 0.550 | 1.180 | - | - | 2.840 | - |
+| 20 | 0 | 0 | 0.191 | - | 0.310 | 0.210 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.262 | 1.369 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 22 | 0 | 0 | 0.300 | 1.319 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 23 | 0 | 0 | 0.300 | 1.369 | 0.310 | 0.506 | - | - | 2.840 | - |
+| 24 | 0 | 0 | 0.191 | 1.020 | 0.310 | 0.405 | - | - | 2.840 | - |
+| 25 | 0 | 0 | 0.300 | 1.251 | 0.550 | 1.180 | - | - | 2.840 | - |
+| 26 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 27 | 0 | 0 | 0.300 | 0.979 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 28 | 0 | 0 | 0.262 | 0.340 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 29 | 0 | 0 | 0.300 | 1.251 | 0.310 | 0.940 | - | - | 2.840 | - |
 
 The rows of each context from the bottom up:
 
@@ -174,88 +174,88 @@ The rows of each context from the bottom up:
    mirrored fill_1(f) tap_1 nand2_1 fill_1 tie_1(f) tap_1(f)
  2 upright  inv_8(f) buf_2 inv_1(f) tap_1(f) tap_1(f) tie_1(f)
    mirrored a21oi_2(f) nand2_2(f) [inv_1] inv_4
-   upright  buf_4 inv_8 tap_1(f) tie_1(f) tie_1(f) fill_1(f)
- 3 mirrored tie_1(f) tie_1(f) fill_2(f) tap_1 fill_2
-   upright  fill_8 [inv_1] fill_2
-   mirrored fill_2(f) fill_2 fill_1 fill_1(f) fill_1(f) tap_1(f) fill_1 fill_2
- 4 upright  fill_4 tap_1 fill_1(f) fill_1(f) tap_1 fill_4(f) fill_1 inv_1(f) fill_1(f)
-   mirrored buf_2 [inv_1] tie_1(f) fill_8(f)
-   upright  a21oi_1(f) fill_1 tap_1 fill_2(f) nand2_1(f) tap_1(f)
- 5 mirrored inv_4 nand2_1 fill_1(f) tap_1 fill_4(f) fill_1(f)
-   upright  a21oi_2(f) [inv_1(f)] fill_4 fill_2(f)
-   mirrored fill_8(f) fill_2 fill_1(f) tap_1 tie_1 fill_1 fill_2(f) fill_1(f)
- 6 upright  inv_2(f) fill_8 fill_2(f) tap_1 inv_1(f) tie_1(f) fill_1(f) fill_1(f)
-   mirrored nand2_2 fill_4(f) [inv_1] nand2_1 nand2_1
-   upright  buf_4 fill_2 fill_1 tap_1(f) fill_1 buf_2(f) fill_2(f) fill_1
- 7 upright  nand2_1 fill_1 fill_1(f) tap_1(f) a21oi_1 nand2_2
-   mirrored a21oi_1(f) [inv_1] inv_8(f) fill_4
-   upright  nand2_2 tap_1 buf_2 a21oi_1(f)
- 8 mirrored fill_4(f) inv_4(f) fill_1 tap_1(f) buf_4(f) fill_1 fill_2(f)
-   upright  fill_8(f) fill_2(f) [inv_1] inv_4 inv_4(f)
-   mirrored nand2_2(f) tap_1(f) a21oi_2(f) tap_1(f)
- 9 mirrored fill_2(f) tie_1(f) fill_1 tap_1 tap_1(f) fill_2
-   upright  fill_1(f) a21oi_1 [inv_1(f)] tie_1
-   mirrored tap_1 tie_1(f) fill_1(f) tap_1 fill_1(f) tie_1
-10 mirrored tap_1 inv_1 fill_2 nand2_1 fill_1(f)
-   upright  fill_1(f) fill_1(f) [inv_1] nand2_2
-   mirrored fill_4(f) tap_1(f) buf_2(f)
-11 mirrored fill_2(f) fill_8 fill_1(f) tap_1(f) nand2_1 fill_1(f) fill_1
-   upright  tap_1(f) buf_4(f) [inv_1(f)] inv_1 inv_1
-   mirrored tie_1(f) inv_4(f) fill_1(f) fill_1(f) tap_1 fill_4 fill_2
-12 upright  tie_1(f) tap_1(f) inv_8(f)
-   mirrored tie_1(f) fill_2 [inv_1(f)] tie_1(f) inv_4(f)
-   upright  fill_2 fill_2 tap_1(f) tap_1 inv_1 nand2_1(f)
-13 upright  tap_1 fill_2(f) tie_1(f) fill_1 tap_1(f) nand2_2 fill_1(f) inv_1 inv_1
-   mirrored nand2_2 [inv_1(f)] a21oi_1 buf_4
-   upright  buf_2 tap_1(f) inv_8(f) fill_2 tap_1(f) fill_1
-14 upright  fill_1(f) buf_4(f) inv_2(f) fill_1 fill_1 tap_1 nand2_2 inv_1(f)
-   mirrored a21oi_2 inv_2 [inv_1] inv_8
-   upright  buf_4(f) tap_1(f) inv_2 tap_1(f) fill_1(f) inv_1 fill_4(f) fill_2 fill_1(f) fill_1(f)
-15 upright  a21oi_1(f) tap_1(f) inv_1(f) fill_1 fill_1
-   mirrored inv_1 tap_1(f) [inv_1(f)] inv_1(f) inv_1(f)
-   upright  nand2_1 tap_1 fill_4 fill_2 fill_1(f)
-16 mirrored a21oi_1 fill_1(f) fill_2(f) tap_1(f) fill_1 fill_1
-   upright  buf_4 [inv_1(f)] tie_1(f)
-   mirrored buf_4 fill_1(f) tap_1(f) fill_2(f)
-17 mirrored a21oi_1(f) tap_1(f) inv_2
-   upright  nand2_1(f) [inv_1] a21oi_1(f)
-   mirrored tie_1 fill_2(f) tap_1 tie_1(f) inv_1 fill_1(f)
-18 upright  buf_4 fill_1(f) tap_1 tap_1 tie_1 fill_1
-   mirrored buf_4(f) [inv_1(f)] fill_8(f)
-   upright  tap_1 tie_1(f) fill_1(f) tap_1(f) fill_2(f) a21oi_1 fill_1(f)
-19 mirrored tie_1 tap_1(f) inv_2(f) tap_1 fill_2(f)
-   upright  tap_1(f) fill_2 [inv_1] fill_8
-   mirrored fill_2 fill_1 tap_1 fill_1(f) inv_1 tie_1 fill_2(f) fill_1(f)
-20 mirrored inv_2 fill_1 tap_1 inv_1 nand2_1
-   upright  inv_2 [inv_1] nand2_2
-   mirrored inv_4(f) tap_1(f) fill_2(f) tie_1 fill_2
-21 mirrored inv_2 tap_1 tap_1 inv_8(f) fill_1
-   upright  buf_2 [inv_1] inv_4 a21oi_1
-   mirrored nand2_1(f) tap_1(f) inv_8(f) tap_1(f) fill_1(f)
-22 upright  tap_1(f) fill_4(f) tap_1 buf_4(f) fill_1 fill_1(f) fill_2(f) fill_1(f)
-   mirrored nand2_2 [inv_1(f)] inv_4 inv_2
-   upright  fill_8 inv_1 tap_1(f) a21oi_1(f) tie_1(f)
-23 mirrored fill_1 fill_1 fill_1 tap_1(f) nand2_1(f) nand2_2 fill_1
-   upright  fill_4 [inv_1(f)] buf_4(f) nand2_1(f)
-   mirrored fill_2(f) tap_1(f) tap_1(f) nand2_1 fill_4(f) fill_2(f) fill_1(f) fill_1
-24 mirrored inv_1(f) tap_1(f) nand2_1 inv_2 tap_1(f)
+   upright  buf_4 nand2_2(f) fill_2(f) tap_1 tie_1(f) inv_1(f) fill_1(f)
+ 3 upright  inv_1 fill_8 buf_4(f) tap_1 fill_1 fill_2(f) fill_1(f)
+   mirrored buf_2(f) inv_8 [inv_1] tie_1(f) tie_1(f)
+   upright  a21oi_1 tap_1 inv_1 fill_2 fill_4(f) tap_1(f) nand2_1 fill_1
+ 4 mirrored a21oi_1 tie_1(f) fill_2(f) fill_1(f) tap_1(f) tap_1
+   upright  inv_2 buf_4(f) [inv_1] fill_1
+   mirrored buf_4 fill_4(f) fill_1(f) tap_1 fill_1
+ 5 mirrored inv_2 fill_1(f) fill_1(f) tap_1 nand2_1(f) fill_1 fill_2(f) tap_1 inv_1(f)
+   upright  fill_4 fill_2(f) [inv_1] tie_1(f) inv_8
+   mirrored tap_1 fill_2(f) tap_1(f) inv_8(f) tie_1 fill_1(f)
+ 6 mirrored inv_2 inv_1(f) fill_1(f) tap_1(f) fill_1 fill_1
+   upright  tap_1(f) buf_2 [inv_1(f)] fill_1(f)
+   mirrored inv_4 fill_1 tap_1(f) fill_2 fill_1(f)
+ 7 upright  tap_1(f) buf_2 tie_1(f) fill_1 fill_1 tap_1 buf_2 a21oi_1(f) fill_1(f) fill_1(f)
+   mirrored fill_8 a21oi_1(f) [inv_1] inv_8(f) fill_4
+   upright  fill_2(f) nand2_1 fill_4 nand2_1(f) fill_1 tap_1(f) inv_1 buf_2(f) fill_2(f) fill_1(f) fill_1
+ 8 mirrored tie_1(f) tap_1 fill_4(f) tie_1(f) fill_1
+   upright  fill_2 [inv_1] a21oi_1(f) fill_2(f)
+   mirrored fill_1 tap_1 buf_4(f)
+ 9 upright  inv_2(f) tap_1 a21oi_1(f) fill_2(f) inv_1(f) inv_1 inv_2(f)
+   mirrored nand2_1 [inv_1] inv_8 fill_8
+   upright  fill_2 tie_1 fill_1 fill_1 tap_1(f) inv_8 nand2_1 fill_1(f)
+10 upright  nand2_2 inv_1 tap_1(f) fill_4(f) fill_1(f) fill_1
+   mirrored fill_8 inv_2(f) [inv_1(f)] inv_2(f)
+   upright  inv_2(f) inv_1(f) tie_1 fill_2(f) fill_1 fill_1 tap_1(f) tie_1(f)
+11 mirrored nand2_1(f) tap_1 inv_4(f) fill_1(f)
+   upright  inv_1(f) [inv_1(f)] fill_1 nand2_2
+   mirrored tap_1(f) tap_1 inv_4(f) fill_2 fill_1
+12 upright  fill_8 fill_2 tap_1 buf_4 fill_2 fill_1(f) fill_1(f)
+   mirrored inv_8 [inv_1] nand2_1 inv_4(f)
+   upright  inv_4(f) tap_1 fill_1(f) fill_1 tap_1(f) a21oi_1(f) tap_1(f) fill_2(f)
+13 mirrored fill_4 fill_2 inv_1 tap_1 tap_1 fill_1(f) fill_2(f) inv_1(f) fill_1
+   upright  a21oi_1 [inv_1] inv_8(f)
+   mirrored inv_2 tie_1 tap_1 nand2_2(f) fill_2(f)
+14 mirrored inv_2(f) tap_1(f) tie_1(f)
+   upright  inv_1 [inv_1(f)] inv_2(f)
+   mirrored fill_1(f) tie_1(f) fill_1 tap_1 inv_1(f)
+15 upright  fill_2 tap_1 fill_1 fill_4 fill_1
+   mirrored inv_1(f) [inv_1] tie_1 fill_2
+   upright  fill_2(f) tap_1 fill_1(f) fill_2 tie_1(f)
+16 upright  tie_1 fill_1 a21oi_1(f) tap_1(f) inv_4(f) nand2_1(f) tie_1 fill_1(f) tie_1
+   mirrored tap_1(f) buf_2(f) [inv_1(f)] fill_8 a21oi_2
+   upright  a21oi_1(f) fill_1 tap_1(f) buf_2(f) inv_1 inv_1(f) tap_1 nand2_1(f) fill_1(f)
+17 upright  fill_1 tap_1(f) fill_4(f) tap_1 tap_1 fill_1
+   mirrored fill_2 [inv_1(f)] buf_4(f)
+   upright  fill_1 fill_1 tap_1 fill_1 buf_2 fill_1 fill_1(f)
+18 upright  tie_1 tap_1(f) inv_2(f) tap_1 fill_2(f)
+   mirrored tap_1(f) fill_2 [inv_1] fill_8
+   upright  fill_2 fill_1 tap_1 fill_1(f) inv_2 tap_1(f) fill_1(f)
+19 mirrored tap_1 fill_4 inv_1 fill_1
+   upright  fill_1(f) [inv_1] buf_2(f)
+   mirrored fill_2 tap_1 nand2_1 fill_1(f)
+20 mirrored fill_1 tap_1(f) tap_1 tie_1(f) fill_1
+   upright  nand2_1(f) [inv_1(f)] tie_1
+   mirrored inv_1 tap_1 tie_1 fill_2(f)
+21 upright  fill_4(f) fill_2 fill_2(f) fill_2 tap_1(f) buf_4 buf_2
+   mirrored inv_8(f) [inv_1] inv_8(f) tap_1(f)
+   upright  fill_2 fill_4 fill_2(f) fill_1 fill_1(f) fill_1(f) fill_1(f) tap_1 nand2_1 tie_1(f) fill_1(f) fill_2 inv_1(f) fill_1(f)
+22 mirrored a21oi_2 fill_1 fill_1(f) tap_1(f) nand2_2 fill_1
+   upright  buf_4(f) nand2_1(f) [inv_1] nand2_2(f)
+   mirrored nand2_2(f) inv_1(f) fill_1(f) tap_1(f) tap_1 fill_4(f) fill_2(f) fill_1(f) fill_1
+23 mirrored inv_1(f) tap_1(f) nand2_1 inv_2 tap_1(f)
    upright  fill_2 [inv_1(f)] inv_4 inv_4
    mirrored tie_1(f) tap_1(f) buf_2(f) inv_1 fill_1 fill_1(f) fill_1(f)
-25 upright  inv_4 fill_2(f) fill_1(f) tap_1 nand2_1(f) fill_2(f) fill_2
-   mirrored inv_8(f) [inv_1(f)] inv_4(f)
-   upright  buf_2(f) fill_1(f) fill_2(f) tap_1(f) nand2_2
-26 upright  inv_1 tap_1 fill_1 tap_1 a21oi_2 tap_1(f) tap_1(f) fill_2
-   mirrored fill_1 buf_2 [inv_1] inv_8 inv_4(f)
-   upright  nand2_1 fill_1 tie_1(f) tap_1(f) tie_1 buf_2 fill_8(f)
-27 upright  a21oi_1(f) tap_1(f) a21oi_2(f) fill_1 inv_1(f) tap_1 fill_1 fill_2(f)
-   mirrored inv_1(f) nand2_1 [inv_1] nand2_2 a21oi_2(f)
-   upright  buf_2(f) fill_1(f) tap_1 fill_2(f) inv_4(f) tie_1(f) fill_2 inv_2(f) fill_2
-28 upright  inv_1 inv_8 fill_1(f) tap_1(f) inv_1 fill_1 fill_1(f)
-   mirrored buf_2(f) nand2_2 [inv_1] inv_2
-   upright  a21oi_1(f) fill_2 inv_2 tap_1 nand2_1 fill_2(f)
-29 upright  tie_1(f) fill_1(f) fill_1(f) tap_1(f) nand2_2 a21oi_1(f) tie_1(f) fill_1 inv_1
-   mirrored a21oi_1(f) [inv_1] inv_8(f) buf_4(f)
-   upright  fill_1(f) tap_1(f) fill_1 tap_1 nand2_1(f) nand2_2(f) nand2_2
+24 mirrored inv_4 fill_2(f) fill_1(f) tap_1 nand2_2(f)
+   upright  inv_8(f) [inv_1(f)] inv_4(f)
+   mirrored fill_8 tie_1 tap_1 buf_2(f) fill_1(f)
+25 upright  inv_4(f) fill_2(f) fill_1 a21oi_1(f) fill_1 fill_1 tap_1 tap_1(f) nand2_1
+   mirrored inv_8(f) a21oi_1 [inv_1] fill_1 buf_2
+   upright  a21oi_1 buf_2(f) tie_1 fill_1 fill_2(f) tap_1 fill_4(f) tap_1
+26 upright  a21oi_2(f) fill_1 inv_1(f) inv_2 fill_1 fill_1(f) tap_1(f) a21oi_1 inv_1(f)
+   mirrored nand2_2 a21oi_2(f) [inv_1(f)] a21oi_2(f)
+   upright  a21oi_2 buf_4(f) fill_1(f) tap_1(f) nand2_2(f) fill_1(f)
+27 mirrored fill_2 inv_2 tap_1(f) fill_1 tap_1(f) inv_1(f) tie_1(f) fill_2 inv_1(f)
+   upright  tie_1 nand2_2 [inv_1] buf_4(f)
+   mirrored tap_1 a21oi_1(f) tap_1(f) inv_1 inv_1 fill_2 fill_4
+28 mirrored tie_1(f) fill_1(f) fill_1(f) tap_1(f) nand2_2 a21oi_1(f) tap_1(f) fill_1 fill_4
+   upright  a21oi_1(f) [inv_1] inv_8(f) buf_4(f)
+   mirrored fill_1(f) tap_1(f) fill_1 tap_1 nand2_1(f) nand2_2(f) nand2_2 fill_1
+29 mirrored nand2_1(f) inv_4(f) nand2_1(f) tap_1 fill_2 tap_1(f)
+   upright  buf_4(f) a21oi_1 [inv_1(f)] tie_1 fill_2
+   mirrored tie_1(f) buf_4(f) fill_1(f) fill_1 tap_1 fill_4(f) fill_2 fill_1(f)
 ```
 
 ## edtrak__inv_2
@@ -265,127 +265,127 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 | context | kit deck | Magic | li1 | met1 | diff/tap | poly | nwell | nsdm | psdm | hvntm |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | 0 | 0 | 0.982 | 1.456 | 0.710 | - | - | 2.080 | 0.788 | - |
-| 1 | 0 | 0 | 0.300 | 0.443 | 0.430 | 0.220 | - | - | 2.840 | - |
-| 2 | 0 | 0 | 0.300 | 1.310 | 0.480 | 0.220 | - | - | 2.840 | - |
-| 3 | 0 | 0 | 0.300 | 0.979 | 0.430 | 0.617 | - | - | 2.840 | - |
-| 4 | 0 | 0 | 0.300 | 1.251 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 5 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 6 | 0 | 0 | 0.300 | 1.310 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 7 | 0 | 0 | 0.300 | 1.015 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 8 | 0 | 0 | 0.300 | 0.443 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 9 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.441 | - |
-| 10 | 0 | 0 | 0.300 | 1.310 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 11 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.233 | - | 2.080 | 0.788 | - |
-| 12 | 0 | 0 | 0.300 | 0.633 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 13 | 0 | 0 | 0.300 | 1.284 | 0.563 | 0.963 | - | - | 2.840 | - |
-| 14 | 0 | 0 | 0.191 | 0.940 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 15 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.617 | - | - | 2.840 | - |
-| 16 | 0 | 0 | 0.300 | 1.270 | 0.310 | 0.233 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.191 | 1.310 | 0.310 | 0.210 | - | 2.764 | 1.983 | - |
-| 18 | 0 | 0 | 0.300 | 0.443 | 0.310 | 0.617 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.262 | 0.340 | 0.430 | 0.220 | - | 2.080 | 0.788 | - |
-| 20 | 0 | 0 | 0.300 | 0.921 | 0.310 | 0.940 | - | 2.080 | 0.788 | - |
-| 21 | 0 | 0 | 0.300 | 0.570 | 0.430 | 0.233 | - | - | 2.840 | - |
-| 22 | 0 | 0 | 0.300 | 1.310 | 0.430 | 0.220 | - | - | 2.840 | - |
-| 23 | 0 | 0 | 0.300 | 1.020 | 0.470 | 0.220 | - | - | 2.840 | - |
-| 24 | 0 | 0 | 0.300 | 1.015 | 0.310 | 0.242 | - | - | 2.840 | - |
-| 25 | 0 | 0 | 0.300 | 1.310 | 0.430 | 0.233 | - | 2.464 | 1.539 | - |
-| 26 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 27 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.220 | - | - | 2.840 | - |
-| 28 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.617 | - | - | 2.840 | - |
-| 29 | 0 | 0 | 0.300 | 1.270 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 1 | 0 | 0 | 0.262 | 1.251 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 2 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 3 | 0 | 0 | 0.300 | 1.270 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 4 | 0 | 0 | 0.300 | 1.310 | 0.740 | 1.437 | - | 2.080 | 0.788 | - |
+| 5 | 0 | 0 | 0.300 | 1.030 | 0.430 | 0.510 | - | - | 2.840 | - |
+| 6 | 0 | 0 | 0.300 | 1.015 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 7 | 0 | 0 | 0.300 | 1.251 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 8 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.441 | - |
+| 9 | 0 | 0 | 0.300 | 1.310 | 0.430 | 0.506 | - | - | 2.840 | - |
+| 10 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 11 | 0 | 0 | 0.300 | 1.278 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 12 | 0 | 0 | 0.300 | 0.340 | 0.430 | 0.233 | - | - | 2.840 | - |
+| 13 | 0 | 0 | 0.300 | 1.015 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 14 | 0 | 0 | 0.300 | 1.270 | 0.310 | 0.233 | - | - | 2.840 | - |
+| 15 | 0 | 0 | 0.191 | 1.310 | 0.310 | 0.233 | - | 2.764 | 1.983 | - |
+| 16 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
+| 17 | 0 | 0 | 0.300 | 0.340 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 18 | 0 | 0 | 0.300 | 1.020 | 0.550 | 1.180 | - | 2.080 | 0.788 | - |
+| 19 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.233 | - | - | 2.840 | - |
+| 20 | 0 | 0 | 0.300 | 1.310 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.300 | 1.020 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 22 | 0 | 0 | 0.191 | 1.030 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 23 | 0 | 0 | 0.191 | 1.015 | 0.310 | 0.506 | - | - | 2.840 | - |
+| 24 | 0 | 0 | 0.300 | 0.340 | 0.430 | 0.506 | - | - | 2.840 | - |
+| 25 | 0 | 0 | 0.300 | 1.310 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 26 | 0 | 0 | 0.300 | 1.310 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 27 | 0 | 0 | 0.300 | 0.941 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 28 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.311 | - | - | 2.840 | - |
+| 29 | 0 | 0 | 0.300 | 1.251 | 0.480 | 0.220 | - | 2.080 | 0.788 | - |
 
 The rows of each context from the bottom up:
 
 ```
  0 upright  tap_1 [inv_2] tap_1
- 1 mirrored a21oi_1 inv_1(f) tap_1(f) fill_4 fill_1
-   upright  fill_2(f) nand2_1(f) [inv_2(f)] fill_2 fill_4(f)
-   mirrored nand2_2 tap_1(f) inv_1 tap_1(f)
- 2 mirrored fill_1 tap_1 nand2_1(f)
-   upright  fill_2(f) [inv_2] fill_2(f)
-   mirrored fill_1(f) tap_1(f) tap_1(f) fill_2(f)
- 3 mirrored inv_1 fill_4(f) fill_1(f) tap_1(f) fill_4(f) buf_2(f) fill_1
-   upright  buf_4(f) [inv_2(f)] buf_4(f)
-   mirrored fill_4(f) inv_1(f) inv_1(f) tap_1(f) fill_1 tap_1(f) inv_2(f) fill_1(f)
- 4 mirrored inv_1 fill_1 tap_1(f) fill_4 a21oi_1 tap_1(f)
-   upright  fill_4(f) [inv_2(f)] inv_8
-   mirrored fill_2 fill_1 fill_1(f) tap_1 buf_2 inv_4
- 5 upright  inv_1 tap_1 tie_1(f) fill_1(f)
-   mirrored fill_4 [inv_2(f)] fill_1(f)
-   upright  fill_2(f) tap_1(f) fill_2(f) tap_1
- 6 mirrored fill_4 fill_1 tap_1(f) buf_2 fill_1(f) fill_1(f)
-   upright  fill_2(f) inv_1(f) [inv_2(f)] buf_2
-   mirrored inv_2 fill_1(f) fill_1(f) tap_1(f) inv_2(f) fill_1(f) fill_1
- 7 upright  tie_1(f) nand2_1(f) inv_4 tap_1(f) fill_1(f)
+ 1 upright  a21oi_1 inv_1(f) tap_1(f) fill_4 fill_1
+   mirrored fill_2(f) nand2_1(f) [inv_2(f)] fill_2 fill_4(f)
+   upright  tap_1 fill_2(f) fill_2 fill_2(f) tap_1(f) fill_1(f) inv_1 fill_1(f) fill_1(f)
+ 2 mirrored inv_8 inv_2(f) tap_1(f) a21oi_1 tie_1(f) fill_1(f) fill_2(f)
+   upright  nand2_2 inv_4(f) [inv_2(f)] inv_8(f)
+   mirrored nand2_1 fill_2(f) a21oi_2(f) fill_1(f) tap_1(f) buf_2(f) inv_1
+ 3 upright  inv_4(f) inv_2(f) fill_1(f) tap_1(f) fill_1(f)
+   mirrored fill_4(f) inv_2(f) [inv_2] tie_1(f)
+   upright  fill_4(f) fill_8(f) fill_1 tap_1(f) fill_1
+ 4 upright  fill_1 fill_1 tap_1(f) fill_4 buf_2(f) fill_1 inv_1(f) tie_1
+   mirrored tap_1(f) [inv_2(f)] fill_8 buf_2
+   upright  fill_1 tap_1(f) fill_1(f) fill_1(f) tap_1 inv_1 nand2_1 tie_1(f) tap_1
+ 5 mirrored a21oi_1(f) fill_1(f) tap_1(f) inv_2 tap_1
+   upright  buf_2(f) [inv_2(f)] inv_2(f) fill_2
+   mirrored tap_1 inv_1(f) tap_1(f) fill_8(f) fill_1(f) fill_1
+ 6 upright  tie_1(f) nand2_1(f) inv_4 tap_1(f) fill_1(f)
    mirrored fill_4(f) nand2_2(f) [inv_2] fill_1(f)
    upright  tie_1(f) inv_2(f) inv_2 inv_1(f) tap_1(f)
- 8 upright  fill_1(f) tap_1(f) fill_1 inv_4 tap_1
+ 7 upright  fill_1(f) tap_1(f) fill_1 inv_4 tap_1
    mirrored inv_1(f) [inv_2(f)] a21oi_1(f)
    upright  buf_2(f) tap_1 tap_1 fill_1(f) fill_1
- 9 upright  fill_4 tap_1 nand2_2 fill_2(f)
+ 8 upright  fill_4 tap_1 nand2_2 fill_2(f)
    mirrored inv_1(f) tie_1(f) [inv_2(f)] fill_4(f) tap_1(f)
-   upright  tap_1(f) fill_1(f) tap_1 fill_2(f) nand2_1 fill_1 fill_1(f) fill_2(f)
-10 mirrored fill_4 fill_1 fill_1(f) tap_1(f) tap_1 fill_1
-   upright  fill_1 nand2_1(f) [inv_2] fill_2(f)
-   mirrored tie_1(f) fill_2(f) tap_1(f) inv_2(f)
-11 mirrored nand2_1 tap_1(f) fill_8 fill_1(f)
-   upright  tap_1(f) [inv_2(f)] nand2_2(f)
-   mirrored inv_2(f) tap_1 buf_2(f) fill_2(f)
-12 mirrored buf_2 nand2_2(f) fill_1 tap_1 fill_1
-   upright  nand2_1(f) buf_4(f) [inv_2] fill_2(f)
-   mirrored a21oi_1(f) a21oi_1(f) fill_1(f) tap_1 tap_1(f)
-13 upright  nand2_1 tie_1(f) tap_1 tap_1 inv_4(f) tie_1
-   mirrored fill_8(f) [inv_2] fill_2(f) buf_4
-   upright  inv_4 tap_1 fill_4 nand2_2(f) fill_1(f)
-14 mirrored tie_1(f) fill_1 tap_1(f) inv_4(f) tap_1(f) tap_1(f)
-   upright  tie_1 inv_1 [inv_2] buf_4(f)
-   mirrored fill_1(f) fill_1 fill_2(f) fill_1 tap_1 inv_4(f) inv_1(f) fill_1 fill_1
-15 upright  tap_1 inv_1 tap_1(f) fill_1 inv_1(f) fill_1
-   mirrored inv_2 [inv_2(f)] fill_4(f)
-   upright  tie_1(f) tap_1 tap_1 fill_4(f) fill_1
-16 upright  tie_1(f) fill_1(f) tap_1 fill_2 fill_1 fill_1
+   upright  tap_1(f) fill_1(f) tap_1 fill_2(f) nand2_2
+ 9 upright  fill_2(f) tap_1 fill_1(f) tie_1(f) tie_1(f)
+   mirrored fill_2(f) [inv_2(f)] nand2_1(f)
+   upright  fill_1 fill_2(f) tap_1(f) fill_2 fill_2 fill_2(f)
+10 mirrored fill_4(f) fill_1(f) tap_1 fill_2(f) fill_2
+   upright  nand2_1 [inv_2(f)] fill_2
+   mirrored inv_1(f) tap_1 inv_2(f) fill_1(f)
+11 upright  fill_1(f) fill_4 tie_1 inv_1(f) tap_1(f) tie_1 fill_8(f) buf_2(f)
+   mirrored inv_2 inv_4(f) [inv_2] inv_2(f) buf_4(f)
+   upright  a21oi_2 fill_1 tap_1(f) tie_1 fill_4(f) fill_8(f) fill_1(f)
+12 mirrored inv_1(f) inv_1(f) fill_2(f) fill_2(f) inv_4 tap_1(f) fill_2(f) tap_1(f)
+   upright  inv_1 a21oi_2 [inv_2] inv_2(f)
+   mirrored a21oi_1 fill_4(f) tie_1(f) fill_1(f) tap_1 inv_1 fill_1 fill_2 fill_1(f)
+13 upright  fill_1 inv_2 fill_1 tap_1 fill_1 fill_4(f) a21oi_2 fill_2
+   mirrored fill_8(f) [inv_2(f)] nand2_2 inv_4(f)
+   upright  inv_2(f) fill_1 fill_2(f) tap_1 fill_8(f) fill_2 inv_2 fill_2(f) fill_1
+14 upright  tie_1(f) fill_1(f) tap_1 fill_2 fill_1 fill_1
    mirrored fill_1(f) [inv_2(f)] inv_2
    upright  fill_1 tap_1(f) nand2_1(f) fill_1 fill_1
-17 upright  buf_4(f) nand2_1 tap_1 fill_1 fill_1(f) fill_2 fill_1
-   mirrored fill_8(f) tie_1 [inv_2(f)] tie_1 tap_1
-   upright  fill_4 nand2_2(f) tap_1 inv_1 inv_1(f)
-18 mirrored a21oi_1 fill_1 tap_1(f) inv_8(f) tap_1 fill_2
-   upright  inv_4(f) [inv_2] inv_4 nand2_2
-   mirrored buf_2(f) fill_1(f) tap_1(f) tie_1 fill_4 nand2_1 tap_1 fill_1 fill_1
-19 upright  inv_1 fill_1(f) fill_1(f) tap_1 fill_8(f) fill_1(f) tie_1
-   mirrored tap_1(f) [inv_2] a21oi_2
-   upright  fill_1(f) tap_1(f) buf_2(f) inv_4 fill_1(f) fill_1
-20 upright  a21oi_1 inv_4(f) fill_4(f) tap_1(f) inv_1
-   mirrored buf_2(f) buf_4(f) [inv_2] tap_1(f)
-   upright  a21oi_2 fill_2 tap_1(f) fill_2(f) tap_1 fill_2(f)
-21 mirrored buf_2 tap_1 inv_2(f) fill_2
+15 mirrored buf_4(f) fill_4 tap_1 fill_1 fill_1(f) fill_2 fill_1
+   upright  fill_8(f) tie_1 [inv_2(f)] tie_1 tap_1
+   mirrored fill_4 tap_1(f) inv_1 inv_1(f) tap_1 fill_1 nand2_1
+16 mirrored inv_1(f) fill_1 nand2_1 tap_1 fill_2(f) fill_1(f) fill_1 fill_1(f)
+   upright  nand2_2 [inv_2(f)] tap_1(f)
+   mirrored nand2_1 buf_2 tap_1(f) fill_2
+17 mirrored buf_2(f) fill_2 fill_2(f) fill_1(f) fill_1(f) tap_1(f) fill_2(f) tie_1
+   upright  a21oi_2 [inv_2] fill_4
+   mirrored a21oi_1 tap_1 fill_1 tap_1 inv_4
+18 mirrored a21oi_1 fill_2 tap_1(f) fill_2 fill_1
+   upright  inv_4 [inv_2] tap_1(f)
+   mirrored a21oi_1 fill_1 fill_1(f) tap_1(f) tap_1
+19 mirrored buf_2 tap_1 inv_2(f) fill_2
    upright  buf_2 [inv_2] nand2_1
    mirrored fill_2(f) inv_2 tap_1 a21oi_1
-22 mirrored fill_2(f) nand2_2(f) fill_1 tap_1(f) fill_1(f) fill_1
+20 mirrored fill_2(f) nand2_2(f) fill_1 tap_1(f) fill_1(f) fill_1
    upright  nand2_2 [inv_2] tie_1(f)
    mirrored nand2_1 fill_2 tap_1 fill_2 nand2_1
-23 upright  fill_1 tap_1 fill_1(f) inv_2 inv_1
-   mirrored fill_1(f) [inv_2(f)] inv_4(f)
-   upright  fill_2 inv_1(f) tap_1(f) tie_1 fill_1(f) fill_1
-24 mirrored inv_2 inv_4 fill_1 fill_1(f) tap_1 nand2_1(f) fill_4(f) fill_2(f) inv_1(f) fill_1(f) fill_1(f)
-   upright  buf_2(f) buf_2 [inv_2(f)] inv_4 buf_2
-   mirrored inv_2(f) nand2_2(f) tap_1 tap_1(f) fill_2 buf_2(f) fill_2 fill_2(f)
-25 upright  fill_1 tap_1 fill_1 a21oi_2(f) tap_1 fill_2 tap_1
-   mirrored a21oi_2(f) inv_1 [inv_2(f)] fill_2(f) tap_1
-   upright  buf_2(f) inv_4(f) fill_2 fill_1 tap_1(f) tie_1(f) fill_2
-26 upright  a21oi_1(f) fill_1(f) fill_4 fill_2(f) fill_2(f) tap_1 a21oi_1 nand2_1 inv_4(f)
-   mirrored a21oi_2 inv_2(f) [inv_2] nand2_2(f) buf_2(f)
-   upright  inv_1 inv_1(f) nand2_2 fill_1 inv_1 fill_2(f) tap_1 nand2_2 nand2_1(f)
-27 mirrored tap_1(f) tie_1 fill_1 tap_1 inv_2(f) tie_1(f) fill_1(f) fill_1
-   upright  fill_8(f) [inv_2] fill_2 inv_2(f)
-   mirrored fill_2(f) inv_4(f) fill_1 fill_1 tap_1 fill_1 fill_4 fill_1
-28 mirrored inv_1(f) fill_1(f) tap_1(f) fill_4 fill_1(f)
-   upright  fill_4(f) [inv_2(f)] fill_2 fill_1(f)
-   mirrored nand2_1(f) tap_1(f) fill_2(f) fill_2
-29 upright  inv_2 fill_1(f) tap_1(f) fill_8 tie_1
-   mirrored inv_2(f) [inv_2] buf_2 inv_1
-   upright  tap_1 tie_1(f) fill_1 fill_1 tap_1 inv_1 fill_1 tie_1 fill_2(f)
+21 mirrored fill_1 tap_1 fill_2(f) inv_4
+   upright  fill_1(f) [inv_2(f)] inv_4(f)
+   mirrored inv_2 tap_1 fill_2 inv_1(f)
+22 upright  nand2_1 inv_1 tap_1 buf_2 inv_2(f) tie_1(f) fill_1
+   mirrored inv_1 buf_2(f) [inv_2(f)] tie_1 nand2_2
+   upright  inv_4(f) tap_1(f) fill_2(f) tap_1 fill_4(f) tap_1(f) fill_2(f) tap_1(f)
+23 upright  fill_1 nand2_1(f) inv_1 fill_1 tap_1(f) inv_2 fill_1(f)
+   mirrored nand2_2(f) [inv_2(f)] inv_1(f) fill_2
+   upright  tap_1 fill_4 fill_4 fill_1 tap_1 fill_1(f) fill_2 fill_1
+24 upright  fill_2(f) tie_1(f) inv_1 tie_1(f) tie_1(f) fill_2 tap_1(f) tie_1 fill_2(f)
+   mirrored tie_1 a21oi_2(f) [inv_2(f)] fill_4
+   upright  buf_2(f) inv_4(f) fill_1(f) fill_2(f) fill_1 tap_1(f) tap_1(f)
+25 upright  tap_1 tap_1(f) tap_1 fill_2 inv_2(f)
+   mirrored nand2_1 [inv_2(f)] inv_1 inv_1
+   upright  fill_1(f) fill_8 tap_1(f) fill_1 fill_2(f) fill_1
+26 mirrored fill_2 fill_1(f) fill_1(f) tap_1(f) inv_2(f) fill_1
+   upright  inv_1(f) fill_2 [inv_2(f)] inv_1
+   mirrored buf_2 tap_1 tie_1(f)
+27 mirrored fill_2 fill_1(f) tap_1(f) inv_4 fill_4 fill_1(f) fill_1(f) fill_1
+   upright  tie_1 [inv_2(f)] inv_8(f)
+   mirrored nand2_1(f) tap_1(f) inv_8(f)
+28 upright  fill_8 tap_1 inv_1 nand2_1(f) fill_2(f) fill_4
+   mirrored inv_2 [inv_2] buf_4(f) inv_2(f)
+   upright  inv_4 fill_2 tap_1 tie_1(f) buf_2 inv_1
+29 upright  inv_4(f) inv_1(f) fill_1(f) fill_1 tap_1(f) inv_4 tap_1(f) fill_2 fill_1(f) fill_1
+   mirrored a21oi_1 tap_1 [inv_2(f)] a21oi_1(f) a21oi_1(f)
+   upright  inv_2(f) nand2_1(f) inv_1 fill_1(f) tap_1(f) nand2_1 fill_4 fill_1(f) fill_1(f) fill_1
 ```
 
 ## edtrak__inv_4
@@ -397,125 +397,125 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 | 0 | 0 | 0 | 0.545 | 1.020 | 0.710 | - | - | 2.080 | 0.788 | - |
 | 1 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.220 | - | - | 2.840 | - |
 | 2 | 0 | 0 | 0.191 | 0.940 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
-| 3 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.220 | - | 2.464 | 1.539 | - |
-| 4 | 0 | 0 | 0.300 | 0.443 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 5 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 6 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 7 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
-| 8 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 9 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 10 | 0 | 0 | 0.300 | 0.940 | 0.480 | 0.620 | - | - | 2.840 | - |
-| 11 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
-| 12 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 13 | 0 | 0 | 0.191 | 0.940 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 14 | 0 | 0 | 0.300 | 0.570 | 0.475 | 0.220 | - | - | 2.840 | - |
-| 15 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 16 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
-| 18 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.300 | 0.443 | 0.480 | 0.220 | - | 2.080 | 0.788 | - |
-| 20 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 21 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.220 | - | - | 2.840 | - |
-| 22 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 23 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 24 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.311 | - | - | 2.840 | - |
-| 25 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 26 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 27 | 0 | 0 | 0.300 | 0.790 | 0.470 | 0.220 | - | - | 2.840 | - |
-| 28 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 29 | 0 | 0 | 0.191 | 0.940 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 3 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.210 | - | 2.464 | 1.539 | - |
+| 4 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 5 | 0 | 0 | 0.300 | 0.571 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 6 | 0 | 0 | 0.300 | 0.790 | 0.480 | 0.220 | - | - | 2.840 | - |
+| 7 | 0 | 0 | 0.300 | 0.340 | 0.485 | 0.734 | - | 2.080 | 0.788 | - |
+| 8 | 0 | 0 | 0.300 | 0.940 | 0.480 | 0.220 | - | - | 2.840 | - |
+| 9 | 0 | 0 | 0.191 | 0.940 | 0.310 | 0.220 | - | 2.080 | 0.788 | - |
+| 10 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 11 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 12 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 13 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 14 | 0 | 0 | 0.191 | 0.940 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 15 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 16 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 17 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 18 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 19 | 0 | 0 | 0.300 | 0.340 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
+| 20 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.191 | 0.684 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 22 | 0 | 0 | 0.300 | 0.670 | 0.480 | 0.220 | - | - | 2.840 | - |
+| 23 | 0 | 0 | 0.300 | 0.940 | 0.480 | 0.220 | - | - | 2.840 | - |
+| 24 | 0 | 0 | 0.300 | 0.571 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 25 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 26 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 27 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 28 | 0 | 0 | 0.300 | 0.940 | 0.475 | 0.731 | - | - | 2.840 | - |
+| 29 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.242 | - | - | 2.840 | - |
 
 The rows of each context from the bottom up:
 
 ```
  0 upright  tap_1 [inv_4] tap_1
- 1 upright  a21oi_1 inv_1 fill_1 fill_1(f) tap_1 tap_1 fill_4 fill_1 fill_1
+ 1 upright  a21oi_1 inv_1 fill_1 fill_1(f) tap_1 tie_1 fill_4 fill_1 fill_1
    mirrored nand2_2(f) [inv_4] inv_1(f) nand2_1(f)
-   upright  fill_2 inv_2 fill_1 fill_1(f) tap_1(f) inv_4(f) fill_1(f) fill_4
+   upright  fill_4 tap_1 fill_1 fill_1(f) tap_1(f) inv_4(f) fill_1(f) fill_4
  2 upright  a21oi_1 fill_2 tap_1 tap_1 inv_4 fill_4
    mirrored nand2_2 tie_1 [inv_4] tap_1 fill_4
    upright  fill_2 inv_1(f) tap_1 fill_2 tap_1 inv_2 nand2_1(f) tie_1(f)
  3 mirrored tap_1(f) a21oi_1 tap_1 buf_2(f) fill_4(f)
    upright  inv_8 [inv_4] fill_2(f) tap_1(f)
-   mirrored tie_1 inv_1 inv_1(f) tie_1 tap_1 tap_1 fill_2(f) inv_1(f) fill_1
+   mirrored tie_1 inv_1 inv_2(f) inv_1 fill_1 tap_1 fill_2(f) inv_1(f) fill_1
  4 upright  tap_1 tie_1(f) fill_4(f) tap_1 nand2_1(f) fill_2 buf_2(f) inv_1 fill_1 inv_1 fill_1
    mirrored nand2_2 [inv_4(f)] a21oi_1(f) a21oi_2
    upright  inv_8 tap_1 fill_1(f) fill_4(f) fill_8 inv_4(f)
- 5 upright  a21oi_1 tie_1 tap_1(f) tap_1(f) tie_1 fill_4(f) tap_1(f) fill_2
+ 5 upright  a21oi_1 tie_1 tap_1(f) tap_1(f) tie_1 fill_8(f) fill_1(f)
    mirrored inv_8 [inv_4] nand2_2
-   upright  tap_1 fill_8(f) fill_2 nand2_1(f) tap_1 fill_2(f) fill_2 fill_2(f) fill_1
- 6 mirrored buf_2(f) tap_1(f) buf_2 buf_4(f) fill_1
-   upright  fill_4 [inv_4] a21oi_1(f) nand2_2
-   mirrored nand2_2(f) tap_1(f) buf_2 nand2_1(f) tap_1
- 7 upright  fill_1 fill_1(f) fill_1 tie_1(f) tap_1(f) inv_4(f) fill_1 fill_2(f) fill_4 fill_1(f)
-   mirrored a21oi_1(f) [inv_4] tap_1 buf_2
-   upright  fill_1(f) inv_1 fill_1 fill_1(f) tap_1(f) tap_1(f) tie_1 nand2_2(f)
- 8 mirrored tap_1 fill_1(f) tap_1(f) inv_4 tap_1 fill_1 tap_1(f)
-   upright  fill_4 fill_8(f) [inv_4] fill_2
-   mirrored fill_4(f) buf_2(f) fill_1(f) tie_1 tap_1(f) tie_1(f)
- 9 upright  fill_1(f) fill_2 nand2_1(f) fill_4 fill_2(f) tie_1(f) tap_1(f) inv_2(f) fill_2(f) fill_1
-   mirrored inv_2 buf_4 [inv_4] buf_2
-   upright  inv_1(f) a21oi_1 inv_4(f) fill_1(f) tap_1 tap_1 inv_1(f) fill_1
-10 mirrored tap_1 tie_1(f) a21oi_1(f) tie_1 nand2_1(f) fill_1 fill_1 tap_1 buf_4(f) buf_2(f)
-   upright  inv_8(f) buf_4 [inv_4] nand2_2(f) inv_2(f)
-   mirrored inv_1 inv_4 fill_8 inv_1(f) tap_1 fill_1 tap_1(f) a21oi_1(f) tie_1 tie_1 fill_1
-11 mirrored inv_2 fill_1 nand2_1(f) fill_1(f) tap_1(f) fill_1(f) tap_1 a21oi_1(f) fill_4(f) fill_1(f) fill_1
-   upright  nand2_1(f) fill_8 [inv_4(f)] tap_1(f) buf_4
-   mirrored nand2_1(f) fill_1(f) fill_2 inv_1(f) fill_1 fill_1(f) tap_1(f) a21oi_1 inv_1 inv_2(f) fill_1(f)
-12 mirrored fill_4 fill_1 tap_1 nand2_2(f) tie_1(f) fill_1(f) fill_1
+   upright  tap_1 fill_1(f) fill_1 tap_1 fill_1(f) inv_1(f) fill_1 fill_1(f) tap_1 buf_4 fill_1(f)
+ 6 upright  inv_4 nand2_1 tie_1(f) fill_1 tap_1(f) fill_8 nand2_1(f) fill_1
+   mirrored a21oi_1(f) nand2_2 [inv_4] inv_4(f) inv_1
+   upright  fill_2 nand2_1(f) fill_1 inv_1(f) tie_1(f) tap_1(f) a21oi_1(f) buf_2 fill_1(f) fill_1
+ 7 mirrored fill_4(f) fill_1(f) tap_1 fill_1 tie_1(f) buf_4(f)
+   upright  tap_1 [inv_4] a21oi_2
+   mirrored tie_1 fill_1(f) fill_1(f) tap_1 fill_8(f) inv_1(f) fill_1 fill_1 fill_1
+ 8 mirrored inv_1 inv_4 fill_1 tap_1(f) inv_1(f) fill_4 tie_1
+   upright  inv_8 [inv_4(f)] fill_1(f) fill_4(f)
+   mirrored fill_4(f) tap_1(f) fill_4(f) fill_1 tap_1(f) fill_8(f) fill_1
+ 9 mirrored fill_4(f) tie_1(f) tap_1 tie_1(f)
+   upright  inv_1 [inv_4] tap_1(f)
+   mirrored inv_2 fill_1(f) tap_1 fill_2 fill_2
+10 upright  inv_4(f) fill_2(f) tap_1(f) inv_1(f) tap_1 a21oi_1
+   mirrored inv_1(f) [inv_4(f)] inv_8(f) inv_1(f)
+   upright  fill_2(f) tap_1(f) nand2_1 inv_1 inv_4 inv_1 fill_2(f)
+11 mirrored nand2_1 fill_4 fill_1(f) tap_1(f) tap_1 inv_1(f) inv_1 fill_2
+   upright  fill_8 [inv_4] nand2_2(f)
+   mirrored a21oi_1 tap_1 buf_2(f) inv_1(f) fill_2 fill_1(f) fill_1
+12 upright  fill_4(f) fill_1 tap_1(f) tap_1 inv_2 fill_2
+   mirrored tie_1 fill_4 [inv_4] fill_4
+   upright  fill_2(f) fill_1 fill_1(f) fill_1(f) fill_2 tap_1 fill_4(f) tie_1(f) fill_1(f)
+13 mirrored fill_4 fill_1 tap_1 nand2_2(f) tie_1(f) fill_1(f) fill_1
    upright  tie_1(f) [inv_4(f)] a21oi_2
    mirrored fill_1 tap_1 inv_4(f) fill_8 fill_1 fill_1 fill_1(f)
-13 mirrored tap_1(f) inv_1 tap_1 fill_1(f) fill_1(f)
+14 mirrored tap_1(f) inv_1 tap_1 fill_1(f) fill_1(f)
    upright  fill_1(f) [inv_4(f)] inv_1(f)
    mirrored fill_1 tap_1 inv_4(f)
-14 mirrored buf_2(f) fill_4(f) inv_1 tap_1(f) buf_4(f) buf_4(f) fill_2
-   upright  nand2_2 inv_2(f) [inv_4(f)] buf_2(f) nand2_2
-   mirrored fill_8(f) a21oi_1(f) tap_1(f) fill_1(f) tap_1 buf_4 fill_2 tap_1 fill_1(f)
-15 upright  tie_1 fill_2(f) nand2_1(f) fill_1(f) tap_1 tap_1(f) nand2_1(f) fill_2(f) fill_1
-   mirrored buf_4(f) [inv_4] fill_2(f) a21oi_1(f)
-   upright  inv_1 fill_4(f) tap_1(f) tap_1(f) buf_2(f) tap_1 fill_2(f)
-16 mirrored a21oi_1(f) nand2_2(f) fill_2(f) tap_1(f) fill_2(f) fill_1(f) fill_1 a21oi_1(f)
-   upright  buf_2(f) buf_2(f) [inv_4] fill_4(f) buf_2(f)
-   mirrored fill_1(f) inv_2 fill_4(f) a21oi_1(f) fill_2(f) fill_1(f) tap_1 nand2_1 fill_1(f) fill_2(f) fill_1(f)
-17 upright  tap_1(f) tie_1(f) fill_2 tap_1(f) a21oi_2(f) fill_1(f) fill_1
-   mirrored tap_1 [inv_4(f)] inv_1 inv_8(f)
-   upright  inv_1 fill_1(f) fill_1(f) tap_1 fill_2(f) inv_8(f) tie_1(f)
-18 upright  fill_1 tap_1 nand2_1(f) fill_1(f) inv_1(f)
-   mirrored fill_1(f) [inv_4] fill_1 fill_4(f)
-   upright  fill_2 fill_1 fill_2 tap_1(f) nand2_1(f)
-19 upright  a21oi_1 tap_1 tap_1 tap_1(f) fill_1(f)
-   mirrored a21oi_1 [inv_4(f)] tap_1
-   upright  fill_1 fill_2(f) fill_4(f) tie_1 fill_1(f) tap_1 tie_1
-20 upright  fill_2(f) fill_4 inv_1 fill_1(f) tap_1 a21oi_2 fill_1 fill_2(f)
-   mirrored nand2_1 buf_2(f) [inv_4(f)] fill_2(f) buf_2(f)
-   upright  fill_1(f) a21oi_1 inv_1(f) inv_1(f) fill_1(f) fill_1(f) tap_1 fill_4 inv_2(f)
-21 mirrored inv_1(f) tap_1(f) fill_8 fill_1(f) fill_1 tap_1(f) fill_1 fill_1(f) inv_1(f) fill_4(f) fill_1 fill_1(f)
-   upright  inv_8(f) nand2_1 [inv_4(f)] fill_4(f) fill_2(f)
-   mirrored fill_4 a21oi_1(f) fill_2(f) inv_2(f) fill_1 fill_1(f) tap_1(f) inv_4
-22 mirrored inv_8 fill_2 a21oi_1(f) fill_1 tie_1 tap_1(f)
-   upright  a21oi_2 a21oi_1 [inv_4(f)] fill_2
-   mirrored inv_8 nand2_2 inv_1 tap_1(f) fill_1(f)
-23 upright  nand2_1(f) fill_1 tap_1(f) fill_8
-   mirrored fill_1 [inv_4(f)] nand2_2
-   upright  fill_4 tap_1 inv_1(f) fill_1(f) nand2_1(f) fill_1
-24 upright  tie_1(f) inv_4 fill_1(f) tap_1 a21oi_1(f)
-   mirrored fill_8 [inv_4(f)] inv_2(f) fill_1(f)
-   upright  inv_4 tie_1 fill_4(f) tap_1 fill_4(f)
-25 mirrored fill_2(f) tap_1(f) nand2_2 fill_2
-   upright  fill_2(f) [inv_4(f)] inv_4
-   mirrored fill_2(f) fill_2(f) tap_1(f) buf_4
-26 upright  fill_4 fill_4(f) tap_1 fill_1(f) tap_1(f) inv_2 nand2_1(f) inv_4(f) fill_2 fill_1(f)
-   mirrored fill_4(f) inv_4 [inv_4] nand2_2 fill_8
-   upright  a21oi_1(f) tap_1(f) fill_2(f) tap_1(f) fill_8 inv_4 fill_4(f) fill_1(f)
-27 upright  nand2_1(f) nand2_1 fill_2 fill_1(f) tap_1 fill_4 fill_2
-   mirrored fill_1 buf_2 [inv_4] inv_4(f)
-   upright  nand2_2(f) tie_1 fill_1 tap_1 inv_2(f) fill_1
-28 mirrored tap_1 nand2_2(f) tap_1(f) fill_8(f) inv_1(f) fill_2(f)
-   upright  fill_4(f) inv_4 [inv_4] fill_1 nand2_2(f)
-   mirrored nand2_1(f) inv_2(f) tap_1(f) fill_2 inv_1(f) fill_4(f) fill_1(f) inv_2(f)
-29 mirrored inv_8 nand2_1 tap_1(f) tap_1(f) fill_1(f)
-   upright  inv_8(f) fill_2 [inv_4(f)] tie_1
-   mirrored inv_4(f) tap_1 inv_1 fill_4 fill_1 tap_1 tie_1
+15 upright  buf_2(f) fill_4(f) inv_1 tap_1(f) buf_4(f) buf_4(f)
+   mirrored nand2_2 inv_2(f) [inv_4(f)] buf_2(f) nand2_2
+   upright  inv_8 inv_4 tap_1(f) a21oi_1(f) nand2_1(f) inv_1(f)
+16 mirrored fill_2(f) inv_1 fill_1(f) tap_1(f) inv_2 fill_4 tie_1
+   upright  buf_2 [inv_4(f)] inv_4(f)
+   mirrored fill_8(f) tap_1(f) inv_4 fill_2(f) fill_1
+17 upright  fill_1(f) fill_2(f) tie_1 fill_1(f) tap_1 inv_8 tap_1(f) fill_1(f) fill_1(f)
+   mirrored fill_1(f) [inv_4(f)] a21oi_1(f) inv_8(f)
+   upright  fill_1(f) tap_1(f) nand2_1(f) fill_2 inv_2 tap_1 inv_4(f) fill_1(f)
+18 upright  inv_1 fill_1 tap_1(f) a21oi_2(f) tie_1(f) fill_1(f)
+   mirrored fill_4(f) [inv_4] inv_8(f)
+   upright  fill_2(f) fill_2(f) fill_1(f) tap_1(f) a21oi_2(f) fill_2(f) fill_1
+19 mirrored buf_2 fill_2 tie_1(f) fill_1 tap_1(f) nand2_1(f) nand2_1 fill_2(f)
+   upright  tap_1 a21oi_2(f) [inv_4(f)] tap_1(f) inv_1
+   mirrored inv_8(f) nand2_1(f) tie_1(f) fill_1(f) tap_1 fill_2 fill_1(f) fill_1(f)
+20 upright  tie_1(f) inv_1(f) tap_1(f) fill_1 tap_1(f) inv_2(f) tie_1 inv_1(f) inv_1 fill_1
+   mirrored a21oi_1(f) [inv_4] fill_4(f) buf_4
+   upright  tie_1(f) inv_1(f) inv_2(f) fill_1(f) tap_1 inv_1(f) inv_4(f) tie_1
+21 mirrored fill_2(f) tap_1(f) nand2_1 fill_1(f) fill_1 tap_1 nand2_2(f) fill_8(f) fill_1 fill_1(f)
+   upright  buf_2(f) inv_1 [inv_4] buf_2 buf_4
+   mirrored inv_1(f) fill_1 buf_2 tap_1(f) inv_1(f) nand2_1(f) buf_4 fill_2
+22 mirrored tap_1(f) fill_1(f) fill_1 fill_1(f) tie_1 tap_1(f) inv_2(f) tie_1(f) fill_1
+   upright  fill_4(f) [inv_4] buf_4(f)
+   mirrored fill_8(f) tap_1(f) nand2_2 fill_1
+23 mirrored inv_1(f) inv_4(f) a21oi_1 inv_1(f) fill_2 tap_1(f) tie_1 fill_1(f)
+   upright  buf_4(f) a21oi_1 [inv_4] inv_2
+   mirrored a21oi_2 nand2_1 fill_4 tap_1 tie_1(f) fill_2
+24 upright  nand2_2 nand2_2 tap_1(f) tap_1(f) inv_2(f)
+   mirrored a21oi_2(f) nand2_2(f) [inv_4] fill_1
+   upright  inv_1(f) buf_2 tap_1(f) buf_4(f) fill_1(f) tap_1 fill_1 fill_1
+25 upright  nand2_2(f) tie_1(f) tap_1(f) tie_1(f)
+   mirrored inv_2(f) fill_1(f) [inv_4(f)] inv_2(f)
+   upright  nand2_1 nand2_1(f) tap_1 inv_2(f)
+26 upright  fill_2(f) tap_1(f) nand2_2 fill_2
+   mirrored fill_2(f) [inv_4(f)] inv_4
+   upright  fill_2(f) fill_2(f) tap_1(f) fill_1 fill_1(f) tap_1 tie_1 fill_1(f)
+27 upright  buf_2 buf_4(f) nand2_1 fill_1 tap_1 fill_2(f)
+   mirrored nand2_2 fill_8 [inv_4(f)] fill_4
+   upright  fill_4 fill_2 inv_8(f) tap_1 a21oi_1(f)
+28 mirrored tap_1 tie_1 fill_1 buf_2 tap_1(f) fill_8(f) buf_4 fill_1(f)
+   upright  nand2_2 inv_2(f) [inv_4(f)] fill_8 inv_4
+   mirrored fill_8 buf_2(f) fill_2 fill_1 tap_1(f) nand2_2(f) tap_1 inv_1
+29 upright  a21oi_2(f) fill_1 tie_1 fill_1(f) fill_2 tap_1(f) fill_4(f) nand2_2(f) fill_1 fill_2(f)
+   mirrored tap_1 inv_8(f) [inv_4] inv_4 nand2_2
+   upright  a21oi_2(f) inv_2 fill_1 tap_1(f) a21oi_1(f) nand2_1(f) nand2_1(f)
 ```
 
 ## edtrak__inv_8
@@ -525,127 +525,127 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 | context | kit deck | Magic | li1 | met1 | diff/tap | poly | nwell | nsdm | psdm | hvntm |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | 0 | 0 | 1.097 | 1.369 | 0.710 | - | - | 2.080 | 0.788 | - |
-| 1 | 0 | 0 | 0.300 | 0.940 | 0.480 | 0.242 | - | 2.229 | 1.124 | - |
-| 2 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 3 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 4 | 0 | 0 | 0.300 | 0.633 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 5 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 6 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 7 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 8 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 9 | 0 | 0 | 0.300 | 0.443 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 10 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 11 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 12 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 13 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 14 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 15 | 0 | 0 | 0.300 | 0.898 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 16 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.300 | 0.443 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 18 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 20 | 0 | 0 | 0.300 | 0.570 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 21 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 22 | 0 | 0 | 0.300 | 0.340 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 23 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 24 | 0 | 0 | 0.262 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 25 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 26 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 27 | 0 | 0 | 0.191 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 28 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 29 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 1 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.229 | 1.124 | - |
+| 2 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
+| 3 | 0 | 0 | 0.191 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 4 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 5 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 6 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 7 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 8 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 9 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 10 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
+| 11 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 12 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 13 | 0 | 0 | 0.300 | 0.552 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 14 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 15 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 16 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 17 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | 2.229 | 1.124 | - |
+| 18 | 0 | 0 | 0.191 | 0.940 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
+| 19 | 0 | 0 | 0.191 | 0.940 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 20 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.262 | 0.570 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 22 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 23 | 0 | 0 | 0.300 | 0.340 | 0.430 | 0.620 | - | - | 2.840 | - |
+| 24 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 25 | 0 | 0 | 0.300 | 0.340 | 0.430 | 0.210 | - | 2.080 | 0.788 | - |
+| 26 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 27 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.210 | - | 2.080 | 0.788 | - |
+| 28 | 0 | 0 | 0.300 | 0.570 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 29 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
 
 The rows of each context from the bottom up:
 
 ```
  0 upright  tap_1 [inv_8] tap_1
- 1 upright  fill_8 fill_1 tap_1(f) fill_8(f) fill_1(f)
-   mirrored tap_1(f) fill_1(f) [inv_8] fill_2 tap_1
-   upright  inv_1(f) tap_1(f) fill_8 buf_2
- 2 upright  inv_4(f) nand2_1 tap_1 fill_2 fill_1 tap_1 fill_1
-   mirrored inv_4(f) fill_1 [inv_8] fill_2(f)
-   upright  inv_8(f) tap_1(f) tie_1(f) tap_1 fill_1
- 3 upright  nand2_1(f) fill_2 inv_8(f) fill_2(f) fill_2 tap_1 inv_4 tie_1
-   mirrored buf_4 tie_1(f) [inv_8] buf_4 tap_1
-   upright  fill_1 a21oi_1 nand2_1 tie_1(f) fill_1 tap_1(f) tie_1 a21oi_2(f) fill_1(f)
- 4 upright  nand2_1(f) a21oi_1(f) fill_1 fill_1(f) tap_1(f) a21oi_2(f) nand2_1 fill_8 fill_1 fill_1
-   mirrored inv_8 [inv_8] inv_8 fill_8
-   upright  tie_1 tap_1 fill_4(f) tap_1(f) fill_4 buf_4 fill_1 buf_4(f) fill_2(f) nand2_1 fill_1
- 5 mirrored inv_1(f) fill_4(f) fill_1(f) tie_1(f) tap_1 fill_8 tap_1(f) a21oi_2(f)
-   upright  nand2_2(f) [inv_8] fill_8(f) fill_8(f)
-   mirrored fill_8(f) inv_2(f) fill_1(f) fill_2(f) tap_1(f) a21oi_2(f) inv_1 inv_1(f)
- 6 mirrored fill_8(f) nand2_1(f) fill_2 tap_1 nand2_2(f)
-   upright  nand2_1(f) [inv_8(f)] nand2_1 nand2_1
-   mirrored a21oi_1(f) tie_1 fill_2(f) tap_1(f) tap_1 fill_2 inv_1(f) inv_1 fill_1(f)
- 7 mirrored nand2_1(f) a21oi_1 fill_2 fill_1 tap_1(f) tap_1(f) fill_2(f) a21oi_2(f) fill_1(f)
-   upright  inv_4(f) inv_4(f) [inv_8] fill_1 nand2_2(f)
-   mirrored inv_2(f) fill_2 a21oi_2 fill_1(f) fill_1(f) tap_1(f) nand2_1(f) buf_2(f)
- 8 mirrored inv_2(f) fill_1(f) tap_1(f) fill_1 fill_2 fill_1(f) buf_4 fill_2(f) fill_1(f) fill_1
-   upright  a21oi_1(f) [inv_8] buf_2
-   mirrored inv_1 fill_2 tap_1(f) fill_4 fill_2(f) fill_1(f) tap_1(f) nand2_1(f) inv_1(f)
- 9 mirrored inv_2 tap_1(f) buf_4 fill_2 fill_1(f) tap_1 a21oi_1(f) fill_2 fill_1(f)
-   upright  fill_2 buf_4(f) [inv_8] inv_2(f) inv_2
-   mirrored inv_1 inv_1 inv_2 inv_1(f) fill_2(f) fill_1 fill_1 tap_1(f) buf_2(f) nand2_1(f)
-10 upright  inv_2(f) nand2_2(f) fill_4 fill_1 fill_1(f) tap_1 inv_2 fill_1(f) tap_1 fill_1(f)
+ 1 mirrored inv_1 inv_2 fill_1(f) tap_1(f) fill_2(f) buf_2(f)
+   upright  tap_1(f) fill_1(f) [inv_8] fill_2 tap_1
+   mirrored tie_1(f) a21oi_1(f) fill_1 fill_1(f) tap_1(f) fill_4 fill_1(f) fill_1
+ 2 upright  fill_2 tap_1(f) inv_2 tap_1(f) buf_2 tap_1(f) fill_8
+   mirrored nand2_2 inv_4 [inv_8(f)] tap_1
+   upright  buf_4 inv_4(f) fill_2 tap_1(f) fill_1 fill_8(f)
+ 3 mirrored tap_1(f) tie_1 fill_2(f) tap_1 a21oi_2(f) nand2_1(f)
+   upright  inv_2 tie_1 [inv_8] fill_1 a21oi_1
+   mirrored buf_2(f) fill_4 fill_4 inv_1 tap_1(f) inv_4
+ 4 mirrored buf_4 fill_1 tap_1 tap_1
+   upright  inv_1 [inv_8(f)] fill_2
+   mirrored a21oi_1 fill_4 fill_1 fill_1 tap_1(f) fill_1(f)
+ 5 upright  fill_8(f) nand2_1 fill_1 tap_1
+   mirrored fill_4(f) [inv_8(f)] fill_1
+   upright  inv_1(f) fill_1 tap_1 a21oi_1(f) fill_2(f) fill_1(f)
+ 6 upright  a21oi_2(f) fill_1(f) fill_1(f) tap_1(f) inv_1(f) tap_1 a21oi_1(f) fill_2(f)
+   mirrored buf_4(f) [inv_8(f)] fill_2 fill_8
+   upright  inv_2(f) tap_1(f) tap_1(f) nand2_1 buf_4(f) inv_1(f) tie_1(f)
+ 7 upright  inv_2 inv_8(f) inv_2 fill_2(f) tap_1(f) inv_4 fill_1 fill_4 fill_2(f)
+   mirrored buf_2 a21oi_1(f) [inv_8] fill_8 a21oi_1(f)
+   upright  nand2_2(f) tie_1 inv_1(f) fill_2(f) tap_1 fill_8 fill_1(f) tap_1(f) fill_1(f) a21oi_1(f) fill_1(f)
+ 8 mirrored nand2_1(f) tap_1(f) tap_1(f) inv_1(f) buf_2(f) a21oi_1(f) tap_1(f) fill_1
+   upright  buf_4(f) [inv_8] buf_4(f)
+   mirrored inv_1 inv_2(f) fill_2(f) fill_1 fill_1 tap_1(f) fill_1(f) a21oi_2(f) fill_2(f) fill_1 fill_1
+ 9 upright  a21oi_2(f) fill_4(f) tap_1(f) inv_1 fill_1 buf_2(f) fill_1(f)
+   mirrored nand2_2(f) [inv_8(f)] fill_8(f) fill_2(f)
+   upright  fill_2 nand2_1 fill_4 tap_1(f) fill_2 buf_4 inv_1 fill_2(f)
+10 mirrored fill_2 fill_4 fill_4 tap_1 fill_4(f)
+   upright  fill_2 [inv_8(f)] tap_1(f)
+   mirrored fill_1(f) fill_1 tap_1(f) buf_2(f) nand2_1(f)
+11 upright  inv_2(f) nand2_2(f) fill_1 fill_2 fill_4(f) tap_1 inv_2 fill_1(f) tap_1 fill_1(f)
    mirrored buf_4(f) [inv_8] nand2_2 tie_1(f)
    upright  tie_1 buf_4 nand2_1 tap_1 buf_2(f) inv_2 fill_1
-11 upright  buf_4(f) tie_1(f) fill_2(f) tap_1 nand2_2 tie_1 fill_1(f)
-   mirrored fill_1(f) inv_4 [inv_8] tie_1 inv_4(f)
-   upright  fill_1 a21oi_1(f) tap_1(f) fill_4 fill_1(f) tap_1(f) inv_2(f) fill_2 tie_1 fill_1
-12 mirrored buf_2(f) fill_1 fill_8(f) tap_1(f) fill_4 fill_2 tie_1
-   upright  fill_8(f) [inv_8(f)] fill_8
-   mirrored buf_2 inv_1 inv_1(f) fill_2(f) tap_1 tap_1 a21oi_1
-13 mirrored inv_2 fill_1(f) tap_1 a21oi_1(f) inv_1 fill_2
-   upright  fill_2 [inv_8] fill_4 tie_1
-   mirrored nand2_2 fill_1 fill_1 tap_1 fill_2(f) inv_2(f)
-14 upright  buf_4(f) fill_2 tap_1 tie_1 inv_4(f) fill_1(f) fill_1(f)
-   mirrored nand2_2(f) [inv_8] inv_2(f)
-   upright  a21oi_1(f) fill_1 tap_1 inv_8(f) fill_2(f) fill_1(f)
-15 upright  fill_1 inv_2 tap_1 buf_2(f) inv_1 a21oi_1(f) inv_1 fill_4(f) fill_1(f)
-   mirrored fill_8 [inv_8] buf_4 nand2_1
-   upright  a21oi_1 fill_4(f) tap_1 buf_4 fill_2(f) buf_4
-16 upright  fill_1(f) fill_1 tap_1 inv_1(f) tap_1(f) nand2_1(f) buf_2(f) fill_1(f) inv_1(f) fill_1(f) fill_2(f)
-   mirrored inv_1(f) [inv_8(f)] a21oi_2 tap_1
-   upright  inv_1 fill_1 tap_1 tap_1 fill_2 fill_8 tie_1(f) inv_4
-17 mirrored nand2_1(f) inv_1(f) fill_1(f) fill_2(f) fill_1(f) tap_1(f) inv_1 fill_4(f) fill_8 fill_1(f)
-   upright  buf_4(f) [inv_8] a21oi_1(f) inv_1(f)
-   mirrored tie_1 tap_1 fill_1 fill_2(f) tap_1(f) inv_4(f) fill_1 inv_1(f) fill_4(f) tie_1(f) fill_1(f)
-18 mirrored nand2_1(f) fill_1 buf_2 tap_1 a21oi_1(f) nand2_1(f) fill_1
-   upright  a21oi_2(f) [inv_8] inv_2(f)
-   mirrored inv_8 fill_1 tap_1(f) a21oi_1(f) fill_2(f) tie_1 fill_1(f)
-19 upright  fill_4(f) inv_8(f) inv_1 fill_2 tap_1 nand2_1
-   mirrored tap_1 inv_4 [inv_8(f)] inv_4(f)
-   upright  fill_2(f) buf_4(f) buf_4(f) tap_1(f) fill_2(f) fill_2 fill_1(f) fill_1(f)
-20 upright  a21oi_1 fill_1 tap_1 a21oi_1 fill_1 tie_1(f)
-   mirrored fill_8 [inv_8(f)] fill_2
-   upright  inv_4 tap_1(f) tap_1 tap_1(f) nand2_1 fill_1(f)
-21 mirrored fill_2 nand2_2(f) inv_1 fill_1 tap_1 tap_1 fill_4(f) fill_8(f) fill_2 fill_1(f)
-   upright  nand2_1(f) [inv_8(f)] inv_8 buf_2
-   mirrored fill_1(f) fill_1(f) fill_1 tap_1(f) fill_4(f) fill_8 a21oi_2 inv_2(f) fill_1(f)
-22 mirrored buf_2 fill_8 fill_1(f) tap_1(f) buf_2(f) inv_1 tap_1
-   upright  a21oi_2 [inv_8] fill_8
-   mirrored fill_8(f) tie_1 buf_4 tie_1 tap_1(f) fill_4(f) fill_2(f)
-23 upright  buf_2 fill_8(f) inv_1(f) fill_2 fill_2 inv_2(f) tap_1 inv_1 nand2_1(f) fill_1 fill_2(f)
-   mirrored inv_2(f) inv_8(f) [inv_8(f)] inv_4(f) nand2_1(f)
-   upright  fill_8(f) nand2_2(f) inv_1 tap_1(f) nand2_1(f) inv_2(f) fill_8
-24 mirrored fill_2 buf_2 tap_1(f) fill_1 tap_1(f) tap_1 tap_1 inv_4 inv_4(f)
-   upright  inv_8(f) [inv_8] inv_1(f) buf_4
-   mirrored inv_8 inv_1(f) fill_1 tap_1(f) inv_1 a21oi_1 tie_1 tap_1 fill_1
-25 upright  fill_2(f) tie_1(f) fill_4 buf_4(f) buf_2 tap_1 tap_1(f) tap_1 fill_2 inv_2(f) fill_2(f) fill_1(f)
-   mirrored inv_8 fill_8 [inv_8] inv_8
-   upright  a21oi_2 a21oi_2 tap_1(f) fill_2 a21oi_1 fill_4 inv_1(f) fill_1
-26 mirrored fill_8(f) fill_1 tap_1 inv_4(f) tap_1 inv_1(f) tie_1 inv_4(f) fill_1(f) fill_2
-   upright  a21oi_1 inv_4 [inv_8(f)] inv_2 buf_2(f)
-   mirrored a21oi_1(f) fill_4(f) fill_1 tap_1(f) nand2_2(f) fill_4 nand2_2(f) fill_1
-27 mirrored inv_1 inv_1(f) inv_1(f) fill_2 fill_4(f) inv_2(f) inv_1 tap_1 tie_1
-   upright  a21oi_2 tie_1(f) [inv_8] fill_2
-   mirrored buf_2(f) tie_1 fill_2(f) a21oi_1 fill_2(f) fill_1(f) fill_1 fill_1(f) fill_1 tap_1 fill_1(f)
-28 mirrored fill_2 nand2_1 tap_1 inv_2 fill_8 tap_1(f)
-   upright  fill_2(f) fill_4 [inv_8] fill_8(f)
-   mirrored tap_1(f) fill_4 fill_1(f) fill_1(f) tap_1(f) buf_2 nand2_1(f) fill_2(f)
-29 mirrored a21oi_2(f) nand2_1 fill_1 tap_1 a21oi_1(f) fill_2(f)
-   upright  fill_1(f) fill_8(f) [inv_8(f)] nand2_2(f)
-   mirrored nand2_2(f) nand2_1(f) fill_1(f) fill_2(f) tap_1(f) buf_2 tie_1(f)
+12 mirrored buf_4(f) tap_1 fill_1(f) tap_1 tie_1 fill_1(f) inv_1 fill_1 inv_1(f) fill_1 fill_1(f)
+   upright  fill_1(f) inv_4 [inv_8] tie_1 inv_4(f)
+   mirrored a21oi_2 fill_1(f) fill_2(f) fill_1 tap_1 tie_1 tap_1 fill_2 tie_1
+13 upright  buf_2(f) fill_2 inv_1(f) inv_1(f) fill_1 tap_1 nand2_2
+   mirrored fill_8(f) [inv_8(f)] fill_8
+   upright  fill_2(f) tie_1(f) fill_1(f) tie_1 nand2_1(f) fill_1(f) fill_1 tap_1 fill_4(f) fill_2(f) fill_2 fill_1(f)
+14 mirrored tap_1 fill_2 fill_1 tie_1 tap_1(f) inv_2(f) fill_4(f) buf_2 fill_1 fill_1 fill_1(f)
+   upright  fill_8 [inv_8(f)] a21oi_1(f) fill_4
+   mirrored inv_2(f) inv_4(f) fill_1 tap_1 tie_1 tap_1 nand2_1 fill_2(f) fill_2
+15 mirrored fill_2 tap_1 fill_8 inv_1 nand2_1 nand2_2(f) inv_2
+   upright  tie_1 [inv_8] inv_8(f) fill_8(f)
+   mirrored fill_1(f) fill_1 tap_1(f) buf_2(f) fill_1(f) a21oi_1(f) inv_4(f) nand2_1(f) inv_1
+16 mirrored a21oi_2 tie_1(f) tap_1 inv_4(f) fill_1(f) fill_1
+   upright  buf_2(f) nand2_1 [inv_8] inv_1(f)
+   mirrored fill_2(f) a21oi_2(f) tap_1(f) buf_2(f) fill_2(f) fill_1(f)
+17 upright  fill_8 nand2_1 inv_4 tap_1(f) fill_2(f) fill_4(f)
+   mirrored nand2_1(f) fill_8 [inv_8(f)] fill_1 tap_1
+   upright  inv_1(f) inv_8 fill_2(f) nand2_1(f) tap_1(f) fill_2(f) fill_1(f) fill_1
+18 upright  buf_4 fill_4(f) tap_1(f) fill_4(f) fill_4 fill_2(f)
+   mirrored tap_1(f) [inv_8(f)] nand2_1 a21oi_1
+   upright  nand2_1(f) tap_1(f) inv_4(f) fill_1 fill_1(f) nand2_2 fill_1(f)
+19 mirrored tap_1 tap_1(f) fill_2 fill_4(f) fill_1(f) nand2_2(f) fill_1(f) fill_1(f)
+   upright  nand2_1(f) [inv_8] buf_2
+   mirrored fill_1(f) inv_8 tap_1 fill_4(f) fill_4(f)
+20 mirrored buf_4(f) tap_1 inv_2 inv_1 fill_2
+   upright  inv_4(f) [inv_8] fill_4(f)
+   mirrored fill_2(f) buf_4(f) fill_4(f) fill_1(f) tap_1(f) fill_2 fill_1(f)
+21 upright  buf_4 tap_1(f) buf_4
+   mirrored tie_1 [inv_8(f)] fill_8
+   upright  fill_1 tap_1 a21oi_1 a21oi_2
+22 mirrored fill_1(f) fill_8(f) inv_2 inv_1 tap_1 buf_4(f) fill_2 nand2_2(f) inv_2 fill_2
+   upright  inv_4 nand2_2(f) [inv_8] fill_8(f) inv_8
+   mirrored tap_1 fill_4(f) inv_1(f) inv_1 tap_1(f) tap_1(f) buf_2(f) inv_4 inv_1 fill_4(f) fill_2 fill_1 inv_2(f)
+23 upright  buf_2 nand2_1 inv_1(f) fill_2(f) fill_2 fill_1(f) tap_1(f) fill_8(f) tie_1 fill_1 fill_1(f)
+   mirrored fill_4(f) a21oi_2 [inv_8] fill_8
+   upright  fill_1(f) nand2_1(f) a21oi_1 fill_4(f) tap_1(f) fill_4 tap_1(f) inv_4 fill_2
+24 upright  fill_1 fill_4(f) tie_1(f) fill_2 tap_1 a21oi_1 tap_1(f) fill_4(f) tap_1(f) inv_1
+   mirrored a21oi_2 [inv_8(f)] nand2_2(f)
+   upright  fill_2(f) inv_2(f) fill_4 fill_1(f) tie_1 fill_2 tap_1 tap_1(f) inv_4(f) fill_1 fill_2
+25 upright  inv_8 fill_1(f) tap_1 buf_4(f) inv_1 a21oi_1 tie_1
+   mirrored tap_1 [inv_8(f)] a21oi_2(f) inv_8(f)
+   upright  buf_4 tap_1(f) tie_1 inv_1(f) buf_4(f) buf_4
+26 mirrored buf_2 inv_1 fill_1 tap_1 inv_2 inv_1(f) fill_1(f) tap_1(f) tap_1(f)
+   upright  inv_2(f) [inv_8(f)] nand2_2(f) tie_1
+   mirrored fill_2 fill_1 tap_1(f) a21oi_2(f) nand2_2(f) fill_2
+27 mirrored fill_8(f) fill_8 tie_1(f) fill_1(f) fill_2 tap_1 tap_1(f) fill_1(f)
+   upright  nand2_2 inv_2 [inv_8] tap_1
+   mirrored a21oi_1(f) fill_1(f) buf_2 fill_1 tie_1(f) tap_1 fill_2 tie_1 fill_1 fill_1
+28 mirrored inv_1(f) buf_4 fill_1(f) tap_1 buf_4 inv_1
+   upright  inv_4 fill_1 [inv_8] inv_4 tap_1
+   mirrored tap_1 buf_2(f) nand2_1(f) fill_2(f) fill_1 fill_1(f) tap_1(f) fill_4 tie_1(f) fill_1
+29 upright  buf_4(f) fill_1 tap_1(f) nand2_1 fill_2(f) fill_1(f)
+   mirrored buf_2 [inv_8(f)] tap_1
+   upright  inv_8 tap_1 fill_4 tap_1
 ```
 
 ## edtrak__buf_2
@@ -654,36 +654,36 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 
 | context | kit deck | Magic | li1 | met1 | diff/tap | poly | nwell | nsdm | psdm | hvntm |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 0.369 | 1.575 | 0.710 | - | - | 2.080 | 0.788 | - |
-| 1 | 0 | 0 | 0.300 | 1.310 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 2 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.220 | - | - | 2.840 | - |
-| 3 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.220 | - | - | 2.840 | - |
-| 4 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.220 | - | 2.080 | 0.788 | - |
-| 5 | 0 | 0 | 0.300 | 1.015 | 0.480 | 0.220 | - | - | 2.840 | - |
+| 0 | 0 | 0 | 0.369 | 1.339 | 0.710 | - | - | 2.080 | 0.788 | - |
+| 1 | 0 | 0 | 0.300 | 1.030 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 2 | 0 | 0 | 0.300 | 1.310 | 0.550 | 1.180 | - | - | 2.840 | - |
+| 3 | 0 | 0 | 0.300 | 0.684 | 0.470 | 0.220 | - | - | 2.840 | - |
+| 4 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
+| 5 | 0 | 0 | 0.300 | 0.684 | 0.470 | 0.210 | - | - | 2.840 | - |
 | 6 | 0 | 0 | 0.300 | 0.340 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 7 | 0 | 0 | 0.300 | 0.200 | 0.475 | 0.510 | - | - | 2.840 | - |
-| 8 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
-| 9 | 0 | 0 | 0.300 | 1.310 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 10 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.400 | - | - | 2.840 | - |
+| 7 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.220 | - | - | 2.840 | - |
+| 8 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 9 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
+| 10 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.220 | - | - | 2.840 | - |
 | 11 | 0 | 0 | 0.300 | 0.340 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 12 | 0 | 0 | 0.300 | 0.979 | 0.550 | 1.180 | - | - | 2.840 | - |
-| 13 | 0 | 0 | 0.300 | 1.310 | 0.507 | 0.846 | - | - | 2.840 | - |
-| 14 | 0 | 0 | 0.300 | 1.310 | 0.310 | 0.210 | - | 2.464 | 1.539 | - |
-| 15 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 16 | 0 | 0 | 0.300 | 1.310 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.300 | 1.310 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 18 | 0 | 0 | 0.300 | 0.570 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 20 | 0 | 0 | 0.300 | 1.015 | 0.310 | 0.731 | - | - | 2.840 | - |
-| 21 | 0 | 0 | 0.300 | 1.015 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 22 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
-| 23 | 0 | 0 | 0.300 | 1.072 | 0.310 | 0.233 | - | - | 2.840 | - |
-| 24 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.220 | - | 2.080 | 0.788 | - |
-| 25 | 0 | 0 | 0.300 | 0.443 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 26 | 0 | 0 | 0.300 | 0.340 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 27 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 28 | 0 | 0 | 0.300 | 0.340 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 29 | 0 | 0 | 0.300 | 1.310 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 12 | 0 | 0 | 0.300 | 1.147 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 13 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 14 | 0 | 0 | 0.190 | 0.550 | 0.310 | 0.617 | - | - | 2.840 | - |
+| 15 | 0 | 0 | 0.300 | 0.443 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 16 | 0 | 0 | 0.300 | 1.030 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
+| 17 | 0 | 0 | 0.300 | 1.030 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 18 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.220 | - | - | 2.840 | - |
+| 19 | 0 | 0 | 0.300 | 1.030 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 20 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 22 | 0 | 0 | 0.300 | 0.910 | 0.310 | 0.304 | - | - | 2.840 | - |
+| 23 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
+| 24 | 0 | 0 | 0.276 | 1.310 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 25 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 26 | 0 | 0 | 0.300 | 1.310 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 27 | 0 | 0 | 0.300 | 1.015 | 0.470 | 0.220 | - | - | 2.840 | - |
+| 28 | 0 | 0 | 0.300 | 0.910 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 29 | 0 | 0 | 0.300 | 0.340 | 0.470 | 0.220 | - | - | 2.840 | - |
 
 The rows of each context from the bottom up:
 
@@ -691,91 +691,91 @@ The rows of each context from the bottom up:
  0 upright  tap_1 [buf_2] tap_1
  1 mirrored buf_2(f) fill_2(f) tap_1 inv_8
    upright  inv_2 [buf_2(f)] inv_8(f)
-   mirrored fill_2 fill_1 tap_1 fill_2 inv_4(f) fill_2 inv_1 fill_4(f)
- 2 mirrored fill_2 tap_1 buf_4 fill_2(f)
-   upright  fill_2(f) [buf_2] tie_1(f) fill_4(f)
-   mirrored fill_2(f) fill_1 tap_1(f) fill_1(f) buf_4
+   mirrored fill_2 fill_1 tap_1 fill_2 inv_4(f) fill_4 nand2_1
+ 2 mirrored inv_1(f) fill_2(f) fill_1(f) tap_1(f) tap_1
+   upright  inv_1(f) [buf_2(f)] fill_2(f)
+   mirrored tap_1(f) tap_1 fill_4 fill_1 fill_1
  3 upright  a21oi_1(f) nand2_1 fill_1 tie_1 fill_1 fill_1 tap_1 buf_2(f) fill_1(f) fill_1(f)
    mirrored nand2_2(f) inv_4(f) [buf_2(f)] inv_4(f)
    upright  inv_8 fill_2(f) tap_1(f) inv_8 fill_1
- 4 mirrored tap_1 fill_4(f) buf_4 tap_1(f) fill_8(f) fill_2 fill_1
-   upright  fill_8(f) tap_1 [buf_2(f)] inv_8
-   mirrored buf_2 inv_2(f) tap_1 fill_1(f) tap_1(f) inv_1 buf_2 fill_1(f)
- 5 mirrored tie_1 inv_1 inv_1(f) inv_1(f) tap_1(f) fill_4 fill_2 fill_2(f)
-   upright  fill_2(f) buf_2(f) [buf_2(f)] buf_2(f)
-   mirrored nand2_2(f) fill_4 fill_1(f) fill_1 tap_1 tap_1(f) fill_1(f) fill_1
- 6 upright  fill_8(f) fill_2(f) tie_1 fill_1(f) tie_1(f) tap_1(f) fill_2(f) inv_1 fill_1 fill_1(f)
-   mirrored nand2_2(f) inv_1(f) [buf_2(f)] fill_8
-   upright  a21oi_2 fill_2(f) fill_1 fill_1 tap_1(f) inv_4 fill_1
- 7 upright  tie_1 inv_4 fill_1 fill_1 tap_1(f) tie_1 fill_2 fill_1
-   mirrored buf_4 [buf_2] nand2_1(f)
-   upright  fill_8 fill_1(f) tap_1 fill_2(f) a21oi_1(f)
- 8 mirrored inv_2 fill_1 tie_1(f) fill_1 tap_1 fill_1
-   upright  fill_4 [buf_2(f)] tap_1
-   mirrored fill_1 tap_1 fill_1(f) tap_1 tie_1 inv_1
- 9 upright  buf_4 inv_2(f) fill_1 tap_1(f) tap_1 tie_1
-   mirrored inv_8 [buf_2] inv_2
-   upright  inv_4 fill_1(f) inv_1(f) inv_1 fill_1(f) tap_1(f) fill_4(f) fill_2
-10 upright  tap_1(f) tap_1 fill_1(f) tap_1(f) buf_4(f) tie_1 fill_1(f)
-   mirrored inv_2 [buf_2(f)] fill_4(f) buf_2
-   upright  tie_1(f) fill_4 fill_4(f) tap_1 buf_2 fill_1 fill_1(f)
+ 4 upright  tap_1 fill_4(f) fill_1 a21oi_1(f) fill_1(f) tap_1(f) tap_1 fill_8
+   mirrored fill_8(f) tap_1 [buf_2(f)] inv_8
+   upright  buf_2 inv_4(f) fill_1(f) fill_1(f) tap_1 buf_2 tie_1 fill_1
+ 5 upright  buf_2(f) fill_1(f) tie_1 fill_2 tap_1 fill_2(f) inv_1 inv_1
+   mirrored inv_4 [buf_2] buf_4
+   upright  nand2_1(f) fill_1(f) fill_1(f) tap_1(f) fill_8(f) nand2_1 fill_1
+ 6 upright  buf_4(f) fill_1 tie_1(f) tap_1 inv_1(f) inv_1(f) fill_2(f)
+   mirrored a21oi_2(f) [buf_2(f)] fill_1(f) nand2_1
+   upright  a21oi_1(f) inv_4(f) inv_1 tap_1(f) inv_1 fill_1 fill_1(f)
+ 7 mirrored fill_1 fill_1 fill_1 tie_1(f) fill_1 fill_1 tap_1 inv_1(f) inv_1 fill_1
+   upright  fill_4(f) [buf_2] inv_4
+   mirrored nand2_1(f) fill_1 fill_2 tap_1 tap_1 tap_1(f) fill_1
+ 8 mirrored a21oi_2(f) fill_8(f) fill_1 tap_1 fill_2
+   upright  inv_1(f) a21oi_2(f) [buf_2] fill_4
+   mirrored inv_8 fill_1(f) tap_1 buf_4
+ 9 mirrored inv_1 fill_2(f) tap_1(f) fill_8 inv_2 fill_1 nand2_1 tap_1 fill_1(f)
+   upright  tap_1 [buf_2(f)] nand2_2 inv_8
+   mirrored fill_1(f) fill_2(f) tap_1(f) nand2_2(f) tie_1 fill_2(f) fill_4 tap_1 fill_4
+10 upright  fill_1 tap_1 fill_1(f) tap_1(f) buf_4(f) tie_1 fill_1(f)
+   mirrored inv_1 [buf_2] a21oi_2(f)
+   upright  inv_1 inv_2 fill_1(f) tap_1 buf_2 fill_2 fill_1(f)
 11 upright  tap_1(f) a21oi_2(f) tie_1 fill_1(f) tap_1 inv_4(f) fill_1 tap_1(f)
    mirrored a21oi_1(f) a21oi_2(f) [buf_2(f)] inv_4(f)
    upright  inv_4 nand2_1 tap_1 fill_2 tap_1(f) fill_8 inv_2(f)
 12 mirrored buf_4 fill_8(f) fill_1(f) fill_1 fill_1(f) fill_1(f) tap_1(f) fill_1(f) fill_1(f)
    upright  nand2_2(f) buf_4(f) [buf_2(f)] fill_1
-   mirrored inv_1(f) fill_1 a21oi_1 tie_1 tie_1 fill_1 tap_1(f) fill_1(f) fill_4(f)
-13 upright  tap_1(f) fill_1(f) tap_1 buf_4(f) fill_1
-   mirrored fill_1 [buf_2(f)] nand2_2(f)
-   upright  tap_1 fill_2(f) tap_1(f) nand2_2
-14 upright  fill_4(f) fill_2(f) tap_1 fill_1 buf_4(f)
-   mirrored inv_4(f) [buf_2] fill_2 tap_1(f)
-   upright  inv_2(f) fill_2(f) tap_1 tap_1 fill_4(f) fill_2
-15 upright  fill_4 fill_1 fill_1(f) tap_1 buf_4(f) nand2_2 fill_1 fill_1
-   mirrored inv_4(f) [buf_2(f)] fill_8 a21oi_1(f)
-   upright  fill_4(f) tie_1(f) tap_1 nand2_1(f) fill_4(f) nand2_2(f) fill_1
-16 mirrored nand2_1(f) fill_1 inv_2(f) fill_2(f) tap_1(f) nand2_1(f) nand2_1(f)
-   upright  nand2_2 nand2_1(f) [buf_2] inv_2
-   mirrored fill_8 inv_8(f) tap_1(f) fill_1 fill_1(f) fill_1(f)
-17 mirrored fill_2 tap_1 tie_1(f) tie_1 inv_2(f) tap_1 nand2_1 buf_2 fill_1(f)
-   upright  nand2_2 nand2_2 [buf_2(f)] inv_4
-   mirrored buf_4(f) fill_1 nand2_1(f) fill_1(f) fill_1 tap_1 inv_8
-18 mirrored inv_4(f) fill_1 tap_1 tie_1(f) inv_1
-   upright  fill_8 [buf_2] fill_2(f)
-   mirrored inv_1 tap_1 a21oi_1(f) fill_1(f) tap_1
-19 mirrored inv_1 tie_1(f) inv_4 fill_2(f) tap_1(f) fill_1 fill_2 fill_1(f)
-   upright  a21oi_2(f) [buf_2(f)] inv_1(f)
-   mirrored inv_2 inv_2 fill_2(f) tap_1 a21oi_1(f)
-20 mirrored inv_2(f) buf_2 fill_1(f) fill_1(f) fill_1 fill_2(f) tap_1(f) fill_8(f)
-   upright  nand2_1(f) nand2_2(f) [buf_2(f)] buf_2
-   mirrored fill_4(f) tie_1(f) inv_4 fill_1(f) tap_1 fill_2(f) buf_2(f) fill_1(f)
-21 upright  nand2_2 fill_2 fill_2(f) fill_1(f) fill_2 fill_1(f) fill_1(f) fill_1 tap_1(f) inv_8 fill_1 fill_1(f) fill_1(f) fill_1(f)
-   mirrored a21oi_1 buf_2(f) [buf_2] nand2_2 fill_8(f)
-   upright  fill_1(f) nand2_1(f) inv_2(f) fill_1(f) fill_1(f) tap_1 inv_2(f) nand2_1 fill_8 fill_1(f) inv_1
-22 upright  fill_1 tap_1(f) inv_1(f) inv_1 nand2_1 fill_1 fill_1 tap_1(f) fill_1(f)
-   mirrored inv_1(f) fill_8(f) [buf_2] tap_1(f)
-   upright  buf_4(f) tap_1(f) tap_1(f) tap_1 fill_1 fill_1 fill_1
-23 upright  inv_2 tap_1(f) nand2_1 tap_1 tie_1(f)
-   mirrored inv_1(f) [buf_2] buf_4(f)
-   upright  tap_1 tap_1 tap_1(f) inv_4 inv_1(f)
-24 mirrored fill_1 fill_1(f) tap_1 nand2_2
-   upright  tap_1(f) [buf_2] fill_4(f)
-   mirrored nand2_1 fill_2 fill_1 fill_1 tap_1 fill_2(f)
-25 mirrored fill_4 fill_1(f) tap_1(f) nand2_2(f) nand2_2(f) nand2_1 fill_1(f)
-   upright  inv_1(f) inv_1(f) [buf_2] a21oi_1(f) inv_8
-   mirrored buf_2 inv_1 tap_1 nand2_1(f) inv_4(f) fill_4 tap_1
-26 upright  fill_2 buf_4 buf_2(f) fill_2(f) inv_1 tap_1(f) buf_4 nand2_1(f) tie_1(f) tie_1(f) fill_1(f) fill_1
-   mirrored fill_8(f) nand2_2(f) [buf_2(f)] a21oi_2(f) inv_8(f)
-   upright  inv_2(f) fill_4 inv_2(f) inv_2 fill_1(f) tap_1 tap_1(f) buf_2 nand2_1 inv_1 inv_1(f) tie_1(f) fill_1
-27 upright  tie_1 fill_2 fill_1 fill_2(f) fill_2 fill_1(f) tap_1 inv_2
-   mirrored buf_2 [buf_2(f)] inv_2
-   upright  a21oi_1(f) fill_1 tap_1 tap_1(f) tap_1 fill_1 fill_1
-28 mirrored buf_2 fill_8(f) nand2_1 fill_2(f) fill_2 tap_1(f) inv_2 fill_4(f) fill_8(f) fill_1(f)
-   upright  inv_4 a21oi_2 [buf_2] a21oi_2 a21oi_1(f)
-   mirrored inv_1(f) inv_4(f) a21oi_1 fill_1(f) tap_1(f) inv_1(f) inv_4 fill_2 fill_4(f) fill_1(f) fill_1(f) inv_2(f) fill_1
-29 mirrored fill_1(f) fill_2 tap_1(f) nand2_2 fill_2(f) fill_2(f)
-   upright  nand2_1(f) [buf_2] buf_2(f)
-   mirrored fill_1(f) buf_4(f) tap_1 tap_1(f) inv_1(f)
+   mirrored inv_1(f) fill_1 a21oi_1 tap_1 nand2_1 tap_1 tie_1(f) fill_1(f) fill_1
+13 mirrored tap_1(f) fill_1(f) tap_1 buf_4(f)
+   upright  fill_1 [buf_2(f)] nand2_2(f)
+   mirrored inv_1(f) tap_1(f) buf_4 fill_1
+14 upright  fill_2 inv_2(f) fill_4(f) fill_1 tap_1(f) inv_2(f) nand2_2 fill_1
+   mirrored inv_4 fill_2 [buf_2(f)] buf_2 a21oi_1(f)
+   upright  fill_1(f) inv_4 fill_1(f) tap_1 fill_8 a21oi_1(f) tap_1
+15 mirrored fill_2 fill_1 fill_2 fill_1(f) tap_1 nand2_1(f) fill_4(f) tap_1(f) fill_2 fill_2 fill_2
+   upright  fill_8 [buf_2(f)] inv_2(f) buf_2
+   mirrored fill_1(f) nand2_2 fill_2 tap_1 buf_2 inv_2(f)
+16 upright  fill_1 inv_2(f) nand2_1(f) tap_1(f) buf_2 fill_1(f)
+   mirrored inv_2(f) tap_1(f) [buf_2] buf_2
+   upright  nand2_1 buf_2(f) fill_1 tap_1 fill_2 tie_1(f) fill_1(f)
+17 mirrored fill_4 tap_1 tap_1 buf_2 fill_2(f)
+   upright  nand2_1 [buf_2] buf_2
+   mirrored fill_1(f) fill_2 fill_1(f) tap_1(f) inv_2(f) tap_1(f) tie_1 fill_1(f)
+18 mirrored tie_1(f) inv_2 inv_1 inv_8(f) tap_1 fill_2
+   upright  a21oi_2 a21oi_1 [buf_2(f)] fill_2
+   mirrored tie_1(f) a21oi_1(f) fill_2(f) fill_2(f) fill_4 tie_1 tap_1(f) tap_1 fill_1(f)
+19 mirrored tap_1(f) tie_1 tap_1(f) nand2_2 tap_1(f)
+   upright  fill_2(f) [buf_2(f)] inv_8(f)
+   mirrored inv_1(f) fill_4 fill_1(f) tap_1 fill_2(f) tie_1 fill_1(f) fill_1(f) fill_1 fill_2(f)
+20 mirrored fill_8(f) tap_1(f) nand2_2 fill_1(f) fill_1(f)
+   upright  fill_2(f) fill_4(f) [buf_2(f)] a21oi_1 fill_2
+   mirrored a21oi_1 fill_1(f) inv_1(f) tap_1(f) inv_2(f) tap_1
+21 mirrored inv_2 tap_1(f) fill_8 fill_2(f) fill_8
+   upright  inv_1 fill_4(f) [buf_2] inv_8
+   mirrored fill_2(f) tie_1 fill_1(f) tap_1(f) nand2_2 buf_2(f) fill_1(f)
+22 mirrored inv_2(f) fill_2(f) tap_1 nand2_1
+   upright  tie_1 [buf_2(f)] inv_2
+   mirrored nand2_1(f) fill_4(f) tap_1(f) tie_1(f)
+23 mirrored inv_4 fill_1(f) tap_1(f) fill_2 fill_1 fill_1 fill_1
+   upright  tap_1(f) [buf_2(f)] fill_4(f) fill_2(f)
+   mirrored fill_1 fill_1 tap_1 inv_4 fill_1(f) tap_1
+24 mirrored fill_4(f) tap_1(f) nand2_1(f) tap_1(f) tie_1
+   upright  nand2_1(f) [buf_2] tie_1 inv_1(f)
+   mirrored buf_2(f) tap_1(f) buf_2(f) fill_1(f)
+25 mirrored tap_1(f) buf_2(f) nand2_1 tie_1
+   upright  fill_1 [buf_2(f)] buf_4
+   mirrored fill_1 tap_1(f) fill_1 tap_1(f) a21oi_1 inv_1(f)
+26 mirrored fill_2(f) tap_1(f) inv_1(f) fill_1(f) buf_2(f) tap_1(f)
+   upright  tie_1 [buf_2] fill_2 buf_2(f)
+   mirrored inv_1 tap_1 nand2_1(f) nand2_1(f) tap_1(f)
+27 mirrored inv_8(f) a21oi_1(f) fill_1 fill_1 tap_1 fill_8 tap_1 fill_1(f)
+   upright  inv_4(f) fill_8(f) [buf_2] nand2_2 inv_2(f)
+   mirrored fill_8(f) tie_1(f) inv_2 fill_1(f) tap_1 nand2_1(f) nand2_2(f) fill_1 fill_1
+28 upright  tap_1 buf_2 tap_1 fill_2 tap_1 fill_8(f) fill_1(f)
+   mirrored buf_4(f) [buf_2] buf_2 tap_1(f)
+   upright  tap_1 fill_4(f) tie_1 tap_1 inv_2 inv_2 tap_1(f) fill_1
+29 mirrored fill_4(f) fill_1 fill_1 tap_1(f) nand2_1 fill_4 fill_1 tap_1 nand2_1
+   upright  fill_8 [buf_2] a21oi_1 inv_2(f)
+   mirrored inv_2(f) inv_2 fill_1 tap_1(f) tie_1 inv_2 fill_2 fill_2(f) fill_1(f)
 ```
 
 ## edtrak__buf_4
@@ -786,126 +786,126 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | 0 | 0 | 0.369 | 0.979 | 0.710 | - | - | 2.080 | 0.788 | - |
 | 1 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 2 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 3 | 0 | 0 | 0.300 | 0.670 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 4 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
-| 5 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 6 | 0 | 0 | 0.300 | 0.340 | 0.563 | 0.963 | - | - | 2.840 | - |
-| 7 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 8 | 0 | 0 | 0.300 | 0.443 | 0.470 | 0.506 | - | - | 2.840 | - |
-| 9 | 0 | 0 | 0.190 | 0.552 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 10 | 0 | 0 | 0.300 | 0.940 | 0.480 | 0.220 | - | 2.080 | 0.788 | - |
-| 11 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 12 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 13 | 0 | 0 | 0.190 | 0.550 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 2 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
+| 3 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 4 | 0 | 0 | 0.190 | 0.550 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 5 | 0 | 0 | 0.300 | 0.570 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 6 | 0 | 0 | 0.300 | 0.570 | 0.470 | 0.220 | - | - | 2.840 | - |
+| 7 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 8 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 9 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.220 | - | 2.080 | 0.788 | - |
+| 10 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 11 | 0 | 0 | 0.300 | 0.570 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 12 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 13 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
 | 14 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 15 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.220 | - | 2.080 | 0.788 | - |
-| 16 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.300 | 0.940 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 18 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 20 | 0 | 0 | 0.300 | 0.340 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 21 | 0 | 0 | 0.190 | 0.550 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 22 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.464 | 1.539 | - |
-| 23 | 0 | 0 | 0.300 | 0.790 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 24 | 0 | 0 | 0.300 | 0.443 | 0.480 | 0.405 | - | - | 2.840 | - |
-| 25 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 26 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 27 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 28 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 29 | 0 | 0 | 0.300 | 0.570 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 15 | 0 | 0 | 0.300 | 0.570 | 0.430 | 0.506 | - | - | 2.840 | - |
+| 16 | 0 | 0 | 0.300 | 0.570 | 0.480 | 0.220 | - | - | 2.840 | - |
+| 17 | 0 | 0 | 0.300 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 18 | 0 | 0 | 0.300 | 0.570 | 0.470 | 0.506 | - | - | 2.840 | - |
+| 19 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 20 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | 2.080 | 0.788 | - |
+| 22 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 23 | 0 | 0 | 0.300 | 0.570 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
+| 24 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.233 | - | 2.080 | 0.788 | - |
+| 25 | 0 | 0 | 0.300 | 0.570 | 0.470 | 0.220 | - | 2.080 | 0.788 | - |
+| 26 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 27 | 0 | 0 | 0.190 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 28 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 29 | 0 | 0 | 0.190 | 0.570 | 0.310 | 0.210 | - | - | 2.840 | - |
 
 The rows of each context from the bottom up:
 
 ```
  0 upright  tap_1 [buf_4] tap_1
- 1 mirrored tap_1(f) tie_1(f) fill_2(f) tap_1(f) fill_1(f) tap_1 a21oi_2
+ 1 mirrored tap_1(f) buf_2 fill_1(f) fill_1 tap_1(f) a21oi_2 fill_1
    upright  inv_4 inv_1 [buf_4] fill_1(f) inv_4(f)
-   mirrored tap_1 tap_1 fill_2(f) tap_1(f) nand2_2(f) inv_1(f) fill_4(f)
- 2 upright  fill_8(f) tie_1(f) fill_1(f) tap_1(f) buf_4 fill_2(f)
-   mirrored tie_1 fill_4(f) [buf_4(f)] inv_2(f) nand2_1
-   upright  buf_2 tap_1 inv_1(f) fill_1 tap_1 nand2_1 tap_1(f) fill_1(f)
- 3 upright  inv_4(f) inv_4(f) fill_1(f) fill_1(f) fill_2 tap_1 buf_2 fill_1(f) fill_1 inv_1 fill_1
-   mirrored fill_8(f) inv_4 [buf_4] inv_1(f) buf_2(f)
-   upright  nand2_2 inv_1 fill_4 inv_1 fill_1 tap_1(f) fill_4 buf_2(f)
- 4 mirrored inv_1 fill_1(f) tap_1(f) inv_1(f) tie_1 fill_4 inv_1 fill_4(f) fill_4 tie_1(f)
-   upright  tie_1(f) tap_1(f) [buf_4] nand2_2 buf_2
-   mirrored buf_4(f) tie_1 fill_2(f) tap_1(f) fill_8 fill_2(f) tap_1 fill_1
- 5 upright  fill_2(f) fill_1 fill_1 tap_1(f) buf_4 fill_1
-   mirrored fill_1 [buf_4] inv_2 fill_2(f)
-   upright  inv_4 tap_1 tie_1 tap_1 fill_1(f)
- 6 mirrored fill_4 fill_8 tie_1 fill_4 fill_2(f) tap_1 fill_2(f) fill_1
-   upright  nand2_2(f) a21oi_1(f) [buf_4(f)] fill_2
-   mirrored buf_4 inv_1(f) inv_2 fill_1 fill_2 tap_1(f) tap_1 fill_1
- 7 upright  fill_4 a21oi_1(f) tap_1
-   mirrored inv_1(f) [buf_4] fill_2(f)
-   upright  fill_8(f) fill_1(f) tap_1 fill_1(f) fill_1(f)
- 8 mirrored tie_1 buf_2(f) fill_1(f) fill_1 fill_1(f) tap_1 tap_1 fill_2(f) inv_1(f) fill_1
-   upright  buf_4 [buf_4] a21oi_1(f)
-   mirrored a21oi_1 tie_1 fill_4 fill_2(f) tap_1(f) tie_1(f) fill_2(f) fill_1(f)
- 9 upright  a21oi_1 fill_1 tap_1 tie_1(f) tap_1(f) nand2_2 fill_2
-   mirrored buf_4 [buf_4(f)] tie_1 inv_4
-   upright  inv_1(f) inv_1 inv_2 fill_1(f) tap_1 nand2_1(f) a21oi_1 fill_1(f)
-10 upright  fill_8(f) tap_1 fill_2 fill_1 buf_2 fill_2(f) fill_1
+   mirrored nand2_2 tap_1(f) tap_1(f) nand2_2(f) fill_4(f)
+ 2 mirrored fill_2(f) inv_4(f) fill_1 tap_1(f) tie_1 fill_4(f) tap_1(f)
+   upright  a21oi_1(f) tie_1 [buf_4] tap_1
+   mirrored tap_1(f) buf_2 nand2_1 inv_1(f) fill_1 tap_1 fill_1(f)
+ 3 upright  inv_4(f) inv_4(f) fill_1(f) fill_1(f) fill_1 tap_1 buf_2 tap_1 tie_1(f) fill_1
+   mirrored inv_4(f) inv_4 [buf_4] inv_1(f) buf_2(f)
+   upright  inv_8(f) inv_2 fill_4 fill_2 tap_1(f) fill_8(f)
+ 4 upright  inv_8 tap_1(f) inv_1(f) fill_2(f) tap_1 fill_1(f) tap_1(f) fill_4 buf_2 fill_4(f)
+   mirrored buf_2(f) inv_8 [buf_4] buf_4(f) tap_1
+   upright  tie_1 fill_4 inv_1 inv_8(f) inv_1 tap_1 a21oi_1(f) tie_1 fill_4
+ 5 mirrored fill_2 inv_4(f) buf_2(f) fill_1(f) fill_2 tap_1(f) inv_2(f) tap_1(f) tap_1 fill_1 fill_1
+   upright  inv_2 fill_8 [buf_4] inv_8(f)
+   mirrored inv_1 inv_1(f) fill_1 tie_1 tap_1 fill_1(f) tap_1 tap_1 fill_4 buf_4 fill_1
+ 6 mirrored a21oi_1(f) fill_4 fill_1 tap_1 tie_1(f) inv_1 a21oi_1
+   upright  fill_4 fill_8 [buf_4] fill_1 inv_2(f)
+   mirrored nand2_2(f) nand2_1 fill_1 fill_1 fill_1(f) tap_1 fill_1(f) tap_1 fill_4
+ 7 upright  buf_4 fill_1 fill_1(f) tap_1(f) nand2_2 tap_1 tap_1(f) fill_1(f) fill_1 fill_1(f) fill_1(f) fill_1(f)
+   mirrored nand2_1(f) nand2_2(f) [buf_4] fill_8(f) tie_1(f)
+   upright  nand2_2 fill_2 fill_1 tap_1 inv_1(f) buf_4(f) inv_4(f)
+ 8 upright  tap_1(f) buf_4(f) inv_2(f) fill_2 fill_2 tap_1 inv_2 fill_1
+   mirrored a21oi_1(f) buf_4 [buf_4] fill_4
+   upright  nand2_2 nand2_1(f) fill_1 tap_1 fill_1 buf_2(f) tap_1(f) fill_1 fill_1(f)
+ 9 upright  tie_1 fill_4 fill_4 fill_1 tap_1(f) inv_2(f) nand2_1(f)
    mirrored tap_1(f) [buf_4] nand2_2 inv_1
-   upright  inv_1(f) tap_1(f) inv_8 fill_4(f) fill_1(f) fill_1
-11 mirrored fill_4(f) fill_1(f) tap_1 fill_1 inv_4 nand2_2 tap_1(f)
-   upright  fill_4 tie_1 [buf_4] buf_4(f) tap_1
-   mirrored fill_8(f) fill_2 fill_2(f) fill_2(f) tap_1(f) nand2_1 fill_4 fill_2
-12 upright  fill_4(f) nand2_2(f) tap_1(f) nand2_2(f) fill_1(f)
-   mirrored nand2_1(f) [buf_4] inv_8(f)
-   upright  fill_1 fill_2 fill_1 tap_1 fill_1 fill_1 a21oi_1(f) a21oi_1(f) fill_1(f) fill_2
-13 mirrored nand2_1 fill_1(f) fill_1 tap_1 inv_1 buf_4 tap_1(f) inv_1 fill_1
-   upright  buf_4(f) [buf_4] nand2_2 fill_2(f)
-   mirrored tie_1 a21oi_2(f) tap_1(f) tap_1(f) fill_8(f)
-14 upright  inv_1(f) fill_4(f) nand2_1(f) fill_1(f) tap_1 buf_2 inv_2 fill_2(f) fill_2(f)
+   upright  fill_1(f) fill_1(f) nand2_1 tap_1 fill_2(f) buf_2(f) inv_2 fill_1(f)
+10 upright  tie_1 tie_1 tap_1 nand2_2 tap_1(f) tie_1
+   mirrored inv_2(f) fill_1(f) [buf_4(f)] a21oi_1(f) fill_1(f)
+   upright  buf_2 tap_1 fill_2(f) inv_4(f) fill_2 tie_1
+11 upright  inv_4 tie_1(f) inv_1 fill_1(f) tap_1 fill_4(f) buf_2(f) inv_2 inv_1 fill_2 fill_1
+   mirrored nand2_1 nand2_1 [buf_4] inv_8(f) buf_2
+   upright  a21oi_1(f) a21oi_1(f) fill_1(f) fill_2 tap_1 a21oi_1 buf_4(f) fill_2(f)
+12 mirrored inv_8 tap_1 fill_1 fill_2(f)
+   upright  inv_4(f) [buf_4(f)] fill_1(f)
+   mirrored fill_2(f) inv_2 tie_1 fill_1(f) fill_1(f) tap_1(f) inv_1(f)
+13 upright  inv_1(f) fill_4(f) nand2_1(f) fill_1(f) tap_1 buf_2 inv_2 inv_1(f) fill_2(f)
    mirrored nand2_1(f) fill_8(f) [buf_4(f)] a21oi_1 inv_1
-   upright  a21oi_2(f) tie_1(f) fill_1(f) fill_1(f) tap_1 a21oi_2
-15 mirrored inv_4 nand2_1 tap_1(f) fill_4(f) a21oi_1(f) tie_1(f) tap_1
-   upright  fill_4(f) tap_1 [buf_4] nand2_2(f) a21oi_1
-   mirrored fill_1(f) fill_2(f) nand2_1(f) fill_4 fill_1 tap_1(f) inv_1 inv_1(f) tap_1(f) tap_1(f) fill_4(f)
-16 upright  fill_8(f) tap_1(f) inv_1 tap_1(f) buf_2 fill_1 fill_1
-   mirrored fill_4(f) nand2_2(f) [buf_4(f)] fill_1(f) inv_1(f)
-   upright  a21oi_1(f) fill_8 fill_2 fill_1 tap_1(f) inv_1 fill_1 fill_1(f)
-17 upright  a21oi_1 inv_1(f) tie_1(f) tap_1(f) fill_8(f) nand2_1 fill_1(f)
-   mirrored nand2_2 [buf_4] buf_4(f) tap_1(f)
-   upright  inv_2 tap_1 tap_1 inv_1 tap_1 tap_1(f) nand2_1 tie_1(f) fill_2
-18 mirrored fill_4 fill_1 tap_1(f) a21oi_2 fill_1 fill_2(f) fill_1
-   upright  inv_2 [buf_4(f)] nand2_2(f) fill_1
-   mirrored fill_2 fill_1 tap_1(f) inv_1 buf_2 fill_2(f) fill_4 fill_1 fill_1(f)
-19 mirrored tie_1(f) tap_1 inv_4(f) fill_8(f) nand2_1 tie_1(f) fill_2(f)
-   upright  tie_1(f) [buf_4] a21oi_2 buf_2
-   mirrored tap_1 fill_2 fill_2 tap_1(f) inv_8 inv_2 fill_1 tie_1(f)
-20 mirrored a21oi_1 fill_4 inv_2(f) fill_1 tap_1 tap_1(f) fill_2(f) tap_1(f) inv_2(f) tap_1 fill_2(f)
-   upright  nand2_1 a21oi_2 [buf_4] a21oi_2(f)
-   mirrored buf_4 fill_2(f) inv_4 tap_1 buf_2(f) inv_4 tap_1
-21 mirrored tie_1 inv_2(f) fill_1 fill_1(f) tap_1 fill_4(f) fill_2(f)
-   upright  buf_4(f) [buf_4] fill_1
-   mirrored fill_4(f) fill_1(f) fill_2 tap_1(f) buf_4(f)
-22 upright  nand2_1(f) tap_1 fill_1(f) tap_1 nand2_1 fill_4(f)
-   mirrored tap_1 fill_2(f) [buf_4(f)] a21oi_1(f)
-   upright  a21oi_1(f) fill_2 tap_1 tap_1 fill_1(f) fill_1(f) inv_1 fill_1(f)
-23 upright  inv_4 fill_8(f) buf_2 fill_2(f) tap_1(f) tie_1 fill_4(f) tie_1
-   mirrored inv_4(f) inv_8(f) [buf_4] buf_4
-   upright  fill_8 tie_1(f) fill_8(f) fill_1(f) tap_1(f) buf_4 nand2_1
-24 mirrored tap_1(f) fill_1 tie_1 fill_1 fill_1(f) tap_1(f) fill_4(f) inv_4 tap_1(f) tie_1 fill_1
-   upright  fill_2 inv_1 [buf_4(f)] a21oi_1(f) buf_4
-   mirrored inv_2 fill_4(f) tap_1(f) tap_1 fill_2(f) fill_2(f) inv_1 inv_2(f) fill_2 fill_1
-25 upright  tap_1 fill_4(f) fill_1 tap_1 inv_1 fill_2(f) fill_4(f)
-   mirrored fill_4(f) nand2_1 [buf_4] fill_2
-   upright  inv_4(f) fill_1(f) tap_1 a21oi_1(f) fill_1 fill_1
-26 mirrored fill_1 tie_1(f) fill_2 tap_1(f) a21oi_2(f) inv_1(f) fill_1(f) fill_1(f)
-   upright  nand2_1 [buf_4(f)] inv_8(f)
-   mirrored fill_8 inv_1 fill_1(f) tap_1(f) nand2_1 tie_1(f) tap_1(f)
-27 upright  tap_1 fill_2 tap_1(f) nand2_1(f) fill_1 fill_1(f) fill_1(f) fill_1(f)
-   mirrored buf_2(f) [buf_4] fill_1
-   upright  fill_1 fill_2 fill_2 tap_1(f) inv_2(f) fill_1 tap_1
-28 upright  fill_1(f) tap_1 a21oi_2 tap_1(f)
-   mirrored fill_1 fill_2 [buf_4(f)] nand2_1(f) fill_2
-   upright  fill_1 tap_1(f) inv_8 fill_1 fill_2(f)
-29 mirrored fill_1 fill_1(f) tap_1 inv_2(f) tie_1(f)
-   upright  fill_1 [buf_4] tie_1
-   mirrored fill_2(f) fill_1 tap_1(f) a21oi_1(f)
+   upright  a21oi_2(f) tie_1(f) fill_1(f) fill_1(f) tap_1 a21oi_2 fill_1(f)
+14 mirrored fill_4(f) a21oi_1(f) tap_1(f) inv_1 fill_4(f) fill_1(f) fill_1 tap_1 fill_1 tie_1 inv_4(f) inv_1(f)
+   upright  nand2_2(f) a21oi_1 [buf_4(f)] inv_4 inv_4
+   mirrored inv_8 fill_1(f) tap_1(f) tap_1(f) fill_4(f) nand2_2(f) nand2_1 tap_1
+15 upright  a21oi_2(f) fill_2 fill_2 fill_2 tap_1(f) tap_1(f) tie_1 fill_2(f) fill_2 fill_1 fill_1
+   mirrored inv_1(f) inv_8 [buf_4(f)] fill_8(f)
+   upright  buf_4(f) fill_1(f) fill_8(f) fill_1(f) tap_1(f) tap_1 inv_2 fill_1(f) fill_1
+16 mirrored tie_1(f) inv_1 tie_1 fill_1(f) tap_1 tie_1(f)
+   upright  fill_2(f) [buf_4] fill_1(f) tie_1
+   mirrored fill_8 fill_1 fill_2 tap_1 fill_2
+17 upright  fill_1 fill_1 fill_1 tap_1(f) fill_1(f) tie_1(f) fill_2(f) tap_1(f)
+   mirrored tie_1(f) [buf_4] fill_2
+   upright  fill_2 fill_2(f) fill_1 tap_1(f) a21oi_1
+18 mirrored inv_2(f) fill_8(f) tap_1(f) inv_2(f) fill_4(f)
+   upright  fill_4(f) [buf_4] fill_8 tie_1(f)
+   mirrored nand2_1(f) tap_1 fill_8 tap_1(f) tie_1(f) inv_1(f)
+19 mirrored a21oi_1(f) fill_4 tap_1 tap_1(f) fill_8 fill_2(f) inv_2 fill_4 fill_1
+   upright  fill_8 inv_4 [buf_4] inv_8
+   mirrored nand2_1 inv_2(f) a21oi_1 fill_1(f) tap_1 nand2_2(f) tap_1(f) tap_1(f) fill_1
+20 mirrored buf_2(f) inv_4 tap_1 tap_1(f) a21oi_2 inv_1(f)
+   upright  buf_4 [buf_4] a21oi_2 tie_1
+   mirrored fill_1 fill_8 inv_1(f) fill_2 inv_1(f) fill_1(f) tap_1(f) nand2_1(f) fill_1 buf_2(f) fill_1
+21 mirrored fill_1(f) inv_1(f) fill_2 tap_1 fill_1(f) tap_1 inv_2(f) inv_1(f) fill_4 fill_2
+   upright  a21oi_2 [buf_4] tap_1 fill_2(f)
+   mirrored inv_2 a21oi_2(f) fill_1(f) tap_1(f) fill_2(f) fill_4(f)
+22 upright  inv_4 nand2_2(f) fill_1 tap_1(f) fill_8(f) tap_1 fill_1(f)
+   mirrored inv_8(f) [buf_4] buf_4
+   upright  fill_1 fill_8 fill_1 nand2_2(f) fill_1(f) tap_1 tie_1 inv_2(f) fill_1
+23 mirrored fill_8(f) tap_1(f) a21oi_2 fill_2
+   upright  tie_1(f) tap_1 [buf_4] nand2_2(f)
+   mirrored inv_1(f) inv_1 tap_1(f) inv_4 nand2_1(f) tie_1 fill_1
+24 upright  inv_4(f) nand2_1(f) inv_2 fill_1(f) fill_1(f) fill_1 tap_1(f) fill_2 fill_4 buf_2 fill_1(f)
+   mirrored inv_8(f) tap_1 [buf_4(f)] a21oi_2
+   upright  buf_2 tap_1 inv_4 fill_1(f) fill_1 fill_1 tap_1 tap_1 a21oi_1(f) fill_2 fill_1 fill_1
+25 mirrored fill_8(f) fill_2(f) fill_1(f) fill_1(f) tap_1(f) fill_1 fill_1 tap_1 a21oi_1(f)
+   upright  a21oi_1(f) a21oi_1 [buf_4(f)] tap_1
+   mirrored a21oi_1 tie_1(f) fill_2(f) tap_1(f) fill_8 inv_1 fill_1
+26 mirrored fill_2 inv_1(f) tap_1(f) tap_1(f) fill_8(f) tap_1 inv_4 inv_2 fill_2(f)
+   upright  nand2_2 [buf_4] nand2_2(f) fill_8(f)
+   mirrored inv_2 nand2_2 tap_1(f) nand2_1 nand2_1(f) tie_1 tap_1(f) fill_1(f) fill_2
+27 upright  fill_4 fill_1 nand2_1(f) tap_1 fill_1(f) fill_1
+   mirrored tie_1(f) [buf_4(f)] fill_2
+   upright  tap_1 fill_4(f) fill_1(f) tap_1 inv_1(f) fill_1(f)
+28 mirrored inv_2 tap_1 tap_1 inv_1 inv_4(f) tap_1(f) a21oi_1(f) fill_4 tie_1 fill_1 fill_1
+   upright  a21oi_2(f) [buf_4(f)] nand2_2(f) nand2_2(f)
+   mirrored fill_2(f) inv_4 fill_1 fill_1(f) tap_1 fill_1(f) fill_8(f) a21oi_2(f) inv_2(f)
+29 upright  inv_2 tap_1(f) nand2_1(f) fill_1(f) tap_1
+   mirrored fill_1 [buf_4] tie_1 inv_1
+   upright  tie_1(f) tap_1(f) fill_1(f) nand2_1(f) inv_1 fill_1 fill_1(f)
 ```
 
 ## edtrak__nand2_1
@@ -914,71 +914,71 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 
 | context | kit deck | Magic | li1 | met1 | diff/tap | poly | nwell | nsdm | psdm | hvntm |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 0.369 | - | 0.710 | - | - | 2.080 | 0.788 | - |
-| 1 | 0 | 0 | 0.300 | 1.072 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 2 | 0 | 0 | 0.300 | 2.420 | 0.310 | 0.304 | - | 2.080 | 0.788 | - |
-| 3 | 0 | 0 | 0.300 | - | 0.470 | 0.506 | - | - | 2.840 | - |
-| 4 | 0 | 0 | 0.300 | 0.443 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 5 | 0 | 0 | 0.300 | 0.203 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
-| 6 | 0 | 0 | 0.300 | 1.072 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
-| 7 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 8 | 0 | 0 | 0.262 | 1.456 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 9 | 0 | 0 | 0.300 | 0.200 | 0.480 | 0.220 | - | - | 2.840 | - |
-| 10 | 0 | 0 | 0.300 | 1.456 | 0.310 | 0.304 | - | - | 2.840 | - |
-| 11 | 0 | 0 | 0.300 | 0.633 | 0.470 | 0.400 | - | - | 2.840 | - |
-| 12 | 0 | 0 | 0.300 | 0.946 | 0.480 | 0.220 | - | - | 2.840 | - |
+| 0 | 0 | 0 | 0.315 | - | 0.710 | - | - | 2.080 | 0.788 | - |
+| 1 | 0 | 0 | 0.300 | 0.979 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 2 | 0 | 0 | 0.300 | 0.940 | 0.430 | 0.405 | - | - | 2.840 | - |
+| 3 | 0 | 0 | 0.300 | 1.310 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 4 | 0 | 0 | 0.262 | 1.251 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 5 | 0 | 0 | 0.191 | 0.203 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
+| 6 | 0 | 0 | 0.300 | 0.979 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
+| 7 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 8 | 0 | 0 | 0.191 | 1.456 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 9 | 0 | 0 | 0.300 | 1.020 | 0.480 | 0.220 | - | - | 2.840 | - |
+| 10 | 0 | 0 | 0.276 | 1.339 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 11 | 0 | 0 | 0.300 | 0.340 | 0.470 | 0.400 | - | - | 2.840 | - |
+| 12 | 0 | 0 | 0.300 | 0.781 | 0.480 | 0.220 | - | - | 2.840 | - |
 | 13 | 0 | 0 | 0.300 | 1.456 | 0.470 | 0.220 | - | - | 2.840 | - |
-| 14 | 0 | 0 | 0.300 | 1.575 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 15 | 0 | 0 | 0.300 | 1.369 | 0.310 | 0.405 | - | - | 2.840 | - |
-| 16 | 0 | 0 | 0.300 | 0.979 | 0.430 | 1.060 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 18 | 0 | 0 | 0.262 | 0.340 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 20 | 0 | 0 | 0.300 | 1.369 | 0.310 | 0.405 | - | - | 2.840 | - |
-| 21 | 0 | 0 | 0.300 | 0.940 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 22 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 23 | 0 | 0 | 0.300 | 0.570 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 14 | 0 | 0 | 0.300 | 1.512 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 15 | 0 | 0 | 0.191 | 1.310 | 0.310 | 0.405 | - | - | 2.840 | - |
+| 16 | 0 | 0 | 0.300 | 0.571 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 17 | 0 | 0 | 0.262 | 1.251 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 18 | 0 | 0 | 0.300 | 1.251 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 19 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 20 | 0 | 0 | 0.300 | - | 0.470 | 0.233 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.300 | 0.979 | 0.310 | 0.617 | - | - | 2.840 | - |
+| 22 | 0 | 0 | 0.190 | - | 0.310 | 0.940 | - | - | 2.840 | - |
+| 23 | 0 | 0 | 0.300 | 1.310 | 0.470 | 0.210 | - | - | 2.840 | - |
 | 24 | 0 | 0 | 0.300 | 1.020 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
 | 25 | 0 | 0 | 0.300 | 1.369 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 26 | 0 | 0 | 0.300 | 0.781 | 0.430 | 0.405 | - | 2.080 | 0.788 | - |
-| 27 | 0 | 0 | 0.300 | 0.979 | 0.310 | 0.220 | - | 2.229 | 1.124 | - |
-| 28 | 0 | 0 | 0.300 | 1.368 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 29 | 0 | 0 | 0.262 | 1.368 | 0.430 | 1.060 | - | - | 2.840 | - |
+| 26 | 0 | 0 | 0.262 | 1.310 | 0.430 | 0.405 | - | 2.080 | 0.788 | - |
+| 27 | 0 | 0 | 0.300 | 1.147 | 0.310 | 0.506 | - | 2.229 | 1.124 | - |
+| 28 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
+| 29 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.405 | - | - | 2.840 | - |
 
 The rows of each context from the bottom up:
 
 ```
  0 upright  tap_1 [nand2_1] tap_1
- 1 mirrored fill_1 inv_1(f) tap_1(f) fill_2(f) inv_2(f) tie_1(f) fill_1
+ 1 mirrored fill_1 inv_1(f) tap_1(f) inv_2(f) nand2_1(f) fill_1 fill_1
    upright  fill_1 [nand2_1] buf_4(f) tie_1(f)
-   mirrored fill_1 tie_1(f) fill_1(f) tap_1(f) nand2_1 inv_2
- 2 upright  inv_2 fill_1(f) tap_1 nand2_1 fill_1 fill_4(f) fill_2 fill_1(f)
-   mirrored tap_1 [nand2_1(f)] nand2_1 buf_4
-   upright  fill_2(f) fill_1(f) fill_1(f) fill_1 fill_1 tap_1 fill_2 inv_4 fill_1 fill_1 fill_1 fill_1(f)
- 3 mirrored fill_2(f) fill_1 inv_1 fill_2(f) fill_1 tap_1(f) fill_4 tie_1
-   upright  fill_2(f) nand2_1 [nand2_1(f)] fill_4 inv_1(f)
-   mirrored fill_4(f) inv_1(f) fill_1(f) tap_1(f) nand2_1 tap_1
+   mirrored fill_1(f) fill_2 fill_1 fill_1(f) tap_1(f) fill_1 inv_1 inv_1 tie_1 fill_1
+ 2 upright  fill_8(f) tie_1 fill_2(f) fill_1(f) fill_1(f) fill_1 tap_1(f) fill_4 fill_1(f)
+   mirrored nand2_2 inv_1(f) [nand2_1(f)] fill_2 inv_2(f)
+   upright  buf_2 inv_4 fill_1 tap_1(f) nand2_1(f) fill_1(f)
+ 3 mirrored inv_1 fill_2(f) fill_1 tap_1(f) inv_2 fill_1(f)
+   upright  fill_4 inv_1(f) [nand2_1(f)] inv_1
+   mirrored inv_2(f) fill_2(f) tap_1(f) fill_4(f) fill_1
  4 upright  nand2_1 fill_1(f) tap_1(f) buf_2(f) fill_1
    mirrored a21oi_1 [nand2_1(f)] inv_2(f)
    upright  tie_1 tie_1 tie_1 fill_1(f) tap_1(f) fill_2(f) fill_1 fill_1
  5 upright  nand2_2(f) fill_1 tap_1 tie_1 inv_1 fill_1(f)
    mirrored a21oi_1(f) [nand2_1] tap_1 nand2_1
-   upright  buf_4 fill_2(f) tap_1(f) fill_1 tie_1 fill_2(f)
- 6 upright  fill_2(f) inv_2(f) fill_1(f) fill_1(f) tap_1 inv_1 tie_1
+   upright  buf_4 fill_1(f) tap_1(f) fill_1 tie_1 fill_2(f)
+ 6 upright  fill_2(f) inv_1(f) fill_4(f) fill_1(f) tap_1 inv_1 tie_1
    mirrored fill_1(f) buf_4 [nand2_1] tap_1
-   upright  fill_2(f) tap_1 tap_1(f) tap_1 tap_1 tie_1 fill_1
+   upright  fill_2(f) inv_2 fill_2(f) tap_1 tap_1 tie_1 fill_1
  7 upright  nand2_1 fill_4 nand2_2 fill_1 tap_1(f) nand2_1 buf_2
    mirrored a21oi_2 tie_1 [nand2_1] buf_2 buf_2(f)
-   upright  buf_4 tie_1 fill_4 fill_1(f) tap_1(f) fill_8 fill_2 fill_2(f) fill_2(f)
+   upright  buf_4 tie_1(f) fill_2 fill_2 tap_1 fill_8 fill_2 fill_2(f) fill_2(f)
  8 mirrored fill_4(f) fill_4 tap_1(f) fill_2
    upright  inv_2(f) [nand2_1] inv_1(f)
    mirrored fill_4 tap_1 fill_2(f) fill_4(f)
  9 upright  fill_4(f) fill_1 fill_1(f) tap_1(f) fill_4 tap_1 fill_8 buf_2 fill_1(f)
    mirrored fill_8 [nand2_1(f)] inv_4(f) a21oi_2(f)
    upright  tap_1 tap_1 fill_1 tap_1(f) a21oi_1(f) a21oi_1(f) inv_4(f) fill_1
-10 upright  tie_1 tie_1 inv_1(f) fill_1 fill_1(f) tap_1 inv_2(f) fill_1(f) fill_4 fill_4
+10 upright  tie_1 tie_1 inv_1(f) fill_1 fill_1(f) tap_1 inv_2(f) fill_2(f) fill_4 inv_1
    mirrored fill_4(f) buf_2(f) [nand2_1] inv_8(f)
-   upright  buf_4 tap_1 fill_4 inv_2 tie_1(f) inv_1 fill_1
+   upright  fill_1 nand2_1(f) tie_1 tap_1 a21oi_1 nand2_2
 11 upright  fill_1 fill_1 tap_1 a21oi_1(f)
    mirrored fill_2(f) [nand2_1] nand2_1(f)
    upright  tap_1 tap_1 inv_1(f) fill_2(f) fill_1
@@ -994,30 +994,30 @@ The rows of each context from the bottom up:
 15 upright  fill_8(f) tap_1 buf_2(f) fill_8(f) tie_1(f)
    mirrored inv_4(f) [nand2_1] fill_8(f) nand2_2
    upright  nand2_2 fill_2(f) tap_1(f) inv_2 tie_1(f) tie_1(f) tie_1(f) fill_1(f)
-16 mirrored fill_1(f) tie_1 inv_1(f) tap_1(f) fill_8(f) fill_2(f) fill_1 fill_2
+16 mirrored fill_1(f) inv_4 tap_1(f) a21oi_2(f) fill_1(f) fill_1(f)
    upright  buf_4 [nand2_1] buf_4
-   mirrored tap_1 fill_4(f) tap_1(f) fill_8(f) fill_4 fill_1
-17 mirrored tap_1 fill_4 tap_1(f) fill_8 inv_2(f) fill_1(f)
-   upright  a21oi_1(f) [nand2_1] inv_8
-   mirrored inv_2(f) inv_2(f) tap_1(f) inv_1 fill_1(f) inv_4
-18 upright  fill_8(f) fill_2(f) fill_4(f) tap_1 nand2_1 fill_2(f) fill_4 fill_1
-   mirrored a21oi_2(f) [nand2_1(f)] nand2_2 tap_1
-   upright  tap_1 tap_1 fill_1(f) fill_2 fill_1(f) tap_1(f) tie_1 inv_4(f) tap_1(f) tap_1
-19 mirrored inv_2 tap_1 fill_1(f) fill_2(f) tap_1 fill_4(f) fill_2(f)
-   upright  a21oi_1(f) [nand2_1] inv_2 inv_1
-   mirrored buf_2 tap_1(f) fill_4 fill_4 fill_1 fill_1
-20 mirrored nand2_1(f) nand2_2 fill_1 tap_1(f)
-   upright  inv_8(f) [nand2_1] fill_1
-   mirrored buf_4 tap_1(f) fill_2 fill_1(f) tap_1
-21 mirrored buf_4(f) tap_1(f) fill_1(f) fill_4(f) fill_1
-   upright  nand2_1(f) [nand2_1(f)] inv_1 inv_2
-   mirrored fill_2 nand2_1 tap_1(f) fill_4 tie_1(f) fill_1(f)
-22 upright  fill_4(f) nand2_1(f) fill_1 fill_1(f) tap_1 inv_1(f) tap_1(f) fill_1 fill_1(f) fill_1(f)
-   mirrored fill_4 buf_2(f) [nand2_1(f)] a21oi_1
-   upright  inv_2(f) fill_2 fill_1 fill_1 tap_1(f) inv_4(f) fill_4
-23 mirrored tie_1 inv_4 fill_1(f) tap_1(f) buf_2 nand2_1(f) inv_4(f)
-   upright  tap_1 buf_4 [nand2_1] buf_4 a21oi_1
-   mirrored inv_4(f) a21oi_1(f) fill_1(f) tap_1 buf_4 fill_1 inv_2
+   mirrored inv_2(f) tap_1(f) tap_1 inv_4(f) inv_4(f)
+17 upright  tie_1(f) a21oi_1(f) fill_1(f) tap_1 tie_1(f) fill_4(f) inv_1
+   mirrored inv_8 [nand2_1(f)] inv_2(f) fill_2(f)
+   upright  a21oi_1(f) a21oi_1 tap_1 fill_1(f) tie_1 fill_1 fill_1(f) fill_1
+18 mirrored fill_1 inv_1(f) inv_1 fill_1(f) tap_1(f) fill_2 tap_1
+   upright  tap_1 a21oi_1 [nand2_1] fill_1
+   mirrored fill_1 tap_1(f) tie_1(f) fill_1(f) tap_1(f) tie_1 fill_2(f)
+19 mirrored nand2_1 a21oi_2(f) inv_2(f) fill_1(f) tap_1 inv_2(f) fill_1
+   upright  a21oi_1 a21oi_2(f) [nand2_1] inv_2 inv_1
+   mirrored fill_8(f) nand2_2(f) fill_1 tap_1 nand2_2 fill_1(f) fill_1
+20 upright  fill_1 tap_1(f) tie_1 tie_1 fill_1
+   mirrored fill_1 [nand2_1] nand2_1(f)
+   upright  tap_1(f) fill_1(f) fill_1(f) tap_1 inv_1
+21 upright  inv_1 nand2_1(f) fill_2 tap_1(f) inv_2 nand2_1(f) tie_1(f) inv_1
+   mirrored buf_2 [nand2_1(f)] buf_4(f) a21oi_1(f)
+   upright  fill_2 fill_2(f) fill_2 fill_1(f) tap_1 tap_1 inv_2 tap_1(f) a21oi_1(f) fill_1
+22 upright  fill_2 fill_2(f) fill_1 tap_1 fill_4 fill_1
+   mirrored nand2_1(f) [nand2_1] inv_1(f)
+   upright  inv_1(f) tap_1 fill_4(f) fill_1 fill_2
+23 mirrored buf_2 tap_1(f) fill_1(f) nand2_1 inv_1(f)
+   upright  fill_4 [nand2_1] nand2_2(f) fill_1(f)
+   mirrored fill_2(f) tap_1(f) buf_4 fill_1 inv_1
 24 upright  fill_1(f) tap_1(f) nand2_1 fill_2 inv_1(f) fill_1(f)
    mirrored tap_1 [nand2_1(f)] inv_4(f)
    upright  inv_1 fill_2 tap_1(f) fill_4(f) inv_1(f)
@@ -1027,15 +1027,15 @@ The rows of each context from the bottom up:
 26 upright  buf_2(f) fill_1(f) fill_1(f) tap_1(f) tap_1(f) fill_8 nand2_1
    mirrored fill_8 tap_1(f) [nand2_1(f)] inv_8(f)
    upright  tap_1(f) tie_1 buf_2 fill_1(f) tap_1(f) a21oi_1 inv_1 fill_1(f)
-27 upright  nand2_1 tap_1 inv_1(f) tie_1(f) fill_1(f) tap_1(f)
+27 upright  nand2_1 tap_1 inv_1(f) tap_1(f) fill_2(f) tap_1(f)
    mirrored tap_1(f) fill_1(f) [nand2_1(f)] buf_4
-   upright  tie_1(f) fill_1 tap_1(f) inv_1(f) fill_1 inv_1(f) tap_1 fill_1(f)
-28 upright  a21oi_2(f) fill_1(f) tie_1(f) tap_1(f) inv_2(f) fill_1(f) fill_1
-   mirrored inv_2 buf_2(f) [nand2_1(f)] nand2_2(f)
-   upright  fill_4(f) fill_4 fill_2(f) inv_1(f) fill_1(f) tap_1 nand2_2
-29 mirrored buf_2 tap_1(f) fill_1 tap_1 fill_4(f) inv_1 inv_1
-   upright  buf_2(f) tie_1(f) [nand2_1(f)] nand2_2(f)
-   mirrored tap_1 tap_1(f) tie_1 fill_2(f) tap_1(f) fill_1 tap_1(f) tap_1(f) tie_1
+   upright  tie_1(f) fill_1 tap_1(f) tap_1(f) fill_1 tie_1(f) tap_1(f) fill_2
+28 mirrored tie_1 fill_1 nand2_1(f) tap_1 fill_1(f) fill_1 inv_1(f) fill_2 tap_1(f) nand2_2(f) tie_1(f) fill_4 fill_1(f)
+   upright  buf_2(f) a21oi_2(f) [nand2_1] tap_1 a21oi_2(f)
+   mirrored inv_4 a21oi_1(f) fill_2 fill_1(f) tap_1(f) tie_1(f) nand2_2(f) fill_1 nand2_1(f) fill_1
+29 mirrored fill_4(f) fill_1 tap_1(f) nand2_2(f) inv_4(f) inv_2(f)
+   upright  nand2_1 [nand2_1(f)] a21oi_1 inv_8
+   mirrored tap_1(f) tap_1 fill_2 fill_1(f) tap_1 inv_8 fill_1(f) tap_1(f) fill_1(f)
 ```
 
 ## edtrak__nand2_2
@@ -1044,36 +1044,36 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 
 | context | kit deck | Magic | li1 | met1 | diff/tap | poly | nwell | nsdm | psdm | hvntm |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 0.369 | 1.015 | 0.710 | - | - | 2.080 | 0.788 | - |
+| 0 | 0 | 0 | 0.982 | 1.015 | 0.710 | - | - | 2.080 | 0.788 | - |
 | 1 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
 | 2 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 3 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 4 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 3 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 4 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
 | 5 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.940 | - | - | 2.840 | - |
 | 6 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
 | 7 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 8 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 9 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 8 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 9 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
 | 10 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
 | 11 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
 | 12 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 13 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 14 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 13 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.229 | 1.124 | - |
+| 14 | 0 | 0 | 0.300 | 0.200 | 0.480 | 0.220 | - | 2.080 | 0.788 | - |
 | 15 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 16 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 18 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.510 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.220 | - | - | 2.840 | - |
+| 16 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 17 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 18 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 19 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.233 | - | - | 2.840 | - |
 | 20 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 21 | 0 | 0 | 0.300 | 0.200 | 0.480 | 0.220 | - | - | 2.840 | - |
-| 22 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 23 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 24 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 25 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 26 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 27 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 28 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
-| 29 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 22 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 23 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.405 | - | - | 2.840 | - |
+| 24 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
+| 25 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 26 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.441 | - |
+| 27 | 0 | 0 | 0.300 | 0.200 | 0.818 | 1.317 | - | 2.080 | 0.788 | - |
+| 28 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | 2.080 | 0.788 | - |
+| 29 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
 
 The rows of each context from the bottom up:
 
@@ -1082,90 +1082,90 @@ The rows of each context from the bottom up:
  1 mirrored inv_4 nand2_2 fill_1(f) tap_1(f) a21oi_2(f)
    upright  tie_1(f) fill_8(f) [nand2_2] a21oi_2
    mirrored tie_1(f) buf_2(f) tie_1 fill_1(f) fill_1 fill_1(f) tap_1(f) inv_2(f) fill_4(f) inv_1 fill_1(f)
- 2 mirrored fill_8 inv_1(f) a21oi_1 inv_2 tap_1 inv_8 inv_1(f)
-   upright  inv_8(f) inv_2(f) [nand2_2] fill_8(f) a21oi_1
-   mirrored a21oi_1 tie_1 inv_2(f) fill_4(f) fill_1(f) tap_1 tie_1 buf_4(f) fill_2 inv_1 fill_1
- 3 mirrored tap_1 fill_1(f) fill_1 tap_1 fill_4(f) tap_1 inv_1 tie_1(f) fill_4(f)
-   upright  inv_8(f) [nand2_2] fill_4(f)
-   mirrored a21oi_2 fill_1(f) tap_1 buf_4(f)
- 4 upright  tap_1(f) tie_1(f) fill_1 tie_1 fill_1(f) tap_1 a21oi_1(f) tie_1 fill_1(f) fill_1
-   mirrored fill_1 inv_2(f) [nand2_2(f)] buf_2 fill_4
-   upright  tap_1(f) tap_1(f) inv_1(f) tap_1(f) inv_8 fill_2
+ 2 upright  fill_8 inv_1(f) a21oi_1 inv_2 tap_1 inv_8 inv_1(f)
+   mirrored inv_8(f) inv_2(f) [nand2_2] fill_8(f) a21oi_1
+   upright  a21oi_1 tie_1 inv_2(f) fill_4(f) fill_1(f) tap_1 tie_1 buf_4(f) fill_2 tap_1
+ 3 upright  fill_1 inv_2 tie_1 fill_2(f) fill_1 tap_1 buf_2 inv_1(f)
+   mirrored fill_4(f) [nand2_2(f)] fill_2(f) buf_4
+   upright  a21oi_1 tie_1 fill_1(f) fill_1 tap_1 inv_2 fill_1 fill_4(f)
+ 4 upright  a21oi_1(f) tie_1(f) tie_1 tap_1 tap_1 tie_1(f) fill_1(f) fill_1
+   mirrored nand2_2(f) [nand2_2(f)] fill_1 inv_2(f)
+   upright  fill_1 fill_2(f) fill_1 tap_1(f) inv_1(f) tap_1(f) nand2_2 fill_2
  5 upright  fill_1(f) fill_1 tap_1(f) tap_1(f) fill_8 buf_2(f) fill_2(f)
    mirrored fill_1(f) inv_1(f) [nand2_2] a21oi_2(f)
    upright  fill_2 tap_1 fill_8(f) fill_2 a21oi_1 tie_1
- 6 mirrored tie_1(f) fill_8(f) fill_1(f) tap_1(f) inv_2(f) inv_4(f)
+ 6 mirrored tie_1(f) inv_1(f) fill_1(f) fill_4(f) fill_1(f) tap_1 tie_1(f) nand2_1 fill_4
    upright  inv_8 [nand2_2(f)] fill_1 nand2_1
-   mirrored inv_2 inv_2 a21oi_1 fill_1(f) fill_1(f) tap_1(f) inv_1 fill_1 fill_1(f)
- 7 mirrored tie_1(f) buf_2 fill_1 a21oi_1 nand2_1 fill_1 tap_1 fill_1 fill_1(f)
-   upright  buf_4(f) a21oi_1(f) [nand2_2] fill_4
-   mirrored fill_8(f) inv_4(f) inv_1 tap_1(f) inv_4 fill_1(f)
- 8 mirrored inv_8(f) fill_1 fill_1(f) tap_1(f) a21oi_2(f) a21oi_2 fill_1 fill_1
-   upright  fill_1 a21oi_2(f) [nand2_2(f)] a21oi_2(f) buf_4
-   mirrored fill_2(f) inv_8 inv_4(f) tap_1(f) fill_1 inv_8 nand2_1(f) fill_1
- 9 upright  inv_4 fill_1 fill_2(f) tap_1(f) tap_1(f) inv_4(f) tie_1 inv_1(f) fill_2
-   mirrored nand2_1 [nand2_2] buf_4(f) fill_8(f)
-   upright  tie_1 nand2_1 tap_1 inv_2 fill_4 buf_4(f) fill_2
-10 mirrored fill_1(f) fill_4(f) tie_1 tap_1(f) fill_2 fill_1(f)
-   upright  fill_4(f) [nand2_2(f)] fill_1(f)
-   mirrored tie_1(f) a21oi_1(f) tap_1(f) fill_1(f)
-11 upright  inv_1 fill_1 fill_1(f) nand2_1(f) fill_1(f) tap_1(f) a21oi_2 tie_1(f) fill_2(f) fill_1(f)
-   mirrored a21oi_1 [nand2_2] inv_8(f) fill_4
-   upright  tie_1 tap_1(f) fill_2 tap_1 inv_8 a21oi_1(f) fill_2
-12 mirrored nand2_2(f) fill_2 tap_1(f) a21oi_1(f) tap_1(f)
-   upright  buf_2 [nand2_2] fill_8
-   mirrored fill_1(f) tie_1 a21oi_1(f) tap_1 fill_4(f) fill_2 tap_1(f) fill_1(f)
-13 mirrored fill_1(f) buf_2 inv_2 tap_1 nand2_1 inv_1(f) tap_1
-   upright  buf_4(f) inv_4 [nand2_2(f)] fill_1 fill_1
-   mirrored a21oi_2(f) fill_4(f) tap_1 fill_1 tap_1(f) tie_1(f) fill_1
-14 mirrored tap_1 tie_1(f) fill_1 fill_1 tap_1(f) inv_4(f) inv_1 fill_1(f)
-   upright  inv_2 [nand2_2(f)] nand2_1(f) tap_1
-   mirrored fill_1 fill_4(f) fill_1(f) fill_1(f) tie_1(f) fill_1(f) fill_1(f) tap_1 inv_2 fill_1 fill_1
-15 upright  buf_2 fill_2 tie_1 buf_2 tap_1(f) inv_8(f) fill_1
-   mirrored buf_4(f) inv_8(f) [nand2_2] inv_2(f)
-   upright  tie_1(f) fill_1(f) nand2_2(f) buf_4 inv_1 tie_1(f) tap_1(f) fill_2 fill_2
-16 upright  inv_8(f) fill_1(f) tap_1 a21oi_2 fill_1(f)
-   mirrored fill_2 nand2_2(f) [nand2_2(f)] nand2_1 fill_4(f)
-   upright  fill_1(f) inv_8(f) tap_1(f) fill_8 inv_2
-17 upright  fill_4 inv_2 tap_1 fill_1 tap_1(f) fill_4 fill_2(f) fill_1(f) fill_1
-   mirrored fill_1(f) nand2_2 [nand2_2(f)] nand2_1
-   upright  fill_1(f) tie_1 tap_1 fill_1 tap_1(f) tap_1 inv_2(f) fill_1 tap_1(f) fill_1(f)
-18 upright  tie_1(f) inv_1 fill_1 tap_1(f) tap_1(f) fill_4(f) a21oi_1 inv_4(f)
-   mirrored buf_4(f) [nand2_2] buf_4 fill_4(f)
-   upright  fill_4(f) fill_1 fill_2(f) tie_1 tap_1 tap_1 fill_2 nand2_1(f) nand2_1 tap_1(f)
-19 mirrored buf_2(f) fill_1(f) fill_2(f) tap_1 inv_8(f)
-   upright  buf_2 fill_2(f) [nand2_2] inv_4(f)
-   mirrored fill_2(f) a21oi_1(f) fill_1(f) tap_1(f) fill_2(f) fill_1(f) inv_1(f) fill_4(f) fill_1(f) fill_1(f)
-20 upright  fill_4(f) fill_8 tap_1 fill_2(f) tap_1 inv_1(f) tie_1 fill_1
-   mirrored buf_2 inv_4(f) [nand2_2] fill_4(f)
-   upright  nand2_2 fill_4 fill_1 tap_1 a21oi_1 tie_1(f)
-21 mirrored fill_2(f) fill_1(f) tap_1(f) nand2_2(f) inv_4 fill_1
-   upright  fill_2(f) [nand2_2] a21oi_2
-   mirrored fill_2 tap_1(f) tap_1 fill_8 fill_4(f) tie_1(f)
-22 upright  fill_1 fill_1 tap_1 fill_1 fill_4 fill_2 fill_4 fill_2(f)
-   mirrored tie_1 [nand2_2] tie_1(f) inv_1(f)
-   upright  buf_2 fill_1(f) tap_1(f) fill_1 nand2_1(f) fill_1(f)
-23 upright  a21oi_1 fill_8 fill_1 tap_1 fill_1(f) inv_4 tap_1(f)
-   mirrored inv_4 a21oi_1 [nand2_2(f)] inv_4
-   upright  fill_8(f) nand2_1 fill_1 tap_1 fill_8(f) fill_4 fill_1
-24 mirrored tap_1 nand2_1 nand2_1(f) fill_1 fill_2(f) fill_1 fill_1(f) tap_1(f) nand2_1(f) fill_1(f) fill_1
-   upright  tie_1 buf_4 [nand2_2] buf_2(f)
-   mirrored fill_1(f) fill_1(f) fill_2 fill_2 fill_2 fill_1 fill_1(f) tie_1 fill_1(f) fill_1 tap_1(f) buf_2 fill_1 fill_2(f)
-25 mirrored inv_2(f) tie_1(f) tap_1 fill_1 tap_1 fill_1 fill_1(f)
-   upright  nand2_1 [nand2_2(f)] inv_1(f)
-   mirrored tap_1 fill_1(f) tie_1 tap_1(f) nand2_1(f) fill_2(f)
-26 mirrored fill_4(f) inv_1(f) fill_8 fill_1(f) fill_1 tap_1 buf_4(f) buf_2 fill_1
-   upright  buf_4(f) [nand2_2(f)] inv_4 inv_8(f)
-   mirrored buf_2(f) fill_4(f) fill_1(f) fill_1 tap_1(f) inv_1 inv_4 inv_2 tie_1 tap_1(f)
-27 mirrored a21oi_2 tap_1(f) fill_1 tap_1 inv_2(f) fill_2 fill_2(f) fill_1
-   upright  buf_4(f) inv_1 [nand2_2] fill_8(f)
-   mirrored a21oi_1(f) buf_4 fill_1(f) fill_1 tap_1(f) tie_1 fill_1 inv_1(f) fill_1(f)
-28 mirrored nand2_1 tap_1 tap_1(f) tap_1(f) inv_1 inv_1 nand2_1 fill_1
-   upright  tap_1 [nand2_2] buf_2(f) inv_4
-   mirrored inv_2 tie_1(f) fill_2(f) tap_1(f) fill_8 fill_1(f) inv_1(f) fill_1
-29 mirrored inv_4(f) inv_1 tap_1(f) tap_1 fill_1(f)
-   upright  tie_1 [nand2_2(f)] inv_2(f)
-   mirrored inv_2 fill_1 fill_1(f) fill_1 tap_1(f) fill_4 fill_2
+   mirrored a21oi_1 a21oi_1(f) tap_1(f) nand2_1(f) inv_1 fill_1 fill_1(f)
+ 7 upright  tie_1(f) buf_2 fill_1 a21oi_1 inv_1 fill_2 fill_1 fill_1(f) tap_1(f) fill_1(f) fill_1
+   mirrored buf_4(f) a21oi_1(f) [nand2_2] fill_4
+   upright  a21oi_1(f) inv_2 fill_4 fill_8(f) tap_1 tap_1
+ 8 mirrored tie_1(f) inv_2 tie_1 tap_1(f) buf_4
+   upright  inv_4(f) [nand2_2(f)] fill_8(f)
+   mirrored a21oi_2(f) tie_1(f) tap_1 fill_2 fill_1 fill_2(f) fill_1
+ 9 mirrored nand2_1 inv_1(f) fill_1(f) fill_1(f) tap_1(f) fill_1(f) tie_1(f) fill_4(f) fill_2(f)
+   upright  fill_2 [nand2_2(f)] inv_8
+   mirrored tap_1(f) tap_1(f) inv_4(f) nand2_2 fill_1(f)
+10 mirrored tap_1 inv_2(f) tap_1 nand2_1 inv_4 fill_2 fill_2
+   upright  inv_4 [nand2_2] inv_4 fill_4
+   mirrored inv_4 fill_1(f) tap_1(f) nand2_1(f) nand2_2(f) fill_1(f) fill_1
+11 mirrored inv_8(f) fill_4 inv_4(f) tie_1 fill_1(f) tap_1(f) fill_8(f) inv_1(f) fill_1(f)
+   upright  a21oi_2(f) nand2_2 [nand2_2] nand2_1(f) buf_2
+   mirrored inv_1 tie_1(f) fill_8 tie_1(f) tie_1 fill_1 tap_1 inv_8 fill_1(f) tie_1 fill_2
+12 upright  inv_1(f) inv_1(f) fill_1(f) tap_1(f) tie_1 tie_1(f) nand2_1(f) fill_1(f)
+   mirrored fill_8 [nand2_2] nand2_1
+   upright  buf_4 fill_1(f) fill_1 tap_1 tap_1(f) tap_1 fill_1
+13 upright  fill_1 fill_2 tap_1 fill_2 inv_2(f) nand2_1(f) tap_1 fill_1
+   mirrored tap_1 fill_1 [nand2_2] nand2_2
+   upright  tap_1 fill_1 tap_1(f) a21oi_1(f) fill_2 inv_2(f) fill_1
+14 mirrored buf_4 fill_2 fill_1 tap_1(f) inv_8(f)
+   upright  inv_2 tap_1 [nand2_2] nand2_2(f) fill_2
+   mirrored inv_1(f) fill_1 inv_1(f) fill_2(f) fill_1(f) fill_1(f) tap_1(f) fill_2 tie_1(f) tie_1(f) fill_2(f) fill_2 fill_2(f)
+15 upright  buf_2 tie_1(f) tap_1 buf_4(f) tap_1(f)
+   mirrored inv_8(f) [nand2_2] inv_2(f)
+   upright  inv_8 tap_1 tap_1 nand2_1(f) tap_1
+16 upright  buf_2 nand2_2 fill_8 fill_1 tap_1(f) inv_4(f) tap_1
+   mirrored buf_4(f) buf_4 [nand2_2] nand2_2
+   upright  nand2_1 nand2_2(f) inv_1(f) fill_2(f) fill_2(f) tap_1 fill_1(f) inv_2(f) tie_1(f) inv_2(f)
+17 upright  nand2_1 fill_8(f) tie_1 fill_1 tap_1 inv_8 fill_1
+   mirrored inv_8 inv_2 [nand2_2] inv_4
+   upright  inv_8(f) fill_4(f) fill_1(f) fill_1 tap_1 fill_2(f) nand2_2 fill_1
+18 upright  fill_4(f) a21oi_2(f) fill_1 fill_1 tap_1(f) a21oi_2 tap_1 fill_1 fill_1
+   mirrored a21oi_2(f) [nand2_2] buf_4 a21oi_1
+   upright  tap_1(f) fill_4(f) a21oi_1 tie_1(f) fill_2(f) fill_1 tap_1 buf_4(f) inv_1 fill_2
+19 upright  a21oi_1(f) tap_1 fill_4(f) nand2_1(f) fill_1
+   mirrored a21oi_1(f) [nand2_2(f)] fill_1(f) inv_1(f)
+   upright  fill_1(f) inv_1 inv_1(f) fill_2(f) fill_1(f) fill_1(f) tap_1(f) fill_4(f) fill_1(f) fill_1(f)
+20 mirrored inv_1(f) fill_8(f) tap_1 tie_1 fill_1(f) tap_1(f) fill_1(f) fill_1
+   upright  a21oi_1 [nand2_2(f)] a21oi_1
+   mirrored inv_2 tap_1(f) inv_1(f) tap_1 nand2_2
+21 upright  tap_1 fill_2 fill_1 fill_1(f) tap_1 a21oi_2 tie_1 inv_1 fill_1 fill_1(f)
+   mirrored nand2_2 [nand2_2] a21oi_2
+   upright  inv_1(f) tie_1 fill_2(f) fill_1(f) tap_1(f) fill_8 fill_1 fill_4(f) tap_1 fill_1(f) fill_1(f)
+22 upright  fill_2 inv_4 fill_1 tap_1(f) fill_1 fill_1 fill_8(f)
+   mirrored inv_1(f) [nand2_2] buf_2 fill_4
+   upright  buf_2 fill_1(f) tap_1(f) fill_2 fill_4(f) tie_1(f) tie_1
+23 upright  nand2_2 nand2_2 fill_2(f) tap_1(f) fill_2 fill_1(f) tap_1(f) inv_1 tie_1(f)
+   mirrored a21oi_1 a21oi_2 [nand2_2] fill_4(f) inv_1
+   upright  fill_1(f) nand2_2 fill_1(f) tie_1(f) fill_2 tie_1 fill_1(f) tap_1 tap_1 inv_1 fill_4 fill_1(f) fill_1
+24 mirrored buf_2(f) tie_1(f) tap_1(f) inv_4 fill_1 tap_1(f) tie_1
+   upright  inv_8(f) inv_1 [nand2_2] tap_1(f)
+   mirrored a21oi_2(f) tie_1 tap_1(f) a21oi_1(f) fill_2
+25 upright  fill_2 inv_1(f) fill_1(f) fill_4(f) inv_1(f) fill_2(f) tap_1 inv_4(f) fill_2(f) fill_1
+   mirrored buf_2 [nand2_2(f)] fill_4(f) fill_8
+   upright  fill_2(f) fill_2(f) fill_2(f) tap_1(f) tie_1 buf_4(f) nand2_1 fill_1
+26 upright  nand2_2(f) tap_1(f) inv_2(f) tap_1 fill_1 fill_1
+   mirrored tap_1 fill_4(f) [nand2_2] tie_1 inv_1
+   upright  inv_4(f) tie_1 fill_1 tap_1(f) buf_2 fill_1(f)
+27 upright  tie_1(f) fill_1 tap_1 fill_8(f) nand2_2(f) tap_1 fill_2 inv_1
+   mirrored inv_1 tap_1 [nand2_2(f)] fill_8(f) nand2_2
+   upright  tap_1(f) tie_1 fill_2 fill_2(f) fill_1 fill_1(f) tap_1(f) fill_2(f) fill_2 tap_1(f) buf_2 fill_1 fill_2(f)
+28 mirrored inv_1 a21oi_1 fill_1 tap_1(f) tie_1(f) tap_1(f) tie_1 fill_1
+   upright  tie_1 a21oi_1(f) [nand2_2] tap_1(f) fill_2(f)
+   mirrored a21oi_2 inv_2(f) tap_1 fill_1(f) fill_2 fill_1(f)
+29 upright  buf_4 tap_1 nand2_1(f) fill_2 tap_1(f) fill_2 tie_1 fill_1 fill_1(f)
+   mirrored fill_4 nand2_2 [nand2_2] a21oi_1(f) fill_1(f)
+   upright  inv_8 tap_1(f) fill_1 tap_1(f) a21oi_1 tie_1 fill_1(f)
 ```
 
 ## edtrak__a21oi_1
@@ -1180,30 +1180,30 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 | 3 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.311 | - | - | 2.840 | - |
 | 4 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
 | 5 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 6 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 7 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 8 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.220 | - | - | 2.840 | - |
-| 9 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
-| 10 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 11 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 12 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 13 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.441 | - |
-| 14 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 15 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 16 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.506 | - | - | 2.840 | - |
-| 18 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 20 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 21 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 6 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 7 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 8 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.242 | - | - | 2.840 | - |
+| 9 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 10 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 11 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 12 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 13 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 14 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 15 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 16 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 17 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 18 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 19 | 0 | 0 | 0.300 | 0.200 | 0.480 | 0.220 | - | - | 2.840 | - |
+| 20 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.304 | - | - | 2.840 | - |
 | 22 | 0 | 0 | 0.300 | 0.200 | 0.550 | 1.180 | - | - | 2.840 | - |
 | 23 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 24 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 25 | 0 | 0 | 0.276 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 26 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 27 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 28 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.304 | - | - | 2.840 | - |
-| 29 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 24 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.304 | - | - | 2.840 | - |
+| 25 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 26 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.400 | - | 2.080 | 0.788 | - |
+| 27 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.311 | - | - | 2.840 | - |
+| 28 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.304 | - | - | 2.840 | - |
+| 29 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.849 | - | - | 2.840 | - |
 
 The rows of each context from the bottom up:
 
@@ -1217,85 +1217,85 @@ The rows of each context from the bottom up:
    mirrored fill_4 tie_1(f) tap_1 nand2_2(f) fill_1(f) fill_1
  3 mirrored inv_1(f) fill_2(f) tap_1(f) a21oi_2(f) tap_1(f) fill_2 fill_1 fill_1(f)
    upright  fill_1 [a21oi_1(f)] buf_2 inv_8
-   mirrored fill_2(f) fill_2(f) tap_1 buf_4(f) nand2_2(f) fill_2
- 4 upright  tie_1(f) fill_2(f) fill_2(f) fill_1(f) fill_1 tap_1(f) inv_2
+   mirrored fill_2(f) fill_2(f) tap_1 buf_4(f) nand2_2(f) fill_1
+ 4 upright  fill_2 fill_2(f) fill_2 fill_2(f) fill_1 tap_1(f) inv_2
    mirrored inv_4 [a21oi_1(f)] tie_1(f)
    upright  inv_4 inv_1(f) fill_1(f) fill_1 tap_1(f) fill_2
- 5 mirrored fill_1(f) nand2_2(f) fill_1(f) fill_1(f) tap_1(f) tie_1(f) fill_4(f) fill_1(f) fill_1(f)
+ 5 mirrored fill_1(f) nand2_2(f) fill_1(f) fill_1(f) tap_1(f) fill_1(f) fill_8(f)
    upright  buf_2(f) fill_2(f) [a21oi_1(f)] a21oi_1 fill_1
-   mirrored tap_1(f) fill_2(f) fill_2(f) fill_1(f) fill_1 tap_1 inv_8(f)
- 6 upright  inv_4 fill_4 tap_1(f) a21oi_1(f) fill_2(f) inv_1(f)
-   mirrored tap_1(f) nand2_2(f) [a21oi_1(f)] inv_4
-   upright  fill_8(f) inv_1(f) fill_1(f) tap_1(f) buf_2 fill_2(f) fill_1(f) fill_1
- 7 upright  tap_1 fill_1 tap_1 inv_1 tie_1 fill_1(f) fill_1(f)
-   mirrored fill_4 fill_1(f) [a21oi_1(f)] tie_1(f)
-   upright  tap_1(f) fill_1 tap_1(f) tap_1(f) inv_2
- 8 mirrored fill_2(f) fill_1 tap_1(f) nand2_2(f) fill_1(f)
-   upright  fill_4 [a21oi_1] tie_1 fill_2
-   mirrored inv_1(f) fill_1 fill_1 fill_1(f) tap_1(f) inv_2 fill_2(f)
- 9 mirrored nand2_1 fill_1(f) nand2_1 tap_1(f) inv_2(f) fill_1(f)
-   upright  buf_2(f) [a21oi_1(f)] tap_1(f) tap_1(f)
-   mirrored buf_2 fill_1(f) tie_1(f) fill_2(f) tap_1 tie_1(f) fill_1
-10 upright  tap_1 fill_2 fill_1(f) fill_1(f) tap_1(f) inv_2 inv_4(f) fill_1(f)
-   mirrored inv_4(f) [a21oi_1(f)] fill_4(f) inv_2
-   upright  inv_2(f) a21oi_1(f) fill_1 tap_1(f) fill_2 inv_1 fill_2(f)
-11 upright  buf_2 fill_1(f) tap_1(f) fill_2(f) inv_4(f) fill_2
-   mirrored a21oi_1(f) [a21oi_1] fill_1 a21oi_1(f)
-   upright  fill_8(f) fill_1(f) tap_1 fill_2 tie_1(f) fill_2(f) fill_2(f) fill_1
-12 upright  inv_1(f) tie_1 fill_1 fill_1(f) tap_1 inv_8(f) fill_4 fill_4(f)
-   mirrored inv_1(f) nand2_1 [a21oi_1(f)] a21oi_2 fill_4
-   upright  fill_1 inv_4 fill_1 fill_2 tap_1(f) fill_4(f) tie_1(f) buf_2(f) fill_2(f) fill_1(f)
-13 upright  buf_4(f) fill_1(f) tap_1(f) inv_8 fill_1
-   mirrored inv_8(f) [a21oi_1] fill_4(f) tap_1
-   upright  inv_1 nand2_2(f) tap_1 a21oi_1 fill_4
-14 mirrored fill_2(f) fill_2 fill_1 fill_1 tap_1 nand2_2(f) a21oi_1 fill_1
-   upright  a21oi_1(f) [a21oi_1] a21oi_2(f)
-   mirrored buf_2 fill_1(f) tap_1(f) fill_1 buf_4(f) fill_4 fill_1(f)
-15 upright  tie_1(f) tap_1(f) a21oi_2(f) inv_1 tap_1 fill_1
-   mirrored nand2_1(f) [a21oi_1] inv_8(f) fill_1
-   upright  tie_1 tap_1 nand2_1(f) tie_1(f) nand2_1(f) inv_2(f) fill_1
-16 upright  a21oi_1 fill_2(f) fill_1 fill_1(f) tap_1(f) buf_2(f) fill_2(f)
-   mirrored a21oi_2(f) [a21oi_1] fill_4(f)
-   upright  fill_2(f) fill_2(f) inv_4 tap_1(f) inv_4 fill_2(f)
-17 mirrored buf_4 fill_2(f) tap_1 buf_4(f)
-   upright  buf_2 [a21oi_1(f)] buf_4
-   mirrored fill_2(f) buf_2 tap_1(f) fill_1(f) tap_1 fill_1(f) fill_1(f) nand2_1(f)
-18 mirrored fill_1 nand2_1(f) inv_1 tap_1(f) inv_2(f) inv_2 fill_2 fill_1(f) fill_2
-   upright  fill_8 [a21oi_1] inv_8
-   mirrored fill_2(f) inv_1 fill_2 fill_1 tap_1 inv_1 fill_2(f) tap_1 inv_2(f) fill_2(f) fill_1(f)
-19 mirrored inv_8(f) tie_1(f) tap_1 tap_1 fill_4(f)
-   upright  nand2_2 [a21oi_1] inv_4 fill_2(f)
-   mirrored fill_1(f) a21oi_2(f) tap_1 a21oi_1 fill_2(f)
-20 upright  nand2_2(f) tap_1(f) nand2_1 fill_1
-   mirrored inv_2(f) [a21oi_1] nand2_1(f) fill_1
-   upright  nand2_1 inv_1 inv_1(f) tap_1(f) tie_1 fill_1(f)
-21 upright  inv_1(f) fill_2 fill_4 inv_1(f) tap_1 inv_2 nand2_1 tap_1(f) buf_2 tie_1(f) fill_2
-   mirrored inv_8(f) inv_8(f) [a21oi_1(f)] nand2_2(f)
-   upright  fill_2(f) nand2_2(f) nand2_2 fill_1(f) tap_1(f) fill_2(f) tap_1(f) inv_2(f) fill_2 fill_4(f)
+   mirrored fill_2 inv_2(f) tap_1(f) buf_4 fill_4
+ 6 mirrored fill_4 fill_1 fill_1 tap_1(f) tie_1(f) tap_1 fill_4
+   upright  fill_2 [a21oi_1(f)] a21oi_1(f) tap_1
+   mirrored tap_1(f) fill_1(f) tap_1(f) inv_1 fill_2(f) inv_2(f) fill_2(f)
+ 7 mirrored fill_2 fill_1(f) fill_1 tap_1(f) inv_1
+   upright  fill_2 [a21oi_1(f)] fill_1(f)
+   mirrored fill_1(f) tap_1(f) tie_1(f) tap_1
+ 8 upright  inv_1 fill_1(f) nand2_2 inv_1 fill_1 fill_1(f) tap_1(f) tap_1(f)
+   mirrored a21oi_1(f) buf_2 [a21oi_1(f)] inv_1
+   upright  fill_4 fill_4(f) nand2_2 tap_1(f) inv_1(f) fill_1
+ 9 upright  inv_4(f) fill_2 tap_1(f) tap_1(f) inv_2 fill_8 tap_1
+   mirrored buf_4(f) [a21oi_1(f)] nand2_2 inv_2(f)
+   upright  a21oi_2(f) fill_4 tap_1(f) inv_2(f) inv_4(f)
+10 mirrored nand2_1 nand2_1(f) fill_2 fill_1 tap_1 fill_4(f) fill_2 a21oi_1(f) fill_1 fill_1(f)
+   upright  a21oi_2(f) [a21oi_1] inv_4(f) nand2_1(f)
+   mirrored nand2_2(f) tap_1 fill_4 fill_1 tap_1(f) buf_4 fill_1(f)
+11 upright  fill_2 a21oi_1 tap_1(f) buf_4(f)
+   mirrored buf_2(f) [a21oi_1] fill_8
+   upright  a21oi_1(f) inv_1(f) fill_2(f) fill_1(f) tap_1(f) fill_1(f) fill_1(f) fill_1 tap_1(f)
+12 upright  inv_1 nand2_1 nand2_1 inv_1(f) inv_1 fill_1(f) tap_1 tap_1(f)
+   mirrored nand2_1(f) nand2_2(f) [a21oi_1(f)] nand2_1(f)
+   upright  a21oi_2(f) inv_1(f) tap_1(f) fill_1 tap_1(f) fill_2 fill_1 fill_1
+13 mirrored inv_2 fill_2(f) fill_1 tap_1(f) fill_2 fill_2(f) tap_1
+   upright  nand2_2(f) [a21oi_1] fill_2(f)
+   mirrored fill_1(f) inv_4 fill_2 tap_1 fill_1(f) fill_4(f)
+14 upright  nand2_1(f) nand2_1 tap_1 fill_1
+   mirrored tie_1 fill_1(f) [a21oi_1(f)] tie_1
+   upright  fill_2(f) fill_1(f) fill_1 tap_1 tie_1 fill_1 fill_1 fill_1(f) fill_1(f)
+15 upright  fill_1 buf_4(f) fill_1 fill_1(f) tap_1(f) inv_1(f) fill_2
+   mirrored inv_4 [a21oi_1(f)] buf_2(f)
+   upright  fill_1(f) inv_2 fill_1 tie_1(f) tap_1(f) inv_2 inv_1
+16 mirrored inv_1(f) nand2_2 tie_1 fill_1(f) tap_1 nand2_2(f) fill_1
+   upright  fill_2 a21oi_2 [a21oi_1] inv_2 tie_1(f)
+   mirrored fill_2(f) buf_2 fill_4(f) fill_2(f) tap_1(f) tie_1(f) tie_1 inv_2(f)
+17 mirrored buf_2 fill_2 inv_1(f) tap_1 buf_4
+   upright  tap_1 buf_4(f) [a21oi_1] inv_2(f)
+   mirrored a21oi_1 fill_4(f) fill_4(f) fill_1 tap_1 inv_2(f) fill_1(f)
+18 mirrored fill_8 tap_1 fill_2(f) buf_2
+   upright  fill_8(f) [a21oi_1(f)] inv_1(f) fill_2(f)
+   mirrored nand2_1 tie_1(f) fill_2(f) tap_1(f) a21oi_1(f)
+19 mirrored inv_1 fill_2(f) tap_1 inv_2(f) fill_2(f) fill_1(f) tap_1(f) fill_1
+   upright  fill_2(f) fill_8 [a21oi_1] tie_1
+   mirrored inv_4 fill_4(f) fill_2(f) tap_1 fill_1(f) tie_1
+20 mirrored fill_2(f) fill_4 tap_1(f) fill_1 fill_1 tap_1(f) inv_1(f) buf_2 nand2_2(f) fill_1 fill_1
+   upright  fill_1(f) a21oi_2(f) [a21oi_1(f)] a21oi_2 tap_1(f)
+   mirrored a21oi_2(f) tie_1 tap_1 buf_4(f) fill_2(f) tap_1(f) fill_2
+21 upright  inv_2 inv_4(f) tap_1 fill_1 tap_1(f) buf_2 tap_1(f) fill_4 fill_4 tap_1(f)
+   mirrored buf_4(f) fill_4 [a21oi_1] inv_4 a21oi_2
+   upright  a21oi_2 tap_1 fill_1(f) fill_2(f) tap_1 inv_4(f) inv_2(f) inv_2(f) fill_1 fill_1(f)
 22 upright  nand2_1 nand2_1(f) fill_8(f) fill_1(f) fill_1(f) tap_1(f) tap_1(f) buf_4 tie_1(f)
    mirrored a21oi_2 inv_1 [a21oi_1(f)] buf_2(f) buf_4
-   upright  fill_2 inv_8(f) fill_4(f) fill_2(f) fill_1 tap_1 inv_1 fill_2 inv_1(f) inv_2(f) fill_1
-23 mirrored inv_4(f) tap_1(f) a21oi_1 tap_1 buf_2(f) fill_2 fill_1 tie_1(f) fill_2
+   upright  fill_2 inv_8(f) fill_4(f) fill_2(f) fill_1 tap_1 inv_1 inv_1 inv_2(f) fill_4(f)
+23 mirrored inv_4(f) tap_1(f) tap_1(f) fill_2(f) fill_2 fill_1 fill_1(f) tap_1(f) fill_4 nand2_1 nand2_1(f) fill_1(f)
    upright  buf_4(f) buf_4 [a21oi_1(f)] inv_4(f) tie_1
-   mirrored fill_2(f) fill_2 tie_1(f) a21oi_2 tap_1(f) inv_2 tap_1 inv_1(f) fill_1 fill_1(f)
-24 mirrored nand2_2(f) fill_1(f) fill_1 tap_1(f) nand2_1
-   upright  inv_2 [a21oi_1] a21oi_1(f)
-   mirrored fill_4(f) tap_1 fill_2(f) inv_2 fill_2(f) inv_1(f)
-25 upright  inv_4(f) tap_1 fill_1(f) fill_1
-   mirrored inv_1 [a21oi_1] fill_2(f)
-   upright  tap_1(f) fill_2 fill_1 fill_1(f) tap_1(f) fill_1 fill_1
-26 upright  tap_1(f) tap_1 tap_1(f) inv_8(f) fill_1
-   mirrored tie_1 tie_1(f) [a21oi_1(f)] nand2_2(f)
-   upright  fill_4(f) nand2_1(f) fill_1(f) tap_1(f) fill_2 tie_1(f) fill_1(f) tie_1
-27 mirrored fill_4(f) tap_1 fill_4 tap_1 tap_1 fill_2(f) fill_1(f) fill_1(f)
-   upright  nand2_1(f) [a21oi_1] nand2_2
-   mirrored fill_8 fill_1 fill_1(f) tap_1(f) a21oi_1 fill_1(f)
-28 upright  inv_1(f) inv_2(f) inv_4(f) tie_1 fill_1(f) tap_1(f) inv_1 tie_1 fill_2(f)
-   mirrored a21oi_1(f) nand2_2 [a21oi_1(f)] fill_2 nand2_1
-   upright  fill_4(f) fill_1(f) fill_8 inv_2(f) fill_4 tap_1(f) fill_2 fill_2(f) fill_1
-29 upright  fill_4(f) fill_2 tie_1 fill_1 tap_1(f) tie_1
-   mirrored fill_4 [a21oi_1(f)] inv_2(f)
-   upright  tie_1 buf_2(f) tap_1 tie_1(f)
+   mirrored a21oi_2 fill_8 inv_2 fill_1(f) tap_1(f) tie_1 tap_1 fill_1 fill_1
+24 mirrored fill_1(f) fill_4(f) tap_1 fill_2(f) buf_2(f) inv_4(f)
+   upright  fill_2(f) [a21oi_1(f)] a21oi_1(f) fill_8
+   mirrored fill_1(f) inv_1 tap_1 fill_4(f) tap_1(f) inv_1(f) nand2_1 fill_1(f) fill_1
+25 mirrored tie_1 tap_1(f) inv_4 tie_1 inv_2(f) fill_2 fill_2(f)
+   upright  nand2_1(f) [a21oi_1(f)] buf_4 tie_1(f)
+   mirrored tap_1 inv_1(f) fill_1 tap_1(f) inv_8(f) fill_2 fill_1(f)
+26 mirrored a21oi_1 fill_1 tap_1(f) fill_8(f) nand2_1(f)
+   upright  fill_2 nand2_1(f) [a21oi_1(f)] tap_1(f) buf_2
+   mirrored fill_4 nand2_1 fill_1(f) tap_1 fill_4(f) buf_2(f)
+27 mirrored a21oi_1(f) nand2_2 inv_1 fill_1 tap_1(f) inv_4(f) inv_2(f) fill_1 fill_1 fill_1(f)
+   upright  a21oi_2 nand2_1(f) [a21oi_1(f)] a21oi_1 buf_2(f)
+   mirrored nand2_2 inv_2 tap_1(f) fill_1 tap_1(f) fill_1(f) fill_8 inv_4(f) fill_1
+28 upright  tie_1(f) tap_1(f) tap_1(f) fill_2(f)
+   mirrored fill_1(f) [a21oi_1(f)] tie_1
+   upright  fill_1 tap_1 fill_2(f) fill_2(f) fill_2 fill_1(f)
+29 mirrored tap_1 tap_1(f) tap_1 a21oi_2(f) fill_2(f) fill_1 fill_1(f) fill_1(f) fill_1
+   upright  tie_1(f) [a21oi_1] inv_2 a21oi_2
+   mirrored fill_4(f) tap_1(f) tap_1(f) tie_1 fill_1(f) inv_8 fill_1(f)
 ```
 
 ## edtrak__a21oi_2
@@ -1305,127 +1305,127 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 | context | kit deck | Magic | li1 | met1 | diff/tap | poly | nwell | nsdm | psdm | hvntm |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | 0 | 0 | 0.315 | 0.340 | 0.710 | - | - | 2.080 | 0.788 | - |
-| 1 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 2 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 3 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.233 | - | - | 2.840 | - |
-| 4 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.510 | - | - | 2.840 | - |
-| 5 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 6 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 1 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 2 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 3 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 4 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 5 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 6 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
 | 7 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 8 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 9 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 10 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 11 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 12 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 13 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 14 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 15 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 8 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 9 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 10 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 11 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 12 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
+| 13 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
+| 14 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 15 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | 2.080 | 0.788 | - |
 | 16 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
-| 18 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 20 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.220 | - | - | 2.840 | - |
-| 21 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | 2.080 | 0.788 | - |
-| 22 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
-| 23 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 24 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 25 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
-| 26 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 27 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 28 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 29 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 17 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 18 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 19 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 20 | 0 | 0 | 0.300 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 22 | 0 | 0 | 0.300 | 0.200 | 0.430 | 0.210 | - | - | 2.840 | - |
+| 23 | 0 | 0 | 0.262 | 0.200 | 0.430 | 0.220 | - | - | 2.840 | - |
+| 24 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 25 | 0 | 0 | 0.190 | 0.200 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 26 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
+| 27 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | 2.080 | 0.788 | - |
+| 28 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.220 | - | - | 2.840 | - |
+| 29 | 0 | 0 | 0.300 | 0.200 | 0.470 | 0.210 | - | - | 2.840 | - |
 
 The rows of each context from the bottom up:
 
 ```
  0 upright  tap_1 [a21oi_2] tap_1
- 1 mirrored buf_4(f) fill_1 fill_4 fill_1(f) tap_1(f) nand2_1(f) fill_2(f)
+ 1 mirrored buf_4(f) fill_1 tap_1(f) fill_1(f) tap_1(f) nand2_1(f) fill_2(f)
    upright  fill_2(f) tie_1(f) [a21oi_2] fill_8(f)
-   mirrored fill_2(f) tap_1(f) tie_1 inv_1 tap_1(f) inv_1(f) tap_1(f) nand2_1(f)
+   mirrored fill_2(f) tie_1(f) tie_1 inv_1 tap_1(f) inv_1(f) tap_1(f) nand2_1(f)
  2 upright  fill_4 tie_1 inv_2 fill_1(f) buf_2(f) tap_1 inv_1(f) tap_1 nand2_1 fill_4 fill_1(f)
    mirrored a21oi_2(f) tie_1(f) [a21oi_2] inv_8
    upright  a21oi_2(f) fill_1(f) fill_1 tap_1 tie_1(f) fill_2 nand2_2(f) inv_2 fill_2(f) fill_1(f)
- 3 upright  tap_1 tap_1 fill_2(f) tap_1 fill_8(f) inv_2 tie_1 fill_1(f)
-   mirrored nand2_2 [a21oi_2] fill_4(f) inv_1(f)
-   upright  nand2_2(f) fill_8 fill_1(f) tap_1(f) tie_1(f) fill_4
- 4 upright  fill_8(f) fill_4 fill_1 fill_1 fill_1(f) tap_1 fill_8
-   mirrored inv_2 [a21oi_2(f)] buf_4
-   upright  tie_1(f) fill_8(f) fill_1(f) tap_1(f) fill_1(f) nand2_2 fill_1
- 5 upright  tie_1(f) fill_1 tap_1(f) a21oi_2(f) fill_2(f) fill_1 fill_1 fill_1(f)
-   mirrored inv_2(f) [a21oi_2(f)] a21oi_1
-   upright  inv_1 fill_1(f) fill_1(f) tap_1 inv_1 a21oi_2(f) fill_1(f)
- 6 upright  a21oi_1 tie_1(f) buf_2(f) tap_1(f) buf_4 fill_2(f) tap_1(f) fill_1(f)
-   mirrored buf_4 fill_2 [a21oi_2] buf_4 tie_1
-   upright  buf_4(f) fill_1(f) fill_1(f) tap_1(f) fill_4(f) buf_4(f) nand2_1 inv_1(f)
- 7 mirrored fill_8 inv_2 tap_1 tap_1(f) a21oi_1(f) inv_1(f) nand2_1(f) a21oi_1(f) inv_1 fill_1
-   upright  inv_8 [a21oi_2(f)] inv_8(f) buf_4
-   mirrored inv_8 nand2_1 tap_1(f) fill_4(f) inv_2 fill_1 tie_1 inv_8(f)
- 8 upright  fill_8(f) inv_1(f) tap_1(f) buf_4(f) fill_2(f) fill_1
-   mirrored nand2_1(f) [a21oi_2] buf_4
-   upright  buf_4 fill_2 tap_1(f) fill_2(f) tap_1(f) fill_4 fill_2(f) fill_1
- 9 mirrored inv_2 fill_1 tap_1 buf_4 inv_2 nand2_1(f) fill_1(f)
-   upright  fill_1(f) inv_4 [a21oi_2] fill_4 nand2_1
-   mirrored a21oi_1(f) nand2_1(f) inv_1(f) fill_1(f) tap_1 tie_1(f) fill_4 tie_1
-10 upright  fill_2(f) tie_1 fill_2 tie_1(f) tap_1(f) fill_2(f) a21oi_1(f) tap_1(f) fill_1(f) fill_1 fill_1(f)
-   mirrored buf_2 [a21oi_2(f)] buf_4
-   upright  tie_1 fill_1(f) tie_1 fill_1(f) tap_1(f) nand2_2(f) fill_4 inv_1 fill_1
-11 upright  inv_1(f) tie_1 fill_1 fill_1 fill_1(f) tap_1 fill_4 nand2_1(f) fill_1(f) fill_1
-   mirrored fill_8(f) [a21oi_2] inv_1(f)
-   upright  buf_2 tie_1 fill_2 tap_1(f) buf_2 fill_1(f)
-12 mirrored inv_8 fill_2(f) nand2_2 tap_1(f) fill_4(f) fill_1
-   upright  inv_4 buf_2 [a21oi_2(f)] nand2_1
-   mirrored a21oi_2(f) inv_2 fill_1 tap_1 fill_4 nand2_1(f) fill_1
-13 upright  fill_2(f) fill_1(f) fill_2(f) fill_2 fill_1 tie_1 fill_2(f) fill_1 tap_1 nand2_2(f) inv_4(f) fill_1(f) fill_1
-   mirrored nand2_2 [a21oi_2(f)] inv_4(f) inv_4
-   upright  fill_1(f) inv_4(f) fill_4(f) fill_1 tap_1 buf_2(f) inv_2(f) inv_4
-14 upright  fill_8 fill_1 tap_1(f) nand2_1 nand2_2(f) fill_2(f) fill_1(f) fill_1
-   mirrored inv_4 inv_1(f) [a21oi_2(f)] fill_8(f)
-   upright  inv_2(f) tap_1 tie_1(f) fill_2(f) tap_1 buf_2(f) buf_2(f)
-15 upright  buf_4 fill_4(f) inv_2(f) fill_1(f) tap_1(f) fill_2(f) inv_1 fill_1
-   mirrored tie_1(f) buf_4(f) [a21oi_2] fill_4
-   upright  inv_4 fill_4(f) fill_2(f) tap_1 fill_1(f) fill_4 inv_2(f) fill_1(f) fill_1
-16 mirrored inv_8(f) inv_4(f) fill_1(f) tap_1(f) inv_1(f) fill_2(f) fill_1 tap_1(f) fill_2 fill_1(f) fill_1
-   upright  tap_1 nand2_2(f) [a21oi_2] inv_8
-   mirrored buf_2 a21oi_1 inv_1 tap_1(f) fill_1(f) tap_1 inv_4(f) inv_1(f) fill_2(f)
-17 mirrored nand2_2(f) fill_1(f) tap_1(f) fill_4 inv_4 fill_1
-   upright  inv_2(f) buf_2 [a21oi_2] fill_1
-   mirrored nand2_1 inv_8 inv_1(f) tap_1(f) fill_1 fill_1(f)
-18 upright  nand2_1 nand2_2 tap_1(f) tap_1(f) tie_1(f) tap_1 a21oi_1 tap_1(f) fill_2 fill_4
-   mirrored tie_1 a21oi_1 [a21oi_2(f)] inv_8(f) fill_8
-   upright  fill_2(f) inv_2(f) tap_1(f) tap_1(f) inv_2(f) inv_4 tap_1(f) fill_1(f) fill_1(f) buf_2 fill_2 fill_2(f) fill_1(f)
-19 mirrored fill_2 tap_1 buf_2 fill_1(f) fill_2(f) tap_1(f) buf_2 nand2_2 fill_1(f) fill_1(f) fill_1
-   upright  inv_2 fill_8 [a21oi_2] inv_8
-   mirrored fill_4 inv_2(f) tie_1(f) fill_1 fill_2 tap_1 fill_2(f) buf_2 a21oi_1 inv_1
-20 upright  tie_1 fill_4 fill_1(f) fill_2(f) tap_1 fill_8 nand2_1 fill_1 fill_1(f)
-   mirrored nand2_2(f) [a21oi_2(f)] buf_2(f)
-   upright  a21oi_1(f) fill_2(f) inv_1 fill_1 tap_1(f) inv_1(f) buf_4(f)
-21 mirrored fill_1 buf_4(f) buf_4(f) fill_4(f) tap_1(f) fill_4 nand2_1 fill_1
-   upright  nand2_2(f) buf_2(f) [a21oi_2(f)] tap_1(f) inv_2
-   mirrored fill_8(f) fill_2(f) tie_1 fill_1(f) fill_4 fill_2 tap_1 tap_1(f) tie_1 inv_2 fill_2
-22 upright  inv_4(f) nand2_1 tap_1 fill_1(f) fill_1(f) fill_1(f) fill_1 tap_1(f) nand2_1(f) fill_1(f)
-   mirrored inv_2 tap_1(f) [a21oi_2] fill_8
-   upright  inv_1 tie_1(f) inv_1(f) fill_1 inv_2(f) tap_1(f) fill_8(f) fill_2(f)
-23 mirrored nand2_1(f) fill_1(f) tap_1 fill_1(f) fill_1(f) buf_4 inv_1(f) fill_1(f)
-   upright  inv_2(f) [a21oi_2(f)] inv_4
-   mirrored tie_1(f) fill_1 tap_1(f) tie_1 fill_8 tie_1(f) tie_1(f)
-24 mirrored tap_1(f) a21oi_2 fill_1 tap_1 fill_4(f) tap_1 fill_1(f) fill_2 fill_8 inv_1 fill_1 fill_1(f)
-   upright  a21oi_2(f) tie_1(f) [a21oi_2] inv_4(f) fill_8(f)
-   mirrored fill_1 buf_4 nand2_2 fill_2(f) fill_2(f) fill_1(f) tap_1(f) inv_2(f) nand2_2(f) fill_1
-25 mirrored fill_4(f) inv_2(f) fill_1 tap_1 tap_1(f) fill_1(f) fill_2(f)
-   upright  tap_1 [a21oi_2(f)] fill_4
-   mirrored nand2_1 fill_1(f) tap_1(f) inv_1(f) fill_2(f) inv_1(f) fill_2
-26 upright  tie_1(f) tap_1 fill_2 fill_4(f) fill_1 tap_1(f) buf_4 tie_1 fill_1(f)
-   mirrored nand2_2(f) [a21oi_2(f)] inv_2 tie_1(f)
-   upright  fill_4(f) tie_1 tap_1(f) fill_1(f) fill_2 a21oi_1(f) inv_1(f) inv_1(f) fill_1 fill_2(f)
-27 mirrored fill_4 nand2_2(f) tie_1 tap_1(f) fill_8 nand2_2 fill_1(f) fill_1(f)
-   upright  inv_4 a21oi_1(f) [a21oi_2(f)] buf_2 inv_2(f)
-   mirrored tie_1(f) fill_4(f) a21oi_1 fill_2(f) tie_1 tap_1(f) tap_1 inv_1 inv_4(f) fill_1 fill_2(f)
-28 upright  nand2_1(f) fill_8 tap_1(f) inv_4(f) nand2_1 fill_1(f)
-   mirrored tie_1(f) a21oi_1(f) [a21oi_2(f)] buf_2(f)
-   upright  fill_4 buf_2(f) fill_2(f) tap_1 nand2_2(f) fill_2(f) fill_1 fill_1
-29 mirrored inv_1 tie_1 fill_1 tap_1(f) inv_4(f) inv_4(f)
-   upright  fill_1(f) a21oi_1(f) [a21oi_2(f)] tie_1 fill_1
-   mirrored inv_1(f) inv_1 tie_1 tie_1 fill_1(f) tap_1(f) nand2_1 tie_1
+ 3 mirrored tap_1 tap_1 fill_2(f) tap_1 fill_8(f) inv_4 fill_1(f) fill_1
+   upright  nand2_2 [a21oi_2] fill_4(f) inv_1(f)
+   mirrored fill_2 tap_1(f) inv_4(f) fill_1(f) tap_1 inv_2 tap_1(f) fill_4
+ 4 upright  fill_1 fill_1(f) inv_8 inv_4(f) tap_1(f) tap_1 buf_4 inv_1(f) fill_1(f) fill_1
+   mirrored a21oi_1 buf_4 [a21oi_2] fill_8(f) inv_2
+   upright  inv_2(f) a21oi_1(f) tie_1(f) tap_1(f) inv_8 inv_1 inv_2(f) fill_1(f) tie_1
+ 5 upright  inv_4 fill_2 fill_1(f) tap_1(f) fill_2 fill_1
+   mirrored tie_1(f) [a21oi_2(f)] fill_1(f)
+   upright  inv_4(f) fill_2(f) fill_1 fill_1 tap_1(f) fill_1 fill_1
+ 6 mirrored fill_1(f) tap_1(f) tie_1(f) nand2_1 fill_4(f) fill_1(f) fill_2 fill_2(f) fill_1(f) fill_1 fill_1(f) fill_1(f)
+   upright  tie_1 [a21oi_2] buf_4
+   mirrored inv_2 nand2_1(f) tap_1 a21oi_2(f)
+ 7 upright  inv_2 fill_2 inv_1(f) nand2_2 fill_1(f) tap_1(f) nand2_1 inv_2 tap_1 inv_8 fill_1
+   mirrored inv_8(f) buf_4 [a21oi_2(f)] inv_8(f) tie_1
+   upright  fill_4(f) inv_2 buf_4 fill_1 tap_1 inv_8 tie_1 nand2_1 fill_4(f) fill_1 fill_1
+ 8 upright  fill_1 buf_4 fill_4 fill_8(f) fill_2(f) tap_1(f) inv_2
+   mirrored buf_2(f) a21oi_1(f) [a21oi_2(f)] inv_4
+   upright  fill_4(f) fill_8 nand2_2(f) fill_1(f) tap_1 inv_4(f) fill_1(f)
+ 9 mirrored tie_1(f) a21oi_1(f) nand2_1(f) tie_1(f) fill_1(f) fill_1 fill_1 tap_1(f) inv_1(f) fill_4 fill_1
+   upright  a21oi_1 nand2_2(f) [a21oi_2(f)] fill_4
+   mirrored fill_8(f) tap_1 buf_2 tap_1 inv_4(f) fill_2(f) fill_1(f) fill_1(f)
+10 mirrored a21oi_1(f) fill_2(f) tap_1 tap_1(f) inv_2 inv_2 fill_2
+   upright  fill_8 [a21oi_2] a21oi_1
+   mirrored a21oi_1 a21oi_1(f) fill_2(f) tap_1(f) a21oi_1 fill_1(f)
+11 upright  fill_4 inv_8 fill_4(f) fill_1 tap_1 fill_8(f) fill_1 fill_1
+   mirrored nand2_1(f) a21oi_2 [a21oi_2] inv_2
+   upright  buf_2 tie_1 inv_4(f) fill_1 tap_1(f) inv_4 fill_2 fill_2(f) fill_1(f) fill_1
+12 upright  nand2_2(f) tap_1 fill_1 tap_1(f) fill_2
+   mirrored fill_4(f) [a21oi_2(f)] fill_2(f)
+   upright  a21oi_1 tap_1 a21oi_1 fill_1
+13 mirrored a21oi_1 fill_4 fill_2 fill_1 tap_1(f) nand2_1 buf_2
+   upright  inv_4(f) inv_4 [a21oi_2(f)] tap_1(f)
+   mirrored fill_4 fill_4(f) inv_1 tap_1(f) tap_1 fill_2 nand2_1(f) tap_1 fill_1(f) fill_1(f)
+14 mirrored fill_8 fill_1 fill_1(f) fill_1 tap_1(f) fill_8(f) a21oi_1(f) nand2_1(f) tie_1(f)
+   upright  inv_4(f) inv_2 [a21oi_2(f)] nand2_1 fill_8(f)
+   mirrored nand2_2 tie_1(f) tie_1 fill_1 tap_1 tie_1 a21oi_2 inv_1(f)
+15 mirrored buf_4 fill_4(f) tap_1 inv_4(f)
+   upright  tap_1(f) [a21oi_2] nand2_2
+   mirrored fill_2 fill_2 tap_1 buf_4(f) inv_2 fill_2
+16 upright  tap_1 fill_4(f) tap_1 tie_1(f) fill_1 fill_1(f) tap_1 inv_4 fill_1(f)
+   mirrored fill_2(f) nand2_2(f) [a21oi_2] tie_1(f)
+   upright  inv_1 inv_8(f) fill_2 tap_1(f) inv_2(f) fill_1
+17 mirrored buf_2 a21oi_1 fill_4 tap_1 nand2_1 fill_1(f) fill_1
+   upright  nand2_2(f) [a21oi_2] buf_2(f)
+   mirrored inv_4(f) fill_4(f) tap_1 tap_1(f) fill_2 tap_1(f) inv_2(f) fill_1
+18 upright  fill_2(f) nand2_1 tie_1(f) inv_2(f) tap_1(f) fill_1 tap_1(f)
+   mirrored inv_2 [a21oi_2] inv_2
+   upright  inv_4 tap_1(f) inv_1(f) inv_2 tap_1(f) fill_1(f)
+19 mirrored inv_4(f) fill_1(f) tap_1(f) tap_1 tap_1 buf_2 nand2_1
+   upright  tie_1(f) [a21oi_2(f)] nand2_2 nand2_1(f)
+   mirrored inv_1(f) tap_1(f) tap_1(f) inv_4 inv_4 fill_2 fill_4
+20 upright  fill_4 tie_1(f) fill_1(f) tap_1 fill_8 a21oi_1(f) tie_1 fill_1 fill_1(f)
+   mirrored buf_4(f) [a21oi_2] nand2_2(f)
+   upright  buf_4(f) fill_2(f) tap_1 tap_1 tap_1 fill_1(f) inv_4 fill_2
+21 mirrored tap_1(f) fill_1 tap_1 buf_2 a21oi_1 fill_4 inv_2 fill_1(f)
+   upright  nand2_1 [a21oi_2] buf_2(f) buf_2
+   mirrored nand2_1(f) fill_1(f) fill_1 tap_1 fill_2(f) a21oi_1(f) nand2_2(f) inv_1(f)
+22 mirrored fill_4 buf_4(f) fill_4(f) tap_1(f) tie_1 inv_1(f) fill_2(f) fill_4
+   upright  inv_4(f) [a21oi_2(f)] a21oi_1(f) buf_2(f)
+   mirrored inv_2 fill_2 fill_4 fill_1(f) tap_1(f) buf_2(f) fill_4(f) inv_1 tap_1(f) fill_1
+23 upright  tap_1(f) tie_1 fill_1(f) inv_1 fill_2 tap_1 tap_1(f) fill_2 fill_8 inv_4(f) tap_1(f) fill_2(f) fill_1(f) fill_1(f) fill_1
+   mirrored fill_2(f) a21oi_2 [a21oi_2(f)] nand2_1(f) inv_8
+   upright  inv_4(f) fill_1(f) inv_2 fill_1(f) tap_1(f) inv_4(f) buf_4 inv_2 fill_2(f) fill_2(f)
+24 upright  nand2_1(f) fill_1(f) tap_1 fill_1(f) fill_1(f) buf_4 tap_1(f)
+   mirrored inv_2(f) [a21oi_2(f)] inv_4
+   upright  inv_2(f) buf_2 fill_2 fill_1 tap_1(f) tie_1 fill_2 fill_1(f)
+25 mirrored tie_1(f) fill_8(f) inv_4(f) inv_2(f) fill_1 tie_1 tap_1 nand2_1(f) inv_1(f) fill_1(f)
+   upright  a21oi_2(f) inv_8 [a21oi_2(f)] tie_1(f)
+   mirrored fill_8 fill_8 inv_4 fill_1 tap_1 fill_4(f) tie_1 fill_2 tap_1
+26 mirrored tie_1(f) inv_4(f) fill_1(f) tap_1 fill_4 fill_4 nand2_1(f)
+   upright  tap_1 [a21oi_2] a21oi_1(f) inv_2(f)
+   mirrored fill_4 fill_1 tap_1 nand2_1(f) buf_2(f) nand2_1 fill_2(f)
+27 upright  buf_2(f) fill_1(f) inv_1 tap_1 nand2_2(f) inv_2(f) fill_8
+   mirrored nand2_2(f) tap_1(f) [a21oi_2(f)] fill_4(f) fill_8(f)
+   upright  fill_8 fill_1(f) fill_1 nand2_2 tie_1 fill_1 tap_1(f) nand2_2(f) fill_1
+28 mirrored inv_1(f) fill_1 fill_1(f) tap_1 tie_1 tap_1 inv_1 tie_1
+   upright  fill_1(f) [a21oi_2(f)] a21oi_1(f)
+   mirrored fill_2 fill_4(f) tap_1(f) fill_2(f) nand2_1(f) inv_1 fill_1(f)
+29 upright  fill_1 fill_4(f) nand2_1(f) fill_2(f) fill_1 tap_1 fill_1 tie_1(f) fill_1
+   mirrored fill_8(f) [a21oi_2] fill_1(f)
+   upright  tie_1(f) a21oi_2 tap_1(f) inv_1
 ```
 
 ## edtrak__tie_1
@@ -1435,35 +1435,35 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 | context | kit deck | Magic | li1 | met1 | diff/tap | poly | nwell | nsdm | psdm | hvntm |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | 0 | 0 | 0.315 | - | 0.710 | - | - | 2.080 | 0.788 | - |
-| 1 | 0 | 0 | 0.300 | 0.200 | 0.485 | 0.734 | - | - | 2.840 | - |
-| 2 | 0 | 0 | 0.300 | 2.050 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 3 | 0 | 0 | 0.191 | 0.443 | 0.310 | 0.242 | - | - | 2.840 | - |
-| 4 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 1 | 0 | 0 | 0.300 | 1.020 | 0.485 | 0.734 | - | - | 2.840 | - |
+| 2 | 0 | 0 | 0.191 | 2.050 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 3 | 0 | 0 | 0.191 | 1.251 | 0.310 | 0.242 | - | - | 2.840 | - |
+| 4 | 0 | 0 | 0.300 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
 | 5 | 0 | 0 | 0.191 | 1.369 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 6 | 0 | 0 | 0.191 | 1.310 | 0.310 | 0.242 | - | - | 2.840 | - |
-| 7 | 0 | 0 | 0.191 | 1.456 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 8 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 9 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.506 | - | - | 2.840 | - |
-| 10 | 0 | 0 | 0.262 | 0.203 | 0.430 | 0.210 | - | - | 2.840 | - |
-| 11 | 0 | 0 | 0.262 | 1.680 | 0.430 | 0.233 | - | - | 2.840 | - |
-| 12 | 0 | 0 | 0.300 | - | 0.710 | - | - | 2.080 | 0.788 | - |
-| 13 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.311 | - | - | 2.840 | - |
-| 14 | 0 | 0 | 0.262 | 2.898 | 0.430 | 0.617 | - | - | 2.840 | - |
-| 15 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 16 | 0 | 0 | 0.191 | 1.360 | 0.310 | 0.510 | - | - | 2.840 | - |
-| 17 | 0 | 0 | 0.191 | 0.633 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 18 | 0 | 0 | 0.262 | 1.015 | 0.310 | 0.510 | - | - | 2.840 | - |
-| 19 | 0 | 0 | 0.300 | 1.575 | 0.310 | 0.617 | - | - | 2.840 | - |
-| 20 | 0 | 0 | 0.262 | 1.512 | 0.430 | 1.060 | - | - | 2.840 | - |
-| 21 | 0 | 0 | 0.191 | 0.946 | 0.310 | 0.510 | - | - | 2.840 | - |
-| 22 | 0 | 0 | 0.300 | - | 0.740 | - | - | - | 2.840 | - |
-| 23 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.400 | - | - | 2.840 | - |
-| 24 | 0 | 0 | 0.300 | 2.420 | 0.310 | 0.210 | - | - | 2.840 | - |
-| 25 | 0 | 0 | 0.191 | 0.200 | 0.310 | 0.510 | - | - | 2.840 | - |
-| 26 | 0 | 0 | 0.191 | 0.898 | 0.310 | 0.940 | - | - | 2.840 | - |
-| 27 | 0 | 0 | 0.300 | 0.443 | 0.670 | 1.200 | - | - | 2.840 | - |
-| 28 | 0 | 0 | 0.262 | 0.941 | 0.310 | 0.220 | - | - | 2.840 | - |
-| 29 | 0 | 0 | 0.300 | 2.064 | 0.470 | 0.506 | - | - | 2.840 | - |
+| 6 | 0 | 0 | 0.191 | 0.203 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 7 | 0 | 0 | 0.300 | 0.340 | 0.430 | 0.965 | - | - | 2.840 | - |
+| 8 | 0 | 0 | 0.300 | 1.020 | 0.550 | 1.180 | - | - | 2.840 | - |
+| 9 | 0 | 0 | 0.191 | 1.319 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 10 | 0 | 0 | 0.190 | 1.020 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 11 | 0 | 0 | 0.300 | - | 0.470 | 0.617 | - | - | 2.840 | - |
+| 12 | 0 | 0 | 0.300 | 1.370 | 0.563 | 0.963 | - | - | 2.840 | - |
+| 13 | 0 | 0 | 0.262 | 2.898 | 0.430 | 0.617 | - | - | 2.840 | - |
+| 14 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 15 | 0 | 0 | 0.191 | 1.369 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 16 | 0 | 0 | 0.191 | 0.340 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 17 | 0 | 0 | 0.262 | 1.015 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 18 | 0 | 0 | 0.300 | 1.512 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 19 | 0 | 0 | 0.191 | 1.456 | 0.310 | 0.304 | - | - | 2.840 | - |
+| 20 | 0 | 0 | 0.190 | 0.781 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 21 | 0 | 0 | 0.300 | - | 0.740 | - | - | - | 2.840 | - |
+| 22 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 23 | 0 | 0 | 0.300 | 2.420 | 0.310 | 0.210 | - | - | 2.840 | - |
+| 24 | 0 | 0 | 0.190 | 1.369 | 0.310 | 0.510 | - | - | 2.840 | - |
+| 25 | 0 | 0 | 0.191 | 1.251 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 26 | 0 | 0 | 0.190 | 0.979 | 0.310 | 0.940 | - | - | 2.840 | - |
+| 27 | 0 | 0 | 0.190 | 0.941 | 0.310 | 0.220 | - | - | 2.840 | - |
+| 28 | 0 | 0 | 0.300 | 2.064 | 0.470 | 0.506 | - | - | 2.840 | - |
+| 29 | 0 | 0 | 0.190 | 0.340 | 0.310 | 0.210 | - | - | 2.840 | - |
 
 The rows of each context from the bottom up:
 
@@ -1481,81 +1481,81 @@ The rows of each context from the bottom up:
  4 mirrored inv_1 a21oi_1(f) fill_2(f) fill_1 tap_1 buf_2(f) fill_1(f)
    upright  inv_2(f) a21oi_1(f) [tie_1] nand2_2
    mirrored inv_2(f) fill_4(f) fill_1 tap_1(f) tie_1 a21oi_1 fill_1
- 5 upright  fill_1(f) tie_1 fill_2 fill_4(f) fill_1(f) tap_1 fill_4 tie_1(f) nand2_2
+ 5 upright  fill_1(f) tie_1 fill_2 fill_4(f) fill_1(f) tap_1 fill_4 tie_1(f) tap_1 inv_2(f) fill_1(f)
    mirrored inv_8(f) [tie_1(f)] inv_1 a21oi_2
-   upright  buf_4 fill_2(f) fill_1(f) tap_1(f) nand2_2 inv_1 tie_1(f)
- 6 mirrored fill_1 tie_1 tap_1 inv_2(f) fill_8 fill_1(f)
-   upright  fill_1 inv_2 [tie_1] inv_8
-   mirrored tap_1 tie_1(f) fill_1(f) fill_1(f) tap_1 tie_1 buf_2(f)
- 7 mirrored fill_4(f) fill_1 inv_1(f) tap_1(f) fill_1 buf_2 fill_2 nand2_1
-   upright  nand2_1(f) fill_1 [tie_1] inv_2 inv_8(f)
-   mirrored tie_1(f) fill_1 tap_1(f) nand2_1 nand2_1(f) nand2_1(f) inv_1 fill_1
- 8 mirrored buf_4(f) fill_1(f) fill_2 fill_1 tap_1 a21oi_2
-   upright  a21oi_2 [tie_1(f)] buf_4 fill_4
-   mirrored tap_1 inv_2 fill_1 fill_1 tap_1 buf_4 nand2_1(f) fill_1
- 9 mirrored fill_2 fill_1 a21oi_1(f) a21oi_1 tap_1 inv_1(f) inv_4(f) fill_1(f) fill_2
-   upright  buf_4(f) inv_4(f) [tie_1] nand2_2 inv_2(f)
-   mirrored inv_2 nand2_2(f) tie_1(f) tap_1(f) tie_1 fill_8 fill_1 fill_1
-10 mirrored fill_2 inv_2(f) fill_1 tap_1(f) tie_1 nand2_2(f) fill_2
-   upright  fill_2(f) inv_2 [tie_1] inv_8(f) tap_1
-   mirrored fill_2 fill_2(f) fill_1 tap_1(f) nand2_2 inv_2 tie_1(f)
-11 mirrored tie_1(f) tie_1 tap_1(f) fill_1 fill_1 tap_1(f) inv_1(f) fill_1
-   upright  fill_8 fill_2(f) [tie_1(f)] nand2_1(f)
-   mirrored a21oi_2 tap_1 inv_1(f)
-12 mirrored fill_4 tap_1(f) fill_2
-   upright  tap_1 [tie_1] tap_1(f)
-   mirrored fill_2 tap_1(f) tap_1 fill_1
-13 mirrored a21oi_1 inv_4 tap_1(f) inv_2
-   upright  a21oi_2(f) [tie_1] a21oi_1(f)
-   mirrored inv_2 fill_4 fill_1(f) fill_1 tap_1 inv_4 fill_1
-14 mirrored fill_8 tap_1 tie_1 fill_4
+   upright  inv_1(f) tap_1 tap_1 fill_1 fill_1(f) tap_1 fill_1 inv_2 fill_1 fill_8 fill_1(f)
+ 6 upright  fill_1 fill_1 fill_1(f) tap_1(f) nand2_2 tap_1(f)
+   mirrored inv_2(f) [tie_1(f)] a21oi_1(f) tap_1(f)
+   upright  fill_1 tie_1(f) tie_1(f) tap_1 buf_2 fill_1(f)
+ 7 mirrored tie_1(f) inv_8 tap_1 inv_1 fill_1
+   upright  tap_1(f) a21oi_2 [tie_1] fill_4
+   mirrored nand2_1(f) tie_1(f) tie_1 inv_1 fill_1(f) fill_1 fill_1 tap_1 fill_1 fill_1(f)
+ 8 mirrored tap_1 fill_1(f) fill_1 tap_1 fill_2 fill_2(f)
+   upright  inv_4 [tie_1] fill_2
+   mirrored fill_8(f) fill_1 tap_1(f)
+ 9 mirrored inv_2(f) fill_1 tap_1 fill_1 a21oi_1(f) a21oi_1 tie_1(f) fill_1
+   upright  fill_4(f) [tie_1] inv_8 nand2_2
+   mirrored fill_1(f) tie_1 tap_1(f) tie_1(f) buf_4 inv_1(f) inv_1(f) fill_1 fill_1
+10 mirrored fill_2 fill_8 tap_1(f) inv_4 fill_1(f)
+   upright  fill_8 tie_1 [tie_1(f)] inv_4(f)
+   mirrored inv_2(f) nand2_1(f) fill_2 fill_1 tap_1 tie_1 fill_1(f) fill_1
+11 upright  tap_1(f) fill_4 tap_1 nand2_1(f) fill_1 inv_4
+   mirrored fill_8 [tie_1] fill_8 fill_4
+   upright  inv_1(f) fill_4 fill_1 tap_1(f) nand2_1(f) inv_1 tap_1 fill_1
+12 mirrored inv_1 buf_4(f) tap_1 fill_1(f) fill_1(f) tap_1 fill_1 buf_2(f) fill_1(f) fill_1
+   upright  fill_8(f) nand2_2 [tie_1(f)] fill_8(f) tie_1(f)
+   mirrored a21oi_1 inv_1 inv_1(f) fill_1 tie_1 tap_1 tie_1(f) fill_1(f) tie_1 tap_1 fill_1
+13 mirrored fill_8 tap_1 tie_1 fill_4
    upright  fill_8 [tie_1] nand2_1(f) fill_2
    mirrored fill_1(f) inv_2(f) fill_1 tap_1(f) nand2_1(f) tap_1(f)
-15 upright  inv_1(f) tap_1 nand2_1 buf_2
-   mirrored inv_1 [tie_1] a21oi_2
-   upright  fill_2 fill_1(f) tap_1(f) tie_1 nand2_1(f) fill_4(f)
-16 mirrored buf_2(f) tie_1 tap_1 inv_2(f) nand2_1 fill_1
-   upright  nand2_2 [tie_1] inv_4 nand2_1
-   mirrored a21oi_1(f) fill_1(f) tap_1(f) inv_8(f) fill_1(f)
-17 upright  a21oi_1(f) tap_1 nand2_1(f) inv_2(f) fill_1(f) inv_1
+14 mirrored inv_1(f) tap_1 nand2_1 buf_2
+   upright  inv_1 [tie_1] a21oi_2
+   mirrored fill_2 fill_1(f) tap_1(f) tie_1 nand2_2(f)
+15 mirrored fill_2(f) tie_1 tap_1 inv_2(f) nand2_1 fill_1
+   upright  fill_4 [tie_1] inv_4 nand2_1
+   mirrored fill_1(f) fill_2(f) tap_1(f) inv_8(f) fill_1(f)
+16 upright  a21oi_1(f) tap_1 nand2_1(f) inv_4(f) fill_1(f) fill_1
    mirrored inv_4(f) [tie_1(f)] nand2_2 nand2_1
    upright  tie_1 tap_1 tap_1 fill_1(f) tap_1(f) nand2_2 fill_2(f)
-18 mirrored tap_1 fill_4 tie_1 fill_1 tap_1 buf_4(f) tie_1(f) fill_1
+17 mirrored tap_1 fill_4 tie_1 fill_1 tap_1 buf_4(f) fill_1 fill_2
    upright  nand2_2(f) [tie_1(f)] inv_8(f) inv_1(f)
    mirrored fill_8 tap_1 fill_1 tap_1 fill_8(f) fill_2 fill_2(f)
-19 mirrored fill_8(f) fill_1(f) tap_1 fill_1 fill_2(f) tap_1(f)
+18 mirrored inv_1(f) inv_1(f) tie_1 tap_1(f) fill_2(f) inv_1(f) fill_1
    upright  nand2_1 inv_1(f) [tie_1(f)] buf_2(f)
-   mirrored fill_4 inv_2 fill_1 tap_1 inv_1(f) fill_2(f)
-20 mirrored fill_1(f) tap_1 fill_2 tie_1 fill_1(f)
-   upright  fill_2(f) [tie_1(f)] inv_2(f)
-   mirrored fill_2(f) fill_1 fill_1(f) tap_1(f) fill_1 fill_1(f) fill_1
-21 mirrored buf_2(f) fill_1 tap_1 buf_2 inv_1 fill_8
+   mirrored nand2_1 fill_2 fill_1 tap_1 inv_1(f) inv_1(f) fill_1
+19 mirrored fill_1 inv_1 tap_1(f) tie_1 inv_1(f) fill_1 fill_2(f)
+   upright  inv_2(f) [tie_1(f)] fill_8
+   mirrored tap_1(f) tap_1(f) buf_2(f) tap_1
+20 mirrored buf_2(f) fill_2 tap_1 buf_2 inv_1 fill_8
    upright  buf_4 [tie_1] inv_8 nand2_1
-   mirrored a21oi_1(f) fill_1 tap_1 a21oi_1(f) nand2_2(f) fill_1 fill_1
-22 mirrored fill_1(f) fill_1 tap_1(f) fill_1
+   mirrored a21oi_1(f) fill_2 tap_1 a21oi_1(f) nand2_2(f) fill_1 fill_1
+21 mirrored fill_1(f) fill_1 tap_1(f) fill_1
    upright  fill_2(f) [tie_1(f)] fill_1(f)
    mirrored tap_1 tap_1(f)
-23 mirrored nand2_2 fill_2 fill_2 fill_2 tap_1(f) a21oi_1(f) inv_8(f)
+22 mirrored nand2_2 fill_2 fill_2 fill_2 tap_1(f) a21oi_1(f) inv_8(f)
    upright  inv_1(f) a21oi_2(f) [tie_1(f)] a21oi_2 a21oi_1(f)
-   mirrored a21oi_2(f) fill_1 tap_1 buf_4(f) buf_4 fill_2 fill_1(f)
-24 upright  fill_8 inv_2(f) tap_1(f) fill_2(f)
+   mirrored a21oi_2(f) fill_1 tap_1 buf_4(f) inv_4 fill_1 fill_2 fill_1(f)
+23 upright  fill_8 inv_2(f) tap_1(f) fill_2(f)
    mirrored fill_8 inv_1(f) [tie_1] fill_1 inv_1(f)
-   upright  tie_1(f) nand2_1 fill_1(f) tap_1 inv_1(f) tap_1(f)
-25 upright  inv_1(f) buf_4 tap_1(f) fill_4 inv_1 tie_1(f) fill_1(f) a21oi_1(f) fill_1(f)
+   upright  a21oi_1(f) fill_2 tap_1 fill_1(f) inv_1(f) fill_2(f)
+24 upright  inv_1(f) fill_1 fill_4 inv_1 fill_1 tap_1(f) fill_8(f) a21oi_1(f) fill_4(f)
    mirrored inv_4(f) nand2_1(f) [tie_1] inv_8 inv_4
    upright  nand2_1 nand2_1 fill_1(f) tap_1 a21oi_2 fill_2 fill_4(f) fill_2(f)
-26 mirrored inv_2 tap_1(f) tap_1 inv_2 fill_2(f)
+25 mirrored inv_2 tap_1(f) tap_1 inv_2 fill_2(f)
    upright  fill_2 inv_2(f) [tie_1] fill_1 a21oi_1(f)
    mirrored a21oi_1 tap_1 tie_1 nand2_1
-27 mirrored buf_4 fill_1(f) tap_1(f) a21oi_1(f) fill_1(f)
+26 mirrored buf_4 fill_1(f) tap_1(f) a21oi_1(f) fill_1(f)
    upright  fill_1 buf_4 [tie_1] fill_8(f)
-   mirrored fill_2(f) inv_1(f) fill_2(f) fill_2 fill_1(f) fill_1 tap_1 fill_2(f) nand2_1(f)
-28 mirrored inv_4(f) tap_1 inv_1(f) fill_2(f)
+   mirrored inv_1(f) inv_2(f) fill_1(f) fill_2 fill_1(f) tap_1(f) tie_1 fill_2(f) fill_2(f)
+27 mirrored inv_4(f) tap_1 inv_1(f) fill_2(f)
    upright  nand2_1 [tie_1(f)] buf_2
    mirrored fill_1 inv_1(f) tap_1 nand2_1 fill_2 fill_1(f)
-29 mirrored fill_8(f) tap_1 fill_1
+28 mirrored fill_8(f) tap_1 fill_1
    upright  inv_2(f) fill_2(f) [tie_1] fill_2
    mirrored tie_1 fill_2(f) tie_1 tap_1 fill_1(f)
+29 mirrored inv_1 inv_4(f) fill_1 inv_1(f) tap_1 tie_1(f) tie_1 fill_4(f)
+   upright  inv_4 inv_2 [tie_1] a21oi_2
+   mirrored nand2_1(f) fill_1(f) fill_4 tap_1(f) buf_4 tap_1(f) fill_1
 ```
 
 ## edtrak__tap_1
@@ -1566,34 +1566,34 @@ Every context, as the paper's figure 9 gives every placement, with its errors an
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | 0 | 0 | 2.636 | - | 1.110 | - | - | 0.860 | 0.788 | - |
 | 1 | 0 | 0 | 0.300 | - | 0.710 | - | - | 0.760 | 0.788 | - |
-| 2 | 0 | 0 | 0.300 | 0.340 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 3 | 0 | 0 | 0.300 | 1.458 | 0.830 | - | - | 0.760 | 0.788 | - |
-| 4 | 0 | 0 | 0.369 | 0.340 | 0.830 | - | - | 0.850 | 0.788 | - |
-| 5 | 0 | 0 | 0.315 | 1.360 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 6 | 0 | 0 | 0.315 | 0.941 | 0.710 | - | - | 0.850 | 0.788 | - |
-| 7 | 0 | 0 | 0.300 | 1.369 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 8 | 0 | 0 | 0.315 | 0.979 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 9 | 0 | 0 | 0.369 | 1.015 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 10 | 0 | 0 | 0.300 | 0.443 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 11 | 0 | 0 | 0.545 | 1.458 | 0.775 | - | - | 0.760 | 0.788 | - |
-| 12 | 0 | 0 | 0.369 | 0.979 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 13 | 0 | 0 | 0.450 | 0.443 | 0.775 | - | - | 0.760 | 0.788 | - |
-| 14 | 0 | 0 | 0.300 | 1.575 | 0.950 | - | - | 0.850 | 0.788 | - |
-| 15 | 0 | 0 | 0.300 | 0.979 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 16 | 0 | 0 | 0.300 | 1.956 | 0.710 | - | - | 0.850 | 0.788 | - |
-| 17 | 0 | 0 | 0.300 | 0.940 | 0.710 | - | - | 0.850 | 0.788 | - |
-| 18 | 0 | 0 | 0.300 | 1.575 | 0.748 | - | - | 0.850 | 0.788 | - |
-| 19 | 0 | 0 | 0.300 | 1.680 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 20 | 0 | 0 | 0.300 | 1.369 | 0.710 | - | - | 0.850 | 0.788 | - |
-| 21 | 0 | 0 | 0.315 | 1.458 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 22 | 0 | 0 | 0.300 | 0.340 | 0.740 | - | - | 0.850 | 0.788 | - |
-| 23 | 0 | 0 | 0.300 | 1.368 | 0.830 | - | - | 0.760 | 0.788 | - |
-| 24 | 0 | 0 | 0.369 | 1.575 | 0.710 | - | - | 0.850 | 0.788 | - |
-| 25 | 0 | 0 | 0.300 | 0.203 | 0.710 | - | - | 0.850 | 0.788 | - |
-| 26 | 0 | 0 | 0.315 | 1.456 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 27 | 0 | 0 | 0.315 | 0.340 | 0.710 | - | - | 0.850 | 0.788 | - |
-| 28 | 0 | 0 | 0.300 | 1.369 | 0.710 | - | - | 0.760 | 0.788 | - |
-| 29 | 0 | 0 | 0.315 | 0.340 | 0.710 | - | - | 0.850 | 0.788 | - |
+| 2 | 0 | 0 | 0.649 | 0.781 | 0.830 | - | - | 0.760 | 0.788 | - |
+| 3 | 0 | 0 | 0.315 | 1.456 | 0.710 | - | - | 0.850 | 0.788 | - |
+| 4 | 0 | 0 | 0.649 | 1.339 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 5 | 0 | 0 | 0.315 | 1.251 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 6 | 0 | 0 | 0.300 | 0.940 | 0.775 | - | - | 0.760 | 0.788 | - |
+| 7 | 0 | 0 | 0.300 | 1.458 | 0.710 | - | - | 0.850 | 0.788 | - |
+| 8 | 0 | 0 | 0.982 | 1.456 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 9 | 0 | 0 | 0.315 | 0.340 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 10 | 0 | 0 | 0.315 | 1.512 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 11 | 0 | 0 | 0.649 | 1.147 | 0.710 | - | - | 0.850 | 0.788 | - |
+| 12 | 0 | 0 | 0.300 | 1.015 | 0.710 | - | - | 0.850 | 0.788 | - |
+| 13 | 0 | 0 | 0.315 | 1.800 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 14 | 0 | 0 | 1.097 | 1.147 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 15 | 0 | 0 | 0.300 | 2.393 | 0.710 | - | - | 0.850 | 0.788 | - |
+| 16 | 0 | 0 | 0.369 | 0.979 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 17 | 0 | 0 | 0.757 | - | 1.190 | - | - | 0.850 | 0.788 | - |
+| 18 | 0 | 0 | 0.315 | 0.340 | 0.710 | - | - | 0.850 | 0.788 | - |
+| 19 | 0 | 0 | 0.300 | - | 0.710 | - | - | 0.850 | 0.788 | - |
+| 20 | 0 | 0 | 0.300 | 1.456 | 0.710 | - | - | 0.850 | 0.788 | - |
+| 21 | 0 | 0 | 0.300 | 0.340 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 22 | 0 | 0 | 0.369 | 0.340 | 0.830 | - | - | 0.760 | 0.788 | - |
+| 23 | 0 | 0 | - | - | 1.010 | - | - | 0.760 | 0.788 | - |
+| 24 | 0 | 0 | 0.300 | 1.147 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 25 | 0 | 0 | 1.097 | 1.370 | 0.830 | - | - | 0.850 | 0.788 | - |
+| 26 | 0 | 0 | 0.868 | 1.015 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 27 | 0 | 0 | 0.982 | 1.369 | 0.710 | - | - | 0.850 | 0.788 | - |
+| 28 | 0 | 0 | 0.315 | 1.369 | 0.710 | - | - | 0.760 | 0.788 | - |
+| 29 | 0 | 0 | 0.883 | 1.147 | 0.710 | - | - | 0.760 | 0.788 | - |
 
 The rows of each context from the bottom up:
 
@@ -1601,89 +1601,89 @@ The rows of each context from the bottom up:
  0 upright  tap_1 [tap_1] tap_1
  1 upright  inv_2 fill_1 fill_4(f) fill_1 tap_1(f) fill_1
    mirrored fill_8 inv_1 [tap_1] fill_1(f)
-   upright  inv_1 tie_1 inv_1 tap_1(f) tie_1(f)
- 2 mirrored buf_2 inv_2 tie_1 tap_1(f) inv_1(f) inv_1 nand2_1
-   upright  inv_2(f) fill_8 [tap_1] a21oi_2 fill_1
-   mirrored tap_1(f) a21oi_1(f) inv_1(f) tap_1(f) nand2_1 a21oi_1(f) fill_1
- 3 mirrored a21oi_1 nand2_1 fill_1(f) fill_1(f) tap_1(f) nand2_2 fill_1(f) fill_1
-   upright  tap_1 inv_8 [tap_1] tap_1(f) buf_2
-   mirrored tap_1 a21oi_1 inv_2 fill_1 tap_1 tap_1 inv_2 fill_1
- 4 upright  fill_1(f) tap_1 inv_4(f) fill_1 fill_1(f) fill_1(f) tap_1 fill_4(f) tie_1(f) fill_2
-   mirrored a21oi_2 [tap_1(f)] fill_2(f) buf_4(f)
-   upright  fill_2 inv_4 tap_1 tap_1(f) a21oi_1(f) tap_1(f) fill_1
- 5 mirrored tie_1(f) tap_1 fill_1 fill_1 tap_1 fill_4
-   upright  fill_4 tie_1 [tap_1(f)] inv_2(f)
-   mirrored a21oi_1 fill_1 tap_1 fill_2(f) fill_1(f) fill_1(f)
- 6 mirrored tap_1 inv_4 fill_1(f)
-   upright  fill_2(f) [tap_1] tie_1 inv_1
-   mirrored fill_4(f) tap_1(f) inv_1 fill_1
- 7 mirrored tie_1 inv_1 tie_1 tap_1 tie_1 nand2_1 inv_2(f) buf_4
-   upright  inv_4(f) [tap_1] inv_8(f) a21oi_2(f)
-   mirrored buf_2 tap_1 inv_8(f) a21oi_2
- 8 upright  inv_1 tap_1 fill_4 fill_2(f) fill_2(f) fill_1(f)
-   mirrored fill_1(f) fill_2(f) [tap_1(f)] buf_4
-   upright  tie_1 tap_1(f) nand2_1 fill_2(f) fill_1 fill_1(f)
- 9 upright  fill_2 fill_1 fill_1 tap_1(f) a21oi_2(f) fill_1(f) fill_1 fill_1
-   mirrored tap_1 [tap_1] nand2_2 a21oi_1
-   upright  fill_1(f) tie_1 tap_1 fill_4 inv_4(f) fill_2 fill_1(f) fill_1(f)
-10 upright  nand2_1(f) tie_1 tap_1(f) inv_4 fill_4(f)
-   mirrored fill_4 nand2_1(f) [tap_1] a21oi_1(f) inv_1(f)
-   upright  fill_2(f) nand2_1(f) fill_1(f) tap_1(f) nand2_1 tie_1 tie_1(f)
-11 mirrored fill_8(f) tie_1 fill_2 tap_1(f) fill_2 nand2_1 inv_2 fill_2
-   upright  a21oi_1 inv_2 [tap_1] inv_8(f) tie_1
-   mirrored fill_1(f) a21oi_1(f) tap_1 tap_1(f) inv_4 tie_1(f) fill_2 inv_1(f) fill_1(f)
-12 upright  buf_4(f) fill_1(f) tap_1 nand2_2(f) fill_1 fill_1
-   mirrored buf_4(f) [tap_1] buf_4(f) tap_1(f)
-   upright  inv_2 fill_4(f) tap_1(f) inv_1(f) tie_1(f) inv_2(f) fill_1
-13 mirrored tie_1 nand2_1 fill_1(f) tap_1(f) fill_2 fill_8 fill_1(f)
-   upright  fill_4(f) a21oi_1 [tap_1(f)] buf_4(f)
-   mirrored fill_2(f) buf_2 fill_1(f) tap_1 inv_1 tap_1 fill_1(f) tie_1(f)
-14 mirrored fill_4 inv_1(f) nand2_1(f) fill_4 fill_1(f) tap_1(f) inv_1(f) fill_1(f)
-   upright  a21oi_2(f) buf_2 [tap_1] fill_2
-   mirrored inv_8 fill_4 inv_1 fill_2 tap_1(f)
-15 upright  fill_2(f) inv_2(f) fill_2(f) tap_1(f) inv_4(f) tie_1 fill_2(f) nand2_1 fill_2(f)
-   mirrored fill_8(f) fill_2(f) [tap_1] buf_4 buf_4
-   upright  tie_1 fill_8 fill_1(f) tap_1 tap_1(f) inv_8(f) fill_1(f)
-16 upright  buf_4 fill_1(f) tap_1(f) inv_1(f) fill_2
-   mirrored buf_4(f) inv_1 [tap_1(f)] tap_1
-   upright  nand2_2(f) fill_2(f) tap_1 inv_1(f) fill_1
-17 mirrored fill_1(f) tap_1 buf_4 buf_2 fill_1(f)
-   upright  fill_2 [tap_1(f)] inv_8 fill_4
-   mirrored tap_1(f) inv_2(f) fill_8 tap_1 fill_1 fill_1(f)
-18 upright  fill_1(f) fill_2(f) tap_1 fill_1 tap_1 buf_4(f) fill_1
-   mirrored inv_2 fill_4 [tap_1(f)] fill_8
-   upright  inv_4(f) fill_2(f) tap_1 buf_2(f) fill_1
-19 mirrored tie_1(f) fill_4(f) nand2_2 tap_1 fill_1
-   upright  inv_4(f) buf_2(f) [tap_1(f)] inv_1(f)
-   mirrored buf_2(f) nand2_1(f) fill_2 tap_1(f) inv_1
-20 upright  fill_1 tap_1 buf_4 fill_4 a21oi_2(f) fill_1(f)
-   mirrored inv_1 [tap_1] inv_8 inv_8(f)
-   upright  inv_1(f) tap_1 inv_8(f) a21oi_2(f)
-21 upright  tie_1 fill_1 tap_1 inv_4(f) tap_1(f) fill_1
-   mirrored tie_1(f) [tap_1] inv_8(f)
-   upright  fill_1 tap_1 tap_1 tap_1 inv_4 fill_1(f)
-22 mirrored tap_1(f) a21oi_1(f) tap_1 fill_2(f) inv_4(f) fill_2 fill_2 fill_1(f) tie_1(f)
-   upright  nand2_2(f) tap_1(f) [tap_1] a21oi_2(f) tap_1(f)
-   mirrored tie_1 fill_1 nand2_1 fill_1(f) tap_1(f) inv_1(f) fill_8 inv_2(f) fill_1
-23 mirrored fill_1 fill_2(f) nand2_2(f) buf_2 fill_1(f) tap_1 inv_1(f) fill_2(f) a21oi_1 fill_1(f)
-   upright  inv_8 nand2_2 [tap_1(f)] inv_8(f)
-   mirrored fill_8 buf_4(f) fill_1(f) tap_1(f) tap_1(f) buf_4 tie_1
-24 upright  tap_1 buf_2(f) inv_4 fill_1(f) fill_1(f)
-   mirrored fill_2(f) [tap_1(f)] nand2_1 buf_4(f)
-   upright  fill_2 tap_1(f) buf_2(f) inv_1(f) tap_1(f) fill_1(f)
-25 mirrored fill_2(f) tap_1 inv_4 fill_2(f) tap_1 nand2_1 fill_2 nand2_1(f) tap_1
-   upright  tie_1(f) a21oi_2 [tap_1] nand2_1 buf_4(f)
-   mirrored tie_1 buf_4(f) fill_1 tap_1 nand2_2 inv_2(f) fill_2(f)
-26 mirrored buf_2(f) inv_1(f) tap_1 tap_1
-   upright  nand2_1(f) inv_2(f) [tap_1(f)] tie_1(f)
-   mirrored inv_1(f) fill_1 fill_4(f) fill_2 tap_1(f) fill_2(f) fill_1(f)
-27 upright  inv_1 fill_2(f) tap_1(f) fill_4(f) fill_2
-   mirrored a21oi_1(f) [tap_1(f)] fill_4
-   upright  tap_1(f) fill_2 fill_2 tap_1(f) fill_1(f) tie_1(f)
-28 mirrored nand2_2(f) fill_4 tie_1(f) fill_1 tap_1(f) inv_1(f) fill_1(f) fill_1(f)
-   upright  tap_1(f) inv_8(f) [tap_1(f)] buf_2
-   mirrored fill_1 inv_4 fill_2(f) fill_1(f) tie_1(f) fill_2(f) tap_1(f) nand2_1(f) fill_1(f)
-29 upright  tap_1(f) tap_1(f) fill_1 tap_1(f) fill_8(f) inv_4(f) fill_2(f)
-   mirrored nand2_2(f) [tap_1] a21oi_1 fill_8
-   upright  buf_4 fill_2 tap_1(f) tie_1(f) fill_1(f) tap_1(f) fill_1(f) fill_1(f) inv_1 fill_1(f)
+   upright  inv_2 tie_1 fill_1 tap_1 tie_1
+ 2 mirrored buf_2 tie_1 tie_1 tap_1(f) tie_1(f) fill_2
+   upright  a21oi_2(f) fill_1 [tap_1(f)] inv_2(f)
+   mirrored buf_4(f) tap_1 tap_1(f) inv_2(f)
+ 3 mirrored tap_1 inv_8 inv_1(f) tap_1 buf_2 tie_1 fill_1 tap_1 fill_1(f)
+   upright  fill_4(f) inv_8 [tap_1] inv_2 inv_8
+   mirrored fill_8(f) fill_4 fill_4(f) fill_2 tap_1(f) tap_1 a21oi_1 inv_2
+ 4 mirrored inv_2(f) inv_1 tie_1(f) tap_1(f) buf_2(f) fill_1(f)
+   upright  inv_8(f) [tap_1(f)] inv_4
+   mirrored buf_4 fill_1 tap_1 fill_2(f) inv_1(f) fill_1(f) fill_2(f)
+ 5 mirrored fill_1(f) tap_1 fill_1(f) a21oi_2 tie_1(f)
+   upright  tie_1 [tap_1(f)] fill_2 a21oi_2(f)
+   mirrored fill_2 tap_1 fill_1(f) inv_8(f) fill_2
+ 6 upright  fill_1 inv_1(f) fill_1(f) fill_1(f) fill_1(f) tap_1 tie_1 inv_1 buf_2 inv_1(f) fill_2(f)
+   mirrored fill_8 [tap_1] inv_8(f) nand2_1
+   upright  nand2_1(f) fill_1 tap_1(f) buf_4(f) fill_4 tap_1(f) fill_1(f) fill_1
+ 7 mirrored fill_2(f) nand2_1 inv_1(f) tap_1(f) fill_8 fill_4(f)
+   upright  inv_8 [tap_1(f)] nand2_1 inv_2(f)
+   mirrored buf_4(f) tap_1(f) tie_1 fill_8 fill_1
+ 8 upright  inv_4(f) fill_4(f) fill_1(f) tap_1 fill_4 fill_1
+   mirrored inv_8 [tap_1] inv_2
+   upright  nand2_2 tap_1 fill_1(f) tap_1(f) fill_1 tie_1(f)
+ 9 upright  nand2_1 fill_1(f) inv_1 fill_2 tap_1(f) tie_1 inv_1 fill_1(f) fill_1
+   mirrored a21oi_2(f) [tap_1(f)] buf_2
+   upright  fill_1 fill_4(f) fill_1(f) inv_2(f) tap_1 fill_2 tie_1 fill_1(f) fill_2(f)
+10 mirrored tie_1 fill_2 tap_1 a21oi_1 inv_1
+   upright  tie_1 [tap_1] inv_2(f) a21oi_1(f)
+   mirrored inv_1(f) tap_1 tie_1 tap_1(f) fill_1 tie_1 fill_2
+11 mirrored tie_1(f) inv_1(f) tie_1(f) fill_1 tap_1 fill_4(f)
+   upright  buf_4(f) [tap_1(f)] fill_1 tie_1
+   mirrored inv_1(f) tie_1(f) fill_2 tap_1 fill_2(f) fill_4
+12 mirrored inv_4(f) fill_4 inv_1 tap_1 fill_8(f) fill_2(f)
+   upright  buf_2(f) nand2_2(f) [tap_1] fill_8(f)
+   mirrored inv_2(f) fill_2 fill_2(f) inv_1(f) fill_1 fill_1 tap_1 tie_1(f) fill_4(f) inv_1
+13 upright  nand2_1(f) fill_2(f) tie_1 fill_1 tap_1 buf_4(f) tap_1 fill_1(f)
+   mirrored inv_2(f) nand2_1(f) [tap_1(f)] nand2_1 buf_4(f)
+   upright  tie_1 fill_4(f) fill_2 fill_2 fill_1 tap_1 buf_2 inv_1 inv_1(f)
+14 mirrored nand2_2(f) fill_1 tap_1 inv_8 inv_2(f) fill_2 fill_2
+   upright  buf_4(f) [tap_1(f)] inv_8(f) nand2_2(f)
+   mirrored buf_4(f) tap_1 tap_1 inv_8 fill_2 tie_1 fill_1(f)
+15 upright  inv_4 fill_1 tap_1(f) fill_1(f) inv_2(f) tie_1(f)
+   mirrored tie_1(f) inv_1 [tap_1(f)] fill_4 buf_2(f)
+   upright  fill_4(f) tap_1(f) tap_1 inv_1 fill_4(f) inv_1(f)
+16 mirrored fill_1(f) fill_1 tap_1 nand2_1(f) fill_8(f) tap_1(f)
+   upright  tap_1 [tap_1] buf_4(f) inv_2(f)
+   mirrored fill_1 fill_1 tap_1(f) fill_4 fill_1 fill_1(f) tie_1 buf_2
+17 mirrored inv_1 tap_1 tap_1(f)
+   upright  fill_4 [tap_1] fill_2(f)
+   mirrored fill_1(f) fill_1 tap_1(f) fill_1(f) fill_2 fill_1(f)
+18 upright  fill_2(f) tie_1 fill_8 fill_1(f) tap_1(f) nand2_2 inv_2
+   mirrored a21oi_2(f) [tap_1] buf_2(f) nand2_2(f)
+   upright  nand2_2(f) fill_4(f) tap_1(f) fill_4 inv_1(f) fill_8
+19 upright  fill_2 tap_1(f) nand2_1
+   mirrored fill_4(f) [tap_1(f)] inv_1(f)
+   upright  inv_1 tap_1(f) fill_1(f) inv_1
+20 mirrored tap_1 fill_1(f) fill_2(f) fill_2(f) tap_1(f) nand2_1 buf_2(f) fill_2 fill_1(f)
+   upright  inv_1(f) nand2_1(f) [tap_1] inv_2 buf_4
+   mirrored nand2_1(f) fill_1 tap_1 inv_4 nand2_2(f) fill_1
+21 upright  nand2_2(f) inv_4 fill_1(f) tap_1(f) a21oi_1(f) tap_1(f)
+   mirrored inv_2 a21oi_2(f) [tap_1(f)] tap_1 inv_4(f)
+   upright  inv_2 fill_4 inv_2 fill_1(f) tap_1(f) buf_4(f) fill_2(f)
+22 upright  inv_4(f) inv_4(f) tap_1(f) tie_1 tap_1 tap_1
+   mirrored nand2_2 a21oi_2 [tap_1(f)] fill_2
+   upright  a21oi_1(f) inv_8 fill_2 tap_1 fill_1(f) fill_1(f)
+23 mirrored tap_1 fill_2(f)
+   upright  fill_1 [tap_1(f)] fill_1(f)
+   mirrored fill_1 tap_1(f) fill_1
+24 mirrored nand2_1 buf_2 tie_1 tap_1(f) inv_1(f) fill_2
+   upright  inv_2(f) buf_4(f) [tap_1(f)] inv_2(f)
+   mirrored buf_4(f) fill_2 fill_2(f) tap_1(f) inv_1(f) tie_1
+25 upright  inv_8 fill_1 fill_1 tap_1(f) tie_1
+   mirrored tie_1 nand2_2 [tap_1(f)] inv_2(f)
+   upright  inv_1(f) fill_2(f) inv_2 fill_2(f) fill_1 tap_1(f) tap_1 fill_1(f)
+26 upright  fill_1 tap_1 fill_2(f) tap_1(f) a21oi_1(f) inv_4 fill_1
+   mirrored nand2_1 [tap_1(f)] nand2_2 a21oi_1(f)
+   upright  fill_4(f) fill_1 fill_1 tap_1(f) tap_1 buf_2(f) nand2_1(f)
+27 upright  buf_4(f) tie_1(f) fill_1 tap_1(f) fill_4(f) fill_1
+   mirrored nand2_2 inv_4(f) [tap_1(f)] fill_1 fill_2(f)
+   upright  a21oi_1 fill_1 inv_2(f) fill_4 tap_1(f) fill_2
+28 mirrored inv_2(f) inv_1(f) fill_1(f) tap_1(f) tap_1(f) fill_1
+   upright  inv_4(f) [tap_1(f)] nand2_1 fill_1
+   mirrored buf_2(f) fill_1 tap_1(f) inv_1 fill_2(f)
+29 mirrored nand2_2(f) tap_1(f) a21oi_1(f) tap_1(f)
+   upright  nand2_2 [tap_1(f)] buf_4
+   mirrored fill_1(f) inv_4 fill_1(f) tap_1 buf_2(f) tap_1(f)
 ```

@@ -18,22 +18,22 @@ Every run is ngspice-45 on one thread, with the kit's models for tt_025C_3v30 fr
 
 | cell | figure | Liberty | second | difference | limit | verdict |
 |---|---|---|---|---|---|---|
-| edtrak__buf_2 | internal energy A to X (pJ) | 0.06916 | 0.0697 | 0.7801 % | 5% | pass |
-| edtrak__buf_2 | leakage A=0 (nW) | 0.0119 | 0.0119 | 0.002521 % | 5% | pass |
-| edtrak__buf_2 | capacitance of A (pF) | 0.004636 | 0.004037 | 12.91 % | 25% | pass |
-| edtrak__nand2_1 | internal energy A to Y (pJ) | -0.003587 | -0.003662 | 2.085 % | 5% | pass |
+| edtrak__buf_2 | internal energy A to X (pJ) | 0.06925 | 0.06979 | 0.7788 % | 5% | pass |
+| edtrak__buf_2 | leakage A=0 (nW) | 0.01266 | 0.01266 | 0.00158 % | 5% | pass |
+| edtrak__buf_2 | capacitance of A (pF) | 0.005393 | 0.005057 | 6.239 % | 25% | pass |
+| edtrak__nand2_1 | internal energy A to Y (pJ) | -0.004518 | -0.004584 | 1.466 % | 5% | pass |
 | edtrak__nand2_1 | leakage A=1 B=1 (nW) | 6.364e-05 | 6.364e-05 | 0.0001571 % | 5% | pass |
-| edtrak__nand2_1 | capacitance of A (pF) | 0.004907 | 0.004547 | 7.333 % | 25% | pass |
+| edtrak__nand2_1 | capacitance of A (pF) | 0.004436 | 0.004037 | 8.986 % | 25% | pass |
 | edtrak__inv_1 | leakage A=1 by hand (nW) | 3.184e-05 | 3.192e-05 | 0.2585 % | 10% | pass |
 
 ## Conditions
 
-- edtrak__buf_2, internal energy A to X: A rising, X rising, no side input, slew index 3 (0.4 ns), load index 3 (0.03 pF), 100 ns run, output crossing at 1.692 ns, leakage 0.02371 nW subtracted
+- edtrak__buf_2, internal energy A to X: A rising, X rising, no side input, slew index 3 (0.4 ns), load index 3 (0.03 pF), 100 ns run, output crossing at 1.667 ns, leakage 0.02371 nW subtracted
 - edtrak__buf_2, leakage A=0: operating point of the extracted netlist at gmin 1e-15, with VPWR at 0 V and VGND at -3.3 V
-- edtrak__buf_2, capacitance of A: X0 W 1.35 L 0.5 m 1 phv_model.35 toxe 1.175e-08 m cgso+cgdo 3.883e-10 F/m from /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice; X5 W 0.75 L 0.5 m 1 nhv_model.49 toxe 1.16e-08 m cgso+cgdo 5.509e-10 F/m from /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-- edtrak__nand2_1, internal energy A to Y: A rising, Y falling, B=1, slew index 3 (0.4 ns), load index 3 (0.015 pF), 100 ns run, output crossing at 1.582 ns, leakage 0.01289 nW subtracted
+- edtrak__buf_2, capacitance of A: X0 W 1.69 L 0.5 m 1 phv_model.35 toxe 1.175e-08 m cgso+cgdo 3.883e-10 F/m from /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice; X5 W 0.94 L 0.5 m 1 nhv_model.49 toxe 1.16e-08 m cgso+cgdo 5.509e-10 F/m from /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+- edtrak__nand2_1, internal energy A to Y: A rising, Y falling, B=1, slew index 3 (0.4 ns), load index 3 (0.015 pF), 100 ns run, output crossing at 1.639 ns, leakage 0.01184 nW subtracted
 - edtrak__nand2_1, leakage A=1 B=1: operating point of the extracted netlist at gmin 1e-15, with VPWR at 0 V and VGND at -3.3 V
-- edtrak__nand2_1, capacitance of A: X0 W 1.35 L 0.5 m 1 phv_model.35 toxe 1.175e-08 m cgso+cgdo 3.883e-10 F/m from /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice; X3 W 1 L 0.5 m 1 nhv_model.42 toxe 1.16e-08 m cgso+cgdo 5.509e-10 F/m from /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+- edtrak__nand2_1, capacitance of A: X0 W 1.35 L 0.5 m 1 phv_model.35 toxe 1.175e-08 m cgso+cgdo 3.883e-10 F/m from /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice; X3 W 0.75 L 0.5 m 1 nhv_model.49 toxe 1.16e-08 m cgso+cgdo 5.509e-10 F/m from /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
 - edtrak__inv_1, leakage A=1 by hand: single-device operating points at gmin 1e-15, current from the supply of 9.673e-15 A x 1; X0 sky130_fd_pr__pfet_g5v0d10v5 ad 0.42525 pd 3.33 as 0.42525 ps 3.33 w 1.35 l 0.5, drain on Y gate on A source on VPWR bulk on VPB, 1 finger
 
 7 of 7 comparisons are within their limits.

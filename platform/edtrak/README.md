@@ -53,7 +53,7 @@ Run the flow from a work folder of your own, in one make call:
 make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/my_block/config.mk NUM_CORES=3
 ```
 
-`blocks/arb2/config.mk` is a design of this kind, a two-request arbiter that synthesises onto two nand2_1 and one a21oi_1. If you hand the flow a netlist of your own with `SYNTH_NETLIST_FILES`, the flow copies it and writes no canonical RTLIL (`1_1_yosys_canonicalize.rtlil`), so a later `make place` or `make route` starts again from synthesis and runs every earlier stage again. Run every stage in one call to avoid that.
+`blocks/arb2/config.mk` is a design of this kind, a two-request arbiter that synthesises onto two nand2_1 and one a21oi_1. Its `DONT_USE_CELLS` holds every cell of the Liberty file outside its cells file but inv_1, which ABC needs, because without it ABC picks nand2_2 and a21oi_2 for the delay target. If you hand the flow a netlist of your own with `SYNTH_NETLIST_FILES`, the flow copies it and writes no canonical RTLIL (`1_1_yosys_canonicalize.rtlil`), so a later `make place` or `make route` starts again from synthesis and runs every earlier stage again. Run every stage in one call to avoid that.
 
 The lower left corner of the core must lie on a multiple of 0.48 um in x and of 0.37 um in y, and the core must be a whole number of sites wide and rows high. Tracks start at the die origin, so only then do the met1 tracks cross every row at 0.185 um from its edge and the met2 tracks sit on the cells' rail contacts.
 
