@@ -64,8 +64,9 @@ def test_logic_cell_without_liberty_is_an_error(tmp_path, monkeypatch):
         datasheet.write("edtrak__inv_1", tmp_path / "lib", ROOT / "views" / "lef", tmp_path, tmp_path / "out")
 
 
-def test_missing_gds_is_an_error(tmp_path):
+def test_missing_gds_is_an_error(tmp_path, monkeypatch):
     synthetic_library(tmp_path / "lib")
+    no_energy(monkeypatch)
     with pytest.raises(datasheet.DatasheetError, match="no GDS"):
         datasheet.write("edtrak__inv_1", tmp_path / "lib", ROOT / "views" / "lef", tmp_path, tmp_path / "out")
 

@@ -58,7 +58,7 @@ A buffer is two inverters in one cell, whose inner node `mid` is routed like any
 
 `make library` builds every cell into `build/views` (sch, cdl, mag, lef), writes each cell's GDS into `build/gds`, and prints the router's list. `make library-central` builds the central cells and the fill cells alone. The router runs one process a cell, with the cells of most fingers first. A cell whose netlist, rule table and routing modules are unchanged since its last routing keeps that routing from `build/work/routes`, so that the whole library after the central set routes only the cells that are new. `make views` runs `make library` and `make characterise` and copies the views and reports into `views/` and `reports/`, which are committed. It must be run after any change to the templates, the rule table, the generator or the characteriser. Signoff's `rebuilt` check holds the committed views equal to a fresh build.
 
-The placer chains the fingers of each strip so that neighbours share diffusion, pairs the n and p chains that share the most gate columns, and puts a contact only where a boundary's net goes anywhere else. Among the pairs with the most shared columns it prefers the one that puts each output on diffusion shared between two fingers, then the fewest output diffusions at a strip's end, then the fewest sites and then the least output diffusion area, which the router's list gives for each cell. a21oi_1's Y is thus shared between A1's and B1's n fingers (0.3175 um2) and ends its p strip (0.63 um2). A boundary with no contact on either strip takes the 0.72 um series pitch, the others 0.84 um. The router tries up to four placements in order.
+The placer chains the fingers of each strip so that neighbours share diffusion, pairs the n and p chains that share the most gate columns, and puts a contact only where a boundary's net goes anywhere else. The outputs are the pins that the netlist's pin directions call outputs. Among the pairs with the most shared columns the placer prefers the one that puts each output on diffusion shared between two fingers, then the fewest output diffusions at a strip's end, then the fewest contacts on nets that are no port, then the fewest sites and then the least output diffusion area, which the router's list gives for each cell. Orders that differ only in which copy of a stack goes where count once. a21oi_1's Y is thus shared between A1's and B1's n fingers (0.286 um2) and ends its p strip (0.425 um2), 0.71 um2 in all against 1.26 um2 in the first release. A boundary with no contact on either strip takes the 0.72 um series pitch, the others 0.84 um. The router tries up to four placements in order.
 
 A net's terminals are joined along a spanning tree that weighs distance along the strips three times distance across them, so that a net joins its n and p terminals in one column before it runs past other columns. Every supply terminal is hooked straight to its rail. The router gives each two-terminal connection up to 8 candidate routes from a maze router that prefers li1, and up to 4 more from one that prefers met1, so that two connections that must cross can pass on met1. Each route is offered with every li1 stub that keeps li.5 at its two end contacts. Pairs of candidates of different nets that clash are pruned before the router calls z3. It must leave every signal pin with at least two distinct hit points. A hit point is a met1 track crossing the pin's li1 where an mcon fits, with a 0.23 um x 0.365 um pad that keeps met1.2 from other nets' met1 and 0.215 um from each side. Two hit points on one track are distinct only if their pads are met1.2 apart. Every licon site of a diffusion terminal is offered with its li1 strap along the finger. The router then lowers these counts in order, each with the earlier ones held:
 

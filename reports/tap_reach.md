@@ -45,7 +45,7 @@ at commit 65569c4, on the GDS and LEF of `make library` at that commit, whose vi
 
 At 31 sites the errors were inv_1 228, inv_4 206, a21oi_1 216, tie_1 212 and tap_1 184, and the centre of every marker lies within 0.6 um of a row end.
 
-The same command at the rule table's reach was run again on the views of commit 8275e6c, whose cells the router on z3's SAT core routed again. Its 150 contexts gave 0 errors in the kit's deck and 0 in Magic, and the limit tests of `tests/test_tap_reach.py` passed on those views in the clean-clone CI run of commit 7aa30ef. The runs at 14.40 um and 14.88 um were not repeated.
+The same command at the rule table's reach was run again on the views of commit 8275e6c, whose cells the router on z3's SAT core routed again. Its 150 contexts gave 0 errors in the kit's deck and 0 in Magic, and the limit tests of `tests/test_tap_reach.py` passed on those views in the clean-clone CI run of commit 7aa30ef. It was run once more on the views of commit d638203, whose stacks and buffer first stages come from the sizing study on extracted cells, and its 150 contexts again gave 0 errors in the kit's deck and 0 in Magic. The runs at 14.40 um and 14.88 um were not repeated.
 
 ## Block
 
