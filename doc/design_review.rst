@@ -715,7 +715,8 @@ marked pending stands as a row on the pending list until it is built.
        to 1.17 times the first release's, and no candidate of the sweep has
        both. The smaller p stack lowers the least noise margin low of the
        library from 0.261 to 0.229 of VDD (a21oi_2 A2 at tt_025C_5v00),
-       which still meets the binding row of 0.20.
+       which still meets the binding row of 0.20, and the signoff bench's
+       least at the eight corners from 0.253 to 0.201 (ff_n40C_5v50).
      - ``tests/test_place.py`` (output order, output area by hand, the step
        just either side of poly.4); ``tests/test_router.py`` (licons at a
        step); ``tests/test_sweep.py``; ``tests/test_energy.py``; the sizing

@@ -1,5 +1,28 @@
 # CI stage times
 
+These are the stage times of `.ci/run` on clean clones of commit d638203, the stacks and buffer first stages sized by energy. Each run had an empty HOME and was limited to two cores with `taskset` (runs 1, 2 and 3 on cores 0 and 1, 2 and 3, and 4 and 5) of an eight-core machine of the project's kind. The three ran side by side, started 20 s apart, and cores 6 and 7 held the random-context study at the tap policy's limit and then the corner matrix during them, so memory and caches were shared. All three ended with `SIGNOFF PASS central` (its four planted faults caught) and `SIGNOFF PASS edtrak`, and with exit 2, because one of the 702 tests failed in each: `tests/test_datasheet.py::test_missing_gds_is_an_error` reached the new energy table before the missing GDS, on a clone with no extracted netlists. Commit 8a83c7c gives that test no energy table.
+
+| stage | run 1 | run 2 | run 3 |
+|---|---|---|---|
+| install (pip, the package and its test extras) | 8 s | 7 s | 7 s |
+| pytest (two workers, 702 tests) | 206 s | 203 s | 204 s |
+| library-central (9 cells from source, with LEF, GDS and the hit-point recount) | 17 s | 18 s | 18 s |
+| characterise-central (4 cells at 4 corners, two workers) | 148 s | 153 s | 149 s |
+| periphery-central | 33 s | 40 s | 37 s |
+| block-central (comparator) | 58 s | 59 s | 59 s |
+| signoff on `signoff/central.toml`, with its 4 planted faults | 113 s | 122 s | 120 s |
+| library (the 7 new cells routed, the central cells kept from the central build) | 41 s | 37 s | 36 s |
+| characterise (the 7 new cells at 4 corners, the central cells kept) | 513 s | 511 s | 511 s |
+| periphery (every cell) | 53 s | 56 s | 58 s |
+| crosscheck | 3 s | 4 s | 4 s |
+| block (arithmetic unit) | 72 s | 74 s | 74 s |
+| signoff on `signoff/edtrak.toml` | 263 s | 251 s | 245 s |
+| whole run | 25 min 28 s (1528 s) | 25 min 35 s (1535 s) | 25 min 23 s (1523 s) |
+
+The whole run is the wall time from the start of `.ci/run` to its exit. The lock check passed in each, because the clones had `../shared` beside them. The budget is 60 minutes on two cores, and these runs took 25 to 26 minutes, against 29 to 30 minutes for the review repairs below. The sized cells characterise a little faster, and the new tests of the energy bench and the sweep added no time that the pytest stage shows.
+
+## Review repairs of the first release
+
 These are the stage times of `.ci/run` on clean clones of the review repairs of the first release, commit 8d10d73 (run 3) and commit 0861039 (runs 1 and 2), which differs from it only in `tests/test_block.py`. Each run had an empty HOME and was limited to two cores with `taskset` (runs 1, 2 and 3 on cores 0 and 1, 2 and 3, and 4 and 5) of an eight-core machine of the project's kind. The three ran side by side, run 3 started 11 minutes before the other two, and cores 6 and 7 held a context study, the noise margin reports and the corner matrix during most of them, so memory and caches were shared. All three ended with exit 0, 598 passed tests, `SIGNOFF PASS central` (its four planted faults caught) and `SIGNOFF PASS edtrak`.
 
 | stage | run 1 | run 2 | run 3 |
@@ -21,7 +44,7 @@ These are the stage times of `.ci/run` on clean clones of the review repairs of 
 
 The whole run is the wall time from the start of `.ci/run` to its exit. The lock check passed in each, because the clones had `../shared` beside them.
 
-## Budget
+### Budget of the review repairs
 
 The budget is 60 minutes on two cores, and these runs took 29 to 30 minutes, against 40 to 52 minutes for the whole first release below. Four changes made the difference, each measured by the stage that it touches:
 

@@ -46,12 +46,12 @@ Each entry counts the logic items that signoff's `logic` check passed, of those 
 
 | figure | value |
 |---|---|
-| routed_instances | 275 |
+| routed_instances | 274 |
 | spec.context_drc | 0 |
 | spec.hit_points | 2 |
-| spec.noise_margin_high | 0.4006 |
-| spec.noise_margin_high_stretch | 0.4006 |
-| spec.noise_margin_low | 0.2528 |
-| spec.noise_margin_low_stretch | 0.2528 |
+| spec.noise_margin_high | 0.3952 |
+| spec.noise_margin_high_stretch | 0.3952 |
+| spec.noise_margin_low | 0.2014 |
+| spec.noise_margin_low_stretch | 0.2014 |
 | spec.tie_high | 1 |
 | spec.tie_low | 1.731e-10 |
