@@ -70,7 +70,7 @@ A net's terminals are joined along a spanning tree that weighs distance along th
 | long rail hook-up | rail hook-ups longer than the shortest candidate of their connection |
 | licons short | licons missing on every terminal against the most that its finger holds under licon.2 |
 
-z3 solves each route in its SAT core, on the finite-domain logic (`QF_FD`), with every level written as a pseudo-Boolean bound on Boolean literals. A terminal counts as a single licon where exactly one of its licon literals holds, and licons short is held at k or below by holding the licons placed at the most that the fingers hold less k or above. Each level is lowered by bisection between its floor and the least count found so far, and it is then held at its least for the later levels. `python3 benchmarks/descent.py --report reports/router_descent.md` routes every first-release cell with each order. At commit 6cc0565 the bisection spent 63238894 of z3's count over the eleven cells and a descent one below the best count found spent 68608831, with the same level counts in every cell, so the router bisects (`DESCENT` in `edtrak/router.py`).
+z3 solves each route in its SAT core, on the finite-domain logic (`QF_FD`), with every level written as a pseudo-Boolean bound on Boolean literals. A terminal counts as a single licon where exactly one of its licon literals holds, and licons short is held at k or below by holding the licons placed at the most that the fingers hold less k or above. Each level is lowered by bisection between its floor and the least count found so far, and it is then held at its least for the later levels. `python3 benchmarks/descent.py --report reports/router_descent.md` routes every first-release cell with each order. At commit 6cc0565 the bisection spent 63238894 of z3's count over the eleven cells and a descent one below the best count found spent 68608831, with the same level counts in every cell, so the router bisects (`DESCENT` in `edtrak/router.py`). On the cells sized by energy, at commit 11aa6e2, they spent 66861556 and 68234658, again with the same levels.
 
 z3 runs with a fixed seed, never a time limit. Every route of a cell, each placement tried and each route again without a notch, spends from one resource count (`router.rlimit`), and each route is given only what the cell has left. A route that ends in `unknown` or `unsat`, or that passes what is left of the count, gives no layout. Once the count is spent, the cell is not built and the router's list gives it as a miss with the reason. Each level of one route may also spend its own count (`router.level_rlimit`). A level that spends it keeps the least count found so far, and the router's list marks it with an asterisk, because it was not proven least. Any other `unknown` during a level is a miss. The rule table says which routes the two counts were set from.
 
@@ -93,7 +93,7 @@ Each arc has 7 by 7 tables of delay, transition and internal energy against inpu
 
 Leakage is given in every input state, as the supply current of a DC operating point times VDD. These operating points run at a gmin of 1e-15, because ngspice's default of 1e-12 across every junction would add 3.3 pW at 3.3 V to each off device, where the models give inv_1 with A high 0.03 pW. They run in a deck of their own, with VPWR at 0 V and VGND at -VDD. The extracted rails hold resistors of a few milliohms (3.1 milliohms in a21oi_2), and at VDD the current through such a resistor is rounded to its conductance times the spacing of doubles near VDD, about 0.14 pA, which is ten times the off current of a device. With the rails near 0 V the rounding is gone, and a21oi_2, two copies of a21oi_1's stack, gives twice a21oi_1's leakage in each state with B1 high.
 
-The transients keep ngspice's default gmin. `python3 -m edtrak.gmin CELL ... --report reports/gmin.md` characterises the cells twice, with the transients at the default gmin and at 1e-15, and gives the greatest change of each kind of figure at each corner and for each cell. In its run on the ten logic cells at commit 2865591, the delays and transitions of the inverters and buffers moved by at most 0.01 ps, but those of the cells with a series stack moved by up to 0.8 ps (nand2) and 3.2 ps (a21oi, 2% of a21oi_2's delay at tt_025C_3v30). The inner node of an off stack is held only by leakage and gmin, so at 1e-15 a transient starts from another state. Only the leakage points run at 1e-15, so the delay and transition tables keep the figures of the default gmin. No run at either gmin printed a convergence message at any of the four corners.
+The transients keep ngspice's default gmin. `python3 -m edtrak.gmin CELL ... --report reports/gmin.md` characterises the cells twice, with the transients at the default gmin and at 1e-15, and gives the greatest change of each kind of figure at each corner and for each cell. In its run on the ten logic cells at commit 11aa6e2, the delays and transitions of the inverters and buffers moved by at most 0.01 ps, but those of the cells with a series stack moved by up to 0.8 ps (nand2) and 3.3 ps (a21oi, 0.17% of that delay at tt_025C_3v30). The largest share was 1.35%, 0.21 ps of a short nand2_1 delay. The inner node of an off stack is held only by leakage and gmin, so at 1e-15 a transient starts from another state. Only the leakage points run at 1e-15, so the delay and transition tables keep the figures of the default gmin. No run at either gmin printed a convergence message at any of the four corners.
 
 signoff simulates at the same gmin, because `signoff/central.toml`, `signoff/edtrak.toml` and `signoff/edtrak-matrix.toml` set `[spice] options = "gmin=1e-15"`, so that the leakage of its `arcs` items is the devices' own. The setting applies to every simulation of signoff, its transients included, and the delays of the stacked cells then differ from the Liberty tables by the changes above, which are well inside the 5% of the `arcs` check. At commit 6c746db, with the Liberty files built there, `signoff run signoff/central.toml --only arcs,logic` and `--only spec` passed every item, and so did `signoff run signoff/edtrak.toml --only arcs,logic -D libs=build/lib/whole`. The same configuration with `--only arcs` on the Liberty files of commit c283b7b, whose leakage was taken at the default gmin, failed 61 leakage items.
 

@@ -19,7 +19,9 @@ These are the stage times of `.ci/run` on clean clones of commit d638203, the st
 | signoff on `signoff/edtrak.toml` | 263 s | 251 s | 245 s |
 | whole run | 25 min 28 s (1528 s) | 25 min 35 s (1535 s) | 25 min 23 s (1523 s) |
 
-The whole run is the wall time from the start of `.ci/run` to its exit. The lock check passed in each, because the clones had `../shared` beside them. The budget is 60 minutes on two cores, and these runs took 25 to 26 minutes, against 29 to 30 minutes for the review repairs below. The sized cells characterise a little faster, and the new tests of the energy bench and the sweep added no time that the pytest stage shows.
+A fourth clean clone, of commit 11aa6e2 (the test fix and this report's first table), ran alone on cores 0 and 1 while cores 2 to 7 held the router benchmarks, the missing-rule probe, the corner matrix's sign-off and the gmin report. It ended with exit 0 in 28 min 44 s (1724 s), with 698 passed tests and 4 listed misses, `SIGNOFF PASS central` and `SIGNOFF PASS edtrak`. Its stages took 10 s (install), 239 s (pytest), 17 s, 164 s, 50 s, 65 s and 133 s (the central stages in the order of the table), and 48 s, 571 s, 68 s, 4 s, 66 s and 289 s (the whole library's).
+
+The whole run is the wall time from the start of `.ci/run` to its exit. The lock check passed in each, because the clones had `../shared` beside them. The budget is 60 minutes on two cores, and these runs took 25 to 29 minutes, against 29 to 30 minutes for the review repairs below. The sized cells characterise a little faster, and the new tests of the energy bench and the sweep added no time that the pytest stage shows.
 
 ## Review repairs of the first release
 
