@@ -69,8 +69,9 @@ def inputs(rules, drive):
     never folded, unless the drive table gives the stack's widths (stack_wn, stack_wp). A device of such a cell
     that is in no series stack is the unit unless the table gives its width (single_wn, single_wp). A cell with a
     stack at drive k is k parallel copies of its drive-1 stack, each copy with its own inner nets, so that the
-    schematic has the layout's topology. A buffer's first stage is its drive table entry 'first' times the unit, and its second stage
-    the drive. Each finger keeps its own width, and the placer steps the strip at a contacted boundary."""
+    schematic has the layout's topology. A buffer's first stage is its drive table entry 'first' times the unit,
+    and its second stage the drive. Each finger keeps its own width, and the placer steps the strip at a contacted
+    boundary."""
     stacks = STACKS.get(drive.function)
     if stacks is None:
         raise DriveError(f"{drive.name}: {drive.function} has no stack table")

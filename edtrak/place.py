@@ -194,12 +194,18 @@ def variants(rules, name, ports, devices, limit=4, outputs=None):
 
     # Lay out the pairs with the most shared columns, and within one rank prefer fewer sites, then less output
     # diffusion
-    placed = []
+    placed, refused = [], None
     for index, (key, chain_n, chain_p) in enumerate(ranked):
         if key[0] != most:
             break
-        placement = _place(rules, name, ports, chain_n, chain_p, "", outputs)
+        try:
+            placement = _place(rules, name, ports, chain_n, chain_p, "", outputs)
+        except PlaceError as error:
+            refused = error
+            continue
         placed.append((key, placement.sites, round(output_area(placement, outputs), 6), index, placement))
+    if not placed:
+        raise refused
     placed.sort(key=lambda item: item[:4])
     found = []
     for order, (*_, placement) in enumerate(placed[:limit]):

@@ -124,9 +124,7 @@ def test_output_on_shared_diffusion_comes_first(tmp_path):
 
 
 def test_output_area_counts_both_widths_of_a_step(tmp_path):
-    ports, devices = place.parse_cdl(netlist(tmp_path, A21OI.replace("W=1.0 nf=1 m=1\nXMPA1", "W=0.75 nf=1 m=1\nXMPA1")),
-                                     "a21oi")
-    first = place.variants(RULES, "a21oi", ports, devices)[0]
+    first = two_widths(tmp_path, RULES)[0]
     n, _ = first.diffusions
 
     # Step poly.7 past A1's gate edge at 1.81 um: 0.25 um at 1.0 um, then 0.09 um at 0.75 um
@@ -164,17 +162,19 @@ def test_buffer_without_a_first_stage_is_refused():
         drives.inputs(RULES, drives.Drive("edtrak__buf_2", "buf", 2, 0.75, 1.35))
 
 
-def test_series_pitch_where_no_strip_has_a_contact(tmp_path):
-    # Two n devices in series under two p devices in series: the inner boundary needs no contact on either strip
-    text = """** test
+SERIES = """** test
 .subckt and A B VGND VNB VPB VPWR Y
 XMN1 Y A mid VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
-XMN2 mid B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
+XMN2 mid B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={wn} nf=1 m=1
 XMP1 Y A high VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
 XMP2 high B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
 .ends
 """
-    ports, devices = place.parse_cdl(netlist(tmp_path, text), "and")
+
+
+def test_series_pitch_where_no_strip_has_a_contact(tmp_path):
+    # Two n devices in series under two p devices in series: the inner boundary needs no contact on either strip
+    ports, devices = place.parse_cdl(netlist(tmp_path, SERIES.format(wn=1.0)), "and")
     first = place.variants(RULES, "and", ports, devices)[0]
     assert [gate.x for gate in first.gates] == [720, 1440]
     assert [x for x, _ in first.diffusions[0].columns] == [300, 1860]
@@ -195,8 +195,8 @@ XMP2 Z B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
 
 
 def two_widths(tmp_path, rule_table):
-    ports, devices = place.parse_cdl(netlist(tmp_path, A21OI.replace("W=1.0 nf=1 m=1\nXMPA1", "W=0.75 nf=1 m=1\nXMPA1")),
-                                     "a21oi")
+    text = A21OI.replace("W=1.0 nf=1 m=1\nXMPA1", "W=0.75 nf=1 m=1\nXMPA1")
+    ports, devices = place.parse_cdl(netlist(tmp_path, text), "a21oi")
     return place.variants(rule_table, "a21oi", ports, devices)
 
 
@@ -216,14 +216,6 @@ def test_width_step_keeps_poly_four_from_the_narrower_gate(tmp_path):
 
 def test_width_step_takes_the_contacted_pitch(tmp_path):
     # The n stack's inner node needs no contact, but a step there must have the contacted gap
-    text = """** test
-.subckt and A B VGND VNB VPB VPWR Y
-XMN1 Y A mid VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.0 nf=1 m=1
-XMN2 mid B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.75 nf=1 m=1
-XMP1 Y A high VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
-XMP2 high B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.0 nf=1 m=1
-.ends
-"""
-    ports, devices = place.parse_cdl(netlist(tmp_path, text), "and")
+    ports, devices = place.parse_cdl(netlist(tmp_path, SERIES.format(wn=0.75)), "and")
     first = place.variants(RULES, "and", ports, devices)[0]
     assert [gate.x for gate in first.gates] == [720, 1560]
