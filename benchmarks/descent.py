@@ -2,20 +2,21 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Import the package of this checkout, whatever copy pip has installed
+# Import the package of this checkout, whatever copy pip has installed, and the router benchmark beside this file
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import z3  # noqa: E402
 
 from edtrak import logic, router  # noqa: E402
 from edtrak.rules import load  # noqa: E402
+from router import commit  # noqa: E402
 
 CELLS = ("edtrak__inv_1", "edtrak__inv_2", "edtrak__inv_4", "edtrak__inv_8", "edtrak__buf_2", "edtrak__buf_4",
          "edtrak__nand2_1", "edtrak__nand2_2", "edtrak__a21oi_1", "edtrak__a21oi_2", "edtrak__tie_1")
@@ -37,18 +38,6 @@ def cheaper(totals):
     if not totals:
         raise ValueError("no totals to compare")
     return min(totals, key=lambda order: (totals[order], list(totals).index(order)))
-
-
-def commit():
-    """The checkout's commit, marked when the tree has changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return f"{head} with uncommitted changes" if dirty else head
 
 
 def main(argv=None):

@@ -105,7 +105,7 @@ The widths of the series stacks, a21oi's B1 n device and the buffers' first stag
 
 ## Block
 
-`platform/edtrak` is a platform of OpenROAD-flow-scripts for the cells, and its README tells you how to point your own design at it. `tools/block NAME` synthesises the design of `blocks/NAME` with the design's own Yosys script (`blocks/NAME/synth.tcl`), proves the netlist equal to the RTL, and runs it through the flow in `build/block/NAME` on every core (`NUM_CORES`). The file `blocks/NAME/cells` gives the block's cells:
+`platform/edtrak` is a platform of OpenROAD-flow-scripts for the cells, and its README tells you how to point your own design at it. `tools/block NAME` synthesises the design of `blocks/NAME` with the design's own Yosys script (`blocks/NAME/synth.tcl`, which for a design on the whole library names its sources and top and sources `blocks/synth_library.tcl`), proves the netlist equal to the RTL, and runs it through the flow in `build/block/NAME` on every core (`NUM_CORES`). The file `blocks/NAME/cells` gives the block's cells:
 
 | key | contents |
 |---|---|
