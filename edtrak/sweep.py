@@ -202,13 +202,11 @@ def extract(folder, name):
     config = folder / "config.toml"
     config.write_text(config_text(folder / "views", name))
     try:
-        done = subprocess.run(["signoff", "extract", str(config), name, "--to", str(folder / "extracted"),
-                               "--out", str(folder / "extract")], cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SweepError("signoff is not on PATH") from None
-    netlist = folder / "extracted" / f"{name}.spice"
-    if done.returncode != 0 or not netlist.is_file():
-        raise SweepError(f"{name}: signoff extract failed: {(done.stdout + done.stderr).strip()[-400:]}")
+        netlist = characterise.extract(config, [name], folder / "extracted", folder / "extract")[name]
+    except characterise.CharacteriseError as error:
+        raise SweepError(f"{name}: {error}") from None
+    if not netlist.is_file():
+        raise SweepError(f"{name}: signoff extract wrote no {netlist}")
     return netlist
 
 
