@@ -845,7 +845,7 @@ marked pending stands as a row on the pending list until it is built.
        step, is not built.
      - ``test_some_order_offers_a_licon_to_every_terminal`` (two listed
        misses)
-     - Open, listed misses
+     - Open, pending row ``library:review:narrow_fingers``
    * - G5
      - The tie cell's HI and LO each gate the other device, so the placer
        found no output and the router's list gave no output diffusion.
