@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "cells" / "drives.toml"
-FUNCTIONS = ("inv", "buf", "nand2", "a21oi", "tie", "tap", "fill")
+FUNCTIONS = ("inv", "buf", "nand2", "a21oi", "tie", "tap", "fill", "lsbuf")
 
 # Series depth of each input's n and p device in the pull-down and pull-up networks. A buffer's second stage is
 # driven by its inner node, named here as the input of that stage.
@@ -46,6 +46,9 @@ class Drive:
     stack_wp: float = 0.0
     single_wn: float = 0.0
     single_wp: float = 0.0
+    pull_wn: float = 0.0
+    latch_wp: float = 0.0
+    latch_stack: int = 0
 
 
 def split(rules, wn, wp):
@@ -96,6 +99,24 @@ def inputs(rules, drive):
     return {name: Fingers(finger.count * copies, finger.wn, finger.wp, copies) for name, finger in fingers.items()}
 
 
+def shifter(rules, drive):
+    """Fingers of a level shifter's thick devices: the output inverter at the drive, the one before it at 'first'
+    times the unit, each pull-down folded from pull_wn into fingers of at most the largest n finger, and each latch
+    p device one finger of latch_wp, latch_stack of them in series a side."""
+    if drive.function != "lsbuf":
+        raise DriveError(f"{drive.name}: {drive.function} is no level shifter")
+    device = rules.device
+    if not device.min_finger <= drive.latch_wp <= device.max_finger_p:
+        raise DriveError(f"{drive.name}: latch_wp = {drive.latch_wp} um is not one p finger")
+    count = math.ceil(round(drive.pull_wn / device.max_finger_n, 9))
+    step = rules.template.manufacturing_grid
+    finger = max(device.min_finger, math.ceil(round(drive.pull_wn / count / step, 6)) * step)
+    return {"output": split(rules, drive.drive * drive.wn, drive.drive * drive.wp),
+            "first": split(rules, drive.first * drive.wn, drive.first * drive.wp),
+            "pull": Fingers(count, round(finger, 3), 0.0),
+            "latch": Fingers(drive.latch_stack, 0.0, drive.latch_wp)}
+
+
 def sets_a_device(function, key):
     """Whether a width key of the drive table reaches a device: a stack key a series device, a single key one
     that is in no stack."""
@@ -127,14 +148,28 @@ def load(path=None):
                 raise DriveError(f"{path}: {name} needs a whole number of sites")
             drives[name] = Drive(name, function, sites=entry["sites"])
             continue
+        shifter = {}
+        if function == "lsbuf":
+            for key in ("pull_wn", "latch_wp"):
+                if not isinstance(entry.get(key), (int, float)) or isinstance(entry.get(key), bool) or entry[key] <= 0:
+                    raise DriveError(f"{path}: {name}.{key} must be a positive number")
+                shifter[key] = float(entry[key])
+            if not isinstance(entry.get("latch_stack"), int) or isinstance(entry.get("latch_stack"), bool) \
+                    or entry["latch_stack"] < 1:
+                raise DriveError(f"{path}: {name}.latch_stack must be a whole number of series devices")
+            shifter["latch_stack"] = entry["latch_stack"]
+        else:
+            for key in ("pull_wn", "latch_wp", "latch_stack"):
+                if key in entry:
+                    raise DriveError(f"{path}: {name} gives {key}, which only a level shifter has")
         for key in ("drive", "wn", "wp"):
             if not isinstance(entry.get(key), (int, float)) or entry[key] <= 0:
                 raise DriveError(f"{path}: {name}.{key} must be a positive number")
         first = entry.get("first", 0.0)
-        if function == "buf" and (not isinstance(first, (int, float)) or first <= 0):
+        if function in ("buf", "lsbuf") and (not isinstance(first, (int, float)) or first <= 0):
             raise DriveError(f"{path}: {name}.first, the first stage's drive, must be a positive number")
-        if function != "buf" and "first" in entry:
-            raise DriveError(f"{path}: {name} gives a first stage, which only a buffer has")
+        if function not in ("buf", "lsbuf") and "first" in entry:
+            raise DriveError(f"{path}: {name} gives a first stage, which only a buffer or a level shifter has")
         kit_sites = entry.get("kit_sites", 0)
         if not isinstance(kit_sites, int) or kit_sites < 0:
             raise DriveError(f"{path}: {name}.kit_sites must be a whole number of sites")
@@ -150,5 +185,5 @@ def load(path=None):
                 raise DriveError(f"{path}: {name}.{key} must be a positive number")
             stack[key] = float(entry[key])
         drives[name] = Drive(name, function, int(entry["drive"]), float(entry["wn"]), float(entry["wp"]),
-                             first=float(first), kit_sites=kit_sites, **stack)
+                             first=float(first), kit_sites=kit_sites, **stack, **shifter)
     return drives

@@ -24,6 +24,10 @@ REQUIRED = {
     "tap": {"sites": int, "ptap": list, "ntap": list, "inset": float, "hvntm_clearance": float,
             "side_overhang": float, "pitch": float, "stagger": bool},
     "fill": {"sites": list},
+    "shifter": {"rows": int, "lv_length": float, "lv_wn": float, "lv_wp": float, "lv_n_model": str,
+                "lv_p_model": str, "lv_nwell": list, "lv_tap": list, "lv_ndiff": list, "lv_pdiff": list,
+                "lv_gate_x": float, "lv_input_contact": list, "lv_output_x": float, "strap_track": int,
+                "strap_width": float, "lower_nets": list},
     "hitpoint": {"pad_across": float, "pad_along": float, "min_per_pin": int},
     "router": {"candidates": int, "seed": int, "rlimit": int, "level_rlimit": int, "rlimit_ceiling": int,
                "maze_limit": int},
@@ -33,7 +37,8 @@ KIT_RULES = ("li.1", "li.3", "li.5", "li.6", "licon.1", "licon.2", "licon.5a", "
              "licon.8a", "licon.11", "licon.14", "licon.9", "ct.1", "ct.2", "met1.1", "met1.2", "met1.4", "met1.5",
              "met1.6", "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "difftap.14", "difftap.15a",
              "difftap.15b", "difftap.9", "difftap.17", "difftap.19", "difftap.20", "nwell.1", "nwell.8", "hvntm.1",
-             "hvntm.2", "psd.5a", "npc.2", "nsdm.1", "psdm.1", "LU.2", "LU.3")
+             "hvntm.2", "psd.5a", "npc.2", "nsdm.1", "psdm.1", "LU.2", "LU.3", "difftap.3", "difftap.8",
+             "difftap.10")
 
 
 class RuleError(Exception):
@@ -136,6 +141,7 @@ def _check(table, path):
     check_pad(table, path)
     check_tap(table, path)
     check_tap_reach(table, path)
+    check_shifter(table, path)
 
 
 def _nm(value):
@@ -230,6 +236,52 @@ def check_nwell(table, path="rule table"):
     edge = table["wells"]["nwell_edge"]
     if not low - 1e-9 <= edge <= high + 1e-9:
         raise RuleError(f"{path}: nwell edge {edge} um lies outside the window {low:.3f} to {high:.3f} um")
+
+
+def _box(table, key, path):
+    value = table["shifter"][key]
+    if len(value) != 4 or not all(map(_number, value)) or value[0] >= value[2] or value[1] >= value[3]:
+        raise RuleError(f"{path}: shifter.{key} must be [x0, y0, x1, y1] in um")
+    return [_nm(number) for number in value]
+
+
+def _span(table, key, path):
+    value = table["shifter"][key]
+    if len(value) != 2 or not all(map(_number, value)) or value[0] >= value[1]:
+        raise RuleError(f"{path}: shifter.{key} must be [low, high] in um")
+    return [_nm(number) for number in value]
+
+
+def check_shifter(table, path="rule table"):
+    """The level shifter's thin-oxide well must keep nwell.8 from every 5 V well round it and hold its tap and its
+    p device, and its n device must keep difftap.9 from it."""
+    rules, shifter = table["rules"], table["shifter"]
+    well = _box(table, "lv_nwell", path)
+    tap = _box(table, "lv_tap", path)
+    ndiff, pdiff = _span(table, "lv_ndiff", path), _span(table, "lv_pdiff", path)
+    for key in ("lv_input_contact",):
+        if len(shifter[key]) != 2 or not all(map(_number, shifter[key])):
+            raise RuleError(f"{path}: shifter.{key} must be [x, y] in um")
+    if shifter["rows"] != 2:
+        raise RuleError(f"{path}: shifter.rows = {shifter['rows']}, where the template has two rows")
+    spacing, overhang = _nm(rules["nwell.8"]["value"]), _nm(table["wells"]["nwell_overhang"])
+    row = _nm(table["template"]["row_height"])
+    if well[0] < overhang + spacing:
+        raise RuleError(f"{path}: the thin-oxide well starts {well[0] / 1000:g} um from the side, within nwell.8 "
+                        f"({spacing / 1000:g} um) of a left neighbour's nwell, which runs {overhang / 1000:g} um in")
+    if well[3] > row - overhang - spacing:
+        raise RuleError(f"{path}: the thin-oxide well's top at {well[3] / 1000:g} um lies within nwell.8 of the upper "
+                        f"row's nwell, which starts {(row - overhang) / 1000:g} um up")
+    if min(well[2] - well[0], well[3] - well[1]) < _nm(rules["nwell.1"]["value"]):
+        raise RuleError(f"{path}: the thin-oxide well is narrower than nwell.1")
+    enclosure = _nm(rules["difftap.10"]["value"])
+    if tap[0] - well[0] < enclosure or well[2] - tap[2] < enclosure or tap[1] - well[1] < enclosure \
+            or well[3] - tap[3] < enclosure:
+        raise RuleError(f"{path}: the thin-oxide well encloses its tap by less than difftap.10")
+    if pdiff[0] - well[1] < _nm(rules["difftap.8"]["value"]) or well[3] - pdiff[1] < _nm(rules["difftap.8"]["value"]):
+        raise RuleError(f"{path}: the thin-oxide well encloses its p device by less than difftap.8")
+    if well[1] - ndiff[1] < _nm(rules["difftap.9"]["value"]):
+        raise RuleError(f"{path}: the thin n device lies within difftap.9 of its well")
 
 
 def load(path=None):

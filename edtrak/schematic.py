@@ -114,6 +114,12 @@ def _context(drive, rules):
         short = model.removeprefix("sky130_fd_pr__")
         fets[row] = Fet(short, row, symbol_pins(xschem / f"{short}.sym"))
     context = {"name": drive.name, "drive": drive, "rules": rules, "sheet": Sheet(), "nf": NF, **fets}
+    if drive.function == "lsbuf":
+        for key, row, model in (("lvnfet", "nfet", rules.shifter.lv_n_model),
+                                ("lvpfet", "pfet", rules.shifter.lv_p_model)):
+            short = model.removeprefix("sky130_fd_pr__")
+            context[key] = Fet(short, row, symbol_pins(xschem / f"{short}.sym"))
+        context["shifter"] = edtrak.drives.shifter(rules, drive)
     if drive.function == "tie":
         context["fingers"] = edtrak.drives.split(rules, drive.wn, drive.wp)
     elif drive.function in edtrak.drives.STACKS:
