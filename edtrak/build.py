@@ -65,15 +65,15 @@ def abstracts(names, mag_folder, lef_folder, gds_folder, work):
             raise BuildError(f"magic wrote no LEF or GDS for {name}; see {work}/abstracts.out")
 
 
-def check_lef(rules, path):
-    """The LEF must stand on the template's site, at the row height, a whole number of sites wide."""
+def check_lef(rules, path, rows=1):
+    """The LEF must stand on the template's site, rows row heights high, a whole number of sites wide."""
     text = path.read_text()
     size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
     site = re.search(r"^\s*SITE\s+(\S+)\s*;", text, re.M)
     if not size or not site:
         raise BuildError(f"{path}: no SIZE or SITE line")
     width, height = nm(float(size.group(1))), nm(float(size.group(2)))
-    if site.group(1) != rules.template.site or height != nm(rules.template.row_height) \
+    if site.group(1) != rules.template.site or height != rows * nm(rules.template.row_height) \
             or width % nm(rules.template.site_width):
         raise BuildError(f"{path}: SIZE {size.group(1)} BY {size.group(2)} on {site.group(1)} is off the template")
 
@@ -142,7 +142,7 @@ def write_report(rules, results, path, kit_sites=None):
 
 
 # Modules that a routed layout depends on
-ROUTING = ("build", "layout", "logic", "magic", "place", "router", "rules", "template")
+ROUTING = ("build", "layout", "logic", "magic", "place", "router", "rules", "shifter", "template")
 
 
 def route_digest(name, cdl, table_path=None):
@@ -260,7 +260,8 @@ def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=No
     if built:
         abstracts(built, out / "mag", out / "lef", gds, work)
         for name in built:
-            check_lef(rules, out / "lef" / f"{name}.lef")
+            rows = rules.shifter.rows if table[name].function == "lsbuf" else 1
+            check_lef(rules, out / "lef" / f"{name}.lef", rows)
     (out / "lef").mkdir(parents=True, exist_ok=True)
     (out / "lef" / f"{rules.template.site}.lef").write_text(site_lef(rules))
 

@@ -11,7 +11,7 @@ from . import magic
 from .rules import RuleError, load
 
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB", "LVPWR")
 
 # GDS layers as Magic writes them for sky130A
 CONDUCTORS = {"poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
@@ -178,7 +178,10 @@ def feasible(geometry, box, li1, other, x, y):
 def pin_points(geometry, box, li1, other):
     """The hit points kept by a left-to-right pick on each track, as [(track, x in um)]."""
     chosen = []
-    for track in range(geometry.tracks):
+
+    # Take a row's tracks for every row that the outline spans, since a level shifter is two rows high
+    rows = max(1, round(box.height() / (geometry.tracks * geometry.track_pitch)))
+    for track in range(rows * geometry.tracks):
         y = box.bottom + geometry.track_offset + track * geometry.track_pitch
         last = None
         for x in range(box.left + geometry.x_offset, box.right, geometry.x_pitch):

@@ -10,8 +10,9 @@ from . import magic
 UNIT_NM = 5
 
 # Painting order, so that gates compose from poly over diffusion and contacts come last
-ORDER = ("nwell", "pwell", "mvndiff", "mvpdiff", "mvpsubdiff", "mvnsubdiff", "poly", "mvndiffc", "mvpdiffc",
-         "mvpsubdiffcont", "mvnsubdiffcont", "polycont", "locali", "viali", "metal1")
+ORDER = ("nwell", "pwell", "mvndiff", "mvpdiff", "mvpsubdiff", "mvnsubdiff", "ndiff", "pdiff", "nsubdiff", "poly",
+         "pfethvt", "mvndiffc", "mvpdiffc", "mvpsubdiffcont", "mvnsubdiffcont", "ndiffc", "pdiffc", "nsubdiffcont",
+         "polycont", "locali", "viali", "metal1")
 
 
 class LayoutError(Exception):

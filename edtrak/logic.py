@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from . import router
+from . import router, shifter
 from .place import PlaceError, parse_cdl, variants
 from .template import body_labels, nm, row_cell
 
@@ -14,8 +14,11 @@ NOTCH_RETRIES = 6
 
 def draw(rules, placement, chosen, directions):
     """The layout of one routed cell."""
-    layout = row_cell(rules, placement.name, placement.sites)
-    grid = router.Grid(rules, placement.width)
+    if placement.rows > 1:
+        layout = shifter.frame(rules, placement.name, placement.sites)
+    else:
+        layout = row_cell(rules, placement.name, placement.sites)
+    grid = router.Grid(rules, placement.width, placement.height)
     half_gate = nm(rules.device.length) // 2
     poly_enclosure = nm(rules.rule("licon.8"))
 
@@ -46,19 +49,21 @@ def draw(rules, placement, chosen, directions):
 
     # Draw gate poly, each split piece out to its contacts
     for gate in placement.gates:
-        boxes = [box for box in contacts.get(gate.net, []) if gate.x - half_gate <= box[0] and box[2] <= gate.x + half_gate]
+        boxes = [box for box in contacts.get(gate.net, []) if gate.x - half_gate <= box[0] and box[2] <= gate.x + half_gate
+                 and gate.contact_low <= (box[1] + box[3]) // 2 <= gate.contact_high]
         if not boxes:
             raise router.RouteMiss(f"{placement.name}: gate at x {gate.x} nm has no contact")
         y0, y1 = gate.y0, gate.y1
-        if gate.kind == "n":
+        if gate.kind in ("n", "p") and (gate.kind == "n") != gate.flipped:
             y1 = max(y1, max(box[3] for box in boxes) + poly_enclosure)
-        if gate.kind == "p":
+        elif gate.kind in ("n", "p"):
             y0 = min(y0, min(box[1] for box in boxes) - poly_enclosure)
         layout.add("poly", gate.x - half_gate, y0, gate.x + half_gate, y1, gate.net)
 
     # Label signal pins on li1
+    labelled = {pin.name for pin in layout.pins}
     for port in placement.ports:
-        if port in ("VGND", "VPWR", "VPB", "VNB"):
+        if port in ("VGND", "VPWR", "VPB", "VNB") or port in labelled:
             continue
 
         # Keep the label off an mcon, where Magic would write it on met1
@@ -71,7 +76,8 @@ def draw(rules, placement, chosen, directions):
             raise router.RouteMiss(f"{placement.name}: port {port} has no li1 to label")
         layout.pin(port, "locali", grid.rect(spot)[1], directions[port], "signal")
 
-    body_labels(layout, rules)
+    if placement.rows == 1:
+        body_labels(layout, rules)
     layout.number(placement.ports)
     return layout
 
@@ -135,7 +141,11 @@ def generate(rules, name, cdl):
         return result
 
     outputs = [pin for pin, kind in directions.items() if kind == "output"]
-    for placement in variants(rules, name, ports, devices, outputs=outputs):
+    if any(shifter.thin(rules, device) for device in devices):
+        placements = shifter.placements(rules, name, ports, devices, outputs)
+    else:
+        placements = variants(rules, name, ports, devices, outputs=outputs)
+    for placement in placements:
         forbid = []
         for attempt in range(NOTCH_RETRIES + 1):
             # Stop once the cell's count is spent, since a further route could only pass it

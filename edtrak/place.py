@@ -23,6 +23,7 @@ class Device:
     width: float
     length: float
     mult: int
+    model: str = ""
 
 
 @dataclass
@@ -55,6 +56,7 @@ class Gate:
     y1: int
     contact_low: int
     contact_high: int
+    flipped: bool = False
 
 
 @dataclass
@@ -68,6 +70,11 @@ class Placement:
     variant: str = ""
     outputs: list = field(default_factory=list)
     gate_half: int = 0
+    rows: int = 1
+    height: int = 0
+    rails: list = field(default_factory=list)
+    fixed: list = field(default_factory=list)
+    terminals: list = field(default_factory=list)
 
 
 def parse_cdl(path, name):
@@ -93,7 +100,7 @@ def parse_cdl(path, name):
         kind = "n" if "nfet" in words[5] else "p" if "pfet" in words[5] else None
         if kind is None:
             raise PlaceError(f"{path}: unknown device model {words[5]}")
-        devices.append(Device(words[0], kind, words[1], words[2], words[3], words[4], width, length, mult))
+        devices.append(Device(words[0], kind, words[1], words[2], words[3], words[4], width, length, mult, words[5]))
     return ports, devices
 
 

@@ -77,10 +77,10 @@ class Result:
 class Grid:
     """The li1, licon and mcon grid of one cell, with the payload shapes."""
 
-    def __init__(self, rules, width):
+    def __init__(self, rules, width, height=0):
         self.rules = rules
         self.width = width
-        self.height = nm(rules.template.row_height)
+        self.height = height or nm(rules.template.row_height)
         self.x_pitch, self.x_offset = nm(rules.grid.x_pitch), nm(rules.grid.x_offset)
         self.y_pitch, self.y_offset = nm(rules.grid.y_pitch), nm(rules.grid.y_offset)
         self.nx = len(range(self.x_offset, width, self.x_pitch))
@@ -150,13 +150,21 @@ def touch(a, b):
     return dx <= 0 and dy <= 0
 
 
+def rail_lines(rules, placement, grid):
+    """Each rail's edge line and net: a placement's own, or VGND and VPWR on the bottom and top edges of a row."""
+    if placement.rails:
+        return list(placement.rails)
+    return list(zip((0, grid.height), rules.rails.names))
+
+
 class Model:
     """Payloads, fixed shapes and the illegal patterns of one placed cell."""
 
     def __init__(self, rules, placement):
         self.rules = rules
         self.placement = placement
-        self.grid = Grid(rules, placement.width)
+        self.grid = Grid(rules, placement.width, placement.height)
+        self.rails = rail_lines(rules, placement, self.grid)
         self.spacing = {"li1": nm(rules.rule("li.3")), "met1": nm(rules.rule("met1.2")),
                         "licon": nm(rules.rule("licon.2")), "mcon": nm(rules.rule("ct.2"))}
         self.rule_of = {"li1": "li.3", "met1": "met1.2", "licon": "licon.2", "mcon": "ct.2"}
@@ -173,8 +181,8 @@ class Model:
         grid, rules = self.grid, self.rules
         width, height = grid.width, grid.height
         half_rail, half_strip = nm(rules.rails.width) // 2, nm(rules.rails.li_half_height)
-        shapes = []
-        for edge, net in zip((0, height), rules.rails.names):
+        shapes = list(self.placement.fixed)
+        for edge, net in self.rails:
             shapes.append(("met1", (0, edge - half_rail, width, edge + half_rail), net))
             shapes.append(("li1", (0, edge - half_strip, width, edge + half_strip), net))
             for x in range(nm(rules.rails.contact_offset), width, nm(rules.rails.contact_pitch)):
@@ -197,7 +205,7 @@ class Model:
         # Keep other nets off the rails
         keepout = nm(rules.rails.keepout)
         if net not in rules.rails.names and layer in ("li1", "mcon"):
-            if box[1] < keepout or box[3] > grid.height - keepout:
+            if any(box[1] < edge + keepout and box[3] > edge - keepout for edge, _ in self.rails):
                 return "rail keep-out"
 
         # Keep li1 off the outermost grid lines and pads clear of the sides
@@ -263,7 +271,9 @@ class Model:
                                             y + half + one_way)):
                     self.patterns.append(Pattern("licon.5c", f"licon at ({x}, {y}) nm"))
                     continue
-                if any(abs(x - gate.x) < gate_half + half + to_gate for gate in self.placement.gates):
+                if any(abs(x - gate.x) < gate_half + half + to_gate
+                       and min(gate.y0, gate.contact_low) <= y <= max(gate.y1, gate.contact_high)
+                       for gate in self.placement.gates):
                     self.patterns.append(Pattern("licon.11", f"licon at ({x}, {y}) nm"))
                     continue
                 column = [net for column_x, net in diffusion.columns if column_x == x]
@@ -351,12 +361,24 @@ def terminals(model):
         for payload, (kinds, gate_nets) in model.sites.items():
             if payload[0] == "pc" and gate.kind in kinds \
                     and abs(grid.x(payload[1]) - gate.x) <= nm(model.rules.device.length) // 2 \
+                    and gate.contact_low <= grid.y(payload[2]) <= gate.contact_high \
                     and model.allowed(payload, gate.net):
                 options += stubs(model, ("li", payload[1], payload[2]), gate.net, payload)
         nets.setdefault(gate.net, []).append((f"{gate.kind} gate at x {gate.x} nm", options))
-    for net, row in zip(model.rules.rails.names, (1, grid.ny - 2)):
+    for net, label, nodes in placement.terminals:
+        options = [Access(("li", i, j), frozenset({("li", i, j)})) for i, j in nodes
+                   if 0 <= i < grid.nx and 0 <= j < grid.ny and model.allowed(("li", i, j), net)]
+        nets.setdefault(net, []).append((label, options))
+
+    # Offer the row of grid points just inside each of a net's rails
+    rails = {}
+    for edge, net in model.rails:
+        row = edge // grid.y_pitch
+        rails.setdefault(net, []).extend(([row + 1] if edge < grid.height else []) + ([row - 1] if edge > 0 else []))
+    for net, rows in rails.items():
         if net in nets:
-            options = [Access(("li", i, row), frozenset()) for i in range(grid.nx) if model.allowed(("li", i, row), net)]
+            options = [Access(("li", i, row), frozenset()) for row in rows for i in range(grid.nx)
+                       if model.allowed(("li", i, row), net)]
             nets[net].append((f"{net} rail", options))
     return nets
 
@@ -820,9 +842,10 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
     # Keep split poly pieces apart and in order
     separation = 2 * grid.via_half + 2 * nm(rules.rule("licon.8")) + nm(rules.rule("poly.2"))
     separation = max(separation, 2 * grid.via_half + 2 * nm(rules.device.npc_grow) + nm(rules.rule("npc.2")))
-    for lower_gate, upper_gate in itertools.product(placement.gates, placement.gates):
-        if lower_gate.kind != "n" or upper_gate.kind != "p" or lower_gate.x != upper_gate.x:
+    for n_gate, p_gate in itertools.product(placement.gates, placement.gates):
+        if n_gate.kind != "n" or p_gate.kind != "p" or n_gate.x != p_gate.x:
             continue
+        lower_gate, upper_gate = (p_gate, n_gate) if n_gate.flipped else (n_gate, p_gate)
         lows = [key for key in sorted(used) if key[0][0] == "pc" and key[1] == lower_gate.net]
         highs = [key for key in sorted(used) if key[0][0] == "pc" and key[1] == upper_gate.net]
         for low, high in itertools.product(lows, highs):
@@ -863,15 +886,16 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
             clause([negate(extra[key]), every([reach[row] for row in ends])], "strap")
 
     # Join on li1 every pair of contacts that routes land on in one terminal, so no route leans on the diffusion
-    gate_columns = [(gate.net, "pc", column) for gate in placement.gates for column in range(grid.nx)
-                    if abs(grid.x(column) - gate.x) <= nm(rules.device.length) // 2]
-    for net, kind, column in [(net, "licon", column) for net, _, column, _, _ in diffusion] + gate_columns:
+    gate_columns = [(gate.net, "pc", column, (gate.contact_low, gate.contact_high)) for gate in placement.gates
+                    for column in range(grid.nx) if abs(grid.x(column) - gate.x) <= nm(rules.device.length) // 2]
+    for net, kind, column, span in [(net, "licon", column, None) for net, _, column, _, _ in diffusion] + gate_columns:
         landed = {}
         for k, candidate in enumerate(found):
             if candidate.net != net:
                 continue
             for payload in candidate.payloads:
-                if payload[0] == kind and payload[1] == column:
+                if payload[0] == kind and payload[1] == column \
+                        and (span is None or span[0] <= grid.y(payload[2]) <= span[1]):
                     landed.setdefault(payload[2], []).append(choose[k])
         for low, high in itertools.combinations(sorted(landed), 2):
             strap = [have(("li", column, row), net) for row in range(low, high + 1)]
@@ -929,15 +953,20 @@ def route(rules, placement, rlimit=None, drop=(), forbid=()):
     long_poly, peripheral = [], []
     step, half_gate = grid.y_pitch, nm(rules.device.length) // 2
     for gate in placement.gates:
+        def within(payload):
+            return abs(grid.x(payload[1]) - gate.x) <= half_gate \
+                and gate.contact_low <= grid.y(payload[2]) <= gate.contact_high
+
         window = sorted(grid.y(payload[2]) for payload, (kinds, _) in model.sites.items()
-                        if payload[0] == "pc" and gate.kind in kinds and abs(grid.x(payload[1]) - gate.x) <= half_gate)
+                        if payload[0] == "pc" and gate.kind in kinds and within(payload))
         for (payload, net), literal in sorted(used.items()):
-            if payload[0] != "pc" or net != gate.net or abs(grid.x(payload[1]) - gate.x) > half_gate:
+            if payload[0] != "pc" or net != gate.net or not within(payload):
                 continue
             y = grid.y(payload[2])
 
             # A split piece's contact past the row nearest its own diffusion lengthens the poly
-            if gate.kind == "n" and y - window[0] > step or gate.kind == "p" and window[-1] - y > step:
+            low_side = (gate.kind == "n") != gate.flipped
+            if gate.kind in ("n", "p") and (low_side and y - window[0] > step or not low_side and window[-1] - y > step):
                 long_poly.append(literal)
             if gate.kind == "np" and abs(2 * y - window[0] - window[-1]) > 2 * step:
                 peripheral.append(literal)
