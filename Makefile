@@ -14,7 +14,7 @@ FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 
 .PHONY: all library library-central characterise characterise-central views periphery periphery-central context \
-        block block-central signoff signoff-central matrix crosscheck test benchmark clean
+        block block-central signoff signoff-central signoff-lsbuf matrix crosscheck test benchmark clean
 
 all: library characterise
 
@@ -67,6 +67,10 @@ signoff-central: library-central characterise-central block-central
 
 signoff: library characterise block
 	signoff run signoff/edtrak.toml
+
+# Sign off the level shifter with every row cell that it abuts, after the library is built
+signoff-lsbuf: library
+	signoff run signoff/lsbuf.toml
 
 # Characterise the four further corners and sign off all eight; not part of CI
 matrix: characterise

@@ -17,6 +17,7 @@ Each level of the order is the count left once it was minimised with the earlier
 | edtrak__a21oi_1 | closed | as drawn | 7 | - | 0.7115 | 9 | 713 | 21686 | 2294 | 105406 | 1 | 3369055 | 1 | 0 | 0 | 0 | 1 | 1, 16, 17 | 2 | - |
 | edtrak__a21oi_2 | closed | as drawn | 12 | - | 1.0315 | 16 | 1497 | 76189 | 5472 | 397173 | 1 | 13221123 | 1 | 0 | 2 | 0 | 2 | 1, 27, 29 | 2 | - |
 | edtrak__tie_1 | closed | order 2 | 3 | - | 0.3150 | 6 | 562 | 46018 | 1240 | 127331 | 2 | 7752529 | 0 | 2 | 0 | 0 | 0 | 1, 4, 4 | 4 | - |
+| edtrak__lsbuf_lv2hv_1 | closed | lower as drawn, upper as drawn | 22 | 22 | 0.4095 | 22 | 824 | 26312 | 7295 | 206402 | 1 | 7874103 | 1 | 5 | 0 | 1 | 2 | 1, 22, 24 | 6 | - |
 
 ## Licons per diffusion terminal
 
@@ -110,3 +111,17 @@ Each level of the order is the count left once it was minimised with the earlier
 | edtrak__tie_1 | VPWR | p | 0.30 | 1 | 1 |
 | edtrak__tie_1 | VGND | n | 1.14 | 1 | 1 |
 | edtrak__tie_1 | HI | p | 1.14 | 1 | 1 |
+| edtrak__lsbuf_lv2hv_1 | XB | n | 5.58 | 1 | 1 |
+| edtrak__lsbuf_lv2hv_1 | XB | p | 5.58 | 2 | 3 |
+| edtrak__lsbuf_lv2hv_1 | VGND | n | 6.42 | 2 | 2 |
+| edtrak__lsbuf_lv2hv_1 | VPWR | p | 6.42 | 3 | 3 |
+| edtrak__lsbuf_lv2hv_1 | VGND | n | 6.54 | 2 | 2 |
+| edtrak__lsbuf_lv2hv_1 | QN | p | 6.54 | 1 | 1 |
+| edtrak__lsbuf_lv2hv_1 | X | n | 7.26 | 1 | 1 |
+| edtrak__lsbuf_lv2hv_1 | X | p | 7.26 | 3 | 3 |
+| edtrak__lsbuf_lv2hv_1 | QN | n | 7.38 | 1 | 1 |
+| edtrak__lsbuf_lv2hv_1 | VGND | n | 8.22 | 1 | 2 |
+| edtrak__lsbuf_lv2hv_1 | VPWR | p | 8.22 | 1 | 1 |
+| edtrak__lsbuf_lv2hv_1 | Q | n | 9.06 | 1 | 1 |
+| edtrak__lsbuf_lv2hv_1 | VGND | n | 9.90 | 2 | 2 |
+| edtrak__lsbuf_lv2hv_1 | Q | p | 9.90 | 1 | 1 |
