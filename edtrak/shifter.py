@@ -186,8 +186,12 @@ def combine(rules, name, ports, lower, upper, outputs):
                          f"{[gate.net for gate in crossing]}")
     left = min(d.x0 for d in diffusions) - nm(rules.rule("poly.4")) - half_gate
     dx_up = (left - crossing[0].x) // nm(rules.grid.gate_pitch) * nm(rules.grid.gate_pitch)
-    if min(d.x0 for d in upper.diffusions) + dx_up < stage.well[2]:
-        raise PlaceError(f"{name}: the upper row's strips would start over the thin-oxide well")
+    if dx_up < 0:
+        raise PlaceError(f"{name}: the upper row's gate on {crossing[0].net} cannot lie left of the lower strips "
+                         f"within the cell")
+    if crossing[0].x + dx_up - half_gate - nm(rules.rule("poly.4")) < stage.well[2]:
+        raise PlaceError(f"{name}: the upper row's gate on {crossing[0].net} would run down through the thin-oxide "
+                         f"stage")
     upper_diffusions, upper_gates = shift(upper, dx_up, height)
     low_n_top = max(d.y1 for d in diffusions if d.kind == "n")
     low_p_bottom = min(d.y0 for d in diffusions if d.kind == "p")
@@ -206,7 +210,8 @@ def combine(rules, name, ports, lower, upper, outputs):
     width = sites * nm(rules.template.site_width)
     placement = Placement(name, sites, width, ports, diffusions + upper_diffusions, gates + upper_gates,
                           outputs=list(outputs), gate_half=half_gate, rows=rules.shifter.rows, height=height)
-    placement.rails = [(0, "VGND"), (row, "VPWR"), (height, "VGND")]
+    ground, power = rules.rails.names
+    placement.rails = [(0, ground), (row, power), (height, ground)]
     placement.variant = f"lower {lower.variant}, upper {upper.variant}"
 
     # Fix the stage and the LVPWR strap, and offer the stage's input and output to the router
@@ -259,7 +264,8 @@ def frame(rules, name, sites):
     edge = nm(rules.wells.nwell_edge)
 
     # Draw the rails with their li1 strips and contacts
-    for line, net in ((0, "VGND"), (row, "VPWR"), (height, "VGND")):
+    ground, power = rules.rails.names
+    for line, net in ((0, ground), (row, power), (height, ground)):
         layout.add("metal1", 0, line - half_rail, width, line + half_rail, net)
         layout.add("locali", 0, line - half_strip, width, line + half_strip, net)
         for x in rail_contacts(rules, width):

@@ -49,6 +49,12 @@ def with_shifter(key, value):
     return "\n".join(lines) + "\n"
 
 
+def drive_table(tmp_path, text):
+    path = tmp_path / "drives.toml"
+    path.write_text(text)
+    return drives.load(path)
+
+
 def load_with(tmp_path, key, value):
     path = tmp_path / "rules.toml"
     path.write_text(with_shifter(key, value))
@@ -100,40 +106,31 @@ def test_three_rows_are_refused(tmp_path):
 
 @pytest.mark.parametrize("pull, count, width", [(1.5, 2, 0.75), (2.0, 2, 1.0), (2.005, 3, 0.67)])
 def test_pull_downs_fold_into_fingers_of_at_most_the_largest(tmp_path, table, pull, count, width):
-    path = tmp_path / "drives.toml"
-    path.write_text(LSBUF.format(pull=pull, latch=0.5, stack=2))
-    fingers = drives.shifter(table, drives.load(path)[NAME])
+    fingers = drives.shifter(table, drive_table(tmp_path, LSBUF.format(pull=pull, latch=0.5, stack=2))[NAME])
     assert (fingers["pull"].count, fingers["pull"].wn) == (count, pytest.approx(width))
     assert (fingers["latch"].count, fingers["latch"].wp) == (2, pytest.approx(0.5))
 
 
 def test_latch_device_under_the_smallest_finger_is_refused(tmp_path, table):
-    path = tmp_path / "drives.toml"
-    path.write_text(LSBUF.format(pull=1.5, latch=0.415, stack=2))
+    entry = drive_table(tmp_path, LSBUF.format(pull=1.5, latch=0.415, stack=2))[NAME]
     with pytest.raises(drives.DriveError, match="not one p finger"):
-        drives.shifter(table, drives.load(path)[NAME])
+        drives.shifter(table, entry)
 
 
 @pytest.mark.parametrize("stack", ["0", "1.5", "true"])
 def test_latch_stack_that_is_no_whole_count_is_refused(tmp_path, stack):
-    path = tmp_path / "drives.toml"
-    path.write_text(LSBUF.format(pull=1.5, latch=0.5, stack=stack))
     with pytest.raises(drives.DriveError, match="latch_stack"):
-        drives.load(path)
+        drive_table(tmp_path, LSBUF.format(pull=1.5, latch=0.5, stack=stack))
 
 
 def test_level_shifter_key_on_another_cell_is_refused(tmp_path):
-    path = tmp_path / "drives.toml"
-    path.write_text('[edtrak__inv_1]\nfunction = "inv"\ndrive = 1\nwn = 0.75\nwp = 1.35\npull_wn = 1.5\n')
     with pytest.raises(drives.DriveError, match="only a level shifter"):
-        drives.load(path)
+        drive_table(tmp_path, '[edtrak__inv_1]\nfunction = "inv"\ndrive = 1\nwn = 0.75\nwp = 1.35\npull_wn = 1.5\n')
 
 
 def test_level_shifter_without_pull_down_width_is_refused(tmp_path):
-    path = tmp_path / "drives.toml"
-    path.write_text(LSBUF.format(pull=1.5, latch=0.5, stack=2).replace("pull_wn = 1.5\n", ""))
     with pytest.raises(drives.DriveError, match="pull_wn"):
-        drives.load(path)
+        drive_table(tmp_path, LSBUF.format(pull=1.5, latch=0.5, stack=2).replace("pull_wn = 1.5\n", ""))
 
 
 # Placement
@@ -251,3 +248,15 @@ def test_every_fault_patch_applies_and_says_it_is_a_deliberate_bug(patch):
     assert patch.read_text().startswith("Deliberate test bug")
     done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_upper_row_whose_crossing_gate_cannot_lie_left_of_the_lower_strips_is_refused(table):
+    ports, devices = parse_cdl(CDL, NAME)
+    lower_devices, upper_devices = shifter.rows_of(table, devices, ports)
+    lower = shifter.variants(table, NAME, ports, lower_devices, outputs=["Q", "QN"])[0]
+    upper = shifter.variants(table, NAME, ports, upper_devices, outputs=["X"])[0]
+    shifter.combine(table, NAME, ports, lower, upper, ["X"])
+    far = nm(table.template.site_width) * 20
+    moved = replace(upper, gates=[replace(gate, x=gate.x + far) for gate in upper.gates])
+    with pytest.raises(PlaceError, match="cannot lie left of the lower strips"):
+        shifter.combine(table, NAME, ports, lower, moved, ["X"])

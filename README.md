@@ -38,6 +38,8 @@ Every number of the template lives in `edtrak/rules.toml`, and every kit rule th
 
 Pins sit on li1 and are reached from the met1 tracks. Taps live in the separate tap cell. Other nets keep 0.36 um of li1 clearance from each rail edge line, and no li1 lies on the outermost x grid line of a cell, so that mirrored and abutted neighbours keep their spacings.
 
+The level shifter breaks two of these rules, and the rule table's `[shifter]` section records both. Its thin-oxide well at LVPWR holds an N+ tap of its own, because nwell.8 keeps that well 2.0 um from every 5 V well and no tap cell can reach it. HVI covers the level shifter but a cut-out of that well's width, from the cell's lower edge up to the well's top, where the thin-oxide devices sit. `check_shifter` in `edtrak/rules.py` refuses a well that comes within nwell.8 of a left neighbour's nwell (which runs 0.18 um into the cell) or of the upper row's, that encloses its tap or p device by less than difftap.10 or difftap.8, or that comes within difftap.9 of the thin n device.
+
 ## Cells
 
 | cell | function | sites | ports |
@@ -49,10 +51,29 @@ Pins sit on li1 and are reached from the met1 tracks. Taps live in the separate 
 | edtrak__tie_1 | HI = 1, LO = 0 | 3 | HI, LO |
 | edtrak__tap_1 | well tap | 3 | (VPWR, VGND only) |
 | edtrak__fill_1, _2, _4, _8 | fill | 1, 2, 4, 8 | |
+| edtrak__lsbuf_lv2hv_1 | X = A, A from the 1.8 V domain | 22, two rows | A, X, LVPWR |
 
 Every cell but the tap has the supply ports VPWR, VGND, VPB (the nwell) and VNB (the substrate). The unit widths and fill widths are in `cells/drives.toml`, and a drive multiplies the unit. A total width is folded into fingers of at most 1.0 um (n) and 2.0 um (p), so inv_4 (Wn 3.0 um, Wp 5.4 um) has three fingers of 1.0 um and 1.8 um. A series stack is never folded at drive 1. Its devices take the widths `stack_wn` and `stack_wp` of the drive table, and a device of a stacked cell that is in no stack takes `single_wn` or `single_wp`, or the unit where the table gives none. nand2_1's stack is 0.75 um, and a21oi_1 has a 0.875 um n stack, a 1.35 um p stack and a 0.75 um B1 n device. Every finger keeps its own width. Where two neighbours in a strip differ, the placer steps the diffusion at their boundary, which then takes the contacted pitch: the wider diffusion runs poly.7 (0.25 um) past its own gate and stops 0.09 um from the narrower gate's poly, where poly.4 asks for 0.075 um. A licon at the step's column sits on the narrower diffusion.
 
 A buffer is two inverters in one cell, whose inner node `mid` is routed like any other net. Its output stage is the drive times the unit, and its first stage is the drive table's `first` times the unit, which the sizing study sets to 1.25 for buf_2 (one finger of 0.94 um and 1.69 um) and 2.5 for buf_4 (two such fingers, one site more than a first stage of one finger). A cell with a series stack is k parallel copies of its drive-1 stack at drive k, each copy with its own inner nets (`stack_n_1`, `stack_n_2`), so nand2_2 and a21oi_2 are twice nand2_1 and a21oi_1 in one diffusion strip. The schematic sizing report measures the output current of every cell with the output at VDD/2 and compares each drive-k cell with k times its drive-1 cell at 3.3 V and 5.0 V. The tap's width is `tap.sites` in the rule table, which refuses a tap whose HVNTM pocket is narrower than hvntm.2 or whose wall at a row end is narrower than hvntm.1. A two-site tap is a study on the pending list.
+
+## Level shifter
+
+edtrak__lsbuf_lv2hv_1 takes A from a 1.8 V domain at LVPWR and drives X at VPWR. A thin-oxide inverter (`sky130_fd_pr__nfet_01v8` of 0.42 um and `sky130_fd_pr__pfet_01v8_hvt` of 0.55 um, L 0.15 um) between LVPWR and VGND gives A and its complement AN. They drive two thick n pull-downs (MN1 on QN, MN2 on Q), which switch a cross-coupled pair of thick p stacks at VPWR. Each side of the latch is two p devices of `latch_wp` in series, which limit its current, and an inverter pair buffers Q to X. The source is `cells/lsbuf/lsbuf.sch.j2`, and the widths are the drive table's `pull_wn`, `latch_wp`, `latch_stack`, `first`, `wn` and `wp`. The thin-oxide widths are the rule table's, since the stage's region is fixed.
+
+| pin | use |
+|---|---|
+| A | input, 0 to LVPWR |
+| X | output, 0 to VPWR |
+| LVPWR | 1.8 V supply of the input stage and its well, met1 strap |
+| VPWR, VGND | 3.3 V or 5.0 V supply and ground |
+| VPB, VNB | 5 V nwell and substrate |
+
+The cell is two rows high (8.88 um) and 22 sites wide. VGND runs on both outer edges and VPWR in the middle, as two mirrored rows put them, so the cell is placed upright or flipped in X on a row whose bottom rail is VGND. The thin-oxide stage sits at a fixed place in the lower row's left part, in its own nwell at LVPWR (2.22 to 3.985 um by 1.20 to 2.26 um) with its tap. The lower row's 5 V well starts nwell.8 right of it, and the upper row's well, which runs 0.18 um below the middle rail, lies nwell.8 above it. LVPWR is a met1 strap, 0.23 um wide, along met1 track 5 of the lower row (y = 2.035 um) across the whole cell, so that level shifters side by side share it. The implant bands of both rows run across the cell, with an NSDM pocket round the thin tap and a PSDM pocket round the thin p device. HVNTM leaves out the thin well's width in the lower row.
+
+The placer splits the thick devices into two rows. Devices with a diffusion terminal on Q or QN, or on a stack's inner net, form the lower row right of the stage (the pull-downs and the latch), and the inverter pair forms the upper row. Each row is placed by the single-row placer. The lower row is moved right until its p diffusion lies difftap.17 inside the lower 5 V well, and the upper row is mirrored and moved so that its gate on Q lies just left of the lower strips. That gate's poly runs down across the middle rail and is contacted in the lower row's n to p gap, which is how Q reaches the upper row. Split gates of one column take the lower and the upper part of the gap, so that their poly keeps poly.2 and npc.2. The router routes the whole cell on one grid of 24 met1 tracks, with rails on three lines, the stage's shapes and the strap fixed, and the stage's input contact and output column as the terminals of A and AN. Its row in `reports/router.md` gives the counts of every level. Pins A and X keep at least two hit points (A has 6 and X 9, `reports/hitpoints.md`).
+
+`signoff run signoff/lsbuf.toml` (`make signoff-lsbuf`) checks the level shifter with its own specification, `signoff/lsbuf.limits.toml`, a locked copy of the specification's part. The configuration holds every row cell, so that signoff's abutment check lays the level shifter beside each of them in every flip, in rows of 8.88 um, and in rows of 4.44 um beside and above and below. It passes drc (the kit's deck and Magic's full rules), lvs, pex, lef, original, abutment and the planted fault. The cell has no Liberty file or Verilog model yet, so the models checks, the routed block and the rows of its specification that need a bench with a second supply stand on the pending list.
 
 ## Building
 
@@ -131,7 +152,7 @@ The central set has no buffer, so the comparator runs with the workarounds that 
 
 ## Checking
 
-`make test` runs pytest on the package, one worker a core (pytest-xdist). It then builds the central cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out, routes the comparator and runs `signoff run signoff/central.toml`. Only if that verdict is PASS or OPEN does it build the whole library, characterise the cells that are new, route the arithmetic unit and run `signoff run signoff/edtrak.toml`. It prints the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`. The stage times on two cores are in `reports/ci_times.md`.
+`make test` runs pytest on the package, one worker a core (pytest-xdist). It then builds the central cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out, routes the comparator and runs `signoff run signoff/central.toml`. Only if that verdict is PASS or OPEN does it build the whole library, characterise the cells that are new, route the arithmetic unit and run `signoff run signoff/edtrak.toml`. After the whole library it runs `signoff run signoff/lsbuf.toml` on the level shifter. It prints the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`. The stage times on two cores are in `reports/ci_times.md`.
 
 The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every cell of the drive table (`make periphery-central` of the central cells) and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
 
@@ -145,7 +166,7 @@ The bench `benches/vtc_library.sp` is the same deck for every logic cell of the 
 
 ## Planted faults
 
-Each fault is a `[[fault]]` entry of `signoff/central.toml`, which signoff plants in a copy of the project and its build, and checks. A patched fault rebuilds only the cell that it damages, with `python3 -m edtrak build CELL`, because the rest of the build is copied unchanged. The faults test central cells, so `signoff/edtrak.toml` does not run them again.
+Each fault is a `[[fault]]` entry of `signoff/central.toml` or, for the level shifter, of `signoff/lsbuf.toml`, which signoff plants in a copy of the project and its build, and checks. A patched fault rebuilds only the cell that it damages, with `python3 -m edtrak build CELL`, because the rest of the build is copied unchanged. The first four faults test central cells, so `signoff/edtrak.toml` does not run them again. A pytest case checks that every patch still applies to the tree and says in its first line that it is a deliberate test bug.
 
 | fault | how it is planted | must fail |
 |---|---|---|
@@ -153,6 +174,7 @@ Each fault is a `[[fault]]` entry of `signoff/central.toml`, which signoff plant
 | missing rule | `tests/faults/router_missing_licon2.patch` deletes the router's licon.2 pattern | `drc` |
 | swapped inputs | `tests/faults/a21oi_swapped_inputs.patch` crosses the A1 and B1 routes of a21oi_1 | `lvs` |
 | tie pull-up | `tests/faults/tie_diode_pullup.patch` diode-connects the tie cell's pull-up | `spec:tie_high` |
+| no thin-well tap | `tests/faults/lsbuf_no_lv_tap.patch` leaves the level shifter's thin-oxide well without its tap (a fault of `signoff/lsbuf.toml`) | `drc` |
 
 The missing rule was chosen by `python3 -m edtrak.probe --report reports/missing_rule_probe.md`, which routes each central cell with and without each illegal pattern and keeps a pattern whose deletion strictly lowers the router's counts. Deleting a pattern only removes constraints, so a pattern that gains nothing would leave the layout clean and the fault uncaught.
 
