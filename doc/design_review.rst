@@ -32,7 +32,14 @@ come from the review of the width steps, the output order and the sizing
 sweep of row Q5, held before they landed by a reviewer who had no part in
 them. The reviewer built the library and test cells through Magic's full DRC,
 extracted four cells with ``signoff extract`` and wrote a pytest case for each
-finding in ``tests/test_review_widths.py``.
+finding in ``tests/test_review_widths.py``. Rows V1 to V5 come from the
+review of the two-row level shifter's template, placement and routing, held
+before it landed by a reviewer who had no part in it. The reviewer built the
+cell and drive-table variants of it through the kit's KLayout deck and
+Magic's full DRC, laid it beside itself in all 16 pairs of flips and in 104
+neighbourhoods of 13 row cells, and wrote ``tests/test_review_shifter.py``
+and the scripts in ``tests/cases/review_shifter/``, whose results are in
+that folder's ``results.md``.
 
 The status is the state of the project at the time of writing. Every check
 marked pending stands as a row on the pending list until it is built.
@@ -831,10 +838,13 @@ marked pending stands as a row on the pending list until it is built.
        with a 15 nm strip. Magic's full DRC gives li.1 at (3.265, 1.95) um.
        At the 0.75 um stack of the drive table the cell is clean.
      - Medium
-     - The notch fill must widen its fill to li.1 and met1.1 or raise a
-       notch miss. Not built, because nand2_4 belongs to the wider drives.
-     - ``test_nand2_4_li1_keeps_its_width`` (listed miss)
-     - Open, pending row ``library:review:notch_width``
+     - The notch fill grows a fill that would leave the net narrower than
+       li.1 or met1.1 to that width each way, or raises a notch miss where
+       the grown fill comes near another net. Landed with row V2, with no
+       change to any cell of the library.
+     - ``test_nand2_4_li1_keeps_its_width``,
+       ``test_fill_between_diagonal_corners_keeps_the_width``
+     - Fixed
    * - G4
      - A finger under 0.44 um beside a step (a21oi_1 with B1 at 0.42 um) or
        at a strip's end (buf_2 with ``first`` 0.5) leaves a terminal with no
@@ -884,4 +894,62 @@ marked pending stands as a row on the pending list until it is built.
        energies and delays, or the sweep stops.
      - ``test_point_with_other_arcs_at_one_supply_fails``,
        ``test_non_positive_energy_fails``
+     - Fixed
+   * - V1
+     - Two level shifters side by side in MY beside MX, or R180 beside R0,
+       meet with their upper-row wells in a 0.36 um square at the middle
+       rail. The kit's deck gives nwell.1 in both pairs, and Magic also
+       nwell.8 in R180 beside R0 and beside MY. The LEF offered these flips
+       with ``SYMMETRY X Y``.
+     - High
+     - The level shifter's LEF gives ``SYMMETRY Y`` alone, so a placer puts
+       it upright or mirrored in Y on a row whose lower rail is VGND. R0 and
+       MY pairs were clean in both decks.
+     - ``test_shifter_offers_no_vertical_flip``,
+       ``tests/cases/review_shifter/contexts.py pairs``
+     - Fixed
+   * - V2
+     - With ``pull_wn`` 2.0 the cell routed and was listed as closed, but
+       two li1 pieces of one net met corner to corner at (6.96, 3.05) um and
+       the notch fill joined them with a strip 15 nm wide, under li.1 in both
+       decks. Row G3 in another cell.
+     - High
+     - The notch fill grows a fill that would leave a net under li.1 or
+       met1.1 to that width, as row G3 says. The variant is then clean in
+       the kit's deck, and Magic gives only the tap items of a lone cell.
+     - ``test_fill_between_diagonal_corners_keeps_the_width``,
+       ``tests/cases/review_shifter/variants.py pull_wn_2.0``
+     - Fixed
+   * - V3
+     - ``pull_wn`` of 1.0, ``latch_stack`` of 1 or 3 and ``first`` of 2.0
+       passed the drive table and failed in the placer with a message that
+       named no key, raised out of the build's worker pool, so no cell was
+       written.
+     - Medium
+     - The drive table refuses a pull-down that folds into other than
+       ``latch_stack`` fingers and an inverter on Q of more than one
+       finger, naming the key. A cell that the placer refuses is a miss of
+       the router's list, and the build still writes the other cells.
+     - ``test_unequal_lower_row_counts_are_refused``,
+       ``test_inverter_on_q_of_two_fingers_is_refused``
+     - Fixed
+   * - V4
+     - The rule table accepted an LVPWR strap on track 0 or 11, over a rail,
+       and a strap narrower than met1.1.
+     - Medium
+     - ``check_shifter`` holds the strap met1.2 from both rails of the
+       lower row and at least as wide as an mcon with met1.4 on each side.
+     - ``test_strap_on_a_rail_is_refused``,
+       ``test_strap_just_past_met1_2_of_the_rail_is_refused``,
+       ``test_strap_narrower_than_an_mcon_pad_is_refused``
+     - Fixed
+   * - V5
+     - ``check_shifter`` held the thin devices to their well in y only, so a
+       gate moved 5 nm right left the thin p device 0.175 um inside its well,
+       and a tap 5 nm wider stood 0.265 um from the p device.
+     - Low
+     - The check also holds the p device's span across, from the gate and
+       the contacts on either side, to difftap.8, and the tap to difftap.3.
+     - ``test_thin_p_device_past_its_well_side_is_refused``,
+       ``test_tap_near_the_thin_p_device_is_refused``
      - Fixed

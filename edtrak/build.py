@@ -179,9 +179,13 @@ def keep_route(folder, name, digest, layout, result):
 
 
 def _route(table_path, name, cdl):
-    """Place and route one logic cell in a worker process; returns the layout, the result and the time."""
+    """Place and route one logic cell in a worker process; returns the layout, the result and the time. A cell
+    that cannot be placed is a miss with the placer's reason, so that the other cells are still written."""
     start = time.monotonic()
-    layout, result = logic.generate(load(table_path), name, cdl)
+    try:
+        layout, result = logic.generate(load(table_path), name, cdl)
+    except PlaceError as error:
+        layout, result = None, router.Result(name, False, reason=str(error))
     return layout, result, time.monotonic() - start
 
 

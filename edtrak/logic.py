@@ -44,8 +44,9 @@ def draw(rules, placement, chosen, directions):
                 layout.add(LAYERS[layer], *box, net)
 
     # Fill gaps and notches inside each net, which a path's corners can leave under the spacing
-    for layer, rule in (("locali", "li.3"), ("metal1", "met1.2")):
-        fill_notches(layout, layer, nm(rules.rule(rule)), rule, nm(rules.template.manufacturing_grid))
+    for layer, rule, width in (("locali", "li.3", "li.1"), ("metal1", "met1.2", "met1.1")):
+        fill_notches(layout, layer, nm(rules.rule(rule)), rule, nm(rules.template.manufacturing_grid),
+                     width=nm(rules.rule(width)))
 
     # Draw gate poly, each split piece out to its contacts
     for gate in placement.gates:
@@ -96,8 +97,17 @@ class NotchMiss(router.RouteMiss):
         self.net, self.layer, self.filled, self.spacing = net, layer, filled, spacing
 
 
-def fill_notches(layout, layer, spacing, rule, grid, rounds=4):
-    """Fill every space under the rule between shapes of one net, and refuse a fill that comes near another net."""
+def widened(box, width, grid):
+    """A fill box grown about its centre to at least the width each way, outward onto the grid."""
+    grow_x, grow_y = max(0, width - box.width()), max(0, width - box.height())
+    return snap(db.Box(box.left - grow_x // 2 - grow_x % 2, box.bottom - grow_y // 2 - grow_y % 2,
+                       box.right + grow_x // 2, box.top + grow_y // 2), grid)
+
+
+def fill_notches(layout, layer, spacing, rule, grid, rounds=4, width=0):
+    """Fill every space under the rule between shapes of one net, and refuse a fill that comes near another net. A
+    fill that would leave the net narrower than the width rule is grown to that width each way, because a corner to
+    corner gap between two grid points gives a fill of a few nm."""
     nets = sorted({rect.net for rect in layout.layers(layer) if rect.net})
 
     # Keep every fill half a spacing from the sides, since a neighbour's shape may lie as close on its own side
@@ -119,6 +129,10 @@ def fill_notches(layout, layer, spacing, rule, grid, rounds=4):
             if attempt == rounds:
                 raise NotchMiss(f"{layout.name}: {net}'s {layer} still breaks {rule} after {rounds} fills", net, layer,
                                 db.Region(gaps), spacing)
+            if width:
+                narrow = (region + db.Region(gaps)).merged().width_check(width).polygons()
+                gaps = [widened(box, width, grid) & inside if not narrow.interacting(db.Region(box)).is_empty()
+                        else box for box in gaps]
             others = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers(layer) if r.net != net])
             filled = db.Region(gaps)
             if not filled.separation_check(others, spacing).is_empty() or not (filled & others).is_empty():

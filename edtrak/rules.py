@@ -283,6 +283,25 @@ def check_shifter(table, path="rule table"):
     if well[1] - ndiff[1] < _nm(rules["difftap.9"]["value"]):
         raise RuleError(f"{path}: the thin n device lies within difftap.9 of its well")
 
+    # Check the thin devices across, from their gate and the contacts on either side of it
+    reach = _nm(shifter["lv_length"]) // 2 + _nm(rules["licon.11"]["value"]) + _nm(rules["licon.1"]["value"]) \
+        + _nm(rules["licon.5c"]["value"])
+    left, right = _nm(shifter["lv_gate_x"]) - reach, _nm(shifter["lv_gate_x"]) + reach
+    if left - well[0] < _nm(rules["difftap.8"]["value"]) or well[2] - right < _nm(rules["difftap.8"]["value"]):
+        raise RuleError(f"{path}: the thin-oxide well encloses its p device across by less than difftap.8")
+    if tap[2] > left - _nm(rules["difftap.3"]["value"]) and tap[0] < right + _nm(rules["difftap.3"]["value"]):
+        raise RuleError(f"{path}: the thin-oxide tap lies within difftap.3 of the thin p device")
+
+    # Keep the LVPWR strap clear of both rails of the lower row, and at least as wide as an mcon's met1
+    track = _nm(table["tracks"]["met1"]["offset"]) + shifter["strap_track"] * _nm(table["tracks"]["met1"]["pitch"])
+    half = _nm(shifter["strap_width"]) // 2
+    clear = _nm(table["rails"]["width"]) // 2 + _nm(rules["met1.2"]["value"])
+    if track - half < clear or track + half > row - clear:
+        raise RuleError(f"{path}: the LVPWR strap on track {shifter['strap_track']} lies within met1.2 of a rail")
+    if _nm(shifter["strap_width"]) < _nm(rules["ct.1"]["value"]) + 2 * _nm(rules["met1.4"]["value"]):
+        raise RuleError(f"{path}: shifter.strap_width = {shifter['strap_width']} um cannot enclose an mcon under "
+                        "met1.4")
+
 
 def load(path=None):
     """Read and check the rule table; any fault raises RuleError."""

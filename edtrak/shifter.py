@@ -314,7 +314,8 @@ def frame(rules, name, sites):
     layout.pin("VPB", "nwell", (0, height - edge - mark, mark, height - edge), "bidirectional", "power")
     layout.add("pwell", 0, half_rail, mark, half_rail + mark, "VNB")
     layout.pin("VNB", "pwell", (0, half_rail, mark, half_rail + mark), "bidirectional", "ground")
+    # Offer no flip in X, because the upper row's well would meet a flipped neighbour's in a neck under nwell.1
     layout.properties["LEFclass"] = "CORE"
     layout.properties["LEFsite"] = rules.template.site
-    layout.properties["LEFsymmetry"] = "X Y"
+    layout.properties["LEFsymmetry"] = "Y"
     return layout

@@ -221,3 +221,34 @@ def test_fill_keeps_half_a_spacing_from_the_sides():
     region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers("locali")])
     region.merge()
     assert region.space_check(170).is_empty()
+
+
+def test_fill_between_diagonal_corners_keeps_the_width():
+    # Two li1 squares a column and a row apart meet corner to corner, 50 nm across and 15 nm apart
+    layout = Layout("case", 2000, 2000)
+    layout.add("locali", 500, 500, 670, 670, "Y")
+    layout.add("locali", 620, 685, 790, 855, "Y")
+    logic.fill_notches(layout, "locali", 170, "li.3", 5, width=170)
+    region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers("locali")])
+    region.merge()
+    assert region.space_check(170).is_empty()
+    assert region.width_check(170).is_empty()
+
+
+def test_fill_between_diagonal_corners_without_the_width_rule_leaves_a_sliver():
+    layout = Layout("case", 2000, 2000)
+    layout.add("locali", 500, 500, 670, 670, "Y")
+    layout.add("locali", 620, 685, 790, 855, "Y")
+    logic.fill_notches(layout, "locali", 170, "li.3", 5)
+    region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers("locali")])
+    region.merge()
+    assert not region.width_check(170).is_empty()
+
+
+def test_widened_fill_that_would_crowd_another_net_is_refused():
+    layout = Layout("case", 2000, 2000)
+    layout.add("locali", 500, 500, 670, 670, "Y")
+    layout.add("locali", 620, 685, 790, 855, "Y")
+    layout.add("locali", 300, 660, 400, 900, "A")
+    with pytest.raises(router.RouteMiss, match="would break li.3 to another net"):
+        logic.fill_notches(layout, "locali", 170, "li.3", 5, width=170)

@@ -5,7 +5,6 @@ import pytest
 from edtrak import drives, rules, shifter
 from edtrak.drives import DriveError
 from edtrak.rules import RuleError
-from edtrak.template import nm
 
 TABLE = rules.TABLE.read_text()
 CELL = "edtrak__lsbuf_lv2hv_1"
@@ -79,66 +78,61 @@ def test_missing_shifter_key_is_refused(tmp_path):
         rules.load(path)
 
 
-# V1: the LVPWR strap's track is not bounded, so it can lie on a rail
+# V4: the LVPWR strap must keep clear of both rails and hold an mcon
 
-@pytest.mark.xfail(strict=True, reason="V1: check_shifter does not bound strap_track, so track 0 puts the LVPWR "
-                                       "strap on the VGND rail")
-def test_strap_on_the_rail_is_refused(tmp_path):
-    table = load_with(tmp_path, ("strap_track", "0"))
-
-    # Show the short that the accepted table would draw
-    stage = shifter.Stage(table)
-    strap, half = stage.strap_y(table), nm(table.shifter.strap_width) // 2
-    assert strap - half < nm(table.rails.width) // 2
-    pytest.fail("strap_track = 0 was accepted, and its strap overlaps the VGND rail's met1")
+@pytest.mark.parametrize("track", [0, 11])
+def test_strap_on_a_rail_is_refused(tmp_path, track):
+    with pytest.raises(RuleError, match="within met1.2 of a rail"):
+        load_with(tmp_path, ("strap_track", str(track)))
 
 
-@pytest.mark.xfail(strict=True, reason="V1: check_shifter does not bound strap_track, so track 11 puts the LVPWR "
-                                       "strap on the middle VPWR rail")
-def test_strap_on_the_middle_rail_is_refused(tmp_path):
-    with pytest.raises(RuleError):
-        load_with(tmp_path, ("strap_track", "11"))
+@pytest.mark.parametrize("width, refused", [(0.35, False), (0.36, True)])
+def test_strap_just_past_met1_2_of_the_rail_is_refused(tmp_path, width, refused):
+    changes = (("strap_track", "1"), ("strap_width", str(width)))
+    if refused:
+        with pytest.raises(RuleError, match="within met1.2 of a rail"):
+            load_with(tmp_path, *changes)
+    else:
+        assert load_with(tmp_path, *changes).shifter.strap_width == pytest.approx(width)
 
 
-@pytest.mark.xfail(strict=True, reason="V1: check_shifter does not hold strap_width to met1.1")
-def test_strap_narrower_than_met1_is_refused(tmp_path):
-    with pytest.raises(RuleError):
-        load_with(tmp_path, ("strap_width", "0.13"))
+def test_strap_narrower_than_an_mcon_pad_is_refused(tmp_path):
+    with pytest.raises(RuleError, match="cannot enclose an mcon"):
+        load_with(tmp_path, ("strap_width", "0.225"))
 
 
-# V2: the thin p device and the tap are checked in y only
+# V5: the thin p device and the tap are checked across too
 
-@pytest.mark.xfail(strict=True, reason="V2: check_shifter does not hold the well's enclosure of the thin p "
-                                       "device across (difftap.8), which follows lv_gate_x")
 def test_thin_p_device_past_its_well_side_is_refused(tmp_path):
-    table = load_with(tmp_path, ("lv_gate_x", "3.45"), ("lv_output_x", "3.665"))
-
-    # Show the enclosure that the accepted table gives
-    stage = shifter.Stage(table)
-    assert stage.well[2] - stage.pdiff[2] < nm(table.rule("difftap.8"))
-    pytest.fail(f"accepted with the thin p device {(stage.well[2] - stage.pdiff[2]) / 1000:g} um inside its well")
+    with pytest.raises(RuleError, match="across by less than difftap.8"):
+        load_with(tmp_path, ("lv_gate_x", "3.45"), ("lv_output_x", "3.665"))
 
 
-@pytest.mark.xfail(strict=True, reason="V2: check_shifter does not hold the tap to the thin p device at difftap.3, "
-                                       "which the rule table lists")
 def test_tap_near_the_thin_p_device_is_refused(tmp_path):
-    table = load_with(tmp_path, ("lv_tap", "[2.405, 1.49, 2.82, 1.955]"))
-    stage = shifter.Stage(table)
-    assert stage.pdiff[0] - stage.tap[2] < nm(table.rule("difftap.3"))
-    pytest.fail(f"accepted with the tap {(stage.pdiff[0] - stage.tap[2]) / 1000:g} um from the thin p device")
+    with pytest.raises(RuleError, match="within difftap.3 of the thin p device"):
+        load_with(tmp_path, ("lv_tap", "[2.405, 1.49, 2.82, 1.955]"))
 
 
-# V3: drive table values that the placer cannot place pass the drive table
+def test_tap_at_difftap_3_from_the_thin_p_device_loads(tmp_path):
+    assert load_with(tmp_path, ("lv_tap", "[2.405, 1.49, 2.815, 1.955]")).shifter.lv_tap[2] == pytest.approx(2.815)
+
+
+# V3: drive table values that the placer cannot place are refused by name
 
 @pytest.mark.parametrize("pull_wn, latch_stack", [(1.0, 2), (1.5, 1), (1.5, 3)])
-@pytest.mark.xfail(strict=True, reason="V3: the drive table accepts pull-down and latch counts that differ, which "
-                                       "the lower row's placer refuses only while routing, without naming the keys")
 def test_unequal_lower_row_counts_are_refused(tmp_path, pull_wn, latch_stack):
     path = tmp_path / "drives.toml"
     path.write_text(SHIFTER_ENTRY.format(pull_wn=pull_wn, latch_stack=latch_stack))
     print(f"loading a shifter with pull_wn {pull_wn} and latch_stack {latch_stack}")
-    with pytest.raises(DriveError, match="latch_stack|pull_wn"):
-        drives.load(path)
+    with pytest.raises(DriveError, match="latch_stack"):
+        drives.shifter(rules.load(), drives.load(path)[CELL])
+
+
+def test_inverter_on_q_of_two_fingers_is_refused(tmp_path):
+    path = tmp_path / "drives.toml"
+    path.write_text(SHIFTER_ENTRY.format(pull_wn=1.5, latch_stack=2).replace("first = 1.0", "first = 2.0"))
+    with pytest.raises(DriveError, match="first = 2.0"):
+        drives.shifter(rules.load(), drives.load(path)[CELL])
 
 
 def test_shipped_shifter_entry_loads():
@@ -147,10 +141,8 @@ def test_shipped_shifter_entry_loads():
     assert fingers["pull"].count == fingers["latch"].count == 2
 
 
-# V4: the LEF offers a vertical flip whose wells do not abut
+# V1: the LEF offers no vertical flip, whose wells would not abut
 
-@pytest.mark.xfail(strict=True, reason="V4: LEF symmetry X lets a placer put MX beside MY (or R0 beside R180), "
-                                       "where the wells of the two cells meet in a 0.36 um neck (nwell.1)")
 def test_shifter_offers_no_vertical_flip():
     table = rules.load()
     layout = shifter.frame(table, CELL, 22)

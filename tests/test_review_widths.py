@@ -41,10 +41,6 @@ def test_first_nand2_2_order_keeps_stack_nodes_in_diffusion():
     assert contacted_nets(found[0]) <= set(ports)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the first order of the new ranking routes B's two poly contacts on the gate at x 3.24 um as li1 pieces "
-    "15 nm apart, and the notch fill joins them with a 15 nm strip; Magic's full DRC gives li.1 and li.c1 at "
-    "(3.265, 1.95) um, where the first order of the old ranking was clean"))
 def test_nand2_4_li1_keeps_its_width():
     cdl = CASES / "review_nand2_4.cdl"
     print("routing nand2_4")

@@ -673,7 +673,7 @@ port 7 nsew signal output
 string FIXED_BBOX 0 0 2112 1776
 string LEFclass CORE
 string LEFsite edtrak_hv
-string LEFsymmetry X Y
+string LEFsymmetry Y
 string MASKHINTS_HVI -36 452 2148 1776 -36 0 444 452 797 0 2148 452
 string MASKHINTS_HVNTM -36 1491 2148 1776 -36 0 444 285 797 0 2148 285
 string MASKHINTS_NSDM 0 1503 2112 1776 456 273 590 416 0 0 2112 273
