@@ -106,9 +106,10 @@ def test_three_rows_are_refused(tmp_path):
 
 @pytest.mark.parametrize("pull, count, width", [(1.5, 2, 0.75), (2.0, 2, 1.0), (2.005, 3, 0.67)])
 def test_pull_downs_fold_into_fingers_of_at_most_the_largest(tmp_path, table, pull, count, width):
-    fingers = drives.shifter(table, drive_table(tmp_path, LSBUF.format(pull=pull, latch=0.5, stack=2))[NAME])
+    entry = drive_table(tmp_path, LSBUF.format(pull=pull, latch=0.5, stack=count))[NAME]
+    fingers = drives.shifter(table, entry)
     assert (fingers["pull"].count, fingers["pull"].wn) == (count, pytest.approx(width))
-    assert (fingers["latch"].count, fingers["latch"].wp) == (2, pytest.approx(0.5))
+    assert (fingers["latch"].count, fingers["latch"].wp) == (count, pytest.approx(0.5))
 
 
 def test_latch_device_under_the_smallest_finger_is_refused(tmp_path, table):
