@@ -59,7 +59,7 @@ A buffer is two inverters in one cell, whose inner node `mid` is routed like any
 
 ## Level shifter
 
-edtrak__lsbuf_lv2hv_1 takes A from a 1.8 V domain at LVPWR and drives X at VPWR. A thin-oxide inverter (`sky130_fd_pr__nfet_01v8` of 0.42 um and `sky130_fd_pr__pfet_01v8_hvt` of 0.55 um, L 0.15 um) between LVPWR and VGND gives A and its complement AN. They drive two thick n pull-downs (MN1 on QN, MN2 on Q), which switch a cross-coupled pair of thick p stacks at VPWR. Each side of the latch is two p devices of `latch_wp` in series, which limit its current, and an inverter pair buffers Q to X. The source is `cells/lsbuf/lsbuf.sch.j2`, and the widths are the drive table's `pull_wn`, `latch_wp`, `latch_stack`, `first`, `wn` and `wp`. The thin-oxide widths are the rule table's, since the stage's region is fixed.
+edtrak__lsbuf_lv2hv_1 takes A from a 1.8 V domain at LVPWR and drives X at VPWR. A thin-oxide inverter (`sky130_fd_pr__nfet_01v8` of 0.42 um and `sky130_fd_pr__pfet_01v8_hvt` of 0.55 um, L 0.15 um) between LVPWR and VGND gives A and its complement AN. They drive two thick n pull-downs (MN1 on QN, MN2 on Q), which switch a cross-coupled pair of thick p stacks at VPWR. Each side of the latch is two p devices of `latch_wp` in series, which limit its current, and an inverter pair buffers Q to X. The source is `cells/lsbuf/lsbuf.sch.j2`, and the widths are the drive table's `pull_wn`, `latch_wp`, `latch_stack`, `first`, `wn` and `wp`. The thin-oxide widths are the rule table's, since the stage's region is fixed. The drive table refuses a level shifter whose pull-downs fold into other than `latch_stack` fingers, because the lower row needs as many n as p fingers, and one whose inverter on Q folds into more than one finger, because one gate on Q crosses into the lower row.
 
 | pin | use |
 |---|---|
@@ -69,11 +69,11 @@ edtrak__lsbuf_lv2hv_1 takes A from a 1.8 V domain at LVPWR and drives X at VPWR.
 | VPWR, VGND | 3.3 V or 5.0 V supply and ground |
 | VPB, VNB | 5 V nwell and substrate |
 
-The cell is two rows high (8.88 um) and 22 sites wide. VGND runs on both outer edges and VPWR in the middle, as two mirrored rows put them, so the cell is placed upright or flipped in X on a row whose bottom rail is VGND. The thin-oxide stage sits at a fixed place in the lower row's left part, in its own nwell at LVPWR (2.22 to 3.985 um by 1.20 to 2.26 um) with its tap. The lower row's 5 V well starts nwell.8 right of it, and the upper row's well, which runs 0.18 um below the middle rail, lies nwell.8 above it. LVPWR is a met1 strap, 0.23 um wide, along met1 track 5 of the lower row (y = 2.035 um) across the whole cell, so that level shifters side by side share it. The implant bands of both rows run across the cell, with an NSDM pocket round the thin tap and a PSDM pocket round the thin p device. HVNTM leaves out the thin well's width in the lower row.
+The cell is two rows high (8.88 um) and 22 sites wide. VGND runs on both outer edges and VPWR in the middle, as two mirrored rows put them. The LEF gives `SYMMETRY Y`, so a placer puts the cell upright or mirrored in Y on a row whose lower rail is VGND. A flip in X is not offered, because the upper row's well would meet a flipped neighbour's in a neck under nwell.1 (design review V1). The thin-oxide stage sits at a fixed place in the lower row's left part, in its own nwell at LVPWR (2.22 to 3.985 um by 1.20 to 2.26 um) with its tap. The lower row's 5 V well starts nwell.8 right of it, and the upper row's well, which runs 0.18 um below the middle rail, lies nwell.8 above it. LVPWR is a met1 strap, 0.23 um wide, along met1 track 5 of the lower row (y = 2.035 um) across the whole cell, so that level shifters side by side share it. The implant bands of both rows run across the cell, with an NSDM pocket round the thin tap and a PSDM pocket round the thin p device. HVNTM leaves out the thin well's width in the lower row.
 
 The placer splits the thick devices into two rows. Devices with a diffusion terminal on Q or QN, or on a stack's inner net, form the lower row right of the stage (the pull-downs and the latch), and the inverter pair forms the upper row. Each row is placed by the single-row placer. The lower row is moved right until its p diffusion lies difftap.17 inside the lower 5 V well, and the upper row is mirrored and moved so that its gate on Q lies just left of the lower strips. That gate's poly runs down across the middle rail and is contacted in the lower row's n to p gap, which is how Q reaches the upper row. Split gates of one column take the lower and the upper part of the gap, so that their poly keeps poly.2 and npc.2. The router routes the whole cell on one grid of 24 met1 tracks, with rails on three lines, the stage's shapes and the strap fixed, and the stage's input contact and output column as the terminals of A and AN. Its row in `reports/router.md` gives the counts of every level. Pins A and X keep at least two hit points (A has 6 and X 9, `reports/hitpoints.md`).
 
-`signoff run signoff/lsbuf.toml` (`make signoff-lsbuf`) checks the level shifter with its own specification, `signoff/lsbuf.limits.toml`, a locked copy of the specification's part. The configuration holds every row cell, so that signoff's abutment check lays the level shifter beside each of them in every flip, in rows of 8.88 um, and in rows of 4.44 um beside and above and below. It passes drc (the kit's deck and Magic's full rules), lvs, pex, lef, original, abutment and the planted fault. The cell has no Liberty file or Verilog model yet, so the models checks, the routed block and the rows of its specification that need a bench with a second supply stand on the pending list.
+`signoff run signoff/lsbuf.toml` (`make signoff-lsbuf`) checks the level shifter with its own specification, `signoff/lsbuf.limits.toml`, a locked copy of the specification's part. The configuration holds every row cell, so that signoff's abutment check lays the level shifter beside each of them in every flip, in rows of 8.88 um, and in rows of 4.44 um beside and above and below. It passes drc (the kit's deck and Magic's full rules), lvs, pex, lef, original, abutment, the hit-point recount and the planted fault. The cell has no Liberty file or Verilog model yet, so the models checks, the routed block and the rows of its specification that need a bench with a second supply stand on the pending list.
 
 ## Building
 
@@ -95,7 +95,7 @@ z3 solves each route in its SAT core, on the finite-domain logic (`QF_FD`), with
 
 z3 runs with a fixed seed, never a time limit. Every route of a cell, each placement tried and each route again without a notch, spends from one resource count (`router.rlimit`), and each route is given only what the cell has left. A route that ends in `unknown` or `unsat`, or that passes what is left of the count, gives no layout. Once the count is spent, the cell is not built and the router's list gives it as a miss with the reason. Each level of one route may also spend its own count (`router.level_rlimit`). A level that spends it keeps the least count found so far, and the router's list marks it with an asterisk, because it was not proven least. Any other `unknown` during a level is a miss. The rule table says which routes the two counts were set from.
 
-The layout writer fills notches narrower than li.3 or met1.2 between shapes of one net. Where a fill would come near another net, or a net still has a notch after four fills, the same placement is routed again with that net's shapes beside the notch forbidden together with each shape of another net near it, up to six times, before the next placement is tried. The router prints a row for every logic cell that it was asked to route, with the number of its routes and the resource count that they spent together, and the variables, clauses, the count left at each level, the licons and the least hit points of any pin of its last route. The same table, with the licons of every diffusion terminal, is in `reports/router.md`.
+The layout writer fills notches narrower than li.3 or met1.2 between shapes of one net. A fill that would leave the net narrower than li.1 or met1.1, as between two shapes that meet corner to corner, is grown to that width each way. Where a fill would come near another net, or a net still has a notch after four fills, the same placement is routed again with that net's shapes beside the notch forbidden together with each shape of another net near it, up to six times, before the next placement is tried. The router prints a row for every logic cell that it was asked to route, with the number of its routes and the resource count that they spent together, and the variables, clauses, the count left at each level, the licons and the least hit points of any pin of its last route. The same table, with the licons of every diffusion terminal, is in `reports/router.md`.
 
 `python3 benchmarks/router.py --report reports/router_benchmark.md` places and routes inv_1, inv_2, inv_4, a21oi_1, inv_8 and inv_16 one after another through the build's own path, so that every placement and notch re-route counts, and writes each cell's resource count, routes and times with a least-squares fit of time against fingers an input. Run it on one core (`taskset -c 0`). At commit 6cc0565 inv_16 (twelve fingers an input) closed in one route at 60866928 of z3's count and 56.8 s of processor time, and inv_8 at 15152691 and 12.5 s. The fit of log t = log a + b log f over the six cells gave t = 1.37 f^1.35 s. The benchmark is kept out of `reports/router.md` because that file is a committed view that signoff compares with a rebuilt one, and times differ from run to run.
 
