@@ -31,6 +31,15 @@ COLUMNS = 6
 GAP = 20.0
 SEARCH = 3.0
 
+# Orientations of a two-row cell as DEF names them, and the entry of its upper half in the row above
+ORIENTATIONS = ("N", "FN", "FS", "S")
+UPPER = "upper"
+
+# Chances of another two-row cell beside a two-row central cell (on one side), below it and above it
+BESIDE = 0.25
+BELOW = 0.2
+ABOVE = 0.2
+
 # Outline, implants and HVI, which Magic holds as no geometry or as mask hints
 NOT_GEOMETRY = {(235, 4), (93, 44), (94, 20), (125, 20), (75, 20)}
 
@@ -57,19 +66,28 @@ class Context:
     rows: list
     central: tuple
     first_mirrored: bool = False
+    upper: tuple = None
 
     @property
     def isolated(self):
         return len(self.rows) == 1
 
     def describe(self):
-        """Rows from the bottom up, short names, (f) for a flipped cell and brackets round the central cell."""
+        """Rows from the bottom up, short names, (f) for a flipped cell, a two-row cell's orientation unless N, ^ for
+        its upper half and brackets round the central cell."""
+        central = {self.central, self.upper}
         lines = []
         for row_index, row in enumerate(self.rows):
             words = []
-            for position, (name, flipped) in enumerate(row):
-                word = name.removeprefix("edtrak__") + ("(f)" if flipped else "")
-                words.append(f"[{word}]" if (row_index, position) == self.central else word)
+            for position, (name, how) in enumerate(row):
+                short = name.removeprefix("edtrak__")
+                if how == UPPER:
+                    word = "^" + short
+                elif how in ORIENTATIONS:
+                    word = short + ("" if how == "N" else f"({how})")
+                else:
+                    word = short + ("(f)" if how else "")
+                words.append(f"[{word}]" if (row_index, position) in central else word)
             mirrored = (row_index % 2 == 1) != self.first_mirrored
             lines.append(("mirrored " if mirrored else "upright  ") + " ".join(words))
         return lines
@@ -115,13 +133,44 @@ def random_cells(rng, names, size, room):
     return cells
 
 
-def generate(cell, functions, size, seed=SEED, count=CONTEXTS):
+def row_counts(names, lef_folder):
+    """Rows that each cell spans, from its LEF's SIZE."""
+    height = nm(load().template.row_height)
+    found = {}
+    for name in names:
+        path = Path(lef_folder) / f"{name}.lef"
+        try:
+            match = re.search(r"^\s*SIZE\s+[\d.]+\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+        except OSError:
+            raise ContextError(f"no LEF {path}") from None
+        if not match:
+            raise ContextError(f"{path}: no SIZE line")
+        span = nm(float(match.group(1)))
+        if span % height or span // height not in (1, 2):
+            raise ContextError(f"{path}: a height of {span / 1000:g} um is not one or two rows of {height / 1000:g} um")
+        found[name] = span // height
+    return found
+
+
+def single_row(functions, heights):
+    """The library's cells of one row, which every single-row context draws from."""
+    missing = [name for name in functions if name not in heights]
+    if missing:
+        raise ContextError(f"no row count for {', '.join(missing)}")
+    return sorted(name for name in functions if heights[name] == 1)
+
+
+def generate(cell, functions, size, heights, seed=SEED, count=CONTEXTS):
     """The contexts of one central cell; the first stands alone between taps."""
+    if heights.get(cell) == 2:
+        return generate_tall(cell, functions, size, heights, seed, count)
     rules = load()
     site = nm(rules.template.site_width)
     rng = random.Random(f"{seed}/{cell}")
     tap = tap_name(functions)
-    names = sorted(functions)
+
+    # Leave two-row cells out, so that the draws stay those of a library without them
+    names = single_row(functions, heights)
     contexts = [Context(0, [[(tap, False), (cell, False), (tap, False)]], (0, 1))]
     for index in range(1, count):
         left = [(rng.choice(names), rng.random() < 0.5) for _ in range(rng.randint(1, 2))]
@@ -154,17 +203,20 @@ def tap_row(rng, names, size, tap, left_room, right_room):
             + random_cells(rng, names, size, right_room))
 
 
-def generate_at_limit(cell, functions, size, seed=SEED, count=CONTEXTS, reach=None):
+def generate_at_limit(cell, functions, size, heights, seed=SEED, count=CONTEXTS, reach=None):
     """Contexts of three rows, each with one tap and both of its ends at the policy's reach from that tap; the central
     cell lies at one end of the middle row, or is its tap."""
     room = limit_room(reach)
     rng = random.Random(f"{seed}/{cell}/limit")
     tap = tap_name(functions)
+    names = single_row(functions, heights)
+    if cell not in names:
+        raise ContextError(f"{cell} spans two rows, and the contexts at the tap limit are single rows")
     if cell != tap and size[cell] > room:
         raise ContextError(f"{cell} is wider than the {room / 1000:g} um between a tap and the row's end")
 
     # Draw neighbours without the tap, so that no row holds a second one
-    names = sorted(name for name in functions if name != tap)
+    names = [name for name in names if name != tap]
     contexts = []
     for index in range(count):
         below = tap_row(rng, names, size, tap, room, room)
@@ -182,12 +234,227 @@ def generate_at_limit(cell, functions, size, seed=SEED, count=CONTEXTS, reach=No
     return contexts
 
 
+def generate_tall(cell, functions, size, heights, seed=SEED, count=CONTEXTS):
+    """The contexts of a two-row central cell, its lower row upright; the first stands alone between taps in each of
+    its rows."""
+    rules = load()
+    site = nm(rules.template.site_width)
+    room = limit_room()
+    rng = random.Random(f"{seed}/{cell}")
+    tap = tap_name(functions)
+    names = single_row(functions, heights)
+    tall = sorted(name for name in functions if heights[name] == 2)
+    contexts = [Context(0, [[(tap, False), (cell, "N"), (tap, False)], [(tap, False), (cell, UPPER), (tap, False)]],
+                        (0, 1), upper=(1, 1))]
+    for index in range(1, count):
+        plan = draw_tall(rng, cell, names, tall, tap, size, site, room)
+        contexts.append(plan_context(index, plan, cell, size))
+    return contexts
+
+
+def put_tall(plan, row, x, name, orientation):
+    plan.setdefault(row, []).append((x, name, orientation))
+    plan.setdefault(row + 1, []).append((x, name, UPPER))
+
+
+def draw_tall(rng, cell, names, tall, tap, size, site, room):
+    """{row: [(x, name, flip or orientation)]} of one context, rows counted from the central cell's lower row and x
+    in nm from its left side."""
+    width = size[cell]
+    plan = {}
+    put_tall(plan, 0, 0, cell, rng.choice(ORIENTATIONS))
+
+    # Draw each side of the central cell in both of its rows, with another two-row cell beside it now and then
+    beside = rng.choice((-1, 1)) if rng.random() < BESIDE else 0
+    for side in (-1, 1):
+        edge = 0 if side < 0 else width
+        if side == beside:
+            other = rng.choice(tall)
+            put_tall(plan, 0, -size[other] if side < 0 else width, other, rng.choice(ORIENTATIONS))
+            edge += side * size[other]
+
+        # Start one of the two rows with a tap, because the nwell along the middle rail belongs to these rows alone
+        tap_row = rng.choice((0, 1))
+        for row in (0, 1):
+            cells = [(tap, rng.random() < 0.5)] if row == tap_row else []
+            cells += [(rng.choice(names), rng.random() < 0.5) for _ in range(rng.randint(1, 2))]
+            x = edge
+            for name, flipped in cells:
+                if side < 0:
+                    x -= size[name]
+                plan[row].append((x, name, flipped))
+                if side > 0:
+                    x += size[name]
+
+    # Stand another two-row cell below or above now and then, leaving a site of the central cell free for the tap
+    plan[-1], plan[2] = [], []
+    for lower, chance in ((-2, BELOW), (2, ABOVE)):
+        if rng.random() < chance:
+            other = rng.choice(tall)
+            shifts = [step * site for step in range(-(size[other] // site) + 1, width // site)
+                      if step >= 1 or step * site + size[other] <= width - site]
+            put_tall(plan, lower, rng.choice(shifts), other, rng.choice(ORIENTATIONS))
+
+    # Put a tap over part of the central cell in the rows below and above it
+    for row in (-1, 2):
+        spots = [step * site for step in range(-(size[tap] // site) + 1, width // site)
+                 if free(plan[row], size, step * site, size[tap])]
+        if not spots:
+            raise ContextError(f"no room for a tap over {cell} in row {row}")
+        plan[row].append((rng.choice(spots), tap, rng.random() < 0.5))
+
+    # Add taps by the platform's reach to every row but the central cell's own two, whose taps stand beside it
+    low = min(x for items in plan.values() for x, _, _ in items)
+    high = max(x + size[name] for items in plan.values() for x, name, _ in items)
+    for row in sorted(set(plan) - {0, 1}):
+        reach_taps(rng, plan[row], tap, size, low, high, room, site)
+
+    # Fill every row to the same ends
+    for row in sorted(plan):
+        fill_gaps(rng, plan[row], names, size, low, high)
+
+    # Check the reach of the taps beside the central cell
+    point = out_of_reach([x for row in (0, 1) for x, name, _ in plan[row] if name == tap], size[tap], low, high, room)
+    if point is not None:
+        raise ContextError(f"the rows of {cell} have no tap within reach of {point / 1000:g} um")
+    return plan
+
+
+def free(items, size, x, width):
+    return all(x + width <= start or start + size[name] <= x for start, name, _ in items)
+
+
+def reach_taps(rng, items, tap, size, low, high, room, site):
+    """Add taps to a row's items until every point from low to high lies within room of a tap's outline."""
+    while True:
+        point = out_of_reach([x for x, name, _ in items if name == tap], size[tap], low, high, room)
+        if point is None:
+            return
+
+        # Prefer a tap at or right of the first point out of reach, so that each tap reaches as far as it can
+        reaching = [x for x in range(point - room - size[tap] + site, point + room + site, site)
+                    if low <= x <= high - size[tap] and free(items, size, x, size[tap])]
+        if not reaching:
+            raise ContextError(f"no room for a tap within reach of {point / 1000:g} um")
+        ahead = [x for x in reaching if x >= point]
+        items.append((rng.choice(ahead or reaching), tap, rng.random() < 0.5))
+
+
+def out_of_reach(taps, width, low, high, room):
+    """The first point from low to high that lies more than room from every tap's outline, or None."""
+    point = low
+    for start in sorted(taps):
+        if start - room <= point:
+            point = max(point, start + width + room)
+    return point if point < high else None
+
+
+def fill_gaps(rng, items, names, size, low, high):
+    """Fill every gap of a row from low to high with random cells."""
+    x, added = low, []
+    for start, name, _ in sorted(items, key=lambda item: item[0]):
+        if start < x:
+            raise ContextError(f"cells overlap at {start / 1000:g} um")
+        added += run_from(x, random_cells(rng, names, size, start - x), size)
+        x = start + size[name]
+    if x > high:
+        raise ContextError(f"a row runs {(x - high) / 1000:g} um past the context's end")
+    items += added + run_from(x, random_cells(rng, names, size, high - x), size)
+
+
+def run_from(x, cells, size):
+    placed = []
+    for name, flipped in cells:
+        placed.append((x, name, flipped))
+        x += size[name]
+    return placed
+
+
+def plan_context(index, plan, cell, size):
+    """A context from a plan of rows, with the central cell's lower row upright."""
+    order = sorted(plan)
+    rows, places = [], {}
+    for row_index, row in enumerate(order):
+        items = sorted(plan[row], key=lambda item: item[0])
+        rows.append([(name, how) for _, name, how in items])
+        for position, (x, name, how) in enumerate(items):
+            if x == 0 and row in (0, 1):
+                places[row] = (row_index, position)
+    context = Context(index, rows, places[0], order.index(0) % 2 == 1, places[1])
+    check_tall(context, size)
+    return context
+
+
+def check_tall(context, size):
+    """Refuse a two-row cell that is not upright in its lower row with its upper half right above it."""
+    lowers, uppers = set(), set()
+    for row_index, row in enumerate(context.rows):
+        x = 0
+        mirrored = (row_index % 2 == 1) != context.first_mirrored
+        for name, how in row:
+            if how in ORIENTATIONS:
+                if mirrored:
+                    raise ContextError(f"context {context.index}: {name} starts in a mirrored row")
+                lowers.add((row_index + 1, x, name))
+            elif how == UPPER:
+                uppers.add((row_index, x, name))
+            x += size[name]
+    if lowers != uppers:
+        raise ContextError(f"context {context.index}: a two-row cell without its other half at "
+                           f"{sorted(lowers ^ uppers)}")
+
+
 @dataclass
 class Placed:
     context: Context
     box: db.DBox
     central: tuple
     neighbours: list
+    outlines: list
+
+
+def place_context(parent, masters, size, context, height, origin):
+    """Instance the rows of one context from the origin up; returns {(row, position): (name, transform, (label,
+    outline in um))} of every cell, a two-row cell under its lower row."""
+    cells = []
+    if not any(how in ORIENTATIONS for row in context.rows for _, how in row):
+        placed = rows.place(parent, masters, size, context.rows, height, origin, context.first_mirrored)
+        keys = [(row_index, position) for row_index, row in enumerate(context.rows) for position in range(len(row))]
+        for (row_index, name, transform), key in zip(placed, keys):
+            cells.append((key, name, transform, 1, "(f)" if transform.angle == 2 else ""))
+    else:
+        check_tall(context, size)
+        left, bottom = origin
+        for row_index, row in enumerate(context.rows):
+            x = left
+            mirrored = (row_index % 2 == 1) != context.first_mirrored
+            for position, (name, how) in enumerate(row):
+                width = size[name]
+                y = bottom + row_index * height
+                if how in ORIENTATIONS:
+                    transform = {"N": db.Trans(0, False, x, y), "FN": db.Trans(2, True, x + width, y),
+                                 "FS": db.Trans(0, True, x, y + 2 * height),
+                                 "S": db.Trans(2, False, x + width, y + 2 * height)}[how]
+                    cells.append(((row_index, position), name, transform, 2, "" if how == "N" else f"({how})"))
+                elif how != UPPER:
+                    # Flip and mirror a row cell as the rows of the periphery check do
+                    if mirrored:
+                        y, mirror_x = y + height, True
+                    else:
+                        mirror_x = False
+                    if how:
+                        transform = db.Trans(2, not mirror_x, x + width, y)
+                    else:
+                        transform = db.Trans(0, mirror_x, x, y)
+                    cells.append(((row_index, position), name, transform, 1, "(f)" if how else ""))
+                x += width
+        for _, name, transform, _, _ in cells:
+            parent.insert(db.CellInstArray(masters[name].cell_index(), transform))
+    found = {}
+    for key, name, transform, span, mark in cells:
+        box = db.Box(0, 0, size[name], span * height).transformed(transform).to_dtype(0.001)
+        found[key] = (name, transform, (name.removeprefix("edtrak__") + mark, box))
+    return found
 
 
 def assemble(cell, contexts, gds_folder, size, folder):
@@ -206,19 +473,17 @@ def assemble(cell, contexts, gds_folder, size, folder):
 
     # Lay the contexts out on a grid with wide gaps
     pitch_x = max(sum(size[name] for name, _ in row) for context in contexts for row in context.rows) + gap
-    pitch_y = 3 * height + gap
+    pitch_y = max(3, *(len(context.rows) for context in contexts)) * height + gap
     placements = []
     for number, context in enumerate(contexts):
         origin = ((number % COLUMNS) * pitch_x, (number // COLUMNS) * pitch_y)
-        placed = rows.place(top, masters, size, context.rows, height, origin, context.first_mirrored)
+        placed = place_context(top, masters, size, context, height, origin)
         width = max(sum(size[name] for name, _ in row) for row in context.rows)
         box = db.DBox(origin[0] * 0.001, origin[1] * 0.001, (origin[0] + width) * 0.001,
                       (origin[1] + len(context.rows) * height) * 0.001)
-        central_row, central_position = context.central
-        instances = [(name, transform) for row_index, name, transform in placed]
-        flat_index = sum(len(row) for row in context.rows[:central_row]) + central_position
-        placements.append(Placed(context, box, instances[flat_index],
-                                 instances[:flat_index] + instances[flat_index + 1:]))
+        central = placed.pop(context.central)
+        placements.append(Placed(context, box, central[:2], [entry[:2] for entry in placed.values()],
+                                 [central[2]] + [entry[2] for entry in placed.values()]))
 
     folder.mkdir(parents=True, exist_ok=True)
     gds = folder / "contexts.gds"
@@ -449,6 +714,7 @@ class CellResult:
     boxes: dict
     cells: dict
     seconds: float
+    rows: int = 1
 
     @property
     def errors(self):
@@ -462,21 +728,12 @@ def check_contexts(cell, contexts, gds_folder, size, folder, threads=1):
     boxes = [(placed.context.index, placed.box) for placed in placements]
     kit = attribute(run_kit_deck(flat, top, Path(folder), threads), boxes)
     found = attribute(run_magic(gds, top, Path(folder), extent), boxes)
-    return kit, found, spacings(gds, placements), dict(boxes), outlines(placements, size)
+    return kit, found, spacings(gds, placements), dict(boxes), outlines(placements)
 
 
-def outlines(placements, size):
-    """{context: [(cell, outline in um)]}, a flipped cell marked (f)."""
-    height = nm(load().template.row_height)
-    found = {}
-    for placed in placements:
-        cells = []
-        for name, transform in [placed.central] + placed.neighbours:
-            box = db.Box(0, 0, size[name], height).transformed(transform)
-            flipped = transform.angle == 2
-            cells.append((name.removeprefix("edtrak__") + ("(f)" if flipped else ""), box.to_dtype(0.001)))
-        found[placed.context.index] = cells
-    return found
+def outlines(placements):
+    """{context: [(cell, outline in um)]}, a flipped cell marked (f) and a two-row cell by its orientation unless N."""
+    return {placed.context.index: placed.outlines for placed in placements}
 
 
 def cells_at(cells, x, y, reach=0.2):
@@ -484,14 +741,14 @@ def cells_at(cells, x, y, reach=0.2):
     return [name for name, box in cells if box.enlarged(reach, reach).contains(db.DPoint(x, y))]
 
 
-def study_cell(cell, functions, size, gds_folder, folder, seed, count, threads, taps="cover", reach=None):
+def study_cell(cell, functions, size, heights, gds_folder, folder, seed, count, threads, taps="cover", reach=None):
     start = time.monotonic()
     if taps == "limit":
-        contexts = generate_at_limit(cell, functions, size, seed, count, reach)
+        contexts = generate_at_limit(cell, functions, size, heights, seed, count, reach)
     else:
-        contexts = generate(cell, functions, size, seed, count)
+        contexts = generate(cell, functions, size, heights, seed, count)
     kit, found, spacing, boxes, cells = check_contexts(cell, contexts, gds_folder, size, folder, threads)
-    return CellResult(cell, contexts, kit, found, spacing, boxes, cells, time.monotonic() - start)
+    return CellResult(cell, contexts, kit, found, spacing, boxes, cells, time.monotonic() - start, heights[cell])
 
 
 def choose_cells(names, netlist):
@@ -533,13 +790,14 @@ def run(cells, gds_folder, lef_folder, drives, folder, seed=SEED, count=CONTEXTS
         size = rows.widths(sorted(functions), lef_folder)
     except rows.RowsError as error:
         raise ContextError(str(error)) from None
+    heights = row_counts(sorted(functions), lef_folder)
 
     cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
     jobs = max(1, min(jobs or cores, len(cells)))
     threads = max(1, cores // jobs)
     with ThreadPoolExecutor(jobs) as pool:
-        futures = [pool.submit(study_cell, cell, functions, size, gds_folder, Path(folder) / cell, seed, count,
-                               threads, taps, reach) for cell in cells]
+        futures = [pool.submit(study_cell, cell, functions, size, heights, gds_folder, Path(folder) / cell, seed,
+                               count, threads, taps, reach) for cell in cells]
         results = []
         for future in futures:
             result = future.result()
@@ -579,6 +837,28 @@ def describe_draws(seed, taps, reach):
             f"generator seeded with `{seed}/CELL` for each cell, so a run with the same seed gives the same contexts.")
 
 
+def describe_tall(cells, seed):
+    """The report's paragraph on the contexts of two-row cells."""
+    room = limit_room()
+    return (f"A two-row cell ({', '.join(cells)}) stands in two neighbouring rows, the lower upright and the upper "
+            "mirrored, as a placer puts mirrored rows together. Its rails run VGND, VPWR and VGND from the bottom up, "
+            "so it takes a random orientation on the same rows (N, FN, FS or S, as DEF names them). Context 0 is the "
+            "cell alone between two taps in each of its rows. In every other context each of its rows holds one or "
+            "two random cells on each side of it. The nwell along its middle rail is shared with no other row, so "
+            "on each side one of its two rows, drawn at random, starts with a tap. With a chance of "
+            f"{BESIDE:g}, another two-row cell stands right beside it in both rows, on a random side, and the tap and "
+            "random cells of that side follow the other two-row cell. The rows directly below and above hold a tap "
+            "over part of the central cell. Another two-row cell stands below with a chance of "
+            f"{BELOW:g} and above with a chance of {ABOVE:g}, in the row next to the central cell and the one beyond "
+            "it, over part of the central cell but at least one site short of covering it, so that the tap still "
+            "fits. Every row but the central cell's own two gets one more tap wherever a point of it would otherwise "
+            f"lie more than {room / 1000:g} um from a tap's outline in that row, the reach of the platform's tap "
+            "policy. Every gap is filled with random cells, so all rows run between "
+            "the same two ends. In the lists of rows, ^NAME is the upper half of the two-row cell below it. Two-row "
+            "cells are never drawn into the contexts of a cell of one row. The draws use Python's random generator "
+            f"seeded with `{seed}/CELL`.")
+
+
 def write_report(results, path, command, seed, count, taps="cover", reach=None):
     rules = load()
     path = Path(path)
@@ -591,8 +871,9 @@ def write_report(results, path, command, seed, count, taps="cover", reach=None):
         "Lithography as a DFM Tool, section 2.3), with the kit's design rules in place of the paper's lithography "
         "figures.",
         "",
-        describe_draws(seed, taps, reach),
-        "",
+        *([describe_draws(seed, taps, reach), ""] if any(result.rows == 1 for result in results) else []),
+        *([describe_tall([result.cell for result in results if result.rows == 2], seed), ""]
+          if any(result.rows == 2 for result in results) else []),
         f"The {count} contexts of one cell are assembled in KLayout from the cells' GDS, as written by Magic, into "
         f"one layout on a grid with {GAP:g} um between contexts. The kit's KLayout deck (sky130A_mr.drc, feol and "
         "beol) checks a flat copy, and Magic's full DRC (`drc(full)`, reading the GDS as the kit's Magic set-up does, which grows implants and HVI from the devices) "
