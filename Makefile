@@ -53,7 +53,7 @@ periphery-central:
 
 # Random-context study of every cell, from the GDS and LEF of make library
 context:
-	$(PYTHON) -m edtrak.context $(LOGIC) edtrak__tap_1 --work build/context --report reports/context_drc.md
+	$(PYTHON) -m edtrak.context $(LOGIC) edtrak__tap_1 edtrak__lsbuf_lv2hv_1 --work build/context --report reports/context_drc.md
 
 # Route the blocks on the platform, after the cells are built and characterised
 block-central:

@@ -152,6 +152,23 @@ def row_counts(names, lef_folder):
     return found
 
 
+def flips(names, lef_folder):
+    """The orientations, as DEF names them, that each cell's LEF symmetry allows."""
+    found = {}
+    for name in names:
+        path = Path(lef_folder) / f"{name}.lef"
+        try:
+            match = re.search(r"^\s*SYMMETRY\s+([^;]*);", path.read_text(), re.M)
+        except OSError:
+            raise ContextError(f"no LEF {path}") from None
+        if not match:
+            raise ContextError(f"{path}: no SYMMETRY line")
+        axes = set(match.group(1).split())
+        found[name] = tuple(turn for turn, needs in (("N", set()), ("FN", {"Y"}), ("FS", {"X"}), ("S", {"X", "Y"}))
+                            if needs <= axes)
+    return found
+
+
 def single_row(functions, heights):
     """The library's cells of one row, which every single-row context draws from."""
     missing = [name for name in functions if name not in heights]
@@ -160,10 +177,10 @@ def single_row(functions, heights):
     return sorted(name for name in functions if heights[name] == 1)
 
 
-def generate(cell, functions, size, heights, seed=SEED, count=CONTEXTS):
+def generate(cell, functions, size, heights, seed=SEED, count=CONTEXTS, turns=None):
     """The contexts of one central cell; the first stands alone between taps."""
     if heights.get(cell) == 2:
-        return generate_tall(cell, functions, size, heights, seed, count)
+        return generate_tall(cell, functions, size, heights, seed, count, turns)
     rules = load()
     site = nm(rules.template.site_width)
     rng = random.Random(f"{seed}/{cell}")
@@ -234,9 +251,9 @@ def generate_at_limit(cell, functions, size, heights, seed=SEED, count=CONTEXTS,
     return contexts
 
 
-def generate_tall(cell, functions, size, heights, seed=SEED, count=CONTEXTS):
+def generate_tall(cell, functions, size, heights, seed=SEED, count=CONTEXTS, turns=None):
     """The contexts of a two-row central cell, its lower row upright; the first stands alone between taps in each of
-    its rows."""
+    its rows. A two-row cell takes the orientations that turns gives it, or any of the four."""
     rules = load()
     site = nm(rules.template.site_width)
     room = limit_room()
@@ -244,10 +261,11 @@ def generate_tall(cell, functions, size, heights, seed=SEED, count=CONTEXTS):
     tap = tap_name(functions)
     names = single_row(functions, heights)
     tall = sorted(name for name in functions if heights[name] == 2)
+    turns = {name: (turns or {}).get(name, ORIENTATIONS) for name in tall}
     contexts = [Context(0, [[(tap, False), (cell, "N"), (tap, False)], [(tap, False), (cell, UPPER), (tap, False)]],
                         (0, 1), upper=(1, 1))]
     for index in range(1, count):
-        plan = draw_tall(rng, cell, names, tall, tap, size, site, room)
+        plan = draw_tall(rng, cell, names, tall, tap, size, site, room, turns)
         contexts.append(plan_context(index, plan, cell, size))
     return contexts
 
@@ -257,12 +275,12 @@ def put_tall(plan, row, x, name, orientation):
     plan.setdefault(row + 1, []).append((x, name, UPPER))
 
 
-def draw_tall(rng, cell, names, tall, tap, size, site, room):
+def draw_tall(rng, cell, names, tall, tap, size, site, room, turns):
     """{row: [(x, name, flip or orientation)]} of one context, rows counted from the central cell's lower row and x
     in nm from its left side."""
     width = size[cell]
     plan = {}
-    put_tall(plan, 0, 0, cell, rng.choice(ORIENTATIONS))
+    put_tall(plan, 0, 0, cell, rng.choice(turns[cell]))
 
     # Draw each side of the central cell in both of its rows, with another two-row cell beside it now and then
     beside = rng.choice((-1, 1)) if rng.random() < BESIDE else 0
@@ -270,7 +288,7 @@ def draw_tall(rng, cell, names, tall, tap, size, site, room):
         edge = 0 if side < 0 else width
         if side == beside:
             other = rng.choice(tall)
-            put_tall(plan, 0, -size[other] if side < 0 else width, other, rng.choice(ORIENTATIONS))
+            put_tall(plan, 0, -size[other] if side < 0 else width, other, rng.choice(turns[other]))
             edge += side * size[other]
 
         # Start one of the two rows with a tap, because the nwell along the middle rail belongs to these rows alone
@@ -293,7 +311,7 @@ def draw_tall(rng, cell, names, tall, tap, size, site, room):
             other = rng.choice(tall)
             shifts = [step * site for step in range(-(size[other] // site) + 1, width // site)
                       if step >= 1 or step * site + size[other] <= width - site]
-            put_tall(plan, lower, rng.choice(shifts), other, rng.choice(ORIENTATIONS))
+            put_tall(plan, lower, rng.choice(shifts), other, rng.choice(turns[other]))
 
     # Put a tap over part of the central cell in the rows below and above it
     for row in (-1, 2):
@@ -741,12 +759,13 @@ def cells_at(cells, x, y, reach=0.2):
     return [name for name, box in cells if box.enlarged(reach, reach).contains(db.DPoint(x, y))]
 
 
-def study_cell(cell, functions, size, heights, gds_folder, folder, seed, count, threads, taps="cover", reach=None):
+def study_cell(cell, functions, size, heights, gds_folder, folder, seed, count, threads, taps="cover", reach=None,
+               turns=None):
     start = time.monotonic()
     if taps == "limit":
         contexts = generate_at_limit(cell, functions, size, heights, seed, count, reach)
     else:
-        contexts = generate(cell, functions, size, heights, seed, count)
+        contexts = generate(cell, functions, size, heights, seed, count, turns)
     kit, found, spacing, boxes, cells = check_contexts(cell, contexts, gds_folder, size, folder, threads)
     return CellResult(cell, contexts, kit, found, spacing, boxes, cells, time.monotonic() - start, heights[cell])
 
@@ -791,13 +810,14 @@ def run(cells, gds_folder, lef_folder, drives, folder, seed=SEED, count=CONTEXTS
     except rows.RowsError as error:
         raise ContextError(str(error)) from None
     heights = row_counts(sorted(functions), lef_folder)
+    turns = flips(sorted(name for name in functions if heights[name] == 2), lef_folder)
 
     cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
     jobs = max(1, min(jobs or cores, len(cells)))
     threads = max(1, cores // jobs)
     with ThreadPoolExecutor(jobs) as pool:
         futures = [pool.submit(study_cell, cell, functions, size, heights, gds_folder, Path(folder) / cell, seed,
-                               count, threads, taps, reach) for cell in cells]
+                               count, threads, taps, reach, turns) for cell in cells]
         results = []
         for future in futures:
             result = future.result()
@@ -842,7 +862,8 @@ def describe_tall(cells, seed):
     room = limit_room()
     return (f"A two-row cell ({', '.join(cells)}) stands in two neighbouring rows, the lower upright and the upper "
             "mirrored, as a placer puts mirrored rows together. Its rails run VGND, VPWR and VGND from the bottom up, "
-            "so it takes a random orientation on the same rows (N, FN, FS or S, as DEF names them). Context 0 is the "
+            "so it takes a random orientation on the same rows among those that its LEF's symmetry allows (N and FN, as "
+            "DEF names them, for SYMMETRY Y; FS and S too for SYMMETRY X Y). Context 0 is the "
             "cell alone between two taps in each of its rows. In every other context each of its rows holds one or "
             "two random cells on each side of it. The nwell along its middle rail is shared with no other row, so "
             "on each side one of its two rows, drawn at random, starts with a tap. With a chance of "

@@ -533,3 +533,25 @@ def test_error_outside_every_context_is_kept():
     boxes = [(0, db.DBox(0, 0, 10, 10)), (1, db.DBox(40, 0, 50, 10))]
     found = context.attribute([("li.3", 5, 5), ("li.3", 45, 5), ("li.3", 25, 5), ("li.3", 200, 5)], boxes)
     assert {key: len(errors) for key, errors in found.items()} == {0: 1, 1: 1, None: 2}
+
+
+@pytest.mark.parametrize("symmetry, expected", [("Y", ("N", "FN")), ("X Y", ("N", "FN", "FS", "S")),
+                                                ("X", ("N", "FS"))])
+def test_orientations_follow_the_lef_symmetry(tmp_path, symmetry, expected):
+    (tmp_path / "edtrak__cell_1.lef").write_text(f"MACRO edtrak__cell_1\n  SYMMETRY {symmetry} ;\nEND edtrak__cell_1\n")
+    assert context.flips(["edtrak__cell_1"], tmp_path)["edtrak__cell_1"] == expected
+
+
+def test_lef_without_symmetry_fails(tmp_path):
+    (tmp_path / "edtrak__cell_1.lef").write_text("MACRO edtrak__cell_1\nEND edtrak__cell_1\n")
+    with pytest.raises(context.ContextError, match="no SYMMETRY"):
+        context.flips(["edtrak__cell_1"], tmp_path)
+
+
+def test_two_row_cell_takes_only_the_orientations_it_is_given(library):
+    functions, size, heights = library
+    turns = {name: ("N", "FN") for name in functions if heights[name] == 2}
+    contexts = context.generate(SHIFTER, functions, size, heights, turns=turns)
+    used = {how for found in contexts for row in found.rows for _, how in row if how in context.ORIENTATIONS}
+    print(f"orientations used: {sorted(used)}")
+    assert used == {"N", "FN"}
