@@ -14,7 +14,7 @@ FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 
 .PHONY: all library library-central characterise characterise-central views periphery periphery-central context \
-        block block-central signoff signoff-central matrix crosscheck test benchmark clean
+        block block-central signoff signoff-central matrix crosscheck sizing-lsbuf test benchmark clean
 
 all: library characterise
 
@@ -79,6 +79,10 @@ matrix: characterise
 crosscheck:
 	$(PYTHON) -m edtrak.crosscheck --lib build/lib/whole --extracted build/extracted \
 	  --report build/reports/crosscheck.md
+
+# Size the level shifter's pull-downs on its schematic into the sizing report; not part of CI
+sizing-lsbuf:
+	$(PYTHON) -m edtrak.contention --report reports/sizing.md
 
 test:
 	bash tools/test

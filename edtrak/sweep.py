@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import build as library
 from . import drives as drive_table
-from . import characterise, energy, rules as rule_table, spice
+from . import characterise, contention, energy, rules as rule_table, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = (3.3, 5.0)
@@ -398,6 +398,15 @@ def report(studies, points, choices, cells, command):
     return "\n".join(text), misses
 
 
+def write_report(path, text):
+    """Write the report, keeping the level shifter's section of the old one at its end, since
+    edtrak/contention.py writes that section."""
+    path = Path(path)
+    old = path.read_text() if path.is_file() else ""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(contention.with_section(text, contention.section_of(old)))
+
+
 LOGIC = ("edtrak__inv_1", "edtrak__inv_2", "edtrak__inv_4", "edtrak__inv_8", "edtrak__buf_2", "edtrak__buf_4",
          "edtrak__nand2_1", "edtrak__nand2_2", "edtrak__a21oi_1", "edtrak__a21oi_2")
 
@@ -425,8 +434,7 @@ def main(argv=None):
         shown = arguments.report
     command = f"python3 -m edtrak.sweep --report {shown}"
     text, misses = report(studies, points, choices, cells, command)
-    arguments.report.parent.mkdir(parents=True, exist_ok=True)
-    arguments.report.write_text(text)
+    write_report(arguments.report, text)
     print(text)
     return 0
 

@@ -104,3 +104,22 @@ def test_configuration_names_the_candidate_views(tmp_path):
     text = sweep.config_text(tmp_path / "views", "edtrak__inv_1")
     assert f'layout = "{tmp_path}/views/mag/{{cell}}.mag"' in text
     assert 'cells = ["edtrak__inv_1"]' in text and 'parasitics = "rc"' in text
+
+
+# Level shifter section
+def test_rewritten_report_keeps_the_level_shifter_section(tmp_path):
+    path = tmp_path / "sizing.md"
+    path.write_text("# Sizing study\n\nold study\n\n## Level shifter\n\nshifter figures\n\n### Power-up\n\nruns\n")
+    sweep.write_report(path, "# Sizing study\n\nnew study\n")
+    print(path.read_text())
+    assert path.read_text() == ("# Sizing study\n\nnew study\n\n## Level shifter\n\nshifter figures\n\n"
+                                "### Power-up\n\nruns\n")
+
+
+def test_rewritten_report_without_a_level_shifter_section(tmp_path):
+    path = tmp_path / "reports" / "sizing.md"
+    sweep.write_report(path, "# Sizing study\n\nnew study\n")
+    assert path.read_text() == "# Sizing study\n\nnew study\n"
+    path.write_text("# Sizing study\n\n## Level shifters of the kit\n\nnot ours\n")
+    sweep.write_report(path, "# Sizing study\n\nnewer\n")
+    assert path.read_text() == "# Sizing study\n\nnewer\n"
