@@ -107,7 +107,6 @@ class Switching:
     end_low: float
     delay_rise_ns: float | None
     delay_fall_ns: float | None
-    latch_low: float | None = None
 
     @property
     def switches(self):
@@ -257,16 +256,15 @@ def stimulus(corner, window_ns):
     return points, stop
 
 
-def transient_deck(path, corner, window_ns=WINDOW_NS, probes=()):
+def transient_deck(path, corner, window_ns=WINDOW_NS):
     """One cycle of A into the cell with 10 fF on X, each level held for the window, written to wave.txt."""
     points, stop = stimulus(corner, window_ns)
     nodes = {"A": "a", "LVPWR": "lvpwr", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "X": "x"}
-    vectors = " ".join(["v(a)", "v(x)"] + [f"v(xdut.{probe})" for probe in probes])
     lines = header(f"level shifter through one cycle of A at {corner.name}", corner, path)
     lines += [f"Vpwr vpwr 0 {corner.vdd:g}", f"Vlv lvpwr 0 {corner.vlv:g}", f"Va a 0 pwl({points})",
               instance(path, nodes), f"Cload x 0 {LOAD_FF:g}f",
               ".control", "set noaskquit", f"tran {STEP_NS:g}n {stop:g}n 0 {STEP_NS:g}n", "set wr_singlescale",
-              "set wr_vecnames", f"wrdata wave.txt {vectors}", ".endc", ".end", ""]
+              "set wr_vecnames", "wrdata wave.txt v(a) v(x)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -334,9 +332,9 @@ def level(rows, column, time):
     return rows[-1][column]
 
 
-def switching(rows, corner, window_ns=WINDOW_NS, latch=None):
-    """X's response to A from a waveform of time, A and X (and the latch node QN in column 'latch'). A that does
-    not rise and fall through half LVPWR is an error."""
+def switching(rows, corner, window_ns=WINDOW_NS):
+    """X's response to A from a waveform of time, A and X. A that does not rise and fall through half LVPWR is
+    an error."""
     vdd, half_a = corner.vdd, corner.vlv / 2
     a_rise = crossing(rows, 1, half_a, True, 0.0)
     a_fall = crossing(rows, 1, half_a, False, a_rise) if a_rise is not None else None
@@ -358,25 +356,20 @@ def switching(rows, corner, window_ns=WINDOW_NS, latch=None):
     delay_rise = (mid_up - a_rise) * 1e9 if mid_up is not None and mid_up < a_fall else None
     delay_fall = (mid_down - a_fall) * 1e9 if mid_down is not None else None
 
-    latch_low = None
-    if latch is not None:
-        latch_low = min(row[latch] for row in rows if a_rise <= row[0] <= a_rise + window)
     return Switching(vdd, window_ns, level(rows, 2, EDGE_NS * 1e-9), rise_ns, fall_ns,
-                     level(rows, 2, a_rise + window), level(rows, 2, a_fall + window), delay_rise, delay_fall,
-                     latch_low)
+                     level(rows, 2, a_rise + window), level(rows, 2, a_fall + window), delay_rise, delay_fall)
 
 
-def transient(path, corner, folder, window_ns=WINDOW_NS, probes=()):
+def transient(path, corner, folder, window_ns=WINDOW_NS):
     """Run one cycle of A through the cell in its own folder and measure X's response."""
-    text = transient_deck(path, corner, window_ns, probes)
+    text = transient_deck(path, corner, window_ns)
     wave = Path(folder) / "wave.txt"
     wave.unlink(missing_ok=True)
     try:
         spice.run(text, folder, "cycle")
     except spice.SpiceError as error:
         raise ContentionError(f"{corner.name}: {error}") from None
-    rows = read_wave(wave, ["v(a)", "v(x)"] + [f"v(xdut.{probe})" for probe in probes])
-    return switching(rows, corner, window_ns, 3 + list(probes).index("qn") if "qn" in probes else None)
+    return switching(read_wave(wave, ["v(a)", "v(x)"]), corner, window_ns)
 
 
 # Static current
@@ -525,7 +518,7 @@ def candidate_job(base, depth, width, corner, folder, window_ns):
     """One candidate, netlisted and run in its own folder; returns its switching or the error's text."""
     try:
         path = netlist(candidate(base, depth, width), folder)
-        return transient(path, corner, Path(folder) / "run", window_ns, ("q", "qn")), None
+        return transient(path, corner, Path(folder) / "run", window_ns), None
     except ContentionError as error:
         return None, str(error)
 
@@ -580,17 +573,17 @@ def two_finger_widths(base):
     return widths
 
 
-def rows_job(path, corner, folder, probes):
+def rows_job(path, corner, folder):
     try:
-        return transient(path, corner, Path(folder) / "cycle", WINDOW_NS, probes), \
+        return transient(path, corner, Path(folder) / "cycle"), \
             static(path, corner, Path(folder) / "static"), None
     except ContentionError as error:
         return None, None, str(error)
 
 
-def design_rows(path, corners, work, pool, probes=("q", "qn")):
+def design_rows(path, corners, work, pool):
     """The switching and delays of one cycle of A and both static points at every corner, by corner name."""
-    futures = [(corner, pool.submit(rows_job, path, corner, Path(work) / corner.name, probes)) for corner in corners]
+    futures = [(corner, pool.submit(rows_job, path, corner, Path(work) / corner.name)) for corner in corners]
     results = {}
     for corner, future in futures:
         cycle, points, error = future.result()
@@ -901,8 +894,8 @@ def report(study, command, version, plot_name):
             f"swept from {SMALLEST:g} um to {LARGEST:g} um in steps of {COARSE:g} um. The least width that "
             "switches is then found by bisection on the manufacturing grid "
             f"({GRID:g} um) between the largest width that fails and the least that switches. A pull_wn over "
-            "1.0 um is folded into two fingers. The sweep runs at the contention corner "
-            f"({CONTENTION}: slow n, fast p, -40 C, VPWR 5.5 V, LVPWR 1.6 V) and at the typical corners. At "
+            f"1.0 um is folded into two fingers. The sweep runs at the contention corner, {CONTENTION} (slow n, "
+            f"fast p, -40 C, VPWR 5.5 V, LVPWR 1.6 V), and at the typical corners ({' and '.join(TYPICAL)}). At "
             "every corner and depth, every width above the least switched and every width below it failed. "
             f"Where even the smallest finger switches, the least width is given as {SMALLEST:g} um or less, "
             "because the models have no narrower device.", "",
@@ -962,7 +955,7 @@ def plot(study, path, version, command):
         import matplotlib.pyplot as pyplot
     except ImportError:
         raise ContentionError('matplotlib is needed for the plot (python3 -m pip install -e ".[study]")') from None
-    figure_, axis = pyplot.subplots(figsize=(6.4, 3.6))
+    drawing, axis = pyplot.subplots(figsize=(6.4, 3.6))
     styles = {1: ("tab:red", "o"), 2: ("black", "s"), 3: ("tab:blue", "^")}
     for depth in DEPTHS:
         found = sorted(study.points[(CONTENTION, depth)].items())
@@ -983,10 +976,10 @@ def plot(study, path, version, command):
     axis.legend(fontsize=7)
     axis.set_title(f"{CONTENTION}, latch_wp {LATCH_WP:g} um, {LOAD_FF:g} fF, crosses where X does not "
                    f"switch within {WINDOW_NS:g} ns", fontsize=8)
-    figure_.suptitle(f"{command} at {commit()}, {version}", fontsize=6)
-    figure_.tight_layout()
-    figure_.savefig(path, dpi=80)
-    pyplot.close(figure_)
+    drawing.suptitle(f"{command} at {commit()}, {version}", fontsize=6)
+    drawing.tight_layout()
+    drawing.savefig(path, dpi=80)
+    pyplot.close(drawing)
 
 
 # Command line
@@ -1053,7 +1046,7 @@ def main(argv=None):
         if arguments.extracted:
             with ProcessPoolExecutor(max_workers=arguments.workers) as pool:
                 study.extracted = (shown(arguments.extracted),
-                                   design_rows(arguments.extracted, corners, work / "extracted", pool, probes=()))
+                                   design_rows(arguments.extracted, corners, work / "extracted", pool))
 
         # Write the section and its plot
         plot_path.parent.mkdir(parents=True, exist_ok=True)

@@ -299,6 +299,19 @@ def test_delay_of_a_cycle_that_does_not_switch_fails():
         "X does not follow A at corner"]
 
 
+@pytest.mark.parametrize("slow_first", [False, True])
+def test_largest_delay_over_the_corners_in_either_order(slow_first):
+    study = synthetic_study()
+    slow, fast = CORNERS[1].name, CORNERS[3].name
+    if slow_first:
+        slow, fast = fast, slow
+    study.widths[(slow, 2, 1.5)] = cycle_with(1.4, 0.5)
+    study.widths[(fast, 2, 1.5)] = cycle_with(0.9, 1.2)
+    assert study.worst_delay(1.5) == 1.4
+    study.widths[(fast, 2, 1.5)] = Switching(5.5, WINDOW, 0.0, None, 1.0, 3.0, 0.0, 0.5, 0.5)
+    assert study.worst_delay(1.5) is None
+
+
 # Static current
 def static_point(total, a_high=False):
     return Static(a_high, total - 1.0, 1.0, 0.0)
@@ -502,10 +515,10 @@ def test_report_with_an_extracted_netlist():
 # ngspice runs of the schematic
 def test_chosen_design_rows_as_the_extracted_run_takes_them(chosen_netlist, tmp_path):
     with ThreadPoolExecutor(max_workers=1) as pool:
-        rows = contention.design_rows(chosen_netlist, [CONTENTION], tmp_path, pool, probes=())
+        rows = contention.design_rows(chosen_netlist, [CONTENTION], tmp_path, pool)
     cycle, points = rows[CONTENTION.name]
     print(cycle, points)
-    assert cycle.switches and cycle.latch_low is None
+    assert cycle.switches
     assert 0.1 < cycle.slower_delay_ns < LIMITS.delay_ns
     assert 0 < contention.worst_static(points).total_na < LIMITS.static_na
     assert contention.misses(rows, [], LIMITS) == []
@@ -514,10 +527,10 @@ def test_chosen_design_rows_as_the_extracted_run_takes_them(chosen_netlist, tmp_
 def test_pull_down_that_cannot_flip_the_latch_does_not_switch(tmp_path):
     entry = drives.load()[contention.CELL]
     stalled = contention.netlist(contention.candidate(entry, 1, 0.5), tmp_path / "candidate")
-    found = contention.transient(stalled, CONTENTION, tmp_path / "cycle", probes=("q", "qn"))
+    found = contention.transient(stalled, CONTENTION, tmp_path / "cycle")
     print(found)
     assert not found.switches and found.rise_ns is None
-    assert found.latch_low > 0.5 * CONTENTION.vdd
+    assert found.end_high < contention.LOW * CONTENTION.vdd
 
 
 def measured_deck(path, corner):
