@@ -484,9 +484,10 @@ def synthetic_study(delay=0.7, static_na=0.01, extracted=None):
 
 def test_report_section_from_made_up_figures():
     text = contention.report(synthetic_study(), "python3 -m edtrak.contention --report x.md", "ngspice-0",
-                             "sizing_lsbuf.png")
+                             "sizing_lsbuf.png", "abc1234")
     print(text)
     assert text.startswith("## Level shifter\n")
+    assert "at commit abc1234," in text
     assert not re.search(r"^## (?!Level shifter)", text, re.M)
     assert "not run on the extracted cell yet" in text
     assert "| sf_n40C_5v50_lv1v60 | 1 | 0.8 | 1 x 0.8 | 0.42 | 1.00 and 1.00 |" in text
@@ -496,7 +497,8 @@ def test_report_section_from_made_up_figures():
 
 
 def test_report_lists_every_row_that_is_not_met():
-    text = contention.report(synthetic_study(delay=3.2, static_na=250.0), "command", "ngspice-0", "plot.png")
+    text = contention.report(synthetic_study(delay=3.2, static_na=250.0), "command", "ngspice-0", "plot.png",
+                             "abc1234")
     assert "misses these binding rows:\n\n- the slower delay at tt_025C_3v30_lv1v80 is 3.200 ns\n" in text
     assert "\n- the static current at sf_n40C_5v50_lv1v60 is 250 nA\n" in text
     assert "pull_wn needs a new choice" in text
@@ -506,7 +508,7 @@ def test_report_with_an_extracted_netlist():
     rows = {corner.name: (cycle_with(0.9, 0.6), [static_point(0.02), static_point(0.03, True)])
             for corner in CORNERS}
     text = contention.report(synthetic_study(extracted=("build/extracted/cell.spice", rows)), "command",
-                             "ngspice-0", "plot.png")
+                             "ngspice-0", "plot.png", "abc1234")
     assert "not run on the extracted cell yet" not in text
     assert "on the extracted netlist build/extracted/cell.spice" in text
     assert "| sf_n40C_5v50_lv1v60 | 5.5 | 1.6 | yes | 0.900 | 0.600 | 0.900 | yes | yes |" in text
