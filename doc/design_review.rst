@@ -926,9 +926,10 @@ marked pending stands as a row on the pending list until it is built.
        named no key, raised out of the build's worker pool, so no cell was
        written.
      - Medium
-     - The drive table refuses a pull-down that folds into other than
-       ``latch_stack`` fingers and an inverter on Q of more than one
-       finger, naming the key. A cell that the placer refuses is a miss of
+     - The build refuses, before it draws any schematic, a pull-down that
+       folds into other than ``latch_stack`` fingers and an inverter on Q
+       of more than one finger, naming the key. The sizing study still
+       simulates such circuits, which are only unplaceable. A cell that the placer refuses is a miss of
        the router's list, and the build still writes the other cells.
      - ``test_unequal_lower_row_counts_are_refused``,
        ``test_inverter_on_q_of_two_fingers_is_refused``

@@ -204,9 +204,11 @@ def build(names=None, out=None, reports=None, root=ROOT, table_path=None, gds=No
     work = Path(work or root / "build" / "work")
     results, built, failed = [], [], []
 
-    # Draw each schematic and netlist it
+    # Draw each schematic and netlist it, refusing a level shifter that the two-row placer cannot place
     netlists = {}
     for name in names:
+        if table[name].function == "lsbuf":
+            drive_table.placeable(rules, table[name])
         schematic.write(name, root, rules, table, out=out)
         netlists[name] = schematic.netlist(name, root, out=out)
 

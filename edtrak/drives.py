@@ -111,19 +111,24 @@ def shifter(rules, drive):
     count = math.ceil(round(drive.pull_wn / device.max_finger_n, 9))
     step = rules.template.manufacturing_grid
     finger = max(device.min_finger, math.ceil(round(drive.pull_wn / count / step, 6)) * step)
-
-    # Refuse what the two-row placer cannot place: the lower row needs as many n as p fingers, and the upper row
-    # one gate on Q to take across the middle rail
-    if count != drive.latch_stack:
-        raise DriveError(f"{drive.name}: pull_wn = {drive.pull_wn} um folds into {count} fingers a pull-down, where "
-                         f"the lower row needs latch_stack = {drive.latch_stack}")
-    first = split(rules, drive.first * drive.wn, drive.first * drive.wp)
-    if first.count != 1:
-        raise DriveError(f"{drive.name}: first = {drive.first} folds the inverter on Q into {first.count} fingers, "
-                         "where the upper row takes one gate on Q across the middle rail")
-    return {"output": split(rules, drive.drive * drive.wn, drive.drive * drive.wp), "first": first,
+    return {"output": split(rules, drive.drive * drive.wn, drive.drive * drive.wp),
+            "first": split(rules, drive.first * drive.wn, drive.first * drive.wp),
             "pull": Fingers(count, round(finger, 3), 0.0),
             "latch": Fingers(drive.latch_stack, 0.0, drive.latch_wp)}
+
+
+def placeable(rules, drive):
+    """Refuse a level shifter that the two-row placer cannot place: the lower row needs as many n as p fingers, and
+    the upper row one gate on Q to take across the middle rail."""
+    fingers = shifter(rules, drive)
+    if fingers["pull"].count != drive.latch_stack:
+        raise DriveError(f"{drive.name}: pull_wn = {drive.pull_wn} um folds into {fingers['pull'].count} fingers a "
+                         f"pull-down, where the lower row needs latch_stack = {drive.latch_stack}")
+    if fingers["first"].count != 1:
+        raise DriveError(f"{drive.name}: first = {drive.first} folds the inverter on Q into "
+                         f"{fingers['first'].count} fingers, where the upper row takes one gate on Q across the "
+                         "middle rail")
+    return fingers
 
 
 def sets_a_device(function, key):

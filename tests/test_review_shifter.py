@@ -125,19 +125,19 @@ def test_unequal_lower_row_counts_are_refused(tmp_path, pull_wn, latch_stack):
     path.write_text(SHIFTER_ENTRY.format(pull_wn=pull_wn, latch_stack=latch_stack))
     print(f"loading a shifter with pull_wn {pull_wn} and latch_stack {latch_stack}")
     with pytest.raises(DriveError, match="latch_stack"):
-        drives.shifter(rules.load(), drives.load(path)[CELL])
+        drives.placeable(rules.load(), drives.load(path)[CELL])
 
 
 def test_inverter_on_q_of_two_fingers_is_refused(tmp_path):
     path = tmp_path / "drives.toml"
     path.write_text(SHIFTER_ENTRY.format(pull_wn=1.5, latch_stack=2).replace("first = 1.0", "first = 2.0"))
     with pytest.raises(DriveError, match="first = 2.0"):
-        drives.shifter(rules.load(), drives.load(path)[CELL])
+        drives.placeable(rules.load(), drives.load(path)[CELL])
 
 
 def test_shipped_shifter_entry_loads():
     table = drives.load()
-    fingers = drives.shifter(rules.load(), table[CELL])
+    fingers = drives.placeable(rules.load(), table[CELL])
     assert fingers["pull"].count == fingers["latch"].count == 2
 
 

@@ -107,7 +107,7 @@ def test_three_rows_are_refused(tmp_path):
 @pytest.mark.parametrize("pull, count, width", [(1.5, 2, 0.75), (2.0, 2, 1.0), (2.005, 3, 0.67)])
 def test_pull_downs_fold_into_fingers_of_at_most_the_largest(tmp_path, table, pull, count, width):
     entry = drive_table(tmp_path, LSBUF.format(pull=pull, latch=0.5, stack=count))[NAME]
-    fingers = drives.shifter(table, entry)
+    fingers = drives.placeable(table, entry)
     assert (fingers["pull"].count, fingers["pull"].wn) == (count, pytest.approx(width))
     assert (fingers["latch"].count, fingers["latch"].wp) == (count, pytest.approx(0.5))
 

@@ -59,7 +59,7 @@ A buffer is two inverters in one cell, whose inner node `mid` is routed like any
 
 ## Level shifter
 
-edtrak__lsbuf_lv2hv_1 takes A from a 1.8 V domain at LVPWR and drives X at VPWR. A thin-oxide inverter (`sky130_fd_pr__nfet_01v8` of 0.42 um and `sky130_fd_pr__pfet_01v8_hvt` of 0.55 um, L 0.15 um) between LVPWR and VGND gives A and its complement AN. They drive two thick n pull-downs (MN1 on QN, MN2 on Q), which switch a cross-coupled pair of thick p stacks at VPWR. Each side of the latch is two p devices of `latch_wp` in series, which limit its current, and an inverter pair buffers Q to X. The source is `cells/lsbuf/lsbuf.sch.j2`, and the widths are the drive table's `pull_wn`, `latch_wp`, `latch_stack`, `first`, `wn` and `wp`. The thin-oxide widths are the rule table's, since the stage's region is fixed. The drive table refuses a level shifter whose pull-downs fold into other than `latch_stack` fingers, because the lower row needs as many n as p fingers, and one whose inverter on Q folds into more than one finger, because one gate on Q crosses into the lower row.
+edtrak__lsbuf_lv2hv_1 takes A from a 1.8 V domain at LVPWR and drives X at VPWR. A thin-oxide inverter (`sky130_fd_pr__nfet_01v8` of 0.42 um and `sky130_fd_pr__pfet_01v8_hvt` of 0.55 um, L 0.15 um) between LVPWR and VGND gives A and its complement AN. They drive two thick n pull-downs (MN1 on QN, MN2 on Q), which switch a cross-coupled pair of thick p stacks at VPWR. Each side of the latch is two p devices of `latch_wp` in series, which limit its current, and an inverter pair buffers Q to X. The source is `cells/lsbuf/lsbuf.sch.j2`, and the widths are the drive table's `pull_wn`, `latch_wp`, `latch_stack`, `first`, `wn` and `wp`. The thin-oxide widths are the rule table's, since the stage's region is fixed. The build refuses, before it draws any schematic, a level shifter whose pull-downs fold into other than `latch_stack` fingers, because the lower row needs as many n as p fingers, and one whose inverter on Q folds into more than one finger, because one gate on Q crosses into the lower row.
 
 | pin | use |
 |---|---|
