@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import platform
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -18,6 +17,7 @@ import z3  # noqa: E402
 
 from edtrak import drives, logic, schematic  # noqa: E402
 from edtrak.rules import load  # noqa: E402
+from edtrak.revision import commit  # noqa: E402
 
 CELLS = [("edtrak__inv_1", "inv", 1), ("edtrak__inv_2", "inv", 2), ("edtrak__inv_4", "inv", 4),
          ("edtrak__a21oi_1", "a21oi", 1), ("edtrak__inv_8", "inv", 8), ("edtrak__inv_16", "inv", 16)]
@@ -42,18 +42,6 @@ def power_fit(points):
     mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
     slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
     return math.exp(mean_y - slope * mean_x), slope
-
-
-def commit():
-    """The checkout's commit, marked when the tree has changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return f"{head} with uncommitted changes" if dirty else head
 
 
 def main(argv=None):

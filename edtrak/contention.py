@@ -5,7 +5,6 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -16,6 +15,7 @@ from . import characterise
 from . import drives as drive_table
 from . import rules as rule_table
 from . import schematic, spice
+from .revision import commit
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "edtrak__lsbuf_lv2hv_1"
@@ -647,18 +647,6 @@ def powerup(path, corner, folder, bench=POWERUP):
 
 
 # Report
-def commit():
-    """The checkout's commit, marked when the tree has changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return f"{head} with uncommitted changes" if dirty else head
-
-
 def section_of(text):
     """The level shifter's section of a report, from its heading to the end, or '' where there is none."""
     match = re.search(rf"^{re.escape(HEADING)}[ \t]*$", text, re.M)

@@ -133,18 +133,24 @@ def random_cells(rng, names, size, room):
     return cells
 
 
+def lef_line(lef_folder, name, pattern, keyword):
+    """The path of a cell's LEF and the match of one of its lines."""
+    path = Path(lef_folder) / f"{name}.lef"
+    try:
+        match = re.search(pattern, path.read_text(), re.M)
+    except OSError:
+        raise ContextError(f"no LEF {path}") from None
+    if not match:
+        raise ContextError(f"{path}: no {keyword} line")
+    return path, match
+
+
 def row_counts(names, lef_folder):
     """Rows that each cell spans, from its LEF's SIZE."""
     height = nm(load().template.row_height)
     found = {}
     for name in names:
-        path = Path(lef_folder) / f"{name}.lef"
-        try:
-            match = re.search(r"^\s*SIZE\s+[\d.]+\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
-        except OSError:
-            raise ContextError(f"no LEF {path}") from None
-        if not match:
-            raise ContextError(f"{path}: no SIZE line")
+        path, match = lef_line(lef_folder, name, r"^\s*SIZE\s+[\d.]+\s+BY\s+([\d.]+)\s*;", "SIZE")
         span = nm(float(match.group(1)))
         if span % height or span // height not in (1, 2):
             raise ContextError(f"{path}: a height of {span / 1000:g} um is not one or two rows of {height / 1000:g} um")
@@ -156,13 +162,7 @@ def flips(names, lef_folder):
     """The orientations, as DEF names them, that each cell's LEF symmetry allows."""
     found = {}
     for name in names:
-        path = Path(lef_folder) / f"{name}.lef"
-        try:
-            match = re.search(r"^\s*SYMMETRY\s+([^;]*);", path.read_text(), re.M)
-        except OSError:
-            raise ContextError(f"no LEF {path}") from None
-        if not match:
-            raise ContextError(f"{path}: no SYMMETRY line")
+        _, match = lef_line(lef_folder, name, r"^\s*SYMMETRY\s+([^;]*);", "SYMMETRY")
         axes = set(match.group(1).split())
         found[name] = tuple(turn for turn, needs in (("N", set()), ("FN", {"Y"}), ("FS", {"X"}), ("S", {"X", "Y"}))
                             if needs <= axes)
