@@ -131,8 +131,12 @@ def fill_notches(layout, layer, spacing, rule, grid, rounds=4, width=0):
                                 db.Region(gaps), spacing)
             if width:
                 narrow = (region + db.Region(gaps)).merged().width_check(width).polygons()
-                gaps = [widened(box, width, grid) & inside if not narrow.interacting(db.Region(box)).is_empty()
-                        else box for box in gaps]
+                grown = [not narrow.interacting(db.Region(box)).is_empty() for box in gaps]
+                gaps = [widened(box, width, grid) & inside if wide else box for box, wide in zip(gaps, grown)]
+                if any(wide and (box.empty() or min(box.width(), box.height()) < width)
+                       for box, wide in zip(gaps, grown)):
+                    raise NotchMiss(f"{layout.name}: {net}'s {layer} needs a fill that cannot reach its width "
+                                    "within half a spacing of a side", net, layer, db.Region(gaps), spacing)
             others = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers(layer) if r.net != net])
             filled = db.Region(gaps)
             if not filled.separation_check(others, spacing).is_empty() or not (filled & others).is_empty():

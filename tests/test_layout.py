@@ -252,3 +252,12 @@ def test_widened_fill_that_would_crowd_another_net_is_refused():
     layout.add("locali", 300, 660, 400, 900, "A")
     with pytest.raises(router.RouteMiss, match="would break li.3 to another net"):
         logic.fill_notches(layout, "locali", 170, "li.3", 5, width=170)
+
+
+def test_fill_that_cannot_reach_its_width_beside_a_side_is_refused():
+    # Two squares at the cell's left side 15 nm apart, whose fill may only start half a spacing in
+    layout = Layout("case", 2000, 2000)
+    layout.add("locali", 0, 500, 170, 670, "Y")
+    layout.add("locali", 0, 685, 170, 855, "Y")
+    with pytest.raises(router.RouteMiss, match="cannot reach its width"):
+        logic.fill_notches(layout, "locali", 170, "li.3", 5, width=170)
