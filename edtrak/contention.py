@@ -36,6 +36,7 @@ GRID = 0.005
 # Two pull-down fingers a side, which the placer needs
 TWO_FINGERS = (1.0, 2.0)
 DELAY_WIDTHS = (1.05, 1.2, 1.35, 1.5, 1.65, 1.8, 2.0)
+LATCH_WIDTHS = (0.45, 0.5, 0.6, 0.75, 1.0)
 
 # Stimulus in ns. The input slew is 0.2 ns from 20% to 80%, so the straight ramp lasts 0.2 / 0.6 ns.
 EDGE_NS = 1.0
@@ -541,13 +542,13 @@ def run_candidates(base, jobs, work, pool, window_ns=WINDOW_NS):
     return found
 
 
-def sweep(base, corners, work, pool, window_ns=WINDOW_NS):
+def sweep(base, corners, work, pool, window_ns=WINDOW_NS, depths=DEPTHS):
     """Every depth on the coarse grid at each corner, then a bisection on the manufacturing grid between the
     largest width that fails and the least that switches; returns the points by (corner name, depth), each a
     dict of switching by width."""
-    points = {(corner.name, depth): {} for corner in corners for depth in DEPTHS}
+    points = {(corner.name, depth): {} for corner in corners for depth in depths}
     by_name = {corner.name: corner for corner in corners}
-    jobs = [(corner, depth, width) for corner in corners for depth in DEPTHS for width in coarse_widths()]
+    jobs = [(corner, depth, width) for corner in corners for depth in depths for width in coarse_widths()]
     while jobs:
         for (name, depth, width), result in run_candidates(base, jobs, work, pool, window_ns).items():
             points[(name, depth)][width] = result
@@ -571,6 +572,24 @@ def two_finger_widths(base):
         if fingers(candidate(base, CHOSEN_DEPTH, width), rules)[0] != 2:
             raise ContentionError(f"pull_wn {width:g} um does not fold into two fingers")
     return widths
+
+
+def latch_sweep(base, corners, work, pool):
+    """At each width of the latch's p devices, at the chosen depth: the least pull_wn that switches at the
+    contention corner, and the chosen pull_wn's switching at every corner; by latch width."""
+    contention = corner_named(corners, CONTENTION)
+    found = {}
+    for latch in LATCH_WIDTHS:
+        drive = dataclasses.replace(base, latch_wp=latch)
+        folder = Path(work) / f"latch{latch:.3f}"
+        points = sweep(drive, [contention], folder / "sweep", pool, depths=(CHOSEN_DEPTH,))
+        width, failing = least([(width, result.switches) for width, result in points[(CONTENTION,
+                                                                                       CHOSEN_DEPTH)].items()])
+        jobs = [(corner, CHOSEN_DEPTH, base.pull_wn) for corner in corners]
+        cycles = run_candidates(drive, jobs, folder / "chosen", pool)
+        found[latch] = (width, failing, {corner.name: cycles[(corner.name, CHOSEN_DEPTH, base.pull_wn)]
+                                         for corner in corners})
+    return found
 
 
 def rows_job(path, corner, folder):
@@ -688,6 +707,7 @@ class Study:
     current: float
     runs: list
     extracted: tuple | None = None
+    latches: dict = dataclasses.field(default_factory=dict)
 
     def least(self, corner=CONTENTION, depth=None):
         found = self.points[(corner, depth or self.chosen.latch_stack)]
@@ -747,6 +767,52 @@ def width_table(study, rules):
             lines.append(f"| {corner.name} | {depth} | {least_text(width, failing)} | {count} x {finger:g} | "
                          f"{'' if failing is None else f'{failing:g}'} | {result.rise_ns:.2f} and "
                          f"{result.fall_ns:.2f} |")
+    return "\n".join(lines)
+
+
+def largest_delay(cycles):
+    """The largest slower delay over the corners and its corner, or None where X misses a corner."""
+    if not cycles or not all(cycle.switches for cycle in cycles.values()):
+        return None
+    return max((cycle.slower_delay_ns, name) for name, cycle in cycles.items())
+
+
+def fastest_latch(latches):
+    """The latch width whose largest slower delay is least, among those at which X follows A at every corner."""
+    found = [(largest_delay(cycles)[0], latch) for latch, (_, _, cycles) in latches.items()
+             if largest_delay(cycles) is not None]
+    if not found:
+        raise ContentionError("X misses a corner at every latch width")
+    return min(found)[1]
+
+
+def latch_text(study):
+    """The choice of the latch width against the fastest of the table."""
+    chosen = study.chosen
+    fastest = fastest_latch(study.latches)
+    own = study.latches.get(chosen.latch_wp)
+    if own is None or largest_delay(own[2]) is None:
+        raise ContentionError(f"the chosen latch_wp {chosen.latch_wp:g} um is not in the latch table")
+    text = f"The drive table keeps {chosen.latch_wp:g} um, whose largest slower delay is {largest_delay(own[2])[0]:.3f} ns"
+    if fastest == chosen.latch_wp:
+        return text + ", the least of the table."
+    other = study.latches[fastest]
+    gain = 1 - largest_delay(other[2])[0] / largest_delay(own[2])[0]
+    return (text + f". The fastest width of the table, {fastest:g} um, is {gain:.1%} faster at "
+            f"{largest_delay(other[2])[0]:.3f} ns, with a margin of {chosen.pull_wn / other[0]:.2f} where the chosen "
+            f"width has {chosen.pull_wn / own[0]:.2f}, so the drive table keeps the larger margin." if other[0]
+            and own[0] else text + ".")
+
+
+def latch_table(study):
+    lines = ["| latch_wp (um) | least pull_wn at " + CONTENTION + " (um) | margin of the chosen pull_wn | "
+             "largest slower delay (ns) | at |", "|---|---|---|---|---|"]
+    for latch, (width, failing, cycles) in sorted(study.latches.items()):
+        margin = f"{study.chosen.pull_wn / width:.2f}" + (" or more" if failing is None else "") if width else "-"
+        worst = largest_delay(cycles)
+        delay, where = ("X does not follow A at every corner", "") if worst is None else (f"{worst[0]:.3f}", worst[1])
+        chosen = " (chosen)" if abs(latch - study.chosen.latch_wp) < 1e-9 else ""
+        lines.append(f"| {latch:g}{chosen} | {least_text(width, failing)} | {margin} | {delay} | {where} |")
     return "\n".join(lines)
 
 
@@ -900,6 +966,14 @@ def report(study, command, version, plot_name, made):
             f"The table gives the slower delay in ns at every corner for pull_wn over the two-finger range, at "
             f"latch_stack {CHOSEN_DEPTH}. " + choice_text(study), "",
             two_finger_table(study), "",
+            "### Current-limiting devices", "",
+            f"The p devices of the latch limit the current that a pull-down must overcome. At latch_stack "
+            f"{CHOSEN_DEPTH}, the table gives for each width of them the least pull_wn that switches at "
+            f"{CONTENTION}, found as above, the margin of the chosen {chosen.pull_wn:g} um, and the largest slower "
+            f"delay over the corners of the specification at that pull_wn. A p finger narrower than 0.445 um beside "
+            "the middle rail leaves its drain no licon clear of the rail keep-out, so the table starts at 0.45 um. "
+            + latch_text(study), "",
+            latch_table(study), "",
             f"The whole pull-down of A draws {study.current * 1e6:.1f} uA at {CONTENTION} with its gate at LVPWR "
             "and its drain at half VPWR. tests/test_contention.py compares that figure with a square-law hand "
             "calculation from two operating points of one finger.", "",
@@ -1022,6 +1096,9 @@ def main(argv=None):
             jobs = [(corner, CHOSEN_DEPTH, width) for width in two_finger_widths(chosen) for corner in corners]
             widths = run_candidates(chosen, jobs, work / "widths", pool)
 
+            # Sweep the width of the current-limiting devices
+            latches = latch_sweep(chosen, corners, work / "latch", pool)
+
             # Run the chosen design
             folder = work / "chosen"
             path = netlist(chosen, folder)
@@ -1031,7 +1108,7 @@ def main(argv=None):
         for run in runs:
             print(f"contention: power-up {run.order} with A {'high' if run.a_high else 'low'}: X at "
                   f"{run.x_share:.3f} of VPWR, {run.current_na:.4g} nA", flush=True)
-        study = Study(corners, limits, chosen, points, swept, widths, rows, current, runs)
+        study = Study(corners, limits, chosen, points, swept, widths, rows, current, runs, latches=latches)
 
         # Run the extracted netlist
         if arguments.extracted:

@@ -478,8 +478,11 @@ def synthetic_study(delay=0.7, static_na=0.01, extracted=None):
               for width in contention.two_finger_widths(entry)}
     rows = {corner.name: (good, [static_point(static_na), static_point(static_na, True)]) for corner in CORNERS}
     runs = contention.read_powerup(powerup_text(), 3.3)
+    latches = {latch: (0.42 + latch / 10, 0.4 + latch / 10, {corner.name: cycle_with(delay + latch / 10, 0.5)
+                                                             for corner in CORNERS})
+               for latch in contention.LATCH_WIDTHS}
     return contention.Study(CORNERS, LIMITS, entry, points, [CONTENTION, CORNERS[0]], widths, rows, 1.65e-4, runs,
-                            extracted)
+                            extracted, latches)
 
 
 def test_report_section_from_made_up_figures():
@@ -672,3 +675,41 @@ def test_command_with_a_missing_extracted_netlist_fails_before_the_sweep(tmp_pat
                             "--work", str(tmp_path / "work")]) == 1
     assert "cannot read the netlist" in capsys.readouterr().err
     assert report.read_text() == "# Sizing study\n" and not (tmp_path / "work").exists()
+
+
+# Width of the current-limiting devices
+def cycles(*delays):
+    """Switching at the corners a, b and c, with the given slower delays; None misses that corner."""
+    found = {}
+    for name, delay in zip("abc", delays):
+        if delay is None:
+            found[name] = Switching(5.5, WINDOW, 0.0, None, 1.0, 3.0, 0.0, 0.5, 0.5)
+        else:
+            found[name] = Switching(5.5, WINDOW, 0.0, 1.0, 1.0, 5.5, 0.0, delay, delay / 2)
+    return found
+
+
+@pytest.mark.parametrize("first, second, fastest", [((0.9, 1.1), (1.0, 0.95), 0.6), ((1.0, 0.95), (0.9, 1.1), 0.5)])
+def test_fastest_latch_width_in_either_order(first, second, fastest):
+    latches = {0.5: (0.45, 0.4, cycles(*first)), 0.6: (0.55, 0.5, cycles(*second))}
+    print(f"largest delays: {contention.largest_delay(latches[0.5][2])} and {contention.largest_delay(latches[0.6][2])}")
+    assert contention.fastest_latch(latches) == fastest
+
+
+def test_latch_width_that_misses_a_corner_is_passed_over():
+    latches = {0.5: (0.45, 0.4, cycles(1.0, 1.0)), 0.6: (0.55, 0.5, cycles(0.5, None))}
+    assert contention.largest_delay(latches[0.6][2]) is None
+    assert contention.fastest_latch(latches) == 0.5
+
+
+def test_latch_widths_that_all_miss_a_corner_fail():
+    with pytest.raises(ContentionError, match="every latch width"):
+        contention.fastest_latch({0.5: (0.45, 0.4, cycles(None, 1.0))})
+
+
+def test_chosen_latch_width_missing_from_the_table_fails():
+    chosen = drives.load()[contention.CELL]
+    study = contention.Study(CORNERS, LIMITS, chosen, {}, [], {}, {}, 0.0, [],
+                             latches={0.6: (0.55, 0.5, cycles(1.0, 1.0))})
+    with pytest.raises(ContentionError, match="not in the latch table"):
+        contention.latch_text(study)
