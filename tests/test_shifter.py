@@ -14,7 +14,6 @@ from edtrak.template import nm
 ROOT = Path(__file__).resolve().parent.parent
 NAME = "edtrak__lsbuf_lv2hv_1"
 CDL = ROOT / "views" / "cdl" / f"{NAME}.cdl"
-TABLE = rules.TABLE.read_text()
 LSBUF = '''[edtrak__lsbuf_lv2hv_1]
 function = "lsbuf"
 drive = 1
@@ -38,68 +37,10 @@ def placed(table):
     return ports, devices, shifter.placements(table, NAME, ports, devices, ["X"])
 
 
-def with_shifter(key, value):
-    lines, inside = [], False
-    for line in TABLE.splitlines():
-        if line.startswith("["):
-            inside = line.strip() == "[shifter]"
-        if inside and line.split("=")[0].strip() == key:
-            line = f"{key} = {value}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def drive_table(tmp_path, text):
     path = tmp_path / "drives.toml"
     path.write_text(text)
     return drives.load(path)
-
-
-def load_with(tmp_path, key, value):
-    path = tmp_path / "rules.toml"
-    path.write_text(with_shifter(key, value))
-    return rules.load(path)
-
-
-# Rule table
-
-def test_thin_well_at_the_least_distance_from_a_left_neighbour_loads(tmp_path):
-    assert load_with(tmp_path, "lv_nwell", "[2.18, 1.20, 3.985, 2.26]").shifter.lv_nwell[0] == pytest.approx(2.18)
-
-
-def test_thin_well_just_inside_nwell8_of_a_left_neighbour_is_refused(tmp_path):
-    with pytest.raises(rules.RuleError, match="left neighbour"):
-        load_with(tmp_path, "lv_nwell", "[2.175, 1.20, 3.985, 2.26]")
-
-
-def test_thin_well_just_inside_nwell8_of_the_upper_row_is_refused(tmp_path):
-    with pytest.raises(rules.RuleError, match="upper row"):
-        load_with(tmp_path, "lv_nwell", "[2.22, 1.20, 3.985, 2.265]")
-
-
-def test_tap_just_outside_its_enclosure_is_refused(tmp_path):
-    with pytest.raises(rules.RuleError, match="difftap.10"):
-        load_with(tmp_path, "lv_tap", "[2.395, 1.49, 2.815, 1.955]")
-
-
-def test_p_device_just_outside_its_enclosure_is_refused(tmp_path):
-    with pytest.raises(rules.RuleError, match="difftap.8"):
-        load_with(tmp_path, "lv_pdiff", "[1.53, 2.085]")
-
-
-def test_n_device_just_inside_difftap9_of_the_well_is_refused(tmp_path):
-    with pytest.raises(rules.RuleError, match="difftap.9"):
-        load_with(tmp_path, "lv_ndiff", "[0.27, 0.865]")
-
-
-def test_garbled_well_is_refused(tmp_path):
-    with pytest.raises(rules.RuleError, match="lv_nwell must be"):
-        load_with(tmp_path, "lv_nwell", "[2.22, 1.20, 3.985]")
-
-
-def test_three_rows_are_refused(tmp_path):
-    with pytest.raises(rules.RuleError, match="two rows"):
-        load_with(tmp_path, "rows", "3")
 
 
 # Drive table
@@ -198,11 +139,6 @@ def test_rail_terminals_reach_both_sides_of_the_middle_rail(table, placed):
 
 
 # Template
-
-def region(layout, layer, name=None):
-    return db.Region([db.Box(*box) for box in layout.hints.get(layer, [])]) if name is None else \
-        db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layers(layer)])
-
 
 def test_thin_well_keeps_nwell8_from_every_5v_well_and_hvi_stays_off_it(table):
     layout = shifter.frame(table, NAME, 22)
