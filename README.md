@@ -156,7 +156,7 @@ The central set has no buffer, so the comparator runs with the workarounds that 
 
 `make test` runs pytest on the package, one worker a core (pytest-xdist). It then builds the central cells from source, characterises them, checks the periphery rules that the kit's KLayout deck leaves out, routes the comparator and runs `signoff run signoff/central.toml`. Only if that verdict is PASS or OPEN does it build the whole library, characterise the cells that are new, route the arithmetic unit and run `signoff run signoff/edtrak.toml`. After the whole library it runs `signoff run signoff/lsbuf.toml` on the level shifter. It prints the time of each stage and the pending list. CI runs `.ci/run`, which installs the package and calls `make test`. The stage times on two cores are in `reports/ci_times.md`.
 
-The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every cell of the drive table (`make periphery-central` of the central cells) and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
+The periphery check (`make periphery`, or `python3 -m edtrak.periphery`) runs `edtrak/periphery.drc` on the GDS of every cell of the drive table (`make periphery-central` of the central cells) and on a standard set of rows assembled by `edtrak/rows.py`, with taps in mirrored rows at every offset of 0 to 6 sites, logic cells at the row ends, and rows that end in a tap at each end, upright and mirrored, with the tap flipped and not. It covers hvntm.3, hvntm.5, hvntm.6a and hvntm.10 and the implant enclosure of taps, and fails on any error. The hit points are counted again by `edtrak/hitpoints.py`, which imports nothing from the router. It has Magic write each cell's GDS, reads it with KLayout, traces the nets through li1, mcon and met1, and counts the hit points of every signal pin by the definition above. It is the `hitpoints` bench of `signoff/central.toml`, whose `min_per_pin` the specification holds to at least 2, and of `signoff/edtrak.toml`, which names the first release's logic cells because the build also holds the level shifter, and `signoff/lsbuf.toml` recounts them with the level shifter, and `make library` runs it too, writing the table of every pin to `build/reports/hitpoints.md`, which `make views` copies to `reports/hitpoints.md`.
 
 The random-context study (`make context`, or `python3 -m edtrak.context`) follows the method of Prins et al. (Inverse Lithography as a DFM Tool, section 2.3) with the kit's design rules. Each central cell is placed in 30 contexts drawn with a fixed seed. The first is the cell alone between two taps, and every other context is three rows high, with mirrored rows, one or two random library cells on each side, random rows below and above that each hold a tap over part of the central cell, and a random flip of every cell. A two-row cell (the level shifter) stands in two neighbouring rows, the lower upright and the upper mirrored, in a random orientation that its LEF's symmetry allows (N or FN, as DEF names them, for the level shifter's `SYMMETRY Y`), with one or two random cells on each side in both of its rows. The nwell along its middle rail belongs to its own two rows, so on each side one of them starts with a tap. The rows below and above hold a tap over part of the cell, every other row gets more taps wherever a point of it lies more than 13.92 um from a tap's outline, and another level shifter stands beside, below or above it in some contexts. Two-row cells are never drawn into the contexts of a cell of one row, so those draws are the same as in a library without them. The 30 contexts of a cell are assembled in KLayout from the cells' GDS in `build/gds`, 20 um apart in one layout, and checked by the kit's KLayout deck (feol and beol) on a flat copy and by Magic's full DRC after Magic flattens the layout. Magic reads the GDS as the kit's set-up does and grows implants and HVI from the devices, while the kit's deck judges the drawn bands. Each error is given to its context by position. You need `make library` first, because the study reads the GDS and LEF of the build. With `--taps limit` every context is instead three rows that each hold one tap, with both row ends as far from it as the platform's tap policy allows (29 sites), and the central cell at one end of the middle row. A two-row cell is refused with `--taps limit`. `reports/tap_reach.md` gives that study of the central cells. The study writes `reports/context_drc.md` with the errors of every context, their rules and places, and the spread over the contexts of the least spacing between the central cell's shapes and its neighbours' on li1, met1, diffusion and tap, poly, nwell and the implants, against each rule. It is the `context` bench of `signoff/central.toml`, and of `signoff/lsbuf.toml` for the level shifter, which prints `drc_errors`, and the specification holds that figure to 0. A missing GDS, a tool that exits with an error and a report that cannot be read all stop the study without a count.
 
