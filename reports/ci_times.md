@@ -1,5 +1,29 @@
 # CI stage times
 
+These are the stage times of `.ci/run` on two clean clones of commit a9e1115, the level shifter's layout. Each run had an empty HOME and was limited to two cores with `taskset` (run 1 on cores 0 and 1, run 2 on cores 2 and 3) of an eight-core machine of the project's kind. Run 2 started 20 s after run 1, and the other cores were idle. Both ended with exit 0, 901 passed tests and 3 listed misses, `SIGNOFF PASS central` (its four planted faults caught), `SIGNOFF PASS edtrak` and `SIGNOFF OPEN lsbuf`, whose open checks are all on the pending list and whose planted fault was caught.
+
+| stage | run 1 | run 2 |
+|---|---|---|
+| install (pip, the package and its test extras) | 7 s | 7 s |
+| pytest (two workers, 904 tests) | 227 s | 223 s |
+| library-central (9 cells from source, with LEF, GDS and the hit-point recount) | 22 s | 19 s |
+| characterise-central (4 cells at 4 corners, two workers) | 162 s | 163 s |
+| periphery-central | 34 s | 31 s |
+| block-central (comparator) | 56 s | 55 s |
+| signoff on `signoff/central.toml`, with its 4 planted faults | 112 s | 111 s |
+| library (the 7 new cells and the level shifter routed, the central cells kept) | 40 s | 42 s |
+| characterise (the 7 new cells at 4 corners, the central cells kept) | 501 s | 530 s |
+| periphery (every cell) | 72 s | 62 s |
+| crosscheck | 3 s | 4 s |
+| block (arithmetic unit) | 68 s | 71 s |
+| signoff on `signoff/edtrak.toml` | 250 s | 253 s |
+| signoff on `signoff/lsbuf.toml`, with its planted fault | 80 s | 82 s |
+| whole run | 27 min 14 s (1634 s) | 27 min 33 s (1653 s) |
+
+The level shifter adds its route (about 10 s of the library stage), its periphery check and the 80 s of its own sign-off. An earlier clone of commit e868ffc ran on cores 0 and 1 beside two others and took 24 min 53 s (1493 s). It ended with exit 2, because the whole library's hit-point bench refused a build folder that also held the level shifter, which that bench's netlist left out. Commit a9e1115 names the bench's cells.
+
+## Cells sized by energy
+
 These are the stage times of `.ci/run` on clean clones of commit d638203, the stacks and buffer first stages sized by energy. Each run had an empty HOME and was limited to two cores with `taskset` (runs 1, 2 and 3 on cores 0 and 1, 2 and 3, and 4 and 5) of an eight-core machine of the project's kind. The three ran side by side, started 20 s apart, and cores 6 and 7 held the random-context study at the tap policy's limit and then the corner matrix during them, so memory and caches were shared. All three ended with `SIGNOFF PASS central` (its four planted faults caught) and `SIGNOFF PASS edtrak`, and with exit 2, because one of the 702 tests failed in each: `tests/test_datasheet.py::test_missing_gds_is_an_error` reached the new energy table before the missing GDS, on a clone with no extracted netlists. Commit 8a83c7c gives that test no energy table.
 
 | stage | run 1 | run 2 | run 3 |
