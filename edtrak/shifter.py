@@ -7,9 +7,6 @@ from .layout import Layout
 from .place import Diffusion, Gate, PlaceError, Placement, variants
 from .template import nm, rail_contacts
 
-SUPPLIES = ("VGND", "VPWR", "VPB", "VNB", "LVPWR")
-
-
 def thin(rules, device):
     return device.model in (rules.shifter.lv_n_model, rules.shifter.lv_p_model)
 
@@ -51,7 +48,7 @@ class Stage:
 
     def shapes(self, rules):
         """Every shape of the stage as (Magic layer, box, net)."""
-        contact, half = nm(rules.rule("licon.1")), nm(rules.rule("licon.1")) // 2
+        half = nm(rules.rule("licon.1")) // 2
         li_end = nm(rules.rule("li.5"))
         pad_end = nm(rules.rule("licon.8a"))
         poly_end = nm(rules.rule("licon.8"))
