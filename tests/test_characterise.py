@@ -193,6 +193,55 @@ def test_delay_and_slew_against_a_hand_written_deck(tmp_path, inverter_netlist):
     assert slew == pytest.approx((t_low - t_high) * 1e9, rel=0.02)
 
 
+KIT = """* a21oi_1 B1 rise with A1 high and A2 low at ss_125C_3v00, written by hand
+.lib {models} ss
+.include {netlist}
+.temp 125
+Vdd vdd 0 3
+Va1 a1 0 3
+Va2 a2 0 0
+Vb1 b1 0 pwl(0 0 0.2n 0 {end}n 3)
+Cload y 0 1f
+Xdut a1 a2 b1 0 0 vdd vdd y edtrak__a21oi_1
+.control
+tran 1p {stop}n 0 1p
+meas tran t_in when v(b1)=1.5 rise=1
+meas tran t_out when v(y)=1.5 fall=1
+echo kit $&t_in $&t_out
+.endc
+.end
+"""
+
+
+def test_slow_input_delay_at_125c_against_the_kit_startup(tmp_path, central_netlists):
+    # Slowest slew and least load of a21oi_1's B1 arc, where a few ps is past 5% of the delay
+    netlist = central_netlists["edtrak__a21oi_1"]
+    corner = Corner("ss_125C_3v00", "ss", 125, 3.0)
+    cell = characteriser.cells_of(["edtrak__a21oi_1"])[0]
+    arcs = characteriser.arcs_of(cell)
+    index = next(k for k, arc in enumerate(arcs) if arc.pin == "B1" and arc.when == {"A1": 1, "A2": 0})
+    point = characteriser.Point("arc", index, "B1", "Y", True, {"A1": 1, "A2": 0}, 3.2, cell.loads[0])
+    assert cell.loads[0] == pytest.approx(0.001)
+    values = characteriser.simulate(cell, netlist, corner, [point], tmp_path / "run")
+    delay = characteriser.figures(point, values[0], corner.vdd, 0.0)[0] * 1e3
+
+    # Simulate the same point with the kit's start-up file, its own model sections and a 1 ps step
+    deck = tmp_path / "kit" / "kit.sp"
+    deck.parent.mkdir()
+    tech = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech"
+    (deck.parent / ".spiceinit").write_text((tech / "ngspice" / "spinit").read_text() + "set num_threads=1\n")
+    ramp = 3.2 / 0.6
+    deck.write_text(KIT.format(models=tech / "combined" / "sky130.lib.spice", netlist=netlist, end=0.2 + ramp,
+                               stop=0.2 + ramp + 2))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, check=True)
+    t_in, t_out = (float(value) for value in
+                   next(line for line in done.stdout.splitlines() if line.startswith("kit ")).split()[1:])
+    kit = (t_out - t_in) * 1e12
+    print(f"characteriser {delay:.2f} ps, kit's start-up {kit:.2f} ps")
+    assert "ngbehavior=hsa" in (tech / "ngspice" / "spinit").read_text()
+    assert abs(delay - kit) <= max(2.0, 0.05 * kit)
+
+
 # Verilog delays against the Liberty point they were read from
 def test_specify_delays_are_the_stated_table_point():
     cell = characteriser.cells_of(["edtrak__a21oi_1"])[0]
