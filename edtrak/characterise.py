@@ -38,6 +38,10 @@ SETTLE_NS = 25.0
 # Pin capacitance is taken at this slew, with the least load
 CAPACITANCE_SLEW = 3
 
+# Transients hold each step's charge error to 10 aC, because ngspice's default of 10 fC exceeds the charge of the
+# least load, and the step then stays at its limit through a fast edge at a slow input slew
+CHGTOL = 1e-17
+
 # Leakage operating points run at a gmin of 1 fS, because ngspice's default of 1 pS across every junction would
 # swamp the off current of a thick-oxide device. Transients keep the default, since a gmin of 1 fS moved the
 # delays of the stacked cells by up to 3 ps.
@@ -213,7 +217,8 @@ def deck(cell, netlist, corner, points, transient_gmin=None):
     if leakage:
         lines += leakage_supplies(corner.vdd)
     else:
-        options = "method=gear reltol=1e-4 trtol=0.2" + (f" gmin={transient_gmin:g}" if transient_gmin else "")
+        options = f"method=gear reltol=1e-4 trtol=0.2 chgtol={CHGTOL:g}" + (
+            f" gmin={transient_gmin:g}" if transient_gmin else "")
         lines += [f".option {options}", f"Vdd vdd 0 {corner.vdd:g}"]
     for pin in cell.inputs:
         lines.append(f"V{pin.lower()} {nodes[pin]} 0 pwl(0 0 {START_NS}n 0 {START_NS + 1:g}n 0)")
@@ -637,7 +642,7 @@ def simulator():
 
 def digest(netlist, corner, cell=None):
     """What a result depends on: the netlist, the cell's ports and loads, the corner with the text of its model
-    files, the simulator and the modules that write and run the decks."""
+    files, the simulator with the kit's start-up file and the modules that write and run the decks."""
     hashed = hashlib.sha256(Path(netlist).read_bytes())
     hashed.update(repr((corner, cell)).encode())
     hashed.update(simulator())
@@ -645,6 +650,10 @@ def digest(netlist, corner, cell=None):
               if line.startswith((".include", ".lib"))]
     for path in [__file__, spice.__file__] + models:
         hashed.update(file_digest(path.split()[0]))
+    try:
+        hashed.update(spice.startup().encode())
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
     return hashed.hexdigest()
 
 

@@ -17,8 +17,8 @@ def run(text, folder, name):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
 
-    # Hold ngspice to one thread, which OMP_NUM_THREADS alone does not do, and skip its model check
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    # Start as the kit's start-up file does, held to one thread, which OMP_NUM_THREADS alone does not do
+    (folder / ".spiceinit").write_text(startup())
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
@@ -36,6 +36,26 @@ def run(text, folder, name):
         if line.lower().startswith("error") and "measure" not in line.lower():
             raise SpiceError(f"ngspice reported '{line.strip()}' on {deck}")
     return output
+
+
+def startup_file():
+    """The kit's ngspice start-up file."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+
+
+def startup():
+    """The .spiceinit of every run: the kit's start-up file, which sets ngbehavior=hsa, then one thread."""
+    path = startup_file()
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read the kit's ngspice start-up file ({error})") from None
+    if not re.search(r"^\s*set\s+ngbehavior\s*=", text, re.M):
+        raise SpiceError(f"{path} sets no ngbehavior")
+    return text.rstrip("\n") + "\nset num_threads=1\n"
 
 
 def version():

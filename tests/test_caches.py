@@ -5,6 +5,7 @@ import sys
 import types
 
 import klayout.db as db
+import pytest
 import z3
 
 from edtrak import build, characterise, logic, router
@@ -73,6 +74,25 @@ def test_result_digest_follows_the_spice_runner(tmp_path, monkeypatch):
     runner.write_text("# two\n")
     characterise.file_digest.cache_clear()
     assert characterise.digest(netlist, CORNER) != first
+
+
+def test_result_digest_follows_the_kit_startup_file(tmp_path, monkeypatch):
+    print("hashing one netlist under two ngspice start-up files", flush=True)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* one\n")
+    fake_models(monkeypatch, tmp_path, "* models\n")
+    spinit = tmp_path / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    spinit.parent.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    spinit.write_text("set ngbehavior=hsa\n")
+    first = characterise.digest(netlist, CORNER)
+    spinit.write_text("set ngbehavior=hs\n")
+    assert characterise.digest(netlist, CORNER) != first
+
+    # A kit without the file gives no digest
+    spinit.unlink()
+    with pytest.raises(characterise.CharacteriseError, match="start-up file"):
+        characterise.digest(netlist, CORNER)
 
 
 def test_result_digest_follows_the_load_axis(tmp_path, monkeypatch):

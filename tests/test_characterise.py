@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from edtrak import characterise as characteriser
+from edtrak import spice
 from edtrak.characterise import CharacteriseError, Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -182,7 +183,7 @@ def test_delay_and_slew_against_a_hand_written_deck(tmp_path, inverter_netlist):
     # Simulate the same point through the kit's tt section and a 0 to 100% ramp of 0.4 / 0.6 ns
     deck = tmp_path / "hand" / "hand.sp"
     deck.parent.mkdir()
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
+    (deck.parent / ".spiceinit").write_text(spice.startup())
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     deck.write_text(HAND.format(models=models, netlist=netlist, end=0.2 + 0.4 / 0.6))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, check=True)
@@ -293,7 +294,7 @@ def test_worst_leakage_state_against_a_second_simulation(tmp_path, inverter_netl
     # Repeat both states through the kit's tt section
     deck = tmp_path / "hand" / "leak.sp"
     deck.parent.mkdir()
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
+    (deck.parent / ".spiceinit").write_text(spice.startup())
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     deck.write_text(LEAK.format(models=models, netlist=netlist))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, check=True)
@@ -322,12 +323,13 @@ def test_transient_deck_keeps_the_default_gmin(tmp_path):
     point = characteriser.Point("arc", 0, "A", "Y", True, {}, 0.4, 0.015)
     text = characteriser.deck(cell, tmp_path / "inv.spice", TT, [point])
     assert "gmin" not in text
+    assert ".option method=gear reltol=1e-4 trtol=0.2 chgtol=1e-17" in text.splitlines()
     assert "Vdd vdd 0 3.3" in text.splitlines()
     assert "Xdut a 0 0 vdd vdd y edtrak__inv_1" in text.splitlines()
 
     # The gmin study sets its own
     text = characteriser.deck(cell, tmp_path / "inv.spice", TT, [point], transient_gmin=1e-15)
-    assert ".option method=gear reltol=1e-4 trtol=0.2 gmin=1e-15" in text.splitlines()
+    assert ".option method=gear reltol=1e-4 trtol=0.2 chgtol=1e-17 gmin=1e-15" in text.splitlines()
 
 
 def test_deck_of_transients_and_leakage_is_refused(tmp_path):

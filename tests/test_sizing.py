@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from edtrak import sizing
+from edtrak import sizing, spice
 from edtrak.sizing import Point, SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -187,7 +187,7 @@ X6 out open6 vdd unit
 
 def hand_run(folder):
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(spice.startup())
     (folder / "hand.sp").write_text(HAND.format(models=sizing.kit_models()))
     done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -358,7 +358,7 @@ echo "hand n $&n_current p $&p_current"
 
 def hand_currents(folder):
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(spice.startup())
     (folder / "devices.sp").write_text(DEVICES.format(models=sizing.kit_models()))
     done = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
