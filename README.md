@@ -103,7 +103,7 @@ The layout writer fills notches narrower than li.3 or met1.2 between shapes of o
 
 ## Characterisation
 
-`make characterise` has `signoff extract` write the RC netlist of each logic cell and the tie cell of `signoff/edtrak.toml` (`make characterise-central` of `signoff/central.toml`), and simulates that netlist in ngspice at every corner of `signoff/edtrak.limits.toml`, with the kit's models from `libs.tech/combined` for the corner's process, resistors and capacitors. One ngspice process runs every transient of one cell at one corner on one thread, and a second one runs its leakage points. Each point alters the input sources and the load in place, because `alterparam` needs a `reset`, which parses the deck and the kit's models again and took about half of each run. A pool of workers, one per core, runs the cells and corners in parallel, the costliest first by transients times netlist elements. Each result is kept in its run folder with a digest of the netlist, the corner and the characteriser, and a later run whose three are unchanged takes it from there, so that the whole library after the central set simulates only the cells that are new.
+`make characterise` has `signoff extract` write the RC netlist of each logic cell and the tie cell of `signoff/edtrak.toml` (`make characterise-central` of `signoff/central.toml`), and simulates that netlist in ngspice at every corner of `signoff/edtrak.limits.toml`, with the kit's models from `libs.tech/combined` for the corner's process, resistors and capacitors. Every ngspice run of the project, the characteriser's and each study's, starts with the kit's start-up file (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`), as signoff's runs do. One ngspice process runs every transient of one cell at one corner on one thread, and a second one runs its leakage points. Each point alters the input sources and the load in place, because `alterparam` needs a `reset`, which parses the deck and the kit's models again and took about half of each run. A pool of workers, one per core, runs the cells and corners in parallel, the costliest first by transients times netlist elements. Each result is kept in its run folder with a digest of the netlist, the corner, the kit's start-up file and the characteriser, and a later run whose four are unchanged takes it from there, so that the whole library after the central set simulates only the cells that are new.
 
 | corner | process | temperature | VDD |
 |---|---|---|---|
@@ -112,13 +112,13 @@ The layout writer fills notches narrower than li.3 or met1.2 between shapes of o
 | tt_025C_5v00 | tt | 25 C | 5.00 V |
 | ss_125C_4v50 | ss | 125 C | 4.50 V |
 
-Each arc has 7 by 7 tables of delay, transition and internal energy against input slew (0.05 to 3.2 ns, 20% to 80%, from a straight ramp) and load. The load axis is 0.01 to 1 times the cell's max_capacitance, which is 0.1 pF times the drive. Delays are taken at 50% of VDD and transitions from 20% to 80%. Where several side states sensitise an input (B1 of a21oi_1), each state is an arc of its own with a `when` condition and an `sdf_cond`, and its own tables, so that a table never mixes states. The Verilog model gives these as state-dependent paths with an `ifnone` path at the slowest state's delays. Icarus Verilog does not annotate an SDF `COND` entry, so a gate-level simulation in Icarus keeps the specify delays of B1 unless you merge its COND entries into one IOPATH. Energy is the supply's charge over 25 ns past the input ramp times VDD, less leakage and, for a rising output, the load's CV2. Pin capacitance is the input's charge over the swing at 0.4 ns and the least load. A missing netlist, an ngspice error, a failed measurement or a table that falls with load stops that cell and corner, and nothing is written for it.
+Each arc has 7 by 7 tables of delay, transition and internal energy against input slew (0.05 to 3.2 ns, 20% to 80%, from a straight ramp) and load. The load axis is 0.01 to 1 times the cell's max_capacitance, which is 0.1 pF times the drive. Delays are taken at 50% of VDD and transitions from 20% to 80%. The transients hold the charge error of each time step to 10 aC (`chgtol`), because ngspice's default of 10 fC is more than the charge of the least load, so that at a slow input slew the step would stay at its limit of 50 ps through the output's edge. `tests/test_characterise.py` runs B1 of a21oi_1 with A1 high and A2 low at 3.2 ns and 1 fF at ss_125C_3v00, and a second deck of the same point with the kit's model sections and a 1 ps step, and holds the two delays within 5% or 2 ps. Where several side states sensitise an input (B1 of a21oi_1), each state is an arc of its own with a `when` condition and an `sdf_cond`, and its own tables, so that a table never mixes states. The Verilog model gives these as state-dependent paths with an `ifnone` path at the slowest state's delays. Icarus Verilog does not annotate an SDF `COND` entry, so a gate-level simulation in Icarus keeps the specify delays of B1 unless you merge its COND entries into one IOPATH. Energy is the supply's charge over 25 ns past the input ramp times VDD, less leakage and, for a rising output, the load's CV2. Pin capacitance is the input's charge over the swing at 0.4 ns and the least load. A missing netlist, an ngspice error, a failed measurement or a table that falls with load stops that cell and corner, and nothing is written for it.
 
 Leakage is given in every input state, as the supply current of a DC operating point times VDD. These operating points run at a gmin of 1e-15, because ngspice's default of 1e-12 across every junction would add 3.3 pW at 3.3 V to each off device, where the models give inv_1 with A high 0.03 pW. They run in a deck of their own, with VPWR at 0 V and VGND at -VDD. The extracted rails hold resistors of a few milliohms (3.1 milliohms in a21oi_2), and at VDD the current through such a resistor is rounded to its conductance times the spacing of doubles near VDD, about 0.14 pA, which is ten times the off current of a device. With the rails near 0 V the rounding is gone, and a21oi_2, two copies of a21oi_1's stack, gives twice a21oi_1's leakage in each state with B1 high.
 
-The transients keep ngspice's default gmin. `python3 -m edtrak.gmin CELL ... --report reports/gmin.md` characterises the cells twice, with the transients at the default gmin and at 1e-15, and gives the greatest change of each kind of figure at each corner and for each cell. In its run on the ten logic cells at commit 11aa6e2, the delays and transitions of the inverters and buffers moved by at most 0.01 ps, but those of the cells with a series stack moved by up to 0.8 ps (nand2) and 3.3 ps (a21oi, 0.17% of that delay at tt_025C_3v30). The largest share was 1.35%, 0.21 ps of a short nand2_1 delay. The inner node of an off stack is held only by leakage and gmin, so at 1e-15 a transient starts from another state. Only the leakage points run at 1e-15, so the delay and transition tables keep the figures of the default gmin. No run at either gmin printed a convergence message at any of the four corners.
+The transients keep ngspice's default gmin. `python3 -m edtrak.gmin CELL ... --report reports/gmin.md` characterises the cells twice, with the transients at the default gmin and at 1e-15, and gives the greatest change of each kind of figure at each corner and for each cell. In its run on the ten logic cells at commit 93c44d7, the delays and transitions of the inverters and buffers moved by at most 0.33 ps (0.03%) and those of the nand2 cells by at most 0.25 ps, but those of the a21oi cells moved by up to 3.33 ps (0.17% of that delay at tt_025C_3v30). The largest share was 1.12%, 1.48 ps of an a21oi_2 transition. The inner node of an off stack is held only by leakage and gmin, so at 1e-15 a transient starts from another state. Only the leakage points run at 1e-15, so the delay and transition tables keep the figures of the default gmin. No run at either gmin printed a convergence message at any of the four corners.
 
-signoff simulates at the same gmin, because `signoff/central.toml`, `signoff/edtrak.toml` and `signoff/edtrak-matrix.toml` set `[spice] options = "gmin=1e-15"`, so that the leakage of its `arcs` items is the devices' own. The setting applies to every simulation of signoff, its transients included, and the delays of the stacked cells then differ from the Liberty tables by the changes above, which are well inside the 5% of the `arcs` check. At commit 6c746db, with the Liberty files built there, `signoff run signoff/central.toml --only arcs,logic` and `--only spec` passed every item, and so did `signoff run signoff/edtrak.toml --only arcs,logic -D libs=build/lib/whole`. The same configuration with `--only arcs` on the Liberty files of commit c283b7b, whose leakage was taken at the default gmin, failed 61 leakage items.
+signoff simulates at the same gmin, because `signoff/central.toml`, `signoff/edtrak.toml` and `signoff/edtrak-matrix.toml` set `[spice] options = "gmin=1e-15"`, so that the leakage of its `arcs` items is the devices' own. The setting applies to every simulation of signoff, its transients included, and the delays and transitions then differ from the Liberty tables by the changes above, which are well inside the 5% of the `arcs` check. At commit 6c746db, with the Liberty files built there, `signoff run signoff/central.toml --only arcs,logic` and `--only spec` passed every item, and so did `signoff run signoff/edtrak.toml --only arcs,logic -D libs=build/lib/whole`. The same configuration with `--only arcs` on the Liberty files of commit c283b7b, whose leakage was taken at the default gmin, failed 61 leakage items.
 
 The Liberty files are `views/lib/edtrak__CORNER.lib`, one a corner for every cell of the library. The central run reads its own files of the central cells from `build/lib/central`. The Verilog models are `views/verilog/CELL.v`, whose specify delays are the tt_025C_3v30 tables at 0.4 ns input slew and the third load point, as each file's first line says. `make views` copies both from the build, with the layouts and reports, and writes a datasheet of every cell into `doc/datasheets/` with `python3 -m edtrak.datasheet`: its function, size, delays and transitions at each corner at the Verilog's point, input capacitance, leakage and a picture of its layout.
 

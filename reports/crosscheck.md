@@ -18,12 +18,12 @@ Every run is ngspice-45 on one thread, with the kit's models for tt_025C_3v30 fr
 
 | cell | figure | Liberty | second | difference | limit | verdict |
 |---|---|---|---|---|---|---|
-| edtrak__buf_2 | internal energy A to X (pJ) | 0.06925 | 0.06979 | 0.7788 % | 5% | pass |
+| edtrak__buf_2 | internal energy A to X (pJ) | 0.06969 | 0.06979 | 0.144 % | 5% | pass |
 | edtrak__buf_2 | leakage A=0 (nW) | 0.01266 | 0.01266 | 0.00158 % | 5% | pass |
-| edtrak__buf_2 | capacitance of A (pF) | 0.005393 | 0.005057 | 6.239 % | 25% | pass |
-| edtrak__nand2_1 | internal energy A to Y (pJ) | -0.004518 | -0.004584 | 1.466 % | 5% | pass |
+| edtrak__buf_2 | capacitance of A (pF) | 0.005396 | 0.005057 | 6.288 % | 25% | pass |
+| edtrak__nand2_1 | internal energy A to Y (pJ) | -0.004587 | -0.004584 | 0.06344 % | 5% | pass |
 | edtrak__nand2_1 | leakage A=1 B=1 (nW) | 6.364e-05 | 6.364e-05 | 0.0001571 % | 5% | pass |
-| edtrak__nand2_1 | capacitance of A (pF) | 0.004436 | 0.004037 | 8.986 % | 25% | pass |
+| edtrak__nand2_1 | capacitance of A (pF) | 0.00444 | 0.004037 | 9.061 % | 25% | pass |
 | edtrak__inv_1 | leakage A=1 by hand (nW) | 3.184e-05 | 3.192e-05 | 0.2585 % | 10% | pass |
 
 ## Conditions
