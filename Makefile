@@ -10,6 +10,9 @@ CENTRAL ?= $(CENTRAL_LOGIC) edtrak__tap_1 edtrak__fill_1 edtrak__fill_2 edtrak__
 LOGIC ?= edtrak__inv_1 edtrak__inv_2 edtrak__inv_4 edtrak__inv_8 edtrak__buf_2 edtrak__buf_4 \
          edtrak__nand2_1 edtrak__nand2_2 edtrak__a21oi_1 edtrak__a21oi_2 edtrak__tie_1
 
+# Every cell with a datasheet; the level shifter has none until it has a Liberty view
+DATASHEETS ?= $(LOGIC) edtrak__tap_1 edtrak__fill_1 edtrak__fill_2 edtrak__fill_4 edtrak__fill_8
+
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 
@@ -42,7 +45,7 @@ views: library characterise
 	for kind in sch cdl mag lef verilog; do cp build/views/$$kind/* views/$$kind/; done
 	cp build/reports/router.md build/reports/hitpoints.md reports/
 	cp build/lib/whole/*.lib views/lib/
-	$(PYTHON) -m edtrak.datasheet --out doc/datasheets
+	$(PYTHON) -m edtrak.datasheet --out doc/datasheets $(DATASHEETS)
 
 # Periphery rules of each cell alone and in the standard rows, after the cells are built
 periphery:

@@ -12,6 +12,6 @@ module edtrak__buf_2 (A, VGND, VNB, VPB, VPWR, X);
   assign X = A;
 
   specify
-    (A => X) = (0.2611, 0.3175);
+    (A => X) = (0.2611, 0.3176);
   endspecify
 endmodule

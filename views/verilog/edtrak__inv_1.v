@@ -12,6 +12,6 @@ module edtrak__inv_1 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.2178, 0.1468);
+    (A => Y) = (0.2179, 0.1468);
   endspecify
 endmodule

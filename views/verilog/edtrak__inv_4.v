@@ -12,6 +12,6 @@ module edtrak__inv_4 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.2145, 0.1430);
+    (A => Y) = (0.2144, 0.1430);
   endspecify
 endmodule

@@ -13,7 +13,7 @@ module edtrak__nand2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A&B);
 
   specify
-    (A => Y) = (0.2196, 0.2043);
-    (B => Y) = (0.2372, 0.1808);
+    (A => Y) = (0.2195, 0.2043);
+    (B => Y) = (0.2373, 0.1809);
   endspecify
 endmodule

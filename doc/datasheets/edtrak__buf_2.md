@@ -12,10 +12,10 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to X | 359.2 | 401.4 | 166.8 | 141.2 |
-| ss_125C_4v50 | A to X | 257.2 | 297.8 | 123.2 | 111.8 |
-| tt_025C_3v30 | A to X | 261.1 | 317.5 | 121.5 | 101.5 |
-| tt_025C_5v00 | A to X | 194.7 | 244.9 | 93.2 | 84.1 |
+| ss_125C_3v00 | A to X | 359.2 | 402.0 | 166.4 | 141.1 |
+| ss_125C_4v50 | A to X | 257.2 | 298.2 | 122.9 | 111.5 |
+| tt_025C_3v30 | A to X | 261.1 | 317.6 | 121.3 | 101.2 |
+| tt_025C_5v00 | A to X | 194.7 | 245.0 | 93.1 | 83.9 |
 
 ## Input capacitance
 
@@ -23,7 +23,7 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 |---|---|---|
 | ss_125C_3v00 | A | 5.31 |
 | ss_125C_4v50 | A | 5.49 |
-| tt_025C_3v30 | A | 5.39 |
+| tt_025C_3v30 | A | 5.40 |
 | tt_025C_5v00 | A | 5.58 |
 
 ## Leakage
@@ -32,8 +32,8 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 686.1 |
-| ss_125C_4v50 | 1560 |
+| ss_125C_3v00 | 690.8 |
+| ss_125C_4v50 | 1570 |
 | tt_025C_3v30 | 18.18 |
 | tt_025C_5v00 | 48.87 |
 

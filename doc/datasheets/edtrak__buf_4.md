@@ -12,10 +12,10 @@ Delays and transitions at 0.4 ns input slew and 28 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to X | 349.3 | 389.8 | 172.0 | 143.8 |
-| ss_125C_4v50 | A to X | 249.6 | 291.6 | 127.4 | 113.8 |
-| tt_025C_3v30 | A to X | 254.6 | 310.8 | 126.7 | 104.0 |
-| tt_025C_5v00 | A to X | 188.6 | 242.2 | 98.8 | 86.3 |
+| ss_125C_3v00 | A to X | 349.4 | 389.8 | 171.7 | 143.4 |
+| ss_125C_4v50 | A to X | 249.6 | 291.5 | 127.2 | 113.5 |
+| tt_025C_3v30 | A to X | 254.6 | 310.7 | 126.5 | 103.8 |
+| tt_025C_5v00 | A to X | 188.6 | 242.2 | 98.6 | 86.0 |
 
 ## Input capacitance
 
@@ -23,7 +23,7 @@ Delays and transitions at 0.4 ns input slew and 28 fF load, from the Liberty tab
 |---|---|---|
 | ss_125C_3v00 | A | 10.38 |
 | ss_125C_4v50 | A | 10.73 |
-| tt_025C_3v30 | A | 10.54 |
+| tt_025C_3v30 | A | 10.55 |
 | tt_025C_5v00 | A | 10.91 |
 
 ## Leakage
@@ -32,8 +32,8 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 1282 |
-| ss_125C_4v50 | 2929 |
+| ss_125C_3v00 | 1303 |
+| ss_125C_4v50 | 2975 |
 | tt_025C_3v30 | 32.01 |
 | tt_025C_5v00 | 86.27 |
 

@@ -12,10 +12,10 @@ Delays and transitions at 0.4 ns input slew and 7 fF load, from the Liberty tabl
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 259.6 | 206.6 | 214.2 | 183.9 |
-| ss_125C_4v50 | A to Y | 194.5 | 151.3 | 180.3 | 167.8 |
-| tt_025C_3v30 | A to Y | 217.8 | 146.8 | 174.9 | 150.9 |
-| tt_025C_5v00 | A to Y | 170.6 | 110.9 | 151.6 | 147.6 |
+| ss_125C_3v00 | A to Y | 259.6 | 207.5 | 213.5 | 183.3 |
+| ss_125C_4v50 | A to Y | 194.4 | 152.1 | 180.1 | 167.4 |
+| tt_025C_3v30 | A to Y | 217.8 | 146.8 | 174.6 | 150.5 |
+| tt_025C_5v00 | A to Y | 170.7 | 111.0 | 151.3 | 147.4 |
 
 ## Input capacitance
 
@@ -23,7 +23,7 @@ Delays and transitions at 0.4 ns input slew and 7 fF load, from the Liberty tabl
 |---|---|---|
 | ss_125C_3v00 | A | 4.44 |
 | ss_125C_4v50 | A | 4.58 |
-| tt_025C_3v30 | A | 4.50 |
+| tt_025C_3v30 | A | 4.51 |
 | tt_025C_5v00 | A | 4.65 |
 
 ## Leakage
@@ -32,8 +32,8 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 220.8 |
-| ss_125C_4v50 | 498.9 |
+| ss_125C_3v00 | 223.2 |
+| ss_125C_4v50 | 504.1 |
 | tt_025C_3v30 | 5.935 |
 | tt_025C_5v00 | 15.94 |
 

@@ -12,19 +12,19 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 246.9 | 195.7 | 205.2 | 178.1 |
-| ss_125C_4v50 | A to Y | 184.8 | 143.0 | 173.8 | 164.1 |
-| tt_025C_3v30 | A to Y | 207.7 | 138.7 | 167.4 | 146.7 |
-| tt_025C_5v00 | A to Y | 162.3 | 104.7 | 148.0 | 145.3 |
+| ss_125C_3v00 | A to Y | 246.9 | 196.7 | 204.8 | 177.7 |
+| ss_125C_4v50 | A to Y | 184.6 | 143.8 | 173.5 | 163.8 |
+| tt_025C_3v30 | A to Y | 207.7 | 138.7 | 167.0 | 146.4 |
+| tt_025C_5v00 | A to Y | 162.2 | 104.8 | 147.7 | 145.0 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 8.61 |
+| ss_125C_3v00 | A | 8.62 |
 | ss_125C_4v50 | A | 8.89 |
-| tt_025C_3v30 | A | 8.74 |
-| tt_025C_5v00 | A | 9.03 |
+| tt_025C_3v30 | A | 8.75 |
+| tt_025C_5v00 | A | 9.04 |
 
 ## Leakage
 
@@ -32,8 +32,8 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 430.8 |
-| ss_125C_4v50 | 981.6 |
+| ss_125C_3v00 | 435.5 |
+| ss_125C_4v50 | 992.1 |
 | tt_025C_3v30 | 11.87 |
 | tt_025C_5v00 | 31.87 |
 

@@ -12,18 +12,18 @@ Delays and transitions at 0.4 ns input slew and 28 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 253.9 | 198.4 | 207.7 | 180.2 |
-| ss_125C_4v50 | A to Y | 189.4 | 145.8 | 177.6 | 165.4 |
-| tt_025C_3v30 | A to Y | 214.5 | 143.0 | 171.3 | 148.7 |
-| tt_025C_5v00 | A to Y | 164.3 | 108.9 | 155.7 | 146.3 |
+| ss_125C_3v00 | A to Y | 253.8 | 198.4 | 207.5 | 179.5 |
+| ss_125C_4v50 | A to Y | 189.4 | 145.8 | 177.3 | 165.1 |
+| tt_025C_3v30 | A to Y | 214.4 | 143.0 | 170.9 | 148.3 |
+| tt_025C_5v00 | A to Y | 164.3 | 108.9 | 155.5 | 146.1 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
 | ss_125C_3v00 | A | 16.41 |
-| ss_125C_4v50 | A | 16.96 |
-| tt_025C_3v30 | A | 16.67 |
+| ss_125C_4v50 | A | 16.97 |
+| tt_025C_3v30 | A | 16.68 |
 | tt_025C_5v00 | A | 17.26 |
 
 ## Leakage
@@ -32,8 +32,8 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 784.5 |
-| ss_125C_4v50 | 1792 |
+| ss_125C_3v00 | 805.1 |
+| ss_125C_4v50 | 1838 |
 | tt_025C_3v30 | 19.38 |
 | tt_025C_5v00 | 52.26 |
 

@@ -12,19 +12,19 @@ Delays and transitions at 0.4 ns input slew and 56 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 253.0 | 195.3 | 207.9 | 177.7 |
-| ss_125C_4v50 | A to Y | 190.0 | 143.0 | 177.6 | 164.6 |
-| tt_025C_3v30 | A to Y | 214.4 | 140.7 | 171.5 | 147.2 |
-| tt_025C_5v00 | A to Y | 165.7 | 105.7 | 155.4 | 147.5 |
+| ss_125C_3v00 | A to Y | 252.8 | 195.3 | 207.6 | 177.1 |
+| ss_125C_4v50 | A to Y | 189.9 | 142.9 | 177.3 | 164.3 |
+| tt_025C_3v30 | A to Y | 214.4 | 140.7 | 171.2 | 146.8 |
+| tt_025C_5v00 | A to Y | 165.7 | 105.9 | 155.1 | 147.2 |
 
 ## Input capacitance
 
 | corner | pin | capacitance (fF) |
 |---|---|---|
-| ss_125C_3v00 | A | 32.76 |
+| ss_125C_3v00 | A | 32.77 |
 | ss_125C_4v50 | A | 33.88 |
-| tt_025C_3v30 | A | 33.29 |
-| tt_025C_5v00 | A | 34.46 |
+| tt_025C_3v30 | A | 33.30 |
+| tt_025C_5v00 | A | 34.47 |
 
 ## Leakage
 
@@ -32,9 +32,9 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 1555 |
-| ss_125C_4v50 | 3563 |
-| tt_025C_3v30 | 38.76 |
+| ss_125C_3v00 | 1596 |
+| ss_125C_4v50 | 3656 |
+| tt_025C_3v30 | 38.77 |
 | tt_025C_5v00 | 104.5 |
 
 ## Energy a cycle

@@ -12,14 +12,14 @@ Delays and transitions at 0.4 ns input slew and 7 fF load, from the Liberty tabl
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 265.1 | 289.6 | 218.8 | 261.6 |
-| ss_125C_3v00 | B to Y | 284.8 | 269.8 | 232.9 | 252.0 |
-| ss_125C_4v50 | A to Y | 189.8 | 216.4 | 189.3 | 219.2 |
-| ss_125C_4v50 | B to Y | 208.2 | 187.1 | 204.8 | 210.2 |
-| tt_025C_3v30 | A to Y | 219.5 | 204.3 | 180.8 | 198.7 |
-| tt_025C_3v30 | B to Y | 237.2 | 180.8 | 192.0 | 184.2 |
-| tt_025C_5v00 | A to Y | 160.4 | 161.6 | 162.6 | 175.7 |
-| tt_025C_5v00 | B to Y | 179.1 | 133.1 | 175.5 | 169.8 |
+| ss_125C_3v00 | A to Y | 265.1 | 290.8 | 218.0 | 261.4 |
+| ss_125C_3v00 | B to Y | 284.8 | 270.6 | 232.5 | 252.1 |
+| ss_125C_4v50 | A to Y | 189.7 | 217.4 | 189.0 | 219.0 |
+| ss_125C_4v50 | B to Y | 208.1 | 187.8 | 204.4 | 210.2 |
+| tt_025C_3v30 | A to Y | 219.5 | 204.3 | 180.3 | 197.9 |
+| tt_025C_3v30 | B to Y | 237.3 | 180.9 | 191.4 | 183.8 |
+| tt_025C_5v00 | A to Y | 160.4 | 161.6 | 162.3 | 175.3 |
+| tt_025C_5v00 | B to Y | 179.2 | 133.2 | 175.2 | 169.3 |
 
 ## Input capacitance
 
@@ -28,11 +28,11 @@ Delays and transitions at 0.4 ns input slew and 7 fF load, from the Liberty tabl
 | ss_125C_3v00 | A | 4.37 |
 | ss_125C_3v00 | B | 4.27 |
 | ss_125C_4v50 | A | 4.51 |
-| ss_125C_4v50 | B | 4.41 |
+| ss_125C_4v50 | B | 4.42 |
 | tt_025C_3v30 | A | 4.44 |
 | tt_025C_3v30 | B | 4.33 |
 | tt_025C_5v00 | A | 4.58 |
-| tt_025C_5v00 | B | 4.48 |
+| tt_025C_5v00 | B | 4.49 |
 
 ## Leakage
 
@@ -40,8 +40,8 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 232.2 |
-| ss_125C_4v50 | 498.5 |
+| ss_125C_3v00 | 234.9 |
+| ss_125C_4v50 | 503.8 |
 | tt_025C_3v30 | 5.769 |
 | tt_025C_5v00 | 14.73 |
 

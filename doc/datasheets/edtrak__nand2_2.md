@@ -12,14 +12,14 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| ss_125C_3v00 | A to Y | 264.0 | 285.1 | 218.6 | 260.1 |
-| ss_125C_3v00 | B to Y | 281.0 | 267.2 | 229.9 | 251.1 |
-| ss_125C_4v50 | A to Y | 189.9 | 213.2 | 190.4 | 219.1 |
-| ss_125C_4v50 | B to Y | 204.9 | 185.8 | 204.1 | 211.0 |
-| tt_025C_3v30 | A to Y | 220.0 | 201.4 | 181.7 | 198.8 |
-| tt_025C_3v30 | B to Y | 234.3 | 179.5 | 190.0 | 185.0 |
-| tt_025C_5v00 | A to Y | 161.6 | 159.0 | 164.9 | 176.7 |
-| tt_025C_5v00 | B to Y | 176.0 | 132.7 | 177.4 | 171.2 |
+| ss_125C_3v00 | A to Y | 263.9 | 286.2 | 218.1 | 260.3 |
+| ss_125C_3v00 | B to Y | 281.0 | 268.0 | 229.5 | 251.1 |
+| ss_125C_4v50 | A to Y | 189.8 | 214.2 | 190.0 | 219.0 |
+| ss_125C_4v50 | B to Y | 204.8 | 186.5 | 203.7 | 210.7 |
+| tt_025C_3v30 | A to Y | 220.0 | 201.4 | 181.3 | 197.9 |
+| tt_025C_3v30 | B to Y | 234.3 | 179.5 | 189.5 | 184.5 |
+| tt_025C_5v00 | A to Y | 161.6 | 159.1 | 164.6 | 176.2 |
+| tt_025C_5v00 | B to Y | 176.0 | 132.8 | 177.1 | 170.8 |
 
 ## Input capacitance
 
@@ -31,8 +31,8 @@ Delays and transitions at 0.4 ns input slew and 14 fF load, from the Liberty tab
 | ss_125C_4v50 | B | 9.05 |
 | tt_025C_3v30 | A | 8.66 |
 | tt_025C_3v30 | B | 8.88 |
-| tt_025C_5v00 | A | 8.94 |
-| tt_025C_5v00 | B | 9.18 |
+| tt_025C_5v00 | A | 8.95 |
+| tt_025C_5v00 | B | 9.19 |
 
 ## Leakage
 
@@ -40,8 +40,8 @@ Average over the input states.
 
 | corner | leakage (pW) |
 |---|---|
-| ss_125C_3v00 | 449.4 |
-| ss_125C_4v50 | 974.4 |
+| ss_125C_3v00 | 454.8 |
+| ss_125C_4v50 | 985.1 |
 | tt_025C_3v30 | 11.54 |
 | tt_025C_5v00 | 29.47 |
 
