@@ -73,7 +73,7 @@ The cell is two rows high (8.88 um) and 22 sites wide. VGND runs on both outer e
 
 The placer splits the thick devices into two rows. Devices with a diffusion terminal on Q or QN, or on a stack's inner net, form the lower row right of the stage (the pull-downs and the latch), and the inverter pair forms the upper row. Each row is placed by the single-row placer. The lower row is moved right until its p diffusion lies difftap.17 inside the lower 5 V well, and the upper row is mirrored and moved so that its gate on Q lies just left of the lower strips. That gate's poly runs down across the middle rail and is contacted in the lower row's n to p gap, which is how Q reaches the upper row. Split gates of one column take the lower and the upper part of the gap, so that their poly keeps poly.2 and npc.2. The router routes the whole cell on one grid of 24 met1 tracks, with rails on three lines, the stage's shapes and the strap fixed, and the stage's input contact and output column as the terminals of A and AN. Its row in `reports/router.md` gives the counts of every level. Pins A and X keep at least two hit points (A has 6 and X 9, `reports/hitpoints.md`).
 
-You size the level shifter's pull-downs with `make sizing-lsbuf` (`python3 -m edtrak.contention --report reports/sizing.md`). It writes the section "Level shifter" at the end of the sizing report and the plot `reports/sizing_lsbuf.png`, and leaves the rest of the report as it is, and `python3 -m edtrak.sweep` keeps that section when it rewrites the report. Each candidate is netlisted from the template by xschem. pull_wn is swept at latch stacks of 1, 2 and 3 at the contention corner (sf_n40C_5v50_lv1v60: slow n, fast p, -40 C, VPWR 5.5 V, LVPWR 1.6 V) and at the typical corners, for the least width at which X follows A both ways within 20 ns. At the chosen stack the width of the latch's p devices, which limit its current, is swept from 0.45 um (the least whose drain takes a licon clear of the rail keep-out) to 1.0 um, for the least pull_wn at the contention corner and the largest slower delay over the corners. The drive table's entry is then run at every corner of `signoff/lsbuf.limits.toml` for its delays and its static current with A held at either level, and the power-up bench `benches/lsbuf_powerup.sp` brings up either supply first. With `--extracted build/extracted/edtrak__lsbuf_lv2hv_1.spice` the same rows run on the netlist that `signoff extract` writes. The run at commit 47ee1ce gives a least pull_wn of 0.455 um at the chosen stack of two, so the drive table's 1.5 um has a margin of 3.3. On the extracted cell the slower delay is at most 1.635 ns (ss_125C_3v00_lv1v60), within the 3 ns row but over the 1.0 ns stretch row at four corners, and the static current is at most 0.66 nA. In both power-up orders X settles as A gives, with about 0.012 nA left. The study takes about 3 minutes on two cores and is not part of CI. `tests/test_contention.py` checks its measurements, and compares the pull-down's current at the contention corner with a square-law hand calculation from two operating points of one finger.
+You size the level shifter's pull-downs with `make sizing-lsbuf` (`python3 -m edtrak.contention --report reports/sizing.md`). It writes the section "Level shifter" at the end of the sizing report and the plot `reports/sizing_lsbuf.png`, and leaves the rest of the report as it is, and `python3 -m edtrak.sweep` keeps that section when it rewrites the report. Each candidate is netlisted from the template by xschem. pull_wn is swept at latch stacks of 1, 2 and 3 at the contention corner (sf_n40C_5v50_lv1v60: slow n, fast p, -40 C, VPWR 5.5 V, LVPWR 1.6 V) and at the typical corners, for the least width at which X follows A both ways within 20 ns. At the chosen stack the width of the latch's p devices, which limit its current, is swept from 0.45 um (the least whose drain takes a licon clear of the rail keep-out) to 1.0 um, for the least pull_wn at the contention corner and the largest slower delay over the corners. The drive table's entry is then run at every corner of `signoff/lsbuf.limits.toml` for its delays and its static current with A held at either level, and the power-up bench `benches/lsbuf_powerup.sp` brings up either supply first. With `--extracted build/extracted/edtrak__lsbuf_lv2hv_1.spice` the same rows run on the netlist that `signoff extract` writes. The run at commit 634fbaa gives a least pull_wn of 0.455 um at the chosen stack of two, so the drive table's 1.5 um has a margin of 3.3. On the extracted cell the slower delay is at most 1.639 ns (ss_125C_3v00_lv1v60), within the 3 ns row but over the 1.0 ns stretch row at four corners, and the static current is at most 0.66 nA. In both power-up orders X settles as A gives, with about 0.012 nA left. The study takes about 3 minutes on two cores and is not part of CI. `tests/test_contention.py` checks its measurements, and compares the pull-down's current at the contention corner with a square-law hand calculation from two operating points of one finger.
 
 `signoff run signoff/lsbuf.toml` (`make signoff-lsbuf`) checks the level shifter with its own specification, `signoff/lsbuf.limits.toml`, a locked copy of the specification's part. The configuration holds every row cell, so that signoff's abutment check lays the level shifter beside each of them in every flip, in rows of 8.88 um, and in rows of 4.44 um beside and above and below. It passes drc (the kit's deck and Magic's full rules), lvs, pex, lef, original, abutment, the hit-point recount and the planted fault. The cell has no Liberty file or Verilog model yet, so the models checks, the routed block and the rows of its specification that need a bench with a second supply stand on the pending list.
 
