@@ -150,7 +150,7 @@ The central set has no buffer, so the comparator runs with the workarounds that 
 
 ## Corner matrix
 
-`make matrix` characterises every cell at the four further corners of `signoff/edtrak-matrix.limits.toml` (ff_n40C_3v60, ss_n40C_3v00, ff_n40C_5v50, ss_n40C_4v50) and runs `signoff run signoff/edtrak-matrix.toml` at all eight corners, whose `logic` check drives every input vector through each extracted cell. The tie cell's power-up bench runs at every corner too. It writes the verdict, the date and the figures to `reports/matrix.md`. Its run on the views of commit 4e07724, with leakage taken at gmin 1e-15 and signoff simulating at the same gmin, passed every check but one item of `arcs` and ended in `SIGNOFF FAIL edtrak-matrix`. Every cell worked at every corner, and the least NML over the eight corners was 0.253 of VDD. The item is the leakage of nand2_2 with A and B high at ss_n40C_4v50, where the Liberty file gives 0.4582 pW and signoff 0.3094 pW, which is past the check's factor of 1.35. It stands as a row of `signoff/pending`. The matrix is not part of CI.
+`make matrix` characterises every cell at the four further corners of `signoff/edtrak-matrix.limits.toml` (ff_n40C_3v60, ss_n40C_3v00, ff_n40C_5v50, ss_n40C_4v50) and runs `signoff run signoff/edtrak-matrix.toml` at all eight corners, whose `logic` check drives every input vector through each extracted cell. The tie cell's power-up bench runs at every corner too. It writes the verdict, the date and the figures to `reports/matrix.md`. Its run of 2026-12-21 on the views of commit 634fbaa, with leakage taken at gmin 1e-15 and signoff simulating at the same gmin, passed every check but two items of `arcs` and ended in `SIGNOFF OPEN edtrak-matrix`. Every cell worked at every corner, and the least NML over the eight corners was 0.201 of VDD (ff_n40C_5v50). The items are the leakage of nand2_2 with A and B high at ss_n40C_4v50, where the Liberty file gives 0.4582 pW and signoff 0.3058 pW, and that of nand2_1 with A and B low at ss_n40C_3v00, 0.01084 pW against 0.01475 pW. Both are past the check's factor of 1.35 and stand as rows of `signoff/pending`. The matrix is not part of CI.
 
 ## Checking
 
