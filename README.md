@@ -45,7 +45,7 @@ The level shifter breaks two of these rules, and the rule table's `[shifter]` se
 | cell | function | sites | ports |
 |---|---|---|---|
 | edtrak__inv_1, _2, _4, _8 | Y = !A | 3, 5, 7, 12 | A, Y |
-| edtrak__buf_2, _4 | X = A | 7, 9 | A, X |
+| edtrak__buf_2, _4 | X = A | 7, 10 | A, X |
 | edtrak__nand2_1, _2 | Y = !(A & B) | 5, 9 | A, B, Y |
 | edtrak__a21oi_1, _2 | Y = !((A1 & A2) \| B1) | 7, 12 | A1, A2, B1, Y |
 | edtrak__tie_1 | HI = 1, LO = 0 | 3 | HI, LO |
