@@ -7,7 +7,7 @@ import pytest
 
 from edtrak import spice
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
 
 
 def fake_kit(monkeypatch, tmp_path, text):
