@@ -1,5 +1,29 @@
 # CI stage times
 
+These are the stage times of `.ci/run` on clean clones of the characterisation with the kit's ngspice start-up file. Run 1 is commit 6aee9a7 on cores 0 and 1, and run 2 is commit 39b7696, which differs from it only in `tests/test_spice.py`, on cores 2 and 3 of an eight-core machine of the project's kind. Each run had an empty HOME and was limited to two cores with `taskset`. Run 2 started about 4 minutes after run 1, and the other cores were idle. Both ended with exit 0, 908 passed tests and 3 listed misses, `SIGNOFF PASS central` (its four planted faults caught), `SIGNOFF PASS edtrak` and `SIGNOFF OPEN lsbuf`, whose open checks are all on the pending list and whose planted fault was caught.
+
+| stage | run 1 | run 2 |
+|---|---|---|
+| install (pip, the package and its test extras) | 12 s | 10 s |
+| pytest (two workers, 911 tests) | 285 s | 273 s |
+| library-central (9 cells from source, with LEF, GDS and the hit-point recount) | 20 s | 21 s |
+| characterise-central (4 cells at 4 corners, two workers) | 220 s | 221 s |
+| periphery-central | 41 s | 38 s |
+| block-central (comparator) | 64 s | 63 s |
+| signoff on `signoff/central.toml`, with its 4 planted faults | 142 s | 146 s |
+| library (the 7 new cells and the level shifter routed, the central cells kept) | 50 s | 50 s |
+| characterise (the 7 new cells at 4 corners, the central cells kept) | 719 s | 722 s |
+| periphery (every cell) | 69 s | 70 s |
+| crosscheck | 4 s | 3 s |
+| block (arithmetic unit) | 77 s | 79 s |
+| signoff on `signoff/edtrak.toml` | 310 s | 315 s |
+| signoff on `signoff/lsbuf.toml`, with its planted fault | 100 s | 109 s |
+| whole run | 35 min 13 s (2113 s) | 35 min 20 s (2120 s) |
+
+The characterisation stages take about 40% longer than in the runs of commit a9e1115 below, because the transients' charge tolerance of 10 aC lets ngspice take smaller steps through each output edge.
+
+## Level shifter's layout
+
 These are the stage times of `.ci/run` on two clean clones of commit a9e1115, the level shifter's layout. Each run had an empty HOME and was limited to two cores with `taskset` (run 1 on cores 0 and 1, run 2 on cores 2 and 3) of an eight-core machine of the project's kind. Run 2 started 20 s after run 1, and the other cores were idle. Both ended with exit 0, 901 passed tests and 3 listed misses, `SIGNOFF PASS central` (its four planted faults caught), `SIGNOFF PASS edtrak` and `SIGNOFF OPEN lsbuf`, whose open checks are all on the pending list and whose planted fault was caught.
 
 | stage | run 1 | run 2 |
